@@ -1,0 +1,9 @@
+# Garvane schematic library
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/symbols
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+set netlist_type spice
+set top_is_subckt 1
+set spiceprefix 0
+set undo_type memory

@@ -1,0 +1,1 @@
+"""Garvane fractional-N clock PLL: bench and model code."""

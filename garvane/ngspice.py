@@ -1,0 +1,142 @@
+"""ngspice runs for the benches."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+KIT_CELLS = "$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Header, cell netlist and run folder that signoff hands a command bench."""
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+    return header, netlist, folder
+
+
+def corner_value(name):
+    """A corner setting such as VDD or CWIRE, as a float."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None or value == "":
+        raise SimulationError(f"SIGNOFF_{name.upper()} unset")
+    return float(value)
+
+
+def run(deck, folder, name, timeout_s=None, expect=()):
+    """Run one deck in its own folder and return (figures, log).
+
+    ngspice on ASAP7 can abort with exit code 0, so every name in expect must
+    be printed as 'name = number' or the run fails.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Load the FinFET model and keep each run on one thread
+    init = [f"osdi {os.path.expandvars(OSDI)}", "set num_threads=1", "set ngbehavior=hsa"]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        try:
+            process = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                     stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice had not finished after {timeout_s} s") from None
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {process.returncode}; see {log}")
+    for line in text.splitlines():
+        if re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: .*error", line):
+            raise SimulationError(f"{name}: {line.strip()}; see {log}")
+    values = figures(text)
+    absent = [key for key in expect if key not in values]
+    if absent:
+        raise SimulationError(f"{name}: no value printed for {', '.join(absent)}; see {log}")
+    return values, text
+
+
+def figures(text):
+    """Every 'name = number' line of a log; a name printed twice keeps its last value."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file as arrays: time, then one array per vector."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise SimulationError(f"{path} is missing or empty")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 2 or data.shape[1] % 2:
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected pairs of time and value")
+    time = data[:, 0]
+    return time, [data[:, column] for column in range(1, data.shape[1], 2)]
+
+
+def include_lines(header, netlist, extra=()):
+    """The opening lines that every bench deck shares."""
+    lines = [f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in extra]
+    return "\n".join(lines)
+
+
+def kit_cells(names, path):
+    """Write the named kit standard cells, with their parasitic subcircuits, as ngspice can read them.
+
+    The kit netlists its FinFETs as M devices with a W, while the OSDI model
+    needs an N device and takes its width from nfin, so both are rewritten.
+    """
+    source = Path(os.path.expandvars(KIT_CELLS))
+    if not source.is_file():
+        raise SimulationError(f"{source} is missing")
+
+    # Split the library into subcircuits
+    blocks, current, name = {}, [], None
+    for line in source.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name, current = words[1], []
+        if name is not None:
+            current.append(line)
+        if words and words[0].lower() == ".ends" and name is not None:
+            blocks[name] = current
+            name = None
+
+    # Keep each cell and its parasitic networks, in library order
+    wanted = []
+    for cell in names:
+        if cell not in blocks:
+            raise SimulationError(f"kit cell {cell} is not in {source}")
+        wanted += [key for key in blocks if key.startswith(f"PM_{cell}%")] + [cell]
+    lines = []
+    for key in dict.fromkeys(wanted):
+        for line in blocks[key]:
+            line = line.split(" $")[0].rstrip()
+            if line.startswith("M"):
+                line = "N" + " ".join(word for word in line.split() if not word.upper().startswith("W="))
+            if line.strip() not in ("", "+"):
+                lines.append(line)
+    path = Path(path)
+    path.write_text("* kit standard cells\n" + "\n".join(lines) + "\n")
+    return path
