@@ -3,12 +3,19 @@
 PYTHON ?= python3
 BLOCKS := bias pfd charge_pump residue_dac loop_filter ring_vco divider clock_buffer bang_bang
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R BUFx2_ASAP7_75t_R
 
-.PHONY: all netlist
+.PHONY: all netlist kit
 
-all: netlist
+all: netlist kit
 
 netlist: $(NETLISTS)
+
+kit: build/kit/asap7_cells.spice
+
+# Kit cells with the device prefix that ngspice's compiled model needs
+build/kit/asap7_cells.spice: garvane/kitcells.py
+	$(PYTHON) garvane/kitcells.py $@ $(KIT_CELLS)
 
 # Netlist one schematic as a subcircuit
 build/xschem/%.spice: design/%.sch design/%.sym design/xschemrc $(wildcard design/symbols/*.sym)
