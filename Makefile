@@ -7,7 +7,7 @@ KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R BUFx2_ASAP7_7
 
 .PHONY: all netlist kit
 
-all: netlist kit
+all: netlist kit rtl
 
 netlist: $(NETLISTS)
 
@@ -16,6 +16,8 @@ kit: build/kit/asap7_cells.spice
 # Kit cells with the device prefix that ngspice's compiled model needs
 build/kit/asap7_cells.spice: garvane/kitcells.py
 	$(PYTHON) garvane/kitcells.py $@ $(KIT_CELLS)
+
+include rtl/rules.mk
 
 # Netlist one schematic as a subcircuit
 build/xschem/%.spice: design/%.sch design/%.sym design/xschemrc $(wildcard design/symbols/*.sym)

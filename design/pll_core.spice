@@ -29,20 +29,20 @@ ain [ref_n fb_n bb_n] [ref_d fb_d bb_d] core_in
 .model core_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)
 
 * Control logic, co-simulated; the model line comes from the bench
-alogic [~ref_d ~fb_d ~bb_d] [ p5_d p4_d p3_d p2_d p1_d p0_d code6_d code5_d code4_d
-+ code3_d code2_d code1_d code0_d r0en_d offset5_d offset4_d offset3_d offset2_d
-+ offset1_d offset0_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
-+ icp4_d icp3_d icp2_d icp1_d icp0_d band3_d band2_d band1_d band0_d hold_d hold_mid_d
-+ bb_sel_d bias_en_d lock_d move_busy_d] garvane_logic
+alogic [~ref_d ~fb_d ~bb_d] [ p5_nd p4_nd p3_nd p2_nd p1_nd p0_nd code6_nd code5_nd code4_nd
++ code3_nd code2_nd code1_nd code0_nd r0en_nd offset5_nd offset4_nd offset3_nd offset2_nd
++ offset1_nd offset0_nd trim7_nd trim6_nd trim5_nd trim4_nd trim3_nd trim2_nd trim1_nd trim0_nd
++ icp4_nd icp3_nd icp2_nd icp1_nd icp0_nd band3_nd band2_nd band1_nd band0_nd hold_nd hold_mid_nd
++ bb_sel_nd bias_en_nd lock_d move_busy_d] garvane_logic
 
 * Logic outputs back to analog levels
-* Each bridge drives the complement and a kit inverter restores it, so every block input
-* sees a real gate.
-aout [ ~p5_d ~p4_d ~p3_d ~p2_d ~p1_d ~p0_d ~code6_d ~code5_d ~code4_d ~code3_d ~code2_d
-+ ~code1_d ~code0_d ~r0en_d ~offset5_d ~offset4_d ~offset3_d ~offset2_d ~offset1_d
-+ ~offset0_d ~trim7_d ~trim6_d ~trim5_d ~trim4_d ~trim3_d ~trim2_d ~trim1_d ~trim0_d
-+ ~icp4_d ~icp3_d ~icp2_d ~icp1_d ~icp0_d ~band3_d ~band2_d ~band1_d ~band0_d ~hold_d
-+ ~hold_mid_d ~bb_sel_d ~bias_en_d ] [ p5_n p4_n p3_n p2_n p1_n p0_n code6_n code5_n
+* The logic presents each bit inverted and a kit inverter restores it, so every block
+* input is driven by a real gate.
+aout [ p5_nd p4_nd p3_nd p2_nd p1_nd p0_nd code6_nd code5_nd code4_nd code3_nd code2_nd
++ code1_nd code0_nd r0en_nd offset5_nd offset4_nd offset3_nd offset2_nd offset1_nd
++ offset0_nd trim7_nd trim6_nd trim5_nd trim4_nd trim3_nd trim2_nd trim1_nd trim0_nd
++ icp4_nd icp3_nd icp2_nd icp1_nd icp0_nd band3_nd band2_nd band1_nd band0_nd hold_nd
++ hold_mid_nd bb_sel_nd bias_en_nd ] [ p5_n p4_n p3_n p2_n p1_n p0_n code6_n code5_n
 + code4_n code3_n code2_n code1_n code0_n r0en_n offset5_n offset4_n offset3_n offset2_n
 + offset1_n offset0_n trim7_n trim6_n trim5_n trim4_n trim3_n trim2_n trim1_n trim0_n
 + icp4_n icp3_n icp2_n icp1_n icp0_n band3_n band2_n band1_n band0_n hold_n hold_mid_n
