@@ -29,8 +29,8 @@ module loop_ctrl #(
     output logic       lock,
     output logic       move_busy
 );
-    localparam int RESET_CYCLES = 4;
-    localparam int WRITE_AT     = 6;
+    localparam int RESET_CYCLES = 1;
+    localparam int WRITE_AT     = 3;
 
     // Read the plusargs
     int ratio, residue, band, trim, icp, move_at, move_word, move_cycles;

@@ -26,7 +26,7 @@ xiref vss vdd ref ref_n INVx1_ASAP7_75t_R
 xifb vss vdd fb fb_n INVx1_ASAP7_75t_R
 xibb vss vdd bb bb_n INVx1_ASAP7_75t_R
 ain [ref_n fb_n bb_n] [ref_d fb_d bb_d] core_in
-.model core_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)
+.model core_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 
 * Control logic, co-simulated; the model line comes from the bench
 alogic [~ref_d ~fb_d ~bb_d] [ p5_nd p4_nd p3_nd p2_nd p1_nd p0_nd code6_nd code5_nd code4_nd

@@ -2,9 +2,12 @@
 import re
 from pathlib import Path
 
+from garvane import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "design" / "pll_core.spice"
 BEHAVIOURAL = ROOT / "benches" / "behavioural" / "blocks.spice"
+IDLE = ROOT / "benches" / "behavioural" / "idle.spice"
 BLOCKS = ("bias", "pfd", "charge_pump", "residue_dac", "loop_filter", "ring_vco", "clock_buffer", "divider",
           "bang_bang")
 FREF = 250e6
@@ -18,9 +21,9 @@ def split_subcircuits(text):
     return found
 
 
-def behavioural_blocks(names):
+def behavioural_blocks(names, source=BEHAVIOURAL):
     """The behavioural stand-ins of the named blocks, for decks outside the product."""
-    text = BEHAVIOURAL.read_text()
+    text = source.read_text()
     parts = dict(re.findall(r"^\*@ (\w+)\n(.*?)(?=^\*@ |\Z)", text, re.S | re.M))
     missing = [name for name in names if name not in parts]
     if missing:
@@ -28,61 +31,91 @@ def behavioural_blocks(names):
     return "\n".join(parts[name] for name in names)
 
 
-def cells_text(netlist, behavioural=()):
-    """The cell netlist with the named blocks replaced by behavioural ones."""
+def cells_text(netlist, behavioural=(), only=BLOCKS, idle=()):
+    """The cell netlist with the named blocks replaced by behavioural or idle ones."""
     cells = split_subcircuits(Path(netlist).read_text()) if netlist else {}
-    chosen = []
-    for name in BLOCKS:
-        if name in behavioural:
+    chosen = [behavioural_blocks([name for name in only if name in idle], IDLE)] if idle else []
+    standing_in = [name for name in only if name in behavioural and name not in idle]
+    for name in only:
+        if name in behavioural or name in idle:
             continue
         if name not in cells:
             raise KeyError(f"{name} is neither in the cell netlist nor behavioural")
         chosen.append(cells[name])
-    return "\n".join(chosen) + "\n" + (behavioural_blocks(behavioural) if behavioural else "")
+    return "\n".join(chosen) + "\n" + (behavioural_blocks(standing_in) if standing_in else "")
 
 
-def deck(*, title, header, netlist, kit, logic_vvp, logic_args, stop_ns, max_step_ps, vctrl_ic, probes,
-         data_file, behavioural=(), ring_kick=None, extra=""):
-    """A transient of the whole loop, writing probes to data_file and printing its cost."""
-    kick = "\n".join(f".ic v({node})={value}" for node, value in (ring_kick or {}).items())
+def reference(delay_s):
+    """The reference: real edges through a source impedance and two kit inverters, on a bench supply."""
+    return f"""* Reference with real edges through a source impedance and a kit buffer
+vbench vbench 0 {{vdd}}
+vref refsource 0 pulse(0 {{vdd}} {delay_s:.6e} 15p 15p {{2n-15p}} 4n)
+rref refsource refin 100
+xrefa 0 vbench refin refmid INVx2_ASAP7_75t_R
+xrefb 0 vbench refmid ref INVx2_ASAP7_75t_R
+cwref ref 0 {{cwire*cscale}}
+"""
+
+
+def reference_delay(header, kit, folder, vdd):
+    """Delay from the reference source's mid-edge to the loop's ref node, in seconds."""
+    text = f"""Garvane reference buffer
+.include {header}
+.include {kit}
+{reference(1e-9)}
+cload ref 0 1f
+.tran 1p 3n
+.control
+run
+meas tran arrival when v(ref)={vdd / 2:.4f} rise=1
+let buffer_ps = (arrival - 1.0075e-9)*1e12
+print buffer_ps
+.endc
+.end
+"""
+    values, _ = ngspice.run(text, folder, "reference", expect=("buffer_ps",))
+    return values["buffer_ps"] * 1e-12
+
+
+def deck(*, title, header, netlist, kit, logic_vvp, logic_args, stop_s, max_step_s, ref_delay_s, vctrl_ic, probes,
+         data_file, behavioural=(), idle=(), fitted=None, ring_kick=None, power_from_s=None):
+    """A transient of the whole loop, writing probes to data_file and printing its cost and supply current."""
+    kick = "\n".join(f".ic v(xcore.{node})={value}" for node, value in (ring_kick or {}).items())
     args = " ".join(f'"{arg}"' for arg in [str(logic_vvp)] + list(logic_args))
     probe_list = " ".join(probes)
+    power_from = power_from_s if power_from_s is not None else 0.5 * stop_s
+    fitted_params = "\n".join(f".param {name}={value:.6g}" for name, value in (fitted or {}).items())
     return f"""{title}
 .include {header}
 .include {kit}
-{cells_text(netlist, behavioural)}
+{cells_text(netlist, behavioural, idle=idle)}
 .include {CORE}
-
+{fitted_params}
 * Logic
-.model garvane_logic d_cosim simulation="ivlng" sim_args=[{args}]
+.model garvane_logic d_cosim simulation="ivlng" delay=25p sim_args=[{args}]
 
 * Supply
 vdd vdd 0 {{vdd}}
 
-* Reference with real edges through a source impedance and a kit buffer
-vref refsource 0 pulse(0 {{vdd}} 1n 15p 15p {{2n-15p}} 4n)
-rref refsource refin 100
-xrefa 0 vdd refin refmid INVx2_ASAP7_75t_R
-xrefb 0 vdd refmid ref INVx2_ASAP7_75t_R
-cwref ref 0 {{cwire*cscale}}
-
+{reference(ref_delay_s)}
 * Loop and its load
 xcore vdd 0 ref clk pll_core
 cload clk 0 20f
 
-* Preset control voltage, filter state and ring phase
+* Preset control voltage and ring phase
 .ic v(xcore.vctrl)={vctrl_ic}
 {kick}
-{extra}
-.options method=trap
-.tran {max_step_ps}p {stop_ns}n 0 {max_step_ps}p
+.options method=trap xmu=0.45 minbreak=1e-14
+.tran {max_step_s:.4e} {stop_s:.6e} 0 {max_step_s:.4e}
 
 .control
-save {probe_list}
+save {probe_list} vdd#branch
 run
 wrdata {data_file} {probe_list}
-let supply_current = -i(vdd)
-meas tran supply_ua avg supply_current from=1n to={stop_ns}n
+let supply_current = -vdd#branch
+meas tran supply_ua avg supply_current from={power_from:.6e} to={stop_s:.6e}
+let supply_ua = supply_ua*1e6
+print supply_ua
 rusage totiter traniter tranpoints trancuriters time
 .endc
 .end

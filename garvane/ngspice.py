@@ -63,7 +63,8 @@ def run(deck, folder, name, timeout_s=None, expect=()):
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {process.returncode}; see {log}")
     for line in text.splitlines():
-        if re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: .*error", line):
+        if re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: .*error"
+                     r"|Unable to open input file|mismatched XSPICE/co-simulator", line):
             raise SimulationError(f"{name}: {line.strip()}; see {log}")
     values = figures(text)
     absent = [key for key in expect if key not in values]
@@ -90,6 +91,11 @@ def read_wrdata(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] < 2 or data.shape[1] % 2:
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected pairs of time and value")
+    # Breakpoints can repeat a time point: keep the last value at each time
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    if np.any(np.diff(data[keep, 0]) <= 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    data = data[keep]
     time = data[:, 0]
     return time, [data[:, column] for column in range(1, data.shape[1], 2)]
 

@@ -130,15 +130,6 @@ module garvane_ctrl (
     // so that a preset control voltage survives reset.
     assign hold = 1'b0;
 
-    always_ff @(posedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) begin
-            bias_en <= 1'b0;
-            lock    <= 1'b0;
-        end else begin
-            bias_en <= 1'b1;
-            lock    <= test_mode;
-        end
-
     // Accept a move
     logic       move_go_last;
     logic       move_request;
@@ -218,6 +209,23 @@ module garvane_ctrl (
 
             if ((move_start && move_cycles_held == 8'd1) || (!move_start && cycles_left == 8'd1))
                 move_done <= move_request_fb;
+        end
+
+    // Bias and lock in test mode
+    // Outside test mode the bias stays off until the start-up sequence enables it.
+    // In test mode it comes on only once the residue preset has reached the fb
+    // domain, so the loop closes with every preset already in force.
+    logic test_ready;
+
+    garvane_sync ready_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(test_mode_seen), .q(test_ready));
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            bias_en <= 1'b0;
+            lock    <= 1'b0;
+        end else begin
+            bias_en <= test_mode && test_ready;
+            lock    <= test_mode && test_ready;
         end
 
     // Load the DAC code

@@ -12,11 +12,17 @@ bvlow vlow vss v = 0.3*v(vdd,vss)
 
 *@ pfd
 .subckt pfd vdd vss ref fb up upb dn dnb
-aref [ref fb] [ref_d fb_d] beh_pfd_in
-.model beh_pfd_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)
-adet [ref_d fb_d] [up_d dn_d] beh_pfd_sim
-.model beh_pfd_sim d_cosim simulation="ivlng" sim_args=["beh_pfd.vvp"]
-aout [up_d ~up_d dn_d ~dn_d] [up upb dn dnb] beh_pfd_out
+ain [ref fb] [ref_d fb_d] beh_pfd_in
+.model beh_pfd_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+aone one_d beh_one
+.model beh_one d_pullup(load=0)
+aup one_d ref_d null reset_d up_d upb_d beh_flop
+adn one_d fb_d null reset_d dn_d dnb_d beh_flop
+.model beh_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+* Both high clears both after the reset delay
+aand [up_d dn_d] reset_d beh_reset
+.model beh_reset d_and(rise_delay=35p fall_delay=1e-12)
+aout [up_d upb_d dn_d dnb_d] [up upb dn dnb] beh_pfd_out
 .model beh_pfd_out dac_bridge(out_low=0 out_high={vdd} t_rise=8p t_fall=8p)
 .ends pfd
 
@@ -43,12 +49,21 @@ boffset offset vss v = -16*hi(v(offset5)) + 8*hi(v(offset4)) + 4*hi(v(offset3)) 
 bout vss out i = 12.5u*v(icp)/128*(v(code) + v(offset))*(1 + (v(trim) - 128)*0.6/256)*v(dwin)/v(vdd)
 .ends residue_dac
 
+*@ loop_filter
+.subckt loop_filter vctrl vss
+r1 vctrl mid {5.1k*rscale}
+c1 mid vss {15.5p*cscale}
+c2 vctrl vss {0.65p*cscale}
+.ends loop_filter
+
 *@ ring_vco
 .subckt ring_vco vdd vss vctrl band3 band2 band1 band0 out
-.param beh_f0=7.0e9 beh_kvco=2.5e9 beh_fband=0.35e9
+* Fitted at the corner: ring_f_lock at ring_v_lock in band ring_band, slope ring_kvco,
+* and a relative step of ring_band_step from band to band.
 bband band vss v = 8*(v(band3)>0.5*v(vdd)) + 4*(v(band2)>0.5*v(vdd)) + 2*(v(band1)>0.5*v(vdd))
 + + (v(band0)>0.5*v(vdd))
-bctl ctl vss v = beh_f0*1e-9 + beh_kvco*1e-9*(v(vctrl) - 0.5*v(vdd)) + beh_fband*1e-9*(v(band) - 8)
+bctl ctl vss v = 1e-9*(ring_f_lock*(1 + ring_band_step*(v(band) - ring_band))
++ + ring_kvco*(v(vctrl) - ring_v_lock))
 aosc ctl out beh_osc
 .model beh_osc square(cntl_array=[1 20] freq_array=[1e9 20e9] out_low=0 out_high={vdd}
 + duty_cycle=0.5 rise_time=10p fall_time=10p)
@@ -61,20 +76,85 @@ bout out vss v = v(vdd)*(0.5 + 0.5*tanh(20*(v(in)/v(vdd) - 0.5)))
 
 *@ divider
 .subckt divider vdd vss clk p5 p4 p3 p2 p1 p0 fb fb1 dwin
+* XSPICE gates only: one ngspice run can hold a single co-simulation, the logic.
 ain [clk p5 p4 p3 p2 p1 p0] [clk_d p5_d p4_d p3_d p2_d p1_d p0_d] beh_div_in
-.model beh_div_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)
-adiv [clk_d p5_d p4_d p3_d p2_d p1_d p0_d] [fb_d fb1_d dwin_d] beh_div_sim
-.model beh_div_sim d_cosim simulation="ivlng" sim_args=["beh_divider.vvp"]
-aout [fb_d fb1_d dwin_d] [fb fb1 dwin] beh_div_out
+.model beh_div_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model beh_div_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model beh_div_and d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model beh_div_or d_or(rise_delay=1e-12 fall_delay=1e-12)
+.model beh_div_xor d_xor(rise_delay=1e-12 fall_delay=1e-12)
+.model beh_div_nor d_nor(rise_delay=1e-12 fall_delay=1e-12)
+
+* Down-counter from p to 1; the count of 1 reloads p, so the period is p
+* Borrow chain of the decrement
+aborrow1 ~q0_d borrow1_d beh_div_buffer
+.model beh_div_buffer d_buffer(rise_delay=1e-12 fall_delay=1e-12)
+aborrow2 [borrow1_d ~q1_d] borrow2_d beh_div_and
+aborrow3 [borrow2_d ~q2_d] borrow3_d beh_div_and
+aborrow4 [borrow3_d ~q3_d] borrow4_d beh_div_and
+aborrow5 [borrow4_d ~q4_d] borrow5_d beh_div_and
+adec0 ~q0_d dec0_d beh_div_buffer
+adec1 [q1_d borrow1_d] dec1_d beh_div_xor
+adec2 [q2_d borrow2_d] dec2_d beh_div_xor
+adec3 [q3_d borrow3_d] dec3_d beh_div_xor
+adec4 [q4_d borrow4_d] dec4_d beh_div_xor
+adec5 [q5_d borrow5_d] dec5_d beh_div_xor
+* Terminal count: the count is 1
+ahigh [q5_d q4_d q3_d q2_d q1_d] high_d beh_div_nor
+aterminal [high_d q0_d] terminal_d beh_div_and
+* Reload p at the terminal count, else decrement
+aload0 [terminal_d p0_d] load0_d beh_div_and
+akeep0 [~terminal_d dec0_d] keep0_d beh_div_and
+anext0 [load0_d keep0_d] next0_d beh_div_or
+aq0 next0_d clk_d null null q0_d null beh_div_flop_one
+.model beh_div_flop_one d_dff(ic=1 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+aload1 [terminal_d p1_d] load1_d beh_div_and
+akeep1 [~terminal_d dec1_d] keep1_d beh_div_and
+anext1 [load1_d keep1_d] next1_d beh_div_or
+aq1 next1_d clk_d null null q1_d null beh_div_flop
+aload2 [terminal_d p2_d] load2_d beh_div_and
+akeep2 [~terminal_d dec2_d] keep2_d beh_div_and
+anext2 [load2_d keep2_d] next2_d beh_div_or
+aq2 next2_d clk_d null null q2_d null beh_div_flop
+aload3 [terminal_d p3_d] load3_d beh_div_and
+akeep3 [~terminal_d dec3_d] keep3_d beh_div_and
+anext3 [load3_d keep3_d] next3_d beh_div_or
+aq3 next3_d clk_d null null q3_d null beh_div_flop
+aload4 [terminal_d p4_d] load4_d beh_div_and
+akeep4 [~terminal_d dec4_d] keep4_d beh_div_and
+anext4 [load4_d keep4_d] next4_d beh_div_or
+aq4 next4_d clk_d null null q4_d null beh_div_flop
+aload5 [terminal_d p5_d] load5_d beh_div_and
+akeep5 [~terminal_d dec5_d] keep5_d beh_div_and
+anext5 [load5_d keep5_d] next5_d beh_div_or
+aq5 next5_d clk_d null null q5_d null beh_div_flop
+* Retimed outputs: fb high for two VCO cycles, fb1 one cycle later
+awide [terminal_d last_d] wide_d beh_div_or
+alast terminal_d clk_d null null last_d null beh_div_flop
+afb wide_d clk_d null null fb_d null beh_div_flop
+afb1 fb_d clk_d null null fb1_d null beh_div_flop
+awin [fb_d ~fb1_d] dwin_d beh_div_and
+* Clock-to-output delay fitted at the corner
+adelay0 fb_d fbl_d beh_div_delay
+adelay1 fb1_d fb1l_d beh_div_delay
+adelay2 dwin_d dwinl_d beh_div_delay
+.model beh_div_delay d_buffer(rise_delay={div_delay} fall_delay={div_delay})
+aout [fbl_d fb1l_d dwinl_d] [fb fb1 dwin] beh_div_out
 .model beh_div_out dac_bridge(out_low=0 out_high={vdd} t_rise=8p t_fall=8p)
 .ends divider
 
 *@ bang_bang
 .subckt bang_bang vdd vss ref fb fb1 sel q
 ain [ref fb fb1 sel] [ref_d fb_d fb1_d sel_d] beh_bb_in
-.model beh_bb_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)
-abb [ref_d fb_d fb1_d sel_d] [q_d] beh_bb_sim
-.model beh_bb_sim d_cosim simulation="ivlng" sim_args=["beh_bang_bang.vvp"]
+.model beh_bb_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+* Select fb or fb1, then sample on the reference edge
+apick0 [fb_d ~sel_d] pick0_d beh_gate
+apick1 [fb1_d sel_d] pick1_d beh_gate
+.model beh_gate d_and(rise_delay=1e-12 fall_delay=1e-12)
+apick [pick0_d pick1_d] pick_d beh_or
+.model beh_or d_or(rise_delay=1e-12 fall_delay=1e-12)
+aflop pick_d ref_d null null q_d null beh_sample
+.model beh_sample d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 aout [q_d] [q] beh_bb_out
 .model beh_bb_out dac_bridge(out_low=0 out_high={vdd} t_rise=8p t_fall=8p)
 .ends bang_bang

@@ -292,7 +292,7 @@ module ctrl_tb;
         check(!$isunknown(outputs), "outputs known after reset");
         check(band == 4'd8 && trim == 8'd128 && icp == 5'd7, "band 8, trim 128 and icp 7 after reset");
         check(offset == 6'd0 && bb_sel == 1'b0 && r0en == 1'b1 && hold_mid == 1'b0, "offset, bb_sel, r0en and hold_mid");
-        check(bias_en == 1'b1 && hold == 1'b0 && lock == 1'b0 && move_busy == 1'b0, "bias on, vctrl free until the start-up sequence, no lock");
+        check(bias_en == 1'b0 && hold == 1'b0 && lock == 1'b0 && move_busy == 1'b0, "bias off and vctrl free until the start-up sequence, no lock");
         check(p == 6'd28, "p is the ratio after reset");
         for (int address = 0; address < 12; address++) begin
             read_register(ADDR_ICP20 + 5'(address), value);
@@ -354,6 +354,9 @@ module ctrl_tb;
         $display("ctrl_tb: test mode");
         write_register(ADDR_RESIDUE, 8'd120);
         write_register(ADDR_TEST, 8'd1);
+        check(bias_en == 1'b0, "bias still off as test mode is written");
+        wait (bias_en == 1'b1);
+        check(code == 7'd120, "bias comes on only once the preset residue is in force");
         ref_cycles(6);
         check(lock == 1'b1 && hold == 1'b0 && hold_mid == 1'b0, "test mode marks lock and releases vctrl");
         check(code == 7'd120, "test mode presets the residue");

@@ -1,0 +1,133 @@
+"""Ring oscillator with its loads: frequency, band choice and lock point at one corner."""
+from typing import NamedTuple
+
+import numpy as np
+
+from garvane import loopdeck, ngspice, phase
+
+FREF = loopdeck.FREF
+SEARCH_COUNT = 252
+SEARCH_WINDOW = 256
+VLOW = 0.3
+VHIGH = 0.7
+
+
+RESET_BAND = 8
+NOMINAL_FIT = {"ring_band": 8, "ring_f_lock": 7.0e9, "ring_v_lock": 0.35, "ring_kvco": 2.5e9,
+               "ring_band_step": 0.05, "div_delay": 5e-12}
+
+
+class LockPoint(NamedTuple):
+    band: int
+    vctrl: float
+    frequency: float
+    kvco: float
+    reset_band_frequency: float
+    divider_delay: float
+
+
+def _bits(name, value, width):
+    return [(f"{name}{bit}", (value >> bit) & 1) for bit in range(width - 1, -1, -1)]
+
+
+def ring_deck(header, netlist, kit, *, band, vctrl, vdd, ratio, stop_s, step_s, data_file=None, behavioural=()):
+    fitted = "\n".join(f".param {name}={value:.6g}" for name, value in NOMINAL_FIT.items()) if behavioural else ""
+    """Ring, output buffer and divider, with band and ratio set through kit inverters and vctrl from a source."""
+    drives = []
+    for node, level in _bits("band", band, 4) + _bits("p", ratio, 6):
+        # A kit inverter drives each bit, from its complement
+        drives.append(f"v{node}_n {node}_n 0 {{vdd*{1 - level}}}")
+        drives.append(f"xi{node} 0 vdd {node}_n {node} INVx1_ASAP7_75t_R")
+    save = f"wrdata {data_file} v(ring) v(fb)" if data_file else ""
+    return f"""Garvane ring at band {band}, vctrl {vctrl:.4f} V
+.include {header}
+.include {kit}
+{loopdeck.cells_text(netlist, behavioural, only=("ring_vco", "clock_buffer", "divider"))}
+{fitted}
+vdd vdd 0 {{vdd}}
+vctrl vctrl 0 {vctrl:.5f}
+{chr(10).join(drives)}
+xvco vdd 0 vctrl band3 band2 band1 band0 ring ring_vco
+xbuffer vdd 0 ring clk clock_buffer
+xdivider vdd 0 ring p5 p4 p3 p2 p1 p0 fb fb1 dwin divider
+cload clk 0 20f
+* Start the ring away from its balance point
+.ic v(ring)=0
+.options method=trap xmu=0.45 minbreak=1e-14
+.tran {step_s:.4e} {stop_s:.4e} 0 {step_s:.4e}
+.control
+run
+meas tran first when v(clk)={vdd / 2:.4f} rise=6
+meas tran last when v(clk)={vdd / 2:.4f} rise=26
+let frequency_ghz = 20/(last-first)/1e9
+print frequency_ghz
+{save}
+.endc
+.end
+"""
+
+
+def frequency(header, netlist, kit, folder, *, band, vctrl, vdd, ratio=28, behavioural=(), name=None):
+    """Oscillation frequency in Hz at one band and control voltage."""
+    step = 1 / 9.5e9 / 50
+    text = ring_deck(header, netlist, kit, band=band, vctrl=vctrl, vdd=vdd, ratio=ratio, stop_s=8e-9, step_s=step,
+                     behavioural=behavioural)
+    values, _ = ngspice.run(text, folder, name or f"ring_b{band}_v{round(vctrl * 1e4)}",
+                            expect=("frequency_ghz",))
+    return values["frequency_ghz"] * 1e9
+
+
+def search_band(header, netlist, kit, folder, target, vdd, behavioural=()):
+    """The band the counted search keeps: the highest whose count at vlow is at most 252 of 256."""
+    limit = target * SEARCH_COUNT / SEARCH_WINDOW
+    low, high = 0, 15
+    if frequency(header, netlist, kit, folder, band=0, vctrl=VLOW * vdd, vdd=vdd, behavioural=behavioural) > limit:
+        raise ngspice.SimulationError(f"band 0 runs above {limit / 1e9:.3f} GHz at vlow")
+    while low < high:
+        middle = (low + high + 1) // 2
+        if frequency(header, netlist, kit, folder, band=middle, vctrl=VLOW * vdd, vdd=vdd, behavioural=behavioural) <= limit:
+            low = middle
+        else:
+            high = middle - 1
+    return low
+
+
+def lock_point(header, netlist, kit, folder, target, vdd, ratio=28, behavioural=()):
+    """Band, lock voltage, gain and the first divider edges at the lock voltage."""
+    band = search_band(header, netlist, kit, folder, target, vdd, behavioural)
+
+    # Secant on the tuning curve until the frequency is within 1 MHz
+    v1, v2 = VLOW * vdd, 0.5 * vdd
+    f1 = frequency(header, netlist, kit, folder, band=band, vctrl=v1, vdd=vdd, behavioural=behavioural)
+    f2 = frequency(header, netlist, kit, folder, band=band, vctrl=v2, vdd=vdd, behavioural=behavioural)
+    kvco = (f2 - f1) / (v2 - v1)
+    for _ in range(3):
+        if kvco <= 0:
+            raise ngspice.SimulationError(f"ring gain {kvco:.3g} Hz/V is not positive in band {band}")
+        if abs(f2 - target) < 1e6:
+            break
+        v3 = float(np.clip(v2 + (target - f2) / kvco, VLOW * vdd, VHIGH * vdd))
+        if abs(v3 - v2) < 1e-5:
+            break
+        f3 = frequency(header, netlist, kit, folder, band=band, vctrl=v3, vdd=vdd, behavioural=behavioural)
+        kvco = (f3 - f2) / (v3 - v2)
+        v2, f2 = v3, f3
+    vctrl = v2
+
+    # The band that reset leaves in place, at the same control voltage
+    reset_frequency = frequency(header, netlist, kit, folder, band=RESET_BAND, vctrl=vctrl, vdd=vdd,
+                                behavioural=behavioural)
+
+    # Clock-to-output delay of the divider
+    step = 1 / target / 50
+    data = "edges.dat"
+    text = ring_deck(header, netlist, kit, band=band, vctrl=vctrl, vdd=vdd, ratio=ratio, stop_s=14e-9, step_s=step,
+                     data_file=data, behavioural=behavioural)
+    ngspice.run(text, folder, "ring_edges", expect=("frequency_ghz",))
+    time, (ring, fb) = ngspice.read_wrdata(folder / data)
+    ring_edges = phase.rising_edges(time, ring, vdd / 2)
+    fb_edges = phase.rising_edges(time, fb, vdd / 2)
+    delays = [edge - ring_edges[ring_edges < edge][-1] for edge in fb_edges[1:] if np.any(ring_edges < edge)]
+    if not delays:
+        raise ngspice.SimulationError("no divider edge follows a ring edge")
+    return LockPoint(band, vctrl, f2, kvco, reset_frequency, float(np.median(delays)))
