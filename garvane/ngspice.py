@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
-KIT_CELLS = "$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -106,43 +105,3 @@ def include_lines(header, netlist, extra=()):
     lines += [f".include {path}" for path in extra]
     return "\n".join(lines)
 
-
-def kit_cells(names, path):
-    """Write the named kit standard cells, with their parasitic subcircuits, as ngspice can read them.
-
-    The kit netlists its FinFETs as M devices with a W, while the OSDI model
-    needs an N device and takes its width from nfin, so both are rewritten.
-    """
-    source = Path(os.path.expandvars(KIT_CELLS))
-    if not source.is_file():
-        raise SimulationError(f"{source} is missing")
-
-    # Split the library into subcircuits
-    blocks, current, name = {}, [], None
-    for line in source.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            name, current = words[1], []
-        if name is not None:
-            current.append(line)
-        if words and words[0].lower() == ".ends" and name is not None:
-            blocks[name] = current
-            name = None
-
-    # Keep each cell and its parasitic networks, in library order
-    wanted = []
-    for cell in names:
-        if cell not in blocks:
-            raise SimulationError(f"kit cell {cell} is not in {source}")
-        wanted += [key for key in blocks if key.startswith(f"PM_{cell}%")] + [cell]
-    lines = []
-    for key in dict.fromkeys(wanted):
-        for line in blocks[key]:
-            line = line.split(" $")[0].rstrip()
-            if line.startswith("M"):
-                line = "N" + " ".join(word for word in line.split() if not word.upper().startswith("W="))
-            if line.strip() not in ("", "+"):
-                lines.append(line)
-    path = Path(path)
-    path.write_text("* kit standard cells\n" + "\n".join(lines) + "\n")
-    return path

@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=resistor
-format="@name @pinlist \{@value*rscale\}"
+format="@name @pinlist \{@value\\\\*rscale\}"
 template="name=R1 value=1k"
 }
 V {}

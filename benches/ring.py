@@ -1,0 +1,445 @@
+#!/usr/bin/env python3
+"""Ring VCO tuning bench"""
+import argparse
+import csv
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from garvane import kitcells, ngspice, phase  # noqa: E402
+
+BANDS = 16
+POINTS = 9
+VLOW = 0.3
+VHIGH = 0.7
+FREF_GHZ = 0.25
+RATIOS = range(20, 32)
+LOCK_RATIO = 28
+SEARCH_COUNT = 252
+SEARCH_WINDOW = 256
+FMIN_GHZ = 5.0
+FMAX_GHZ = 7.75
+
+INVERTER = "INVx1_ASAP7_75t_R"
+RATIO_CODE = 28
+STEPS_PER_CYCLE = 50
+LOAD_CAP = "20f"
+
+# vctrl carries the loop filter's ripple capacitor, as in the loop, and a 20-ohm source settles each step in 20 ps
+SOURCE_OHMS = 20
+FILTER_CAP = "667f"
+RAMP = 200e-12
+START_CYCLES = 4.0
+SETTLE = 100e-12
+WINDOW_CYCLES = 2.1
+PERIOD_SPREAD = 0.002
+FIRST_GUESS_GHZ = 2.5
+FIRST_FASTEST_GHZ = 7.0
+CELLS = ("ring_vco", "clock_buffer", "divider")
+SWEEP_TRIES = ((STEPS_PER_CYCLE, ""), (100, ""), (150, "reltol=1e-4"))
+WHOLE_TRIES = ((100, ""), (150, ""), (200, "reltol=1e-4"))
+DIVIDER_TOLERANCE_PCT = 0.1
+
+
+def log(message):
+    print(f"ring: {message}", file=sys.stderr, flush=True)
+
+
+# Tuning-curve measurements
+
+def _curves(curves):
+    array = np.asarray(curves, dtype=float)
+    if array.ndim != 2 or array.shape[0] < 2 or array.shape[1] < 2:
+        raise ValueError(f"tuning curves must be bands by points, at least 2 by 2, not {array.shape}")
+    if not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise ValueError("tuning curves hold a frequency that is missing or not positive")
+    return array
+
+
+def window_frequency(edges, start, stop):
+    """Mean frequency of the whole periods between start and stop, from rising-edge times."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be increasing finite times")
+    if not stop > start:
+        raise ValueError(f"window {start} to {stop} is empty")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise ValueError(f"{inside.size} rising edges between {start:.4g} and {stop:.4g} s, at least 2 needed")
+    periods = np.diff(inside)
+    if periods.max() > (1 + PERIOD_SPREAD) * periods.min():
+        raise ValueError(f"periods in the window differ by {100 * (periods.max() / periods.min() - 1):.2f}%")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def band_overlaps(curves):
+    """Overlap of each band with the next, in percent of the frequency at the overlap."""
+    curves = _curves(curves)
+    if np.any(np.diff(curves[:, 0]) <= 0):
+        raise ValueError("bands are out of order: each must start above the one below")
+    top = curves[:-1].max(axis=1)
+    bottom = curves[1:].min(axis=1)
+    return 100 * (top - bottom) / (0.5 * (top + bottom))
+
+
+def searched_band(curves, target):
+    """The highest band whose frequency at vlow is at most the search limit, or None."""
+    curves = _curves(curves)
+    if not target > 0:
+        raise ValueError(f"target frequency must be positive, not {target}")
+    limit = target * SEARCH_COUNT / SEARCH_WINDOW
+    allowed = np.flatnonzero(curves[:, 0] <= limit)
+    return int(allowed[-1]) if allowed.size else None
+
+
+def headroom(curves, target):
+    """Band that the counted search keeps for target, and its tuning above target at vhigh in percent."""
+    curves = _curves(curves)
+    band = searched_band(curves, target)
+    if band is None:
+        raise ValueError(f"no band runs at or below the search limit for {target:.4g}")
+    return band, 100 * (curves[band, -1] / target - 1)
+
+
+def lock_slope(vctrl, curve, target):
+    """Control voltage where curve meets target and the slope there, from the three nearest points."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if vctrl.ndim != 1 or curve.shape != vctrl.shape or vctrl.size < 3:
+        raise ValueError("vctrl and curve must be equal one-dimensional arrays of at least 3 points")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(curve))):
+        raise ValueError("vctrl or curve holds a value that is not finite")
+    if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(curve) <= 0):
+        raise ValueError("vctrl and curve must both increase")
+    if not curve[0] <= target <= curve[-1]:
+        raise ValueError(f"target {target:.4g} is outside the curve, {curve[0]:.4g} to {curve[-1]:.4g}")
+
+    # Locate the crossing, then differentiate a parabola through the nearest three points
+    lock = float(np.interp(target, curve, vctrl))
+    centre = int(np.clip(np.argmin(np.abs(vctrl - lock)), 1, vctrl.size - 2))
+    fit = np.polyfit(vctrl[centre - 1:centre + 2], curve[centre - 1:centre + 2], 2)
+    return lock, float(np.polyval(np.polyder(fit), lock))
+
+
+def slope_spread(vctrl, curve):
+    """Ratio of the steepest to the flattest segment slope of a curve."""
+    slopes = np.diff(np.asarray(curve, dtype=float)) / np.diff(np.asarray(vctrl, dtype=float))
+    if slopes.size == 0 or not np.all(np.isfinite(slopes)) or np.any(slopes <= 0):
+        raise ValueError("curve must rise between every pair of points")
+    return float(slopes.max() / slopes.min())
+
+
+# Sweep of one band
+
+def _schedule(estimate):
+    # Give each control point a settling time and two whole periods at its expected frequency
+    starts, windows, time = [], [], 0.0
+    for index, frequency in enumerate(estimate):
+        period = 1 / (frequency * 1e9)
+        dwell = SETTLE + WINDOW_CYCLES * period + (RAMP + START_CYCLES * period if index == 0 else 0)
+        starts.append(time)
+        windows.append((time + dwell - WINDOW_CYCLES * period, time + dwell))
+        time += dwell
+    return starts, windows, time
+
+
+def divider_clock_load(netlist_text):
+    """The divider's clock input stage and the gates it drives, as a subcircuit divider_clock_load vdd vss clk."""
+    lines, inside, ports = [], False, []
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "divider"]:
+            inside, ports = True, words[2:]
+        elif inside and words and words[0].lower() == ".ends":
+            break
+        elif inside and words and not words[0].startswith("*"):
+            lines.append(words)
+    if len(ports) < 3:
+        raise ValueError("the netlist has no divider subcircuit with vdd, vss and clk first")
+    supply, ground, clock = ports[:3]
+    devices = [words for words in lines if words[0][0] in "Nn"]
+
+    # Keep the devices gated by clk, then those gated by the nets they drive
+    kept, reached = [], {clock}
+    for _ in range(2):
+        level = [words for words in devices if words[2] in reached and words not in kept]
+        if not level:
+            break
+        kept += level
+        reached |= {net for words in level for net in (words[1], words[3])} - {supply, ground}
+    if not kept:
+        raise ValueError("no device of the divider has its gate on clk")
+    capacitors = [words for words in lines if words[0][0] in "Cc" and {words[1], words[2]} & (reached - {clock})]
+
+    # Tie the source and drain of the next level to its body, so only its gates load the copy
+    loads = [[words[0], words[4], words[2], words[4]] + words[4:] for words in devices
+             if words[2] in reached - {clock} and words not in kept]
+    body = [" ".join(words) for words in kept + loads + capacitors]
+    return "\n".join([f".subckt divider_clock_load {supply} {ground} {clock}"] + body + [".ends divider_clock_load"])
+
+
+def deck(header, netlist, kit, band, vdd, estimate, data, options="", fastest=None, levels=None, full=False,
+         steps_per_cycle=STEPS_PER_CYCLE):
+    vctrl = np.linspace(VLOW, VHIGH, POINTS) * vdd if levels is None else np.asarray(levels)
+    starts, windows, stop = _schedule(estimate)
+    step = 1 / ((fastest or max(estimate)) * 1e9) / steps_per_cycle
+
+    # Step the control source at each point with 10 ps edges, rising from 0 with the supply
+    points = [f"0 0 {RAMP:.4g} {vctrl[0]:.5f}"]
+    for start, level in zip(starts[1:], vctrl[1:]):
+        points.append(f"{start:.5g} {points[-1].split()[-1]} {start + 10e-12:.5g} {level:.5f}")
+    points.append(f"{stop:.5g} {vctrl[-1]:.5f}")
+
+    # Load the ring with the whole divider, or with its clock input stage
+    if full:
+        divider = f"""Xdivider vdd 0 ring p5 p4 p3 p2 p1 p0 fb fb1 dwin divider
+Xfb 0 vdd fb fbn {INVERTER}
+Xfb1 0 vdd fb1 fb1n {INVERTER}
+Xdwin 0 vdd dwin dwinn {INVERTER}"""
+    else:
+        divider = f"{divider_clock_load(Path(netlist).read_text())}\nXdivider vdd 0 ring divider_clock_load"
+
+    # Drive band and ratio bits through kit inverters from their complements
+    drives = []
+    groups = [("band", band, 4)] + ([("p", RATIO_CODE, 6)] if full else [])
+    for name, value, width in groups:
+        for bit in range(width):
+            level = (value >> bit) & 1
+            drives.append(f"V{name}{bit}n {name}{bit}n 0 {{vdd*{1 - level}}}")
+            drives.append(f"X{name}{bit} 0 vdd {name}{bit}n {name}{bit} {INVERTER}")
+
+    # Damp trap slightly (xmu 0.45), which removed most step collapses seen at the default 0.5
+    text = f"""Ring VCO tuning, band {band}
+.include {header}
+.include {netlist}
+.include {kit}
+Vdd vdd 0 pwl(0 0 {RAMP:.4g} {{vdd}})
+Vctrl source 0 pwl({' '.join(points)})
+Rsource source vctrl {SOURCE_OHMS}
+Cfilter vctrl 0 {{{FILTER_CAP}*cscale}}
+{chr(10).join(drives)}
+Xvco vdd 0 vctrl band3 band2 band1 band0 ring ring_vco
+Xbuffer vdd 0 ring clk clock_buffer
+Cload clk 0 {LOAD_CAP}
+{divider}
+.options method=trap xmu=0.45 klu {options}
+.tran {step:.4e} {stop:.5e} 0 {step:.4e} uic
+.control
+run
+wrdata {data} v(clk) v(vctrl)
+let steps = length(time)
+print steps
+.endc
+.end
+"""
+    return text, vctrl, windows, step
+
+
+def sweep_band(header, netlist, kit, folder, band, vdd, estimate, fastest=None, levels=None, full=False, name=None,
+               tries=SWEEP_TRIES):
+    """Frequencies at the clock buffer output over the control window in GHz, the step, step count and setting."""
+    base = name or f"band{band}"
+    data = f"{base}.dat"
+
+    # Repeat a run whose time step collapsed with a finer step, still on trap
+    for attempt, (steps_per_cycle, options) in enumerate(tries):
+        run = base + (f"_retry{attempt}" if attempt else "")
+        text, vctrl, windows, step = deck(header, netlist, kit, band, vdd, estimate, data, options, fastest,
+                                          levels, full, steps_per_cycle)
+        try:
+            _, log_text = ngspice.run(text, folder, run)
+            break
+        except ngspice.SimulationError:
+            last = attempt == len(tries) - 1
+            if last or "Timestep too small" not in (Path(folder) / f"{run}.log").read_text(errors="replace"):
+                raise
+            log(f"{base}: the time step collapsed, repeating at T/{tries[attempt + 1][0]}")
+    time, (clk, control) = ngspice.read_wrdata(Path(folder) / data)
+    edges = phase.rising_edges(time, clk, vdd / 2)
+    frequency = np.array([window_frequency(edges, start, stop) for start, stop in windows]) / 1e9
+
+    # Check that vctrl sat at each point through its window
+    for (start, stop), level in zip(windows, vctrl):
+        inside = (time >= start) & (time <= stop)
+        error = abs(np.mean(control[inside]) - level)
+        if error > 2e-3:
+            raise ngspice.SimulationError(f"band {band}: vctrl is {1e3 * error:.1f} mV off {level:.3f} V")
+    steps = ngspice.figures(log_text).get("steps", time.size)
+    return vctrl, frequency, step, steps, (steps_per_cycle, options)
+
+
+def measure_band(header, netlist, kit, folder, band, vdd, estimate, fastest=None):
+    # Rerun with the measured curve when the guess left a step longer than T/50 or a window too short
+    for attempt in range(3):
+        try:
+            vctrl, frequency, step, steps, _ = sweep_band(header, netlist, kit, folder, band, vdd, estimate, fastest)
+        except ValueError as error:
+            if attempt == 2:
+                raise
+            log(f"band {band}: {error}; repeating with a lower frequency guess")
+            estimate = np.asarray(estimate) * 0.8
+            continue
+        if step * frequency.max() * 1e9 <= 1 / STEPS_PER_CYCLE:
+            return vctrl, frequency, steps
+        estimate, fastest = frequency * 1.03, None
+        log(f"band {band}: the step was over T/50, repeating")
+    raise ngspice.SimulationError(f"band {band}: no run met the step and window rules")
+
+
+def divider_check(header, netlist, kit, folder, vdd, band, frequency):
+    """Frequency error of the clock-input copy against the whole divider, in percent, at one point."""
+    levels = np.full(3, 0.5 * vdd)
+    estimate = np.full(3, frequency)
+    whole = sweep_band(header, netlist, kit, folder, band, vdd, estimate, levels=levels, full=True,
+                       name="divider_whole", tries=WHOLE_TRIES)
+
+    # Run the copy with the step and tolerance that the whole divider needed, so that only the load differs
+    copy = sweep_band(header, netlist, kit, folder, band, vdd, estimate, levels=levels, name="divider_copy",
+                      tries=(whole[4],))
+    return 100 * (copy[1][-1] / whole[1][-1] - 1)
+
+
+# Figures, table and plot
+
+def figures(vctrl, curves):
+    overlaps = band_overlaps(curves)
+    found = {"fmin_ghz": curves[0].min(), "fmax_ghz": curves[-1].max(), "overlap_min_pct": overlaps.min()}
+
+    # Apply the counted search at every ratio
+    rows, spreads = [], []
+    for ratio in RATIOS:
+        target = ratio * FREF_GHZ
+        try:
+            band, margin = headroom(curves, target)
+        except ValueError as error:
+            log(f"N = {ratio}: {error}")
+            rows = None
+            break
+        rows.append((ratio, band, margin))
+        spreads.append(slope_spread(vctrl, curves[band]))
+    if rows is not None:
+        found["headroom_min_pct"] = min(margin for _, _, margin in rows)
+        found["slope_spread_max"] = max(spreads)
+        for ratio, band, margin in rows:
+            log(f"N = {ratio}: band {band}, headroom {margin:.1f}%")
+
+    # Report the gain at the lock point of N = 28 and over the other lock points
+    if rows is not None:
+        slopes = {}
+        for ratio, band, _ in rows:
+            try:
+                slopes[ratio] = lock_slope(vctrl, curves[band], ratio * FREF_GHZ)[1]
+            except ValueError as error:
+                log(f"N = {ratio}: {error}")
+        band = dict((ratio, band) for ratio, band, _ in rows)[LOCK_RATIO]
+        found["band_n28"] = band
+        found["f_vlow_n28_ghz"] = curves[band, 0]
+        if LOCK_RATIO in slopes:
+            found["kvco_n28_ghz_per_v"] = slopes[LOCK_RATIO]
+        if slopes:
+            found["kvco_min_ghz_per_v"] = min(slopes.values())
+            found["kvco_max_ghz_per_v"] = max(slopes.values())
+    return found
+
+
+def write_table(path, vctrl, curves, vdd):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["band", "vctrl_v", "vctrl_of_vdd", "frequency_ghz"])
+        for band, curve in enumerate(curves):
+            for level, frequency in zip(vctrl, curve):
+                writer.writerow([band, f"{level:.5f}", f"{level / vdd:.3f}", f"{frequency:.5f}"])
+
+
+def plot(path, vctrl, curves, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    colours = pyplot.cm.viridis(np.linspace(0, 0.95, len(curves)))
+    for band, (curve, colour) in enumerate(zip(curves, colours)):
+        axes.plot(vctrl, curve, color=colour, marker=".", markersize=3, linewidth=1)
+        axes.annotate(str(band), (vctrl[-1], curve[-1]), fontsize=6, xytext=(3, -2), textcoords="offset points")
+    for limit in (FMIN_GHZ, FMAX_GHZ):
+        axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency at the clock buffer (GHz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", type=Path, help="also write the tuning plot to this path")
+    arguments = parser.parse_args()
+
+    header, netlist, folder = ngspice.corner()
+    vdd = ngspice.corner_value("vdd")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    text = netlist.read_text()
+    missing = [cell for cell in CELLS if f".subckt {cell} " not in text]
+    if missing:
+        raise ngspice.SimulationError(f"the netlist has no {', '.join(missing)}")
+    kit = folder / "kit_cells.spice"
+    kit.write_text(kitcells.extract([INVERTER]))
+
+    # Sweep every band, guessing each from the one below
+    began = clock.time()
+    curves, steps = [], 0
+    estimate, fastest = np.full(POINTS, FIRST_GUESS_GHZ), FIRST_FASTEST_GHZ
+    for band in range(BANDS):
+        started = clock.time()
+        vctrl, frequency, count = measure_band(header, netlist, kit, folder, band, vdd, estimate, fastest)
+        fastest = None
+        curves.append(frequency)
+        steps += count
+        log(f"band {band}: {frequency[0]:.3f} to {frequency[-1]:.3f} GHz, {clock.time() - started:.1f} s")
+        ratio = frequency / curves[-2] if band > 0 else np.full(POINTS, 1.05)
+        estimate = frequency * np.clip(ratio, 1.02, 1.15) * 1.03
+    curves = np.array(curves)
+    elapsed = clock.time() - began
+
+    # Compare the clock-input copy with the whole divider at mid-band and mid-window
+    middle = BANDS // 2
+    error = divider_check(header, netlist, kit, folder, vdd, middle, float(np.interp(0.5 * vdd, vctrl, curves[middle])))
+    log(f"divider copy against the whole divider: {error:+.3f}% at band {middle}, vctrl = vdd/2")
+
+    # Write the table and plot beside the run
+    found = figures(vctrl, curves)
+    write_table(folder / "ring_tuning.csv", vctrl, curves, vdd)
+    title = f"Ring VCO tuning, schematic, corner {corner or 'unknown'}"
+    plot(folder / "ring_tuning.png", vctrl, curves, title)
+    if arguments.plot:
+        arguments.plot.parent.mkdir(parents=True, exist_ok=True)
+        plot(arguments.plot, vctrl, curves, title)
+    log(f"{steps} time steps in {elapsed:.0f} s, {1e3 * elapsed / steps:.2f} ms a step")
+
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    print(f"divider_load_error_pct = {error:.4f}")
+    print(f"sweep_seconds = {elapsed:.1f}")
+    if abs(error) > DIVIDER_TOLERANCE_PCT:
+        log(f"the divider copy is {error:+.3f}% off the whole divider, over {DIVIDER_TOLERANCE_PCT}%")
+        return 1
+    wanted = ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "headroom_min_pct", "kvco_n28_ghz_per_v", "f_vlow_n28_ghz")
+    absent = [name for name in wanted if name not in found]
+    if absent:
+        log(f"no value for {', '.join(absent)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, ValueError) as error:
+        log(f"failed: {error}")
+        sys.exit(1)
