@@ -5,7 +5,7 @@ BLOCKS := bias pfd charge_pump residue_dac loop_filter ring_vco divider clock_bu
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R BUFx2_ASAP7_75t_R
 
-.PHONY: all netlist kit
+.PHONY: all netlist kit check test signoff loop
 
 all: netlist kit rtl
 
@@ -16,6 +16,24 @@ kit: build/kit/asap7_cells.spice
 # Kit cells with the device prefix that ngspice's compiled model needs
 build/kit/asap7_cells.spice: garvane/kitcells.py
 	$(PYTHON) garvane/kitcells.py $@ $(KIT_CELLS)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOOP_RUN := build/signoff/garvane.sim.loop/spec/loop/tt
+
+test: all
+	$(PYTHON) -m pytest -q
+
+# Sign off every configuration, then print what is still open
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+# The typical loop: lock, 16-LSB move, figures and the lock-transient plot
+loop: all
+	signoff sim signoff/garvane.toml loop --corner tt
+	cp $(LOOP_RUN)/lock_transient.png doc/lock_transient.png
 
 include rtl/rules.mk
 

@@ -21,6 +21,25 @@ def split_subcircuits(text):
     return found
 
 
+def internal_nodes(netlist, name, behavioural=()):
+    """Nodes of a block that are not its ports, from the netlist or the behavioural stand-in."""
+    if name in behavioural:
+        text = behavioural_blocks([name])
+    else:
+        text = split_subcircuits(Path(netlist).read_text()).get(name)
+        if text is None:
+            raise KeyError(f"{name} is missing from the cell netlist")
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    header = [line for line in lines if line.lower().startswith(".subckt")][0]
+    ports = set(header.split()[2:])
+    nodes = set()
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "rRcC":
+            nodes.update(words[1:3])
+    return sorted(nodes - ports - {"0", "vss"})
+
+
 def behavioural_blocks(names, source=BEHAVIOURAL):
     """The behavioural stand-ins of the named blocks, for decks outside the product."""
     text = source.read_text()
@@ -48,7 +67,7 @@ def cells_text(netlist, behavioural=(), only=BLOCKS, idle=()):
 def reference(delay_s):
     """The reference: real edges through a source impedance and two kit inverters, on a bench supply."""
     return f"""* Reference with real edges through a source impedance and a kit buffer
-vbench vbench 0 {{vdd}}
+vbench vbench 0 pwl(0 0 200p {{vdd}})
 vref refsource 0 pulse(0 {{vdd}} {delay_s:.6e} 15p 15p {{2n-15p}} 4n)
 rref refsource refin 100
 xrefa 0 vbench refin refmid INVx2_ASAP7_75t_R
@@ -78,9 +97,14 @@ print buffer_ps
 
 
 def deck(*, title, header, netlist, kit, logic_vvp, logic_args, stop_s, max_step_s, ref_delay_s, vctrl_ic, probes,
-         data_file, behavioural=(), idle=(), fitted=None, ring_kick=None, power_from_s=None):
-    """A transient of the whole loop, writing probes to data_file and printing its cost and supply current."""
-    kick = "\n".join(f".ic v(xcore.{node})={value}" for node, value in (ring_kick or {}).items())
+         data_file, behavioural=(), idle=(), fitted=None, power_from_s=None):
+    """A transient of the whole loop, writing probes to data_file and printing its cost and supply current.
+
+    The run starts from the initial conditions, not an operating point: every node
+    but the filter's starts at 0 V, so the ring needs no kick.
+    """
+    filter_nodes = [] if "loop_filter" in idle else internal_nodes(netlist, "loop_filter", behavioural)
+    preset = "\n".join(f".ic v(xcore.xfilter.{node})={vctrl_ic}" for node in filter_nodes)
     args = " ".join(f'"{arg}"' for arg in [str(logic_vvp)] + list(logic_args))
     probe_list = " ".join(probes)
     power_from = power_from_s if power_from_s is not None else 0.5 * stop_s
@@ -94,19 +118,19 @@ def deck(*, title, header, netlist, kit, logic_vvp, logic_args, stop_s, max_step
 * Logic
 .model garvane_logic d_cosim simulation="ivlng" delay=25p sim_args=[{args}]
 
-* Supply
-vdd vdd 0 {{vdd}}
+* Supply, ramped up over 200 ps from the initial conditions
+vdd vdd 0 pwl(0 0 200p {{vdd}})
 
 {reference(ref_delay_s)}
 * Loop and its load
 xcore vdd 0 ref clk pll_core
 cload clk 0 20f
 
-* Preset control voltage and ring phase
+* Preset control voltage on the filter
 .ic v(xcore.vctrl)={vctrl_ic}
-{kick}
-.options method=trap xmu=0.45 minbreak=1e-14
-.tran {max_step_s:.4e} {stop_s:.6e} 0 {max_step_s:.4e}
+{preset}
+.options method=trap xmu=0.45 minbreak=1e-14 klu
+.tran {max_step_s:.4e} {stop_s:.6e} 0 {max_step_s:.4e} uic
 
 .control
 save {probe_list} vdd#branch

@@ -30,8 +30,9 @@ aout [up_d upb_d dn_d dnb_d] [up upb dn dnb] beh_pfd_out
 .subckt charge_pump vdd vss vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid out
 bcode code vss v = 16*(v(icp4)>0.5*v(vdd)) + 8*(v(icp3)>0.5*v(vdd)) + 4*(v(icp2)>0.5*v(vdd))
 + + 2*(v(icp1)>0.5*v(vdd)) + (v(icp0)>0.5*v(vdd))
-bup vss out i = 12.5u*(v(code)+1)*v(up)/v(vdd)
-bdn out vss i = 12.5u*(v(code)+1)*v(dn)/v(vdd)
+* The bias enables the current legs
+bup vss out i = 12.5u*(v(code)+1)*v(up)/v(vdd)*(v(vbn) > 0.1)
+bdn out vss i = 12.5u*(v(code)+1)*v(dn)/v(vdd)*(v(vbn) > 0.1)
 bhold out vss i = 1m*(v(hold)/v(vdd))*v(out,vlow) + 1m*(v(hold_mid)/v(vdd))*v(out,vmid)
 .ends charge_pump
 
@@ -47,6 +48,7 @@ bcode code vss v = 64*hi(v(code6)) + 32*hi(v(code5)) + 16*hi(v(code4)) + 8*hi(v(
 boffset offset vss v = -16*hi(v(offset5)) + 8*hi(v(offset4)) + 4*hi(v(offset3)) + 2*hi(v(offset2))
 + + hi(v(offset1)) + 0.5*hi(v(offset0))
 bout vss out i = 12.5u*v(icp)/128*(v(code) + v(offset))*(1 + (v(trim) - 128)*0.6/256)*v(dwin)/v(vdd)
++ *(v(vbn) > 0.1)
 .ends residue_dac
 
 *@ loop_filter
@@ -83,50 +85,44 @@ ain [clk p5 p4 p3 p2 p1 p0] [clk_d p5_d p4_d p3_d p2_d p1_d p0_d] beh_div_in
 .model beh_div_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model beh_div_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 .model beh_div_xor d_xor(rise_delay=1e-12 fall_delay=1e-12)
-.model beh_div_nor d_nor(rise_delay=1e-12 fall_delay=1e-12)
 
-* Down-counter from p to 1; the count of 1 reloads p, so the period is p
-* Borrow chain of the decrement
-aborrow1 ~q0_d borrow1_d beh_div_buffer
+* Up-counter from 1; it compares with p at every edge, so a p written early in a
+* period governs that period, and the count of p reloads 1
+* Carry chain of the increment
+acarry1 q0_d carry1_d beh_div_buffer
 .model beh_div_buffer d_buffer(rise_delay=1e-12 fall_delay=1e-12)
-aborrow2 [borrow1_d ~q1_d] borrow2_d beh_div_and
-aborrow3 [borrow2_d ~q2_d] borrow3_d beh_div_and
-aborrow4 [borrow3_d ~q3_d] borrow4_d beh_div_and
-aborrow5 [borrow4_d ~q4_d] borrow5_d beh_div_and
-adec0 ~q0_d dec0_d beh_div_buffer
-adec1 [q1_d borrow1_d] dec1_d beh_div_xor
-adec2 [q2_d borrow2_d] dec2_d beh_div_xor
-adec3 [q3_d borrow3_d] dec3_d beh_div_xor
-adec4 [q4_d borrow4_d] dec4_d beh_div_xor
-adec5 [q5_d borrow5_d] dec5_d beh_div_xor
-* Terminal count: the count is 1
-ahigh [q5_d q4_d q3_d q2_d q1_d] high_d beh_div_nor
-aterminal [high_d q0_d] terminal_d beh_div_and
-* Reload p at the terminal count, else decrement
-aload0 [terminal_d p0_d] load0_d beh_div_and
-akeep0 [~terminal_d dec0_d] keep0_d beh_div_and
-anext0 [load0_d keep0_d] next0_d beh_div_or
+acarry2 [carry1_d q1_d] carry2_d beh_div_and
+acarry3 [carry2_d q2_d] carry3_d beh_div_and
+acarry4 [carry3_d q3_d] carry4_d beh_div_and
+acarry5 [carry4_d q4_d] carry5_d beh_div_and
+ainc0 ~q0_d inc0_d beh_div_buffer
+ainc1 [q1_d carry1_d] inc1_d beh_div_xor
+ainc2 [q2_d carry2_d] inc2_d beh_div_xor
+ainc3 [q3_d carry3_d] inc3_d beh_div_xor
+ainc4 [q4_d carry4_d] inc4_d beh_div_xor
+ainc5 [q5_d carry5_d] inc5_d beh_div_xor
+* Terminal count: the count equals p
+asame0 [q0_d p0_d] same0_d beh_div_xnor
+asame1 [q1_d p1_d] same1_d beh_div_xnor
+asame2 [q2_d p2_d] same2_d beh_div_xnor
+asame3 [q3_d p3_d] same3_d beh_div_xnor
+asame4 [q4_d p4_d] same4_d beh_div_xnor
+asame5 [q5_d p5_d] same5_d beh_div_xnor
+.model beh_div_xnor d_xnor(rise_delay=1e-12 fall_delay=1e-12)
+aterminal [same5_d same4_d same3_d same2_d same1_d same0_d] terminal_d beh_div_and
+* Reload 1 at the terminal count, else increment
+anext0 [terminal_d inc0_d] next0_d beh_div_or
 aq0 next0_d clk_d null null q0_d null beh_div_flop_one
 .model beh_div_flop_one d_dff(ic=1 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-aload1 [terminal_d p1_d] load1_d beh_div_and
-akeep1 [~terminal_d dec1_d] keep1_d beh_div_and
-anext1 [load1_d keep1_d] next1_d beh_div_or
+anext1 [~terminal_d inc1_d] next1_d beh_div_and
 aq1 next1_d clk_d null null q1_d null beh_div_flop
-aload2 [terminal_d p2_d] load2_d beh_div_and
-akeep2 [~terminal_d dec2_d] keep2_d beh_div_and
-anext2 [load2_d keep2_d] next2_d beh_div_or
+anext2 [~terminal_d inc2_d] next2_d beh_div_and
 aq2 next2_d clk_d null null q2_d null beh_div_flop
-aload3 [terminal_d p3_d] load3_d beh_div_and
-akeep3 [~terminal_d dec3_d] keep3_d beh_div_and
-anext3 [load3_d keep3_d] next3_d beh_div_or
+anext3 [~terminal_d inc3_d] next3_d beh_div_and
 aq3 next3_d clk_d null null q3_d null beh_div_flop
-aload4 [terminal_d p4_d] load4_d beh_div_and
-akeep4 [~terminal_d dec4_d] keep4_d beh_div_and
-anext4 [load4_d keep4_d] next4_d beh_div_or
+anext4 [~terminal_d inc4_d] next4_d beh_div_and
 aq4 next4_d clk_d null null q4_d null beh_div_flop
-aload5 [terminal_d p5_d] load5_d beh_div_and
-akeep5 [~terminal_d dec5_d] keep5_d beh_div_and
-anext5 [load5_d keep5_d] next5_d beh_div_or
+anext5 [~terminal_d inc5_d] next5_d beh_div_and
 aq5 next5_d clk_d null null q5_d null beh_div_flop
 * Retimed outputs: fb high for two VCO cycles, fb1 one cycle later
 awide [terminal_d last_d] wide_d beh_div_or

@@ -1,0 +1,119 @@
+Design notes
+============
+
+Each entry is a failure met while building the first closed loop, with its
+cause and the fix that went in. Figures are from the schematic unless an
+entry says otherwise.
+
+Ring oscillator
+---------------
+
+Short tuning in the low bands
+  A fixed varactor with plain switched capacitors left the low bands short of
+  tuning, because the 1/C law shrinks the relative tuning as fixed
+  capacitance is added. Each bank unit is now part varactor and part fixed
+  capacitor.
+
+Tuning slope falling 2 to 3:1 over the window
+  With balanced stages the varactor turned on only near the top of the swing.
+  The stages are skewed 4.7:1 (pull-up over pull-down), which brings the
+  in-band slope spread to 1.6 to 1.8. The target of 1.5:1 is still missed and
+  is listed as open.
+
+Singular operating point
+  An idle bank unit's node floated. A 2-fin keeper holds every idle unit at
+  vss.
+
+Band lines bouncing ±45 mV
+  Kit inverters driving the switch gates directly let the band lines follow
+  the ring through the gate capacitance. Each band bit is buffered inside the
+  block.
+
+No junction capacitance
+  The kit cards leave the junction section empty, and BSIM-CMG's defaults give
+  zero area and perimeter, so a 2-fin drain shows 23 aF. With an estimated
+  geometry the ring runs 15 to 24 % slower. The schematics are simulated
+  without junction geometry for now, which is listed as open.
+
+Ring bench starting with vctrl ripple
+  A bare 100 ohm source left ±15 mV of third-harmonic ripple on vctrl. The
+  bench drives vctrl through 20 ohm with a copy of the filter's ripple
+  capacitor.
+
+Charge pump and bias
+--------------------
+
+Hold error of 24 mV at ss and vlow
+  The single-stage follower's slvt input pair sat 80 mV from triode. lvt
+  input pairs, slvt mirrors and a Miller second stage bring the error to
+  about 1 mV.
+
+UP current 17 % low at low common mode
+  The replica amplifier was a diode-loaded pair whose tail collapsed. A
+  complementary amplifier drives pbias, with a 0.4 pF dominant pole.
+
+Mismatch of 15 % at icp 31, ss, top of the window
+  Shared steering switches did not match the replica's drop. Each leg group
+  has its own switch set at 4 fins per unit.
+
+Icp 13 % low
+  The reference device was twice the length of the legs, which also carry a
+  rail switch. The master copy is now a leg, rail switch included.
+
+Mismatch of 3.7 % at icp 0 and 105 C
+  Leakage through lvt rail switches. They are rvt.
+
+Hold droop of 44 mV
+  An 8-fin hold gate carried C1's charging current. It is 64 fins.
+
+Pump drawing 59 uA with the bias off
+  Gate leakage held nbias up. A detector pulls nbias low while vbn is low.
+
+Control logic
+-------------
+
+Preset control voltage lost after reset
+  The first cut held vctrl at vlow whenever test mode was off, so the loop
+  run's preset was pulled away during the register writes. hold now stays low
+  until the start-up sequence drives it.
+
+Loop closing on the wrong residue
+  The bias came on at reset release, so the pump and DAC ran with code 0 for
+  the cycles before the RESIDUE preset reached the fb domain. Outside the
+  start-up sequence the bias now stays off, and in test mode it comes on only
+  once the preset residue is in force.
+
+Loop decks
+----------
+
+Kit cells refused by ngspice
+  The kit's netlist names its FinFETs M with a width, and ngspice's compiled
+  model needs N devices. The build converts the cells it uses
+  (``garvane/kitcells.py``).
+
+One co-simulation a run
+  Icarus's runtime can start once in a process, so a second d_cosim instance
+  stops with "This VVP simulation has already run". Icarus and Verilator
+  instances together crash ngspice. The behavioural stand-ins use XSPICE gates
+  only, and the control logic is the one co-simulation.
+
+Divider stand-in one period late
+  The first behavioural divider reloaded p at the start of its period, so a
+  carry stretched the period after the one the DAC code expected. The first
+  window of a move then carried 8 LSB against a detector lead of 128 LSB,
+  vctrl dipped by 11 mV and the output stepped 7 LSB backwards. This is the
+  fault of design-review finding 5 seen from the divider's side. The stand-in
+  now counts up and compares with p at every edge.
+
+Time step collapsing
+  Transient runs stopped with "Timestep too small" at random times. Three
+  causes were found: trapezoidal ringing on the kit cells' extracted RC
+  networks (``xmu=0.45`` damps it), breakpoints of the behavioural oscillator
+  and the bridges landing almost together (``minbreak=1e-14`` merges them),
+  and an operating point that does not converge with the whole transistor
+  deck (the runs start from initial conditions with ``uic``).
+
+KLU and initial conditions
+  KLU, which halves the cost of a step, cannot take ``.ic`` on a node that only
+  an XSPICE output drives. The runs no longer set the ring's node, because a
+  start from initial conditions kicks the ring by itself.
