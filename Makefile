@@ -5,7 +5,7 @@ BLOCKS := bias pfd charge_pump residue_dac loop_filter ring_vco divider clock_bu
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R BUFx2_ASAP7_75t_R
 
-.PHONY: all netlist kit check test signoff loop
+.PHONY: all netlist kit check test signoff loop loop-transistors
 
 all: netlist kit rtl
 
@@ -34,6 +34,10 @@ check: test signoff
 loop: all
 	signoff sim signoff/garvane.toml loop --corner tt
 	cp $(LOOP_RUN)/lock_transient.png doc/lock_transient.png
+
+# Ten cycles on transistors alone from lock, and the 16-LSB move on transistors, typical
+loop-transistors: all
+	signoff sim signoff/garvane.toml loop_transistors --corner tt
 
 include rtl/rules.mk
 

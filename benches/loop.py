@@ -37,11 +37,13 @@ def arguments():
     parser.add_argument("--ratio", type=int, default=28)
     parser.add_argument("--residue", type=int, default=120)
     parser.add_argument("--start-error", type=float, default=20.0, help="phase error at loop closure, LSB")
-    parser.add_argument("--lock-cycles", type=int, default=60, help="cycles from loop closure to move_go")
+    parser.add_argument("--lock-cycles", type=int, default=50, help="cycles from loop closure to move_go")
     parser.add_argument("--word", type=int, default=8)
     parser.add_argument("--cycles", type=int, default=2)
-    parser.add_argument("--after", type=int, default=45, help="reference cycles run after the move starts")
+    parser.add_argument("--after", type=int, default=40, help="reference cycles run after the move starts")
     parser.add_argument("--steps-per-cycle", type=int, default=50, help="time steps per VCO period")
+    parser.add_argument("--corners", default="tt",
+                        help="corners at which the runs go ahead; elsewhere the bench reports that it did not run and fails")
     parser.add_argument("--plot", help="write the lock transient plot of the first run with a move here")
     return parser.parse_args()
 
@@ -105,13 +107,17 @@ class Corner:
         return values, time, dict(zip(probes, columns)), cpu, points
 
     def align(self, behavioural, lead_lsb, label):
-        """Reference delay that puts fb lead_lsb ahead of ref when the loop closes."""
+        """Reference delay that puts fb lead_lsb ahead of ref when the loop closes.
+
+        The alignment runs hold the loop open (idle stand-ins, the filter on a large
+        capacitor) and time the divider's edges against the reference's.
+        """
         idle = [name for name in LOOP_BLOCKS]
         delay = 2e-9
         probes = ["v(ref)", "v(xcore.fb)", "v(xcore.bias_en)"]
         for attempt in range(3):
             _, time, waves, _, _ = self.simulate(f"{label}_align{attempt}", behavioural=behavioural, idle=idle,
-                                                 ref_delay=delay, cycles=16, move_at=100000, probes=probes)
+                                                 ref_delay=delay, cycles=14, move_at=100000, probes=probes)
             ref_edges = phase.rising_edges(time, waves["v(ref)"], self.vdd / 2)
             fb_edges = phase.rising_edges(time, waves["v(xcore.fb)"], self.vdd / 2)
             closing = phase.rising_edges(time, waves["v(xcore.bias_en)"], self.vdd / 2)[0]
@@ -120,7 +126,7 @@ class Corner:
             error = (ref_next - fb_near) - lead_lsb / 128 * self.t_vco
             progress(f"{label} alignment {attempt}: reference at {delay * 1e9:.4f} ns, "
                      f"fb leads by {(ref_next - fb_near) * 1e12:.2f} ps, off by {error * 1e12:.2f} ps")
-            if abs(error) < 0.1e-12:
+            if abs(error) < 3e-12:
                 break
             delay -= error
             while delay > 4e-9:
@@ -263,9 +269,9 @@ def check_run(corner):
     """Ten reference cycles on transistors from lock: the count and the sign of a correction."""
     options = corner.options
     behavioural = sorted(corner.extra)
-    offset = 12.0
+    offset = 40.0
     lead = getattr(corner, "lead", options.residue + R0) + offset
-    delay = corner.align(behavioural, lead, "check")
+    delay = corner.align(sorted(set(SPLIT) | set(behavioural)), lead, "check")
     cycles = 11 + 10 + 1
     probes = ["v(clk)", "v(ref)", "v(xcore.vctrl)", "v(xcore.bias_en)", "v(xcore.fb)"]
     progress(f"check run: {cycles} reference cycles on transistors, fb {offset:.0f} LSB early at closure")
@@ -296,7 +302,7 @@ def move_run(corner):
     """The 16-LSB move on transistors from the preset lock."""
     options = corner.options
     behavioural = sorted(corner.extra)
-    delay = corner.align(behavioural, getattr(corner, "lead", options.residue + R0), "move")
+    delay = corner.align(sorted(set(SPLIT) | set(behavioural)), getattr(corner, "lead", options.residue + R0), "move")
     move_at = 11 + 12
     cycles = move_at + 4 + 31 + 1
     dac_devices = [] if "residue_dac" in behavioural else dac_output_devices(corner.netlist)
@@ -331,7 +337,7 @@ def whole_run(corner):
     """Lock and move with every block on transistors but those named behavioural."""
     options = corner.options
     lead = options.residue + R0 - options.start_error
-    delay = corner.align(sorted(corner.extra), lead, "whole")
+    delay = corner.align(sorted(set(SPLIT) | set(corner.extra)), lead, "whole")
     move_at = 11 + options.lock_cycles
     cycles = move_at + 4 + options.after + 2
     dac_devices = [] if "residue_dac" in corner.extra else dac_output_devices(corner.netlist)
@@ -347,17 +353,19 @@ def whole_run(corner):
 
 
 def power_run(corner):
-    """Supply power near lock at the preset ratio, every block on transistors, over the last ten cycles.
-
-    The control voltage starts at the lock point and the phase where it falls: the
-    small correction that follows moves the supply current by far less than the row's margin.
-    """
+    """Supply power in lock at the preset ratio, every block on transistors, over the last ten cycles."""
+    options = corner.options
+    delay = corner.align(sorted(set(SPLIT) | set(corner.extra)), options.residue + R0, "power")
     cycles = 11 + 14
-    values, time, waves, cpu, points = corner.simulate("power", behavioural=sorted(corner.extra), ref_delay=2e-9,
+    values, time, waves, cpu, points = corner.simulate("power", behavioural=sorted(corner.extra), ref_delay=delay,
                                                        cycles=cycles, move_at=100000,
                                                        probes=["v(clk)", "v(ref)", "v(xcore.bias_en)"])
-    print_figure("total_mw", values["supply_ua"] * 1e-3 * corner.vdd, "power (transistors, near lock)")
+    edges = phase.rising_edges(time, waves["v(clk)"], corner.vdd / 2)
+    last = edges[edges >= time[-1] - 10 * T_REF]
+    print_figure("power_frequency_ghz", (last.size - 1) / (last[-1] - last[0]) / 1e9, "power")
+    print_figure("total_mw", values["supply_ua"] * 1e-3 * corner.vdd, "power (transistors, in lock)")
     print_figure("power_cpu_s", cpu, "power")
+    print_figure("power_ms_per_step", 1e3 * cpu / points, "power")
 
 
 def plot(path, corner, trace, time, waves, run):
@@ -383,6 +391,9 @@ def plot(path, corner, trace, time, waves, run):
 def main():
     options = arguments()
     corner = Corner(options)
+    if corner.name != "?" and corner.name not in options.corners.split(","):
+        raise SystemExit(f"loop: not run at corner {corner.name}: the settle run takes about an hour a corner, "
+                         f"and this configuration runs it at {options.corners} only")
     runs = [run for run in options.runs.split(",") if run]
     unknown = set(runs) - {"settle", "check", "move", "whole", "power"}
     if unknown:

@@ -25,6 +25,8 @@ xsampler vdd vss ref fb fb1 bb_sel bb bang_bang
 xiref vss vdd ref ref_n INVx1_ASAP7_75t_R
 xifb vss vdd fb fb_n INVx1_ASAP7_75t_R
 xibb vss vdd bb bb_n INVx1_ASAP7_75t_R
+* fb1 carries the same kit inverter as fb, to keep the skew between them small
+xifb1 vss vdd fb1 fb1_n INVx1_ASAP7_75t_R
 ain [ref_n fb_n bb_n] [ref_d fb_d bb_d] core_in
 .model core_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 
@@ -134,5 +136,6 @@ cwbb_sel bb_sel vss {cwire*cscale}
 cwbias_en bias_en vss {cwire*cscale}
 cwref_n ref_n vss {cwire*cscale}
 cwfb_n fb_n vss {cwire*cscale}
+cwfb1_n fb1_n vss {cwire*cscale}
 cwbb_n bb_n vss {cwire*cscale}
 .ends pll_core

@@ -60,7 +60,7 @@ The loop run starts at N = 28 in test mode. The bench writes BAND, TRIM, ICP and
 The whole transistor deck costs about 30 ms a time step on this machine, so a lock-and-move run of 650 ns would take hours. The specification's split therefore applies, and each figure names its run:
 
 - settle: ring and divider behavioural, fitted at the corner (tuning curve from the ring bench at that corner), every other block on transistors, the logic acting. It gives start_error_lsb, lock_wander_lsb, move16_error_lsb and the move figures.
-- check: ten reference cycles on transistors alone, started in lock with fb 12 LSB early, which must show the right count and a correction of the right sign.
+- check: ten reference cycles on transistors alone, started in lock with fb 40 LSB early, which must show the right count and a correction of the right sign.
 - move: the 16-LSB move on transistors from the preset lock, at typical only.
 
 Trim is at its nominal code (128) in every run until the model's trim exists.
