@@ -32,7 +32,25 @@ ref ──┬────────────────► pfd ──up/dn
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout exists), at the corner named. The loop figures that the specification binds are printed by `signoff run`; the table says which run made each one and which rows are still open (see `signoff/pending`).
+
+| Row or figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| band_low: fmin_ghz | at most 5.0 GHz | 4.150 | 3.421 | 4.588 | ring bench, transistor ring with buffer and divider input |
+| band_high: fmax_ghz | at least 7.75 GHz | 11.51 | 8.92 | 13.76 | ring bench |
+| band_overlap: overlap_min_pct | at least 3 % | 9.46 | 7.99 | 11.28 | ring bench |
+| band_headroom: headroom_min_pct | at least 6 % | 11.19 | 8.79 | 10.99 | ring bench, counted search rule |
+| Kvco at the N = 28 lock point | plan 1 to 4.5 GHz/V | 4.95 | 4.89 | 5.22 | ring bench (over the plan's budget, listed) |
+| lock_typical, lock_start, move16 | 1 LSB, 16 LSB, 4 LSB | open | not run | not run | loop bench, settle run (listed in pending) |
+| power: total_mw at 7.75 GHz | at most 16 mW | open | | | power bench, whole transistor loop; a first unaligned run gave 2.16 mW |
+| Icp at icp = 7 | 100 uA nominal | 100.8 | 79.9 | 132.7 | pump bench |
+| UP/DN mismatch, worst over window and codes | | 2.25 % | 4.97 % | 2.58 % | pump bench |
+| Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
+| fb1 − fb − one VCO period | 0.35 ps at 3 sigma | −0.025 ps | −0.029 ps | −0.025 ps | divider bench, nominal devices |
+
+The first closed loop ran on behavioural stand-ins of all nine blocks (`benches/loop.py --runs whole` with every block behavioural, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
+
+A time step of the whole transistor deck costs about 35 ms on this machine (the power run: 42,477 steps in 1,503 s of CPU at N = 31, tt, with other simulations running). The deck with the ring and divider standing in costs about 15 ms a step.
 
 ## Using it
 
