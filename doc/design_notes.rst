@@ -113,6 +113,21 @@ Time step collapsing
   and an operating point that does not converge with the whole transistor
   deck (the runs start from initial conditions with ``uic``).
 
+Residue DAC charging vctrl with the bias off
+  In the first settle run at tt the control voltage rose by 40 mV during the
+  open-loop cycles before the bias came on, so the loop closed far from lock,
+  swung by about 3000 LSB and was still creeping by 5 LSB a cycle 56 cycles
+  later. A run with the DAC idle held vctrl within 4 mV, so the DAC's own
+  reference, which does not follow vbn, keeps sourcing current during the
+  windows. The fix is to gate the DAC's reference from the bias, as the
+  charge pump does; it is open.
+
+Settle run stopping at 282 ns
+  The same run stopped on "Timestep too small" with no node named, after
+  35 minutes of CPU. Larger maximum steps (5.7 to 20 ps) collapse sooner, at
+  the first reference edges. The run is kept at T_VCO/50; a retry at a finer
+  step is not built.
+
 KLU and initial conditions
   KLU, which halves the cost of a step, cannot take ``.ic`` on a node that only
   an XSPICE output drives. The runs no longer set the ring's node, because a

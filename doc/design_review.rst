@@ -71,7 +71,8 @@ Findings
        the largest backward output step during the move; the logic test
        checks the timing rule. A model with the code one edge early must
        fail (model not built).
-     - loop run and logic test exist
+     - charge log built into the settle run, no completed run yet; logic
+       test exists
    * - 6
      - The old trim paired a ref-domain sample with an fb-domain residue,
        so crossing delay moved trim by 18 to 32 codes.
@@ -87,7 +88,7 @@ Findings
        deck's cost per step is timed first.
      - ``loop`` run reaches the move within 1 µs of simulated time and
        prints its CPU time.
-     - exists
+     - presets built, the move is at 0.28 µs; behavioural run only so far
    * - 8
      - The agreement rows could not tell half the loop gain from the
        right one.

@@ -73,7 +73,7 @@ make check
 
 ## Loop runs
 
-The loop run starts at N = 28 in test mode. The bench writes BAND, TRIM, ICP and RESIDUE (120) through the register port and then TEST, and the logic turns the bias on only when the preset residue is in force, so the loop closes with every preset in place. The reference is placed so that the phase error at closure is 40 LSB. After at least 80 reference cycles of lock the bench raises move_go with W = 8 and K = 2, which carries once and ends at residue 8, and runs 60 cycles more. The output phase is read from the edges of clk against the ideal N·FREF grid (`garvane/phase.py`).
+The loop run starts at N = 28 in test mode. The bench writes BAND, TRIM, ICP and RESIDUE (120) through the register port and then TEST, and the logic turns the bias on only when the preset residue is in force, so the loop closes with every preset in place. The pump code is preset from the ring gain measured at the corner (icp = 3 at tt, for Kvco of 4.96 GHz/V). The reference is placed so that the phase error at closure is 20 LSB. Fifty reference cycles after closure the bench raises move_go with W = 8 and K = 2, which carries once and ends at residue 8, and the run goes on 40 cycles more. That is shorter than the plan's 80 cycles of lock and 60 after the move, to keep a run near an hour; the wander is still taken over the ten cycles before the move. The output phase is read from the edges of clk against the ideal N·FREF grid (`garvane/phase.py`).
 
 The whole transistor deck costs about 30 ms a time step on this machine, so a lock-and-move run of 650 ns would take hours. The specification's split therefore applies, and each figure names its run:
 
