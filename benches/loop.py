@@ -117,10 +117,12 @@ class Corner:
         probes = ["v(ref)", "v(xcore.fb)", "v(xcore.bias_en)"]
         for attempt in range(3):
             _, time, waves, _, _ = self.simulate(f"{label}_align{attempt}", behavioural=behavioural, idle=idle,
-                                                 ref_delay=delay, cycles=14, move_at=100000, probes=probes)
+                                                 ref_delay=delay, cycles=17, move_at=100000, probes=probes)
             ref_edges = phase.rising_edges(time, waves["v(ref)"], self.vdd / 2)
             fb_edges = phase.rising_edges(time, waves["v(xcore.fb)"], self.vdd / 2)
             closing = phase.rising_edges(time, waves["v(xcore.bias_en)"], self.vdd / 2)[0]
+            if not np.any(ref_edges > closing):
+                raise ngspice.SimulationError(f"{label} alignment: no reference edge after the loop closes")
             ref_next = ref_edges[ref_edges > closing][0]
             fb_near = fb_edges[np.argmin(np.abs(fb_edges - ref_next))]
             error = (ref_next - fb_near) - lead_lsb / 128 * self.t_vco
