@@ -122,11 +122,13 @@ Residue DAC charging vctrl with the bias off
   windows. The fix is to gate the DAC's reference from the bias, as the
   charge pump does; it is open.
 
-Settle run stopping at 282 ns
+Settle run stopping on a time-step collapse
   The same run stopped on "Timestep too small" with no node named, after
-  35 minutes of CPU. Larger maximum steps (5.7 to 20 ps) collapse sooner, at
-  the first reference edges. The run is kept at T_VCO/50; a retry at a finer
-  step is not built.
+  35 minutes of CPU at 282 ns, and the settle run of the CI check stopped the
+  same way at 26 ns. Larger maximum steps (5.7 to 20 ps) collapse sooner, at
+  the first reference edges. The block benches of the ring and the divider
+  found that a step of T_VCO/100 cures it. The run is kept at T_VCO/50; a
+  retry at a finer step is not built, and the cause is still open.
 
 KLU and initial conditions
   KLU, which halves the cost of a step, cannot take ``.ic`` on a node that only
