@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | band_overlap: overlap_min_pct | at least 3 % | 9.46 | 7.99 | 11.28 | ring bench |
 | band_headroom: headroom_min_pct | at least 6 % | 11.19 | 8.79 | 10.99 | ring bench, counted search rule |
 | Kvco at the N = 28 lock point | plan 1 to 4.5 GHz/V | 4.95 | 4.89 | 5.22 | ring bench (over the plan's budget, listed) |
-| lock_typical, lock_start, move16 | 1 LSB, 16 LSB, 4 LSB | open | not run | not run | loop bench, settle run (listed in pending) |
+| lock_typical, lock_start, move16 | 1 LSB, 16 LSB, 4 LSB | open | not run | not run | loop bench, settle run: it stops on a time-step collapse (26 ns in the CI check), listed in pending |
 | power: total_mw at 7.75 GHz | at most 16 mW | open | | | power bench, whole transistor loop; a first unaligned run gave 2.16 mW |
 | Icp at icp = 7 | 100 uA nominal | 100.8 | 79.9 | 132.7 | pump bench |
 | UP/DN mismatch, worst over window and codes | | 2.25 % | 4.97 % | 2.58 % | pump bench |
