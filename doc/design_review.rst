@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it
+The Garvane architecture was reviewed before design work by readers who had no part in it
 and worked concrete cases through it by hand and with small loop models.
-Every fault they could show is listed below with the fix that the plan took
-and the test or run that covers it. A second reading of the revised plan
+Every fault they could show is listed below with the fix that the architecture took
+and the test or run that covers it. A second reading of the revised architecture
 added cases R1 to R3. The status column says whether that test or run
 exists in this repository yet.
 

@@ -40,7 +40,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | band_high: fmax_ghz | at least 7.75 GHz | 11.51 | 8.92 | 13.76 | ring bench |
 | band_overlap: overlap_min_pct | at least 3 % | 9.46 | 7.99 | 11.28 | ring bench |
 | band_headroom: headroom_min_pct | at least 6 % | 11.19 | 8.79 | 10.99 | ring bench, counted search rule |
-| Kvco at the N = 28 lock point | plan 1 to 4.5 GHz/V | 4.95 | 4.89 | 5.22 | ring bench (over the plan's budget, listed) |
+| Kvco at the N = 28 lock point | 1 to 4.5 GHz/V (Garvane architecture, Budgets) | 4.95 | 4.89 | 5.22 | ring bench (over that budget, listed) |
 | lock_typical, lock_start, move16 | 1 LSB, 16 LSB, 4 LSB | open | not run | not run | loop bench, settle run: it stops on a time-step collapse (26 ns in the CI check), listed in pending |
 | power: total_mw at 7.75 GHz | at most 16 mW | open | | | power bench, whole transistor loop; a first unaligned run gave 2.16 mW |
 | Icp at icp = 7 | 100 uA nominal | 100.8 | 79.9 | 132.7 | pump bench |
@@ -73,7 +73,7 @@ make check
 
 ## Loop runs
 
-The loop run starts at N = 28 in test mode. The bench writes BAND, TRIM, ICP and RESIDUE (120) through the register port and then TEST, and the logic turns the bias on only when the preset residue is in force, so the loop closes with every preset in place. The pump code is preset from the ring gain measured at the corner (icp = 3 at tt, for Kvco of 4.96 GHz/V). The reference is placed so that the phase error at closure is 20 LSB. Fifty reference cycles after closure the bench raises move_go with W = 8 and K = 2, which carries once and ends at residue 8, and the run goes on 40 cycles more. That is shorter than the plan's 80 cycles of lock and 60 after the move, to keep a run near an hour; the wander is still taken over the ten cycles before the move. The output phase is read from the edges of clk against the ideal N·FREF grid (`garvane/phase.py`).
+The loop run starts at N = 28 in test mode. The bench writes BAND, TRIM, ICP and RESIDUE (120) through the register port and then TEST, and the logic turns the bias on only when the preset residue is in force, so the loop closes with every preset in place. The pump code is preset from the ring gain measured at the corner (icp = 3 at tt, for Kvco of 4.96 GHz/V). The reference is placed so that the phase error at closure is 20 LSB. Fifty reference cycles after closure the bench raises move_go with W = 8 and K = 2, which carries once and ends at residue 8, and the run goes on 40 cycles more. That is shorter than the 80 cycles of lock and 60 after the move that the Garvane architecture gives in Benches and rows, to keep a run near an hour; the wander is still taken over the ten cycles before the move. The output phase is read from the edges of clk against the ideal N·FREF grid (`garvane/phase.py`).
 
 The whole transistor deck costs about 30 ms a time step on this machine, so a lock-and-move run of 650 ns would take hours. The specification's split therefore applies, and each figure names its run:
 
