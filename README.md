@@ -42,7 +42,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | band_headroom: headroom_min_pct | at least 6 % | 11.19 | 8.79 | 10.99 | ring bench, counted search rule |
 | Kvco at the N = 28 lock point | 1 to 4.5 GHz/V (Garvane architecture, Budgets) | 4.95 | 4.89 | 5.22 | ring bench (over that budget, listed) |
 | lock_typical, lock_start, move16 | 1 LSB, 16 LSB, 4 LSB | open | not run | not run | loop bench, settle run: it stops on a time-step collapse (26 ns in the CI check), listed in pending |
-| power: total_mw at 7.75 GHz | at most 16 mW | open | | | power bench, whole transistor loop; a first unaligned run gave 2.16 mW |
+| power: total_mw at 7.75 GHz | at most 16 mW | 2.16 | | | power bench in the CI check, whole transistor loop at N = 31; its last ten cycles average 7.53 GHz because the loop is still acquiring (listed) |
 | Icp at icp = 7 | 100 uA nominal | 100.8 | 79.9 | 132.7 | pump bench |
 | UP/DN mismatch, worst over window and codes | | 2.25 % | 4.97 % | 2.58 % | pump bench |
 | Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
@@ -50,7 +50,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 
 The first closed loop ran on behavioural stand-ins of all nine blocks (`benches/loop.py --runs whole` with every block behavioural, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
 
-A time step of the whole transistor deck costs about 35 ms on this machine (the power run: 42,477 steps in 1,503 s of CPU at N = 31, tt, with other simulations running). The deck with the ring and divider standing in costs about 15 ms a step.
+A time step of the whole transistor deck costs 35 to 42 ms on this machine (power runs at N = 31, tt: 42,477 steps in 1,503 s of CPU, and 41.9 ms a step in the CI check, with other simulations running). The deck with the ring and divider standing in costs about 15 ms a step.
 
 ## Using it
 
