@@ -69,6 +69,38 @@ Hold droop of 44 mV
 Pump drawing 59 uA with the bias off
   Gate leakage held nbias up. A detector pulls nbias low while vbn is low.
 
+Detector, residue DAC and sampler
+---------------------------------
+
+DAC LSB 43 % high
+  Channel-length modulation at l = 21n with unmatched drain voltages between
+  the mirror stages. Stacked mirrors, a trim diode that matches the drain
+  voltages and cascoded cells bring the reference chain within ±3 %.
+
+DAC gain moving ±17 % over the control window
+  The window node and the cell drains swung between the dump and the output
+  voltages. A current-mode loop holds the dump node at the output within
+  ±6 mV.
+
+Code-dependent charge
+  The dump node drooped during the window and the switches overlapped
+  unequally at the closing edge. The dump switch is driven one inverter after
+  the output switch, and the dump node carries large MOS capacitors.
+
+PFD with no operating point
+  The dynamic state node floated. Weak keepers hold it.
+
+PFD gain of 1.1 to 1.15
+  The pulse end depended on which flop fired last. Stronger evaluate and
+  restore devices and a reset gate driven from the internal outputs bring the
+  gain to 1.01 to 1.04 within ±5 ps.
+
+Sampler select skew of 0.55 ps
+  Unequal drivers on the two pass-gate rails. Two equal inverters drive both.
+
+Sampler decisions depending on the previous cycle
+  The latch loaded the decision nodes unequally. Buffers feed a NOR latch.
+
 Control logic
 -------------
 
