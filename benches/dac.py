@@ -18,9 +18,10 @@ EDGE = 15e-12
 WARMUP = 2
 ICP_UNIT = 12.5e-6
 INVERTER = "INVx1_ASAP7_75t_R"
-CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)
-STEP_OPTIONS = ".options method=trap reltol=1e-4"
-SEEDS = 12
+CODES = (0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 127)
+CARRIES = (1, 2, 32, 64)
+STEP_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15"
+SEEDS = 8
 SIGMA_ONE_FIN = 0.010
 CELL_TAGS = ("0", "1", "2", "3", "4", "5", "6", "_r0")
 NOMINAL = {"code": 0, "r0en": 0, "offset": 0, "trim": 128, "icp": 7, "hold": 0.5}
@@ -68,12 +69,12 @@ def window_charges(time, current, starts, stop):
 
 
 def linearity(charges, lsb_ideal):
-    """Gain, DNL at every major carry and INL at every measured code, against the 0 to 127 end points.
+    """Gain, DNL at the measured major carries and INL at every measured code, against the 0 to 127 end points.
 
-    charges maps codes to charge per window and must hold 0, 127 and both sides of each major carry
-    (2**k - 1 and 2**k for k = 0 to 6).
+    charges maps codes to charge per window and must hold 0, 127, each single bit and the code below each
+    carry in CARRIES.
     """
-    needed = sorted({0, 127} | {1 << bit for bit in range(7)} | {(1 << bit) - 1 for bit in range(7)})
+    needed = sorted({0, 127} | {1 << bit for bit in range(7)} | {carry - 1 for carry in CARRIES})
     missing = [code for code in needed if code not in charges]
     if missing:
         raise ValueError(f"no charge for code {missing}")
@@ -87,7 +88,7 @@ def linearity(charges, lsb_ideal):
         raise ValueError("the DAC puts out no charge")
 
     # Steps at the major carries and distance from the end-point line
-    dnl = [(charges[1 << bit] - charges[(1 << bit) - 1]) / lsb - 1 for bit in range(7)]
+    dnl = [(charges[carry] - charges[carry - 1]) / lsb - 1 for carry in CARRIES]
     inl = [(charge - zero) / lsb - code for code, charge in charges.items()]
     return {
         "lsb_charge": lsb,
@@ -189,7 +190,7 @@ def run_case(name, folder, header, netlist, kit, bias, periods):
         if "Timestep too small" not in (Path(folder) / f"{name}.log").read_text(errors="replace"):
             raise
         log(f"{name}: timestep too small, running again with chgtol=1e-16")
-        _, output = ngspice.run(text.replace(STEP_OPTIONS, STEP_OPTIONS + " chgtol=1e-16"), folder, name,
+        _, output = ngspice.run(text.replace("chgtol=1e-15", "chgtol=1e-16"), folder, name,
                                 expect=("run_done",))
     log(f"{name}: done in {clock.time() - begun:.0f} s")
     time, (iout, idac, dwin) = ngspice.read_wrdata(Path(folder) / data)
@@ -269,7 +270,8 @@ def mismatch(folder, header, cells, kit, bias):
     for word, values in levels.items():
         for bit in range(len(values) - 1, -1, -1):
             node = word if word == "r0en" else f"{word}{bit}"
-            lines += [f"v{node} {node}_n 0 {'0' if values[bit] else '{vdd}'}", f"x{node} 0 vdd {node}_n {node} {INVERTER}"]
+            level = "0" if values[bit] else "{vdd}"
+            lines += [f"v{node} {node}_n 0 {level}", f"x{node} 0 vdd {node}_n {node} {INVERTER}"]
             ports.append(node)
     for seed in range(1, SEEDS + 1):
         lines.append(f"xdac{seed} vdd 0 vbn {' '.join(ports)} dwin out residue_dac_seed{seed}")

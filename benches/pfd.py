@@ -23,8 +23,8 @@ SEARCH_ROUNDS = ((0.6, 7), (0.2, 9))
 SEED_ROUNDS = ((0.6, 13),)
 SEEDS = 4
 SIGMA_ONE_FIN = 0.010
-FB_HIGH = 7 * T_VCO
-STEP_OPTIONS = ".options method=trap reltol=1e-4"
+FB_HIGH = 2.5e-9
+STEP_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15"
 
 
 def log(message):
@@ -170,7 +170,7 @@ def cost(output):
 
 
 def simulate(name, folder, text):
-    """Run one deck; a run that stalls on the kit cells' tiny RC networks is run once more with a tighter charge tolerance."""
+    """Run one deck, once more with a tighter charge tolerance if the kit cells' tiny RC networks stall its step."""
     log(f"{name}: running")
     begun = clock.time()
     try:
@@ -179,7 +179,7 @@ def simulate(name, folder, text):
         if "Timestep too small" not in (Path(folder) / f"{name}.log").read_text(errors="replace"):
             raise
         log(f"{name}: timestep too small, running again with chgtol=1e-16")
-        _, output = ngspice.run(text.replace(STEP_OPTIONS, STEP_OPTIONS + " chgtol=1e-16"), folder, name,
+        _, output = ngspice.run(text.replace("chgtol=1e-15", "chgtol=1e-16"), folder, name,
                                 expect=("run_done",))
     log(f"{name}: done in {clock.time() - begun:.0f} s")
     return output
@@ -251,7 +251,8 @@ def decisions(folder, name, vdd, rises, period, timed=0):
     delays = []
     for index in range(1, timed):
         if (values[index] > vdd / 2) != (values[index - 1] > vdd / 2):
-            t_ref = first_after(crossings(time, ref, vdd / 2, True), rises[index] - period / 4, rises[index] + period / 2)
+            window = (rises[index] - period / 4, rises[index] + period / 2)
+            t_ref = first_after(crossings(time, ref, vdd / 2, True), *window)
             t_q = first_after(crossings(time, q, vdd / 2, values[index] > vdd / 2), t_ref, rises[index] + period / 2)
             delays.append(t_q - t_ref)
     mask = (time >= rises[0] - period / 4) & (time <= rises[-1] - period / 4)

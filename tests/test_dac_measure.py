@@ -20,7 +20,7 @@ def report(name):
 
 
 def ideal_charges(scale=1.0, zero=0.0):
-    codes = sorted({0, 127} | {1 << bit for bit in range(7)} | {(1 << bit) - 1 for bit in range(7)})
+    codes = sorted({0, 127} | {1 << bit for bit in range(7)} | {carry - 1 for carry in dac.CARRIES})
     return {code: zero + scale * code * LSB for code in codes}
 
 
