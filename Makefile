@@ -39,6 +39,12 @@ loop: all
 loop-transistors: all
 	signoff sim signoff/garvane.toml loop_transistors --corner tt
 
+.PHONY: slice
+
+# Time a 20 ns slice of the whole deck on transistors, typical
+slice: all
+	$(PYTHON) benches/slice.py
+
 include rtl/rules.mk
 
 # Netlist one schematic as a subcircuit

@@ -77,12 +77,10 @@ C {res.sym} 2600 300 0 0 {name=Rbeta value=10k}
 C {lab_pin.sym} 2600 270 0 1 {name=l41 lab=degen}
 C {lab_pin.sym} 2600 330 0 1 {name=l42 lab=vss}
 T {10k: 6 uA from the 4:1 pair} 2560 350 0 0 0.2 0.2 {}
-C {nfet.sym} 3000 300 0 0 {name=Ndecap model=nmos_lvt nfin=1000 l=21n}
-C {lab_pin.sym} 3020 270 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 2980 300 0 0 {name=l44 lab=vbn}
-C {lab_pin.sym} 3020 330 0 1 {name=l45 lab=vss}
-C {lab_pin.sym} 3020 300 0 1 {name=l46 lab=vss}
-T {1000 fins: 50 fF on vbn} 2960 350 0 0 0.2 0.2 {}
+C {cap.sym} 3000 300 0 0 {name=Cdecap value=53.5f}
+C {lab_pin.sym} 3000 270 0 1 {name=l43 lab=vbn}
+C {lab_pin.sym} 3000 330 0 1 {name=l44 lab=vss}
+T {53.5 fF decap on vbn, was 1000 fins of MOS} 2960 350 0 0 0.2 0.2 {}
 T {start-up} 160 460 0 0 0.4 0.4 {}
 C {pfet.sym} 200 600 0 0 {name=Nsense_p1 model=pmos_rvt nfin=1 l=21n}
 C {lab_pin.sym} 220 570 0 1 {name=l47 lab=sense}

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Whole-deck time-step cost"""
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from garvane import loopdeck, ngspice  # noqa: E402
+
+LOGIC = ROOT / "build" / "rtl" / "loop_ctrl.vvp"
+KIT = ROOT / "build" / "kit" / "asap7_cells.spice"
+CELLS = ROOT / "build" / "xschem"
+STOP = 20e-9
+REF_DELAY = 2e-9
+T_VCO = 1 / 7.0e9
+VCTRL = 0.35
+LOGIC_ARGS = ["+ratio=28", "+residue=120", "+band=8", "+icp=3", "+move_after=100000", "+move_word=8", "+move_cycles=2"]
+TYPICAL = """* tt, written by benches/slice.py
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd=0.7
+.param rscale=1
+.param cscale=1
+.param cwire=0.15e-15
+"""
+
+
+def progress(text):
+    print(f"slice: {text}", file=sys.stderr, flush=True)
+
+
+def typical_corner():
+    """Header and cell netlist at tt from the kit and the built schematics, outside signoff."""
+    folder = ROOT / "build" / "slice"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(os.path.expandvars(TYPICAL))
+    netlist = folder / "cells.spice"
+    parts = []
+    for block in loopdeck.BLOCKS:
+        path = CELLS / f"{block}.spice"
+        if not path.is_file():
+            raise ngspice.SimulationError(f"{path} is missing; run make first")
+        parts.append(path.read_text())
+    netlist.write_text("\n".join(parts))
+    return header, netlist, folder
+
+
+def main():
+    for path in (LOGIC, KIT):
+        if not path.is_file():
+            raise ngspice.SimulationError(f"{path} is missing; run make first")
+    if os.environ.get("SIGNOFF_DIR"):
+        header, netlist, folder = ngspice.corner()
+    else:
+        header, netlist, folder = typical_corner()
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+
+    # Build the deck with every block on transistors
+    step = T_VCO / 50
+    text = loopdeck.deck(title=f"Garvane whole-deck slice, {STOP * 1e9:.0f} ns, corner {name}",
+                         header=header, netlist=netlist, kit=KIT, logic_vvp=LOGIC, logic_args=LOGIC_ARGS,
+                         stop_s=STOP, max_step_s=step, ref_delay_s=REF_DELAY, vctrl_ic=VCTRL,
+                         probes=["v(clk)", "v(ref)", "v(xcore.vctrl)"], data_file="slice.dat")
+    progress(f"{STOP * 1e9:.0f} ns of the whole deck at {name}, maximum step {step * 1e12:.3f} ps, in {folder}")
+
+    # Run it and read the cost from ngspice's own counts
+    _, log = ngspice.run(text, folder, "slice", expect=("supply_ua",))
+    cpu = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
+    points = re.search(r"Transient timepoints = (\d+)", log)
+    if not cpu or not points or int(points.group(1)) == 0:
+        raise ngspice.SimulationError("no analysis time or step count in the slice log")
+    cpu, points = float(cpu.group(1)), int(points.group(1))
+    time, _ = ngspice.read_wrdata(folder / "slice.dat")
+    if time[-1] < STOP * (1 - 1e-6):
+        raise ngspice.SimulationError(f"the slice stopped at {time[-1] * 1e9:.3f} ns")
+    print(f"slice_steps = {points}")
+    print(f"slice_cpu_s = {cpu:.5g}")
+    print(f"slice_ms_per_step = {1e3 * cpu / points:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, KeyError, OSError) as error:
+        progress(f"failed: {error}")
+        sys.exit(1)
