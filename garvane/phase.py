@@ -254,31 +254,34 @@ def move_error(phase, move_start, move_word, move_cycles):
     return abs(float(phase[move_start + MOVE_CHECK_CYCLES]) - law)
 
 
-def excursion(phase, move_start, move_word, move_cycles):
+def excursion(phase, move_start, move_word, move_cycles, final=None):
     """Peak overshoot beyond the final phase in the direction of the move, in LSB.
 
-    Negative when the phase never reaches the final phase after the move starts.
+    final defaults to the mean of the last ten cycles. Negative when the
+    phase never reaches the final phase after the move starts.
     """
     phase, move_start = _run(phase, move_start, AVERAGE_CYCLES)
     _, _, direction = _direction(move_word, move_cycles)
-    final = final_phase(phase, move_start)
+    final = final_phase(phase, move_start) if final is None else _number("final", final)
     return float(np.max(direction * (phase[move_start:] - final)))
 
 
-def settling_time(time, phase, move_start):
+def settling_time(time, phase, move_start, final=None):
     """Time from the move start until the phase stays within 2 LSB of the final phase, in ns.
 
-    time is each cycle's time in seconds. The crossing into the band is
-    interpolated linearly between cycles.
+    time is each cycle's time in seconds, and final defaults to the mean of
+    the last ten cycles. The crossing into the band is interpolated linearly
+    between cycles.
     """
     phase, move_start = _run(phase, move_start, AVERAGE_CYCLES)
     time = _samples("time", time)
     if time.size != phase.size:
         raise ValueError(f"time has {time.size} values and phase {phase.size}")
     _increasing("time", time)
+    final = final_phase(phase, move_start) if final is None else _number("final", final)
 
     # Find the last cycle outside the band
-    error = phase[move_start:] - final_phase(phase, move_start)
+    error = phase[move_start:] - final
     outside = np.flatnonzero(np.abs(error) > SETTLE_BAND_LSB)
     if outside.size == 0:
         return 0.0

@@ -290,6 +290,18 @@ def test_settling_from_below_and_at_once():
     assert measure.settling_time(time, np.concatenate((np.zeros(10), [0.5] * 30)), 10) == 0.0
 
 
+def test_excursion_and_settling_against_a_given_final_phase():
+    # The tail settles 1 LSB short of the target, so the target and the tail's mean differ
+    time = np.arange(40) * 4e-9
+    phase = np.concatenate((np.zeros(10), [9.0, 18.5, 17.5], [15.0] * 27))
+    assert measure.excursion(phase, 10, 8, 2) == pytest.approx(3.5, abs=TOLERANCE)
+    assert measure.excursion(phase, 10, 8, 2, final=16.0) == pytest.approx(2.5, abs=TOLERANCE)
+    assert measure.settling_time(time, phase, 10, final=16.0) == pytest.approx(4.0 * (1 + 0.5 / 1.0), abs=TOLERANCE)
+    assert measure.settling_time(time, phase, 10) == pytest.approx(4.0 * (2 + 0.5 / 2.5), abs=TOLERANCE)
+    with pytest.raises(ValueError):
+        measure.excursion(phase, 10, 8, 2, final=float("nan"))
+
+
 def test_backward_step_picks_the_larger_in_either_order():
     for first, second in ((0.4, 1.3), (1.3, 0.4)):
         phase = np.concatenate((np.zeros(10), [8.0, 20.0, 20.0 - first, 20.0 - first - second], [18.3] * 26))
