@@ -8,6 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "design" / "pll_core.spice"
 BEHAVIOURAL = ROOT / "benches" / "behavioural" / "blocks.spice"
 IDLE = ROOT / "benches" / "behavioural" / "idle.spice"
+PHASE_DOMAIN = ROOT / "benches" / "behavioural" / "phase_domain.spice"
+PHASE_DOMAIN_BLOCKS = ("ring_vco", "clock_buffer", "divider")
+REFUSAL = "v(xcore.xdivider.refused)"
 BLOCKS = ("bias", "pfd", "charge_pump", "residue_dac", "loop_filter", "ring_vco", "clock_buffer", "divider",
           "bang_bang")
 FREF = 250e6
@@ -50,13 +53,20 @@ def behavioural_blocks(names, source=BEHAVIOURAL):
     return "\n".join(parts[name] for name in names)
 
 
-def cells_text(netlist, behavioural=(), only=BLOCKS, idle=()):
-    """The cell netlist with the named blocks replaced by behavioural or idle ones."""
+def cells_text(netlist, behavioural=(), only=BLOCKS, idle=(), phase_domain=False):
+    """The cell netlist with the named blocks replaced by behavioural or idle ones.
+
+    With phase_domain, the ring, clock buffer and divider come from the phase-domain
+    stand-in unless they are idle.
+    """
     cells = split_subcircuits(Path(netlist).read_text()) if netlist else {}
     chosen = [behavioural_blocks([name for name in only if name in idle], IDLE)] if idle else []
-    standing_in = [name for name in only if name in behavioural and name not in idle]
+    in_phase = [name for name in only if phase_domain and name in PHASE_DOMAIN_BLOCKS and name not in idle]
+    if in_phase:
+        chosen.append(behavioural_blocks(in_phase, PHASE_DOMAIN))
+    standing_in = [name for name in only if name in behavioural and name not in idle and name not in in_phase]
     for name in only:
-        if name in behavioural or name in idle:
+        if name in behavioural or name in idle or name in in_phase:
             continue
         if name not in cells:
             raise KeyError(f"{name} is neither in the cell netlist nor behavioural")
@@ -97,11 +107,14 @@ print buffer_ps
 
 
 def deck(*, title, header, netlist, kit, logic_vvp, logic_args, stop_s, max_step_s, ref_delay_s, vctrl_ic, probes,
-         data_file, behavioural=(), idle=(), fitted=None, power_from_s=None):
+         data_file, behavioural=(), idle=(), fitted=None, power_from_s=None, standin=None, options=""):
     """A transient of the whole loop, writing probes to data_file and printing its cost and supply current.
 
     The run starts from the initial conditions, not an operating point: every node
-    but the filter's starts at 0 V, so the ring needs no kick.
+    but the filter's starts at 0 V, so the ring needs no kick. standin, the
+    parameters from garvane.standin.params, puts the phase-domain ring and divider
+    in the deck, and the run then fails if that divider refused a ratio. options
+    are added to the deck's .options line.
     """
     filter_nodes = [] if "loop_filter" in idle else internal_nodes(netlist, "loop_filter", behavioural)
     preset = "\n".join(f".ic v(xcore.xfilter.{node})={vctrl_ic}" for node in filter_nodes)
@@ -109,10 +122,20 @@ def deck(*, title, header, netlist, kit, logic_vvp, logic_args, stop_s, max_step
     probe_list = " ".join(probes)
     power_from = power_from_s if power_from_s is not None else 0.5 * stop_s
     fitted_params = "\n".join(f".param {name}={value:.6g}" for name, value in (fitted or {}).items())
+    if standin is not None:
+        fitted_params += "\n" + "\n".join(f".param {name}={value!r}" for name, value in standin.items())
+    refusal = f"""meas tran standin_refused max {REFUSAL}
+print standin_refused
+if standin_refused > 0.5
+  echo "Error: the phase-domain divider refused a ratio"
+end
+""" if standin is not None else ""
+    saved = f"{probe_list} {REFUSAL}" if standin is not None else probe_list
+    extra = f" {options}" if options else ""
     return f"""{title}
 .include {header}
 .include {kit}
-{cells_text(netlist, behavioural, idle=idle)}
+{cells_text(netlist, behavioural, idle=idle, phase_domain=standin is not None)}
 .include {CORE}
 {fitted_params}
 * Logic
@@ -129,13 +152,13 @@ cload clk 0 20f
 * Preset control voltage on the filter
 .ic v(xcore.vctrl)={vctrl_ic}
 {preset}
-.options method=trap xmu=0.45 minbreak=1e-14 klu
+.options method=trap xmu=0.45 minbreak=1e-14 klu{extra}
 .tran {max_step_s:.4e} {stop_s:.6e} 0 {max_step_s:.4e} uic
 
 .control
-save {probe_list} vdd#branch
+save {saved} vdd#branch
 run
-wrdata {data_file} {probe_list}
+{refusal}wrdata {data_file} {probe_list}
 let supply_current = -vdd#branch
 meas tran supply_ua avg supply_current from={power_from:.6e} to={stop_s:.6e}
 let supply_ua = supply_ua*1e6
