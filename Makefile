@@ -5,7 +5,7 @@ BLOCKS := bias pfd charge_pump residue_dac loop_filter ring_vco divider clock_bu
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R BUFx2_ASAP7_75t_R
 
-.PHONY: all netlist kit check test signoff loop loop-transistors
+.PHONY: all netlist kit check test signoff loop loop-check loop-move slice
 
 all: netlist kit rtl
 
@@ -25,7 +25,12 @@ test: all
 
 # Sign off every configuration, then print what is still open
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do \
+	  /usr/bin/time -f "signoff run $$config: %e s elapsed, %U s user and %S s system CPU" \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "CPU time of each simulation run:"; \
+	grep -h "s of CPU\|_cpu_s = " build/signoff/*/spec/*/*/command.log || echo "no run printed its CPU time"; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
@@ -35,11 +40,13 @@ loop: all
 	signoff sim signoff/garvane.toml loop --corner tt
 	cp $(LOOP_RUN)/lock_transient.png doc/lock_transient.png
 
-# Ten cycles on transistors alone from lock, and the 16-LSB move on transistors, typical
-loop-transistors: all
-	signoff sim signoff/garvane.toml loop_transistors --corner tt
+# Ten cycles on the whole transistor loop from a start off lock, every corner
+loop-check: all
+	signoff sim signoff/garvane.toml loop_check_run --corner tt,ss,ff
 
-.PHONY: slice
+# The 16-LSB move on the whole transistor loop beside its twin run, typical
+loop-move: all
+	signoff sim signoff/garvane.toml loop_move_run --corner tt
 
 # Time a 20 ns slice of the whole deck on transistors, typical
 slice: all

@@ -8,7 +8,7 @@ module loop_ctrl #(
     parameter int BAND        = 8,
     parameter int TRIM        = 128,
     parameter int ICP         = 7,
-    parameter int MOVE_AT     = 90,
+    parameter int MOVE_AFTER  = 80,
     parameter int MOVE_WORD   = 8,
     parameter int MOVE_CYCLES = 2
 ) (
@@ -33,7 +33,7 @@ module loop_ctrl #(
     localparam int WRITE_AT     = 3;
 
     // Read the plusargs
-    int ratio, residue, band, trim, icp, move_at, move_word, move_cycles;
+    int ratio, residue, band, trim, icp, move_after, move_word, move_cycles;
 
     initial begin
         if (!$value$plusargs("ratio=%d", ratio))             ratio       = RATIO;
@@ -41,12 +41,23 @@ module loop_ctrl #(
         if (!$value$plusargs("band=%d", band))               band        = BAND;
         if (!$value$plusargs("trim=%d", trim))               trim        = TRIM;
         if (!$value$plusargs("icp=%d", icp))                 icp         = ICP;
-        if (!$value$plusargs("move_at=%d", move_at))         move_at     = MOVE_AT;
+        if (!$value$plusargs("move_after=%d", move_after))   move_after  = MOVE_AFTER;
         if (!$value$plusargs("move_word=%d", move_word))     move_word   = MOVE_WORD;
         if (!$value$plusargs("move_cycles=%d", move_cycles)) move_cycles = MOVE_CYCLES;
-        $display("loop_ctrl: ratio %0d residue %0d band %0d trim %0d icp %0d, move W %0d K %0d at cycle %0d",
-                 ratio, residue, band, trim, icp, move_word, move_cycles, move_at);
+        $display("loop_ctrl: ratio %0d residue %0d band %0d trim %0d icp %0d, move W %0d K %0d %0d cycles after closure",
+                 ratio, residue, band, trim, icp, move_word, move_cycles, move_after);
     end
+
+    // Controller outputs
+    logic [5:0] p;
+    logic [6:0] code;
+    logic       r0en;
+    logic [5:0] offset;
+    logic [7:0] trim_code;
+    logic [4:0] icp_code;
+    logic [3:0] band_code;
+    logic       hold, hold_mid, bb_sel, bias_en;
+    logic [7:0] reg_rdata;
 
     // Run the script on ref
     int         cycle = 0;
@@ -63,33 +74,31 @@ module loop_ctrl #(
 
     assign rst_n = power_up || reset_done;
 
+    int closed = 0;
+
     always @(posedge ref_clk) begin
         cycle      <= cycle + 1;
         reset_done <= cycle >= RESET_CYCLES - 1;
-        move_go    <= cycle == move_at;
         reg_we     <= 1'b0;
 
-        // Write BAND, TRIM, ICP, RESIDUE, then TEST
+        // Count reference edges from the one that closes the loop
+        if (bias_en) closed <= closed + 1;
+        move_go <= bias_en && closed == move_after;
+
+        // Write RESIDUE and TEST first, so the synchronizers run while the rest is written
+        // Band, trim and pump code follow the registers in test mode, and all are in
+        // place edges before the bias comes on.
         case (cycle - WRITE_AT)
-            0: begin reg_we <= 1'b1; reg_addr <= 5'h01; reg_wdata <= 8'(band);    end
-            1: begin reg_we <= 1'b1; reg_addr <= 5'h02; reg_wdata <= 8'(trim);    end
-            2: begin reg_we <= 1'b1; reg_addr <= 5'h03; reg_wdata <= 8'(icp);     end
-            3: begin reg_we <= 1'b1; reg_addr <= 5'h05; reg_wdata <= 8'(residue); end
-            4: begin reg_we <= 1'b1; reg_addr <= 5'h06; reg_wdata <= 8'h01;       end
+            0: begin reg_we <= 1'b1; reg_addr <= 5'h05; reg_wdata <= 8'(residue); end
+            1: begin reg_we <= 1'b1; reg_addr <= 5'h06; reg_wdata <= 8'h01;       end
+            2: begin reg_we <= 1'b1; reg_addr <= 5'h01; reg_wdata <= 8'(band);    end
+            3: begin reg_we <= 1'b1; reg_addr <= 5'h03; reg_wdata <= 8'(icp);     end
+            4: begin reg_we <= 1'b1; reg_addr <= 5'h02; reg_wdata <= 8'(trim);    end
             default: ;
         endcase
     end
 
     // Controller
-    logic [5:0] p;
-    logic [6:0] code;
-    logic       r0en;
-    logic [5:0] offset;
-    logic [7:0] trim_code;
-    logic [4:0] icp_code;
-    logic [3:0] band_code;
-    logic       hold, hold_mid, bb_sel, bias_en;
-    logic [7:0] reg_rdata;
 
     garvane_ctrl ctrl (
         .ref_clk, .fb_clk, .rst_n,

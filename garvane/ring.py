@@ -10,6 +10,14 @@ SEARCH_COUNT = 252
 SEARCH_WINDOW = 256
 VLOW = 0.3
 VHIGH = 0.7
+SECANT_STEPS = 5
+FIRST_RISE = 6
+PERIODS = 12
+RUN_S = 6e-9
+STEP_S = 1 / 9.5e9 / 50
+# Nodes of a few femtofarads need a charge tolerance far below ngspice's default of 10 fC
+OPTIONS = "chgtol=1e-16"
+SECANT_TOLERANCE_HZ = 0.1e6
 
 
 RESET_BAND = 8
@@ -22,7 +30,6 @@ class LockPoint(NamedTuple):
     vctrl: float
     frequency: float
     kvco: float
-    reset_band_frequency: float
     divider_delay: float
 
 
@@ -44,22 +51,22 @@ def ring_deck(header, netlist, kit, *, band, vctrl, vdd, ratio, stop_s, step_s, 
 .include {kit}
 {loopdeck.cells_text(netlist, behavioural, only=("ring_vco", "clock_buffer", "divider"))}
 {fitted}
-vdd vdd 0 {{vdd}}
+vdd vdd 0 pwl(0 0 200p {{vdd}})
 vctrl vctrl 0 {vctrl:.5f}
 {chr(10).join(drives)}
 xvco vdd 0 vctrl band3 band2 band1 band0 ring ring_vco
 xbuffer vdd 0 ring clk clock_buffer
 xdivider vdd 0 ring p5 p4 p3 p2 p1 p0 fb fb1 dwin divider
 cload clk 0 20f
-* Start the ring away from its balance point
-.ic v(ring)=0
-.options method=trap xmu=0.45 minbreak=1e-14
-.tran {step_s:.4e} {stop_s:.4e} 0 {step_s:.4e}
+* Start from the initial conditions with the supply ramped, so the ring and the divider's
+* dynamic nodes need no operating point
+.options method=trap xmu=0.45 minbreak=1e-14 klu {OPTIONS}
+.tran {step_s:.4e} {stop_s:.4e} 0 {step_s:.4e} uic
 .control
 run
-meas tran first when v(clk)={vdd / 2:.4f} rise=6
-meas tran last when v(clk)={vdd / 2:.4f} rise=26
-let frequency_ghz = 20/(last-first)/1e9
+meas tran first when v(clk)={vdd / 2:.4f} rise={FIRST_RISE}
+meas tran last when v(clk)={vdd / 2:.4f} rise={FIRST_RISE + PERIODS}
+let frequency_ghz = {PERIODS}/(last-first)/1e9
 print frequency_ghz
 {save}
 .endc
@@ -67,59 +74,73 @@ print frequency_ghz
 """
 
 
-def frequency(header, netlist, kit, folder, *, band, vctrl, vdd, ratio=28, behavioural=(), name=None):
+def frequency(header, netlist, kit, folder, *, band, vctrl, vdd, ratio=28, behavioural=(), name=None, step_s=STEP_S):
     """Oscillation frequency in Hz at one band and control voltage."""
-    step = 1 / 9.5e9 / 50
-    text = ring_deck(header, netlist, kit, band=band, vctrl=vctrl, vdd=vdd, ratio=ratio, stop_s=8e-9, step_s=step,
+    text = ring_deck(header, netlist, kit, band=band, vctrl=vctrl, vdd=vdd, ratio=ratio, stop_s=RUN_S, step_s=step_s,
                      behavioural=behavioural)
     values, _ = ngspice.run(text, folder, name or f"ring_b{band}_v{round(vctrl * 1e4)}",
                             expect=("frequency_ghz",))
     return values["frequency_ghz"] * 1e9
 
 
-def search_band(header, netlist, kit, folder, target, vdd, behavioural=()):
-    """The band the counted search keeps: the highest whose count at vlow is at most 252 of 256."""
+def search_band(header, netlist, kit, folder, target, vdd, behavioural=(), step_s=STEP_S):
+    """The band the counted search keeps, the highest whose count at vlow is at most 252 of 256, and the
+    frequencies at vlow of the bands tried."""
     limit = target * SEARCH_COUNT / SEARCH_WINDOW
+    tried = {}
+
+    def at_vlow(band):
+        tried[band] = frequency(header, netlist, kit, folder, band=band, vctrl=VLOW * vdd, vdd=vdd,
+                                behavioural=behavioural, step_s=step_s)
+        return tried[band]
+
     low, high = 0, 15
-    if frequency(header, netlist, kit, folder, band=0, vctrl=VLOW * vdd, vdd=vdd, behavioural=behavioural) > limit:
+    if at_vlow(0) > limit:
         raise ngspice.SimulationError(f"band 0 runs above {limit / 1e9:.3f} GHz at vlow")
     while low < high:
         middle = (low + high + 1) // 2
-        if frequency(header, netlist, kit, folder, band=middle, vctrl=VLOW * vdd, vdd=vdd, behavioural=behavioural) <= limit:
+        if at_vlow(middle) <= limit:
             low = middle
         else:
             high = middle - 1
-    return low
+    return low, tried
 
 
-def lock_point(header, netlist, kit, folder, target, vdd, ratio=28, behavioural=()):
-    """Band, lock voltage, gain and the first divider edges at the lock voltage."""
-    band = search_band(header, netlist, kit, folder, target, vdd, behavioural)
+def lock_point(header, netlist, kit, folder, target, vdd, ratio=28, behavioural=(), delay=True):
+    """Band, lock voltage and gain at the target, and the divider's clock-to-fb delay there if asked.
 
-    # Secant on the tuning curve until the frequency is within 1 MHz
+    Every run steps at T_VCO/50 of the target, as the loop decks do.
+    """
+    step = 1 / target / 50
+    band, tried = search_band(header, netlist, kit, folder, target, vdd, behavioural, step)
+
+    # Secant on the tuning curve from vlow and mid-window until the frequency is within tolerance
     v1, v2 = VLOW * vdd, 0.5 * vdd
-    f1 = frequency(header, netlist, kit, folder, band=band, vctrl=v1, vdd=vdd, behavioural=behavioural)
-    f2 = frequency(header, netlist, kit, folder, band=band, vctrl=v2, vdd=vdd, behavioural=behavioural)
+    f1 = tried[band] if band in tried else frequency(header, netlist, kit, folder, band=band, vctrl=v1, vdd=vdd,
+                                                     behavioural=behavioural, step_s=step)
+    f2 = frequency(header, netlist, kit, folder, band=band, vctrl=v2, vdd=vdd, behavioural=behavioural, step_s=step)
     kvco = (f2 - f1) / (v2 - v1)
-    for _ in range(3):
+    for _ in range(SECANT_STEPS):
         if kvco <= 0:
             raise ngspice.SimulationError(f"ring gain {kvco:.3g} Hz/V is not positive in band {band}")
-        if abs(f2 - target) < 1e6:
+        if abs(f2 - target) < SECANT_TOLERANCE_HZ:
             break
         v3 = float(np.clip(v2 + (target - f2) / kvco, VLOW * vdd, VHIGH * vdd))
-        if abs(v3 - v2) < 1e-5:
+        if v3 == v2:
             break
-        f3 = frequency(header, netlist, kit, folder, band=band, vctrl=v3, vdd=vdd, behavioural=behavioural)
+        f3 = frequency(header, netlist, kit, folder, band=band, vctrl=v3, vdd=vdd, behavioural=behavioural,
+                       step_s=step)
         kvco = (f3 - f2) / (v3 - v2)
         v2, f2 = v3, f3
+    if abs(f2 - target) >= SECANT_TOLERANCE_HZ:
+        raise ngspice.SimulationError(f"the lock-point secant in band {band} ends {(f2 - target) / 1e6:+.2f} MHz "
+                                      f"from {target / 1e9:.4f} GHz at {v2:.4f} V after {SECANT_STEPS} steps")
     vctrl = v2
 
-    # The band that reset leaves in place, at the same control voltage
-    reset_frequency = frequency(header, netlist, kit, folder, band=RESET_BAND, vctrl=vctrl, vdd=vdd,
-                                behavioural=behavioural)
+    if not delay:
+        return LockPoint(band, vctrl, f2, kvco, None)
 
     # Clock-to-output delay of the divider
-    step = 1 / target / 50
     data = "edges.dat"
     text = ring_deck(header, netlist, kit, band=band, vctrl=vctrl, vdd=vdd, ratio=ratio, stop_s=14e-9, step_s=step,
                      data_file=data, behavioural=behavioural)
@@ -130,4 +151,4 @@ def lock_point(header, netlist, kit, folder, target, vdd, ratio=28, behavioural=
     delays = [edge - ring_edges[ring_edges < edge][-1] for edge in fb_edges[1:] if np.any(ring_edges < edge)]
     if not delays:
         raise ngspice.SimulationError("no divider edge follows a ring edge")
-    return LockPoint(band, vctrl, f2, kvco, reset_frequency, float(np.median(delays)))
+    return LockPoint(band, vctrl, f2, kvco, float(np.median(delays)))

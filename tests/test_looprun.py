@@ -1,0 +1,163 @@
+"""Loop-run measurement tests on synthetic waves"""
+import numpy as np
+import pytest
+
+from garvane import looprun
+
+VDD = 0.7
+FREF = 250e6
+T_REF = 1 / FREF
+RATIO = 28
+T_VCO = T_REF / RATIO
+T0 = 2.0e-9
+LEAD = 128 * T_VCO / 128
+STEP = 1e-12
+EDGE = 10e-12
+
+
+def square(time, rises, width):
+    # Trapezoid pulses of the given width from each rise
+    wave = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / EDGE + 0.5, 0, 1)
+        down = np.clip((time - rise - width) / EDGE + 0.5, 0, 1)
+        wave = np.maximum(wave, up - down)
+    return VDD * wave
+
+
+def levels(time, changes, value_at_start, width):
+    # Bus bits from (time, value) changes, most significant first
+    value = np.full(time.size, value_at_start)
+    for when, new in changes:
+        value[time >= when] = new
+    return {f"b{bit}": VDD * ((value >> bit) & 1).astype(float) for bit in range(width - 1, -1, -1)}
+
+
+def loop_waves(closing=11, cycles=40, move_edge=20, word=8, move_cycles=2, residue=120, early=False):
+    """Waves of a locked loop that closes at reference edge closing and moves at fb edge move_edge."""
+    time = np.arange(0, T0 + cycles * T_REF, STEP)
+    ref_edges = T0 + np.arange(cycles) * T_REF
+    fb_edges = ref_edges - LEAD
+
+    # Residue after each fb edge and the ratio of the period that follows it
+    values, carries, value = [], [], residue
+    for edge in range(cycles):
+        total = value + (word if move_edge <= edge < move_edge + move_cycles else 0)
+        carries.append(total // 128)
+        value = total % 128
+        values.append(value)
+
+    # The code register takes r[k] on the falling edge of ref after fb edge k
+    shift = -1 if early else 0
+    code_changes = [(ref_edges[edge + shift] + T_REF / 2, values[edge]) for edge in range(1, cycles - 1)]
+    p_changes = [(fb_edges[edge] + 30e-12, RATIO + carries[edge]) for edge in range(cycles)]
+    waves = {
+        "v(ref)": square(time, ref_edges, T_REF / 2),
+        "v(xcore.fb)": square(time, fb_edges, 2 * T_VCO),
+        "v(xcore.dwin)": square(time, fb_edges + 5e-12, T_VCO),
+        "v(xcore.bias_en)": square(time, [ref_edges[closing - 1] + 40e-12], 1.0),
+    }
+    code = levels(time, code_changes, residue, 7)
+    p = levels(time, p_changes, RATIO, 6)
+    for bit in range(7):
+        waves[f"v(xcore.code{bit})"] = code[f"b{bit}"]
+    for bit in range(6):
+        waves[f"v(xcore.p{bit})"] = p[f"b{bit}"]
+    return time, waves, ref_edges, fb_edges
+
+
+class FakeCorner:
+    vdd = VDD
+    ratio = RATIO
+    t_vco = T_VCO
+
+    def edges(self, run, node):
+        return looprun.phase.rising_edges(run.time, run.waves[node], VDD / 2)
+
+
+def checked(waves, time, fb_edges, first_time):
+    fb = fb_edges[fb_edges > first_time]
+    middles = 0.5 * (fb[:-1] + fb[1:])
+    carries = looprun.sample_bits(time, waves, looprun.P_BITS, middles, VDD) - RATIO
+    openings, codes = looprun.window_codes(time, waves["v(xcore.dwin)"],
+                                           {name: waves[name] for name in looprun.CODE_BITS}, VDD)
+    return looprun.code_timing(fb, openings, codes, carries, 120, 8, 2, T_VCO)
+
+
+@pytest.mark.parametrize("closing", [11, 13])
+def test_closure_is_read_from_the_run(closing):
+    print(f"closure at reference edge {closing}")
+    time, waves, ref_edges, _ = loop_waves(closing=closing)
+    run = looprun.Run({}, time, waves, 0.0, 1)
+    corner = FakeCorner()
+    bias_on = corner.edges(run, "v(xcore.bias_en)")[0]
+    found = looprun.closing_edge(corner.edges(run, "v(ref)"), bias_on)
+    assert found == closing
+
+
+def test_a_run_that_never_closes_fails():
+    with pytest.raises(looprun.LoopError):
+        looprun.closing_edge([1e-9, 5e-9, 9e-9], 9.5e-9)
+
+
+def test_leads_in_lsb_of_either_sign():
+    ref = np.array([10e-9, 14e-9])
+    fb = np.array([10e-9 - 20 * T_VCO / 128, 14e-9 + 5 * T_VCO / 128])
+    assert looprun.leads(ref, fb, T_VCO) == pytest.approx([20.0, -5.0], abs=1e-6)
+
+
+def test_counts_per_reference_cycle():
+    ref = T0 + np.arange(4) * T_REF
+    clk = np.sort(np.concatenate((ref[0] + 1e-12 + np.arange(28) * T_VCO, ref[1] + 1e-12 + np.arange(29) * T_VCO * 28 / 29,
+                                  ref[2] + 1e-12 + np.arange(27) * T_VCO * 28 / 27)))
+    assert looprun.cycle_counts(clk, ref).tolist() == [28, 29, 27]
+
+
+def test_the_move_meets_the_code_rule():
+    print("synthetic move: W = 8 for two edges from residue 120")
+    time, waves, ref_edges, fb_edges = loop_waves()
+    codes = checked(waves, time, fb_edges, ref_edges[13])
+    assert 0 in codes.tolist() and codes.tolist()[-1] == 8
+    first = int(np.flatnonzero(codes != 120)[0])
+    assert codes.tolist()[first:first + 3] == [0, 8, 8]
+
+
+def test_a_code_one_edge_early_fails():
+    print("synthetic move with the code register loaded one edge early")
+    time, waves, ref_edges, fb_edges = loop_waves(early=True)
+    with pytest.raises(looprun.LoopError, match="holds code"):
+        checked(waves, time, fb_edges, ref_edges[13])
+
+
+def test_a_code_that_changes_inside_a_window_fails():
+    time, waves, ref_edges, fb_edges = loop_waves()
+    inside = (time > fb_edges[25] + 0.5 * T_VCO) & (time < fb_edges[25] + 3 * T_VCO)
+    waves["v(xcore.code0)"] = np.where(inside, VDD - waves["v(xcore.code0)"], waves["v(xcore.code0)"])
+    with pytest.raises(looprun.LoopError, match="changes inside"):
+        checked(waves, time, fb_edges, ref_edges[13])
+
+
+def test_carries_that_fit_no_move_fail():
+    with pytest.raises(looprun.LoopError):
+        looprun.expected_residues([0, 0, 1, 0, 1, 0], 120, 8, 2)
+    with pytest.raises(looprun.LoopError):
+        looprun.expected_residues([0, 2, 0], 120, 8, 2)
+
+
+def test_residues_of_a_move_from_its_carries():
+    assert looprun.expected_residues([0, 0, 1, 0, 0], 120, 8, 2).tolist() == [120, 120, 0, 8, 8]
+    assert looprun.expected_residues([0, 0, 0], 120, 0, 0).tolist() == [120, 120, 120]
+
+
+def test_charge_fit_recovers_the_line_and_finds_an_outlier():
+    q, zero = 56e-18, 1.2e-15
+    codes = np.array([120, 120, 0, 8, 8, 8])
+    charges = zero + q * (codes + 8)
+    fitted_zero, fitted_q, residual = looprun.charge_fit(charges, codes)
+    assert fitted_q == pytest.approx(q, rel=1e-9)
+    assert fitted_zero == pytest.approx(zero, rel=1e-9)
+    assert residual < 1e-6
+    charges[3] += 3 * q
+    assert looprun.charge_fit(charges, codes)[2] > 1.5
+    with pytest.raises(looprun.LoopError):
+        looprun.charge_fit(charges[:2], codes[:2])
