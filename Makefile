@@ -5,7 +5,7 @@ BLOCKS := bias pfd charge_pump residue_dac loop_filter ring_vco divider clock_bu
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R BUFx2_ASAP7_75t_R
 
-.PHONY: all netlist kit check test signoff loop loop-check loop-move slice
+.PHONY: all netlist kit check test signoff loop loop-check loop-move power slice
 
 all: netlist kit rtl
 
@@ -47,6 +47,10 @@ loop-check: all
 # The 16-LSB move on the whole transistor loop beside its twin run, typical
 loop-move: all
 	signoff sim signoff/garvane.toml loop_move_run --corner tt
+
+# Supply power of the whole transistor loop in lock at N = 31, typical
+power: all
+	signoff sim signoff/garvane.toml power_run --corner tt
 
 # Time a 20 ns slice of the whole deck on transistors, typical
 slice: all

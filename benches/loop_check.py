@@ -14,9 +14,9 @@ RESIDUE = 120
 OFFSET_LSB = 40.0
 CHECKED_CYCLES = 10
 STEPS_PER_CYCLE = 50
-# A charge tolerance under ngspice's default, which collapsed this deck at 38 ns; the 1e-16 of
-# the ring and settle decks takes 3.5 times the default's steps here, 1e-15 1.7 times
-OPTIONS = "chgtol=1e-15"
+# The ring and settle decks' charge tolerance: at the default this deck collapsed at 38 ns and at
+# 1e-15 at 1.4 ns, and at 1e-16 it takes 3.5 times the default's steps
+OPTIONS = "chgtol=1e-16"
 RUN = "loop_check (whole transistor deck)"
 
 

@@ -69,6 +69,19 @@ Hold droop of 44 mV
 Pump drawing 59 uA with the bias off
   Gate leakage held nbias up. A detector pulls nbias low while vbn is low.
 
+MOS capacitors of thousands of fins
+  The pump, DAC and bias used MOS devices of 1000 to 16000 fins as hold,
+  decoupling and compensation capacitors. Each one added internal BSIM-CMG
+  nodes to every Newton iteration, and the internal drain node of the pump's
+  3000-fin off-node capacitor was the node named singular before the settle
+  run's time step collapsed. They are now ideal capacitors of the same value
+  (0.0535 fF a fin at mid-supply). The Miller capacitor of the pump's
+  amplifier is the exception: it sits at about 0.14 V, where the device gave
+  161 fF rather than the 375 fF of the per-fin rule, so 161 fF went in. The
+  block benches at tt moved by under 0.5 % except the bias start-up, 2.57 ns
+  before and 3.09 ns after, because the ideal 53.5 fF on vbn no longer drops
+  to 23 fF below 0.2 V during the supply ramp.
+
 Detector, residue DAC and sampler
 ---------------------------------
 
@@ -139,28 +152,98 @@ Divider stand-in one period late
 
 Time step collapsing
   Transient runs stopped with "Timestep too small" at random times. Three
-  causes were found: trapezoidal ringing on the kit cells' extracted RC
+  causes were found first: trapezoidal ringing on the kit cells' extracted RC
   networks (``xmu=0.45`` damps it), breakpoints of the behavioural oscillator
   and the bridges landing almost together (``minbreak=1e-14`` merges them),
   and an operating point that does not converge with the whole transistor
   deck (the runs start from initial conditions with ``uic``).
+
+Charge tolerance above every node's charge
+  The settle run still stopped at 26 ns, and larger maximum steps stopped it
+  sooner, each time after "singular matrix" at an internal BSIM-CMG node of
+  a pump, detector, sampler or DAC device. ngspice's default ``chgtol`` of
+  10 fC is larger than the charge of nearly every node on this kit, so the
+  truncation error never limits the step. A long step then lands across a
+  latch or flop edge, Newton fails, and the model's retries never recover.
+  The smallest deck that shows it is the ring with its buffer and the
+  transistor divider: at band 0 it stopped at 0.83 ns, singular at an
+  internal drain node of the divider. The ring and settle decks now set
+  ``chgtol=1e-16``, a tighter tolerance, and the ring deck's band 0 and
+  band 12 runs that had collapsed at the default and at 1e-15 run through;
+  the ring's frequency moved by 20 ppm. The whole transistor deck collapsed
+  at 38 ns at the default and at 1.4 ns at 1e-15, each time singular at the
+  internal drain of one of the divider's dummy gate loads, MOS devices whose
+  drain, source and body sit on one rail, as the pump's old MOS capacitor
+  did. At 1e-16 the whole deck ran its 20 ns slice through, but in 26423
+  steps and 701 s of CPU, 3.5 times the default's steps and 35 s of CPU a
+  simulated nanosecond. That puts each whole-transistor run (ten-cycle
+  check, move and power) at about an hour a corner, so they are make
+  targets outside CI. Replacing the rail-tied dummy loads by their
+  capacitance, as was done for the MOS capacitors, is the next step to try
+  at the default tolerance; it is open.
 
 Residue DAC charging vctrl with the bias off
   In the first settle run at tt the control voltage rose by 40 mV during the
   open-loop cycles before the bias came on, so the loop closed far from lock,
   swung by about 3000 LSB and was still creeping by 5 LSB a cycle 56 cycles
   later. A run with the DAC idle held vctrl within 4 mV, so the DAC's own
-  reference, which does not follow vbn, keeps sourcing current during the
-  windows. The fix is to gate the DAC's reference from the bias, as the
-  charge pump does; it is open.
+  reference, which did not follow vbn, kept sourcing current during the
+  windows. The DAC's reference is now held off while vbn is low, and every
+  settle run fails if vctrl moves more than 4 mV from its preset before the
+  loop closes.
 
-Settle run stopping on a time-step collapse
-  The same run stopped on "Timestep too small" with no node named, after
-  35 minutes of CPU at 282 ns, and the settle run of the CI check stopped the
-  same way at 26 ns. Larger maximum steps (5.7 to 20 ps) collapse sooner, at
-  the first reference edges. The block benches of the ring and the divider
-  found that a step of T_VCO/100 cures it. The run is kept at T_VCO/50; a
-  retry at a finer step is not built, and the cause is still open.
+Whole deck at 28 ms a step
+  A 20 ns slice of the whole transistor deck at tt (``make slice``, maximum
+  step 2.857 ps, default tolerances) took 7667 steps and 212 s of CPU, 27.7 ms
+  a step, about four Newton iterations a step. With the MOS capacitors ideal
+  and the kit cells reduced to their capacitance it took 7676 steps and 199 s,
+  25.9 ms a step (30.1 against 31.5 ms in a second pair run side by side).
+  The cost is the roughly 780 FinFETs that remain, so the gain is small. A
+  relative tolerance of 1e-4 shrank the steps of the whole deck to 1.1 ps,
+  2.4 times as many, so the transistor runs keep the default and rely on the
+  charge tolerance.
+
+Alignment on another deck
+  The transistor runs took their reference delay from an alignment of the
+  deck with a behavioural ring and divider, whose 0.4 % lighter load on the
+  ring drifted about 190 LSB before the loop closed. Each run is now aligned
+  on the deck that it simulates, with the loop held open (bias, pump, DAC
+  idle, vctrl on a large capacitor), and fails when fb's lead at closure is
+  more than 2 LSB from the aligned lead. The first such alignment read the
+  ring 1.4 % slow, because the band register is written a few cycles after
+  reset and its window of six cycles took in the old band. It now reads the
+  last three cycles before closure.
+
+Ring deck without an operating point
+  With the transistor divider, the ring deck stopped at its initial timepoint
+  (trouble at the divider's dynamic clock node), which is why the lock point
+  was once measured on a behavioural divider. The deck now starts from
+  initial conditions with the supply ramped over 200 ps, as the ring bench
+  does.
+
+Settle run an hour a corner
+  With a 7 GHz square-wave ring and a gate-level divider standing in, the
+  settle run needed 50 steps a VCO cycle, 15 to 21 ms each. An XSPICE
+  controlled oscillator clocking the gate divider did not start with
+  ``uic``, and at a 50 ps step its fb edges drifted up to 4.3 LSB from a
+  T_VCO/50 run. The ring and divider now stand in as one phase-domain model
+  (``benches/behavioural/phase_domain.spice``): the ring integrates its
+  fitted tuning curve less N·FREF into a capacitor, so its node carries the
+  excess phase in cycles, and the divider fires fb, fb1 and dwin where
+  FREF·t plus the excess phase less the carries, over N, crosses an integer.
+  With no carrier the step follows the reference-rate events. Over 20
+  reference cycles at tt a 20 ps step held the phase at the fb edges within
+  0.07 LSB of a T_VCO/50 run at the same tolerances, and a 100 ps step
+  within 0.14 LSB, so the settle run uses 20 ps.
+
+Settle deck settling after every reference edge
+  Even without a carrier the settle deck took about 1260 steps a reference
+  cycle with ``reltol=1e-4``, most of them in the 500 ps after each
+  reference edge, where the detector, pump and DAC settle. With the default
+  ``reltol`` and ``chgtol=1e-16`` it takes about 790, at 14 ms a step.
+  Runs at the two relative tolerances differ by 0.84 LSB at the fb edges
+  after 20 cycles, both at T_VCO/50, which is the accuracy that a noiseless
+  schematic run can claim; the settle run keeps the default.
 
 KLU and initial conditions
   KLU, which halves the cost of a step, cannot take ``.ic`` on a node that only

@@ -5,8 +5,9 @@ The Garvane architecture was reviewed before design work by readers who had no p
 and worked concrete cases through it by hand and with small loop models.
 Every fault they could show is listed below with the fix that the architecture took
 and the test or run that covers it. A second reading of the revised architecture
-added cases R1 to R3. The status column says whether that test or run
-exists in this repository yet.
+added cases R1 to R3. The first transistor loop was later reviewed in the
+same way, and its findings 14 to 31 are in the second table. The status
+column says whether that test or run exists in this repository yet.
 
 Findings
 --------
@@ -71,8 +72,8 @@ Findings
        the largest backward output step during the move; the logic test
        checks the timing rule. A model with the code one edge early must
        fail (model not built).
-     - charge log built into the settle run, no completed run yet; logic
-       test exists
+     - charge log and its unit tests exist (finding 24); logic test
+       exists; model not built
    * - 6
      - The old trim paired a ref-domain sample with an fb-domain residue,
        so crossing delay moved trim by 18 to 32 codes.
@@ -86,9 +87,9 @@ Findings
      - blocks the move16 row
      - RESIDUE and TEST registers preset the state and accept moves; the
        deck's cost per step is timed first.
-     - ``loop`` run reaches the move within 1 µs of simulated time and
-       prints its CPU time.
-     - presets built, the move is at 0.28 µs; behavioural run only so far
+     - ``loop_move`` reaches the move within 1 µs of simulated time on the
+       whole transistor deck and prints its CPU time.
+     - exists
    * - 8
      - The agreement rows could not tell half the loop gain from the
        right one.
@@ -164,4 +165,223 @@ Findings
      - Keep the first lock internal and assert lock and accept moves only
        after the trim and the settling at the normal residue.
      - Logic bench case that issues a move during the trim.
+     - not built
+
+First transistor loop
+---------------------
+
+The design review read the first loop on transistors, with its nine blocks,
+the logic's first cut, the loop bench and the pending list. Findings 27 to 31
+come from a further reading of the architecture as revised after it. Eight
+rows were added to the locked limits for these findings, and no limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 14
+     - No device has junction capacitance, because the kit's cards give no
+       junction geometry. An estimated geometry slows the ring by 15 to
+       24 %, which brings the ss top band from 8.92 GHz down to 6.8 to
+       7.6 GHz, and band headroom at N = 31 fails for any slowdown above
+       8.6 %.
+     - fails band high and band headroom at ss
+     - Every symbol sets junction areas and perimeters from the fin count by
+       one stated rule.
+     - Every block bench rerun with junctions; ring rows at every corner.
+     - not built
+   * - 15
+     - At a fixed band the ring is 10.9 to 12.1 % faster at 0 °C than at
+       105 °C (ss, 0.665 V). For N = 31 a band searched hot cannot tune
+       below 8.22 GHz once the die is cold, and vctrl would have to reach
+       about 0.2·vdd.
+     - loses lock when the die cools
+     - Starve the ring lightly from a bias whose temperature slope holds a
+       band within ±1.5 %. Search threshold and band tuning follow the
+       drift achieved (finding 31). Locked row band_drift.
+     - drift_margin_min_pct on the ``ring`` bench at every corner.
+     - not built
+   * - 16
+     - The DAC puts 1.1 to 1.3 fC into every window whatever the code, 20 to
+       23 LSB at icp 3 (56 aC an LSB), well beyond the ±8 LSB offset leg.
+       State A of the trim cannot be nulled, and the trim ends 4 to 15 LSB
+       off at code 127.
+     - fails code error
+     - Remove the charge where it arises and widen the offset leg to
+       ±64 LSB (finding 30).
+     - Zero-code charge on the ``dac`` bench at every corner and pump code
+       in use, against the leg's range.
+     - not built
+   * - 17
+     - The DAC runs from its own reference rather than from the pump's
+       current. With the bias off it charged vctrl by 40 mV, and its gain
+       mismatch to the pump (9 to 15 % sigma by estimate) was never
+       simulated against the ±30 % trim.
+     - fails start-up and risks cal_fail
+     - Mirror the DAC from the pump's programmed current, so that it is off
+       with the bias and its gain tracks the pump's.
+     - Loop run holding vctrl within 4 mV before closure; seeded DAC full
+       scale against pump DN at every pump code in use.
+     - DAC held off with the bias and vctrl checked before closure; mirror
+       and seeded run not built
+   * - 18
+     - The DAC cells carry 30 to 60 nA a fin, in weak inversion, about 9 %
+       current sigma per LSB cell and 3.2 LSB of DNL at 3 sigma. This
+       matches the 1.2 to 1.65 LSB of INL and 1.9 to 2.7 LSB of DNL
+       measured against 1.5 LSB.
+     - fails the code error budget
+     - Cells in strong inversion with taller stacks and fewer fins, and
+       unary top bits if still needed.
+     - DAC mismatch bench with INL and DNL at 3 sigma at every corner.
+     - not built
+   * - 19
+     - With Icp = 12.5 µA·(1 + icp) the loop runs on codes 2 to 5, whose
+       steps of 17 to 33 % are far coarser than 5 %, and the DAC LSB falls
+       to 56 aC.
+     - risk to bandwidth and DAC accuracy
+     - Operating codes at 16 or above with steps under 6.5 %, and the unit
+       current and filter resistor sized from the measured Kvco.
+     - Pump bench step at each code in use; model sweep of bandwidth and
+       phase margin.
+     - not built
+   * - 20
+     - fb drives the detector's 6-fin input while fb1 has no matching load,
+       a few tenths of a picosecond of δ against the 0.35 ps budget.
+     - risk to code error
+     - Dummy detector input on fb1 in the loop top.
+     - δ on the divider bench with the loop's loads, per mismatch seed.
+     - not built
+   * - 21
+     - move16 was read from the settle run, whose ring and divider are
+       behavioural, and at nominal trim.
+     - a binding row signed off on stand-ins
+     - Run the move on the whole transistor deck at typical, read by rows
+       move16_transistors and move_backward.
+     - ``loop_move`` at tt (``make loop-move``), outside CI for its cost
+       (finding 28).
+     - built, rows pending
+   * - 22
+     - The check run took closure to be at reference cycle 11, but bias_en
+       rises at edge 13, so it read cycle 23 past the end of a 22-cycle run
+       and failed. The move run's ten locked cycles fell 4 to 13 cycles
+       after closure.
+     - the split's transistor runs cannot complete
+     - Read the closure edge from the run and derive the move and the run
+       length from it, stopping on a named error when that fails.
+     - Unit tests with synthetic closures at edges 11 and 13.
+     - exists
+   * - 23
+     - Transistor runs took their reference delay from an alignment on the
+       behavioural deck, whose load differs by 0.4 % (about 190 LSB of
+       drift before closure), and accepted an alignment or lock-point
+       secant that had not converged. The power run averaged 7.53 GHz.
+     - runs start far from their stated state
+     - Align every run on the deck it simulates, print the lead at closure
+       and fail beyond 2 LSB, and fail when an alignment or the lock-point
+       secant does not converge.
+     - Row power_in_lock, read from the power run (``make power``), which
+       is outside CI for its cost (finding 28); the lead printed by every
+       run.
+     - built, rows pending
+   * - 24
+     - The charge log checked each window against the previous cycle's
+       code, a false error of 119.7 LSB at the first move window and a 4 %
+       bias on Q_LSB. An expected code read off the code bus would not see
+       a code out of step with its carry.
+     - finding 5's check is blind
+     - Sample the code inside each window and derive the expected residue
+       from p and W.
+     - Unit tests with a synthetic move, and with the code one edge early,
+       which must fail.
+     - exists
+   * - 25
+     - The backward step, the DAC charge error, the count error and the
+       sign of the correction were printed with no row and no bound. The
+       sign check passed on 2e-11 LSB of rounding.
+     - checks that cannot fail
+     - Rows lock_check_count, lock_check_correction (at least 4 LSB) and
+       move_backward. Every other printed check fails its bench beyond a
+       stated bound.
+     - Rows lock_check_count and lock_check_correction read ``loop_check``
+       (``make loop-check``), outside CI for its cost (finding 28).
+     - built, rows pending
+   * - 26
+     - The settle run costs 15 to 21 ms a step at T_VCO/50, about an hour a
+       corner, and stops on "Timestep too small" at 26 ns, after a singular
+       matrix at the internal drain of the pump's 3000-fin MOS capacitor.
+       The DAC holds 16000-fin MOS capacitors, and the kit cells' extracted
+       resistors make a light deck 1.76 times slower.
+     - lock is never shown
+     - Phase-domain stand-in for ring and divider in the settle run, ideal
+       decoupling capacitors and kit cells with capacitance only. The
+       collapse's cause is recorded in the design notes.
+     - Settle run at every corner in CI, printing its time.
+     - exists
+   * - 27
+     - With 30 cycles after the move, ``loop_move`` took its final phase
+       inside the overshoot (an excursion of 0.30 LSB where 2.7 was due,
+       settling in 44 ns where about 120 was due). A preset 0.1 % off
+       frequency adds 15.9 LSB at the start of the move, enough to miss
+       ±4 LSB.
+     - the transistor move and agreement rows mean nothing
+     - A twin run from the same preset without the move, with every figure
+       taken from the difference. The final phase is the law's target, and
+       the run goes 40 cycles past the move.
+     - ``loop_move`` and its twin (``make loop-move``), outside CI for
+       their cost (finding 28).
+     - built, rows pending
+   * - 28
+     - ``loop_move`` needs 28 to 39 minutes against 30, and the settle run
+       50 to 70 minutes a corner against 10, because the 200 to 280 steps a
+       reference cycle had never been measured.
+     - CI time
+     - ``loop_move`` and its twin budgeted at 50 minutes on two cores and
+       started first. The settle run is budgeted from a timed ten-cycle
+       slice at each corner with a stated maximum step.
+     - Every run prints its CPU time. The whole deck needs a charge
+       tolerance of 1e-16 to run without a collapse and then costs about
+       35 s of CPU a simulated ns, so ``loop_check`` and the power run take
+       about an hour each and ``loop_move`` with its twin about two and a
+       half hours on two cores. They are make targets outside CI, which
+       holds the ring and the settle run at every corner.
+     - open
+   * - 29
+     - With junctions in, the ss top band reaches only 6.8 to 7.6 GHz
+       against 8.22 GHz (7.75 GHz with 6 % headroom). Every bit of the bank
+       falls short at the top, so re-centring cannot recover it, and a
+       starving device only slows the ring further.
+     - fails band high and band headroom at ss
+     - Make the core faster first, with single length where speed needs it
+       and more fins against the fixed load. Top band at 8.4 GHz at ss,
+       105 °C and vhigh.
+     - Top-band figure of the ``ring`` bench at ss.
+     - not built
+   * - 30
+     - With the offset leg at its end, state A stays 12 LSB off, the trim
+       settles on a gain 9.4 % low and the code error is about 12 LSB,
+       while cal_fail stays low.
+     - fails code error with no flag
+     - Raise cal_fail when trim or the leg ends at a rail, or when state A's
+       sign has not reversed in its last 128 cycles. Leg of ±64 LSB
+       (offset[7:0]).
+     - Logic bench case with a zero-code charge beyond the leg; model code
+       error.
+     - not built
+   * - 31
+     - A search threshold of 243 places the lock point 4.9 % above vlow. A
+       band searched at 105 °C and held at 0 °C with ±3 % of drift then
+       leaves the target 1.2 % below the window.
+     - fails band drift
+     - Threshold in the THRESHOLD register, 240 for ±1.5 % of drift and 235
+       for ±3 %. Band tuning at least the spacing plus 12.5 %, or plus 18 %
+       for ±3 %.
+     - drift_margin_min_pct on the ``ring`` bench with the threshold in
+       use.
      - not built

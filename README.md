@@ -32,31 +32,50 @@ ref ──┬────────────────► pfd ──up/dn
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists), at the corner named. The loop figures that the specification binds are printed by `signoff run`; the table says which run made each one and which rows are still open (see `signoff/pending`).
+Every figure below comes from the schematic (no layout exists), at the corner named, from runs on this machine on 2026-12-20 unless the row says otherwise. `signoff run` prints the rows that CI judges, and `signoff/pending` lists every row that is not met, with its reason.
 
 | Row or figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_low: fmin_ghz | at most 5.0 GHz | 4.150 | 3.421 | 4.588 | ring bench, transistor ring with buffer and divider input |
+| band_low: fmin_ghz | at most 5.0 GHz | 4.150 | 3.421 | 4.588 | ring bench (tt rerun after this change; ss and ff from the previous CI run) |
 | band_high: fmax_ghz | at least 7.75 GHz | 11.51 | 8.92 | 13.76 | ring bench |
 | band_overlap: overlap_min_pct | at least 3 % | 9.46 | 7.99 | 11.28 | ring bench |
 | band_headroom: headroom_min_pct | at least 6 % | 11.19 | 8.79 | 10.99 | ring bench, counted search rule |
+| band_drift | at least 2 % | not built | | | listed |
 | Kvco at the N = 28 lock point | 1 to 4.5 GHz/V (Garvane architecture, Budgets) | 4.95 | 4.89 | 5.22 | ring bench (over that budget, listed) |
-| lock_typical, lock_start, move16 | 1 LSB, 16 LSB, 4 LSB | open | not run | not run | loop bench, settle run: it stops on a time-step collapse (26 ns in the CI check), listed in pending |
-| power: total_mw at 7.75 GHz | at most 16 mW | 2.16 | | | power bench in the CI check, whole transistor loop at N = 31; its last ten cycles average 7.53 GHz because the loop is still acquiring (listed) |
-| Icp at icp = 7 | 100 uA nominal | 100.8 | 79.9 | 132.7 | pump bench |
-| UP/DN mismatch, worst over window and codes | | 2.25 % | 4.97 % | 2.58 % | pump bench |
+| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.91, read from the partial record | see CI | see CI | settle run; it stops on a time-step collapse at 376 ns at tt, three cycles into the move (listed) |
+| lock_start: start_error_lsb | at least 16 LSB | 321, read from the partial record | see CI | see CI | settle run |
+| move16: move16_error_lsb | at most 4 LSB | no figure | | | settle run, collapse during the move |
+| lock_check_count, lock_check_correction | 0, at least 4 LSB | no figure | | | loop_check, outside CI; its attempt at chgtol=1e-15 collapsed at 1.4 ns |
+| move16_transistors, move_backward | 4 LSB, 1 LSB | no figure | | | loop_move, outside CI, not run to completion |
+| power: total_mw at 7.75 GHz | at most 16 mW | 2.16 (earlier CI run, still acquiring) | | | power run, outside CI (listed) |
+| Settle-run step against T_VCO/50, 20 cycles | 0.1 LSB aimed at | 0.16 at the fb edges, 0.18 per cycle | | | `benches/standin_check.py`, same tolerances (listed) |
+| Icp at icp = 7 | 100 uA nominal | 100.75 | 79.9 | 132.7 | pump bench (tt rerun after this change) |
+| UP/DN mismatch, worst over window and codes | | 2.26 % | 4.97 % | 2.58 % | pump bench |
 | Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
-| fb1 − fb − one VCO period | 0.35 ps at 3 sigma | −0.025 ps | −0.029 ps | −0.025 ps | divider bench, nominal devices |
+| fb1 − fb − one VCO period | 0.35 ps at 3 sigma | −0.031 ps | −0.029 ps | −0.025 ps | divider bench, nominal devices |
 
-The first closed loop ran on behavioural stand-ins of all nine blocks (`benches/loop.py --runs whole` with every block behavioural, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
+The settle run at tt locked before it collapsed: fb's lead at the detector settled from −166 LSB at closure to 126 LSB, against the 128 LSB of r + r0, and the output phase crept by 0.1 LSB a cycle at the end of the 80 cycles of lock. It closed 274 LSB off the aligned lead because vctrl stepped 6 to 10 mV down before the loop closed, which the alignment, with the loop held open, cannot see (listed).
 
-A time step of the whole transistor deck costs 35 to 42 ms on this machine (power runs at N = 31, tt: 42,477 steps in 1,503 s of CPU, and 41.9 ms a step in the CI check, with other simulations running). The deck with the ring and divider standing in costs about 15 ms a step.
+The first closed loop ran on behavioural stand-ins of all nine blocks (an earlier version of the loop bench, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
+
+### Cost of a time step
+
+| Deck | Tolerances | Steps | CPU | ms a step | Run |
+|---|---|---|---|---|---|
+| whole transistor deck, 20 ns at tt, before this change | default | 7667 | 212 s | 27.7 | `make slice` on the previous commit |
+| whole transistor deck, 20 ns at tt, ideal decoupling and kit cells with capacitance only | default | 7676 | 199 s | 25.9 | `make slice` |
+| the same | chgtol=1e-15 | 12785 | 371 s | 29.0 | `make slice` deck with the option changed |
+| the same | chgtol=1e-16 | 26423 | 701 s | 26.5 | `make slice` deck with the option changed |
+| settle deck with the phase-domain stand-in, 20 reference cycles at tt, 20 ps maximum step | chgtol=1e-16 | 16706 | 329 s | 19.7 | `benches/standin_check.py`, with other runs on the machine |
+| settle run at tt, 94 of 153 cycles before its collapse | chgtol=1e-16 | 72296 | 1338 s | 18.5 | `signoff sim signoff/garvane.toml loop --corner tt` |
+
+The whole deck runs at T_VCO/50 (2.86 ps at 7 GHz). At the default charge tolerance it collapsed at 38 ns and at 1e-15 at 1.4 ns, so its runs need 1e-16, about 35 s of CPU a simulated nanosecond. The settle run at every corner and the ring bench are what CI runs; the check, move and power runs on the whole deck are make targets.
 
 ## Using it
 
 You need the tools of this machine's image: ngspice 45 with its XSPICE and Icarus co-simulation libraries, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the benches that this repository holds. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Install the Python packages and run the main job, the typical loop with its figures and the lock-transient plot:
+Install the Python packages and run the main job, the typical settle run with its figures and the lock-transient plot:
 
 ```
 python3 -m pip install -r requirements.txt
@@ -69,19 +88,28 @@ Build everything, run the tests and sign off every configuration:
 make check
 ```
 
-`make check` netlists the schematics into `build/xschem/`, converts the kit cells that the loop uses, compiles the logic for d_cosim, runs the unit tests, runs `signoff run` on each configuration in `signoff/` and prints the pending list. `.ci/run` installs the packages and calls `make check`.
+`make check` netlists the schematics into `build/xschem/`, converts the kit cells that the loop uses, compiles the logic for d_cosim, runs the unit tests, runs `signoff run` on each configuration in `signoff/` with its CPU time, prints the CPU time of every simulation run and then the pending list. `.ci/run` installs the packages and calls `make check`.
 
 ## Loop runs
 
-The loop run starts at N = 28 in test mode. The bench writes BAND, TRIM, ICP and RESIDUE (120) through the register port and then TEST, and the logic turns the bias on only when the preset residue is in force, so the loop closes with every preset in place. The pump code is preset from the ring gain measured at the corner (icp = 3 at tt, for Kvco of 4.96 GHz/V). The reference is placed so that the phase error at closure is 20 LSB. Fifty reference cycles after closure the bench raises move_go with W = 8 and K = 2, which carries once and ends at residue 8, and the run goes on 40 cycles more. That is shorter than the 80 cycles of lock and 60 after the move that the Garvane architecture gives in Benches and rows, to keep a run near an hour; the wander is still taken over the ten cycles before the move. The output phase is read from the edges of clk against the ideal N·FREF grid (`garvane/phase.py`).
+Every loop run starts at N = 28 (N = 31 for power) in test mode. The bench's logic wrapper (`benches/loop_ctrl.sv`) writes RESIDUE (120) and TEST first, then BAND, ICP and TRIM, and the logic turns the bias on once the preset residue is in force, so the loop closes at reference edge 11 with every preset in place. The pump code comes from the ring gain measured at the corner. The output phase is read against the ideal N·FREF grid by `garvane/phase.py`.
 
-The whole transistor deck costs about 30 ms a time step on this machine, so a lock-and-move run of 650 ns would take hours. The specification's split therefore applies, and each figure names its run:
+Each run is aligned on the deck that it simulates. An alignment run holds the loop open (bias, pump and DAC idle, vctrl on a large capacitor at its preset) and gives fb's phase against the reference at the closing edge and, on the whole transistor deck, the ring's frequency at the preset, which is moved along the measured gain until it is within 20 ppm. The reference is then delayed so that fb leads by the wanted amount when the loop closes, and every run fails if that lead is more than 2 LSB off, or if the alignment or the lock-point secant does not converge. The closing edge is read from each run, and the move is placed from it by the wrapper (`+move_after`).
 
-- settle: ring and divider behavioural, fitted at the corner (tuning curve from the ring bench at that corner), every other block on transistors, the logic acting. It gives start_error_lsb, lock_wander_lsb, move16_error_lsb and the move figures.
-- check: ten reference cycles on transistors alone, started in lock with fb 40 LSB early, which must show the right count and a correction of the right sign.
-- move: the 16-LSB move on transistors from the preset lock, at typical only.
+A time step of the whole transistor deck costs about 26 ms on this machine, and the deck needs a charge tolerance of 1e-16 to run without a time-step collapse, which makes it about 35 s of CPU a simulated nanosecond. A lock run of 150 reference cycles would take six hours, so the specification's split applies and each figure names its run:
 
-Trim is at its nominal code (128) in every run until the model's trim exists.
+| Run | Bench | Stands in | Corners | In CI | Figures |
+|---|---|---|---|---|---|
+| settle | `loop` | ring and divider, as one phase-domain model fitted at the corner | tt, ss, ff | yes | start_error_lsb, lock_wander_lsb, move16_error_lsb, excursion, settling, backward step |
+| check | `loop_check_run` (`make loop-check`) | nothing | tt, ss, ff | no, about an hour a corner | count_error, correction_lsb |
+| move | `loop_move_run` (`make loop-move`) | nothing | tt | no, two runs of about two and a half hours | move16_error_lsb, backward_step_lsb, excursion, settling, from the move less its twin |
+| power | `power_run` (`make power`) | nothing | tt | no, about an hour | total_mw, frequency_error_ppm |
+
+The settle run keeps bias, detector, pump, DAC, filter, sampler and logic on transistors and stands in for the ring and divider with `benches/behavioural/phase_domain.spice`. The ring integrates its tuning curve, measured with its buffer and the transistor divider at that corner and band, less N·FREF into a capacitor, so its node carries the excess phase in cycles. The divider fires fb, fb1 and dwin where FREF·t plus that phase less the carries taken, over N, crosses an integer, with the divider's clock-to-output delay measured at the corner, and it takes p late in each period as the transistor divider does. The run has no carrier, so its step follows the reference-rate events; its maximum step is 20 ps. It starts 20 LSB from lock, locks for 80 reference cycles, moves W = 8 for K = 2 cycles (one carry, ending at residue 8), and runs 60 cycles more. It fails if vctrl moves more than 4 mV from its preset before the loop closes, if any DAC window holds a code other than the residue that p and W give, or if a window's charge is more than 2 LSB off the line through the codes.
+
+The check run starts fb 40 LSB early against the lock lead of r + r0 and counts the output cycles in the ten reference cycles after closure; its correction is the phase removed toward lock. The move run closes in lock, moves ten cycles after closure and runs 40 cycles past the move, beside a twin run from the same preset without the move, and every figure comes from the difference of the two phase records.
+
+Trim is at its nominal code (128) in every run until the model's trim exists, so every move figure is before trim.
 
 ## Repository
 
