@@ -42,8 +42,8 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | band_headroom: headroom_min_pct | at least 6 % | 11.19 | 8.79 | 10.99 | ring bench, counted search rule |
 | band_drift | at least 2 % | not built | | | listed |
 | Kvco at the N = 28 lock point | 1 to 4.5 GHz/V (Garvane architecture, Budgets) | 4.95 | 4.89 | 5.22 | ring bench (over that budget, listed) |
-| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.91, read from the partial record | see CI | see CI | settle run; it stops on a time-step collapse at 376 ns at tt, three cycles into the move (listed) |
-| lock_start: start_error_lsb | at least 16 LSB | 321, read from the partial record | see CI | see CI | settle run |
+| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.91, read from the partial record | no figure | no figure | settle run in CI; at tt it stops on a time-step collapse at 376 ns, three cycles into the move; at ss it closes 160 LSB off the aligned lead and fails; at ff the bench's 40-minute limit cuts it at 504 ns (listed) |
+| lock_start: start_error_lsb | at least 16 LSB | 321, read from the partial record | no figure | no figure | settle run in CI |
 | move16: move16_error_lsb | at most 4 LSB | no figure | | | settle run, collapse during the move |
 | lock_check_count, lock_check_correction | 0, at least 4 LSB | no figure | | | loop_check, outside CI; its attempt at chgtol=1e-15 collapsed at 1.4 ns |
 | move16_transistors, move_backward | 4 LSB, 1 LSB | no figure | | | loop_move, outside CI, not run to completion |
@@ -68,6 +68,8 @@ The first closed loop ran on behavioural stand-ins of all nine blocks (an earlie
 | the same | chgtol=1e-16 | 26423 | 701 s | 26.5 | `make slice` deck with the option changed |
 | settle deck with the phase-domain stand-in, 20 reference cycles at tt, 20 ps maximum step | chgtol=1e-16 | 16706 | 329 s | 19.7 | `benches/standin_check.py`, with other runs on the machine |
 | settle run at tt, 94 of 153 cycles before its collapse | chgtol=1e-16 | 72296 | 1338 s | 18.5 | `signoff sim signoff/garvane.toml loop --corner tt` |
+
+CI on this machine (8 cores, a clean clone, 2026-12-20) took 2426 s and 5424 s of user CPU, with two unrelated simulations running beside it; the settle run at ss took 1669 s of CPU for its 153 cycles (111826 steps, 14.9 ms a step).
 
 The whole deck runs at T_VCO/50 (2.86 ps at 7 GHz). At the default charge tolerance it collapsed at 38 ns and at 1e-15 at 1.4 ns, so its runs need 1e-16, about 35 s of CPU a simulated nanosecond. The settle run at every corner and the ring bench are what CI runs; the check, move and power runs on the whole deck are make targets.
 
