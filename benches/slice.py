@@ -12,41 +12,15 @@ from garvane import loopdeck, ngspice  # noqa: E402
 
 LOGIC = ROOT / "build" / "rtl" / "loop_ctrl.vvp"
 KIT = ROOT / "build" / "kit" / "asap7_cells.spice"
-CELLS = ROOT / "build" / "xschem"
 STOP = 20e-9
 REF_DELAY = 2e-9
 T_VCO = 1 / 7.0e9
 VCTRL = 0.35
 LOGIC_ARGS = ["+ratio=28", "+residue=120", "+band=8", "+icp=3", "+move_after=100000", "+move_word=8", "+move_cycles=2"]
-TYPICAL = """* tt, written by benches/slice.py
-.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vdd=0.7
-.param rscale=1
-.param cscale=1
-.param cwire=0.15e-15
-"""
 
 
 def progress(text):
     print(f"slice: {text}", file=sys.stderr, flush=True)
-
-
-def typical_corner():
-    """Header and cell netlist at tt from the kit and the built schematics, outside signoff."""
-    folder = ROOT / "build" / "slice"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(os.path.expandvars(TYPICAL))
-    netlist = folder / "cells.spice"
-    parts = []
-    for block in loopdeck.BLOCKS:
-        path = CELLS / f"{block}.spice"
-        if not path.is_file():
-            raise ngspice.SimulationError(f"{path} is missing; run make first")
-        parts.append(path.read_text())
-    netlist.write_text("\n".join(parts))
-    return header, netlist, folder
 
 
 def main():
@@ -56,7 +30,8 @@ def main():
     if os.environ.get("SIGNOFF_DIR"):
         header, netlist, folder = ngspice.corner()
     else:
-        header, netlist, folder = typical_corner()
+        folder = ROOT / "build" / "slice"
+        header, netlist = loopdeck.typical_corner(folder)
     name = os.environ.get("SIGNOFF_CORNER", "tt")
 
     # Build the deck with every block on transistors

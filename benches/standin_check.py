@@ -16,7 +16,6 @@ from garvane import loopdeck, ngspice, phase, ring, standin  # noqa: E402
 
 LOGIC = ROOT / "build" / "rtl" / "loop_ctrl.vvp"
 KIT = ROOT / "build" / "kit" / "asap7_cells.spice"
-CELLS = ROOT / "build" / "xschem"
 FREF = loopdeck.FREF
 T_REF = 1 / FREF
 LSB = phase.LSB_PER_CYCLE
@@ -37,11 +36,6 @@ ICP_NOMINAL_UA = 100.0
 KVCO_NOMINAL = 2.5e9
 PHASE_TOLERANCE_LSB = 0.1
 DELAY_TOLERANCE = 1e-12
-TYPICAL = """* tt, written by benches/standin_check.py
-.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vdd=0.7 cwire=0.15e-15 rscale=1 cscale=1
-"""
 PROBES = ["v(ref)", "v(xcore.fb)", "v(xcore.fb1)", "v(xcore.dwin)", "v(xcore.ring)", "v(xcore.vctrl)",
           "v(xcore.bias_en)", "v(xcore.xdivider.count)"]
 
@@ -56,22 +50,6 @@ def arguments():
     parser.add_argument("--out", default=str(ROOT / "build" / "standin_check"), help="run folder outside signoff")
     parser.add_argument("--behavioural", default="", help="loop blocks to stand in from blocks.spice, comma separated")
     return parser.parse_args()
-
-
-def typical_corner(folder):
-    """Header and cell netlist at tt from the kit and the built schematics."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(os.path.expandvars(TYPICAL))
-    netlist = folder / "cells.spice"
-    parts = []
-    for block in loopdeck.BLOCKS:
-        path = CELLS / f"{block}.spice"
-        if not path.is_file():
-            raise ngspice.SimulationError(f"{path} is missing; run make first")
-        parts.append(path.read_text())
-    netlist.write_text("\n".join(parts))
-    return header, netlist
 
 
 class Setup:
@@ -219,7 +197,7 @@ def main():
         vdd = ngspice.corner_value("vdd")
     else:
         folder = Path(options.out)
-        header, netlist = typical_corner(folder)
+        header, netlist = loopdeck.typical_corner(folder)
         vdd = 0.7
     setup = Setup(header, netlist, folder, vdd, [name for name in options.behavioural.split(",") if name])
 

@@ -1,4 +1,5 @@
 """Whole-loop decks: the loop core with its logic, a reference and a load."""
+import os
 import re
 from pathlib import Path
 
@@ -14,6 +15,12 @@ REFUSAL = "v(xcore.xdivider.refused)"
 BLOCKS = ("bias", "pfd", "charge_pump", "residue_dac", "loop_filter", "ring_vco", "clock_buffer", "divider",
           "bang_bang")
 FREF = 250e6
+CELLS = ROOT / "build" / "xschem"
+TYPICAL = """* tt, written by garvane/loopdeck.py for runs outside signoff
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd=0.7 cwire=0.15e-15 rscale=1 cscale=1
+"""
 
 
 def split_subcircuits(text):
@@ -167,3 +174,20 @@ rusage totiter traniter tranpoints trancuriters time
 .endc
 .end
 """
+
+
+def typical_corner(folder):
+    """Header and cell netlist at tt from the kit and the built schematics, for runs outside signoff."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(os.path.expandvars(TYPICAL))
+    netlist = folder / "cells.spice"
+    parts = []
+    for block in BLOCKS:
+        path = CELLS / f"{block}.spice"
+        if not path.is_file():
+            raise ngspice.SimulationError(f"{path} is missing; run make first")
+        parts.append(path.read_text())
+    netlist.write_text("\n".join(parts))
+    return header, netlist
