@@ -162,25 +162,40 @@ Charge tolerance above every node's charge
   The settle run still stopped at 26 ns, and larger maximum steps stopped it
   sooner, each time after "singular matrix" at an internal BSIM-CMG node of
   a pump, detector, sampler or DAC device. ngspice's default ``chgtol`` of
-  10 fC is larger than the charge of nearly every node on this kit, so the
-  truncation error never limits the step. A long step then lands across a
-  latch or flop edge, Newton fails, and the model's retries never recover.
-  The smallest deck that shows it is the ring with its buffer and the
-  transistor divider: at band 0 it stopped at 0.83 ns, singular at an
-  internal drain node of the divider. The ring and settle decks now set
-  ``chgtol=1e-16``, a tighter tolerance, and the ring deck's band 0 and
-  band 12 runs that had collapsed at the default and at 1e-15 run through;
-  the ring's frequency moved by 20 ppm. The whole transistor deck collapsed
-  at 38 ns at the default and at 1.4 ns at 1e-15, each time singular at the
-  internal drain of one of the divider's dummy gate loads, MOS devices whose
-  drain, source and body sit on one rail, as the pump's old MOS capacitor
-  did. At 1e-16 the whole deck ran its 20 ns slice through, but in 26423
-  steps and 701 s of CPU, 3.5 times the default's steps and 35 s of CPU a
-  simulated nanosecond. That puts each whole-transistor run (ten-cycle
-  check, move and power) at about an hour a corner, so they are make
-  targets outside CI. Replacing the rail-tied dummy loads by their
-  capacitance, as was done for the MOS capacitors, is the next step to try
-  at the default tolerance; it is open.
+  10 fC is larger than the charge of nearly every node on this kit (a
+  0.15 fF wire at 0.7 V holds about 0.1 fC), so the truncation error never
+  limits the step. A long step then lands across the regeneration of the
+  sampler's or the detector's latch and Newton fails. That first failure is
+  fatal because every retry, down to a step of 1e-23 s, starts from the
+  failed iterate: OSDI devices are evaluated at the previous iterate, the
+  transient loop does not reset it after a failed solve, and BSIM-CMG limits
+  no step of its iterates. Restarted from the last accepted state the same
+  step converges in two iterations. The "singular matrix" lines come from
+  those retries and name whatever node loses its pivot, and ngspice labels
+  the OSDI internal nodes loosely (on a biased device ``#di`` held the
+  source side and ``#t`` the drain side; the cards set ``shmod=0``, so there
+  is no thermal node).
+
+  The smallest decks that show it are the sampler alone (33 devices, 10 ps
+  step, stopped at 2.007 ns) and the detector alone (stopped at 2.03 ns),
+  and the ring with its buffer and the transistor divider (band 0 stopped at
+  0.83 ns). The kit resistors, the MOS capacitors, the cards' 1 mOhm source
+  and drain resistances, gate and GIDL currents, the integration method, the
+  solver, gmin, reltol, itl4 and trtol were each ruled out by a run that
+  still collapsed.
+
+  The ring and settle decks set ``chgtol=1e-16``, a tighter tolerance. The
+  sampler and detector decks and the ring deck's band 0 and band 12 runs
+  then run through, and the ring's frequency moves by 20 ppm. It does not
+  remove the failure: the settle run at tt still collapses at 376 ns, after
+  the same message at the sampler's latch. The whole transistor deck
+  collapsed at 38 ns at the default and at 1.4 ns at 1e-15; at 1e-16 it ran
+  its 20 ns slice through, but in 26423 steps and 701 s of CPU, 3.5 times
+  the default's steps and 35 s of CPU a simulated nanosecond. That puts each
+  whole-transistor run (ten-cycle check, move and power) at about an hour a
+  corner, so they are make targets outside CI. A retry that restarts Newton
+  from the last accepted state would remove the cause; ngspice does not
+  offer one for OSDI devices, and it is open.
 
 Residue DAC charging vctrl with the bias off
   In the first settle run at tt the control voltage rose by 40 mV during the
