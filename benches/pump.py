@@ -20,13 +20,18 @@ T_VCO = 1 / 7.0e9
 OVERLAP = 40e-12
 CYCLES = 10
 SKIPPED = 4
+# Detector pulses as the loop closes, fb 120 ps ahead of ref and a 35 ps reset, into 0.42 vdd
+OFF_LEAD = 120e-12
+OFF_RESET = 35e-12
+OFF_LEVEL = 0.42
 HOLD_STEP = 600e-9
 SETTLE_BAND = 2e-3
 DRIVER = "INVx1_ASAP7_75t_R"
 SWITCH_DRIVER = "INVx2_ASAP7_75t_R"
 FIGURES = ("icp0_ua", "icp7_ua", "icp31_ua", "icp7_spread_pct", "updn_mismatch_max_pct", "updn_mismatch_icp7_pct",
            "hold_low_error_mv", "hold_mid_error_mv", "hold_error_mv", "hold_span_error_pct", "hold_settle_ns",
-           "net_charge_fc", "net_charge_lsb", "overlap_ps", "power_uw", "bias_start_ns", "vbn_mv", "step_ms")
+           "net_charge_fc", "net_charge_lsb", "overlap_ps", "power_uw", "off_charge_fc", "bias_start_ns", "vbn_mv",
+           "step_ms")
 
 
 def log(message):
@@ -204,6 +209,28 @@ def charge_deck(header, netlist, kit, vdd):
     return "\n".join(lines) + "\n"
 
 
+def off_deck(header, netlist, kit, vdd):
+    """Detector pulses into a held output with the bias off."""
+    lines = opening(header, netlist, kit, "pump with the bias off under detector pulses")
+    lines += drivers(vdd, {"en": 0, "hold": 0, "hold_mid": 0, **code_levels(7)})
+    edge = T_REF / 2
+    pulses = {"dn": (edge - OFF_LEAD, OFF_LEAD + OFF_RESET), "up": (edge, OFF_RESET)}
+    for node, (start, width) in pulses.items():
+        for name, high in ((node, True), (f"{node}b", False)):
+            low, peak = (vdd, 0) if high else (0, vdd)
+            lines += [f"vs_{name} s_{name} 0 PULSE({low} {peak} {start:.4e} {EDGE:.1e} {EDGE:.1e} "
+                      f"{width - EDGE:.4e} {T_REF:.1e})",
+                      f"rs_{name} s_{name} i_{name} 100",
+                      f"xd_{name} 0 vdrv i_{name} {name} {SWITCH_DRIVER}"]
+    lines += [BIAS, PUMP, FILTER, f"vhold hsrc 0 {{{OFF_LEVEL}*vdd}}", f"rhold hsrc out {HOLD_OHMS}", "",
+              ".options method=trap",
+              f".tran 0.5p {CYCLES * T_REF:.4e} 0 {T_VCO / 50:.4e}",
+              ".control", "run",
+              "wrdata off.dat i(vhold) v(vbn)",
+              "echo off_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def hold_deck(header, netlist, kit, vdd):
     """Held at vlow, stepped to vmid, then back to vlow; out drives the loop filter."""
     lines = opening(header, netlist, kit, "pump hold and hold_mid into the loop filter")
@@ -291,6 +318,14 @@ def charge_figures(folder, vdd, text, icp_ua):
             "power_uw": 1e6 * vdd * drawn / T_REF, "step_ms": cost_ms(text)}
 
 
+def off_figures(folder):
+    time, (held, vbn) = ngspice.read_wrdata(folder / "off.dat")
+    if np.max(np.abs(vbn)) > 0.05:
+        raise ValueError(f"vbn reaches {np.max(np.abs(vbn)):.3f} V with the bias off")
+    charge = charge_per_cycle(time, held, SKIPPED * T_REF, CYCLES - SKIPPED, T_REF)
+    return {"off_charge_fc": 1e15 * charge}
+
+
 def hold_figures(folder, times):
     first, second, stop = times
     time, (out, low, mid) = ngspice.read_wrdata(folder / "hold.dat")
@@ -335,6 +370,11 @@ def main():
     log(f"{CYCLES} reference cycles of {1e12 * OVERLAP:.0f} ps overlaps at icp 7")
     text = simulate(charge_deck(header, netlist, kit, vdd), folder, "charge")
     found.update(charge_figures(folder, vdd, text, found["icp7_ua"]))
+
+    # Pulse the switches with the bias off
+    log(f"{CYCLES} reference cycles of detector pulses with the bias off")
+    simulate(off_deck(header, netlist, kit, vdd), folder, "off")
+    found.update(off_figures(folder))
 
     # Step between the hold modes into the filter
     log("hold, hold_mid and hold again into the filter")

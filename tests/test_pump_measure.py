@@ -167,3 +167,26 @@ def test_cost_refuses_a_log_without_figures():
     report("cost from an empty log")
     with pytest.raises(ValueError):
         pump.cost_ms("run simulation(s) aborted\n")
+
+
+# Charge with the bias off
+
+def write_off_data(path, charge, vbn):
+    # wrdata layout: time and value for the held current, then for vbn
+    time, current = pulse_train(charge)
+    columns = [time, current, time, np.full_like(time, vbn)]
+    np.savetxt(path / "off.dat", np.column_stack(columns))
+
+
+def test_off_charge_of_known_pulses(tmp_path):
+    report("charge per cycle with the bias off")
+    write_off_data(tmp_path, -0.2e-15, 0.0)
+    figures = pump.off_figures(tmp_path)
+    assert figures["off_charge_fc"] == pytest.approx(-0.2, rel=0.03, abs=0)
+
+
+def test_off_charge_refuses_a_bias_that_came_on(tmp_path):
+    report("bias on in the bias-off run")
+    write_off_data(tmp_path, -0.2e-15, 0.3)
+    with pytest.raises(ValueError):
+        pump.off_figures(tmp_path)
