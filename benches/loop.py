@@ -8,10 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import looprun, phase, standin  # noqa: E402
-from garvane.looprun import KIT, R0, T_REF, figure  # noqa: E402
+from garvane.looprun import KIT, R0, RESIDUE, T_REF, figure  # noqa: E402
 
 RATIO = 28
-RESIDUE = 120
 START_ERROR_LSB = 20.0
 LOCK_CYCLES = 80
 # Reference edges from move_go to the move's first fb edge, through the synchronizers
@@ -65,30 +64,29 @@ def main():
     corner.say(f"stand-in: tuning fitted in band {corner.band}, vctrl preset {corner.vctrl:.5f} V, "
                f"divider delay {point.divider_delay * 1e12:.2f} ps")
 
-    # Align, then place the move and the run's end from the closing edge
+    # Align, then place the run's end from the alignment's closing edge and the move from the run's own
     lock_lead = RESIDUE + R0
     start_lead = lock_lead - START_ERROR_LSB
     delay = corner.align(start_lead, residue=RESIDUE, max_step=MAX_STEP, standin=params, options=OPTIONS,
                          frequency=False)
-    closing = corner.closing_index
-    cycles = closing + LOCK_CYCLES + AFTER_CYCLES + 2
+    cycles = corner.closing_index + LOCK_CYCLES + AFTER_CYCLES + 2
     dac_devices = looprun.dac_output_devices(corner.netlist)
     probes = looprun.move_probes(dac_devices) + ["v(xcore.ring)"]
     run = corner.simulate("settle", ref_delay=delay, cycles=cycles, probes=probes, residue=RESIDUE,
                           move_after=LOCK_CYCLES - MOVE_LATENCY, word=WORD, move_cycles=CYCLES, max_step=MAX_STEP, standin=params,
                           options=OPTIONS)
-    ref_edges, closed, _ = corner.lead_at_closure(run, start_lead)
-    if closed != closing:
-        raise looprun.LoopError(f"the run closes at reference edge {closed}, the alignment at {closing}")
 
-    # The DAC is off until the bias comes on, so vctrl holds its preset
-    held = corner.vctrl_before_closure(run, ref_edges[closing])
-    corner.say(f"vctrl within {held * 1e3:.2f} mV of its preset before closure")
+    # Pump and DAC stay off until the bias is on, so vctrl holds its preset up to the first pulse
+    ref_edges, closing = corner.closure(run)
+    held = corner.vctrl_before_closure(run, ref_edges, closing)
+    corner.say(f"vctrl within {held * 1e3:.2f} mV of its preset before the loop's first pulse")
     if held > PRESET_HOLD_V:
-        raise looprun.LoopError(f"vctrl moves {held * 1e3:.2f} mV before closure, beyond {PRESET_HOLD_V * 1e3:g} mV")
+        raise looprun.LoopError(f"vctrl moves {held * 1e3:.2f} mV before the loop's first pulse, "
+                                f"beyond {PRESET_HOLD_V * 1e3:g} mV")
+    corner.lead_at_closure(run, start_lead)
 
-    # Check every DAC window against the residue from p and W
-    first_time = ref_edges[closing] + 2 * T_REF
+    # Check every DAC window once the bias has settled against the residue from p and W
+    first_time = ref_edges[closing] + looprun.BIAS_SETTLE_CYCLES * T_REF
     expected, zero, per_lsb, residual = looprun.dac_windows(corner, run, dac_devices, first_time, RESIDUE, WORD,
                                                            CYCLES)
     fb_edges = corner.edges(run, "v(xcore.fb)")
@@ -98,14 +96,14 @@ def main():
     edges = standin.vco_edges(run.time, run.waves["v(xcore.ring)"], corner.target)
     record = phase.cycle_phase(edges, looprun.FREF, RATIO, ref_edges[0])
     keep = record.cycle >= closing
-    times, phases, numbers = record.time[keep], record.phase[keep], record.cycle[keep]
+    phases, numbers = record.phase[keep], record.cycle[keep]
     if numbers[0] != closing or np.any(np.diff(numbers) != 1):
         raise looprun.LoopError("the phase record from closure has gaps")
     move_cycle = int(round((move_edge - ref_edges[0]) / T_REF))
     start = move_cycle - closing
     corner.say(f"closure at edge {closing}, first move edge in cycle {move_cycle}")
 
-    for name, value in phase.loop_figures(times, phases, start, WORD, CYCLES).items():
+    for name, value in phase.loop_figures(phases, start, WORD, CYCLES).items():
         figure(name, value, RUN)
     figure("vctrl_preclose_mv", held * 1e3, RUN)
     figure("dac_q_lsb_ac", per_lsb * 1e18, RUN)

@@ -8,61 +8,55 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import looprun, phase  # noqa: E402
-from garvane.looprun import R0, figure  # noqa: E402
+from garvane.looprun import figure  # noqa: E402
 
 RATIO = 28
-RESIDUE = 120
 WORD = 8
 CYCLES = 2
 LOCK_CYCLES = 10
 # Reference edges from move_go to the move's first fb edge, through the synchronizers
 MOVE_LATENCY = 5
 AFTER_CYCLES = 40
-STEPS_PER_CYCLE = 50
-# The ring and settle decks' charge tolerance: at the default this deck collapsed at 38 ns and at
-# 1e-15 at 1.4 ns, and at 1e-16 it takes 3.5 times the default's steps
-OPTIONS = "chgtol=1e-16"
 RUN = "loop_move (whole transistor deck, move less twin)"
 
 
 def main():
     corner = looprun.Corner("loop_move", RATIO)
-    corner.lock_point()
-    max_step = corner.t_vco / STEPS_PER_CYCLE
-    lock_lead = RESIDUE + R0
-    delay = corner.align(lock_lead, residue=RESIDUE, max_step=max_step, options=OPTIONS)
+    delay = corner.whole_deck()
 
-    # Read the closing edge from the aligned deck, then place the move and the run's end after it
-    closing = corner.closing_index
-    cycles = closing + LOCK_CYCLES + AFTER_CYCLES + 2
+    # Place the run's end from the alignment's closing edge; the logic places the move from the run's own
+    cycles = corner.closing_index + LOCK_CYCLES + AFTER_CYCLES + 2
     dac_devices = looprun.dac_output_devices(corner.netlist)
     probes = ["v(clk)"] + looprun.move_probes(dac_devices)
-    corner.say(f"closure at reference edge {closing}, move_go {LOCK_CYCLES - MOVE_LATENCY} edges later, "
+    corner.say(f"closure at reference edge {corner.closing_index}, move_go {LOCK_CYCLES - MOVE_LATENCY} edges later, "
                f"{cycles} cycles; the move and its twin run side by side")
-    common = dict(ref_delay=delay, cycles=cycles, probes=probes, residue=RESIDUE, max_step=max_step, options=OPTIONS)
+    common = dict(ref_delay=delay, cycles=cycles, probes=probes, residue=looprun.RESIDUE, max_step=corner.max_step,
+                  options=looprun.WHOLE_DECK_OPTIONS)
     with ThreadPoolExecutor(2) as pool:
         moving = pool.submit(corner.simulate, "move", move_after=LOCK_CYCLES - MOVE_LATENCY, word=WORD,
                              move_cycles=CYCLES, **common)
         resting = pool.submit(corner.simulate, "twin", **common)
         move, twin = moving.result(), resting.result()
 
-    # Both runs close where the alignment said, at the lead it set
-    records = []
+    # Both runs close at the lead the alignment set, and at the same edge
+    records, closings = [], []
     for run in (move, twin):
-        ref_edges, closed, _ = corner.lead_at_closure(run, lock_lead)
-        if closed != closing:
-            raise looprun.LoopError(f"the run closes at reference edge {closed}, the alignment at {closing}")
+        ref_edges, closing, _ = corner.lead_at_closure(run, corner.lock_lead)
         clk_edges = corner.edges(run, "v(clk)")
         settled = clk_edges[clk_edges > ref_edges[closing - 2]]
         records.append(phase.cycle_phase(settled, looprun.FREF, RATIO, ref_edges[0]))
+        closings.append((ref_edges, closing))
+    if closings[0][1] != closings[1][1]:
+        raise looprun.LoopError(f"the move closes at reference edge {closings[0][1]} and its twin at {closings[1][1]}")
+    ref_edges, closing = closings[0]
 
-    # Check every DAC window of the move against the residue from p and W
-    first_time = ref_edges[closing] + 2 * looprun.T_REF
-    expected, zero, per_lsb, residual = looprun.dac_windows(corner, move, dac_devices, first_time, RESIDUE, WORD,
+    # Check every DAC window of the move once the bias has settled against the residue from p and W
+    first_time = ref_edges[closing] + looprun.BIAS_SETTLE_CYCLES * looprun.T_REF
+    expected, zero, per_lsb, residual = looprun.dac_windows(corner, move, dac_devices, first_time, looprun.RESIDUE, WORD,
                                                            CYCLES)
     fb_edges = corner.edges(move, "v(xcore.fb)")
     fb_edges = fb_edges[fb_edges > first_time]
-    carried = int(np.flatnonzero(expected != RESIDUE)[0])
+    carried = int(np.flatnonzero(expected != looprun.RESIDUE)[0])
     move_edge = fb_edges[carried]
     corner.say(f"window codes from {first_time * 1e9:.2f} ns: {expected.tolist()}")
 
@@ -89,7 +83,7 @@ def main():
     figure("move_cpu_s", move.cpu_s, RUN)
     figure("twin_cpu_s", twin.cpu_s, RUN)
     figure("move_ms_per_step", 1e3 * move.cpu_s / move.points, RUN)
-    figure("move_max_step_ps", max_step * 1e12, RUN)
+    figure("move_max_step_ps", corner.max_step * 1e12, RUN)
 
 
 if __name__ == "__main__":

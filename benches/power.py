@@ -5,16 +5,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import looprun  # noqa: E402
-from garvane.looprun import R0, T_REF, figure  # noqa: E402
+from garvane.looprun import T_REF, figure  # noqa: E402
 
 RATIO = 31
-RESIDUE = 120
 SETTLE_CYCLES = 2
 AVERAGED_CYCLES = 10
-STEPS_PER_CYCLE = 50
-# The ring and settle decks' charge tolerance: at the default this deck collapsed at 38 ns and at
-# 1e-15 at 1.4 ns, and at 1e-16 it takes 3.5 times the default's steps
-OPTIONS = "chgtol=1e-16"
 # A preset up to 200 ppm off stays far inside the 1000 ppm that the ten measured cycles may show,
 # so one alignment run serves
 FREQUENCY_TOLERANCE_PPM = 200
@@ -23,18 +18,14 @@ RUN = "power (whole transistor deck, preset in lock)"
 
 def main():
     corner = looprun.Corner("power", RATIO)
-    corner.lock_point()
-    max_step = corner.t_vco / STEPS_PER_CYCLE
-    lock_lead = RESIDUE + R0
-    delay = corner.align(lock_lead, residue=RESIDUE, max_step=max_step, options=OPTIONS,
-                         tolerance_ppm=FREQUENCY_TOLERANCE_PPM)
+    delay = corner.whole_deck(tolerance_ppm=FREQUENCY_TOLERANCE_PPM)
 
     # Close in lock, let the bias settle, then average over whole reference cycles
     cycles = corner.closing_index + SETTLE_CYCLES + AVERAGED_CYCLES + 1
-    run = corner.simulate("power", ref_delay=delay, cycles=cycles, residue=RESIDUE, max_step=max_step,
-                          options=OPTIONS, probes=["v(clk)", "v(ref)", "v(xcore.bias_en)", "v(xcore.fb)"],
-                          power_cycles=AVERAGED_CYCLES)
-    corner.lead_at_closure(run, lock_lead)
+    run = corner.simulate("power", ref_delay=delay, cycles=cycles, residue=looprun.RESIDUE, max_step=corner.max_step,
+                          options=looprun.WHOLE_DECK_OPTIONS,
+                          probes=["v(clk)", "v(ref)", "v(xcore.bias_en)", "v(xcore.fb)"], power_cycles=AVERAGED_CYCLES)
+    corner.lead_at_closure(run, corner.lock_lead)
 
     # Frequency over the same ten cycles as the supply current
     stop = run.time[-1]

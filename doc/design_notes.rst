@@ -197,6 +197,22 @@ Charge tolerance above every node's charge
   from the last accepted state would remove the cause; ngspice does not
   offer one for OSDI devices, and it is open.
 
+  ngspice's own source confirms it: after a failed solve ``dctran.c`` cuts
+  the step by 8 and sets ``MODEINITPRED`` without touching ``CKTrhsOld``,
+  and ``osdiload.c`` evaluates the model at ``CKTrhsOld`` whatever the mode,
+  where the built-in devices take the last accepted point. The installed
+  binary also raises any ``itl4`` under 100 to 100, so the earlier itl4 runs
+  changed nothing. At 376 ns the sampler had been metastable for about
+  230 ps after the reference edge, with sense_n floating behind its cut-off
+  input device while the steps grew, and the next longer step went
+  singular. Tighter truncation (``reltol=5e-4`` or ``trtol=0.5``) carried
+  that tt deck and the ss deck to the end at 1.6 times the CPU, but
+  ``reltol=5e-4`` collapsed the ff deck at 24.7 ns, where the CI options run
+  through, so no option is shown to hold at every corner: each one moves the
+  trajectory, and the collapse moves with it. After the pump's bias-off fix
+  below, the settle runs at tt, ss and ff run their 153 cycles through at
+  the CI options.
+
 Residue DAC charging vctrl with the bias off
   In the first settle run at tt the control voltage rose by 40 mV during the
   open-loop cycles before the bias came on, so the loop closed far from lock,
@@ -206,6 +222,27 @@ Residue DAC charging vctrl with the bias off
   windows. The DAC's reference is now held off while vbn is low, and every
   settle run fails if vctrl moves more than 4 mV from its preset before the
   loop closes.
+
+Charge pump stealing charge from vctrl with the bias off
+  With the DAC held off, vctrl still dipped 8 to 10 mV at every fb edge before
+  the bias came on and fell 11 to 25 mV over the open-loop cycles (tt, ss and
+  ff settle decks cut to 56 ns). The steering switches still followed the
+  detector while their source nodes sat on the unbiased off node near 0.1 V,
+  so every DN and UP pulse drew about 6 fC from vctrl, and pbias floated down
+  to 0.09 V so that the UP sources conducted once it settled (40.5 fC a cycle
+  into a held output in the pump bench). The steering gates now pass through
+  gates that hold the switches to out off, and those to the off node on, while
+  vbn is low, pbias is clamped to vdd then, and the DAC's window driver is
+  shut the same way. The pump bench's off_charge_fc went from 40.5 fC to
+  -0.04 fC a cycle, and vctrl now holds its preset within 2.8 to 3.1 mV with
+  the bias off, all of it during the 200 ps supply ramp.
+
+  The pump's bias then takes about 40 ns to settle (pbias and the off node),
+  while the loop closes one reference cycle after the bias comes on, so the
+  first DN pulse of the closed loop pulls vctrl 7 to 35 mV down. That pulse
+  starts at the fb edge ahead of the closing reference edge, so the hold check
+  ends there. In the product the bias is on through the band search long
+  before the loop is released.
 
 Whole deck at 28 ms a step
   A 20 ns slice of the whole transistor deck at tt (``make slice``, maximum
@@ -222,12 +259,23 @@ Alignment on another deck
   The transistor runs took their reference delay from an alignment of the
   deck with a behavioural ring and divider, whose 0.4 % lighter load on the
   ring drifted about 190 LSB before the loop closed. Each run is now aligned
-  on the deck that it simulates, with the loop held open (bias, pump, DAC
-  idle, vctrl on a large capacitor), and fails when fb's lead at closure is
+  on the deck that it simulates, then with the loop held open (bias, pump,
+  DAC idle, vctrl on a large capacitor), and fails when fb's lead at closure is
   more than 2 LSB from the aligned lead. The first such alignment read the
   ring 1.4 % slow, because the band register is written a few cycles after
   reset and its window of six cycles took in the old band. It now reads the
   last three cycles before closure.
+
+Lead at closure 18 LSB off at ss
+  With the pump quiet before closure, the settle run at ss closed with fb
+  leading by 89.9 LSB against the 108 LSB aligned, while tt and ff landed
+  1.7 and 1.6 LSB off. The alignment held vctrl on an ideal capacitor, but
+  the real deck leaves vctrl about 1 mV below its preset after the supply
+  ramp, and at the ring's gain that is a few MHz, about 18 LSB over the 44 ns
+  before closure. Runs are now aligned on the first cycles of the very deck
+  they simulate, pump and DAC included, and a second alignment run confirms
+  the lead within 0.5 LSB, since moving the reference can also move the
+  closing edge by one.
 
 Ring deck without an operating point
   With the transistor divider, the ring deck stopped at its initial timepoint

@@ -22,11 +22,19 @@ KVCO_NOMINAL = 2.5e9
 LOOP_BLOCKS = ("bias", "pfd", "charge_pump", "residue_dac", "loop_filter", "bang_bang")
 LEAD_TOLERANCE_LSB = 2.0
 FREQUENCY_TOLERANCE_PPM = 20.0
-ALIGN_ATTEMPTS = 3
+ALIGN_ATTEMPTS = 4
+ALIGN_LEAD_LSB = LEAD_TOLERANCE_LSB / 4
 FREQUENCY_CYCLES = 3
 DAC_CHARGE_TOLERANCE_LSB = 2.0
+# The bias comes on a cycle before closure and takes about 40 ns to settle, so the DAC windows
+# are checked from ten cycles after closure
+BIAS_SETTLE_CYCLES = 10
 CLOSE_LIMIT_CYCLES = 12
-OPEN_LOOP = ("bias", "charge_pump", "residue_dac", "loop_filter")
+RESIDUE = 120
+# The whole transistor deck collapsed at 38 ns at the default charge tolerance and at 1.4 ns at
+# 1e-15; at 1e-16 it takes 3.5 times the default's steps
+WHOLE_DECK_OPTIONS = "chgtol=1e-16"
+WHOLE_DECK_STEPS_PER_CYCLE = 50
 
 
 class LoopError(ngspice.SimulationError):
@@ -68,6 +76,18 @@ def closing_edge(ref_edges, bias_on):
     if later.size == 0:
         raise LoopError("no reference edge follows the bias coming on, so the loop never closes in this run")
     return int(later[0])
+
+
+def first_pulse(ref_edges, closing, fb_edges, bias_on):
+    """Time of the closed loop's first detector pulse.
+
+    With fb leading, the pulse at the closing reference edge starts at the fb
+    edge before it, provided the bias was already on there.
+    """
+    closing_time = ref_edges[closing]
+    fb_edges = np.asarray(fb_edges)
+    early = fb_edges[(fb_edges > bias_on) & (fb_edges < closing_time)]
+    return float(early[-1]) if early.size else float(closing_time)
 
 
 def leads(ref_edges, fb_edges, t_vco):
@@ -212,6 +232,19 @@ class Corner:
         self.say(f"band {point.band}, vctrl {point.vctrl:.4f} V, kvco {point.kvco / 1e9:.3f} GHz/V, icp {self.icp}")
         return point
 
+    def whole_deck(self, offset_lsb=0.0, tolerance_ppm=FREQUENCY_TOLERANCE_PPM):
+        """Lock point, maximum step and alignment of a run on the whole transistor deck.
+
+        fb is aligned offset_lsb ahead of the lock lead r + r0 at closure.
+        Returns the reference delay.
+        """
+        self.lock_point()
+        self.max_step = self.t_vco / WHOLE_DECK_STEPS_PER_CYCLE
+        self.lock_lead = RESIDUE + R0
+        self.start_lead = self.lock_lead + offset_lsb
+        return self.align(self.start_lead, residue=RESIDUE, max_step=self.max_step, options=WHOLE_DECK_OPTIONS,
+                          tolerance_ppm=tolerance_ppm)
+
     def logic_args(self, residue, move_after, word, cycles):
         return [f"+ratio={self.ratio}", f"+residue={residue}", f"+band={self.band}", f"+icp={self.icp}",
                 f"+move_after={move_after}", f"+move_word={word}", f"+move_cycles={cycles}"]
@@ -250,13 +283,15 @@ class Corner:
               tolerance_ppm=FREQUENCY_TOLERANCE_PPM):
         """Reference delay and preset vctrl that put fb lead_lsb ahead of ref at the closing edge, at F0.
 
-        Each attempt runs the deck that will be simulated with the loop held
-        open: the ring, buffer, divider, detector, sampler and logic as they
-        are, the bias, pump and DAC idle and vctrl on a large capacitor at its
-        preset. The ring's frequency there is read from the output edges and
-        vctrl is moved along the measured gain until it is within
-        tolerance_ppm. The fb edges of an open loop do not depend
-        on the reference, so the delay follows from one run.
+        Each attempt runs the first cycles of the deck that will be simulated,
+        up to just past the closing edge. Pump and DAC stay off until the bias
+        comes on, so before closure the loop is open and vctrl holds its
+        preset. On the whole deck the ring's frequency there is read from the
+        output edges, and vctrl is moved along the measured gain until it is
+        within tolerance_ppm. The reference is then moved to give the wanted
+        lead, and a further run confirms it within a quarter of the lead
+        tolerance, because the edge that closes the loop can move by one when
+        the reference moves.
         """
         delay = 2e-9
         probes = ["v(ref)", "v(xcore.fb)", "v(xcore.bias_en)", "v(clk)"] if standin is None else \
@@ -264,7 +299,7 @@ class Corner:
         for attempt in range(ALIGN_ATTEMPTS):
             run = self.simulate(f"align{attempt}", ref_delay=delay, cycles=CLOSE_LIMIT_CYCLES + 1, probes=probes,
                                 residue=residue, max_step=max_step, behavioural=behavioural, standin=standin,
-                                idle=OPEN_LOOP, options=options)
+                                options=options)
             ref_edges, closing = self.closure(run)
             fb_edges = self.edges(run, "v(xcore.fb)")
             error_ppm = 0.0
@@ -276,15 +311,18 @@ class Corner:
                 error_ppm = (measured / self.target - 1) * 1e6
             lead = leads(ref_edges[closing:closing + 1], fb_edges, self.t_vco)[0]
             self.say(f"alignment {attempt}: vctrl {self.vctrl:.5f} V, frequency error {error_ppm:+.1f} ppm, "
-                     f"fb leads by {lead:.2f} LSB at the closing edge, {lead_lsb:.2f} wanted")
+                     f"fb leads by {lead:.2f} LSB at closing edge {closing}, {lead_lsb:.2f} wanted")
             if abs(error_ppm) > tolerance_ppm:
                 self.vctrl -= error_ppm * 1e-6 * self.target / self.kvco
                 continue
+            if abs(lead - lead_lsb) <= ALIGN_LEAD_LSB:
+                self.closing_index = closing
+                return delay
             shift = (lead_lsb - lead) / LSB * self.t_vco
-            self.closing_index = closing
-            return (delay + shift - 0.5e-9) % T_REF + 0.5e-9
-        raise LoopError(f"the alignment did not bring the frequency within {tolerance_ppm:g} ppm "
-                        f"in {ALIGN_ATTEMPTS} runs (last {error_ppm:+.1f} ppm)")
+            delay = (delay + shift - 0.5e-9) % T_REF + 0.5e-9
+        raise LoopError(f"the alignment did not bring the frequency within {tolerance_ppm:g} ppm and the lead "
+                        f"within {ALIGN_LEAD_LSB:g} LSB in {ALIGN_ATTEMPTS} runs (last {error_ppm:+.1f} ppm, "
+                        f"{lead:.2f} LSB)")
 
     def lead_at_closure(self, run, wanted):
         """Lead of fb at the closing edge; fails when it is off by more than LEAD_TOLERANCE_LSB."""
@@ -296,9 +334,11 @@ class Corner:
                             f"{wanted:.2f} LSB aligned, beyond {LEAD_TOLERANCE_LSB} LSB")
         return ref_edges, closing, lead
 
-    def vctrl_before_closure(self, run, closing_time):
-        """Largest move of vctrl from its preset before the loop closes, in volts."""
-        early = run.time < closing_time
+    def vctrl_before_closure(self, run, ref_edges, closing):
+        """Largest move of vctrl from its preset before the closed loop's first detector pulse, in volts."""
+        bias_on = self.edges(run, "v(xcore.bias_en)")[0]
+        start = first_pulse(ref_edges, closing, self.edges(run, "v(xcore.fb)"), bias_on)
+        early = run.time < start
         return float(np.max(np.abs(run.waves["v(xcore.vctrl)"][early] - self.vctrl)))
 
 
@@ -343,10 +383,12 @@ def dac_windows(corner, run, dac_devices, first_time, residue, word, cycles):
     """
     time, waves, vdd = run.time, run.waves, corner.vdd
     fb_edges = corner.edges(run, "v(xcore.fb)")
-    fb_edges = fb_edges[fb_edges > first_time]
+    openings, codes = window_codes(time, waves["v(xcore.dwin)"], {name: waves[name] for name in CODE_BITS}, vdd)
+
+    # Check the fb edges whose windows close inside the run
+    fb_edges = fb_edges[(fb_edges > first_time) & (fb_edges < openings[-1] + 2 * corner.t_vco)]
     middles = 0.5 * (fb_edges[:-1] + fb_edges[1:])
     carries = sample_bits(time, waves, P_BITS, middles, vdd) - corner.ratio
-    openings, codes = window_codes(time, waves["v(xcore.dwin)"], {name: waves[name] for name in CODE_BITS}, vdd)
     expected = code_timing(fb_edges, openings, codes, carries, residue, word, cycles, corner.t_vco)
 
     # Charge of each checked window

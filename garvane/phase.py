@@ -309,19 +309,16 @@ def backward_step_max(phase, move_start, move_word, move_cycles):
     return max(0.0, float(np.max(-direction * steps)))
 
 
-def loop_figures(time, phase, move_start, move_word, move_cycles):
-    """Figures of the loop run from the per-cycle phase.
+def loop_figures(phase, move_start, move_word, move_cycles):
+    """Figures of the settle run that its rows read, from the per-cycle phase.
 
-    time (seconds) and phase (LSB) are as cycle_phase returns them, and
-    move_start is the index in those arrays of the first cycle of the move.
+    phase (LSB) is as cycle_phase returns it, and move_start is the index in
+    it of the first cycle of the move.
     """
     return {
         "start_error_lsb": start_error(phase, move_start),
         "lock_wander_lsb": lock_wander(phase, move_start),
         "move16_error_lsb": move_error(phase, move_start, move_word, move_cycles),
-        "excursion_lsb": excursion(phase, move_start, move_word, move_cycles),
-        "settling_ns": settling_time(time, phase, move_start),
-        "backward_step_max_lsb": backward_step_max(phase, move_start, move_word, move_cycles),
     }
 
 

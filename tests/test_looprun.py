@@ -100,6 +100,17 @@ def test_a_run_that_never_closes_fails():
         looprun.closing_edge([1e-9, 5e-9, 9e-9], 9.5e-9)
 
 
+def test_first_pulse_starts_at_a_leading_fb_edge():
+    print("first detector pulse of the closed loop")
+    ref = T0 + np.arange(14) * T_REF
+    bias_on = ref[10] + 0.3e-9
+    leading = ref - 100 * T_VCO / 128
+    assert looprun.first_pulse(ref, 11, leading, bias_on) == pytest.approx(leading[11])
+    assert looprun.first_pulse(ref, 11, ref + 30 * T_VCO / 128, bias_on) == pytest.approx(ref[11])
+    # An fb edge before the bias comes on starts no pulse of the closed loop
+    assert looprun.first_pulse(ref, 11, ref - T_REF + 0.1e-9, bias_on) == pytest.approx(ref[11])
+
+
 def test_leads_in_lsb_of_either_sign():
     ref = np.array([10e-9, 14e-9])
     fb = np.array([10e-9 - 20 * T_VCO / 128, 14e-9 + 5 * T_VCO / 128])

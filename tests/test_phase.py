@@ -214,13 +214,13 @@ def test_loop_figures_from_an_edge_train():
     profile, move_start = loop_profile()
     result = measure.cycle_phase(train(per_cycle(profile)), FREF, RATIO, T0)
     assert np.all(np.abs(result.phase - profile) < 1e-6)
-    figures = measure.loop_figures(result.time, result.phase, move_start, 8, 2)
+    figures = measure.loop_figures(result.phase, move_start, 8, 2)
     assert figures["start_error_lsb"] == pytest.approx(20.0, abs=TOLERANCE)
     assert figures["lock_wander_lsb"] == pytest.approx(0.6, abs=TOLERANCE)
     assert figures["move16_error_lsb"] == pytest.approx(0.0, abs=TOLERANCE)
-    assert figures["excursion_lsb"] == pytest.approx(3.0, abs=TOLERANCE)
-    assert figures["settling_ns"] == pytest.approx(10.0, abs=TOLERANCE)
-    assert figures["backward_step_max_lsb"] == pytest.approx(1.0, abs=TOLERANCE)
+    assert measure.excursion(result.phase, move_start, 8, 2) == pytest.approx(3.0, abs=TOLERANCE)
+    assert measure.settling_time(result.time, result.phase, move_start) == pytest.approx(10.0, abs=TOLERANCE)
+    assert measure.backward_step_max(result.phase, move_start, 8, 2) == pytest.approx(1.0, abs=TOLERANCE)
 
 
 def test_smooth_step_of_16_meets_the_law():
@@ -252,9 +252,13 @@ def test_lock_and_final_phase_windows():
 def test_retard_move_mirrors_the_figures():
     profile, move_start = loop_profile()
     time = T0 + np.arange(profile.size) / FREF
-    advance = measure.loop_figures(time, profile, move_start, 8, 2)
-    retard = measure.loop_figures(time, -profile, move_start, -8, 2)
+    advance = measure.loop_figures(profile, move_start, 8, 2)
+    retard = measure.loop_figures(-profile, move_start, -8, 2)
     assert retard == pytest.approx(advance, abs=1e-9)
+    assert measure.settling_time(time, -profile, move_start) == pytest.approx(
+        measure.settling_time(time, profile, move_start), abs=1e-9)
+    assert measure.backward_step_max(-profile, move_start, -8, 2) == pytest.approx(
+        measure.backward_step_max(profile, move_start, 8, 2), abs=1e-9)
     assert measure.excursion(-profile, move_start, 8, 2) == pytest.approx(8.0, abs=TOLERANCE)
 
 
@@ -314,15 +318,24 @@ def test_backward_step_at_the_move_start():
     assert measure.backward_step_max(np.concatenate((np.zeros(10), [8.0], [16.0] * 29)), 10, 8, 2) == 0.0
 
 
-@pytest.mark.parametrize("change", ["early", "short", "late", "nan", "fraction", "word", "cycles", "time", "unsettled"])
-def test_loop_figures_refuse_garbled_runs(change):
+def test_settling_refuses_a_short_time_record_and_an_unsettled_end():
     profile, move_start = loop_profile()
     time = T0 + np.arange(profile.size) / FREF
+    with pytest.raises(ValueError):
+        measure.settling_time(time[:-1], profile, move_start)
+    profile[-1] = 30.0
+    with pytest.raises(ValueError):
+        measure.settling_time(time, profile, move_start)
+
+
+@pytest.mark.parametrize("change", ["early", "short", "late", "nan", "fraction", "word", "cycles"])
+def test_loop_figures_refuse_garbled_runs(change):
+    profile, move_start = loop_profile()
     word, cycles = 8, 2
     if change == "early":
         move_start = 9
     elif change == "short":
-        profile, time = profile[:move_start + 30], time[:move_start + 30]
+        profile = profile[:move_start + 30]
     elif change == "late":
         move_start = profile.size - 5
     elif change == "nan":
@@ -331,14 +344,10 @@ def test_loop_figures_refuse_garbled_runs(change):
         move_start = 90.5
     elif change == "word":
         word = 0
-    elif change == "cycles":
-        cycles = 0
-    elif change == "time":
-        time = time[:-1]
     else:
-        profile[-1] = 30.0
+        cycles = 0
     with pytest.raises(ValueError):
-        measure.loop_figures(time, profile, move_start, word, cycles)
+        measure.loop_figures(profile, move_start, word, cycles)
 
 
 # DAC charge

@@ -42,9 +42,10 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | band_headroom: headroom_min_pct | at least 6 % | 11.19 | 8.79 | 10.99 | ring bench, counted search rule |
 | band_drift | at least 2 % | not built | | | listed |
 | Kvco at the N = 28 lock point | 1 to 4.5 GHz/V (Garvane architecture, Budgets) | 4.95 | 4.89 | 5.22 | ring bench (over that budget, listed) |
-| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.91, read from the partial record | no figure | no figure | settle run in CI; at tt it stops on a time-step collapse at 376 ns, three cycles into the move; at ss it closes 160 LSB off the aligned lead and fails; at ff the bench's 40-minute limit cuts it at 504 ns (listed) |
-| lock_start: start_error_lsb | at least 16 LSB | 321, read from the partial record | no figure | no figure | settle run in CI |
-| move16: move16_error_lsb | at most 4 LSB | no figure | | | settle run, collapse during the move |
+| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.48 | 0.65 | 0.20 | settle run (tt and ss with this change; ff from the run before the final alignment change, read by the same script) |
+| lock_start: start_error_lsb | at least 16 LSB | 89.7 | 87.5 | 92.7 | settle run |
+| move16: move16_error_lsb | at most 4 LSB | 4.68 | 3.11 | 1.56 | settle run, trim at its nominal code (tt judged, listed) |
+| vctrl before the loop's first pulse | at most 4 mV | 2.35 | 2.88 | 2.31 | settle run |
 | lock_check_count, lock_check_correction | 0, at least 4 LSB | no figure | | | loop_check, outside CI; its attempt at chgtol=1e-15 collapsed at 1.4 ns |
 | move16_transistors, move_backward | 4 LSB, 1 LSB | no figure | | | loop_move, outside CI, not run to completion |
 | power: total_mw at 7.75 GHz | at most 16 mW | 2.16 (earlier CI run, still acquiring) | | | power run, outside CI (listed) |
@@ -54,7 +55,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
 | fb1 − fb − one VCO period | 0.35 ps at 3 sigma | −0.031 ps | −0.029 ps | −0.025 ps | divider bench, nominal devices |
 
-The settle run at tt locked before it collapsed: fb's lead at the detector settled from −166 LSB at closure to 126 LSB, against the 128 LSB of r + r0, and the output phase crept by 0.1 LSB a cycle at the end of the 80 cycles of lock. It closed 274 LSB off the aligned lead because vctrl stepped 6 to 10 mV down before the loop closed, which the alignment, with the loop held open, cannot see (listed).
+The settle runs lock at every corner: the output phase falls within 0.2 to 0.65 LSB over the ten cycles before the move. The start error is about 90 LSB rather than the 20 LSB aimed at, because the lock lead at the detector differs from r + r0 by the DAC's zero-code charge and the pump's offsets, which the alignment does not know. The 16-LSB move misses the law by 4.68 LSB at tt with trim at its nominal code, since the DAC's charge per LSB in the run (52.9 aC) is about 6 % under the pump's Icp·T_VCO/128, and the residue falls by 112 LSB across the move's carry.
 
 The first closed loop ran on behavioural stand-ins of all nine blocks (an earlier version of the loop bench, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
 
@@ -67,7 +68,7 @@ The first closed loop ran on behavioural stand-ins of all nine blocks (an earlie
 | the same | chgtol=1e-15 | 12785 | 371 s | 29.0 | `make slice` deck with the option changed |
 | the same | chgtol=1e-16 | 26423 | 701 s | 26.5 | `make slice` deck with the option changed |
 | settle deck with the phase-domain stand-in, 20 reference cycles at tt, 20 ps maximum step | chgtol=1e-16 | 16706 | 329 s | 19.7 | `benches/standin_check.py`, with other runs on the machine |
-| settle run at tt, 94 of 153 cycles before its collapse | chgtol=1e-16 | 72296 | 1338 s | 18.5 | `signoff sim signoff/garvane.toml loop --corner tt` |
+| settle run at tt, 153 cycles | chgtol=1e-16 | 125442 | 1646 s | 13.1 | `signoff sim signoff/garvane.toml loop --corner tt`, with other runs on the machine |
 
 CI on this machine (8 cores, a clean clone, 2026-12-20) took 2426 s and 5424 s of user CPU, with two unrelated simulations running beside it; the settle run at ss took 1669 s of CPU for its 153 cycles (111826 steps, 14.9 ms a step).
 
@@ -96,18 +97,18 @@ make check
 
 Every loop run starts at N = 28 (N = 31 for power) in test mode. The bench's logic wrapper (`benches/loop_ctrl.sv`) writes RESIDUE (120) and TEST first, then BAND, ICP and TRIM, and the logic turns the bias on once the preset residue is in force, so the loop closes at reference edge 11 with every preset in place. The pump code comes from the ring gain measured at the corner. The output phase is read against the ideal N·FREF grid by `garvane/phase.py`.
 
-Each run is aligned on the deck that it simulates. An alignment run holds the loop open (bias, pump and DAC idle, vctrl on a large capacitor at its preset) and gives fb's phase against the reference at the closing edge and, on the whole transistor deck, the ring's frequency at the preset, which is moved along the measured gain until it is within 20 ppm. The reference is then delayed so that fb leads by the wanted amount when the loop closes, and every run fails if that lead is more than 2 LSB off, or if the alignment or the lock-point secant does not converge. The closing edge is read from each run, and the move is placed from it by the wrapper (`+move_after`).
+Each run is aligned on the deck that it simulates. An alignment run is the first 13 cycles of that deck, in which the loop stays open until the bias comes on because pump and DAC are held off while vbn is low. It gives fb's phase against the reference at the closing edge and, on the whole transistor deck, the ring's frequency at the preset, which is moved along the measured gain until it is within 20 ppm. The reference is then delayed so that fb leads by the wanted amount when the loop closes, and a further alignment run confirms the lead within 0.5 LSB. Every run fails if that lead is more than 2 LSB off at closure, or if the alignment or the lock-point secant does not converge. The closing edge is read from each run, and the move is placed from it by the wrapper (`+move_after`).
 
 A time step of the whole transistor deck costs about 26 ms on this machine, and the deck needs a charge tolerance of 1e-16 to run without a time-step collapse, which makes it about 35 s of CPU a simulated nanosecond. A lock run of 150 reference cycles would take six hours, so the specification's split applies and each figure names its run:
 
 | Run | Bench | Stands in | Corners | In CI | Figures |
 |---|---|---|---|---|---|
-| settle | `loop` | ring and divider, as one phase-domain model fitted at the corner | tt, ss, ff | yes | start_error_lsb, lock_wander_lsb, move16_error_lsb, excursion, settling, backward step |
+| settle | `loop` | ring and divider, as one phase-domain model fitted at the corner | tt, ss, ff | yes | start_error_lsb, lock_wander_lsb, move16_error_lsb |
 | check | `loop_check_run` (`make loop-check`) | nothing | tt, ss, ff | no, about an hour a corner | count_error, correction_lsb |
 | move | `loop_move_run` (`make loop-move`) | nothing | tt | no, two runs of about two and a half hours | move16_error_lsb, backward_step_lsb, excursion, settling, from the move less its twin |
 | power | `power_run` (`make power`) | nothing | tt | no, about an hour | total_mw, frequency_error_ppm |
 
-The settle run keeps bias, detector, pump, DAC, filter, sampler and logic on transistors and stands in for the ring and divider with `benches/behavioural/phase_domain.spice`. The ring integrates its tuning curve, measured with its buffer and the transistor divider at that corner and band, less N·FREF into a capacitor, so its node carries the excess phase in cycles. The divider fires fb, fb1 and dwin where FREF·t plus that phase less the carries taken, over N, crosses an integer, with the divider's clock-to-output delay measured at the corner, and it takes p late in each period as the transistor divider does. The run has no carrier, so its step follows the reference-rate events; its maximum step is 20 ps. It starts 20 LSB from lock, locks for 80 reference cycles, moves W = 8 for K = 2 cycles (one carry, ending at residue 8), and runs 60 cycles more. It fails if vctrl moves more than 4 mV from its preset before the loop closes, if any DAC window holds a code other than the residue that p and W give, or if a window's charge is more than 2 LSB off the line through the codes.
+The settle run keeps bias, detector, pump, DAC, filter, sampler and logic on transistors and stands in for the ring and divider with `benches/behavioural/phase_domain.spice`. The ring integrates its tuning curve, measured with its buffer and the transistor divider at that corner and band, less N·FREF into a capacitor, so its node carries the excess phase in cycles. The divider fires fb, fb1 and dwin where FREF·t plus that phase less the carries taken, over N, crosses an integer, with the divider's clock-to-output delay measured at the corner, and it takes p late in each period as the transistor divider does. The run has no carrier, so its step follows the reference-rate events; its maximum step is 20 ps. It starts 20 LSB from lock, locks for 80 reference cycles, moves W = 8 for K = 2 cycles (one carry, ending at residue 8), and runs 60 cycles more. It fails if vctrl moves more than 4 mV from its preset before the closed loop's first detector pulse (at the fb edge ahead of the closing reference edge when fb leads), if any DAC window holds a code other than the residue that p and W give, or if a window's charge is more than 2 LSB off the line through the codes. The bias comes on one cycle before closure and takes about 40 ns to settle, so the windows are checked from ten cycles after closure.
 
 The check run starts fb 40 LSB early against the lock lead of r + r0 and counts the output cycles in the ten reference cycles after closure; its correction is the phase removed toward lock. The move run closes in lock, moves ten cycles after closure and runs 40 cycles past the move, beside a twin run from the same preset without the move, and every figure comes from the difference of the two phase records.
 
