@@ -114,6 +114,20 @@ Sampler select skew of 0.55 ps
 Sampler decisions depending on the previous cycle
   The latch loaded the decision nodes unequally. Buffers feed a NOR latch.
 
+Sampler slow to decide near lock
+  Near lock fb can change while the sampler evaluates. The side whose input
+  device turns off is left with a floating sense node and no pull-down, so
+  it regenerates only through a PMOS in weak inversion, with a time
+  constant of about 100 ps: decisions 0.3, 0.1 and 0.03 ps from the
+  metastable point took 42, 227 and 367 ps (sampler alone, 1 ps step), and
+  one decision in the tt settle run took 1.15 ns. The collapse of that run
+  at 376 ns followed such a slow decision. A 1-fin pull-down on each sense
+  node, gated by ref, brought the same decisions to 10, 12 and 14 ps and let
+  the settle decks of tt, ss and ff run through, in copies of those decks
+  only. It moves the sampler's metastable offset by about 1.5 ps, so it
+  goes in with the block repairs and their benches, and is listed until
+  then.
+
 Control logic
 -------------
 

@@ -42,10 +42,10 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | band_headroom: headroom_min_pct | at least 6 % | 11.19 | 8.79 | 10.99 | ring bench, counted search rule |
 | band_drift | at least 2 % | not built | | | listed |
 | Kvco at the N = 28 lock point | 1 to 4.5 GHz/V (Garvane architecture, Budgets) | 4.95 | 4.89 | 5.22 | ring bench (over that budget, listed) |
-| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.48 | 0.65 | 0.20 | settle run (tt and ss with this change; ff from the run before the final alignment change, read by the same script) |
-| lock_start: start_error_lsb | at least 16 LSB | 89.7 | 87.5 | 92.7 | settle run |
-| move16: move16_error_lsb | at most 4 LSB | 4.68 | 3.11 | 1.56 | settle run, trim at its nominal code (tt judged, listed) |
-| vctrl before the loop's first pulse | at most 4 mV | 2.35 | 2.88 | 2.31 | settle run |
+| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.48 | 0.65 | 0.20 | settle run in CI |
+| lock_start: start_error_lsb | at least 16 LSB | 89.7 | 87.5 | 94.2 | settle run in CI |
+| move16: move16_error_lsb | at most 4 LSB | 4.68 | 3.11 | 1.55 | settle run in CI, trim at its nominal code (tt judged, listed) |
+| vctrl before the loop's first pulse | at most 4 mV | 2.35 | 2.87 | 2.32 | settle run in CI |
 | lock_check_count, lock_check_correction | 0, at least 4 LSB | no figure | | | loop_check, outside CI; its attempt at chgtol=1e-15 collapsed at 1.4 ns |
 | move16_transistors, move_backward | 4 LSB, 1 LSB | no figure | | | loop_move, outside CI, not run to completion |
 | power: total_mw at 7.75 GHz | at most 16 mW | 2.16 (earlier CI run, still acquiring) | | | power run, outside CI (listed) |
@@ -55,7 +55,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
 | fb1 − fb − one VCO period | 0.35 ps at 3 sigma | −0.031 ps | −0.029 ps | −0.025 ps | divider bench, nominal devices |
 
-The settle runs lock at every corner: the output phase falls within 0.2 to 0.65 LSB over the ten cycles before the move. The start error is about 90 LSB rather than the 20 LSB aimed at, because the lock lead at the detector differs from r + r0 by the DAC's zero-code charge and the pump's offsets, which the alignment does not know. The 16-LSB move misses the law by 4.68 LSB at tt with trim at its nominal code, since the DAC's charge per LSB in the run (52.9 aC) is about 6 % under the pump's Icp·T_VCO/128, and the residue falls by 112 LSB across the move's carry.
+The settle runs lock at every corner: the output phase stays within 0.2 to 0.65 LSB over the ten cycles before the move. The start error is about 90 LSB rather than the 20 LSB aimed at, for two reasons. The lock lead at the detector differs from r + r0 by the DAC's zero-code charge and the pump's offsets, which the alignment does not know (about 57 LSB at tt). The pump's bias also comes on only one cycle before closure and takes about 40 ns to settle, so the first pulse pulls vctrl 35 mV down and throws the phase about 100 LSB before the loop recovers (`doc/lock_transient.png`, written by `benches/loop.py` in the tt run of CI). In the product the bias settles during the band search, long before the loop is released. The 16-LSB move misses the law by 4.68 LSB at tt with trim at its nominal code, since the DAC's charge per LSB in the run (52.9 aC) is about 6 % under the pump's Icp·T_VCO/128, and the residue falls by 112 LSB across the move's carry.
 
 The first closed loop ran on behavioural stand-ins of all nine blocks (an earlier version of the loop bench, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
 
@@ -68,9 +68,11 @@ The first closed loop ran on behavioural stand-ins of all nine blocks (an earlie
 | the same | chgtol=1e-15 | 12785 | 371 s | 29.0 | `make slice` deck with the option changed |
 | the same | chgtol=1e-16 | 26423 | 701 s | 26.5 | `make slice` deck with the option changed |
 | settle deck with the phase-domain stand-in, 20 reference cycles at tt, 20 ps maximum step | chgtol=1e-16 | 16706 | 329 s | 19.7 | `benches/standin_check.py`, with other runs on the machine |
-| settle run at tt, 153 cycles | chgtol=1e-16 | 125442 | 1646 s | 13.1 | `signoff sim signoff/garvane.toml loop --corner tt`, with other runs on the machine |
+| settle run at tt, 153 cycles | chgtol=1e-16 | 125462 | 1514 s | 12.1 | settle run in CI |
+| settle run at ss, 153 cycles | chgtol=1e-16 | 115390 | 1337 s | 11.6 | settle run in CI |
+| settle run at ff, 153 cycles | chgtol=1e-16 | 134046 | 1652 s | 12.3 | settle run in CI |
 
-CI on this machine (8 cores, a clean clone, 2026-12-20) took 2426 s and 5424 s of user CPU, with two unrelated simulations running beside it; the settle run at ss took 1669 s of CPU for its 153 cycles (111826 steps, 14.9 ms a step).
+CI on this machine (8 cores, a clean clone of main with an empty HOME, 2026-12-20) took 2910 s, of which `signoff run` took 2896 s and 8145 s of user CPU. Each loop bench spends about 13 minutes on the lock point and the tuning fit, 5 to 7 minutes on three alignment runs, and 22 to 28 minutes of CPU on its settle run, 750 to 880 steps a reference cycle; its limit is 60 minutes.
 
 The whole deck runs at T_VCO/50 (2.86 ps at 7 GHz). At the default charge tolerance it collapsed at 38 ns and at 1e-15 at 1.4 ns, so its runs need 1e-16, about 35 s of CPU a simulated nanosecond. The settle run at every corner and the ring bench are what CI runs; the check, move and power runs on the whole deck are make targets.
 
