@@ -50,8 +50,10 @@ def main():
         raise looprun.LoopError(f"the move closes at reference edge {closings[0][1]} and its twin at {closings[1][1]}")
     ref_edges, closing = closings[0]
 
-    # Check every DAC window of the move once the bias has settled against the residue from p and W
-    first_time = ref_edges[closing] + looprun.BIAS_SETTLE_CYCLES * looprun.T_REF
+    # Check every DAC window of the move against the residue from p and W
+    # The move starts ten cycles after closure, before the bias has wholly settled, so the check
+    # starts two cycles after closure to see the residue before the move.
+    first_time = ref_edges[closing] + 2 * looprun.T_REF
     expected, zero, per_lsb, residual = looprun.dac_windows(corner, move, dac_devices, first_time, looprun.RESIDUE, WORD,
                                                            CYCLES)
     fb_edges = corner.edges(move, "v(xcore.fb)")

@@ -10,8 +10,7 @@ from garvane.looprun import T_REF, figure  # noqa: E402
 RATIO = 31
 SETTLE_CYCLES = 2
 AVERAGED_CYCLES = 10
-# A preset up to 200 ppm off stays far inside the 1000 ppm that the ten measured cycles may show,
-# so one alignment run serves
+# A preset up to 200 ppm off stays far inside the 1000 ppm that the ten measured cycles may show
 FREQUENCY_TOLERANCE_PPM = 200
 RUN = "power (whole transistor deck, preset in lock)"
 
