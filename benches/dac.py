@@ -9,22 +9,25 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from garvane import kitcells, ngspice  # noqa: E402
+from garvane import kitcells, ngspice, mismatch  # noqa: E402
 
 T_VCO = 1 / 7.0e9
 T_REF = 4e-9
 WINDOW_AT = 2e-9
 EDGE = 15e-12
 WARMUP = 2
-ICP_UNIT = 12.5e-6
 INVERTER = "INVx1_ASAP7_75t_R"
+PUMP_CODES = (16, 24, 31)
 CODES = (0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 127)
 CARRIES = (1, 2, 32, 64)
 STEP_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15"
-SEEDS = 8
-SIGMA_ONE_FIN = 0.010
+SEEDS = tuple(range(1, 9))
+OFFSET_SPARE = 0.25
+RATIO_SPREAD_LIMIT = 0.30
 CELL_TAGS = ("0", "1", "2", "3", "4", "5", "6", "_r0")
-NOMINAL = {"code": 0, "r0en": 0, "offset": 0, "trim": 128, "icp": 7, "hold": 0.5}
+NOMINAL = {"code": 0, "r0en": 0, "offset": 0, "trim": 128, "icp": 24, "hold": 0.5}
+WORDS = (("icp", 5), ("trim", 8), ("code", 7), ("r0en", 1), ("offset", 8))
+PUMP = "charge_pump"
 
 
 def log(message):
@@ -39,9 +42,11 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def ideal_lsb_charge(icp, vdd, rscale):
-    """Q_LSB = Icp/128 * T_VCO, with Icp following vdd/R as the pump's reference does."""
-    return ICP_UNIT * (icp + 1) * (vdd / 0.7) / rscale / 128 * T_VCO
+def pump_lsb_charge(pump_current):
+    """Q_LSB = Icp/128 * T_VCO from the pump's DN current."""
+    if not np.isfinite(pump_current) or not pump_current > 0:
+        raise ValueError("pump current must be positive and finite")
+    return pump_current / 128 * T_VCO
 
 
 def window_charges(time, current, starts, stop):
@@ -98,6 +103,37 @@ def linearity(charges, lsb_ideal):
     }
 
 
+def offset_headroom(zero_lsb, pump_offset_lsb, low_lsb, high_lsb):
+    """Share of the offset leg's reach, on the side that must null it, taken by the zero-code and pump charges.
+
+    A positive charge to null needs the negative end of the leg. The share must stay at or under
+    1 - OFFSET_SPARE.
+    """
+    values = (zero_lsb, pump_offset_lsb, low_lsb, high_lsb)
+    if not all(np.isfinite(value) for value in values):
+        raise ValueError("an offset figure is not finite")
+    if not low_lsb < 0 < high_lsb:
+        raise ValueError("the offset leg does not reach both signs")
+    total = zero_lsb + pump_offset_lsb
+    reach = -low_lsb if total > 0 else high_lsb
+    return abs(total) / reach
+
+
+def ratio_spread(dac_currents, pump_currents):
+    """Mean and 3-sigma relative spread of the DAC full scale over the pump DN current across seeds."""
+    dac_currents = np.asarray(dac_currents, dtype=float)
+    pump_currents = np.asarray(pump_currents, dtype=float)
+    if dac_currents.shape != pump_currents.shape or dac_currents.size < 2:
+        raise ValueError("need equal sets of at least two seeds")
+    if not (np.all(np.isfinite(dac_currents)) and np.all(np.isfinite(pump_currents))):
+        raise ValueError("a seed's current is not finite")
+    if np.any(pump_currents <= 0) or np.any(dac_currents <= 0):
+        raise ValueError("a seed's current is not positive")
+    ratio = dac_currents / pump_currents
+    mean = float(np.mean(ratio))
+    return mean, float(3 * np.std(ratio, ddof=1) / mean)
+
+
 def source_lines(name, node, levels, times):
     """A PWL source stepping through levels at the given times with kit-like edges."""
     points = [f"0 {levels[0]}"]
@@ -108,7 +144,16 @@ def source_lines(name, node, levels, times):
     return f"V{name} {node} 0 PWL({' '.join(points)})"
 
 
-def deck(header, netlist, kit, bias, periods, data):
+def bias_lines():
+    return ["vbiasen bias_en_n 0 0", f"xbiasen 0 vdd bias_en_n bias_en {INVERTER}",
+            "xbias vdd 0 bias_en vbn vmid vlow bias"]
+
+
+def port_names(word, width):
+    return [word] if word == "r0en" else [f"{word}{bit}" for bit in range(width - 1, -1, -1)]
+
+
+def deck(header, netlist, kit, periods, data):
     """One transient: each period sets its inputs at its start and opens one window 2 ns later.
 
     A period is a dict of code, r0en, offset, trim, icp and hold (the share of vdd that out is held at).
@@ -129,26 +174,15 @@ def deck(header, netlist, kit, bias, periods, data):
         source_lines("hold", "hold", holds, starts),
         "rhold hold out 10",
     ]
-
-    # Bias from the bias block when the netlist has it, else a resistor into a diode
-    if bias:
-        lines += ["vbiasen bias_en_n 0 0", f"xbiasen 0 vdd bias_en_n bias_en {INVERTER}",
-                  "xbias vdd 0 bias_en vbn vmid vlow bias"]
-    else:
-        lines += ["rbias vdd vbn {200k*rscale}", "nbias vbn vbn 0 0 nmos_lvt nfin=2 l=21n"]
+    lines += bias_lines()
 
     # Digital inputs through kit inverters, driven with their complements
-    ports = {}
-    for word, width in (("icp", 5), ("trim", 8), ("code", 7), ("r0en", 1), ("offset", 6)):
+    for word, width in WORDS:
         columns = [bits(period[word], width) for period in setting]
-        names = []
-        for bit in range(width - 1, -1, -1):
-            node = word if word == "r0en" else f"{word}{bit}"
+        for bit, node in zip(range(width - 1, -1, -1), port_names(word, width)):
             levels = ["{vdd}" if column[bit] == 0 else "0" for column in columns]
             lines.append(source_lines(node, f"{node}_n", levels, starts))
             lines.append(f"x{node} 0 vdd {node}_n {node} {INVERTER}")
-            names.append(node)
-        ports[word] = names
 
     # Window: a clean pulse through 100 ohm into two kit inverters
     width = T_VCO - EDGE
@@ -158,12 +192,12 @@ def deck(header, netlist, kit, bias, periods, data):
         f"xwindow1 0 vdd window_in window_n {INVERTER}",
         f"xwindow2 0 vdd window_n dwin {INVERTER}",
     ]
-    order = " ".join(ports["icp"] + ports["trim"] + ports["code"] + ports["r0en"] + ports["offset"])
+    order = " ".join(name for word, width in WORDS for name in port_names(word, width))
     lines += [
         f"xdac vdac 0 vbn {order} dwin out residue_dac",
         "",
         STEP_OPTIONS,
-        f".tran 0.5p {count * T_REF:.6e} 0 {T_VCO / 50:.6e}",
+        f".tran 0.5p {count * T_REF:.6e} 0 {T_VCO / 10:.6e}",
         ".control",
         "run",
         "let iout = i(vhold)",
@@ -177,15 +211,15 @@ def deck(header, netlist, kit, bias, periods, data):
     return "\n".join(lines) + "\n", starts
 
 
-def run_case(name, folder, header, netlist, kit, bias, periods):
+def run_case(name, folder, header, netlist, kit, periods):
     """Simulate one sequence and return per-period charge, DAC supply charge, window width and cost."""
     data = f"{name}.dat"
-    text, starts = deck(header, netlist, kit, bias, periods, data)
+    text, starts = deck(header, netlist, kit, periods, data)
     log(f"{name}: {len(periods)} periods")
     begun = clock.time()
     try:
         _, output = ngspice.run(text, folder, name, expect=("run_done",))
-    except ngspice.SimulationError as error:
+    except ngspice.SimulationError:
         # Run once more with a tighter charge tolerance when the kit cells' tiny RC networks stall the step
         if "Timestep too small" not in (Path(folder) / f"{name}.log").read_text(errors="replace"):
             raise
@@ -198,7 +232,7 @@ def run_case(name, folder, header, netlist, kit, bias, periods):
     charges = window_charges(time, iout, starts, stop)
     supply = window_charges(time, idac, starts, stop)
     return {"charges": charges, "supply": supply, "width": pulse_width(time, dwin, WINDOW_AT + WARMUP * T_REF),
-            "cost": cost(output)}
+            "cost": cost(output), "cpu": cpu_seconds(output)}
 
 
 def seeded_copy(cells, name, seed):
@@ -219,10 +253,7 @@ def seeded_copy(cells, name, seed):
             lines.append(line)
             break
         elif inside and words and words[0][0] in "nN":
-            fins = re.search(r"\bnfin=(\d+)", line, re.I)
-            if not fins:
-                raise ValueError(f"{words[0]} has no nfin")
-            line += f" delvtrand={generator.normal(0, SIGMA_ONE_FIN / np.sqrt(int(fins.group(1)))):.6e}"
+            line = mismatch.offset_device(line, generator)
         if inside:
             lines.append(line)
     if not lines:
@@ -242,66 +273,118 @@ def step_linearity(weights):
     return inl, np.diff(transfer) / lsb - 1
 
 
-def mismatch(folder, header, cells, kit, bias):
-    """Spread of the bit weights over seeded copies, from their cell currents at one operating point.
+def subcircuit(cells, name):
+    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", cells, re.M | re.S | re.I)
+    if not found:
+        raise ValueError(f"{name} is not in the netlist")
+    return found.group(0) + "\n"
 
-    The copies share one bias and one set of kit inverters at code 127 with r0 on. The currents are static,
-    so this shows the mismatch of the array and not its switching.
+
+def seed_deck(folder, header, cells, kit, vdd, seed, name):
+    """A seeded DAC or a seeded pump at each pump code, at one operating point.
+
+    The DAC is at code 127 with r0 off and the window shut, so every cell runs into the dump, and the pump
+    steers DN into out. The output is held at vdd/2. The currents are static, so this shows the mismatch
+    of the array and of the mirrors and not their switching. The DAC and the pump get decks of their own
+    because the pump's operating point needs gmin stepping that fails more often with the DAC beside it.
     """
-    copies = "".join(seeded_copy(cells, "residue_dac", seed) for seed in range(1, SEEDS + 1))
-    path = Path(folder) / "dac_seeds.spice"
-    path.write_text(copies)
-    levels = {"icp": bits(7, 5), "trim": bits(128, 8), "code": bits(127, 7), "r0en": [1], "offset": bits(0, 6)}
-    lines = ["* residue DAC cell currents with seeded mismatch", f".include {header}", f".include {path}",
-             f".include {kit}", "vsupply vdd 0 {vdd}", "vhold out 0 {vdd/2}", "vwindow dwin_n 0 {vdd}",
+    copy = Path(folder) / f"seed{seed}_{name}.spice"
+    copy.write_text(seeded_copy(cells, name, seed))
+    bias = Path(folder) / f"bias_seed{seed}_{name}.spice"
+    bias.write_text(subcircuit(cells, "bias"))
+    levels = {"icp": bits(PUMP_CODES[0], 5), "trim": bits(128, 8), "code": bits(127, 7), "r0en": [0],
+              "offset": bits(0, 8)}
+    if name == PUMP:
+        levels = {"icp": levels["icp"], "up": [0], "upb": [1], "dn": [1], "dnb": [0], "hold": [0], "hold_mid": [0]}
+    lines = [f"* {name} currents with mismatch seed {seed}", f".include {header}", f".include {copy}",
+             f".include {bias}", f".include {kit}", "vsupply vdd 0 {vdd}", "vwindow dwin_n 0 {vdd}",
              f"xwindow 0 vdd dwin_n dwin {INVERTER}"]
+    lines += bias_lines()
 
-    # Bias as in the transient runs
-    if bias:
-        single = Path(folder) / "bias_only.spice"
-        single.write_text(re.search(r"^\.subckt\s+bias\s.*?^\.ends\b[^\n]*", cells, re.M | re.S | re.I).group(0) + "\n")
-        lines += [f".include {single}", "vbiasen bias_en_n 0 0", f"xbiasen 0 vdd bias_en_n bias_en {INVERTER}",
-                  "xbias vdd 0 bias_en vbn vmid vlow bias"]
-    else:
-        lines += ["rbias vdd vbn {200k*rscale}", "nbias vbn vbn 0 0 nmos_lvt nfin=2 l=21n"]
-
-    # Static inputs through kit inverters, shared by every copy
+    # Static inputs through kit inverters
     ports = []
     for word, values in levels.items():
-        for bit in range(len(values) - 1, -1, -1):
-            node = word if word == "r0en" else f"{word}{bit}"
+        for bit, node in zip(range(len(values) - 1, -1, -1), port_names(word, len(values))):
             level = "0" if values[bit] else "{vdd}"
             lines += [f"v{node} {node}_n 0 {level}", f"x{node} 0 vdd {node}_n {node} {INVERTER}"]
             ports.append(node)
-    for seed in range(1, SEEDS + 1):
-        lines.append(f"xdac{seed} vdd 0 vbn {' '.join(ports)} dwin out residue_dac_seed{seed}")
+    lines.append("vout out 0 {vdd/2}")
+    if name == PUMP:
+        lines.append(f"xcopy vdd 0 vbn {' '.join(ports)} vlow vmid out {PUMP}_seed{seed}")
+    else:
+        lines.append(f"xcopy vdd 0 vbn {' '.join(ports)} dwin out residue_dac_seed{seed}")
 
-    # Print the current of each cell's source device
-    lines += [".control", "op"]
-    for seed in range(1, SEEDS + 1):
-        for tag in CELL_TAGS:
-            lines += [f"let cell{seed}{tag.replace('_', 'x')} = -@n.xdac{seed}.ncell{tag}_a[ids]",
-                      f"print cell{seed}{tag.replace('_', 'x')}"]
+    # Print each cell's current, or the pump's DN current, at every pump code
+    lines += [".control"]
+    for code in PUMP_CODES:
+        for bit, node in zip(range(4, -1, -1), port_names("icp", 5)):
+            lines.append(f"alter v{node} dc={0 if code >> bit & 1 else vdd}")
+        lines.append("op")
+        if name == PUMP:
+            lines += [f"let pump{code} = -i(vout)", f"print pump{code}"]
+        else:
+            for tag in CELL_TAGS[:7]:
+                lines += [f"let cell{code}x{tag} = -@n.xcopy.ncell{tag}_1[ids]", f"print cell{code}x{tag}"]
     lines += ["echo run_done = 1", ".endc", ".end"]
-    log(f"mismatch: {SEEDS} seeded copies at one operating point")
-    values, _ = ngspice.run("\n".join(lines) + "\n", folder, "mismatch", expect=("run_done",))
-    currents = np.array([[values[f"cell{seed}{tag.replace('_', 'x')}"] for tag in CELL_TAGS]
-                         for seed in range(1, SEEDS + 1)])
+    return "\n".join(lines) + "\n"
 
-    # Spread of INL and DNL at each code over the seeds, and of the r0 leg
-    inl, dnl, r0 = [], [], []
-    for row in currents:
-        code_inl, code_dnl = step_linearity(row[:7])
-        inl.append(code_inl)
-        dnl.append(code_dnl)
-        r0.append(row[7] / (row[:7].sum() / 127) - 8)
-    inl, dnl = np.array(inl), np.array(dnl)
-    return {
-        "mismatch_inl_3sigma_lsb": float(3 * np.max(np.std(inl, axis=0, ddof=1))),
-        "mismatch_dnl_3sigma_lsb": float(3 * np.max(np.std(dnl, axis=0, ddof=1))),
-        "mismatch_inl_worst_lsb": float(np.max(np.abs(inl))),
-        "mismatch_r0_sigma_lsb": float(np.std(r0, ddof=1)),
-    }
+
+def run_seed(folder, header, cells, kit, vdd, seed):
+    log(f"seed {seed}: seeded DAC and pump at pump codes {', '.join(map(str, PUMP_CODES))}")
+    values = {}
+    for name in ("residue_dac", PUMP):
+        found, _ = ngspice.run(seed_deck(folder, header, cells, kit, vdd, seed, name), folder, f"seed{seed}_{name}",
+                               expect=("run_done",))
+        values.update(found)
+    return {code: ([values[f"cell{code}x{tag}"] for tag in CELL_TAGS[:7]], values[f"pump{code}"])
+            for code in PUMP_CODES}
+
+
+def spread(seeds):
+    """INL and DNL at 3 sigma and the full scale against the pump over the seeds, at each pump code.
+
+    seeds holds, for each seed, a map of pump code to (seven bit currents, pump DN current).
+    """
+    out = {}
+    for code in PUMP_CODES:
+        inl, dnl, full, pump = [], [], [], []
+        for found in seeds:
+            weights, dn = found[code]
+            code_inl, code_dnl = step_linearity(weights)
+            inl.append(code_inl)
+            dnl.append(code_dnl)
+            full.append(sum(weights))
+            pump.append(dn)
+        inl, dnl = np.array(inl), np.array(dnl)
+        mean, relative = ratio_spread(full, pump)
+        out.update({
+            f"icp{code}_inl_3sigma_lsb": float(3 * np.max(np.std(inl, axis=0, ddof=1))),
+            f"icp{code}_dnl_3sigma_lsb": float(3 * np.max(np.std(dnl, axis=0, ddof=1))),
+            f"icp{code}_inl_worst_seed_lsb": float(np.max(np.abs(inl))),
+            f"icp{code}_fullscale_to_pump_mean": mean,
+            f"icp{code}_fullscale_to_pump_3sigma_pct": 100 * relative,
+        })
+    return out
+
+
+def pump_currents(folder, header, netlist, kit, vdd):
+    """DN current of the nominal pump into vdd/2 at each pump code."""
+    lines = ["* pump DN current at each pump code", f".include {header}", f".include {netlist}", f".include {kit}",
+             "vsupply vdd 0 {vdd}", "vpumpout pumpout 0 {vdd/2}"]
+    lines += bias_lines()
+    for node, level in (("up", 0), ("upb", 1), ("dn", 1), ("dnb", 0), ("hold", 0), ("hold_mid", 0)):
+        lines += [f"v{node} {node}_n 0 {0 if level else '{vdd}'}", f"x{node} 0 vdd {node}_n {node} {INVERTER}"]
+    for node in port_names("icp", 5):
+        lines += [f"v{node} {node}_n 0 {{vdd}}", f"x{node} 0 vdd {node}_n {node} {INVERTER}"]
+    icp = " ".join(port_names("icp", 5))
+    lines += [f"xpump vdd 0 vbn {icp} up upb dn dnb hold hold_mid vlow vmid pumpout {PUMP}", ".control"]
+    for code in PUMP_CODES:
+        for bit, node in zip(range(4, -1, -1), port_names("icp", 5)):
+            lines.append(f"alter v{node} dc={0 if code >> bit & 1 else vdd}")
+        lines += ["op", f"let pump{code} = -i(vpumpout)", f"print pump{code}"]
+    lines += ["echo run_done = 1", ".endc", ".end"]
+    values, _ = ngspice.run("\n".join(lines) + "\n", folder, "pump_dn", expect=("run_done",))
+    return {code: values[f"pump{code}"] for code in PUMP_CODES}
 
 
 def pulse_width(time, wave, after):
@@ -333,79 +416,136 @@ def cost(output):
     return 1e3 * float(seconds.group(1)) / int(points.group(1))
 
 
+def cpu_seconds(output):
+    seconds = re.search(r"[Tt]ransient analysis time\s*=\s*([0-9.eE+-]+)", output)
+    return float(seconds.group(1)) if seconds else float("nan")
+
+
+def sequence(icp):
+    """Periods at one pump code, and the index of each measured setting.
+
+    A trim change gets one period to settle before it is read.
+    """
+    base = {"icp": icp}
+    periods = [dict(base)] * WARMUP
+    marks = {}
+
+    def add(name, setting, settle=0):
+        periods.extend([{**base, **setting}] * settle)
+        marks[name] = len(periods)
+        periods.append({**base, **setting})
+
+    # Read the half-LSB offset step beside a settled zero, before the large offsets disturb the dump loop
+    add("code0", {"code": 0})
+    add("offset_step", {"offset": 1})
+    for code in CODES[1:]:
+        add(f"code{code}", {"code": code})
+    add("r0", {"r0en": 1})
+    add("offset_low", {"offset": -128})
+    add("offset_high", {"offset": 127})
+    add("zero_again", {}, settle=1)
+    for name, setting in (("trim0", {"trim": 0}), ("trim255", {"trim": 255})):
+        add(f"{name}_full", {**setting, "code": 127}, settle=1)
+    if icp == NOMINAL["icp"]:
+        for name, hold in (("vlow", 0.3), ("vhigh", 0.7)):
+            add(f"{name}_zero", {"hold": hold}, settle=1)
+            add(f"{name}_full", {"hold": hold, "code": 127})
+    return periods, marks
+
+
+def figures_at(icp, result, marks, pump_current, vdd):
+    charges = result["charges"]
+
+    def at(name):
+        return charges[marks[name]]
+
+    lsb_pump = pump_lsb_charge(pump_current)
+    found = linearity({code: at(f"code{code}") for code in CODES}, lsb_pump)
+    lsb = found["lsb_charge"]
+    zero = at("code0")
+
+    # Trim is read against the nominal zero-code charge, which moves under 0.5 % of full scale with trim
+    def gain(name):
+        zero_code = at(f"{name}_zero") if f"{name}_zero" in marks else zero
+        return (at(f"{name}_full") - zero_code) / 127 / lsb
+
+    out = {
+        "pump_dn_ua": pump_current * 1e6,
+        "lsb_charge_fc": lsb * 1e15,
+        "lsb_to_pump_ratio": lsb / lsb_pump,
+        "dnl_max_lsb": found["dnl_max_lsb"],
+        "inl_max_lsb": found["inl_max_lsb"],
+        "zero_code_charge_fc": zero * 1e15,
+        "zero_code_lsb": zero / lsb,
+        "zero_code_drift_lsb": (at("zero_again") - zero) / lsb,
+        "r0_leg_lsb": (at("r0") - zero) / lsb,
+        "offset_low_lsb": (at("offset_low") - zero) / lsb,
+        "offset_high_lsb": (at("offset_high") - zero) / lsb,
+        "offset_step_lsb": (at("offset_step") - zero) / lsb,
+        "trim_low_pct": 100 * (gain("trim0") - 1),
+        "trim_high_pct": 100 * (gain("trim255") - 1),
+    }
+    if "vlow_zero" in marks:
+        out["gain_vlow_pct"] = 100 * (gain("vlow") - 1)
+        out["gain_vhigh_pct"] = 100 * (gain("vhigh") - 1)
+    if icp == PUMP_CODES[-1]:
+        out["power_fullscale_uw"] = result["supply"][marks["code127"]] / T_REF * vdd * 1e6
+    out["zero_code_share_of_offset_pct"] = 100 * offset_headroom(out["zero_code_lsb"], 0.0, out["offset_low_lsb"],
+                                                                 out["offset_high_lsb"])
+    return {f"icp{icp}_{name}": value for name, value in out.items()}
+
+
 def main():
     header, netlist, folder = ngspice.corner()
     vdd = ngspice.corner_value("vdd")
-    rscale = ngspice.corner_value("rscale")
     cells = netlist.read_text()
-    if not re.search(r"^\.subckt\s+residue_dac\s", cells, re.M | re.I):
-        raise ngspice.SimulationError("residue_dac is not in the cell netlist")
-    bias = bool(re.search(r"^\.subckt\s+bias\s", cells, re.M | re.I))
-    log("vbn from the bias block" if bias else "vbn from a resistor into a diode, no bias block in the netlist")
+    for name in ("residue_dac", PUMP, "bias"):
+        if not re.search(rf"^\.subckt\s+{name}\s", cells, re.M | re.I):
+            raise ngspice.SimulationError(f"{name} is not in the cell netlist")
     kit = Path(folder) / "kit_cells.spice"
     kit.write_text(kitcells.extract([INVERTER]))
+    begun = clock.time()
 
-    # Sweep the codes, the r0 leg and the offset leg at nominal settings
-    sweep = [{}] * WARMUP + [{"code": code} for code in CODES] + [
-        {"r0en": 1}, {"offset": -16}, {"offset": 16}, {"code": 64, "r0en": 1}, {}]
-
-    # Step through the other settings, each settling before codes 0 and 127
-    # icp 0 goes first, from its own operating point, because its bias settles slowest. A change of
-    # current gets two periods, because the dump loop's integrator needs about 8 ns to follow it.
-    conditions = {"icp0": ({"icp": 0}, 1), "icp31": ({"icp": 31}, 2), "trim0": ({"trim": 0}, 2),
-                  "trim255": ({"trim": 255}, 2), "vlow": ({"hold": 0.3}, 1), "vhigh": ({"hold": 0.7}, 1)}
-    others, measured = [], {}
-    for name, (setting, settle) in conditions.items():
-        others += [dict(setting)] * settle
-        measured[name] = len(others)
-        others += [dict(setting), {**setting, "code": 127}]
+    # Pump DN current at each code, then one transient per pump code and the seeded operating points
+    pump = pump_currents(folder, header, netlist, kit, vdd)
+    plans = {icp: sequence(icp) for icp in PUMP_CODES}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run_case, name, folder, header, netlist, kit, bias, periods)
-                for name, periods in (("sweep", sweep), ("settings", others))}
-        results = {name: job.result() for name, job in jobs.items()}
-    spread = mismatch(folder, header, cells, kit, bias)
+        jobs = {icp: pool.submit(run_case, f"icp{icp}", folder, header, netlist, kit, periods)
+                for icp, (periods, _) in plans.items()}
+        seed_jobs = [pool.submit(run_seed, folder, header, cells, kit, vdd, seed) for seed in SEEDS]
+        results = {icp: job.result() for icp, job in jobs.items()}
+        seeds = [job.result() for job in seed_jobs]
 
-    # Read the sweep by period
-    charges = results["sweep"]["charges"][WARMUP:]
-    by_code = dict(zip(CODES, charges[:len(CODES)]))
-    r0, negative, positive, _, zero_again = charges[len(CODES):]
-    lsb_ideal = ideal_lsb_charge(NOMINAL["icp"], vdd, rscale)
-    figures = linearity(by_code, lsb_ideal)
-    lsb = figures["lsb_charge"]
-    zero = by_code[0]
+    out = {"mismatch_seeds": len(SEEDS), "mismatch_sigma_one_fin_mv": 1e3 * mismatch.SIGMA_ONE_FIN}
+    for icp in PUMP_CODES:
+        out.update(figures_at(icp, results[icp], plans[icp][1], pump[icp], vdd))
+    out.update(spread(seeds))
 
-    def gain(name):
-        first = measured[name]
-        low, high = results["settings"]["charges"][first:first + 2]
-        return (high - low) / 127
+    # Worst cases over the pump codes
+    def worst(suffix, pick=max, key=abs):
+        return pick((out[f"icp{icp}_{suffix}"] for icp in PUMP_CODES), key=key)
 
-    out = {
-        "lsb_charge_fc": lsb * 1e15,
-        "lsb_charge_ideal_fc": lsb_ideal * 1e15,
-        "gain_error_pct": figures["gain_error_pct"],
-        "dnl_max_lsb": figures["dnl_max_lsb"],
-        "inl_max_lsb": figures["inl_max_lsb"],
-        "zero_code_charge_fc": zero * 1e15,
-        "zero_code_drift_lsb": (zero_again - zero) / lsb,
-        "r0_leg_lsb": (r0 - zero) / lsb,
-        "offset_neg16_lsb": (negative - zero) / lsb,
-        "offset_pos16_lsb": (positive - zero) / lsb,
-        "trim_low_pct": 100 * (gain("trim0") / lsb - 1),
-        "trim_high_pct": 100 * (gain("trim255") / lsb - 1),
-        "icp0_ratio": gain("icp0") / lsb * 8,
-        "icp31_ratio": gain("icp31") / lsb / 4,
-        "gain_vlow_pct": 100 * (gain("vlow") / lsb - 1),
-        "gain_vhigh_pct": 100 * (gain("vhigh") / lsb - 1),
-        "dwin_width_ps": results["sweep"]["width"] * 1e12,
-        "power_uw": results["sweep"]["supply"][WARMUP + len(CODES) + 3] / T_REF * vdd * 1e6,
-        "ms_per_step": results["sweep"]["cost"],
-    }
-    out["trim_range_pct"] = out["trim_high_pct"] - out["trim_low_pct"]
-    out.update(spread)
+    out["zero_code_share_max_pct"] = worst("zero_code_share_of_offset_pct")
+    out["lsb_to_pump_ratio_worst"] = worst("lsb_to_pump_ratio", key=lambda value: abs(value - 1))
+    out["inl_3sigma_max_lsb"] = worst("inl_3sigma_lsb")
+    out["dnl_3sigma_max_lsb"] = worst("dnl_3sigma_lsb")
+    out["fullscale_to_pump_3sigma_max_pct"] = worst("fullscale_to_pump_3sigma_pct")
+    out["trim_low_worst_pct"] = worst("trim_low_pct", pick=max, key=lambda value: value)
+    out["trim_high_worst_pct"] = worst("trim_high_pct", pick=min, key=lambda value: value)
+    out["dwin_width_ps"] = results[NOMINAL["icp"]]["width"] * 1e12
+    out["ms_per_step"] = max(result["cost"] for result in results.values())
+    out["transient_cpu_s"] = sum(result["cpu"] for result in results.values())
+    out["wall_s"] = clock.time() - begun
     for name, value in out.items():
         if not np.isfinite(value):
             raise ngspice.SimulationError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+
+    # Fail on a spread that the trim cannot cover or a zero-code charge that leaves the leg no spare reach
+    if out["fullscale_to_pump_3sigma_max_pct"] > 100 * RATIO_SPREAD_LIMIT:
+        raise ngspice.SimulationError("the DAC-to-pump spread at 3 sigma is beyond the trim's 30 %")
+    if out["zero_code_share_max_pct"] > 100 * (1 - OFFSET_SPARE):
+        raise ngspice.SimulationError("the zero-code charge takes more than three quarters of the offset leg")
 
 
 if __name__ == "__main__":

@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 """Divider bench"""
 import math
+import re
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import kitcells, ngspice, phase  # noqa: E402
+from garvane.mismatch import mismatched  # noqa: E402
 
 INVERTERS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 EDGE = 12e-12
@@ -20,8 +23,12 @@ P_DELAY = 0.5e-9
 RELEASE_CYCLES = 2
 FIRST_EDGE_CYCLES = 10
 TAIL_CYCLES = 40
-LOAD = 2e-15
 DWIN_LOAD = 3e-15
+REF_LAG = 1 / 7.0e9 - 20e-12
+SEEDS = 8
+LOADED = ("divider", "pfd", "bang_bang")
+DUMMY = "pfd_fb1_load"
+DELTA_BUDGET_PS = 0.35
 
 # Each segment runs its ratios at one clock. The clock changes halfway through the last period of
 # a segment, so that period serves for its count only.
@@ -32,6 +39,7 @@ FALLBACK_GHZ = 8.75
 COUNT_RATIOS = (16, 20, 28, 31, 32, 63)
 ALTERNATION = (28, 29, 28, 29)
 POWER_RATIO = 31
+SKEW = (7.0e9, (16, 16, 16, 16))
 
 
 def log(message):
@@ -173,7 +181,7 @@ def state_file(path, first, ratios):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def deck(header, netlist, kit, folder, name, segments, first, ratios, release, steps):
+def deck(header, netlist, kit, folder, name, segments, first, ratios, release, steps, dummy="pfd"):
     # Divide the first segment's period into whole steps, so that fb and fb1, one period apart,
     # are sampled alike and the integration error cancels in their difference
     lead, fastest = segments[0][0], max(frequency for frequency, _ in segments)
@@ -213,18 +221,36 @@ adrive [done_d pn5_d pn4_d pn3_d pn2_d pn1_d pn0_d] [done pn5 pn4 pn3 pn2 pn1 pn
 * Divider under test on its own supply
 xdut vdut 0 clk p5 p4 p3 p2 p1 p0 fb fb1 dwin divider
 
-* Loads: sampler and detector inputs, DAC switches
+* Loads as in the loop: the detector and the sampler on fb, a dummy detector input and the
+* sampler on fb1, a kit inverter into the logic on each, and the DAC switches on dwin
 xlfb 0 vdd fb fb_load INVx1_ASAP7_75t_R
 xlfb1 0 vdd fb1 fb1_load INVx1_ASAP7_75t_R
-Cfb fb 0 {LOAD:g}
-Cfb1 fb1 0 {LOAD:g}
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xfb1_load vdd 0 0 fb1 fb1_load_up fb1_load_upb fb1_load_dn fb1_load_dnb {dummy}
+xsampler vdd 0 ref fb fb1 sel q bang_bang
+xlq 0 vdd q q_load INVx1_ASAP7_75t_R
+""" + "\n".join(f"Cw{net} {net} 0 {{cwire*cscale}}" for net in (
+        "up", "upb", "dn", "dnb", "fb1_load_up", "fb1_load_upb", "fb1_load_dn", "fb1_load_dnb")) + f"""
 Cdwin dwin 0 {DWIN_LOAD:g}
+
+* The sampler compares ref with fb1, as in the trim state with the larger DAC charge, where
+* ref arrives one VCO period after fb. ref is fb delayed in the bench and driven through
+* 100 ohm and two kit inverters, so the detector resets and the sampler kicks back as in lock.
+Vsel sel_b 0 0
+xsel 0 vdd sel_b sel INVx1_ASAP7_75t_R
+alag fb_d ref_d lag
+.model lag d_buffer(rise_delay={REF_LAG:.6e} fall_delay={REF_LAG:.6e})
+aref [ref_d] [ref_source] refdrive
+.model refdrive dac_bridge(out_low=0 out_high={{vdd}} t_rise=15p t_fall=15p)
+Rref ref_source ref_drive 100
+xref1 0 vdd ref_drive ref_b INVx1_ASAP7_75t_R
+xref2 0 vdd ref_b ref INVx2_ASAP7_75t_R
 
 .options method=trap klu
 .control
 stop when v(done) > 0.3
 tran {step:.6e} {stop:.6e} 0 {step:.6e} uic
-wrdata {name}.txt v(clk) v(fb) v(fb1) v(dwin) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) i(vdut)
+wrdata {name}.txt v(clk) v(fb) v(fb1) v(dwin) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) i(vdut) v(ref)
 let points = length(time)
 echo "points = $&points"
 .endc
@@ -233,15 +259,15 @@ echo "points = $&points"
 
 
 def simulate(context, name, segments, first, ratios, release, steps):
-    header, netlist, kit, folder = context
+    header, netlist, kit, folder, dummy = context
     stop = segments[-1][1]
-    text = deck(header, netlist, kit, folder, name, segments, first, ratios, release, steps)
+    text = deck(header, netlist, kit, folder, name, segments, first, ratios, release, steps, dummy)
     started = clock.time()
     figures, log_text = ngspice.run(text, folder, name, expect=("points",))
     elapsed = clock.time() - started
     time, columns = ngspice.read_wrdata(folder / f"{name}.txt")
-    if len(columns) != 11:
-        raise ngspice.SimulationError(f"{name}: {len(columns)} vectors written, 11 expected")
+    if len(columns) != 12:
+        raise ngspice.SimulationError(f"{name}: {len(columns)} vectors written, 12 expected")
     if time[-1] < stop * (1 - 1e-5) and "condition met" not in log_text:
         raise ngspice.SimulationError(f"{name}: stopped at {time[-1]:.4e} s of {stop:.4e} s")
     log(f"{name}: {figures['points']:.0f} time points in {elapsed:.0f} s")
@@ -269,6 +295,7 @@ class Record:
         self.fb1 = phase.rising_edges(time, fb1, threshold)
         self.dwin = phase.rising_edges(time, dwin, threshold)
         self.dwin_fall = falling_edges(time, dwin, threshold)
+        self.ref = phase.rising_edges(time, columns[11], threshold)
         self.counts = cycle_counts(self.clock, self.fb)
         self.ratios = ratio_at(time, self.bits, threshold, self.fb[:-1] + 2 * P_DELAY)
 
@@ -379,6 +406,39 @@ def passes(record, begin, end, ratios):
 
 # Bench
 
+def steady_edges(record, end, period):
+    """fb edges between two periods of the same ratio, ending four clock periods before end."""
+    edges = np.arange(1, record.ratios.size)
+    edges = edges[(record.ratios[edges] == record.ratios[edges - 1]) & (record.fb[edges] < end - 4 * period)]
+    if edges.size == 0:
+        raise ValueError("no fb edge between two equal periods")
+    return record.fb[edges]
+
+
+def skew(record, end, period):
+    """delta: fb1 against fb plus one clock period, averaged over the steady edges."""
+    steady = steady_edges(record, end, period)
+    return float(np.mean(next_edge_delays(steady, record.fb1) - period))
+
+
+def spread(deltas):
+    """Mean, sample sigma and the 3-sigma bound |mean| + 3 sigma of a set of skews."""
+    deltas = np.asarray(deltas, dtype=float)
+    if deltas.ndim != 1 or deltas.size < 2 or not np.all(np.isfinite(deltas)):
+        raise ValueError("need at least two finite skews")
+    mean, sigma = float(np.mean(deltas)), float(np.std(deltas, ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma
+
+
+def renamed(cells, name, new_name):
+    """A copy of one subcircuit under a new name, so that its devices draw their own mismatch."""
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", cells, re.M | re.S | re.I)
+    if not match:
+        raise ValueError(f"{name} is not in the cell netlist")
+    text = match.group(0)
+    return re.sub(rf"^(\.subckt\s+){name}\b", rf"\g<1>{new_name}", text, count=1, flags=re.I)
+
+
 def measure(record, bounds, vdd):
     """Figures of the main run: counts, timing at 7.0 GHz and power at 7.75 GHz."""
     results = {}
@@ -399,16 +459,13 @@ def measure(record, bounds, vdd):
     results["dwin_pulse_errors"] = np.count_nonzero(record.window_pulses() != 1)
     results["p_delay_ns"] = 1e9 * np.mean(record.p_delays())
 
-    # Time fb1 and dwin against fb at 7.0 GHz, on edges between two periods of the same ratio
+    # Time fb1 and dwin against fb at 7.0 GHz
     period = 1 / TIMING[0]
-    edges = np.arange(1, record.ratios.size)
-    edges = edges[(record.ratios[edges] == record.ratios[edges - 1]) & (record.fb[edges] < bounds[1] - 4 * period)]
-    if edges.size == 0:
-        raise ValueError("no fb edge between two equal periods in the 7.0 GHz segment")
-    steady = record.fb[edges]
+    steady = steady_edges(record, bounds[1], period)
     fb1_delay = next_edge_delays(steady, record.fb1)
     results["fb1_delay_cycles"] = np.mean(fb1_delay) / period
     results["fb1_delay_error_ps"] = 1e12 * (np.mean(fb1_delay) - period)
+    results["ref_after_fb1_ps"] = 1e12 * np.mean(next_edge_delays(steady + period / 2, record.ref) - period / 2)
     opens = steady + next_edge_delays(steady, record.dwin)
     results["dwin_width_error_ps"] = 1e12 * (np.mean(next_edge_delays(opens, record.dwin_fall)) - period)
     launch = record.clock[np.searchsorted(record.clock, steady) - 1]
@@ -424,6 +481,17 @@ def measure(record, bounds, vdd):
     return results
 
 
+def seeded_skew(context, vdd, cells, seed):
+    """delta with seeded mismatch in the divider, both detector inputs and the sampler."""
+    header, _, kit, folder, _ = context
+    path = folder / f"cells_seed{seed}.spice"
+    path.write_text(mismatched(cells + renamed(cells, "pfd", DUMMY), LOADED + (DUMMY,), seed))
+    record, bounds, _ = run_sequence((header, path, kit, folder, DUMMY), vdd, f"seed{seed}", (SKEW,))
+    delta = 1e12 * skew(record, bounds[1], 1 / SKEW[0])
+    log(f"seed {seed}: delta {delta:+.3f} ps")
+    return delta
+
+
 def fast_check(context, vdd, ghz):
     """True when the top-speed ratios all count right at ghz."""
     record, bounds, _ = run_sequence(context, vdd, f"fast{ghz:g}", ((ghz * 1e9, FAST[1]),))
@@ -435,11 +503,25 @@ def main():
     vdd = ngspice.corner_value("vdd")
     kit = folder / "kit_cells.spice"
     kit.write_text(kitcells.extract(INVERTERS))
-    context = (header, netlist, kit, folder)
+    context = (header, netlist, kit, folder, "pfd")
+    cells = netlist.read_text()
+    for name in LOADED:
+        if not re.search(rf"^\.subckt\s+{name}\s", cells, re.M | re.I):
+            raise ngspice.SimulationError(f"{name} is not in the cell netlist")
 
-    # Run the timing and count segments in one transient
-    record, bounds, ms_step = run_sequence(context, vdd, "main", (TIMING, MAIN))
-    results = measure(record, bounds, vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        # Run the timing and count segments in one transient, beside the seeded skew runs
+        main_run = pool.submit(run_sequence, context, vdd, "main", (TIMING, MAIN))
+        seeded = [pool.submit(seeded_skew, context, vdd, cells, seed) for seed in range(1, SEEDS + 1)]
+        record, bounds, ms_step = main_run.result()
+        results = measure(record, bounds, vdd)
+        deltas = [job.result() for job in seeded]
+
+    for seed, delta in enumerate(deltas, 1):
+        results[f"delta_seed{seed}_ps"] = delta
+    results["delta_mean_ps"], results["delta_sigma_ps"], results["delta_3sigma_ps"] = spread(deltas)
+    log(f"delta at 3 sigma {results['delta_3sigma_ps']:.3f} ps against the budget of {DELTA_BUDGET_PS} ps "
+        f"({'within' if results['delta_3sigma_ps'] <= DELTA_BUDGET_PS else 'over'})")
 
     # Take the fastest clock at which every count is right
     results["fmax_ghz"] = 0.0

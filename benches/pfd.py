@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import kitcells, ngspice  # noqa: E402
+from garvane.mismatch import mismatched  # noqa: E402
 
 T_VCO = 1 / 7.0e9
 T_REF = 4e-9
@@ -18,12 +19,15 @@ INVERTER = "INVx1_ASAP7_75t_R"
 ERRORS_PS = (0, 0, 0, 0.5, -0.5, 1, -1, 2, -2, 3, -3, 4, -4, 5, -5, 50, -50, -10, -20, -40, -80, -120, -160, 0)
 WARMUP = 2
 PRIMERS = (-20, 20, -20)
-COARSE_PS = PRIMERS + tuple(range(-6, 7))
+COARSE_PS = PRIMERS + tuple(range(-8, 17))
 SEARCH_ROUNDS = ((0.6, 7), (0.2, 9))
 SEED_ROUNDS = ((0.6, 13),)
 SEEDS = 4
-SIGMA_ONE_FIN = 0.010
 FB_HIGH = 2.5e-9
+META_POINTS = 9
+META_ROUNDS = 4
+META_SPAN = 0.4
+META_STEP = 1e-12
 STEP_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15"
 
 
@@ -69,13 +73,8 @@ def linearity(errors, nets):
     return {"slope": float(slope), "offset": float(offset), "nonlinearity": float(np.max(np.abs(residual)))}
 
 
-def flip_point(leads, decisions):
-    """The lead at which the decision turns from 0 to 1, from a sweep over evenly spaced leads.
-
-    Sorted by lead, the sweep must start at 0 and end at 1. The flip is placed a half step past the
-    lowest lead plus one step for every further 0, which is the step's midpoint when the decisions
-    are monotonic and stays fair when metastability scatters a few near it.
-    """
+def by_lead(leads, decisions):
+    """Paired leads and 0 or 1 decisions, sorted by lead."""
     leads = np.asarray(leads, dtype=float)
     decisions = np.asarray(decisions)
     if leads.ndim != 1 or leads.shape != decisions.shape or leads.size < 2:
@@ -83,7 +82,17 @@ def flip_point(leads, decisions):
     if not np.all(np.isin(decisions, (0, 1))):
         raise ValueError("decisions must be 0 or 1")
     order = np.argsort(leads, kind="stable")
-    leads, decisions = leads[order], decisions[order]
+    return leads[order], decisions[order]
+
+
+def flip_point(leads, decisions):
+    """The lead at which the decision turns from 0 to 1, from a sweep over evenly spaced leads.
+
+    Sorted by lead, the sweep must start at 0 and end at 1. The flip is placed a half step past the
+    lowest lead plus one step for every further 0, which is the step's midpoint when the decisions
+    are monotonic and stays fair when metastability scatters a few near it.
+    """
+    leads, decisions = by_lead(leads, decisions)
     steps = np.diff(leads)
     if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps[0]:
         raise ValueError("leads are not evenly spaced")
@@ -96,9 +105,9 @@ def clock_source(name, node, rises, high, stop):
     """Complement of a clock for a kit inverter: falls at each rise time, returns after high."""
     points = ["0 {vdd}"]
     for rise in rises:
-        points += [f"{rise - EDGE / 2:.9e} {{vdd}}", f"{rise + EDGE / 2:.9e} 0",
-                   f"{rise + high - EDGE / 2:.9e} 0", f"{rise + high + EDGE / 2:.9e} {{vdd}}"]
-    points.append(f"{stop:.9e} {{vdd}}")
+        points += [f"{rise - EDGE / 2:.13e} {{vdd}}", f"{rise + EDGE / 2:.13e} 0",
+                   f"{rise + high - EDGE / 2:.13e} 0", f"{rise + high + EDGE / 2:.13e} {{vdd}}"]
+    points.append(f"{stop:.13e} {{vdd}}")
     return [f"v{name} {name}_src 0 PWL({' '.join(points)})", f"r{name} {name}_src {name}_in 100",
             f"x{name} 0 vdd {name}_in {node} {INVERTER}"]
 
@@ -110,7 +119,8 @@ def pump_load():
              "vloaddrain loaddrain 0 {vdd/2}"]
     for node, kind in (("up", "p"), ("upb", "p"), ("dn", "n"), ("dnb", "n")):
         model, bulk = ("pmos_slvt", "vdd") if kind == "p" else ("nmos_slvt", "0")
-        lines.append(f"nload{node} loaddrain {node} loadsource_{kind} {bulk} {model} nfin=128 l=21n")
+        lines.append(f"nload{node} loaddrain {node} loadsource_{kind} {bulk} {model} nfin=128 l=21n"
+                     + kitcells.junction_geometry(128))
     return lines
 
 
@@ -139,8 +149,11 @@ def pfd_deck(header, netlist, kit, data):
     return "\n".join(lines) + "\n", rises
 
 
-def sampler_deck(header, netlist, kit, leads_ps, period, select, data):
-    """The sampler over one cycle per lead; the selected input leads ref by the lead, fb1 trails fb by T_VCO."""
+def sampler_deck(header, netlist, kit, leads_ps, period, select, data, probes=False):
+    """The sampler over one cycle per lead; the selected input leads ref by the lead, fb1 trails fb by T_VCO.
+
+    With probes the deck also writes both decision nodes, at a maximum step of META_STEP.
+    """
     count = len(leads_ps)
     rises = [period / 4 + index * period for index in range(count)]
     stop = count * period
@@ -154,9 +167,10 @@ def sampler_deck(header, netlist, kit, leads_ps, period, select, data):
     lines += [f"vsel sel_n 0 {'0' if select else '{vdd}'}", f"xsel 0 vdd sel_n sel {INVERTER}",
               "xbb vbb 0 ref fb fb1 sel q bang_bang", f"xq 0 vdd q q_n {INVERTER}",
               STEP_OPTIONS,
-              f".tran 0.2p {stop:.6e} 0 {T_VCO / 50:.6e}",
+              f".tran 0.2p {stop:.6e} 0 {META_STEP if probes else T_VCO / 50:.6e}",
               ".control", "run", "let ibb = -i(vbb)",
-              f"wrdata {data} v(ref) v(q) ibb", "rusage trantime tranpoints", "echo run_done = 1", ".endc", ".end"]
+              f"wrdata {data} v(ref) v(q) ibb" + (" v(xbb.decide_p) v(xbb.decide_n)" if probes else ""),
+              "rusage trantime tranpoints", "echo run_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n", rises
 
 
@@ -260,26 +274,77 @@ def decisions(folder, name, vdd, rises, period, timed=0):
     return (values > vdd / 2).astype(int), delays, power
 
 
-def mismatched(cells, name, seed):
-    """The cell netlist with a seeded threshold offset on every FinFET of one subcircuit.
+def decision_times(time, ref, decide_p, decide_n, vdd, rises, period):
+    """Delay from each ref rise to the moment the two decision nodes stand vdd/2 apart.
 
-    Each device gets delvtrand drawn with sigma 10 mV over the square root of its fin count.
+    A cycle whose nodes are not that far apart when ref falls again has made no decision and raises.
     """
-    generator = np.random.default_rng(seed)
-    lines, inside = [], False
-    for line in cells.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = words[1].lower() == name
-        elif words and words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words and words[0][0] in "nN":
-            fins = re.search(r"\bnfin=(\d+)", line, re.I)
-            if not fins:
-                raise ValueError(f"{words[0]} has no nfin")
-            line += f" delvtrand={generator.normal(0, SIGMA_ONE_FIN / np.sqrt(int(fins.group(1)))):.6e}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+    apart = np.abs(np.asarray(decide_p, dtype=float) - np.asarray(decide_n, dtype=float))
+    ref_rises = crossings(time, ref, vdd / 2, True)
+    ref_falls = crossings(time, ref, vdd / 2, False)
+    parted = crossings(time, apart, vdd / 2, True)
+    delays = []
+    for rise in rises:
+        t_ref = first_after(ref_rises, rise - period / 4, rise + period / 2)
+        t_fall = first_after(ref_falls, t_ref, t_ref + period)
+        chosen = parted[(parted > t_ref) & (parted < t_fall)]
+        if chosen.size == 0:
+            raise ValueError(f"no decision in the evaluation after {t_ref * 1e9:.3f} ns")
+        delays.append(chosen[0] - t_ref)
+    return np.array(delays)
+
+
+def bracket(leads, decisions):
+    """The two neighbouring leads around the first turn from 0 to 1, in order of lead."""
+    leads, decisions = by_lead(leads, decisions)
+    if np.any(np.diff(leads) <= 0):
+        raise ValueError("leads repeat")
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise ValueError(f"the leads do not bracket the flip: {decisions.tolist()}")
+    first = int(np.argmax(decisions == 1))
+    return float(leads[first - 1]), float(leads[first])
+
+
+def metastable(folder, header, netlist, kit, vdd, select, centre, tag="meta"):
+    """Close in on the metastable lead and time every decision on the way.
+
+    The first round spreads META_POINTS leads over META_SPAN either side of the flip point, moving
+    by its own width while it does not bracket the flip. Each later round spreads them inside the
+    bracket left by the one before, so the last rounds put fb within a few femtoseconds of the point
+    where it is still crossing at the ref edge. Returns the bracket and the decision times in ps.
+    """
+    low, high = centre - META_SPAN, centre + META_SPAN
+    times = []
+    round_index, shifts = 0, 0
+    while round_index < META_ROUNDS:
+        if round_index == 0:
+            leads = np.linspace(low, high, META_POINTS)
+        else:
+            leads = np.linspace(low, high, META_POINTS + 2)[1:-1]
+        name = f"{tag}_sel{select}_round{round_index}_{shifts}"
+        text, rises = sampler_deck(header, netlist, kit, (PRIMERS[0],) + tuple(leads), T_REF, select,
+                                   f"{name}.dat", probes=True)
+        simulate(name, folder, text)
+        time, (ref, q, _, decide_p, decide_n) = ngspice.read_wrdata(Path(folder) / f"{name}.dat")
+        values = np.interp(np.array(rises[1:]) + 0.7 * T_REF, time, q)
+        if np.any((values > 0.2 * vdd) & (values < 0.8 * vdd)):
+            raise ngspice.SimulationError(f"{name}: q is not at a logic level")
+        delays = decision_times(time, ref, decide_p, decide_n, vdd, rises[1:], T_REF)
+        times += list(delays * 1e12)
+        found = (values > vdd / 2).astype(int)
+        if round_index == 0 and (np.all(found == found[0])):
+            if shifts == 3:
+                raise ValueError(f"{tag}: no flip within {8 * META_SPAN:.1f} ps of {centre:.3f} ps")
+            step = 2 * META_SPAN if found[0] == 0 else -2 * META_SPAN
+            low, high, shifts = low + step, high + step, shifts + 1
+            continue
+        if round_index == 0:
+            low, high = bracket(leads, found)
+        else:
+            low, high = bracket(np.concatenate(([low], leads, [high])), np.concatenate(([0], found, [1])))
+        log(f"{name}: flip between {low:.6f} and {high:.6f} ps, slowest decision {max(delays) * 1e12:.1f} ps")
+        round_index += 1
+    return low, high, np.array(times)
 
 
 def find_flip(folder, header, netlist, kit, vdd, select, centre, tag, rounds=SEARCH_ROUNDS):
@@ -338,6 +403,21 @@ def main():
         nominal = {select: pool.submit(find_flip, folder, header, netlist, kit, vdd, select, flips[select], "nominal")
                    for select in (0, 1)}
         offsets = {select: job.result() for select, job in nominal.items()}
+
+        # Decision times at the metastable point, fb still crossing as ref rises
+        settling = {select: pool.submit(metastable, folder, header, netlist, kit, vdd, select, offsets[select])
+                    for select in (0, 1)}
+        undecided = []
+        for select, job in settling.items():
+            try:
+                low, high, times = job.result()
+            except ValueError as error:
+                undecided.append(f"sel {select}: {error}")
+                continue
+            suffix = "" if select == 0 else "_fb1"
+            figures[f"bb_metastable{suffix}_ps"] = 0.5 * (low + high)
+            figures[f"decision_max{suffix}_ps"] = float(np.max(times))
+            figures["bb_metastable_resolution_ps"] = high - low
         seeded = []
         for seed in range(1, SEEDS + 1):
             path = Path(folder) / f"cells_seed{seed}.spice"
@@ -361,6 +441,8 @@ def main():
         if not np.isfinite(value):
             raise ngspice.SimulationError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+    if undecided:
+        raise ngspice.SimulationError("sampler left undecided near its metastable point: " + "; ".join(undecided))
 
 
 if __name__ == "__main__":

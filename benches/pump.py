@@ -10,9 +10,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import kitcells, ngspice  # noqa: E402
 
-CODES = (0, 7, 31)
+CODES = tuple(range(16, 32))
+NOMINAL_CODE = 24
+STEP_LIMIT_PCT = 6.5
+OFF_CHARGE_LIMIT = 1e-15
 WINDOW = (0.3, 0.7)
 GRID = np.linspace(WINDOW[0], WINDOW[1], 9)
+SWEEP_SPAN = 0.24
+SWEEP_POINTS = 48
+TURN = 1 / 3
 HOLD_OHMS = 100
 EDGE = 15e-12
 T_REF = 4e-9
@@ -28,10 +34,15 @@ HOLD_STEP = 600e-9
 SETTLE_BAND = 2e-3
 DRIVER = "INVx1_ASAP7_75t_R"
 SWITCH_DRIVER = "INVx2_ASAP7_75t_R"
-FIGURES = ("icp0_ua", "icp7_ua", "icp31_ua", "icp7_spread_pct", "updn_mismatch_max_pct", "updn_mismatch_icp7_pct",
-           "hold_low_error_mv", "hold_mid_error_mv", "hold_error_mv", "hold_span_error_pct", "hold_settle_ns",
-           "net_charge_fc", "net_charge_lsb", "overlap_ps", "power_uw", "off_charge_fc", "bias_start_ns", "vbn_mv",
-           "step_ms")
+FIGURES = (*(f"icp{code}_ua" for code in CODES), *(f"step{code}_pct" for code in CODES[1:]), "step_max_pct",
+           *(f"updn_mismatch_icp{code}_pct" for code in CODES), "updn_mismatch_max_pct",
+           f"icp{NOMINAL_CODE}_spread_pct", "hold_low_error_mv", "hold_mid_error_mv", "hold_error_mv",
+           "hold_span_error_pct", "hold_settle_ns", "net_charge_fc", "net_charge_lsb", "overlap_ps", "power_uw",
+           "off_charge_fc", "bias_start_ns", "vbn_mv", "pump_bias_start_ns", "step_ms")
+
+
+class LimitError(ValueError):
+    """A figure beyond the bound that the bench itself enforces."""
 
 
 def log(message):
@@ -40,20 +51,39 @@ def log(message):
 
 # Measurements
 
+def waveform(time, value, names="time and value", rising=True):
+    """Two equal, finite one-dimensional arrays, the first strictly rising unless told otherwise."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError(f"{names} must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError(f"{names} hold a value that is not finite")
+    if rising and np.any(np.diff(time) <= 0):
+        raise ValueError(f"{names.split()[0]} does not rise")
+    return time, value
+
+
 def on_grid(vout, current, grid):
     """Current at each grid voltage, interpolated along a sweep of the output voltage."""
-    vout = np.asarray(vout, dtype=float)
-    current = np.asarray(current, dtype=float)
+    vout, current = waveform(vout, current, "vout and current")
     grid = np.asarray(grid, dtype=float)
-    if vout.ndim != 1 or vout.shape != current.shape or vout.size < 2:
-        raise ValueError("vout and current must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(vout)) and np.all(np.isfinite(current))):
-        raise ValueError("sweep holds a value that is not finite")
-    if np.any(np.diff(vout) <= 0):
-        raise ValueError("output voltage does not rise along the sweep")
     if grid.min() < vout[0] or grid.max() > vout[-1]:
         raise ValueError("sweep does not cover the grid")
     return np.interp(grid, vout, current)
+
+
+def rising_part(sweep, vout, current):
+    """The part of a mid, bottom, top sweep from the bottom up."""
+    sweep = np.asarray(sweep, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if sweep.ndim != 1 or sweep.shape != vout.shape or sweep.shape != current.shape:
+        raise ValueError("sweep, vout and current must be equal one-dimensional arrays")
+    rising = sweep >= TURN - 1e-6
+    if np.count_nonzero(rising) < 2:
+        raise ValueError("the sweep never turns up")
+    return vout[rising], current[rising]
 
 
 def mismatch_pct(up, down):
@@ -78,14 +108,7 @@ def worst(values):
 
 def charge_per_cycle(time, current, start, cycles, period):
     """Mean charge per cycle of a current over whole cycles from start."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise ValueError("time and current must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise ValueError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time is not increasing")
+    time, current = waveform(time, current, "time and current")
     if cycles < 1 or period <= 0:
         raise ValueError("need at least one cycle of positive length")
     stop = start + cycles * period
@@ -96,14 +119,19 @@ def charge_per_cycle(time, current, start, cycles, period):
     return (ends[1] - ends[0]) / cycles
 
 
+def mean_over(time, value, start, stop):
+    """Time-weighted mean of a waveform from start to stop."""
+    time, value = waveform(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("the span lies outside the waveform")
+    running = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    ends = np.interp([start, stop], time, running)
+    return float((ends[1] - ends[0]) / (stop - start))
+
+
 def settle_time(time, value, target, band, start):
     """Time after start until value stays within band of target to the end of the waveform."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("waveform holds a value that is not finite")
+    time, value = waveform(time, value, rising=False)
     if band <= 0:
         raise ValueError("band must be positive")
     after = time >= start
@@ -130,6 +158,35 @@ def pulse_overlap(time, first, second, threshold):
     if starts == 0:
         raise ValueError("the signals never overlap")
     return float(np.sum(np.diff(time) * (both[1:] + both[:-1]) / 2) / starts)
+
+
+def steps_pct(currents):
+    """Rise from each code's current to the next one's, in percent of the lower."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or currents.size < 2 or not np.all(np.isfinite(currents)):
+        raise ValueError("need two or more finite currents in code order")
+    if np.any(currents <= 0):
+        raise ValueError("pump currents must be positive")
+    return 100 * (currents[1:] / currents[:-1] - 1)
+
+
+def check_off_charge(charge):
+    """Fail when the charge a cycle with the bias off is beyond its bound."""
+    if not np.isfinite(charge):
+        raise ValueError("no finite charge with the bias off")
+    if abs(charge) > OFF_CHARGE_LIMIT:
+        raise LimitError(f"off_charge_fc = {1e15 * charge:.4g}: the bias-off charge is beyond "
+                         f"{1e15 * OFF_CHARGE_LIMIT:.0f} fC a cycle")
+
+
+def check_steps(steps):
+    """Fail when a step between codes in use reaches the architecture's bound."""
+    largest = float(np.max(steps))
+    if not np.isfinite(largest):
+        raise ValueError("no finite step between codes")
+    if largest >= STEP_LIMIT_PCT:
+        raise LimitError(f"step_max_pct = {largest:.4g}: a step between codes in use is not under "
+                         f"{STEP_LIMIT_PCT}%")
 
 
 def cost_ms(log_text):
@@ -168,20 +225,64 @@ def code_levels(code):
     return {f"icp{bit}": code >> bit & 1 for bit in range(5)}
 
 
-def dc_deck(header, netlist, kit, vdd):
-    levels = {"en": 1, "hold": 0, "hold_mid": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1, **code_levels(0)}
+def dc_states():
+    return [(code, name) for code in CODES for name in ("up", "dn")]
+
+
+def dc_deck(header, netlist, kit, vdd, states, points, shunt, name="dc"):
+    levels = {"en": 1, "hold": 0, "hold_mid": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1, **code_levels(CODES[0])}
     lines = opening(header, netlist, kit, "pump DC currents across the window")
     lines += drivers(vdd, levels, switch=("up", "upb", "dn", "dnb"))
-    lines += [BIAS, PUMP, "vhold hsrc 0 {vdd/2}", f"rhold hsrc out {HOLD_OHMS}", "", ".control"]
-    states = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, "dn": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}
-    for code in CODES:
-        for name, state in states.items():
-            for node, level in {**code_levels(code), **state}.items():
-                lines.append(f"alter vs_{node} dc={0 if level else vdd}")
-            lines += [f"dc vhold {0.2 * vdd:.5f} {0.8 * vdd:.5f} {0.02 * vdd:.5f}",
-                      f"wrdata dc_{code}_{name}.dat v(out) i(vhold)"]
-    lines += ["echo dc_done = 1", ".endc", ".end"]
+
+    # Run out from mid-window to the bottom and up to the top in one sweep, so that each state needs one
+    # operating point, solved at mid-window where it converges without source stepping. Sweeping down across
+    # the window fails now and then at ff, so the long part rises.
+    lines += [BIAS, PUMP, "vsweep sweep 0 0",
+              f"bhold hsrc 0 v = {{vdd}} * (0.5 - {SWEEP_SPAN} * (v(sweep) < {TURN} ? v(sweep) / {TURN} : "
+              f"(1 + {TURN} - 2 * v(sweep)) / (1 - {TURN})))",
+              "vhold held hsrc 0", f"rhold held out {HOLD_OHMS}", "",
+
+              # Allow 200 iterations a point and put a conductance from every node to ground, because at ff and
+              # ss the default 50 falls back to gmin stepping along the sweep and the follower's stacked nodes
+              # leave the matrix near singular; 100 pS moves the currents by under 0.03%
+              f".options itl2=200 rshunt={shunt:.0e}", ".control"]
+    drive = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, "dn": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}
+    for code, state in states:
+        for node, level in {**code_levels(code), **drive[state]}.items():
+            lines.append(f"alter vs_{node} dc={0 if level else vdd}")
+        lines += [f"dc vsweep 0 {1 + 0.25 / points:.9f} {1 / points:.9f}",
+                  f"wrdata dc_{code}_{state}.dat v(out) i(vhold)"]
+    lines += [f"echo {name}_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def sweep_complete(path, points):
+    """True when a sweep's file holds every point of the sweep."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        return False
+    data = np.loadtxt(path, ndmin=2)
+    return data.shape[1] == 4 and data.shape[0] == points + 1 and data[-1, 0] > 1 - 0.5 / points
+
+
+def run_sweeps(header, netlist, kit, vdd, folder):
+    """Every DC state, with one retry at a finer step and a smaller shunt for sweeps that stopped."""
+    states = dc_states()
+    attempts = (("dc", SWEEP_POINTS, 1e10), ("dc_retry", 2 * SWEEP_POINTS, 1e12))
+    for name, points, shunt in attempts:
+        begun = clock.time()
+        try:
+            simulate(dc_deck(header, netlist, kit, vdd, states, points, shunt, name), folder, name)
+        except ngspice.SimulationError as error:
+            log(f"{name}: stopped after {clock.time() - begun:.0f} s: {error}")
+        states = [(code, state) for code, state in states
+                  if not sweep_complete(folder / f"dc_{code}_{state}.dat", points)]
+        if not states:
+            return
+        log(f"{name}: {len(states)} sweeps stopped short: "
+            f"{', '.join(f'icp {code} {state.upper()}' for code, state in states)}")
+    raise ngspice.SimulationError(f"DC sweeps stopped short after a retry: "
+                                  f"{', '.join(f'icp {code} {state.upper()}' for code, state in states)}")
 
 
 def pulse_source(node, vdd, high, delay):
@@ -196,7 +297,7 @@ def pulse_source(node, vdd, high, delay):
 
 def charge_deck(header, netlist, kit, vdd):
     lines = opening(header, netlist, kit, "pump net charge of repeated UP and DN overlaps")
-    lines += drivers(vdd, {"en": 1, "hold": 0, "hold_mid": 0, **code_levels(7)})
+    lines += drivers(vdd, {"en": 1, "hold": 0, "hold_mid": 0, **code_levels(NOMINAL_CODE)})
     delay = T_REF / 2
     for node, high in (("up", True), ("upb", False), ("dn", True), ("dnb", False)):
         lines += pulse_source(node, vdd, high, delay)
@@ -212,7 +313,7 @@ def charge_deck(header, netlist, kit, vdd):
 def off_deck(header, netlist, kit, vdd):
     """Detector pulses into a held output with the bias off."""
     lines = opening(header, netlist, kit, "pump with the bias off under detector pulses")
-    lines += drivers(vdd, {"en": 0, "hold": 0, "hold_mid": 0, **code_levels(7)})
+    lines += drivers(vdd, {"en": 0, "hold": 0, "hold_mid": 0, **code_levels(NOMINAL_CODE)})
     edge = T_REF / 2
     pulses = {"dn": (edge - OFF_LEAD, OFF_LEAD + OFF_RESET), "up": (edge, OFF_RESET)}
     for node, (start, width) in pulses.items():
@@ -234,7 +335,7 @@ def off_deck(header, netlist, kit, vdd):
 def hold_deck(header, netlist, kit, vdd):
     """Held at vlow, stepped to vmid, then back to vlow; out drives the loop filter."""
     lines = opening(header, netlist, kit, "pump hold and hold_mid into the loop filter")
-    lines += drivers(vdd, {"en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1, **code_levels(7)})
+    lines += drivers(vdd, {"en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1, **code_levels(NOMINAL_CODE)})
     first, second = 20e-9, 20e-9 + HOLD_STEP
     for node, levels in (("hold", (1, 0, 1)), ("hold_mid", (0, 1, 0))):
         points = []
@@ -262,11 +363,12 @@ def start_deck(header, netlist, kit, vdd):
     """The blocks' supply ramps from zero in 1 ns; the drivers sit on their own supply."""
     lines = ["* bias start-up", ngspice.include_lines(header, netlist, [kit]), "",
              f"vdd vdd 0 PWL(0 0 1n {vdd})", "vdrv vdrv 0 {vdd}"]
-    lines += drivers(vdd, {"en": 1, "hold": 1, "hold_mid": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1, **code_levels(7)})
+    lines += drivers(vdd, {"en": 1, "hold": 1, "hold_mid": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
+                              **code_levels(NOMINAL_CODE)})
     lines += [BIAS, PUMP, FILTER, "", ".options method=trap",
               ".tran 1p 80n 0 20p",
               ".control", "run",
-              "wrdata start.dat v(vbn)",
+              "wrdata start.dat v(vbn) v(xpump.nbias) v(xpump.pbias)",
               "echo start_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -283,25 +385,35 @@ def simulate(deck, folder, name):
 def dc_figures(folder, vdd):
     grid = GRID * vdd
     middle = len(GRID) // 2
-    found, mismatches = {}, []
+    found, mismatches, means = {}, [], []
     for code in CODES:
 
         # Take both currents at the same output voltages
         currents = {}
         for name, sign in (("up", 1), ("dn", -1)):
-            _, (vout, current) = ngspice.read_wrdata(folder / f"dc_{code}_{name}.dat")
+            sweep, (vout, current) = ngspice.read_wrdata(folder / f"dc_{code}_{name}.dat")
+            vout, current = rising_part(sweep, vout, current)
             currents[name] = sign * on_grid(vout, current, grid)
         spread = mismatch_pct(currents["up"], currents["dn"])
         mismatches.append(spread)
         mean = (currents["up"] + currents["dn"]) / 2
+        means.append(mean[middle])
         found[f"icp{code}_ua"] = 1e6 * mean[middle]
-        if code == 7:
-            found["updn_mismatch_icp7_pct"] = worst(spread)
-            found["icp7_spread_pct"] = 100 * (mean.max() - mean.min()) / mean[middle]
-        log(f"icp {code}: UP {1e6 * currents['up'].min():.1f} to {1e6 * currents['up'].max():.1f} uA, "
-            f"DN {1e6 * currents['dn'].min():.1f} to {1e6 * currents['dn'].max():.1f} uA, "
-            f"mismatch {worst(spread):+.2f}%")
+        found[f"updn_mismatch_icp{code}_pct"] = worst(spread)
+        if code == NOMINAL_CODE:
+            found[f"icp{code}_spread_pct"] = 100 * (mean.max() - mean.min()) / mean[middle]
+
+    # Step from each code to the next at mid-window
+    steps = steps_pct(means)
+    for code, step in zip(CODES[1:], steps):
+        found[f"step{code}_pct"] = step
+    found["step_max_pct"] = float(np.max(steps))
     found["updn_mismatch_max_pct"] = worst(mismatches)
+
+    for index, code in enumerate(CODES):
+        step = f"{steps[index - 1]:5.2f}%" if index else "     -"
+        log(f"icp {code}: {1e6 * means[index]:6.2f} uA, step {step}, "
+            f"UP/DN mismatch {found[f'updn_mismatch_icp{code}_pct']:+.2f}% over the window")
     return found
 
 
@@ -330,27 +442,36 @@ def hold_figures(folder, times):
     first, second, stop = times
     time, (out, low, mid) = ngspice.read_wrdata(folder / "hold.dat")
 
+    # Take vmid and vlow as their mean over the last 100 ns of each phase, because trap rings from step
+    # to step on the divider's high-impedance nodes (about 3 mV peak to peak at ff) while out stays still
+    mid_level = mean_over(time, mid, second - 101e-9, second - 1e-9)
+    low_level = mean_over(time, low, stop - 101e-9, stop - 1e-9)
+
     # Compare the held output with its targets 1 ns before each phase ends
-    at_mid = np.interp(second - 1e-9, time, out - mid)
-    at_low = np.interp(stop - 1e-9, time, out - low)
-    span = np.interp(second - 1e-9, time, mid) - np.interp(stop - 1e-9, time, low)
+    at_mid = np.interp(second - 1e-9, time, out) - mid_level
+    at_low = np.interp(stop - 1e-9, time, out) - low_level
     held_span = np.interp(second - 1e-9, time, out) - np.interp(stop - 1e-9, time, out)
 
     # Time each step into a 2 mV band
     window = time <= second
-    rise = settle_time(time[window], (out - mid)[window], 0.0, SETTLE_BAND, first)
-    fall = settle_time(time, out - low, 0.0, SETTLE_BAND, second)
+    rise = settle_time(time[window], out[window], mid_level, SETTLE_BAND, first)
+    fall = settle_time(time, out, low_level, SETTLE_BAND, second)
     return {"hold_low_error_mv": 1e3 * at_low, "hold_mid_error_mv": 1e3 * at_mid,
             "hold_error_mv": 1e3 * max(abs(at_low), abs(at_mid)),
-            "hold_span_error_pct": 100 * (held_span / span - 1), "hold_settle_ns": 1e9 * max(rise, fall)}
+            "hold_span_error_pct": 100 * (held_span / (mid_level - low_level) - 1),
+            "hold_settle_ns": 1e9 * max(rise, fall)}
 
 
 def start_figures(folder):
-    time, (vbn,) = ngspice.read_wrdata(folder / "start.dat")
+    time, (vbn, nbias, pbias) = ngspice.read_wrdata(folder / "start.dat")
     final = vbn[-1]
     if not final > 0.1:
         raise ValueError(f"vbn ends at {final:.3f} V, the bias did not start")
-    return {"bias_start_ns": 1e9 * settle_time(time, vbn, final, 0.02 * final, 0.0), "vbn_mv": 1e3 * final}
+
+    # Time the pump's own bias lines into 2% of their final values as well
+    legs = max(settle_time(time, line, line[-1], 0.02 * abs(line[-1]), 0.0) for line in (nbias, pbias))
+    return {"bias_start_ns": 1e9 * settle_time(time, vbn, final, 0.02 * final, 0.0), "vbn_mv": 1e3 * final,
+            "pump_bias_start_ns": 1e9 * legs}
 
 
 def main():
@@ -362,14 +483,14 @@ def main():
 
     # Sweep the output across the window with the switches held
     found = {}
-    log(f"DC sweeps at icp {', '.join(str(code) for code in CODES)}")
-    simulate(dc_deck(header, netlist, kit, vdd), folder, "dc")
+    log(f"DC sweeps at icp {CODES[0]} to {CODES[-1]}")
+    run_sweeps(header, netlist, kit, vdd, folder)
     found.update(dc_figures(folder, vdd))
 
     # Run overlap pulses into a held mid-window output
-    log(f"{CYCLES} reference cycles of {1e12 * OVERLAP:.0f} ps overlaps at icp 7")
+    log(f"{CYCLES} reference cycles of {1e12 * OVERLAP:.0f} ps overlaps at icp {NOMINAL_CODE}")
     text = simulate(charge_deck(header, netlist, kit, vdd), folder, "charge")
-    found.update(charge_figures(folder, vdd, text, found["icp7_ua"]))
+    found.update(charge_figures(folder, vdd, text, found[f"icp{NOMINAL_CODE}_ua"]))
 
     # Pulse the switches with the bias off
     log(f"{CYCLES} reference cycles of detector pulses with the bias off")
@@ -382,7 +503,7 @@ def main():
     simulate(deck, folder, "hold")
     found.update(hold_figures(folder, times))
 
-    # Ramp the supply and watch vbn
+    # Ramp the supply and watch vbn and the pump bias lines
     log("bias start-up from a 1 ns supply ramp")
     simulate(start_deck(header, netlist, kit, vdd), folder, "start")
     found.update(start_figures(folder))
@@ -393,6 +514,17 @@ def main():
         raise ngspice.SimulationError(f"no value for {', '.join(missing)}")
     for name in FIGURES:
         print(f"{name} = {found[name]:.6g}")
+
+    # Judge the bounded figures once every figure is out
+    problems = []
+    for check, value in ((check_steps, [found[f"step{code}_pct"] for code in CODES[1:]]),
+                         (check_off_charge, 1e-15 * found["off_charge_fc"])):
+        try:
+            check(value)
+        except LimitError as error:
+            problems.append(str(error))
+    if problems:
+        raise LimitError("; ".join(problems))
 
 
 if __name__ == "__main__":

@@ -19,8 +19,12 @@ VHIGH = 0.7
 FREF_GHZ = 0.25
 RATIOS = range(20, 32)
 LOCK_RATIO = 28
-SEARCH_COUNT = 252
 SEARCH_WINDOW = 256
+# Search thresholds by the drift over temperature that they allow, in percent either way
+THRESHOLDS = ((1.5, 240), (3.0, 235))
+COLD, HOT = 0.0, 105.0
+BIAS_NODE = "xvco.vb"
+BIAS_SETTLED = 0.01
 FMIN_GHZ = 5.0
 FMAX_GHZ = 7.75
 
@@ -29,9 +33,10 @@ RATIO_CODE = 28
 STEPS_PER_CYCLE = 50
 LOAD_CAP = "20f"
 
-# vctrl carries the loop filter's ripple capacitor, as in the loop, and a 20-ohm source settles each step in 20 ps
-SOURCE_OHMS = 20
-FILTER_CAP = "667f"
+# vctrl carries the loop filter's ripple capacitor, as in the loop. With the varactors' load a 20-ohm source
+# left the first period after a step 0.27% long, so a 5-ohm source settles each step in about 40 ps
+SOURCE_OHMS = 5
+FILTER_CAP = "905f"
 RAMP = 200e-12
 START_CYCLES = 4.0
 SETTLE = 100e-12
@@ -86,23 +91,86 @@ def band_overlaps(curves):
     return 100 * (top - bottom) / (0.5 * (top + bottom))
 
 
-def searched_band(curves, target):
-    """The highest band whose frequency at vlow is at most the search limit, or None."""
+def searched_band(curves, target, threshold):
+    """The highest band whose count at vlow is at most the threshold of 256, or None."""
     curves = _curves(curves)
     if not target > 0:
         raise ValueError(f"target frequency must be positive, not {target}")
-    limit = target * SEARCH_COUNT / SEARCH_WINDOW
+    if not 0 < threshold <= SEARCH_WINDOW:
+        raise ValueError(f"search threshold {threshold} is outside 1 to {SEARCH_WINDOW}")
+    limit = target * threshold / SEARCH_WINDOW
     allowed = np.flatnonzero(curves[:, 0] <= limit)
     return int(allowed[-1]) if allowed.size else None
 
 
-def headroom(curves, target):
+def headroom(curves, target, threshold):
     """Band that the counted search keeps for target, and its tuning above target at vhigh in percent."""
     curves = _curves(curves)
-    band = searched_band(curves, target)
+    band = searched_band(curves, target, threshold)
     if band is None:
         raise ValueError(f"no band runs at or below the search limit for {target:.4g}")
     return band, 100 * (curves[band, -1] / target - 1)
+
+
+def drift(cold, hot):
+    """Largest change of frequency between the cold and hot curves, in percent either way of their mean."""
+    cold, hot = _curves(cold), _curves(hot)
+    if cold.shape != hot.shape:
+        raise ValueError(f"cold and hot curves differ in shape, {cold.shape} and {hot.shape}")
+    return float(np.max(np.abs(100 * (cold - hot) / (cold + hot))))
+
+
+def search_threshold(drift_pct):
+    """Search threshold that a drift of drift_pct either way needs, or None past the last one."""
+    for limit, threshold in THRESHOLDS:
+        if drift_pct <= limit:
+            return threshold
+    return None
+
+
+def drift_margins(cold, hot, targets, threshold):
+    """For each target and each end of the temperature range, the band searched there and the least tuning,
+    in percent of the target, left to either end of the window once the die is at the other end."""
+    cold, hot = _curves(cold), _curves(hot)
+    rows = []
+    for target in targets:
+        for searched, held, name in ((cold, hot, "cold"), (hot, cold, "hot")):
+            band = searched_band(searched, target, threshold)
+            if band is None:
+                raise ValueError(f"no band runs at or below the search limit for {target:.4g} when {name}")
+            below = 100 * (1 - held[band, 0] / target)
+            above = 100 * (held[band, -1] / target - 1)
+            rows.append((target, name, band, min(below, above)))
+    return rows
+
+
+def bias_start(time, bias, ready, span):
+    """Time at which the bias, averaged over span about each instant, enters and stays within BIAS_SETTLED of
+    its mean over the last span of the trace, and that mean. The bias must have settled by ready.
+
+    The average removes the ring's ripple on the bias, which reaches 2% at ff."""
+    time, bias = np.asarray(time, dtype=float), np.asarray(bias, dtype=float)
+    if time.ndim != 1 or time.shape != bias.shape or time.size < 2 or not np.all(np.isfinite(bias)):
+        raise ValueError("bias trace must be finite and match its time points")
+    if not 0 < span < time[-1] - time[0]:
+        raise ValueError(f"averaging span {span:.4g} s does not fit in the trace")
+
+    # Average on an even grid with a running sum, centred on each grid point
+    points = 100
+    grid = np.linspace(time[0], time[-1], int(np.ceil(points * (time[-1] - time[0]) / span)) + 1)
+    values = np.interp(grid, time, bias)
+    sums = np.concatenate(([0.0], np.cumsum(values)))
+    average = (sums[points:] - sums[:-points]) / points
+    centres = grid[:average.size] + 0.5 * (points - 1) * (grid[1] - grid[0])
+
+    final = float(average[-1])
+    if not final > 0:
+        raise ValueError(f"the bias ends at {final:.4g} V and never started")
+    outside = np.flatnonzero(np.abs(average - final) > BIAS_SETTLED * final)
+    settled = float(centres[outside[-1] + 1]) if outside.size else float(centres[0])
+    if settled > ready:
+        raise ValueError(f"the bias settles at {1e9 * settled:.3f} ns, after the first window at {1e9 * ready:.3f} ns")
+    return settled, final
 
 
 def lock_slope(vctrl, curve, target):
@@ -183,7 +251,7 @@ def divider_clock_load(netlist_text):
 
 
 def deck(header, netlist, kit, band, vdd, estimate, data, options="", fastest=None, levels=None, full=False,
-         steps_per_cycle=STEPS_PER_CYCLE):
+         steps_per_cycle=STEPS_PER_CYCLE, temperature=None):
     vctrl = np.linspace(VLOW, VHIGH, POINTS) * vdd if levels is None else np.asarray(levels)
     starts, windows, stop = _schedule(estimate)
     step = 1 / ((fastest or max(estimate)) * 1e9) / steps_per_cycle
@@ -213,8 +281,10 @@ Xdwin 0 vdd dwin dwinn {INVERTER}"""
             drives.append(f"X{name}{bit} 0 vdd {name}{bit}n {name}{bit} {INVERTER}")
 
     # Damp trap slightly (xmu 0.45), which removed most step collapses seen at the default 0.5
+    # A later .temp overrides the corner's, while .options temp does not
     text = f"""Ring VCO tuning, band {band}
 .include {header}
+{'' if temperature is None else f'.temp {temperature:g}'}
 .include {netlist}
 .include {kit}
 Vdd vdd 0 pwl(0 0 {RAMP:.4g} {{vdd}})
@@ -230,7 +300,7 @@ Cload clk 0 {LOAD_CAP}
 .tran {step:.4e} {stop:.5e} 0 {step:.4e} uic
 .control
 run
-wrdata {data} v(clk) v(vctrl)
+wrdata {data} v(clk) v(vctrl) v({BIAS_NODE})
 let steps = length(time)
 print steps
 .endc
@@ -240,8 +310,10 @@ print steps
 
 
 def sweep_band(header, netlist, kit, folder, band, vdd, estimate, fastest=None, levels=None, full=False, name=None,
-               tries=SWEEP_TRIES):
-    """Frequencies at the clock buffer output over the control window in GHz, the step, step count and setting."""
+               tries=SWEEP_TRIES, temperature=None, bias_record=None):
+    """Frequencies at the clock buffer output over the control window in GHz, the step, step count and setting.
+
+    A list given as bias_record receives the bias start time and value."""
     base = name or f"band{band}"
     data = f"{base}.dat"
 
@@ -249,7 +321,7 @@ def sweep_band(header, netlist, kit, folder, band, vdd, estimate, fastest=None, 
     for attempt, (steps_per_cycle, options) in enumerate(tries):
         run = base + (f"_retry{attempt}" if attempt else "")
         text, vctrl, windows, step = deck(header, netlist, kit, band, vdd, estimate, data, options, fastest,
-                                          levels, full, steps_per_cycle)
+                                          levels, full, steps_per_cycle, temperature)
         try:
             _, log_text = ngspice.run(text, folder, run)
             break
@@ -258,7 +330,7 @@ def sweep_band(header, netlist, kit, folder, band, vdd, estimate, fastest=None, 
             if last or "Timestep too small" not in (Path(folder) / f"{run}.log").read_text(errors="replace"):
                 raise
             log(f"{base}: the time step collapsed, repeating at T/{tries[attempt + 1][0]}")
-    time, (clk, control) = ngspice.read_wrdata(Path(folder) / data)
+    time, (clk, control, bias) = ngspice.read_wrdata(Path(folder) / data)
     edges = phase.rising_edges(time, clk, vdd / 2)
     frequency = np.array([window_frequency(edges, start, stop) for start, stop in windows]) / 1e9
 
@@ -268,15 +340,24 @@ def sweep_band(header, netlist, kit, folder, band, vdd, estimate, fastest=None, 
         error = abs(np.mean(control[inside]) - level)
         if error > 2e-3:
             raise ngspice.SimulationError(f"band {band}: vctrl is {1e3 * error:.1f} mV off {level:.3f} V")
+    if bias_record is not None:
+        try:
+            first = time <= windows[0][1]
+            bias_record[:] = bias_start(time[first], bias[first], windows[0][0], windows[0][1] - windows[0][0])
+        except ValueError as error:
+            raise ngspice.SimulationError(f"band {band}: {error}") from None
     steps = ngspice.figures(log_text).get("steps", time.size)
     return vctrl, frequency, step, steps, (steps_per_cycle, options)
 
 
-def measure_band(header, netlist, kit, folder, band, vdd, estimate, fastest=None):
+def measure_band(header, netlist, kit, folder, band, vdd, estimate, fastest=None, temperature=None, name=None,
+                 bias_record=None):
     # Rerun with the measured curve when the guess left a step longer than T/50 or a window too short
     for attempt in range(3):
         try:
-            vctrl, frequency, step, steps, _ = sweep_band(header, netlist, kit, folder, band, vdd, estimate, fastest)
+            vctrl, frequency, step, steps, _ = sweep_band(header, netlist, kit, folder, band, vdd, estimate, fastest,
+                                                          name=name, temperature=temperature,
+                                                          bias_record=bias_record)
         except ValueError as error:
             if attempt == 2:
                 raise
@@ -305,16 +386,17 @@ def divider_check(header, netlist, kit, folder, vdd, band, frequency):
 
 # Figures, table and plot
 
-def figures(vctrl, curves):
+def figures(vctrl, curves, threshold):
     overlaps = band_overlaps(curves)
-    found = {"fmin_ghz": curves[0].min(), "fmax_ghz": curves[-1].max(), "overlap_min_pct": overlaps.min()}
+    found = {"fmin_ghz": curves[0].min(), "fmax_ghz": curves[-1].max(), "overlap_min_pct": overlaps.min(),
+             "top_band_ghz": curves[-1, -1]}
 
     # Apply the counted search at every ratio
     rows, spreads = [], []
     for ratio in RATIOS:
         target = ratio * FREF_GHZ
         try:
-            band, margin = headroom(curves, target)
+            band, margin = headroom(curves, target, threshold)
         except ValueError as error:
             log(f"N = {ratio}: {error}")
             rows = None
@@ -376,14 +458,85 @@ def plot(path, vctrl, curves, title):
     pyplot.close(figure)
 
 
+def read_table(path):
+    """Control window as a fraction of vdd and the curves of a table written by write_table."""
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows:
+        raise ValueError(f"{path} holds no tuning points")
+    bands = sorted({int(row["band"]) for row in rows})
+    fraction = np.array([float(row["vctrl_of_vdd"]) for row in rows if int(row["band"]) == bands[0]])
+    curves = np.array([[float(row["frequency_ghz"]) for row in rows if int(row["band"]) == band] for band in bands])
+    return fraction, _curves(curves)
+
+
+def plot_corners(path, tables):
+    """Tuning curves of several corners on one plot, against vctrl as a fraction of vdd."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 4.5), dpi=80)
+    colours = pyplot.cm.tab10(np.arange(len(tables)))
+    for (name, table), colour in zip(tables.items(), colours):
+        fraction, curves = read_table(table)
+        for band, curve in enumerate(curves):
+            axes.plot(fraction, curve, color=colour, linewidth=0.8, label=name if band == 0 else None)
+    for limit in (FMIN_GHZ, FMAX_GHZ):
+        axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("vctrl / vdd")
+    axes.set_ylabel("frequency at the clock buffer (GHz)")
+    axes.set_title("Ring VCO tuning, 16 bands, schematic with junctions", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def corner_temperature(header):
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".temp"] and len(words) > 1:
+            return float(words[1])
+    raise ngspice.SimulationError(f"{header} sets no .temp")
+
+
+def sweep(header, netlist, kit, folder, vdd, temperature=None, bias_record=None):
+    """Tuning curves of every band, each guessed from the one below, and the time steps they took."""
+    curves, steps = [], 0
+    estimate, fastest = np.full(POINTS, FIRST_GUESS_GHZ), FIRST_FASTEST_GHZ
+    suffix = "" if temperature is None else f"_t{temperature:g}"
+    for band in range(BANDS):
+        started = clock.time()
+        vctrl, frequency, count = measure_band(header, netlist, kit, folder, band, vdd, estimate, fastest,
+                                               temperature, f"band{band}{suffix}", bias_record if band == 0 else None)
+        fastest = None
+        curves.append(frequency)
+        steps += count
+        where = "" if temperature is None else f" at {temperature:g} C"
+        log(f"band {band}{where}: {frequency[0]:.3f} to {frequency[-1]:.3f} GHz, {clock.time() - started:.1f} s")
+        ratio = frequency / curves[-2] if band > 0 else np.full(POINTS, 1.05)
+        estimate = frequency * np.clip(ratio, 1.02, 1.15) * 1.03
+    return vctrl, np.array(curves), steps
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", type=Path, help="also write the tuning plot to this path")
+    parser.add_argument("--corners", nargs="+", metavar="NAME=TABLE",
+                        help="only draw the tables of several corners' runs into the --plot path")
     arguments = parser.parse_args()
+    if arguments.corners:
+        if not arguments.plot:
+            parser.error("--corners needs --plot")
+        plot_corners(arguments.plot, dict(item.split("=", 1) for item in arguments.corners))
+        return 0
 
     header, netlist, folder = ngspice.corner()
     vdd = ngspice.corner_value("vdd")
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    here = corner_temperature(header)
     text = netlist.read_text()
     missing = [cell for cell in CELLS if f".subckt {cell} " not in text]
     if missing:
@@ -391,20 +544,20 @@ def main():
     kit = folder / "kit_cells.spice"
     kit.write_text(kitcells.extract([INVERTER]))
 
-    # Sweep every band, guessing each from the one below
+    # Sweep every band at the corner, with the bias start read from band 0
     began = clock.time()
-    curves, steps = [], 0
-    estimate, fastest = np.full(POINTS, FIRST_GUESS_GHZ), FIRST_FASTEST_GHZ
-    for band in range(BANDS):
-        started = clock.time()
-        vctrl, frequency, count = measure_band(header, netlist, kit, folder, band, vdd, estimate, fastest)
-        fastest = None
-        curves.append(frequency)
+    bias = []
+    vctrl, curves, steps = sweep(header, netlist, kit, folder, vdd, bias_record=bias)
+    log(f"bias: vb settles to {1e3 * bias[1]:.1f} mV at {1e9 * bias[0]:.3f} ns, before the first window")
+
+    # Sweep again at each end of the temperature range that the corner does not sit at
+    ends = {}
+    for temperature in (COLD, HOT):
+        if temperature == here:
+            ends[temperature] = curves
+            continue
+        _, ends[temperature], count = sweep(header, netlist, kit, folder, vdd, temperature)
         steps += count
-        log(f"band {band}: {frequency[0]:.3f} to {frequency[-1]:.3f} GHz, {clock.time() - started:.1f} s")
-        ratio = frequency / curves[-2] if band > 0 else np.full(POINTS, 1.05)
-        estimate = frequency * np.clip(ratio, 1.02, 1.15) * 1.03
-    curves = np.array(curves)
     elapsed = clock.time() - began
 
     # Compare the clock-input copy with the whole divider at mid-band and mid-window
@@ -412,9 +565,29 @@ def main():
     error = divider_check(header, netlist, kit, folder, vdd, middle, float(np.interp(0.5 * vdd, vctrl, curves[middle])))
     log(f"divider copy against the whole divider: {error:+.3f}% at band {middle}, vctrl = vdd/2")
 
-    # Write the table and plot beside the run
-    found = figures(vctrl, curves)
+    # Choose the search threshold from the drift, then hold each end's band at the other end
+    drift_pct = drift(ends[COLD], ends[HOT])
+    threshold = search_threshold(drift_pct)
+    log(f"drift over {COLD:g} to {HOT:g} C: {drift_pct:.2f}% either way, threshold {threshold}")
+    found = {"bias_start_ns": 1e9 * bias[0], "bias_vb_mv": 1e3 * bias[1], "drift_pct": drift_pct}
+    if threshold is not None:
+        found["search_threshold"] = threshold
+        found.update(figures(vctrl, curves, threshold))
+        try:
+            rows = drift_margins(ends[COLD], ends[HOT], [ratio * FREF_GHZ for ratio in RATIOS], threshold)
+        except ValueError as failure:
+            log(f"drift: {failure}")
+        else:
+            for target, name, band, margin in rows:
+                log(f"N = {round(target / FREF_GHZ)}: band {band} searched {name}, {margin:.1f}% left at the other end")
+            found["drift_margin_min_pct"] = min(margin for _, _, _, margin in rows)
+    else:
+        log(f"a drift of {drift_pct:.2f}% is past every search threshold")
+
+    # Write the tables and plot beside the run
     write_table(folder / "ring_tuning.csv", vctrl, curves, vdd)
+    for temperature, table in ends.items():
+        write_table(folder / f"ring_tuning_t{temperature:g}.csv", vctrl, table, vdd)
     title = f"Ring VCO tuning, schematic, corner {corner or 'unknown'}"
     plot(folder / "ring_tuning.png", vctrl, curves, title)
     if arguments.plot:
@@ -429,7 +602,8 @@ def main():
     if abs(error) > DIVIDER_TOLERANCE_PCT:
         log(f"the divider copy is {error:+.3f}% off the whole divider, over {DIVIDER_TOLERANCE_PCT}%")
         return 1
-    wanted = ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "headroom_min_pct", "kvco_n28_ghz_per_v", "f_vlow_n28_ghz")
+    wanted = ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "headroom_min_pct", "kvco_n28_ghz_per_v", "f_vlow_n28_ghz",
+              "top_band_ghz", "search_threshold", "drift_margin_min_pct")
     absent = [name for name in wanted if name not in found]
     if absent:
         log(f"no value for {', '.join(absent)}")

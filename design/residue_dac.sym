@@ -32,9 +32,9 @@ T {code[6:0]} -75 94 0 0 0.2 0.2 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=r0en dir=in}
 L 4 -100 120 -80 120 {}
 T {r0en} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=offset[5:0] dir=in}
+B 5 -102.5 137.5 -97.5 142.5 {name=offset[7:0] dir=in}
 L 4 -100 140 -80 140 {}
-T {offset[5:0]} -75 134 0 0 0.2 0.2 {}
+T {offset[7:0]} -75 134 0 0 0.2 0.2 {}
 B 5 -102.5 157.5 -97.5 162.5 {name=dwin dir=in}
 L 4 -100 160 -80 160 {}
 T {dwin} -75 154 0 0 0.2 0.2 {}

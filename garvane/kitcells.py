@@ -11,6 +11,11 @@ DEVICE = re.compile(r"^M(\S+)(.*)$", re.I)
 # the inverters and the buffer). A larger one would not be, so the conversion stops rather than short it.
 PARASITIC_OHMS = 200.0
 
+# Junction geometry by the rule of the device symbols: a fin pitch wide and half a gate pitch
+# long for each fin, 27 nm by 27 nm
+JUNCTION_AREA_PER_FIN = 729e-18
+JUNCTION_PERIMETER_PER_FIN = 54e-9
+
 
 def subcircuits(text):
     """Each .subckt of a netlist by name, with its lines."""
@@ -35,10 +40,25 @@ def convert(lines):
         line = re.sub(r"\s\$\S.*$", "", line)
         match = DEVICE.match(line)
         if match:
-            line = "N" + match.group(1) + re.sub(r"\s[Ww]=\S+", "", match.group(2))
+            line = "N" + match.group(1) + re.sub(r"\s[Ww]=\S+", "", match.group(2)) + junctions(line)
         if line.strip() and not line.startswith("*"):
             out.append(line)
     return out
+
+
+def junctions(line):
+    """Source and drain junction areas and perimeters of a device line, from its fin count."""
+    match = re.search(r"\snfin=(\d+)", line, re.I)
+    if not match:
+        raise ValueError(f"no fin count on the device {line.split()[0]}")
+    return junction_geometry(int(match.group(1)))
+
+
+def junction_geometry(fins):
+    """Instance parameters of the source and drain junctions of a device of so many fins."""
+    area = fins * JUNCTION_AREA_PER_FIN
+    perimeter = (fins + 1) * JUNCTION_PERIMETER_PER_FIN
+    return f" asej={area:.6g} adej={area:.6g} psej={perimeter:.6g} pdej={perimeter:.6g}"
 
 
 def ohms(text):

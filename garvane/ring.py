@@ -6,7 +6,8 @@ import numpy as np
 from garvane import loopdeck, ngspice, phase
 
 FREF = loopdeck.FREF
-SEARCH_COUNT = 252
+# The search threshold's default, for a ring that holds its band within 1.5% over temperature
+SEARCH_COUNT = 240
 SEARCH_WINDOW = 256
 VLOW = 0.3
 VHIGH = 0.7
@@ -38,8 +39,8 @@ def _bits(name, value, width):
 
 
 def ring_deck(header, netlist, kit, *, band, vctrl, vdd, ratio, stop_s, step_s, data_file=None, behavioural=()):
-    fitted = "\n".join(f".param {name}={value:.6g}" for name, value in NOMINAL_FIT.items()) if behavioural else ""
     """Ring, output buffer and divider, with band and ratio set through kit inverters and vctrl from a source."""
+    fitted = "\n".join(f".param {name}={value:.6g}" for name, value in NOMINAL_FIT.items()) if behavioural else ""
     drives = []
     for node, level in _bits("band", band, 4) + _bits("p", ratio, 6):
         # A kit inverter drives each bit, from its complement
@@ -84,8 +85,8 @@ def frequency(header, netlist, kit, folder, *, band, vctrl, vdd, ratio=28, behav
 
 
 def search_band(header, netlist, kit, folder, target, vdd, behavioural=(), step_s=STEP_S):
-    """The band the counted search keeps, the highest whose count at vlow is at most 252 of 256, and the
-    frequencies at vlow of the bands tried."""
+    """The band the counted search keeps, the highest whose count at vlow is at most SEARCH_COUNT of 256, and
+    the frequencies at vlow of the bands tried."""
     limit = target * SEARCH_COUNT / SEARCH_WINDOW
     tried = {}
 

@@ -138,12 +138,77 @@ def test_bits_are_lsb_first_in_twos_complement():
         dac.bits(128, 7)
 
 
-def test_ideal_lsb_follows_vdd_over_r():
-    report("ideal LSB charge")
-    nominal = dac.ideal_lsb_charge(7, 0.7, 1.0)
-    assert nominal == pytest.approx(100e-6 / 128 / 7.0e9, rel=1e-12)
-    assert dac.ideal_lsb_charge(15, 0.7, 1.0) == pytest.approx(2 * nominal, rel=1e-12)
-    assert dac.ideal_lsb_charge(7, 0.665, 1.2) == pytest.approx(nominal * 0.95 / 1.2, rel=1e-12)
+def test_bits_of_the_offset_word():
+    report("offset word bits")
+    assert dac.bits(-128, 8) == [0, 0, 0, 0, 0, 0, 0, 1]
+    assert dac.bits(-1, 8) == [1] * 8
+    assert dac.bits(127, 8) == [1] * 7 + [0]
+    with pytest.raises(ValueError):
+        dac.bits(-129, 8)
+
+
+def test_pump_lsb_is_icp_over_128_of_a_vco_cycle():
+    report("LSB charge from the pump current")
+    assert dac.pump_lsb_charge(100e-6) == pytest.approx(100e-6 / 128 / 7.0e9, rel=1e-12)
+    assert dac.pump_lsb_charge(50e-6) == pytest.approx(dac.pump_lsb_charge(100e-6) / 2, rel=1e-12)
+    for bad in (0.0, -1e-6, float("nan")):
+        with pytest.raises(ValueError):
+            dac.pump_lsb_charge(bad)
+
+
+# Offset leg reach and DAC-to-pump spread
+
+@pytest.mark.parametrize("zero, pump, low, high, share", [
+    (20.0, 4.0, -64.0, 63.5, 24 / 64),
+    (-20.0, -4.0, -64.0, 63.5, 24 / 63.5),
+    (20.0, -30.0, -32.0, 40.0, 10 / 40),
+    (-10.0, 30.0, -50.0, 63.5, 20 / 50),
+])
+def test_offset_headroom_uses_the_side_that_nulls(zero, pump, low, high, share):
+    report("offset leg share")
+    assert dac.offset_headroom(zero, pump, low, high) == pytest.approx(share, rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [(1.0, 0.0, 10.0, 64.0), (1.0, 0.0, -64.0, -1.0), (float("nan"), 0.0, -64.0, 64.0)])
+def test_offset_headroom_refuses_a_leg_without_both_signs(values):
+    report("one-sided leg refused")
+    with pytest.raises(ValueError):
+        dac.offset_headroom(*values)
+
+
+def test_ratio_spread_of_known_seeds():
+    report("full scale against pump")
+    pump = np.array([50e-6, 52e-6, 48e-6, 50e-6])
+    ratio = np.array([0.9, 1.1, 1.0, 1.0])
+    mean, spread = dac.ratio_spread(ratio * pump, pump)
+    assert mean == pytest.approx(1.0, rel=1e-12)
+    assert spread == pytest.approx(3 * np.std(ratio, ddof=1), rel=1e-12)
+    swapped_mean, swapped_spread = dac.ratio_spread(pump, ratio * pump)
+    assert swapped_mean > 1.0 and swapped_spread > spread
+
+
+@pytest.mark.parametrize("dac_currents, pump_currents", [
+    ([1e-6, 2e-6], [1e-6]),
+    ([1e-6], [1e-6]),
+    ([1e-6, float("nan")], [1e-6, 1e-6]),
+    ([1e-6, 1e-6], [1e-6, 0.0]),
+])
+def test_ratio_spread_refuses_bad_seeds(dac_currents, pump_currents):
+    report("bad seeds refused")
+    with pytest.raises(ValueError):
+        dac.ratio_spread(dac_currents, pump_currents)
+
+
+def test_sequence_marks_every_code_once():
+    report("period plan")
+    periods, marks = dac.sequence(24)
+    assert all(period["icp"] == 24 for period in periods)
+    for code in dac.CODES:
+        assert periods[marks[f"code{code}"]]["code"] == code
+    assert periods[marks["offset_low"]]["offset"] == -128
+    assert periods[marks["trim255_full"]] == {"icp": 24, "trim": 255, "code": 127}
+    assert periods[marks["trim255_full"] - 1]["trim"] == 255
+    assert "vlow_zero" in marks and "vlow_zero" not in dac.sequence(16)[1]
 
 
 def test_pulse_width_at_half_swing():
@@ -222,3 +287,31 @@ def test_step_linearity_refuses_bad_weights(weights):
     report("bad weights refused")
     with pytest.raises(ValueError):
         dac.step_linearity(weights)
+
+
+def seed_set(msb_errors, pump=50e-6, lsb=0.4e-6):
+    """Seeds whose bit currents are binary except for a known MSB error, with the pump at pump."""
+    seeds = []
+    for error in msb_errors:
+        weights = [lsb * (1 << bit) for bit in range(7)]
+        weights[6] += error * lsb
+        seeds.append({code: (weights, pump) for code in dac.PUMP_CODES})
+    return seeds
+
+
+def test_spread_of_matched_seeds_is_zero():
+    report("matched seeds")
+    figures = dac.spread(seed_set([0.0, 0.0, 0.0]))
+    code = dac.PUMP_CODES[0]
+    assert figures[f"icp{code}_inl_3sigma_lsb"] == pytest.approx(0.0, abs=1e-12)
+    assert figures[f"icp{code}_fullscale_to_pump_3sigma_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures[f"icp{code}_fullscale_to_pump_mean"] == pytest.approx(127 * 0.4e-6 / 50e-6, rel=1e-12)
+
+
+def test_spread_grows_with_the_msb_error():
+    report("MSB spread")
+    small = dac.spread(seed_set([0.5, -0.5, 0.0]))
+    large = dac.spread(seed_set([2.0, -2.0, 0.0]))
+    code = dac.PUMP_CODES[-1]
+    assert large[f"icp{code}_dnl_3sigma_lsb"] > 3.5 * small[f"icp{code}_dnl_3sigma_lsb"] > 0
+    assert large[f"icp{code}_inl_worst_seed_lsb"] == pytest.approx(2.0 * 63 / 125, rel=1e-9)

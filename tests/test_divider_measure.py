@@ -15,6 +15,7 @@ PERIOD = 1 / 7.75e9
 LAUNCH = 30e-12
 RAMP = 5e-12
 STEP = 1e-12
+REF_AFTER = 2e-12
 
 
 def levels(time, rises, falls, start_high=False):
@@ -225,7 +226,8 @@ def synthetic_run(segments, first_edge, shift=None):
     switches = np.concatenate(([0.0], fb[:-1] + bench.P_DELAY))
     bits = bit_waveforms(time, [ratios[0]] + ratios, switches)
     current = np.full(time.size, -130e-6)
-    columns = [clk, fb_wave, fb1_wave, dwin] + bits + [current]
+    ref = levels(time, fb + local + REF_AFTER, fb + 8 * local)
+    columns = [clk, fb_wave, fb1_wave, dwin] + bits + [current, ref]
     record = bench.Record(time, columns, VDD, first_edge - 1e-9)
     return record, [0.0] + [until for _, until in schedule]
 
@@ -238,6 +240,7 @@ def test_whole_run_reads_every_figure():
     assert results["alternation_error_max"] == 0
     assert [results[f"cycles_p{ratio}"] for ratio in bench.COUNT_RATIOS] == list(bench.COUNT_RATIOS)
     assert results["fb_high_cycles_min"] == 8
+    assert results["ref_after_fb1_ps"] == pytest.approx(1e12 * REF_AFTER, abs=0.01)
     assert results["dwin_pulse_errors"] == 0
     assert results["fb1_delay_error_ps"] == pytest.approx(0.0, abs=1e-3)
     assert results["dwin_width_error_ps"] == pytest.approx(0.0, abs=1e-3)
@@ -308,3 +311,68 @@ def test_step_divides_the_timing_period_and_respects_the_fastest(tmp_path):
     step = float(text.split("\ntran ")[1].split()[0])
     assert step == pytest.approx(1 / 7e9 / 56, rel=1e-6)
     assert step <= 1 / 7.75e9 / 50
+
+
+# Skew of fb1 with seeded mismatch
+
+def test_skew_reads_a_late_fb1_with_its_sign():
+    record, bounds = synthetic_run((bench.SKEW,), 3e-9)
+    clean = bench.skew(record, bounds[1], 1 / bench.SKEW[0])
+    assert clean == pytest.approx(0.0, abs=2e-15)
+    record.fb1 = record.fb1 + 0.2e-12
+    assert bench.skew(record, bounds[1], 1 / bench.SKEW[0]) == pytest.approx(0.2e-12, abs=2e-15)
+    record.fb1 = record.fb1 - 0.5e-12
+    assert bench.skew(record, bounds[1], 1 / bench.SKEW[0]) == pytest.approx(-0.3e-12, abs=2e-15)
+
+
+def test_spread_bounds_either_sign_of_the_mean():
+    for sign in (1, -1):
+        mean, sigma, bound = bench.spread(sign * np.array([0.1, 0.2, 0.3]))
+        assert mean == pytest.approx(sign * 0.2)
+        assert sigma == pytest.approx(0.1)
+        assert bound == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("deltas", [[0.1], [0.1, np.nan], []])
+def test_spread_refuses_too_few_or_bad_skews(deltas):
+    with pytest.raises(ValueError):
+        bench.spread(deltas)
+
+
+CELLS = """.subckt divider vdd vss clk
+Nflop a clk vss vss nmos_lvt nfin=8 l=21n
+.ends
+.subckt pfd vdd vss ref fb
+Ninput b fb vss vss nmos_lvt nfin=4 l=21n
+.ends
+.subckt ring_vco vdd vss
+Nstage c d vss vss nmos_lvt nfin=4 l=21n
+.ends
+"""
+
+
+def test_mismatch_touches_the_named_cells_and_the_dummy_draws_its_own():
+    text = bench.mismatched(CELLS + bench.renamed(CELLS, "pfd", bench.DUMMY), bench.LOADED + (bench.DUMMY,), 5)
+    assert text == bench.mismatched(CELLS + bench.renamed(CELLS, "pfd", bench.DUMMY),
+                                    bench.LOADED + (bench.DUMMY,), 5)
+    draws = [line for line in text.splitlines() if "delvtrand" in line]
+    assert [line.split()[0] for line in draws] == ["Nflop", "Ninput", "Ninput"]
+    assert draws[1].split("delvtrand=")[1] != draws[2].split("delvtrand=")[1]
+    assert f".subckt {bench.DUMMY} vdd vss ref fb" in text
+
+
+def test_mismatch_sigma_scales_with_fins():
+    values = {1: [], 16: []}
+    for seed in range(1, 301):
+        for fins in values:
+            text = bench.mismatched(f".subckt pfd a\nNx a a a a nmos_lvt nfin={fins} l=21n\n.ends\n", ("pfd",), seed)
+            values[fins].append(float(text.split("delvtrand=")[1].split()[0]))
+    assert np.std(values[1]) == pytest.approx(0.010, rel=0.15)
+    assert np.std(values[16]) == pytest.approx(0.0025, rel=0.15)
+
+
+def test_mismatch_and_copy_refuse_bad_netlists():
+    with pytest.raises(ValueError):
+        bench.mismatched(CELLS.replace("nfin=8 ", ""), bench.LOADED, 1)
+    with pytest.raises(ValueError):
+        bench.renamed(CELLS, "bang_bang", bench.DUMMY)

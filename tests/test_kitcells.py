@@ -44,8 +44,8 @@ def test_resistor_chain_merges_into_the_port(tmp_path):
     report("resistor chain merged")
     lines = converted(tmp_path)
     assert not [line for line in lines if line[0] in "rRxX"]
-    assert "N0 Y A VSS VSS nmos_rvt L=2e-08 nfin=3" in lines
-    assert "N1 Y A VDD VDD pmos_rvt L=2e-08 nfin=3" in lines
+    assert "N0 Y A VSS VSS nmos_rvt L=2e-08 nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07" in lines
+    assert "N1 Y A VDD VDD pmos_rvt L=2e-08 nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07" in lines
 
 
 def test_port_names_and_capacitors_kept(tmp_path):
@@ -81,5 +81,13 @@ def test_internal_node_keeps_a_cell_name(tmp_path):
     report("internal node named from the cell")
     text = CELL.replace("r1 N_M0_d Y 0.2", "r1 N_M0_d N_X_2 0.2\ncx N_X_2 VSS 0.03f")
     lines = converted(tmp_path, text)
-    assert "N0 n_m0_d A VSS VSS nmos_rvt L=2e-08 nfin=3" in lines
+    assert "N0 n_m0_d A VSS VSS nmos_rvt L=2e-08 nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07" in lines
     assert any(line.split()[1:] == ["n_m0_d", "VSS", "0.03f"] for line in lines)
+
+
+def test_junctions_follow_the_fin_count():
+    report("junction geometry from the fin count")
+    line = "N0 Y A VSS VSS nmos_rvt L=2e-08 nfin=4"
+    assert kitcells.junctions(line) == " asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07"
+    with pytest.raises(ValueError):
+        kitcells.junctions("N0 Y A VSS VSS nmos_rvt L=2e-08")

@@ -187,3 +187,67 @@ def test_mismatch_refuses_a_device_without_fins():
     report("device without nfin refused")
     with pytest.raises(ValueError):
         pfd.mismatched(CELLS.replace("nfin=1 ", ""), "bang_bang", 1)
+
+
+# Sampler decision time
+
+def evaluation(time, ref_rise, parts, winner_low=True):
+    """ref pulse and two decision nodes, one of which falls over 20 ps from parts after the ref edge."""
+    ref = pulse(time, ref_rise, ref_rise + 2e-9)
+    lost = np.clip(0.7 - 0.7 * (time - ref_rise - parts) / 20e-12, 0, 0.7)
+    won = np.full_like(time, 0.7)
+    return (ref, lost, won) if winner_low else (ref, won, lost)
+
+
+def test_decision_time_of_known_cycles():
+    report("decision times")
+    time = np.arange(0, 8e-9, 0.5e-12)
+    ref1, low1, high1 = evaluation(time, 1e-9, 30e-12)
+    ref2, high2, low2 = evaluation(time, 5e-9, 200e-12, winner_low=False)
+    window = time < 4e-9
+    ref = np.where(window, ref1, ref2)
+    decide_p = np.where(window, low1, high2)
+    decide_n = np.where(window, high1, low2)
+    delays = pfd.decision_times(time, ref, decide_p, decide_n, 0.7, [1e-9, 5e-9], 4e-9)
+    # The nodes stand vdd/2 apart 10 ps after the losing side starts to fall
+    assert delays == pytest.approx([40e-12, 210e-12], abs=0.6e-12)
+
+
+def test_decision_time_refuses_an_undecided_cycle():
+    report("no decision")
+    time = np.arange(0, 4e-9, 0.5e-12)
+    ref = pulse(time, 1e-9, 3e-9)
+    flat = np.full_like(time, 0.5)
+    with pytest.raises(ValueError):
+        pfd.decision_times(time, ref, flat, flat + 0.2, 0.7, [1e-9], 4e-9)
+
+
+def test_bracket_finds_the_first_turn_in_either_order():
+    report("metastable bracket")
+    leads = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
+    decisions = np.array([0, 0, 1, 1, 1])
+    assert pfd.bracket(leads, decisions) == (0.1, 0.2)
+    order = np.array([4, 2, 0, 3, 1])
+    assert pfd.bracket(leads[order], decisions[order]) == (0.1, 0.2)
+    assert pfd.bracket(leads, np.array([0, 1, 0, 1, 1])) == (0.0, 0.1)
+
+
+@pytest.mark.parametrize("leads, decisions", [
+    ([0.0, 0.1, 0.2], [1, 1, 1]),
+    ([0.0, 0.1, 0.2], [0, 0, 0]),
+    ([0.0, 0.1, 0.2], [1, 0, 0]),
+    ([0.0, 0.1, 0.1], [0, 1, 1]),
+    ([0.0, 0.1, 0.2], [0, 3, 1]),
+])
+def test_bracket_refuses_bad_rounds(leads, decisions):
+    report("bad round refused")
+    with pytest.raises(ValueError):
+        pfd.bracket(leads, decisions)
+
+
+def test_hand_written_devices_carry_junctions():
+    report("pump load junctions")
+    lines = [line for line in pfd.pump_load() if line.startswith("nload")]
+    assert len(lines) == 4
+    for line in lines:
+        assert "asej=9.3312e-14" in line and "psej=6.966e-06" in line

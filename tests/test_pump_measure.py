@@ -190,3 +190,144 @@ def test_off_charge_refuses_a_bias_that_came_on(tmp_path):
     write_off_data(tmp_path, -0.2e-15, 0.3)
     with pytest.raises(ValueError):
         pump.off_figures(tmp_path)
+
+
+# Steps between pump codes
+
+def test_steps_of_the_unit_mapping():
+    report("steps of (1 + icp) units")
+    codes = np.arange(16, 32)
+    steps = pump.steps_pct(3.125e-6 * (codes + 1))
+    assert steps == pytest.approx(100 / (codes[:-1] + 1), rel=1e-9)
+    assert steps.max() == pytest.approx(100 / 17, rel=1e-9)
+
+
+def test_steps_show_a_missing_unit():
+    report("step across a short leg")
+    currents = 3.125e-6 * (np.arange(22, 27) + 1)
+    currents[2:] -= 1e-6
+    steps = pump.steps_pct(currents)
+    assert steps[1] == pytest.approx(100 * (currents[2] / currents[1] - 1))
+    assert steps[1] < steps[0] < steps[2] + 1
+
+
+def test_steps_refuse_nothing_to_compare():
+    report("steps of garbled currents")
+    with pytest.raises(ValueError):
+        pump.steps_pct([50e-6])
+    with pytest.raises(ValueError):
+        pump.steps_pct([50e-6, np.nan])
+    with pytest.raises(ValueError):
+        pump.steps_pct([50e-6, -53e-6])
+
+
+# Bound on the bias-off charge
+
+@pytest.mark.parametrize("charge", [0.0, -0.99e-15, 0.99e-15])
+def test_off_charge_within_the_bound_passes(charge):
+    report(f"bias-off charge of {charge * 1e15:+.2f} fC")
+    pump.check_off_charge(charge)
+
+
+@pytest.mark.parametrize("charge", [-1.01e-15, 1.5e-15, np.nan])
+def test_off_charge_beyond_the_bound_fails(charge):
+    report(f"bias-off charge of {charge * 1e15:+.2f} fC fails")
+    with pytest.raises(ValueError):
+        pump.check_off_charge(charge)
+
+
+def test_off_charge_failure_is_named():
+    report("bias-off failure names its figure")
+    with pytest.raises(pump.LimitError, match="off_charge_fc"):
+        pump.check_off_charge(-2e-15)
+
+
+# Mean level of a ringing reference
+
+def test_mean_over_removes_step_to_step_ringing():
+    report("mean of a node ringing from step to step")
+    time = np.arange(0, 200e-9, 200e-12)
+    value = 0.3666 + 1.6e-3 * np.where(np.arange(time.size) % 2, -1.0, 1.0)
+    assert pump.mean_over(time, value, 99e-9, 199e-9) == pytest.approx(0.3666, abs=2e-5)
+
+
+def test_mean_over_of_a_ramp():
+    report("mean of a ramp")
+    time = np.linspace(0, 1e-6, 1001)
+    assert pump.mean_over(time, 2 * time / 1e-6, 0.2e-6, 0.6e-6) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_mean_over_refuses_a_span_outside_the_waveform():
+    report("mean past the waveform")
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        pump.mean_over(time, np.ones(101), 0.5e-6, 1.5e-6)
+    with pytest.raises(ValueError):
+        pump.mean_over(time, np.ones(101), 0.6e-6, 0.5e-6)
+
+
+# Bound on the steps between codes
+
+def test_steps_under_the_bound_pass():
+    report("steps of the unit mapping pass")
+    pump.check_steps(pump.steps_pct(3.125e-6 * (np.arange(16, 32) + 1)))
+
+
+def test_a_step_at_the_bound_fails():
+    report("a 6.5 % step fails")
+    with pytest.raises(pump.LimitError, match="step_max_pct"):
+        pump.check_steps([5.9, 6.5, 3.2])
+    with pytest.raises(ValueError):
+        pump.check_steps([5.9, np.nan])
+
+
+# Sweep from mid-window to the bottom and up to the top
+
+def test_rising_part_runs_from_the_bottom_up():
+    report("rising part of a turned sweep")
+    sweep = np.linspace(0, 1, 49)
+    vout = 0.35 - 0.168 * np.where(sweep < 1 / 3, 3 * sweep, 2 - 3 * sweep)
+    current = 50e-6 + 1e-6 * (vout - 0.35)
+    rising, values = pump.rising_part(sweep, vout, current)
+    assert np.all(np.diff(rising) > 0)
+    assert rising[0] == pytest.approx(0.182) and rising[-1] == pytest.approx(0.518)
+    assert pump.on_grid(rising, values, [0.21, 0.35, 0.49]) == pytest.approx(50e-6 + 1e-6 * np.array([-0.14, 0, 0.14]))
+
+
+def test_rising_part_refuses_a_sweep_that_never_turns():
+    report("sweep that never turns up")
+    sweep = np.linspace(0, 0.3, 10)
+    with pytest.raises(ValueError):
+        pump.rising_part(sweep, sweep, sweep)
+    with pytest.raises(ValueError):
+        pump.rising_part(np.linspace(0, 1, 10), np.ones(9), np.ones(10))
+
+
+# Sweeps that stop short are found and retried
+
+def write_sweep(path, stop, points=49):
+    # ngspice's last point falls a little short of 1 with a rounded step
+    sweep = np.linspace(0, stop, points) * (1 - 1.6e-5)
+    np.savetxt(path, np.column_stack([sweep, 0.35 + 0 * sweep, sweep, 5e-5 + 0 * sweep]))
+
+
+def test_sweep_complete_accepts_a_whole_sweep(tmp_path):
+    report("whole sweep")
+    write_sweep(tmp_path / "dc_16_up.dat", 1.0)
+    assert pump.sweep_complete(tmp_path / "dc_16_up.dat", 48)
+
+
+def test_sweep_complete_finds_a_short_or_missing_sweep(tmp_path):
+    report("sweep stopped short or missing")
+    write_sweep(tmp_path / "dc_16_up.dat", 0.708, points=35)
+    assert not pump.sweep_complete(tmp_path / "dc_16_up.dat", 48)
+    assert not pump.sweep_complete(tmp_path / "dc_17_up.dat", 48)
+    (tmp_path / "dc_18_up.dat").write_text("")
+    assert not pump.sweep_complete(tmp_path / "dc_18_up.dat", 48)
+
+
+def test_retry_deck_holds_only_the_states_asked_for():
+    report("retry deck states")
+    deck = pump.dc_deck("header.spice", "cells.spice", "kit.spice", 0.7, [(21, "up")], 96, 1e12, "dc_retry")
+    assert deck.count("dc vsweep") == 1 and "wrdata dc_21_up.dat" in deck
+    assert "rshunt=1e+12" in deck and "dc_retry_done" in deck

@@ -88,24 +88,31 @@ def test_least_overlap_is_found_in_either_order(curves, worst, value):
     assert overlaps.min() == pytest.approx(value, rel=1e-12)
 
 
-def test_search_keeps_the_highest_band_under_252_of_256():
-    curves = [[4.80, 5.40], [4.92, 5.50], [4.93, 5.60], [5.30, 5.90]]
-    # The limit for 5.0 GHz is 4.921875 GHz
-    assert bench.searched_band(curves, 5.0) == 1
-    assert bench.searched_band(curves, 5.0 * 4.93 / 4.921875) == 2
-    assert bench.searched_band(curves, 4.8) is None
+def test_search_keeps_the_highest_band_under_the_threshold():
+    curves = [[4.60, 5.40], [4.68, 5.50], [4.70, 5.60], [5.30, 5.90]]
+    # The limit for 5.0 GHz is 4.6875 GHz at 240 and 4.58984375 GHz at 235
+    assert bench.searched_band(curves, 5.0, 240) == 1
+    assert bench.searched_band(curves, 5.0 * 4.70 / 4.6875, 240) == 2
+    assert bench.searched_band(curves, 5.0, 235) is None
+    assert bench.searched_band(curves, 5.0 * 4.68 / 4.58984375, 235) == 1
+
+
+@pytest.mark.parametrize("threshold", [0, 257, -240])
+def test_search_refuses_a_threshold_outside_the_count(threshold):
+    with pytest.raises(ValueError):
+        bench.searched_band([[4.6, 5.4], [4.9, 5.6]], 5.0, threshold)
 
 
 def test_headroom_is_the_top_of_the_kept_band_over_the_target():
-    curves = [[4.80, 5.50], [5.10, 5.95]]
-    band, margin = bench.headroom(curves, 5.0)
+    curves = [[4.60, 5.50], [4.90, 5.95]]
+    band, margin = bench.headroom(curves, 5.0, 240)
     assert band == 0
     assert margin == pytest.approx(10.0, rel=1e-12)
 
 
 def test_headroom_fails_for_a_ratio_that_no_band_can_lock():
     with pytest.raises(ValueError):
-        bench.headroom([[5.2, 5.9], [5.5, 6.3]], 5.0)
+        bench.headroom([[4.7, 5.9], [5.5, 6.3]], 5.0, 240)
 
 
 @pytest.mark.parametrize("curves", [
@@ -119,7 +126,7 @@ def test_curve_functions_refuse_garbled_input(curves):
     with pytest.raises(ValueError):
         bench.band_overlaps(curves)
     with pytest.raises(ValueError):
-        bench.searched_band(curves, 5.0)
+        bench.searched_band(curves, 5.0, 240)
 
 
 # Slope at the lock point
@@ -165,27 +172,141 @@ def test_slope_spread_in_either_order():
 
 def test_figures_of_a_plan_with_a_known_answer():
     curves = plan()
-    found = bench.figures(VCTRL, curves)
+    found = bench.figures(VCTRL, curves, 240)
     assert found["fmin_ghz"] == pytest.approx(4.0)
     assert found["fmax_ghz"] == pytest.approx(11.0)
+    assert found["top_band_ghz"] == pytest.approx(11.0)
     assert found["overlap_min_pct"] == pytest.approx(bench.band_overlaps(curves).min())
 
     # Work the N = 28 case by hand
-    band = max(b for b in range(16) if curves[b, 0] <= 7.0 * 252 / 256)
+    band = max(b for b in range(16) if curves[b, 0] <= 7.0 * 240 / 256)
     assert found["band_n28"] == band
     assert found["f_vlow_n28_ghz"] == pytest.approx(curves[band, 0])
     slope = curves[band, 0] * 0.18 / (VCTRL[-1] - VCTRL[0])
     assert found["kvco_n28_ghz_per_v"] == pytest.approx(slope, rel=1e-9)
-    margins = [100 * (curves[max(b for b in range(16) if curves[b, 0] <= n * 0.25 * 252 / 256), -1] / (n * 0.25) - 1)
+    margins = [100 * (curves[max(b for b in range(16) if curves[b, 0] <= n * 0.25 * 240 / 256), -1] / (n * 0.25) - 1)
                for n in range(20, 32)]
     assert found["headroom_min_pct"] == pytest.approx(min(margins))
 
 
 def test_figures_leave_out_headroom_when_a_ratio_cannot_lock():
-    found = bench.figures(VCTRL, plan(low=5.1))
+    found = bench.figures(VCTRL, plan(low=4.9), 240)
     assert "headroom_min_pct" not in found
     assert "kvco_n28_ghz_per_v" not in found
-    assert found["fmin_ghz"] == pytest.approx(5.1)
+    assert found["fmin_ghz"] == pytest.approx(4.9)
+
+
+# Drift over temperature and the search threshold
+
+def test_drift_is_the_largest_change_either_way_of_the_mean():
+    hot = plan()
+    cold = hot * 1.02
+    cold[3, 4] = hot[3, 4] * 1.05
+    assert bench.drift(cold, hot) == pytest.approx(100 * 0.05 / 2.05, rel=1e-12)
+    assert bench.drift(hot, cold) == pytest.approx(100 * 0.05 / 2.05, rel=1e-12)
+
+
+def test_drift_refuses_curves_of_another_shape():
+    with pytest.raises(ValueError):
+        bench.drift(plan(), plan()[:, :-1])
+
+
+@pytest.mark.parametrize("drift_pct, threshold", [(0.0, 240), (1.5, 240), (1.51, 235), (3.0, 235), (3.01, None)])
+def test_threshold_follows_the_drift(drift_pct, threshold):
+    assert bench.search_threshold(drift_pct) == threshold
+
+
+def test_drift_margin_of_a_band_searched_at_each_end():
+    # One band, 5.0 to 6.0 GHz when cold and 4 % lower when hot, and a 5.0 GHz target at 240
+    cold = np.array([[4.6, 5.2, 6.0], [6.0, 6.5, 7.0]])
+    hot = cold / 1.04
+    rows = bench.drift_margins(cold, hot, [5.0], 240)
+    assert [(name, band) for _, name, band, _ in rows] == [("cold", 0), ("hot", 0)]
+
+    # Searched cold and held hot, the top falls to 6.0/1.04; searched hot and held cold, the bottom is 4.6
+    assert rows[0][3] == pytest.approx(min(100 * (1 - 4.6 / 1.04 / 5.0), 100 * (6.0 / 1.04 / 5.0 - 1)))
+    assert rows[1][3] == pytest.approx(min(100 * (1 - 4.6 / 5.0), 100 * (6.0 / 5.0 - 1)))
+
+
+def test_drift_margin_is_negative_when_the_target_leaves_the_window():
+    # Searched hot, the band at 4.66 GHz holds 5.0 GHz, but cold its bottom rises to 5.1 GHz
+    hot = np.array([[4.2, 4.9], [4.66, 5.5], [5.5, 6.5]])
+    cold = hot * 5.1 / 4.66
+    rows = bench.drift_margins(cold, hot, [5.0], 240)
+    searched_hot = [margin for _, name, _, margin in rows if name == "hot"][0]
+    assert searched_hot == pytest.approx(100 * (1 - 5.1 / 5.0))
+
+
+def test_drift_margin_fails_when_no_band_is_low_enough():
+    hot = np.array([[4.66, 5.5], [5.5, 6.5]])
+    with pytest.raises(ValueError):
+        bench.drift_margins(hot * 1.02, hot, [5.0], 240)
+
+
+def test_drift_margins_of_a_whole_plan():
+    hot = plan(low=4.2, top=9.5, tuning=0.22)
+    cold = hot * 1.02
+    targets = [n * 0.25 for n in range(20, 32)]
+    rows = bench.drift_margins(cold, hot, targets, 240)
+    assert len(rows) == 2 * len(targets)
+    for target, name, band, margin in rows:
+        searched, held = (cold, hot) if name == "cold" else (hot, cold)
+        assert band == max(b for b in range(16) if searched[b, 0] <= target * 240 / 256)
+        assert margin == pytest.approx(min(100 * (1 - held[band, 0] / target), 100 * (held[band, -1] / target - 1)))
+
+
+# Start of the starving bias
+
+def test_bias_start_reads_the_settling_time():
+    # The centred average of an exponential over a span s lags it by the factor sinh(a)/a, a = s/(2 tau)
+    tau, span = 0.1e-9, 0.5e-9
+    time = np.linspace(0, 3e-9, 3001)
+    bias = 0.3 * (1 - np.exp(-time / tau))
+    settled, final = bench.bias_start(time, bias, 1e-9, span)
+    half = span / (2 * tau)
+    assert final == pytest.approx(0.3, rel=1e-4)
+    # The average is taken on a grid of span/100
+    assert settled == pytest.approx(tau * np.log(100 * np.sinh(half) / half), abs=span / 100)
+
+
+def test_bias_start_ignores_ripple_of_a_few_percent():
+    # Ripple of 2% either way at 5 GHz, averaged over 2.5 of its periods
+    time = np.linspace(0, 3e-9, 6001)
+    bias = 0.3 * (1 - np.exp(-time / 0.1e-9)) * (1 + 0.02 * np.sin(2 * np.pi * 5e9 * time))
+    settled, final = bench.bias_start(time, bias, 1e-9, 0.5e-9)
+    assert settled < 0.7e-9
+    assert final == pytest.approx(0.3, rel=0.01)
+
+
+@pytest.mark.parametrize("bias, span", [
+    (np.zeros(31), 0.5e-9),
+    (np.linspace(0, 0.3, 31), 0.5e-9),
+    (0.3 * (1 - np.exp(-np.linspace(0, 3e-9, 31) / 0.5e-9)), 0.5e-9),
+    (np.full(31, np.nan), 0.5e-9),
+    (np.full(31, 0.3), 4e-9),
+])
+def test_bias_start_refuses_a_bias_that_never_settles(bias, span):
+    with pytest.raises(ValueError):
+        bench.bias_start(np.linspace(0, 3e-9, 31), bias, 1e-9, span)
+
+
+# Tables and the corners' plot
+
+def test_table_round_trip(tmp_path):
+    curves = plan()
+    bench.write_table(tmp_path / "tt.csv", VCTRL, curves, VDD)
+    fraction, read = bench.read_table(tmp_path / "tt.csv")
+    assert fraction == pytest.approx(VCTRL / VDD, abs=1e-3)
+    assert read == pytest.approx(curves, abs=1e-5)
+
+
+def test_corners_plot_is_written(tmp_path):
+    tables = {}
+    for name, scale in (("tt", 1.0), ("ss", 0.8), ("ff", 1.2)):
+        tables[name] = tmp_path / f"{name}.csv"
+        bench.write_table(tables[name], VCTRL, plan() * scale, VDD)
+    bench.plot_corners(tmp_path / "corners.png", tables)
+    assert (tmp_path / "corners.png").stat().st_size > 1000
 
 
 # Divider clock load

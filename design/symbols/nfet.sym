@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model nfin=@nfin l=@l"
+format="@name @pinlist @model nfin=@nfin l=@l asej=\{@nfin\\\\*729e-18\} adej=\{@nfin\\\\*729e-18\} psej=\{@nfin\\\\*54e-9+54e-9\} pdej=\{@nfin\\\\*54e-9+54e-9\}"
 template="name=Nn1 model=nmos_lvt nfin=2 l=21n"
 }
 V {}
