@@ -23,6 +23,9 @@ CYCLES = 2
 MAX_STEP = 20e-12
 OPTIONS = "chgtol=1e-16"
 PRESET_HOLD_V = 4e-3
+# The bias comes on a cycle before closure and takes about 40 ns to settle, so the DAC windows
+# are checked from ten cycles after closure
+BIAS_SETTLE_CYCLES = 10
 RUN = "settle (transistor loop, ring and divider in the phase domain)"
 
 
@@ -86,7 +89,7 @@ def main():
     corner.lead_at_closure(run, start_lead)
 
     # Check every DAC window once the bias has settled against the residue from p and W
-    first_time = ref_edges[closing] + looprun.BIAS_SETTLE_CYCLES * T_REF
+    first_time = ref_edges[closing] + BIAS_SETTLE_CYCLES * T_REF
     expected, zero, per_lsb, residual = looprun.dac_windows(corner, run, dac_devices, first_time, RESIDUE, WORD,
                                                            CYCLES)
     fb_edges = corner.edges(run, "v(xcore.fb)")

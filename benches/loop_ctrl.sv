@@ -7,7 +7,7 @@ module loop_ctrl #(
     parameter int RESIDUE     = 120,
     parameter int BAND        = 8,
     parameter int TRIM        = 128,
-    parameter int ICP         = 7,
+    parameter int ICP         = 24,
     parameter int MOVE_AFTER  = 80,
     parameter int MOVE_WORD   = 8,
     parameter int MOVE_CYCLES = 2
@@ -18,7 +18,7 @@ module loop_ctrl #(
     output logic [5:0] p_n,
     output logic [6:0] code_n,
     output logic       r0en_n,
-    output logic [5:0] offset_n,
+    output logic [7:0] offset_n,
     output logic [7:0] trim_n,
     output logic [4:0] icp_n,
     output logic [3:0] band_n,
@@ -52,7 +52,7 @@ module loop_ctrl #(
     logic [5:0] p;
     logic [6:0] code;
     logic       r0en;
-    logic [5:0] offset;
+    logic [7:0] offset;
     logic [7:0] trim_code;
     logic [4:0] icp_code;
     logic [3:0] band_code;

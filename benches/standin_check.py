@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from garvane import loopdeck, ngspice, phase, ring, standin  # noqa: E402
+from garvane import loopdeck, looprun, ngspice, phase, ring, standin  # noqa: E402
 
 LOGIC = ROOT / "build" / "rtl" / "loop_ctrl.vvp"
 KIT = ROOT / "build" / "kit" / "asap7_cells.spice"
@@ -31,9 +31,6 @@ ALIGN_CYCLES = 18
 ALIGN_STEP = 20e-12
 # The settle run's tolerances
 OPTIONS = "chgtol=1e-16"
-ICP_UNIT_UA = 12.5
-ICP_NOMINAL_UA = 100.0
-KVCO_NOMINAL = 2.5e9
 PHASE_TOLERANCE_LSB = 0.1
 DELAY_TOLERANCE = 1e-12
 PROBES = ["v(ref)", "v(xcore.fb)", "v(xcore.fb1)", "v(xcore.dwin)", "v(xcore.ring)", "v(xcore.vctrl)",
@@ -66,7 +63,7 @@ class Setup:
         point = ring.lock_point(header, netlist, KIT, folder / "ring", self.target, vdd, ratio=RATIO)
         self.band = point.band
         self.divider_delay = point.divider_delay
-        self.icp = int(np.clip(round(ICP_NOMINAL_UA * KVCO_NOMINAL / point.kvco / ICP_UNIT_UA) - 1, 0, 31))
+        self.icp = looprun.pump_code(point.kvco, RATIO)
         progress(f"band {point.band}, vctrl {point.vctrl:.4f} V, kvco {point.kvco / 1e9:.3f} GHz/V, "
                  f"icp {self.icp}, divider delay {point.divider_delay * 1e12:.2f} ps")
 

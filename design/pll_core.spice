@@ -9,8 +9,8 @@ xbias vdd vss bias_en vbn vmid vlow bias
 xpfd vdd vss ref fb up upb dn dnb pfd
 xpump vdd vss vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid vctrl
 + charge_pump
-xdac vdd vss vbn icp4 icp3 icp2 icp1 icp0 trim7 trim6 trim5 trim4 trim3 trim2 trim1
-+ trim0 code6 code5 code4 code3 code2 code1 code0 r0en offset5 offset4 offset3 offset2
+xdac vdd vss vbn icp4 icp3 icp2 icp1 icp0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 code6
++ code5 code4 code3 code2 code1 code0 r0en offset7 offset6 offset5 offset4 offset3 offset2
 + offset1 offset0 dwin vctrl residue_dac
 xfilter vctrl vss loop_filter
 
@@ -19,6 +19,8 @@ xvco vdd vss vctrl band3 band2 band1 band0 ring ring_vco
 xbuffer vdd vss ring clk clock_buffer
 xdivider vdd vss ring p5 p4 p3 p2 p1 p0 fb fb1 dwin divider
 xsampler vdd vss ref fb fb1 bb_sel bb bang_bang
+* fb1 drives a detector input like fb, so the divider sees the same load on both
+xfb1_load vdd vss vss fb1 fb1_load_up fb1_load_upb fb1_load_dn fb1_load_dnb pfd
 
 * Clocks and sample into the logic
 * Kit inverters isolate the analog nets from the bridges; the logic takes their complements.
@@ -32,23 +34,22 @@ ain [ref_n fb_n bb_n] [ref_d fb_d bb_d] core_in
 
 * Control logic, co-simulated; the model line comes from the bench
 alogic [~ref_d ~fb_d ~bb_d] [ p5_nd p4_nd p3_nd p2_nd p1_nd p0_nd code6_nd code5_nd code4_nd
-+ code3_nd code2_nd code1_nd code0_nd r0en_nd offset5_nd offset4_nd offset3_nd offset2_nd
-+ offset1_nd offset0_nd trim7_nd trim6_nd trim5_nd trim4_nd trim3_nd trim2_nd trim1_nd trim0_nd
-+ icp4_nd icp3_nd icp2_nd icp1_nd icp0_nd band3_nd band2_nd band1_nd band0_nd hold_nd hold_mid_nd
-+ bb_sel_nd bias_en_nd lock_d move_busy_d] garvane_logic
++ code3_nd code2_nd code1_nd code0_nd r0en_nd offset7_nd offset6_nd offset5_nd offset4_nd
++ offset3_nd offset2_nd offset1_nd offset0_nd trim7_nd trim6_nd trim5_nd trim4_nd trim3_nd
++ trim2_nd trim1_nd trim0_nd icp4_nd icp3_nd icp2_nd icp1_nd icp0_nd band3_nd band2_nd band1_nd
++ band0_nd hold_nd hold_mid_nd bb_sel_nd bias_en_nd lock_d move_busy_d] garvane_logic
 
 * Logic outputs back to analog levels
 * The logic presents each bit inverted and a kit inverter restores it, so every block
 * input is driven by a real gate.
-aout [ p5_nd p4_nd p3_nd p2_nd p1_nd p0_nd code6_nd code5_nd code4_nd code3_nd code2_nd
-+ code1_nd code0_nd r0en_nd offset5_nd offset4_nd offset3_nd offset2_nd offset1_nd
-+ offset0_nd trim7_nd trim6_nd trim5_nd trim4_nd trim3_nd trim2_nd trim1_nd trim0_nd
-+ icp4_nd icp3_nd icp2_nd icp1_nd icp0_nd band3_nd band2_nd band1_nd band0_nd hold_nd
-+ hold_mid_nd bb_sel_nd bias_en_nd ] [ p5_n p4_n p3_n p2_n p1_n p0_n code6_n code5_n
-+ code4_n code3_n code2_n code1_n code0_n r0en_n offset5_n offset4_n offset3_n offset2_n
-+ offset1_n offset0_n trim7_n trim6_n trim5_n trim4_n trim3_n trim2_n trim1_n trim0_n
-+ icp4_n icp3_n icp2_n icp1_n icp0_n band3_n band2_n band1_n band0_n hold_n hold_mid_n
-+ bb_sel_n bias_en_n ] core_out
+aout [ p5_nd p4_nd p3_nd p2_nd p1_nd p0_nd code6_nd code5_nd code4_nd code3_nd code2_nd code1_nd
++ code0_nd r0en_nd offset7_nd offset6_nd offset5_nd offset4_nd offset3_nd offset2_nd offset1_nd
++ offset0_nd trim7_nd trim6_nd trim5_nd trim4_nd trim3_nd trim2_nd trim1_nd trim0_nd icp4_nd
++ icp3_nd icp2_nd icp1_nd icp0_nd band3_nd band2_nd band1_nd band0_nd hold_nd hold_mid_nd
++ bb_sel_nd bias_en_nd ] [ p5_n p4_n p3_n p2_n p1_n p0_n code6_n code5_n code4_n code3_n code2_n
++ code1_n code0_n r0en_n offset7_n offset6_n offset5_n offset4_n offset3_n offset2_n offset1_n
++ offset0_n trim7_n trim6_n trim5_n trim4_n trim3_n trim2_n trim1_n trim0_n icp4_n icp3_n icp2_n
++ icp1_n icp0_n band3_n band2_n band1_n band0_n hold_n hold_mid_n bb_sel_n bias_en_n ] core_out
 .model core_out dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 xip5 vss vdd p5_n p5 INVx1_ASAP7_75t_R
 xip4 vss vdd p4_n p4 INVx1_ASAP7_75t_R
@@ -64,6 +65,8 @@ xicode2 vss vdd code2_n code2 INVx1_ASAP7_75t_R
 xicode1 vss vdd code1_n code1 INVx1_ASAP7_75t_R
 xicode0 vss vdd code0_n code0 INVx1_ASAP7_75t_R
 xir0en vss vdd r0en_n r0en INVx1_ASAP7_75t_R
+xioffset7 vss vdd offset7_n offset7 INVx1_ASAP7_75t_R
+xioffset6 vss vdd offset6_n offset6 INVx1_ASAP7_75t_R
 xioffset5 vss vdd offset5_n offset5 INVx1_ASAP7_75t_R
 xioffset4 vss vdd offset4_n offset4 INVx1_ASAP7_75t_R
 xioffset3 vss vdd offset3_n offset3 INVx1_ASAP7_75t_R
@@ -107,6 +110,12 @@ cwcode2 code2 vss {cwire*cscale}
 cwcode1 code1 vss {cwire*cscale}
 cwcode0 code0 vss {cwire*cscale}
 cwr0en r0en vss {cwire*cscale}
+cwfb1_load_up fb1_load_up vss {cwire*cscale}
+cwfb1_load_upb fb1_load_upb vss {cwire*cscale}
+cwfb1_load_dn fb1_load_dn vss {cwire*cscale}
+cwfb1_load_dnb fb1_load_dnb vss {cwire*cscale}
+cwoffset7 offset7 vss {cwire*cscale}
+cwoffset6 offset6 vss {cwire*cscale}
 cwoffset5 offset5 vss {cwire*cscale}
 cwoffset4 offset4 vss {cwire*cscale}
 cwoffset3 offset3 vss {cwire*cscale}

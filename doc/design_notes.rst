@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first closed loop, with its
+Each entry is a failure met while building the blocks and the loop, with its
 cause and the fix that went in. Figures are from the schematic unless an
 entry says otherwise.
 
@@ -31,9 +31,39 @@ Band lines bouncing ±45 mV
 
 No junction capacitance
   The kit cards leave the junction section empty, and BSIM-CMG's defaults give
-  zero area and perimeter, so a 2-fin drain shows 23 aF. With an estimated
-  geometry the ring runs 15 to 24 % slower. The schematics are simulated
-  without junction geometry for now, which is listed as open.
+  zero area and perimeter, so a 2-fin drain showed 23 aF. Every device now
+  takes its junctions from its fin count (README, Device geometry). On the
+  unchanged schematic that slowed the two-high ring by 13 to 25 %: the top band
+  fell from 8.92 to 6.70 GHz at ss, and N = 27 to 31 had no band there
+  (headroom -13.5 %, ring bench runs ring-ring-base-tt, -ss, -ff). The core is
+  now one inverter a stage at minimum length, which reached 15 GHz at the ss top
+  band in a scratch deck, and that speed was spent on starving and a larger
+  band bank.
+
+Ring 7 to 12 % faster cold than hot
+  The unstarved core ran 7.2 % faster at 0 °C than at 105 °C at tt, band 8,
+  so a band searched hot could not tune low enough once the die cooled. Each
+  pull-down has a 176-fin footer whose gate comes from a 3.5 kOhm resistor
+  into an 8-fin diode. The current (vdd less the diode's Vgs) over the
+  resistor rises as the threshold falls with heat, which holds a band within
+  1.2 % either way at every corner (ring bench, final runs). Footers at a fixed
+  gate voltage drifted -20.7 % at 0.4·vdd and -3.3 % at 0.5·vdd, and the
+  diode bias with 6 kOhm was under-compensated (+5.3 %).
+
+Bias still settling inside the first window
+  With a 14 kOhm resistor into a 2-fin diode, periods inside one measurement
+  window differed by 0.27 % at ss. The bias impedance is four times lower.
+
+Period spread from the bench's control source
+  The larger varactor load on vctrl settled slowly through the bench's
+  20 ohm source (0.21 % period spread at band 1, 105 °C). The bench drives
+  vctrl through 5 ohm.
+
+Stacked footers over the gain budget
+  Footers of twice the minimum length met every band row and reached 9.15 GHz
+  at the ss top band, but the gain at N = 29 to 31 at ff rose to 7.5 to
+  8.1 GHz/V, over the 7.5 GHz/V of the Garvane architecture, Budgets. The
+  footers stay at minimum length.
 
 Ring bench starting with vctrl ripple
   A bare 100 ohm source left ±15 mV of third-harmonic ripple on vctrl. The
@@ -82,6 +112,19 @@ MOS capacitors of thousands of fins
   before and 3.09 ns after, because the ideal 53.5 fF on vbn no longer drops
   to 23 fF below 0.2 V during the supply ramp.
 
+Pump operating point NaN at ff with the bias off or in hold
+  Legs of four devices in series at the unit current of 3.125 uA left chains
+  of nodes held only by sub-pA leakage at 0 °C while their rail switches were
+  open, and the operating point went to NaN. Each leg has a 1-fin switch that
+  closes while the pump is parked (park is biased NAND run).
+
+Hold settling of 600 ns at ff
+  The trapezoidal integrator rang from step to step on vmid, the bias
+  divider's high-impedance node (±1.6 mV at ff), and the bench read no
+  settling and a -1.37 mV hold error. The bench compares out with the
+  average of vmid and vlow over the last 100 ns of each phase (56 ns and
+  0.04 mV at ff).
+
 Detector, residue DAC and sampler
 ---------------------------------
 
@@ -118,15 +161,58 @@ Sampler slow to decide near lock
   Near lock fb can change while the sampler evaluates. The side whose input
   device turns off is left with a floating sense node and no pull-down, so
   it regenerates only through a PMOS in weak inversion, with a time
-  constant of about 100 ps: decisions 0.3, 0.1 and 0.03 ps from the
-  metastable point took 42, 227 and 367 ps (sampler alone, 1 ps step), and
-  one decision in the tt settle run took 1.15 ns. The collapse of that run
-  at 376 ns followed such a slow decision. A 1-fin pull-down on each sense
-  node, gated by ref, brought the same decisions to 10, 12 and 14 ps and let
-  the settle decks of tt, ss and ff run through, in copies of those decks
-  only. It moves the sampler's metastable offset by about 1.5 ps, so it
-  goes in with the block repairs and their benches, and is listed until
-  then.
+  constant of about 100 ps: one decision in the tt settle run took 1.15 ns,
+  and the collapse of that run at 376 ns followed it. With junctions the
+  sampler alone stayed undecided for more than 2 ns at tt and ff. A 1-fin
+  pull-down on each sense node, gated by ref, brings the worst decision at
+  1e-4 ps from the metastable point to 61, 94 and 48 ps at tt, ss and ff
+  (pfd bench). The pull-downs alone moved the sampler's offset from 5.0 to
+  6.7 ps at tt.
+
+Sampler loading fb and fb1 unequally
+  The conducting select loaded only the selected input with the sample
+  node, which put about +1.2 ps into δ with the loop's loads (divider bench,
+  seeds 1 to 4). Equal 8-fin buffers take fb and fb1 into the select, and
+  the sampler's offset falls to 1.3 to 1.7 ps. δ at 3 sigma is still 0.44
+  to 0.69 ps against 0.35 ps, almost all from the divider's own mismatch
+  (listed).
+
+Reset pulse following transistor speed
+  With junctions the reset pulse was 42, 60 and 32 ps at tt, ss and ff,
+  because a 1-fin pull-up set its width. The reset NAND now drives a
+  20 kOhm resistor into a 16-fin gate capacitor, and each output opens only
+  after a delayed copy of its flop's state, so the gate delays that open and
+  close the pulse cancel and the RC sets its width: 35.0, 36.2 and 33.1 ps
+  (pfd bench). The kit's gate capacitance moves against the resistor's
+  corner, so the product stays within about ±5 %. At a crossing of passives
+  against transistors it would spread, and no crossing has been run. The
+  gain within ±5 ps rose to 1.09, 1.26 and 1.03 (listed).
+
+PFD bench missing the ss flip
+  With junctions the sampler flips at 7.2 ps at ss, outside the coarse
+  sweep of -6 to 6 ps. The sweep runs from -8 to 16 ps.
+
+Zero-code charge of 1.1 to 1.3 fC a window
+  It came from the 128-fin window switch, not from the cells: at code 0 the
+  current split by time gave -0.70 fC at the window's opening and +1.66 fC at
+  its closing, with nothing between. The switch is now 32 fins, 0.16 fC in a
+  short run (1.3 to 2.6 LSB over the pump codes in use and the corners, dac
+  bench). A half-size dummy took it only to 0.13 fC and left a floating node.
+
+DAC operating point failing
+  Nodes held only by open switches (a dummy's source, a node between two sign
+  switches) and a MOS capacitor with drain and source on vss stopped the
+  operating point. The floating nodes are gone and the compensation is an
+  ideal 12 fF capacitor.
+
+DAC gain moving with the pump code
+  The icp legs' drain followed the cell bias, which moves with the code, so
+  the LSB-to-pump ratio moved too. Four devices in series in each leg halved
+  the movement.
+
+DAC gain falling at the top of the window at ss
+  Eight cell devices in series left the gain 17.6 % low at 0.7·vdd at ss.
+  Six in series leave it 12.6 % low with INL at 3 sigma at or under 1.14 LSB.
 
 Control logic
 -------------
@@ -144,6 +230,26 @@ Loop closing on the wrong residue
 
 Loop decks
 ----------
+
+Settle run twice as costly after the block repairs
+  The settle deck grew from about 390 to 665 block devices (pump 136 to 197,
+  DAC 155 to 262, detector 46 to 75 with a second detector as the load on
+  fb1, sampler 33 to 39), and a step of its alignment runs went from 12 to
+  15 ms to 26 to 31 ms on this machine. The phase-domain stand-in also forced
+  time points for 60 ps after both edges of fb and fb1, about 170 of the 650
+  steps of a reference cycle, though the falling edges time nothing. The
+  forced points after fb1's falling edge are dropped (9 % fewer steps in the
+  alignment run at tt). Dropping those after fb's falling edge as well moved
+  the stand-in's dwin width by 0.01 LSB to the edge of its test's bound, so
+  they stay. A loop bench still takes 70 to 80 minutes a corner, over CI's
+  budget (listed).
+
+Settle deck collapsing at 2 ns at the default charge tolerance
+  With the repaired blocks and ngspice's default chgtol the settle deck
+  stopped at 2.07 ns, before the bias comes on, with the singular node in the
+  DAC's trim diode stack while the logic writes the trim code. The stacks of
+  an unbiased DAC are held only by leakage, as the pump's legs were before
+  their park switches. The run stays at chgtol=1e-16.
 
 Kit cells refused by ngspice
   The kit's netlist names its FinFETs M with a width, and ngspice's compiled

@@ -196,7 +196,9 @@ eased.
      - Every symbol sets junction areas and perimeters from the fin count by
        one stated rule.
      - Every block bench rerun with junctions; ring rows at every corner.
-     - not built
+     - met: junctions on every device (README, Device geometry); every
+       block bench rerun at tt, ss and ff; ring rows met at every corner
+       with the ss top band at 10.13 GHz (ring bench)
    * - 15
      - At a fixed band the ring is 10.9 to 12.1 % faster at 0 °C than at
        105 °C (ss, 0.665 V). For N = 31 a band searched hot cannot tune
@@ -207,7 +209,9 @@ eased.
        band within ±1.5 %. Search threshold and band tuning follow the
        drift achieved (finding 31). Locked row band_drift.
      - drift_margin_min_pct on the ``ring`` bench at every corner.
-     - not built
+     - met: band drift within 1.2 % either way at every corner, threshold
+       240, drift_margin_min_pct 5.71, 6.37 and 5.55 % at tt, ss and ff
+       (ring bench)
    * - 16
      - The DAC puts 1.1 to 1.3 fC into every window whatever the code, 20 to
        23 LSB at icp 3 (56 aC an LSB), well beyond the ±8 LSB offset leg.
@@ -218,7 +222,9 @@ eased.
        ±64 LSB (finding 30).
      - Zero-code charge on the ``dac`` bench at every corner and pump code
        in use, against the leg's range.
-     - not built
+     - met on the dac bench: zero-code charge 1.3 to 2.6 LSB against an
+       offset leg of -76 to +67 LSB at icp 16, every corner; the pump's own
+       offset is not measured yet
    * - 17
      - The DAC runs from its own reference rather than from the pump's
        current. With the bias off it charged vctrl by 40 mV, and its gain
@@ -229,8 +235,10 @@ eased.
        with the bias and its gain tracks the pump's.
      - Loop run holding vctrl within 4 mV before closure; seeded DAC full
        scale against pump DN at every pump code in use.
-     - DAC held off with the bias and vctrl checked before closure; mirror
-       and seeded run not built
+     - met on the dac bench: the DAC builds the pump's reference and code
+       weighting, off with the bias; DAC-to-pump ratio spread 16.8 to
+       17.8 % at 3 sigma over 8 seeds at icp 16, 24 and 31; vctrl held
+       before closure in the settle run
    * - 18
      - The DAC cells carry 30 to 60 nA a fin, in weak inversion, about 9 %
        current sigma per LSB cell and 3.2 LSB of DNL at 3 sigma. This
@@ -240,7 +248,8 @@ eased.
      - Cells in strong inversion with taller stacks and fewer fins, and
        unary top bits if still needed.
      - DAC mismatch bench with INL and DNL at 3 sigma at every corner.
-     - not built
+     - met on the dac bench: six 1-fin devices in series per LSB cell, INL
+       at 3 sigma 0.68 to 1.14 LSB and DNL 1.27 to 2.06 LSB over 8 seeds
    * - 19
      - With Icp = 12.5 µA·(1 + icp) the loop runs on codes 2 to 5, whose
        steps of 17 to 33 % are far coarser than 5 %, and the DAC LSB falls
@@ -250,14 +259,18 @@ eased.
        current and filter resistor sized from the measured Kvco.
      - Pump bench step at each code in use; model sweep of bandwidth and
        phase margin.
-     - not built
+     - pump bench met: Icp = 3.125 µA·(1 + icp), codes 16 to 31, steps
+       3.2 to 5.9 %, filter from 4.35 GHz/V; the model's sweep is not
+       built, and the steps under mismatch are not simulated
    * - 20
      - fb drives the detector's 6-fin input while fb1 has no matching load,
        a few tenths of a picosecond of δ against the 0.35 ps budget.
      - risk to code error
      - Dummy detector input on fb1 in the loop top.
      - δ on the divider bench with the loop's loads, per mismatch seed.
-     - not built
+     - fb1 load in the loop top, δ measured with the loop's loads on 8
+       seeds (divider bench): 0.56, 0.69 and 0.44 ps at 3 sigma at tt, ss
+       and ff against 0.35 ps, missed (listed)
    * - 21
      - move16 was read from the settle run, whose ring and divider are
        behavioural, and at nominal trim.

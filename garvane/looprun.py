@@ -16,9 +16,12 @@ FREF = loopdeck.FREF
 T_REF = 1 / FREF
 R0 = 8
 LSB = phase.LSB_PER_CYCLE
-ICP_UNIT_UA = 12.5
-ICP_NOMINAL_UA = 100.0
-KVCO_NOMINAL = 2.5e9
+# Pump code: Icp = 3.125 uA x (icp + 1), codes 16 to 31 in use, loop gain held at the filter's
+# design point of code 24 (78.125 uA) against 4.349 GHz/V at N = 28
+ICP_UNIT_UA = 3.125
+ICP_NOMINAL_UA = 78.125
+KVCO_NOMINAL = 4.349e9
+ICP_CODES = (16, 31)
 LOOP_BLOCKS = ("bias", "pfd", "charge_pump", "residue_dac", "loop_filter", "bang_bang")
 LEAD_TOLERANCE_LSB = 2.0
 FREQUENCY_TOLERANCE_PPM = 20.0
@@ -26,9 +29,6 @@ ALIGN_ATTEMPTS = 4
 ALIGN_LEAD_LSB = LEAD_TOLERANCE_LSB / 4
 FREQUENCY_CYCLES = 3
 DAC_CHARGE_TOLERANCE_LSB = 2.0
-# The bias comes on a cycle before closure and takes about 40 ns to settle, so the DAC windows
-# are checked from ten cycles after closure
-BIAS_SETTLE_CYCLES = 10
 CLOSE_LIMIT_CYCLES = 12
 RESIDUE = 120
 # The whole transistor deck collapsed at 38 ns at the default charge tolerance and at 1.4 ns at
@@ -36,6 +36,12 @@ RESIDUE = 120
 WHOLE_DECK_OPTIONS = "chgtol=1e-16"
 WHOLE_DECK_STEPS_PER_CYCLE = 50
 
+
+
+def pump_code(kvco, ratio):
+    """Pump code that holds Icp·Kvco/N at the filter's design point."""
+    units = ICP_NOMINAL_UA * KVCO_NOMINAL / kvco * ratio / 28 / ICP_UNIT_UA
+    return int(np.clip(round(units) - 1, *ICP_CODES))
 
 class LoopError(ngspice.SimulationError):
     pass
@@ -228,7 +234,7 @@ class Corner:
         self.band = point.band
         self.vctrl = point.vctrl
         self.kvco = point.kvco
-        self.icp = int(np.clip(round(ICP_NOMINAL_UA * KVCO_NOMINAL / point.kvco / ICP_UNIT_UA) - 1, 0, 31))
+        self.icp = pump_code(point.kvco, self.ratio)
         self.say(f"band {point.band}, vctrl {point.vctrl:.4f} V, kvco {point.kvco / 1e9:.3f} GHz/V, icp {self.icp}")
         return point
 

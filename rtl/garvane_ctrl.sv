@@ -32,7 +32,7 @@ module garvane_ctrl (
     output logic [5:0] p,
     output logic [6:0] code,
     output logic       r0en,
-    output logic [5:0] offset,
+    output logic [7:0] offset,
     output logic [7:0] trim,
     output logic [4:0] icp,
     output logic [3:0] band,
@@ -56,7 +56,7 @@ module garvane_ctrl (
 
     localparam logic [4:0] RATIO_MIN   = 5'd20;
     localparam logic [5:0] RATIO_RESET = 6'd28;
-    localparam logic [7:0] ICP_NOMINAL = 8'd7;
+    localparam logic [7:0] ICP_NOMINAL = 8'd24;
 
     function automatic logic [7:0] reset_value(input logic [4:0] address);
         if (address == ADDR_BAND)
@@ -100,11 +100,9 @@ module garvane_ctrl (
             registers[reg_addr] <= reg_wdata;
         end
 
-    logic [7:0] offset_read;
     logic       cal_fail, band_fail;
 
     assign test_mode   = registers[ADDR_TEST][0];
-    assign offset_read = {{2{offset[5]}}, offset};
     assign cal_fail    = 1'b0;
     assign band_fail   = 1'b0;
 
@@ -112,7 +110,7 @@ module garvane_ctrl (
         case (reg_addr)
             ADDR_STATUS:  reg_rdata = {3'b000, move_busy, ratio_clamped, band_fail, cal_fail, lock};
             ADDR_RESIDUE: reg_rdata = {1'b0, code};
-            ADDR_OFFSET:  reg_rdata = offset_read;
+            ADDR_OFFSET:  reg_rdata = offset;
             default:      reg_rdata = registers[reg_addr];
         endcase
 
@@ -120,7 +118,7 @@ module garvane_ctrl (
     assign band     = registers[ADDR_BAND][3:0];
     assign trim     = registers[ADDR_TRIM];
     assign icp      = registers[ADDR_ICP][4:0];
-    assign offset   = 6'd0;
+    assign offset   = 8'd0;
     assign bb_sel   = 1'b0;
     assign hold_mid = 1'b0;
     assign r0en     = 1'b1;

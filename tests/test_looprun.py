@@ -172,3 +172,11 @@ def test_charge_fit_recovers_the_line_and_finds_an_outlier():
     assert looprun.charge_fit(charges, codes)[2] > 1.5
     with pytest.raises(looprun.LoopError):
         looprun.charge_fit(charges[:2], codes[:2])
+
+
+def test_pump_code_holds_the_loop_gain():
+    assert looprun.pump_code(4.349e9, 28) == 24
+    assert looprun.pump_code(5.83e9, 28) == 18
+    assert looprun.pump_code(4.349e9, 21) == 18
+    assert looprun.pump_code(2.0e9, 28) == 31
+    assert looprun.pump_code(9.0e9, 20) == 16

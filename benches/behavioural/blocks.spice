@@ -31,31 +31,33 @@ aout [up_d upb_d dn_d dnb_d] [up upb dn dnb] beh_pfd_out
 bcode code vss v = 16*(v(icp4)>0.5*v(vdd)) + 8*(v(icp3)>0.5*v(vdd)) + 4*(v(icp2)>0.5*v(vdd))
 + + 2*(v(icp1)>0.5*v(vdd)) + (v(icp0)>0.5*v(vdd))
 * The bias enables the current legs
-bup vss out i = 12.5u*(v(code)+1)*v(up)/v(vdd)*(v(vbn) > 0.1)
-bdn out vss i = 12.5u*(v(code)+1)*v(dn)/v(vdd)*(v(vbn) > 0.1)
+bup vss out i = 3.125u*(v(code)+1)*v(up)/v(vdd)*(v(vbn) > 0.1)
+bdn out vss i = 3.125u*(v(code)+1)*v(dn)/v(vdd)*(v(vbn) > 0.1)
 bhold out vss i = 1m*(v(hold)/v(vdd))*v(out,vlow) + 1m*(v(hold_mid)/v(vdd))*v(out,vmid)
 .ends charge_pump
 
 *@ residue_dac
 .subckt residue_dac vdd vss vbn icp4 icp3 icp2 icp1 icp0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ code6 code5 code4 code3 code2 code1 code0 r0en offset5 offset4 offset3 offset2 offset1 offset0 dwin out
++ code6 code5 code4 code3 code2 code1 code0 r0en offset7 offset6 offset5 offset4 offset3 offset2 offset1
++ offset0 dwin out
 .func hi(x) {x > 0.5*v(vdd)}
 bicp icp vss v = 16*hi(v(icp4)) + 8*hi(v(icp3)) + 4*hi(v(icp2)) + 2*hi(v(icp1)) + hi(v(icp0)) + 1
 btrim trim vss v = 128*hi(v(trim7)) + 64*hi(v(trim6)) + 32*hi(v(trim5)) + 16*hi(v(trim4))
 + + 8*hi(v(trim3)) + 4*hi(v(trim2)) + 2*hi(v(trim1)) + hi(v(trim0))
 bcode code vss v = 64*hi(v(code6)) + 32*hi(v(code5)) + 16*hi(v(code4)) + 8*hi(v(code3))
 + + 4*hi(v(code2)) + 2*hi(v(code1)) + hi(v(code0)) + 8*hi(v(r0en))
-boffset offset vss v = -16*hi(v(offset5)) + 8*hi(v(offset4)) + 4*hi(v(offset3)) + 2*hi(v(offset2))
-+ + hi(v(offset1)) + 0.5*hi(v(offset0))
-bout vss out i = 12.5u*v(icp)/128*(v(code) + v(offset))*(1 + (v(trim) - 128)*0.6/256)*v(dwin)/v(vdd)
+* Offset leg in half-LSB steps, two's complement
+boffset offset vss v = -64*hi(v(offset7)) + 32*hi(v(offset6)) + 16*hi(v(offset5)) + 8*hi(v(offset4))
++ + 4*hi(v(offset3)) + 2*hi(v(offset2)) + hi(v(offset1)) + 0.5*hi(v(offset0))
+bout vss out i = 3.125u*v(icp)/128*(v(code) + v(offset))*(215 + v(trim))/343*v(dwin)/v(vdd)
 + *(v(vbn) > 0.1)
 .ends residue_dac
 
 *@ loop_filter
 .subckt loop_filter vctrl vss
-r1 vctrl mid {5.1k*rscale}
-c1 mid vss {15.5p*cscale}
-c2 vctrl vss {0.65p*cscale}
+r1 vctrl mid {3.66k*rscale}
+c1 mid vss {21.7p*cscale}
+c2 vctrl vss {0.905p*cscale}
 .ends loop_filter
 
 *@ ring_vco

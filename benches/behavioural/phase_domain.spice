@@ -104,11 +104,15 @@ cwfb fb vss {cwire*cscale}
 cwfb1 fb1 vss {cwire*cscale}
 cwdwin dwin vss {cwire*cscale}
 
-* Force time points every 4 ps for 60 ps after each edge of fb and fb1
+* Force time points every 4 ps for 60 ps after each edge of fb and after each
+* rising edge of fb1
 * The outputs and their loads then switch on the same steps whatever the run's
 * maximum step, so their edges do not move with it. The fb chain covers the
 * opening of dwin as well, and the fb1 chain its closing. The two chains never
-* run together, so their breakpoints stay 4 ps apart.
+* run together, so their breakpoints stay 4 ps apart. fb1's falling edge times
+* nothing, so its comb is held low after it to save steps. fb keeps both,
+* because without the points after its falling edge the dwin width in the
+* stand-in's tests moved by 0.01 LSB, to the edge of their bound.
 afb_tap1 fb_gate_d fb_tap1_d standin_tap
 afb_tap2 fb_tap1_d fb_tap2_d standin_tap
 afb_tap3 fb_tap2_d fb_tap3_d standin_tap
@@ -144,8 +148,11 @@ afb1_tap14 fb1_tap13_d fb1_tap14_d standin_tap
 afb1_tap15 fb1_tap14_d fb1_tap15_d standin_tap
 afb1_comb [fb1_gate_d fb1_tap1_d fb1_tap2_d fb1_tap3_d fb1_tap4_d fb1_tap5_d
 + fb1_tap6_d fb1_tap7_d fb1_tap8_d fb1_tap9_d fb1_tap10_d
-+ fb1_tap11_d fb1_tap12_d fb1_tap13_d fb1_tap14_d fb1_tap15_d] fb1_comb_d standin_xor
++ fb1_tap11_d fb1_tap12_d fb1_tap13_d fb1_tap14_d fb1_tap15_d] fb1_comb_both_d standin_xor
+afb1_comb_rising [fb1_comb_both_d fb1_d] fb1_comb_d standin_comb_gate
 .model standin_tap d_buffer(rise_delay=4e-12 fall_delay=4e-12)
+* The gate adds no delay, so the forced points keep their place on the edges
+.model standin_comb_gate d_and(rise_delay=1e-15 fall_delay=1e-15)
 acombs [fb_comb_d fb1_comb_d] [fb_comb fb1_comb] standin_comb
 .model standin_comb dac_bridge(out_low=0 out_high=1 t_rise=4e-12 t_fall=4e-12)
 rfb_comb fb_comb vss 1meg

@@ -33,7 +33,7 @@ module ctrl_tb;
     logic [5:0] p;
     logic [6:0] code;
     logic       r0en;
-    logic [5:0] offset;
+    logic [7:0] offset;
     logic [7:0] trim;
     logic [4:0] icp;
     logic [3:0] band;
@@ -49,7 +49,7 @@ module ctrl_tb;
         .hold, .hold_mid, .bb_sel, .bias_en, .lock, .move_busy
     );
 
-    wire [69:0] outputs = {reg_rdata, p, code, r0en, offset, trim, icp, band,
+    wire [52:0] outputs = {reg_rdata, p, code, r0en, offset, trim, icp, band,
                            hold, hold_mid, bb_sel, bias_en, lock, move_busy};
 
     // Clocks
@@ -235,7 +235,7 @@ module ctrl_tb;
     logic [5:0] bench_p_n;
     logic [6:0] bench_code_n;
     logic       bench_r0en_n;
-    logic [5:0] bench_offset_n;
+    logic [7:0] bench_offset_n;
     logic [7:0] bench_trim_n;
     logic [4:0] bench_icp_n;
     logic [3:0] bench_band_n;
@@ -257,10 +257,10 @@ module ctrl_tb;
         wait (bench.cycle == 80);
         check(bench_lock && bench_code_n == ~7'd120 && bench_p_n == ~6'd28,
               "loop script: test mode at residue 120 and p = 28 before the move");
-        check(bench_band_n == ~4'd8 && bench_trim_n == ~8'd128 && bench_icp_n == ~5'd7,
+        check(bench_band_n == ~4'd8 && bench_trim_n == ~8'd128 && bench_icp_n == ~5'd24,
               "loop script: band, trim and icp presets, inverted");
         check(bench_hold_n && bench_hold_mid_n && !bench_bias_en_n && bench_r0en_n == 1'b0
-              && bench_bb_sel_n && bench_offset_n == 6'h3F,
+              && bench_bb_sel_n && bench_offset_n == 8'hFF,
               "loop script: hold, hold_mid, bias_en, r0en, bb_sel and offset, inverted");
         wait (bench.cycle == 110);
         check(bench_carries == 1 && bench_code_n == ~7'd8 && bench_p_n == ~6'd28 && !bench_move_busy,
@@ -290,13 +290,13 @@ module ctrl_tb;
         watching = 1'b1;
         ref_cycles(8);
         check(!$isunknown(outputs), "outputs known after reset");
-        check(band == 4'd8 && trim == 8'd128 && icp == 5'd7, "band 8, trim 128 and icp 7 after reset");
-        check(offset == 6'd0 && bb_sel == 1'b0 && r0en == 1'b1 && hold_mid == 1'b0, "offset, bb_sel, r0en and hold_mid");
+        check(band == 4'd8 && trim == 8'd128 && icp == 5'd24, "band 8, trim 128 and icp 24 after reset");
+        check(offset == 8'd0 && bb_sel == 1'b0 && r0en == 1'b1 && hold_mid == 1'b0, "offset, bb_sel, r0en and hold_mid");
         check(bias_en == 1'b0 && hold == 1'b0 && lock == 1'b0 && move_busy == 1'b0, "bias off and vctrl free until the start-up sequence, no lock");
         check(p == 6'd28, "p is the ratio after reset");
         for (int address = 0; address < 12; address++) begin
             read_register(ADDR_ICP20 + 5'(address), value);
-            check(value == 8'd7, $sformatf("ICP%0d resets to 7", 20 + address));
+            check(value == 8'd24, $sformatf("ICP%0d resets to 24", 20 + address));
         end
         read_register(ADDR_STATUS, value);
         check(value == 8'h00, "STATUS clear after reset");

@@ -22,7 +22,7 @@ ref ──┬────────────────► pfd ──up/dn
 | bias | design/bias.sch | vdd vss en vbn vmid vlow |
 | pfd | design/pfd.sch | vdd vss ref fb up upb dn dnb |
 | charge_pump | design/charge_pump.sch | vdd vss vbn icp[4:0] up upb dn dnb hold hold_mid vlow vmid out |
-| residue_dac | design/residue_dac.sch | vdd vss vbn icp[4:0] trim[7:0] code[6:0] r0en offset[5:0] dwin out |
+| residue_dac | design/residue_dac.sch | vdd vss vbn icp[4:0] trim[7:0] code[6:0] r0en offset[7:0] dwin out |
 | loop_filter | design/loop_filter.sch | vctrl vss |
 | ring_vco | design/ring_vco.sch | vdd vss vctrl band[3:0] out |
 | divider | design/divider.sch | vdd vss clk p[5:0] fb fb1 dwin |
@@ -36,12 +36,14 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 
 | Row or figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_low: fmin_ghz | at most 5.0 GHz | 4.150 | 3.421 | 4.588 | ring bench (tt rerun after this change; ss and ff from the previous CI run) |
-| band_high: fmax_ghz | at least 7.75 GHz | 11.51 | 8.92 | 13.76 | ring bench |
-| band_overlap: overlap_min_pct | at least 3 % | 9.46 | 7.99 | 11.28 | ring bench |
-| band_headroom: headroom_min_pct | at least 6 % | 11.19 | 8.79 | 10.99 | ring bench, counted search rule |
-| band_drift | at least 2 % | not built | | | listed |
-| Kvco at the N = 28 lock point | 1 to 4.5 GHz/V (Garvane architecture, Budgets) | 4.95 | 4.89 | 5.22 | ring bench (over that budget, listed) |
+| band_low: fmin_ghz | at most 5.0 GHz | 3.944 | 3.431 | 4.438 | ring bench |
+| band_high: fmax_ghz (the top band at vhigh) | at least 7.75 GHz (8.4 GHz at ss aimed at) | 12.63 | 10.13 | 15.76 | ring bench |
+| band_overlap: overlap_min_pct | at least 3 % | 14.67 | 11.39 | 17.76 | ring bench |
+| band_headroom: headroom_min_pct | at least 6 % | 9.58 | 6.96 | 13.94 | ring bench, search threshold 240 |
+| band_drift: drift_margin_min_pct | at least 2 % | 5.71 | 6.37 | 5.55 | ring bench, bands searched at 0 and 105 °C |
+| Band drift over 0 to 105 °C at fixed vctrl | ±1.5 % | 0.70 % | 0.36 % | 1.17 % | ring bench |
+| Kvco at the lock points (N = 28) | about 3 to 7.5 GHz/V | 3.79 to 6.89 (5.83) | 3.60 to 6.25 (5.55) | 4.25 to 7.48 (6.51) | ring bench |
+| In-band slope spread | at most 1.8:1 | 1.53 | 1.44 | 1.51 | ring bench |
 | lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.48 | 0.65 | 0.20 | settle run in CI |
 | lock_start: start_error_lsb | at least 16 LSB | 89.7 | 87.5 | 94.2 | settle run in CI |
 | move16: move16_error_lsb | at most 4 LSB | 4.68 | 3.11 | 1.55 | settle run in CI, trim at its nominal code (tt judged, listed) |
@@ -50,10 +52,23 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | move16_transistors, move_backward | 4 LSB, 1 LSB | no figure | | | loop_move, outside CI, not run to completion |
 | power: total_mw at 7.75 GHz | at most 16 mW | 2.16 (earlier CI run, still acquiring) | | | power run, outside CI (listed) |
 | Settle-run step against T_VCO/50, 20 cycles | 0.1 LSB aimed at | 0.16 at the fb edges, 0.18 per cycle | | | `benches/standin_check.py`, same tolerances (listed) |
-| Icp at icp = 7 | 100 uA nominal | 100.75 | 79.9 | 132.7 | pump bench (tt rerun after this change) |
-| UP/DN mismatch, worst over window and codes | | 2.26 % | 4.97 % | 2.58 % | pump bench |
+| Icp at icp = 16, 24, 31 | 3.125 uA·(1 + icp) | 53.8, 79.1, 101.2 uA | 42.7, 62.8, 80.3 uA | 70.7, 104.0, 133.1 uA | pump bench |
+| Largest step between codes in use | under 6.5 % | 5.90 % | 5.89 % | 5.90 % | pump bench |
+| UP/DN mismatch, worst over the window and codes 16 to 31 | | 0.37 % | 0.94 % | 0.30 % | pump bench |
+| Pump net charge with 45 ps overlaps, icp 24 | | −0.13 LSB | −0.52 LSB | −0.48 LSB | pump bench |
+| Pump charge with the bias off | at most 1 fC a cycle (bench fails beyond) | −0.039 fC | −0.199 fC | −0.021 fC | pump bench |
+| DAC charge per LSB over Icp·T_VCO/128, icp 24, trim 128 | 1.00 | 1.000 | 1.009 | 1.025 | dac bench |
+| DAC zero-code charge, icp 16 to 31 | inside the offset leg with a quarter to spare | 1.5 to 2.6 LSB | 1.5 to 2.5 LSB | 1.3 to 2.3 LSB | dac bench, leg −77 to +72 LSB at icp 16 (tt) |
+| DAC INL, DNL at 3 sigma, 8 seeds, worst code | INL 1.5 LSB | 1.09, 1.96 LSB | 0.89, 1.61 LSB | 1.14, 2.06 LSB | dac bench |
+| DAC-to-pump ratio spread at 3 sigma, 8 seeds | inside the ±30 % trim | 17.8 % | 16.8 % | 17.4 % | dac bench |
+| Trim range | ±30 % | −34.1 to +35.1 % | −33.1 to +35.6 % | −35.0 to +34.7 % | dac bench |
+| DAC gain at 0.7·vdd, icp 24 | | −4.0 % | −12.6 % | −3.9 % | dac bench |
+| Detector reset pulse | 30 to 40 ps | 35.0 ps | 36.2 ps | 33.1 ps | pfd bench |
+| Detector gain within ±5 ps | | 1.09 | 1.26 | 1.03 | pfd bench (listed) |
+| Sampler's slowest decision near its metastable point | | 61 ps | 94 ps | 48 ps | pfd bench |
+| Sampler offset, select skew at 3 sigma (4 seeds) | | 1.33, 0.60 ps | 1.73, 0.76 ps | 1.28, 0.31 ps | pfd bench |
 | Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
-| fb1 − fb − one VCO period | 0.35 ps at 3 sigma | −0.031 ps | −0.029 ps | −0.025 ps | divider bench, nominal devices |
+| δ, fb1 against fb plus one VCO period, with the loop's loads, 8 seeds | 0.35 ps at 3 sigma | 0.56 ps | 0.69 ps | 0.44 ps | divider bench (listed) |
 
 The settle runs lock at every corner: the output phase stays within 0.2 to 0.65 LSB over the ten cycles before the move. The start error is about 90 LSB rather than the 20 LSB aimed at, for two reasons. The lock lead at the detector differs from r + r0 by the DAC's zero-code charge and the pump's offsets, which the alignment does not know (about 57 LSB at tt). The pump's bias also comes on only one cycle before closure and takes about 40 ns to settle, so the first pulse pulls vctrl 35 mV down and throws the phase about 100 LSB before the loop recovers (`doc/lock_transient.png`, written by `benches/loop.py` in the tt run of CI). In the product the bias settles during the band search, long before the loop is released. The 16-LSB move misses the law by 4.68 LSB at tt with trim at its nominal code, since the DAC's charge per LSB in the run (52.9 aC) is about 6 % under the pump's Icp·T_VCO/128, and the residue falls by 112 LSB across the move's carry.
 
@@ -95,9 +110,18 @@ make check
 
 `make check` netlists the schematics into `build/xschem/`, converts the kit cells that the loop uses, compiles the logic for d_cosim, runs the unit tests, runs `signoff run` on each configuration in `signoff/` with its CPU time, prints the CPU time of every simulation run and then the pending list. `.ci/run` installs the packages and calls `make check`.
 
+## Device geometry
+
+The kit's FinFET cards carry no junction geometry, and BSIM-CMG then models no source or drain junction capacitance. Every device therefore gets its junctions from its fin count by one rule, set in the FinFET symbols (`design/symbols/`) and applied in the same way to the kit cells that the loop top uses. Each fin contributes a junction one fin pitch (27 nm) wide and half a gate pitch (27 nm) long on each side:
+
+| Instance parameter | Value |
+|---|---|
+| asej, adej | nfin · 729e-18 m² |
+| psej, pdej | (nfin + 1) · 54e-9 m |
+
 ## Loop runs
 
-Every loop run starts at N = 28 (N = 31 for power) in test mode. The bench's logic wrapper (`benches/loop_ctrl.sv`) writes RESIDUE (120) and TEST first, then BAND, ICP and TRIM, and the logic turns the bias on once the preset residue is in force, so the loop closes at reference edge 11 with every preset in place. The pump code comes from the ring gain measured at the corner. The output phase is read against the ideal N·FREF grid by `garvane/phase.py`.
+Every loop run starts at N = 28 (N = 31 for power) in test mode. The bench's logic wrapper (`benches/loop_ctrl.sv`) writes RESIDUE (120) and TEST first, then BAND, ICP and TRIM, and the logic turns the bias on once the preset residue is in force, so the loop closes at reference edge 11 with every preset in place. The pump code comes from the ring gain measured at the corner, so that Icp·Kvco/N stays at the filter's design point (78.1 uA at code 24 against 4.35 GHz/V at N = 28). The output phase is read against the ideal N·FREF grid by `garvane/phase.py`.
 
 Each run is aligned on the deck that it simulates. An alignment run is the first 13 cycles of that deck, in which the loop stays open until the bias comes on because pump and DAC are held off while vbn is low. It gives fb's phase against the reference at the closing edge and, on the whole transistor deck, the ring's frequency at the preset, which is moved along the measured gain until it is within 20 ppm. The reference is then delayed so that fb leads by the wanted amount when the loop closes, and a further alignment run confirms the lead within 0.5 LSB. Every run fails if that lead is more than 2 LSB off at closure, or if the alignment or the lock-point secant does not converge. The closing edge is read from each run, and the move is placed from it by the wrapper (`+move_after`).
 
