@@ -241,8 +241,18 @@ Settle run twice as costly after the block repairs
   forced points after fb1's falling edge are dropped (9 % fewer steps in the
   alignment run at tt). Dropping those after fb's falling edge as well moved
   the stand-in's dwin width by 0.01 LSB to the edge of its test's bound, so
-  they stay. A loop bench still takes 70 to 80 minutes a corner, over CI's
+  they stay. A loop bench still takes about 85 minutes a corner, over CI's
   budget (listed).
+
+vctrl off its preset at the start of the settle run
+  With the repaired pump and DAC, the settle runs in CI stopped on their
+  4 mV hold check: vctrl fell 7.45, 5.51 and 7.60 mV below its preset in
+  the first 70 ps at tt, ss and ff. The run starts from initial conditions,
+  and the nodes of the pump's and DAC's output devices start at 0 V and
+  share charge with vctrl. From 1 ns to the loop's first pulse vctrl stayed
+  within 3.81 mV (tt) and 3.08 mV (ss) of the preset. The fix belongs in the
+  deck, whose initial conditions must agree with the preset; it is open, and
+  the lock rows are listed until it is in.
 
 Settle deck collapsing at 2 ns at the default charge tolerance
   With the repaired blocks and ngspice's default chgtol the settle deck

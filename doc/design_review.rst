@@ -363,7 +363,10 @@ eased.
        35 s of CPU a simulated ns, so ``loop_check`` and the power run take
        about an hour each and ``loop_move`` with its twin about two and a
        half hours on two cores. They are make targets outside CI, which
-       holds the ring and the settle run at every corner.
+       holds the ring and the settle run at every corner. With the
+       repaired blocks the settle deck has about 665 block devices, a step
+       costs 25 to 33 ms, and a loop bench takes about 85 minutes a corner,
+       so CI is over its budget (listed).
      - open
    * - 29
      - With junctions in, the ss top band reaches only 6.8 to 7.6 GHz

@@ -32,7 +32,7 @@ ref ──┬────────────────► pfd ──up/dn
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists), at the corner named, from runs on this machine on 2026-12-20 unless the row says otherwise. `signoff run` prints the rows that CI judges, and `signoff/pending` lists every row that is not met, with its reason.
+Every figure below comes from the schematic (no layout exists), at the corner named, from runs on this machine on 2026-12-21 unless the row says otherwise. The block figures come from each block's bench at that corner, and the ring's were reproduced by CI. `signoff run` prints the rows that CI judges, and `signoff/pending` lists every row that is not met, with its reason.
 
 | Row or figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -44,10 +44,8 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Band drift over 0 to 105 °C at fixed vctrl | ±1.5 % | 0.70 % | 0.36 % | 1.17 % | ring bench |
 | Kvco at the lock points (N = 28) | about 3 to 7.5 GHz/V | 3.79 to 6.89 (5.83) | 3.60 to 6.25 (5.55) | 4.25 to 7.48 (6.51) | ring bench |
 | In-band slope spread | at most 1.8:1 | 1.53 | 1.44 | 1.51 | ring bench |
-| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.48 | 0.65 | 0.20 | settle run in CI |
-| lock_start: start_error_lsb | at least 16 LSB | 89.7 | 87.5 | 94.2 | settle run in CI |
-| move16: move16_error_lsb | at most 4 LSB | 4.68 | 3.11 | 1.55 | settle run in CI, trim at its nominal code (tt judged, listed) |
-| vctrl before the loop's first pulse | at most 4 mV | 2.35 | 2.87 | 2.32 | settle run in CI |
+| lock_typical, lock_corners, lock_start, move16 | 1 LSB, 16 LSB, 4 LSB | no figure | | | settle run in CI, stopped on its hold check (listed); 0.48, 0.65, 0.20 LSB of wander and 4.68 LSB of move16 at tt before the block repairs |
+| vctrl off its preset before the loop's first pulse | at most 4 mV | 7.45 | 5.51 | 7.60 | settle run in CI; 3.81 and 3.08 mV at tt and ss from 1 ns on |
 | lock_check_count, lock_check_correction | 0, at least 4 LSB | no figure | | | loop_check, outside CI; its attempt at chgtol=1e-15 collapsed at 1.4 ns |
 | move16_transistors, move_backward | 4 LSB, 1 LSB | no figure | | | loop_move, outside CI, not run to completion |
 | power: total_mw at 7.75 GHz | at most 16 mW | 2.16 (earlier CI run, still acquiring) | | | power run, outside CI (listed) |
@@ -70,7 +68,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
 | δ, fb1 against fb plus one VCO period, with the loop's loads, 8 seeds | 0.35 ps at 3 sigma | 0.56 ps | 0.69 ps | 0.44 ps | divider bench (listed) |
 
-The settle runs lock at every corner: the output phase stays within 0.2 to 0.65 LSB over the ten cycles before the move. The start error is about 90 LSB rather than the 20 LSB aimed at, for two reasons. The lock lead at the detector differs from r + r0 by the DAC's zero-code charge and the pump's offsets, which the alignment does not know (about 57 LSB at tt). The pump's bias also comes on only one cycle before closure and takes about 40 ns to settle, so the first pulse pulls vctrl 35 mV down and throws the phase about 100 LSB before the loop recovers (`doc/lock_transient.png`, written by `benches/loop.py` in the tt run of CI). In the product the bias settles during the band search, long before the loop is released. The 16-LSB move misses the law by 4.68 LSB at tt with trim at its nominal code, since the DAC's charge per LSB in the run (52.9 aC) is about 6 % under the pump's Icp·T_VCO/128, and the residue falls by 112 LSB across the move's carry.
+The settle runs of this CI stopped on their own hold check before they printed a lock figure, so the lock rows are listed. In the first 70 ps of each run vctrl falls 7.45, 5.51 and 7.60 mV (tt, ss, ff) below its preset, because the run starts from initial conditions (uic) and the nodes of the repaired pump and DAC that touch vctrl start at 0 V and share charge with it. From 1 ns to the loop's first pulse vctrl stays within 3.81 and 3.08 mV of the preset, and the alignment runs, which start the same way, still put the lead within 0.02 LSB of the wanted 108 LSB at closure. The deck's initial conditions must be made consistent with the preset; the check is kept as it is. Before the block repairs the runs locked at every corner with 0.2 to 0.65 LSB of wander, and the 16-LSB move missed the law by 4.68 LSB at tt because the DAC's charge per LSB was 6 % under the pump's Icp·T_VCO/128. The rebuilt DAC matches the pump within 0.1 % at tt on its bench.
 
 The first closed loop ran on behavioural stand-ins of all nine blocks (an earlier version of the loop bench, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
 
@@ -83,11 +81,14 @@ The first closed loop ran on behavioural stand-ins of all nine blocks (an earlie
 | the same | chgtol=1e-15 | 12785 | 371 s | 29.0 | `make slice` deck with the option changed |
 | the same | chgtol=1e-16 | 26423 | 701 s | 26.5 | `make slice` deck with the option changed |
 | settle deck with the phase-domain stand-in, 20 reference cycles at tt, 20 ps maximum step | chgtol=1e-16 | 16706 | 329 s | 19.7 | `benches/standin_check.py`, with other runs on the machine |
-| settle run at tt, 153 cycles | chgtol=1e-16 | 125462 | 1514 s | 12.1 | settle run in CI |
-| settle run at ss, 153 cycles | chgtol=1e-16 | 115390 | 1337 s | 11.6 | settle run in CI |
-| settle run at ff, 153 cycles | chgtol=1e-16 | 134046 | 1652 s | 12.3 | settle run in CI |
+| settle run at tt, 153 cycles, before the block repairs | chgtol=1e-16 | 125462 | 1514 s | 12.1 | settle run in CI of 2026-12-20 |
+| settle run at ss, 153 cycles, before the block repairs | chgtol=1e-16 | 115390 | 1337 s | 11.6 | settle run in CI of 2026-12-20 |
+| settle run at ff, 153 cycles, before the block repairs | chgtol=1e-16 | 134046 | 1652 s | 12.3 | settle run in CI of 2026-12-20 |
+| settle run at tt, 153 cycles, repaired blocks | chgtol=1e-16 | 116200 | 3273 s | 28.2 | settle run in CI |
+| settle run at ss, 153 cycles, repaired blocks | chgtol=1e-16 | 107247 | 2878 s | 26.8 | settle run in CI |
+| settle run at ff, 153 cycles, repaired blocks | chgtol=1e-16 | 124464 | 3566 s | 28.7 | settle run in CI |
 
-CI on this machine (8 cores, a clean clone of main with an empty HOME, 2026-12-20) took 2910 s, of which `signoff run` took 2896 s and 8145 s of user CPU. Each loop bench spends about 13 minutes on the lock point and the tuning fit, 5 to 7 minutes on three alignment runs, and 22 to 28 minutes of CPU on its settle run, 750 to 880 steps a reference cycle; its limit is 60 minutes.
+CI on this machine (8 cores, a clean clone of main with an empty HOME, 2026-12-21) took 5371 s, of which `signoff run` took 5339 s and 15494 s of user CPU, over CI's budget of 60 minutes and 200 CPU-minutes (listed). The repaired pump, DAC and detector and the detector load on fb1 raised the settle deck from about 390 to 665 block devices, so a step costs 26 to 33 ms instead of 12 to 15. Each loop bench now spends about 13 minutes on the lock point and the tuning fit, 13 to 16 minutes on three alignment runs, and 48 to 59 minutes of CPU on its settle run, 700 to 810 steps a reference cycle; its limit is 100 minutes.
 
 The whole deck runs at T_VCO/50 (2.86 ps at 7 GHz). At the default charge tolerance it collapsed at 38 ns and at 1e-15 at 1.4 ns, so its runs need 1e-16, about 35 s of CPU a simulated nanosecond. The settle run at every corner and the ring bench are what CI runs; the check, move and power runs on the whole deck are make targets.
 
@@ -125,7 +126,7 @@ Every loop run starts at N = 28 (N = 31 for power) in test mode. The bench's log
 
 Each run is aligned on the deck that it simulates. An alignment run is the first 13 cycles of that deck, in which the loop stays open until the bias comes on because pump and DAC are held off while vbn is low. It gives fb's phase against the reference at the closing edge and, on the whole transistor deck, the ring's frequency at the preset, which is moved along the measured gain until it is within 20 ppm. The reference is then delayed so that fb leads by the wanted amount when the loop closes, and a further alignment run confirms the lead within 0.5 LSB. Every run fails if that lead is more than 2 LSB off at closure, or if the alignment or the lock-point secant does not converge. The closing edge is read from each run, and the move is placed from it by the wrapper (`+move_after`).
 
-A time step of the whole transistor deck costs about 26 ms on this machine, and the deck needs a charge tolerance of 1e-16 to run without a time-step collapse, which makes it about 35 s of CPU a simulated nanosecond. A lock run of 150 reference cycles would take six hours, so the specification's split applies and each figure names its run:
+A time step of the whole transistor deck cost about 26 ms on this machine before the block repairs, and the deck needs a charge tolerance of 1e-16 to run without a time-step collapse, which makes it about 35 s of CPU a simulated nanosecond. A lock run of 150 reference cycles would take six hours, so the specification's split applies and each figure names its run:
 
 | Run | Bench | Stands in | Corners | In CI | Figures |
 |---|---|---|---|---|---|
