@@ -22,6 +22,7 @@ ICP_UNIT_UA = 3.125
 ICP_NOMINAL_UA = 78.125
 KVCO_NOMINAL = 4.349e9
 ICP_CODES = (16, 31)
+NOMINAL_RATIO = 28
 LOOP_BLOCKS = ("bias", "pfd", "charge_pump", "residue_dac", "loop_filter", "bang_bang")
 LEAD_TOLERANCE_LSB = 2.0
 FREQUENCY_TOLERANCE_PPM = 20.0
@@ -37,11 +38,11 @@ WHOLE_DECK_OPTIONS = "chgtol=1e-16"
 WHOLE_DECK_STEPS_PER_CYCLE = 50
 
 
-
 def pump_code(kvco, ratio):
     """Pump code that holds Icp·Kvco/N at the filter's design point."""
-    units = ICP_NOMINAL_UA * KVCO_NOMINAL / kvco * ratio / 28 / ICP_UNIT_UA
+    units = ICP_NOMINAL_UA * KVCO_NOMINAL / kvco * ratio / NOMINAL_RATIO / ICP_UNIT_UA
     return int(np.clip(round(units) - 1, *ICP_CODES))
+
 
 class LoopError(ngspice.SimulationError):
     pass

@@ -68,6 +68,8 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
 | δ, fb1 against fb plus one VCO period, with the loop's loads, 8 seeds | 0.35 ps at 3 sigma | 0.56 ps | 0.69 ps | 0.44 ps | divider bench (listed) |
 
+The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from CI (spec/ring), pump from `pump-final4-pump-*`, DAC from `dac-final3-*`, detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every figure in the table is from the schematic; none comes from a model.
+
 The settle runs of this CI stopped on their own hold check before they printed a lock figure, so the lock rows are listed. In the first 70 ps of each run vctrl falls 7.45, 5.51 and 7.60 mV (tt, ss, ff) below its preset, because the run starts from initial conditions (uic) and the nodes of the repaired pump and DAC that touch vctrl start at 0 V and share charge with it. From 1 ns to the loop's first pulse vctrl stays within 3.81 and 3.08 mV of the preset, and the alignment runs, which start the same way, still put the lead within 0.02 LSB of the wanted 108 LSB at closure. The deck's initial conditions must be made consistent with the preset; the check is kept as it is. Before the block repairs the runs locked at every corner with 0.2 to 0.65 LSB of wander, and the 16-LSB move missed the law by 4.68 LSB at tt because the DAC's charge per LSB was 6 % under the pump's Icp·T_VCO/128. The rebuilt DAC matches the pump within 0.1 % at tt on its bench.
 
 The first closed loop ran on behavioural stand-ins of all nine blocks (an earlier version of the loop bench, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
