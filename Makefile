@@ -1,7 +1,7 @@
 # Garvane build and checks
 
 PYTHON ?= python3
-BLOCKS := bias pfd charge_pump residue_dac loop_filter ring_vco divider clock_buffer bang_bang
+BLOCKS := bias pfd charge_pump residue_dac loop_filter ring_vco divider clock_buffer bang_bang pfd_replica
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R BUFx2_ASAP7_75t_R
 
@@ -18,7 +18,6 @@ build/kit/asap7_cells.spice: garvane/kitcells.py
 	$(PYTHON) garvane/kitcells.py $@ $(KIT_CELLS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LOOP_RUN := build/signoff/garvane.sim.loop/spec/loop/tt
 
 test: all
 	$(PYTHON) -m pytest -q
@@ -30,27 +29,26 @@ signoff: all
 	    signoff run $$config || status=1; \
 	done; \
 	echo "CPU time of each simulation run:"; \
-	grep -h "s of CPU\|_cpu_s = " build/signoff/*/spec/*/*/command.log || echo "no run printed its CPU time"; \
+	grep -H "s of CPU\|_cpu_s = \|_cpu_minutes = " build/signoff/*/spec/*/*/command.log || echo "no run printed its CPU time"; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
 
-# The typical loop: lock, 16-LSB move, figures and the lock-transient plot
+# The typical settle run outside signoff: lock, 16-LSB move, figures and the lock-transient plot
 loop: all
-	signoff sim signoff/garvane.toml loop --corner tt
-	cp $(LOOP_RUN)/lock_transient.png doc/lock_transient.png
+	$(PYTHON) benches/loop.py --typical build/loop --plot doc/lock_transient.png
 
 # Ten cycles on the whole transistor loop from a start off lock, every corner
 loop-check: all
-	signoff sim signoff/garvane.toml loop_check_run --corner tt,ss,ff
+	signoff sim signoff/garvane.toml loop_check --corner tt,ss,ff
 
 # The 16-LSB move on the whole transistor loop beside its twin run, typical
 loop-move: all
-	signoff sim signoff/garvane.toml loop_move_run --corner tt
+	signoff sim signoff/garvane.toml loop_move --corner tt
 
 # Supply power of the whole transistor loop in lock at N = 31, typical
 power: all
-	signoff sim signoff/garvane.toml power_run --corner tt
+	signoff sim signoff/garvane.toml power --corner tt
 
 # Time a 20 ns slice of the whole deck on transistors, typical
 slice: all

@@ -26,8 +26,7 @@ TAIL_CYCLES = 40
 DWIN_LOAD = 3e-15
 REF_LAG = 1 / 7.0e9 - 20e-12
 SEEDS = 8
-LOADED = ("divider", "pfd", "bang_bang")
-DUMMY = "pfd_fb1_load"
+LOADED = ("divider", "pfd", "bang_bang", "pfd_replica")
 DELTA_BUDGET_PS = 0.35
 
 # Each segment runs its ratios at one clock. The clock changes halfway through the last period of
@@ -181,7 +180,7 @@ def state_file(path, first, ratios):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def deck(header, netlist, kit, folder, name, segments, first, ratios, release, steps, dummy="pfd"):
+def deck(header, netlist, kit, folder, name, segments, first, ratios, release, steps):
     # Divide the first segment's period into whole steps, so that fb and fb1, one period apart,
     # are sampled alike and the integration error cancels in their difference
     lead, fastest = segments[0][0], max(frequency for frequency, _ in segments)
@@ -221,16 +220,16 @@ adrive [done_d pn5_d pn4_d pn3_d pn2_d pn1_d pn0_d] [done pn5 pn4 pn3 pn2 pn1 pn
 * Divider under test on its own supply
 xdut vdut 0 clk p5 p4 p3 p2 p1 p0 fb fb1 dwin divider
 
-* Loads as in the loop: the detector and the sampler on fb, a dummy detector input and the
-* sampler on fb1, a kit inverter into the logic on each, and the DAC switches on dwin
+* Loads as in the loop: the detector and the sampler on fb, the detector's input replica and
+* the sampler on fb1, a kit inverter into the logic on each, and the DAC switches on dwin
 xlfb 0 vdd fb fb_load INVx1_ASAP7_75t_R
 xlfb1 0 vdd fb1 fb1_load INVx1_ASAP7_75t_R
 xpfd vdd 0 ref fb up upb dn dnb pfd
-xfb1_load vdd 0 0 fb1 fb1_load_up fb1_load_upb fb1_load_dn fb1_load_dnb {dummy}
+xfb1_load vdd 0 fb1 pfd_replica
 xsampler vdd 0 ref fb fb1 sel q bang_bang
 xlq 0 vdd q q_load INVx1_ASAP7_75t_R
 """ + "\n".join(f"Cw{net} {net} 0 {{cwire*cscale}}" for net in (
-        "up", "upb", "dn", "dnb", "fb1_load_up", "fb1_load_upb", "fb1_load_dn", "fb1_load_dnb")) + f"""
+        "up", "upb", "dn", "dnb")) + f"""
 Cdwin dwin 0 {DWIN_LOAD:g}
 
 * The sampler compares ref with fb1, as in the trim state with the larger DAC charge, where
@@ -259,9 +258,9 @@ echo "points = $&points"
 
 
 def simulate(context, name, segments, first, ratios, release, steps):
-    header, netlist, kit, folder, dummy = context
+    header, netlist, kit, folder = context
     stop = segments[-1][1]
-    text = deck(header, netlist, kit, folder, name, segments, first, ratios, release, steps, dummy)
+    text = deck(header, netlist, kit, folder, name, segments, first, ratios, release, steps)
     started = clock.time()
     figures, log_text = ngspice.run(text, folder, name, expect=("points",))
     elapsed = clock.time() - started
@@ -430,15 +429,6 @@ def spread(deltas):
     return mean, sigma, abs(mean) + 3 * sigma
 
 
-def renamed(cells, name, new_name):
-    """A copy of one subcircuit under a new name, so that its devices draw their own mismatch."""
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", cells, re.M | re.S | re.I)
-    if not match:
-        raise ValueError(f"{name} is not in the cell netlist")
-    text = match.group(0)
-    return re.sub(rf"^(\.subckt\s+){name}\b", rf"\g<1>{new_name}", text, count=1, flags=re.I)
-
-
 def measure(record, bounds, vdd):
     """Figures of the main run: counts, timing at 7.0 GHz and power at 7.75 GHz."""
     results = {}
@@ -482,11 +472,11 @@ def measure(record, bounds, vdd):
 
 
 def seeded_skew(context, vdd, cells, seed):
-    """delta with seeded mismatch in the divider, both detector inputs and the sampler."""
-    header, _, kit, folder, _ = context
+    """delta with seeded mismatch in the divider, the detector, its input replica and the sampler."""
+    header, _, kit, folder = context
     path = folder / f"cells_seed{seed}.spice"
-    path.write_text(mismatched(cells + renamed(cells, "pfd", DUMMY), LOADED + (DUMMY,), seed))
-    record, bounds, _ = run_sequence((header, path, kit, folder, DUMMY), vdd, f"seed{seed}", (SKEW,))
+    path.write_text(mismatched(cells, LOADED, seed))
+    record, bounds, _ = run_sequence((header, path, kit, folder), vdd, f"seed{seed}", (SKEW,))
     delta = 1e12 * skew(record, bounds[1], 1 / SKEW[0])
     log(f"seed {seed}: delta {delta:+.3f} ps")
     return delta
@@ -503,7 +493,7 @@ def main():
     vdd = ngspice.corner_value("vdd")
     kit = folder / "kit_cells.spice"
     kit.write_text(kitcells.extract(INVERTERS))
-    context = (header, netlist, kit, folder, "pfd")
+    context = (header, netlist, kit, folder)
     cells = netlist.read_text()
     for name in LOADED:
         if not re.search(rf"^\.subckt\s+{name}\s", cells, re.M | re.I):

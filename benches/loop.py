@@ -7,32 +7,88 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from garvane import looprun, phase, standin  # noqa: E402
-from garvane.looprun import KIT, R0, RESIDUE, T_REF, figure  # noqa: E402
+from garvane import loopdeck, looprun, phase, standin  # noqa: E402
+from garvane.looprun import FREF, LSB, R0, RESIDUE, T_REF, figure  # noqa: E402
 
 RATIO = 28
 START_ERROR_LSB = 20.0
-LOCK_CYCLES = 80
-# Reference edges from move_go to the move's first fb edge, through the synchronizers
-MOVE_LATENCY = 5
-AFTER_CYCLES = 60
+LOCK_LEAST = 40
+LOCK_MOST = 100
+LOCK_SPREAD_LSB = 0.5
+LOCK_CYCLES_CHECKED = 10
+AFTER_CYCLES = 100
 WORD = 8
 CYCLES = 2
+# Reference edges from move_go to the move's first fb edge, through the synchronizers
+MOVE_LATENCY = 5
 # At 20 ps the phase at fb edges stays within 0.07 LSB of a T_VCO/50 run at the same tolerances;
 # 100 ps drifts 0.14 LSB. The charge tolerance keeps the step from collapsing on the latches.
 MAX_STEP = 20e-12
-OPTIONS = "chgtol=1e-16"
-PRESET_HOLD_V = 4e-3
-# The bias comes on a cycle before closure and takes about 40 ns to settle, so the DAC windows
-# are checked from ten cycles after closure
-BIAS_SETTLE_CYCLES = 10
+OPTIONS = "chgtol=1e-15"
+# The logic wrapper reads the move's edge from this file
+MOVE_FILE = "move_at"
+PHASE_NODE = "v(xcore.ring)"
 RUN = "settle (transistor loop, ring and divider in the phase domain)"
 
 
 def arguments():
     parser = argparse.ArgumentParser(description="Lock and 16-LSB move with the phase-domain ring and divider")
     parser.add_argument("--plot", help="write the lock-transient plot here as well as in the run folder")
+    parser.add_argument("--typical", help="run at the typical corner outside signoff, in this folder")
     return parser.parse_args()
+
+
+def lock_commands(first_ref, end_after):
+    """ngspice commands that run to lock, start the move and run end_after cycles past it.
+
+    The run pauses half a cycle after each reference edge from LOCK_LEAST on,
+    samples the stand-in's phase at the last ten reference edges, and once
+    their spread is under LOCK_SPREAD_LSB (or at LOCK_MOST) names the next edge
+    for the move in MOVE_FILE, which the logic wrapper reads at every edge.
+    """
+    return f"""* Run to lock one reference cycle at a time
+let first_ref = {first_ref:.9e}
+let period = {T_REF:.9e}
+let edge = {LOCK_LEAST}
+let limit = {LOCK_SPREAD_LSB / LSB:.9e}
+let locked = 0
+let pause = first_ref + (edge + 0.5)*period
+stop when time > $&pause
+run
+while locked = 0
+  let high = -1e9
+  let low = 1e9
+  let back = 0
+  while back < {LOCK_CYCLES_CHECKED}
+    let sampled = first_ref + (edge - back)*period
+    meas tran psi_sample find {PHASE_NODE} at=$&sampled
+    if psi_sample > high
+      let high = psi_sample
+    end
+    if psi_sample < low
+      let low = psi_sample
+    end
+    let back = back + 1
+  end
+  let spread = (high - low)*{LSB}
+  echo "lock check at reference edge $&edge: phase spread $&spread LSB over {LOCK_CYCLES_CHECKED} edges"
+  if spread < {LOCK_SPREAD_LSB} | edge >= {LOCK_MOST}
+    let locked = 1
+    let move_edge = edge + 1
+    echo $&move_edge > {MOVE_FILE}
+    echo "move_go at reference edge $&move_edge"
+  else
+    let edge = edge + 1
+    let pause = first_ref + (edge + 0.5)*period
+    delete all
+    stop when time > $&pause
+    resume
+  end
+end
+let finish = first_ref + (move_edge + {end_after} + 0.5)*period
+delete all
+stop when time > $&finish
+resume"""
 
 
 def plot(path, corner, record, closing, move_cycle, run):
@@ -57,67 +113,71 @@ def plot(path, corner, record, closing, move_cycle, run):
 
 def main():
     options = arguments()
+    if options.typical:
+        looprun.progress("loop", f"typical corner in {loopdeck.typical_environment(options.typical)}")
     corner = looprun.Corner("loop", RATIO)
-    point = corner.lock_point(delay=True)
 
     # Fit the ring's tuning curve in the searched band and preset vctrl on it
-    fit = standin.tuning_fit(corner.header, corner.netlist, KIT, corner.folder / "tuning", corner.band, corner.vdd)
-    corner.vctrl = standin.lock_voltage(fit, corner.target, corner.vdd)
-    params = standin.params(fit, RATIO, point.divider_delay)
-    corner.say(f"stand-in: tuning fitted in band {corner.band}, vctrl preset {corner.vctrl:.5f} V, "
-               f"divider delay {point.divider_delay * 1e12:.2f} ps")
+    fit = corner.tuning()
+    delay = corner.divider_delay()
+    params = standin.params(fit, RATIO, delay)
 
-    # Align, then place the run's end from the alignment's closing edge and the move from the run's own
+    # Place the first reference edge after the stand-in's first fb edge, one period in
     lock_lead = RESIDUE + R0
     start_lead = lock_lead - START_ERROR_LSB
-    delay = corner.align(start_lead, residue=RESIDUE, max_step=MAX_STEP, standin=params, options=OPTIONS,
-                         frequency=False)
-    cycles = corner.closing_index + LOCK_CYCLES + AFTER_CYCLES + 2
+    common = dict(residue=RESIDUE, max_step=MAX_STEP, standin=params, options=OPTIONS, held={"xcore.ring": 0.0})
+    ref_delay = corner.place_reference(T_REF + delay, start_lead, **common)
+    first_ref = corner.first_fb + start_lead / LSB * corner.t_vco
+    end_after = MOVE_LATENCY + AFTER_CYCLES + 1
+    stop = first_ref + (LOCK_MOST + 1 + end_after + 0.5) * T_REF
+    corner.say(f"lock from {LOCK_LEAST} to {LOCK_MOST} cycles, {AFTER_CYCLES} after the move")
+
+    # Run from the preset's operating point to lock, the move and its settling
     dac_devices = looprun.dac_output_devices(corner.netlist)
-    probes = looprun.move_probes(dac_devices) + ["v(xcore.ring)"]
-    run = corner.simulate("settle", ref_delay=delay, cycles=cycles, probes=probes, residue=RESIDUE,
-                          move_after=LOCK_CYCLES - MOVE_LATENCY, word=WORD, move_cycles=CYCLES, max_step=MAX_STEP, standin=params,
-                          options=OPTIONS)
+    probes = looprun.move_probes(dac_devices) + ["v(xcore.vbn)", PHASE_NODE]
+    run = corner.simulate("settle", ref_delay=ref_delay, stop=stop, probes=probes, word=WORD, move_cycles=CYCLES,
+                          move_file=True, commands=lock_commands(first_ref, end_after),
+                          power_window=(first_ref, first_ref + LOCK_LEAST * T_REF), **common)
+    ref_edges, closing, _ = corner.start(run, start_lead)
 
-    # Pump and DAC stay off until the bias is on, so vctrl holds its preset up to the first pulse
-    ref_edges, closing = corner.closure(run)
-    held = corner.vctrl_before_closure(run, ref_edges, closing)
-    corner.say(f"vctrl within {held * 1e3:.2f} mV of its preset before the loop's first pulse")
-    if held > PRESET_HOLD_V:
-        raise looprun.LoopError(f"vctrl moves {held * 1e3:.2f} mV before the loop's first pulse, "
-                                f"beyond {PRESET_HOLD_V * 1e3:g} mV")
-    corner.lead_at_closure(run, start_lead)
-
-    # Check every DAC window once the bias has settled against the residue from p and W
-    first_time = ref_edges[closing] + BIAS_SETTLE_CYCLES * T_REF
+    # Check every DAC window after closure against the residue from p and W
+    first_time = ref_edges[closing]
     expected, zero, per_lsb, residual = looprun.dac_windows(corner, run, dac_devices, first_time, RESIDUE, WORD,
                                                            CYCLES)
     fb_edges = corner.edges(run, "v(xcore.fb)")
     move_edge = fb_edges[fb_edges > first_time][int(np.flatnonzero(expected != RESIDUE)[0])]
 
     # Output phase: the stand-in's VCO edges against the N*FREF grid
-    edges = standin.vco_edges(run.time, run.waves["v(xcore.ring)"], corner.target)
-    record = phase.cycle_phase(edges, looprun.FREF, RATIO, ref_edges[0])
+    edges = standin.vco_edges(run.time, run.waves[PHASE_NODE], corner.target)
+    record = phase.cycle_phase(edges, FREF, RATIO, ref_edges[0])
     keep = record.cycle >= closing
     phases, numbers = record.phase[keep], record.cycle[keep]
     if numbers[0] != closing or np.any(np.diff(numbers) != 1):
         raise looprun.LoopError("the phase record from closure has gaps")
     move_cycle = int(round((move_edge - ref_edges[0]) / T_REF))
     start = move_cycle - closing
-    corner.say(f"closure at edge {closing}, first move edge in cycle {move_cycle}")
+    if phases.size < start + AFTER_CYCLES:
+        raise looprun.LoopError(f"the record holds {phases.size - start} cycles after the move, "
+                                f"{AFTER_CYCLES} needed")
+    lock_cycles = start
+    corner.say(f"closure at edge {closing}, first move edge in cycle {move_cycle} after {lock_cycles} cycles of lock, "
+               f"{phases.size - start} cycles after it")
 
     for name, value in phase.loop_figures(phases, start, WORD, CYCLES).items():
         figure(name, value, RUN)
-    figure("vctrl_preclose_mv", held * 1e3, RUN)
+    figure("lock_cycles", lock_cycles, RUN)
+    figure("final_phase_lsb", phase.final_phase(phases, start) - phase.lock_phase(phases, start), RUN)
     figure("dac_q_lsb_ac", per_lsb * 1e18, RUN)
     figure("dac_zero_charge_ac", zero * 1e18, RUN)
     figure("dac_charge_residual_lsb", residual, RUN)
+    figure("placing_cpu_s", corner.probe_cpu_s, RUN)
     figure("settle_cpu_s", run.cpu_s, RUN)
     figure("settle_minutes", run.cpu_s / 60, RUN)
     figure("settle_ms_per_step", 1e3 * run.cpu_s / run.points, RUN)
-    figure("settle_steps_per_cycle", run.points / cycles, RUN)
+    figure("settle_steps_per_cycle", run.points / (run.time[-1] / T_REF), RUN)
     figure("settle_max_step_ps", MAX_STEP * 1e12, RUN)
 
+    figure("bench_cpu_minutes", looprun.children_cpu_minutes(), RUN)
     plot(corner.folder / "lock_transient.png", corner, record, closing, move_cycle, run)
     if options.plot:
         plot(options.plot, corner, record, closing, move_cycle, run)

@@ -29,11 +29,14 @@ module loop_ctrl #(
     output logic       lock,
     output logic       move_busy
 );
-    localparam int RESET_CYCLES = 1;
-    localparam int WRITE_AT     = 3;
-
     // Read the plusargs
-    int ratio, residue, band, trim, icp, move_after, move_word, move_cycles;
+    // A value after = must be a number inside the simulator's model line, so the move file
+    // is named here and switched on by a bare plusarg.
+    localparam string MOVE_FILE = "move_at";
+
+    int    ratio, residue, band, trim, icp, move_after, move_word, move_cycles;
+    string move_file;
+    logic  open_loop;
 
     initial begin
         if (!$value$plusargs("ratio=%d", ratio))             ratio       = RATIO;
@@ -44,8 +47,12 @@ module loop_ctrl #(
         if (!$value$plusargs("move_after=%d", move_after))   move_after  = MOVE_AFTER;
         if (!$value$plusargs("move_word=%d", move_word))     move_word   = MOVE_WORD;
         if (!$value$plusargs("move_cycles=%d", move_cycles)) move_cycles = MOVE_CYCLES;
-        $display("loop_ctrl: ratio %0d residue %0d band %0d trim %0d icp %0d, move W %0d K %0d %0d cycles after closure",
+        move_file = $test$plusargs("move_file") ? MOVE_FILE : "";
+        open_loop = $test$plusargs("open_loop");
+        $display("loop_ctrl: ratio %0d residue %0d band %0d trim %0d icp %0d, move W %0d K %0d at reference edge %0d",
                  ratio, residue, band, trim, icp, move_word, move_cycles, move_after);
+        if (move_file.len())
+            $display("loop_ctrl: or at the reference edge that %s names", move_file);
     end
 
     // Controller outputs
@@ -59,49 +66,87 @@ module loop_ctrl #(
     logic       hold, hold_mid, bb_sel, bias_en;
     logic [7:0] reg_rdata;
 
-    // Run the script on ref
-    int         cycle = 0;
-    logic       power_up = 1'b1;
-    logic       reset_done = 1'b0;
-    logic       rst_n;
-    logic       move_go = 1'b0;
+    // Preset the controller before the analog run's first edge
+    // The analog side starts from its operating point with every preset in force, so the
+    // controller is reset and written on a clock of its own in the first 40 ps, long before
+    // the reference's first edge, and only then follows ref and fb. Meanwhile the outputs
+    // hold the presets. The co-simulation steps in whole picoseconds: it stops the run when
+    // the analog solver steps back further than that.
+    localparam int BOOT_HALF = 1;
+
+    logic       booting = 1'b1;
+    logic       boot_clk = 1'b0;
+    logic       rst_n = 1'b1;
     logic       reg_we = 1'b0;
     logic [4:0] reg_addr = 5'h00;
     logic [7:0] reg_wdata = 8'h00;
 
-    // Pull rst_n low at 1 ps so the asynchronous resets see an edge before any clock
-    initial #1 power_up = 1'b0;
+    task automatic boot_cycle();
+        #BOOT_HALF boot_clk = 1'b1;
+        #BOOT_HALF boot_clk = 1'b0;
+    endtask
 
-    assign rst_n = power_up || reset_done;
+    task automatic boot_write(input logic [4:0] address, input int value);
+        reg_we    = 1'b1;
+        reg_addr  = address;
+        reg_wdata = 8'(value);
+        boot_cycle();
+        reg_we    = 1'b0;
+    endtask
 
-    int closed = 0;
+    initial begin
+        // Pull rst_n low so that the asynchronous resets see an edge
+        #BOOT_HALF rst_n = 1'b0;
+        #BOOT_HALF rst_n = 1'b1;
+        repeat (3) boot_cycle();
+
+        // Write RESIDUE and TEST first, then the settings that test mode presets
+        // An open loop keeps test mode off, so the bias, pump and DAC stay off.
+        boot_write(5'h05, residue);
+        if (!open_loop) boot_write(5'h06, 1);
+        boot_write(5'h01, band);
+        boot_write(5'h03, icp);
+        boot_write(5'h02, trim);
+
+        // Carry the test bit to fb, load the residue and bring the bias on
+        repeat (8) boot_cycle();
+        if (!open_loop && (bias_en !== 1'b1 || code !== 7'(residue) || p !== 6'(ratio) || band_code !== 4'(band)
+                           || icp_code !== 5'(icp) || trim_code !== 8'(trim) || hold !== 1'b0))
+            $display("Error: loop_ctrl presets not in force after the boot: bias_en %b code %0d p %0d",
+                     bias_en, code, p);
+        booting = 1'b0;
+        $display("loop_ctrl: presets in force at %0t", $realtime);
+    end
+
+    // Start the move at a set reference edge, or at the edge a file names
+    // The lock run writes the file once the phase has settled, while the simulator waits.
+    int   edge_count = 0;
+    logic move_go = 1'b0;
 
     always @(posedge ref_clk) begin
-        cycle      <= cycle + 1;
-        reset_done <= cycle >= RESET_CYCLES - 1;
-        reg_we     <= 1'b0;
+        int fd, wanted;
 
-        // Count reference edges from the one that closes the loop
-        if (bias_en) closed <= closed + 1;
-        move_go <= bias_en && closed == move_after;
-
-        // Write RESIDUE and TEST first, so the synchronizers run while the rest is written
-        // Band, trim and pump code follow the registers in test mode, and all are in
-        // place edges before the bias comes on.
-        case (cycle - WRITE_AT)
-            0: begin reg_we <= 1'b1; reg_addr <= 5'h05; reg_wdata <= 8'(residue); end
-            1: begin reg_we <= 1'b1; reg_addr <= 5'h06; reg_wdata <= 8'h01;       end
-            2: begin reg_we <= 1'b1; reg_addr <= 5'h01; reg_wdata <= 8'(band);    end
-            3: begin reg_we <= 1'b1; reg_addr <= 5'h03; reg_wdata <= 8'(icp);     end
-            4: begin reg_we <= 1'b1; reg_addr <= 5'h02; reg_wdata <= 8'(trim);    end
-            default: ;
-        endcase
+        edge_count <= edge_count + 1;
+        wanted = move_after;
+        if (move_file.len()) begin
+            fd = $fopen(move_file, "r");
+            if (fd) begin
+                if ($fscanf(fd, "%d", wanted) != 1)
+                    wanted = move_after;
+                $fclose(fd);
+            end
+        end
+        move_go <= !booting && edge_count == wanted;
+        if (!booting && edge_count == wanted)
+            $display("loop_ctrl: move_go after reference edge %0d at %0t", edge_count, $realtime);
     end
 
     // Controller
 
     garvane_ctrl ctrl (
-        .ref_clk, .fb_clk, .rst_n,
+        .ref_clk(booting ? boot_clk : ref_clk),
+        .fb_clk(booting ? boot_clk : fb_clk),
+        .rst_n,
         .start(1'b0),
         .ratio(5'(ratio)),
         .move_word(7'(move_word)),
@@ -113,16 +158,16 @@ module loop_ctrl #(
         .hold, .hold_mid, .bb_sel, .bias_en, .lock, .move_busy
     );
 
-    // Invert for the kit inverters on the analog side
-    assign p_n        = ~p;
-    assign code_n     = ~code;
-    assign r0en_n     = ~r0en;
-    assign offset_n   = ~offset;
-    assign trim_n     = ~trim_code;
-    assign icp_n      = ~icp_code;
-    assign band_n     = ~band_code;
-    assign hold_n     = ~hold;
-    assign hold_mid_n = ~hold_mid;
-    assign bb_sel_n   = ~bb_sel;
-    assign bias_en_n  = ~bias_en;
+    // Invert for the kit inverters on the analog side, with the presets during the boot
+    assign p_n        = booting ? ~6'(ratio)        : ~p;
+    assign code_n     = booting ? ~(open_loop ? 7'd0 : 7'(residue)) : ~code;
+    assign r0en_n     = booting ? 1'b0              : ~r0en;
+    assign offset_n   = booting ? 8'hFF             : ~offset;
+    assign trim_n     = booting ? ~8'(trim)         : ~trim_code;
+    assign icp_n      = booting ? ~5'(icp)          : ~icp_code;
+    assign band_n     = booting ? ~4'(band)         : ~band_code;
+    assign hold_n     = booting ? 1'b1              : ~hold;
+    assign hold_mid_n = booting ? 1'b1              : ~hold_mid;
+    assign bb_sel_n   = booting ? 1'b1              : ~bb_sel;
+    assign bias_en_n  = booting ? open_loop         : ~bias_en;
 endmodule

@@ -17,6 +17,7 @@ REF_DELAY = 2e-9
 T_VCO = 1 / 7.0e9
 VCTRL = 0.35
 LOGIC_ARGS = ["+ratio=28", "+residue=120", "+band=8", "+icp=3", "+move_after=100000", "+move_word=8", "+move_cycles=2"]
+SETTINGS = dict(p=28, code=120, r0en=1, offset=0, trim=128, icp=3, band=8, hold=0, hold_mid=0, bb_sel=0, bias_en=1)
 
 
 def progress(text):
@@ -36,9 +37,12 @@ def main():
 
     # Build the deck with every block on transistors
     step = T_VCO / 50
+    # Power it up from the initial conditions, as every slice timed so far was run
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    conditions = loopdeck.preset_conditions(netlist, VCTRL, SETTINGS, vdd)
     text = loopdeck.deck(title=f"Garvane whole-deck slice, {STOP * 1e9:.0f} ns, corner {name}",
                          header=header, netlist=netlist, kit=KIT, logic_vvp=LOGIC, logic_args=LOGIC_ARGS,
-                         stop_s=STOP, max_step_s=step, ref_delay_s=REF_DELAY, vctrl_ic=VCTRL,
+                         stop_s=STOP, max_step_s=step, ref_delay_s=REF_DELAY, conditions=conditions, warmup=True,
                          probes=["v(clk)", "v(ref)", "v(xcore.vctrl)"], data_file="slice.dat")
     progress(f"{STOP * 1e9:.0f} ns of the whole deck at {name}, maximum step {step * 1e12:.3f} ps, in {folder}")
 

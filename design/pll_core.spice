@@ -19,8 +19,8 @@ xvco vdd vss vctrl band3 band2 band1 band0 ring ring_vco
 xbuffer vdd vss ring clk clock_buffer
 xdivider vdd vss ring p5 p4 p3 p2 p1 p0 fb fb1 dwin divider
 xsampler vdd vss ref fb fb1 bb_sel bb bang_bang
-* fb1 drives a detector input like fb, so the divider sees the same load on both
-xfb1_load vdd vss vss fb1 fb1_load_up fb1_load_upb fb1_load_dn fb1_load_dnb pfd
+* fb1 carries a replica of the detector's fb input, so the divider sees the same load on both
+xfb1_load vdd vss fb1 pfd_replica
 
 * Clocks and sample into the logic
 * Kit inverters isolate the analog nets from the bridges; the logic takes their complements.
@@ -110,10 +110,6 @@ cwcode2 code2 vss {cwire*cscale}
 cwcode1 code1 vss {cwire*cscale}
 cwcode0 code0 vss {cwire*cscale}
 cwr0en r0en vss {cwire*cscale}
-cwfb1_load_up fb1_load_up vss {cwire*cscale}
-cwfb1_load_upb fb1_load_upb vss {cwire*cscale}
-cwfb1_load_dn fb1_load_dn vss {cwire*cscale}
-cwfb1_load_dnb fb1_load_dnb vss {cwire*cscale}
 cwoffset7 offset7 vss {cwire*cscale}
 cwoffset6 offset6 vss {cwire*cscale}
 cwoffset5 offset5 vss {cwire*cscale}

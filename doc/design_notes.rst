@@ -234,7 +234,8 @@ Loop decks
 Settle run twice as costly after the block repairs
   The settle deck grew from about 390 to 665 block devices (pump 136 to 197,
   DAC 155 to 262, detector 46 to 75 with a second detector as the load on
-  fb1, sampler 33 to 39), and a step of its alignment runs went from 12 to
+  fb1, sampler 33 to 39; the second detector has since become a 10-device
+  replica of its fb input), and a step of its alignment runs went from 12 to
   15 ms to 26 to 31 ms on this machine. The phase-domain stand-in also forced
   time points for 60 ps after both edges of fb and fb1, about 170 of the 650
   steps of a reference cycle, though the falling edges time nothing. The
@@ -247,19 +248,94 @@ Settle run twice as costly after the block repairs
 vctrl off its preset at the start of the settle run
   With the repaired pump and DAC, the settle runs in CI stopped on their
   4 mV hold check: vctrl fell 7.45, 5.51 and 7.60 mV below its preset in
-  the first 70 ps at tt, ss and ff. The run starts from initial conditions,
-  and the nodes of the pump's and DAC's output devices start at 0 V and
-  share charge with vctrl. From 1 ns to the loop's first pulse vctrl stayed
-  within 3.81 mV (tt) and 3.08 mV (ss) of the preset. The fix belongs in the
-  deck, whose initial conditions must agree with the preset; it is open, and
-  the lock rows are listed until it is in.
+  the first 70 ps at tt, ss and ff. The run started from initial conditions,
+  and the nodes of the pump's and DAC's output devices started at 0 V and
+  shared charge with vctrl, while the bias took about 40 ns to settle. Every
+  loop run now starts from the deck's operating point at its preset (see the
+  next entries), and vctrl stays within a few tens of microvolts of the
+  preset up to the first detector pulse.
+
+Loop runs from their operating point
+  Without ``uic`` ngspice holds the ``.ic`` nodes while it finds the
+  transient's operating point and releases them when the run starts, so the
+  deck holds vctrl and the filter at the preset, every logic output at its
+  preset level and the detector's and sampler's latches at rest. The logic's
+  outputs read zero while the operating point is found, so the logic wrapper
+  resets the controller and writes its registers on a clock of its own in the
+  first 34 ps while its outputs hold the presets, and the co-simulation's
+  output delay is set to 1 ps, its least. A boot in the first 0.34 ps, on a
+  femtosecond time precision, stopped the ff settle run at 226 ns with "time
+  reversal in Icarus Shim VPI": the co-simulation refuses a step of the analog
+  solver back by more than one tick of the Verilog precision. With 1 ps ticks
+  the boot's own clock then met a rejected step of 1.4 ps at 23 ps in the ff
+  check run, so every loop deck also forces a time point every 0.5 ps for the
+  first 40 ps. With the 25 ps delay of the earlier decks the hold line rose to the
+  supply for about 35 ps after the start and moved vctrl by 0.33 mV at ss.
+  The stand-in's first fb edge falls one reference period after the start
+  plus the divider's delay, so the reference is placed from it and no
+  alignment run is needed.
+
+Operating point not found at tt and ff
+  The settle deck's operating point converged at ss by dynamic gmin
+  stepping, but at tt and ff dynamic gmin, true gmin and source stepping all
+  failed, singular at internal nodes of the detector's restore devices, the
+  DAC's select and cell stacks, the pump's steering and leg stacks and the
+  bias's enable devices. These nodes are held only by leakage, which is a
+  hundred times smaller at 0 and 25 °C than at 105 °C. A larger gmin (1e-10
+  and 1e-9), ``rshunt=1e12``, a smaller pivot tolerance, the sparse solver
+  and ngspice's transient operating point (which repeated for every event
+  iteration) did not help. The same deck at 105 °C converges at every
+  corner. Its node voltages as nodesets are enough at tt, but not at ff, nor
+  with a step through 50 °C. Holding its nodes within 10 % of vdd of a rail
+  at that rail and setting the rest as nodesets converged at ff, but the
+  held bias nodes then moved vbn by 7.3 mV in the first nanosecond; a 2 %
+  band did not converge. A 5 % band converges at tt, ss and ff and starts
+  settled: vbn within 0.02 to 0.05 mV over the first 10 ns and vctrl within
+  0.01 to 0.17 mV of its preset up to the first pulse (settle deck, two
+  reference cycles). Every loop run now finds this guess in a short run of
+  its own deck at 105 °C first.
+
+Warm-up pulling vctrl
+  The whole deck's warm-up, which only supplies the snapshot of the ring,
+  buffer and divider, powers up from initial conditions with the loop open.
+  Its vctrl fell from the 0.3525 V preset to 0.216 V in the first step and
+  crept back, so the ring ran 3.8 % slow at tt and 3.0 % at ff and the
+  snapshot put the first fb edge 48 ps (43 LSB) early. The warm-up now
+  drives vctrl from an ideal source at the preset, and the ring's frequency
+  there is within 0.15 % of the fitted curve at tt.
+
+Whole deck's first fb edge and reference a few picoseconds off
+  The first power run from the snapshot closed with fb leading by 130.92 LSB
+  against 128. The first fb edge came 1.4 to 2.1 ps from where the warm-up
+  put it, because the restart from a frozen ring and the preset's correction
+  move it, and the reference buffer into the loop's own loads (detector,
+  sampler, kit inverter) is about 1.5 ps slower than into the light load of
+  its own bench. Each run now places the reference from a short run of its
+  own deck to just past the first reference edge, which measures both, and
+  every lead at closure since has been within 0.01 LSB of its target.
+
+vctrl moving up to 5 mV at the start of the whole deck
+  The whole deck's vctrl carries about ±3 mV of the ring's ripple through
+  its varactors, so the hold check takes vctrl's mean over a VCO cycle.
+  With the snapshot taken a nanosecond before an fb edge, that mean still
+  rose 3.16, 1.51 and 5.07 mV above the preset before the first pulse at
+  tt, ss and ff (check runs), so ff failed its 4 mV check. At the frozen
+  instant the varactors hold a charge other than their mean over the cycle,
+  and once the ring runs again the difference comes out of vctrl's
+  capacitance. The snapshot is now taken where the charge that the warm-up's
+  vctrl source has delivered equals its mean over the cycle around it, and
+  the check runs then held 2.03 and 1.45 mV at tt and ss.
 
 Settle deck collapsing at 2 ns at the default charge tolerance
   With the repaired blocks and ngspice's default chgtol the settle deck
   stopped at 2.07 ns, before the bias comes on, with the singular node in the
   DAC's trim diode stack while the logic writes the trim code. The stacks of
   an unbiased DAC are held only by leakage, as the pump's legs were before
-  their park switches. The run stays at chgtol=1e-16.
+  their park switches. From its operating point, with the bias on from the
+  start, the settle run holds at chgtol=1e-15 at tt, ss and ff, at 527 to 550
+  steps a reference cycle (about 750 at 1e-16). The whole deck from its
+  snapshot runs at ngspice's default chgtol, because its 2.86 ps maximum step
+  keeps every latch's regeneration on several points.
 
 Kit cells refused by ngspice
   The kit's netlist names its FinFETs M with a width, and ngspice's compiled

@@ -12,10 +12,11 @@ IDLE = ROOT / "benches" / "behavioural" / "idle.spice"
 PHASE_DOMAIN = ROOT / "benches" / "behavioural" / "phase_domain.spice"
 PHASE_DOMAIN_BLOCKS = ("ring_vco", "clock_buffer", "divider")
 REFUSAL = "v(xcore.xdivider.refused)"
-BLOCKS = ("bias", "pfd", "charge_pump", "residue_dac", "loop_filter", "ring_vco", "clock_buffer", "divider",
-          "bang_bang")
+BLOCKS = ("bias", "pfd", "pfd_replica", "charge_pump", "residue_dac", "loop_filter", "ring_vco", "clock_buffer",
+          "divider", "bang_bang")
 FREF = 250e6
 CELLS = ROOT / "build" / "xschem"
+TYPICAL_VDD = 0.7
 TYPICAL = """* tt, written by garvane/loopdeck.py for runs outside signoff
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
@@ -50,6 +51,23 @@ def internal_nodes(netlist, name, behavioural=()):
     return sorted(nodes - ports - {"0", "vss"})
 
 
+def block_nodes(netlist, name):
+    """Every node of a block's devices that is not one of its ports or ground."""
+    text = split_subcircuits(Path(netlist).read_text()).get(name)
+    if text is None:
+        raise KeyError(f"{name} is missing from the cell netlist")
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    ports = set(lines[0].split()[2:])
+    nodes = set()
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0][0] in "nN":
+            nodes.update(words[1:5])
+        elif words and words[0][0] in "rRcC":
+            nodes.update(words[1:3])
+    return sorted(nodes - ports - {"0"})
+
+
 def behavioural_blocks(names, source=BEHAVIOURAL):
     """The behavioural stand-ins of the named blocks, for decks outside the product."""
     text = source.read_text()
@@ -81,10 +99,42 @@ def cells_text(netlist, behavioural=(), only=BLOCKS, idle=(), phase_domain=False
     return "\n".join(chosen) + "\n" + (behavioural_blocks(standing_in) if standing_in else "")
 
 
-def reference(delay_s):
+# Logic outputs into the loop core and the rest of the bench, most significant bit first
+LOGIC_BUSES = (("p", 6), ("code", 7), ("r0en", 1), ("offset", 8), ("trim", 8), ("icp", 5), ("band", 4),
+               ("hold", 1), ("hold_mid", 1), ("bb_sel", 1), ("bias_en", 1))
+
+# Logic output delay
+# The logic's outputs read zero while the operating point is found and take their presets
+# only once the transient starts, so the simulator's shortest delay keeps that step brief.
+LOGIC_DELAY = "1p"
+
+# Time points every half picosecond while the logic boots
+# The co-simulation steps in whole picoseconds and stops the run when the analog solver steps
+# back by more than one, which a rejected step longer than that does while the logic's own
+# boot clock runs.
+BOOT_S = 40e-12
+BOOT_POINT_S = 0.5e-12
+
+# Latches held at rest while the operating point is found, as shares of vdd
+# Left free, the operating point balances them at mid-rail and the detector fires by itself.
+LATCHES = {"xpfd.up_state": 1, "xpfd.up_true": 0, "xpfd.dn_state": 1, "xpfd.dn_true": 0,
+           "bb": 0, "xsampler.q_n": 1}
+
+
+# The source's edge is 15 ps, so its middle is 7.5 ps after the pulse delay
+REFERENCE_HALF_EDGE = 7.5e-12
+
+
+def forced_current(index):
+    """The vector of the current through a forced node's source, as the deck names it."""
+    return f"vforced{index}#branch"
+
+
+def reference(delay_s, ramp=False):
     """The reference: real edges through a source impedance and two kit inverters, on a bench supply."""
+    supply = "pwl(0 0 200p {vdd})" if ramp else "{vdd}"
     return f"""* Reference with real edges through a source impedance and a kit buffer
-vbench vbench 0 pwl(0 0 200p {{vdd}})
+vbench vbench 0 {supply}
 vref refsource 0 pulse(0 {{vdd}} {delay_s:.6e} 15p 15p {{2n-15p}} 4n)
 rref refsource refin 100
 xrefa 0 vbench refin refmid INVx2_ASAP7_75t_R
@@ -104,7 +154,7 @@ cload ref 0 1f
 .control
 run
 meas tran arrival when v(ref)={vdd / 2:.4f} rise=1
-let buffer_ps = (arrival - 1.0075e-9)*1e12
+let buffer_ps = (arrival - {1e-9 + REFERENCE_HALF_EDGE:.6e})*1e12
 print buffer_ps
 .endc
 .end
@@ -113,21 +163,53 @@ print buffer_ps
     return values["buffer_ps"] * 1e-12
 
 
-def deck(*, title, header, netlist, kit, logic_vvp, logic_args, stop_s, max_step_s, ref_delay_s, vctrl_ic, probes,
-         data_file, behavioural=(), idle=(), fitted=None, power_from_s=None, standin=None, options=""):
+def preset_conditions(netlist, vctrl, settings, vdd, behavioural=(), idle=()):
+    """Node voltages that hold the loop core at its preset while the operating point is found.
+
+    settings gives every logic output bus by name as an integer. vctrl and the
+    filter's nodes take the preset control voltage, each logic output its
+    preset level, and the detector's and sampler's latches their rest state.
+    """
+    missing = [name for name, _ in LOGIC_BUSES if name not in settings]
+    if missing:
+        raise KeyError(f"no preset for {', '.join(missing)}")
+    held = {"xcore.vctrl": vctrl}
+    if "loop_filter" not in idle:
+        held.update({f"xcore.xfilter.{node}": vctrl for node in internal_nodes(netlist, "loop_filter", behavioural)})
+    for name, width in LOGIC_BUSES:
+        value = int(settings[name])
+        if not 0 <= value < 2 ** width:
+            raise ValueError(f"{name} = {value} does not fit {width} bits")
+        bits = [name] if width == 1 else [f"{name}{bit}" for bit in range(width)]
+        for bit, node in enumerate(bits):
+            held[f"xcore.{node}"] = vdd * ((value >> bit) & 1)
+    for node, share in LATCHES.items():
+        held[f"xcore.{node}"] = vdd * share
+    return held
+
+
+def deck(*, title, header, netlist, kit, logic_vvp, logic_args, stop_s, max_step_s, ref_delay_s, probes, data_file,
+         conditions, nodesets=None, warmup=False, behavioural=(), idle=(), fitted=None, power_from_s=None,
+         power_to_s=None, standin=None, options="", commands="run", forced=None, temperature=None):
     """A transient of the whole loop, writing probes to data_file and printing its cost and supply current.
 
-    The run starts from the initial conditions, not an operating point: every node
-    but the filter's starts at 0 V, so the ring needs no kick. standin, the
-    parameters from garvane.standin.params, puts the phase-domain ring and divider
-    in the deck, and the run then fails if that divider refused a ratio. options
-    are added to the deck's .options line.
+    The run starts from the deck's operating point with every node of conditions
+    held there, and releases them when the transient starts. A warm-up instead
+    ramps the supply from the initial conditions (uic), whose only use is a
+    snapshot of the nodes that have no operating point of their own. standin,
+    the parameters from garvane.standin.params, puts the phase-domain ring and
+    divider in the deck, and the run then fails if that divider refused a ratio.
+    options are added to the deck's .options line, and commands replace the
+    plain run, for runs that stop and resume. forced drives nodes from ideal
+    sources for the whole run, which only a warm-up may do. temperature
+    replaces the corner's.
     """
-    filter_nodes = [] if "loop_filter" in idle else internal_nodes(netlist, "loop_filter", behavioural)
-    preset = "\n".join(f".ic v(xcore.xfilter.{node})={vctrl_ic}" for node in filter_nodes)
+    if forced and not warmup:
+        raise ValueError("only a warm-up may force nodes from ideal sources")
     args = " ".join(f'"{arg}"' for arg in [str(logic_vvp)] + list(logic_args))
     probe_list = " ".join(probes)
     power_from = power_from_s if power_from_s is not None else 0.5 * stop_s
+    power_to = power_to_s if power_to_s is not None else stop_s
     fitted_params = "\n".join(f".param {name}={value:.6g}" for name, value in (fitted or {}).items())
     if standin is not None:
         fitted_params += "\n" + "\n".join(f".param {name}={value!r}" for name, value in standin.items())
@@ -139,41 +221,62 @@ end
 """ if standin is not None else ""
     saved = f"{probe_list} {REFUSAL}" if standin is not None else probe_list
     extra = f" {options}" if options else ""
+    held = "\n".join(f".ic v({node})={value:.6g}" for node, value in conditions.items())
+    hints = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in (nodesets or {}).items())
+    sources = "\n".join(f"vforced{index} {node} 0 {value:.6g}" for index, (node, value) in enumerate((forced or {}).items()))
+    points = " ".join(f"{index * BOOT_POINT_S:.4e} 0" for index in range(round(BOOT_S / BOOT_POINT_S) + 1))
+    supply = "pwl(0 0 200p {vdd})" if warmup else "{vdd}"
+    start = " uic" if warmup else ""
     return f"""{title}
 .include {header}
 .include {kit}
 {cells_text(netlist, behavioural, idle=idle, phase_domain=standin is not None)}
 .include {CORE}
 {fitted_params}
+{f".temp {temperature:g}" if temperature is not None else ""}
 * Logic
-.model garvane_logic d_cosim simulation="ivlng" delay=25p sim_args=[{args}]
+.model garvane_logic d_cosim simulation="ivlng" delay={LOGIC_DELAY} sim_args=[{args}]
 
-* Supply, ramped up over 200 ps from the initial conditions
-vdd vdd 0 pwl(0 0 200p {{vdd}})
+* Supply
+vdd vdd 0 {supply}
 
-{reference(ref_delay_s)}
+{reference(ref_delay_s, ramp=warmup)}
 * Loop and its load
 xcore vdd 0 ref clk pll_core
 cload clk 0 20f
 
-* Preset control voltage on the filter
-.ic v(xcore.vctrl)={vctrl_ic}
-{preset}
+* Time points while the logic boots
+vboot boot 0 pwl({points})
+rboot boot 0 1meg
+
+* Preset state, held only while the operating point is found
+{held}
+{sources}
+{hints}
 .options method=trap xmu=0.45 minbreak=1e-14 klu{extra}
-.tran {max_step_s:.4e} {stop_s:.6e} 0 {max_step_s:.4e} uic
+.tran {max_step_s:.4e} {stop_s:.6e} 0 {max_step_s:.4e}{start}
 
 .control
 save {saved} vdd#branch
-run
+{commands}
 {refusal}wrdata {data_file} {probe_list}
 let supply_current = -vdd#branch
-meas tran supply_ua avg supply_current from={power_from:.6e} to={stop_s:.6e}
+meas tran supply_ua avg supply_current from={power_from:.6e} to={power_to:.6e}
 let supply_ua = supply_ua*1e6
 print supply_ua
 rusage totiter traniter tranpoints trancuriters time
 .endc
 .end
 """
+
+
+def typical_environment(folder):
+    """Set up the typical corner in folder and hand it to a bench as signoff would, for runs outside signoff."""
+    folder = Path(folder)
+    header, netlist = typical_corner(folder)
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
+                      SIGNOFF_VDD=f"{TYPICAL_VDD:g}", SIGNOFF_CORNER="tt")
+    return folder
 
 
 def typical_corner(folder):

@@ -1,13 +1,14 @@
 """Whole-loop runs at one corner"""
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from garvane import loopdeck, ngspice, phase, ring
+from garvane import loopdeck, ngspice, phase, ring, standin
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "build" / "rtl" / "loop_ctrl.vvp"
@@ -24,18 +25,42 @@ KVCO_NOMINAL = 4.349e9
 ICP_CODES = (16, 31)
 NOMINAL_RATIO = 28
 LOOP_BLOCKS = ("bias", "pfd", "charge_pump", "residue_dac", "loop_filter", "bang_bang")
+TRIM_NOMINAL = 128
 LEAD_TOLERANCE_LSB = 2.0
-FREQUENCY_TOLERANCE_PPM = 20.0
-ALIGN_ATTEMPTS = 4
-ALIGN_LEAD_LSB = LEAD_TOLERANCE_LSB / 4
-FREQUENCY_CYCLES = 3
+PRESET_HOLD_V = 4e-3
+BIAS_HOLD_V = 1e-3
+BIAS_CHECK_S = 10e-9
 DAC_CHARGE_TOLERANCE_LSB = 2.0
-CLOSE_LIMIT_CYCLES = 12
 RESIDUE = 120
-# The whole transistor deck collapsed at 38 ns at the default charge tolerance and at 1.4 ns at
-# 1e-15; at 1e-16 it takes 3.5 times the default's steps
-WHOLE_DECK_OPTIONS = "chgtol=1e-16"
+
+# Operating point
+# At tt and ff the operating point does not converge from the preset alone, because nodes
+# that only leakage holds leave the matrix near singular. It is first found at 105 C,
+# where leakage is high, then at 50 C for a colder corner. From each, nodes within 5 % of
+# vdd of a rail are held at that rail and the rest are nodesets for the next. At ff a 2 %
+# band held too few nodes to converge, a 10 % band held bias nodes that then moved vbn
+# by 7 mV after the start, and one whole-deck snapshot converged from 105 C only by way
+# of 50 C.
+GUESS_TEMPERATURES = (105, 50)
+RAIL_SHARE = 0.05
+GUESS_BLOCKS = (("bias", "xbias"), ("pfd", "xpfd"), ("pfd_replica", "xfb1_load"), ("charge_pump", "xpump"),
+                ("residue_dac", "xdac"), ("bang_bang", "xsampler"))
+
+# Whole transistor deck
 WHOLE_DECK_STEPS_PER_CYCLE = 50
+# From its operating point the whole deck runs at the default charge tolerance, with its
+# short maximum step keeping each latch's regeneration on several points
+WHOLE_DECK_OPTIONS = ""
+# The warm-up's snapshot is taken a nanosecond before an fb edge that falls after the supply and
+# the ring have settled, so the run that starts from it sees that edge first, well before its
+# first reference edge
+WARMUP_S = 7e-9
+WARMUP_SETTLED_S = 1.5e-9
+SNAPSHOT_LEAD_S = 1e-9
+# The run that places the reference stops this long after the first reference edge
+FIRST_EDGE_MARGIN_S = 0.1e-9
+SNAPSHOT_BLOCKS = (("ring_vco", "xvco"), ("clock_buffer", "xbuffer"), ("divider", "xdivider"))
+SNAPSHOT_NETS = ("xcore.ring", "clk", "xcore.fb", "xcore.fb1", "xcore.dwin")
 
 
 def pump_code(kvco, ratio):
@@ -54,6 +79,7 @@ class Run(NamedTuple):
     waves: dict
     cpu_s: float
     points: int
+    log: str
 
 
 def progress(bench, text):
@@ -69,6 +95,20 @@ def run_bench(bench, main):
         sys.exit(1)
 
 
+def header_temperature(header):
+    """The temperature that a corner's header sets, in degrees Celsius."""
+    found = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise LoopError(f"{header} sets no temperature")
+    return float(found[-1])
+
+
+def children_cpu_minutes():
+    """CPU minutes of every simulation this bench has run so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def figure(name, value, run):
     """Print a figure as signoff reads it, and name its run on the progress stream."""
     print(f"{name} = {value:.6g}")
@@ -76,6 +116,14 @@ def figure(name, value, run):
 
 
 # Edges and cycles of a run
+
+def bias_on(time, wave, vdd):
+    """Time at which the bias enable is first high, the run's start when it is high from there."""
+    high = np.flatnonzero(np.asarray(wave) > vdd / 2)
+    if high.size == 0:
+        raise LoopError("the bias never comes on in this run")
+    return float(np.asarray(time)[high[0]])
+
 
 def closing_edge(ref_edges, bias_on):
     """Index of the reference edge that closes the loop: the first one after the bias comes on."""
@@ -95,6 +143,46 @@ def first_pulse(ref_edges, closing, fb_edges, bias_on):
     fb_edges = np.asarray(fb_edges)
     early = fb_edges[(fb_edges > bias_on) & (fb_edges < closing_time)]
     return float(early[-1]) if early.size else float(closing_time)
+
+
+def cycle_average(time, wave, span):
+    """Mean of wave over the span before each sample, or from the start where the run is shorter.
+
+    The whole deck's vctrl carries the ring's ripple through its varactors,
+    which is no move of the control voltage.
+    """
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.size < 2 or time.size != wave.size or not span > 0:
+        raise LoopError("a cycle average needs matching time and wave of two samples or more and a positive span")
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time))))
+    start = np.maximum(time - span, time[0])
+    before = np.interp(start, time, integral)
+    width = time - start
+    average = wave.copy()
+    inside = width > 0
+    average[inside] = (integral[inside] - before[inside]) / width[inside]
+    return average
+
+
+def mean_charge_instant(time, current, span, near):
+    """The instant nearest near at which the charge a current has carried equals its mean over span about it.
+
+    Fails when no such instant lies within span of near.
+    """
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.size < 3 or time.size != current.size or not span > 0:
+        raise LoopError("a charge crossing needs matching time and current of three samples or more and a positive span")
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    trailing = cycle_average(time, charge, span)
+    centred = np.interp(time + span / 2, time, trailing)
+    offset = charge - centred
+    window = np.flatnonzero((time > near - span) & (time < near + span) & (time + span / 2 < time[-1]))
+    crossings = [index for index in window[:-1] if np.sign(offset[index]) != np.sign(offset[index + 1])]
+    if not crossings:
+        raise LoopError(f"the charge never meets its cycle mean within {span * 1e12:.1f} ps of {near * 1e9:.4f} ns")
+    instants = [time[index] + offset[index] / (offset[index] - offset[index + 1]) * (time[index + 1] - time[index])
+                for index in crossings]
+    return float(min(instants, key=lambda instant: abs(instant - near)))
 
 
 def leads(ref_edges, fb_edges, t_vco):
@@ -219,6 +307,7 @@ class Corner:
         self.ratio = ratio
         self.target = ratio * FREF
         self.t_vco = 1 / self.target
+        self.guesses = {}
         for path in (LOGIC, KIT):
             if not path.exists():
                 raise LoopError(f"{path} is missing; run make first")
@@ -226,127 +315,234 @@ class Corner:
     def say(self, text):
         progress(self.bench, text)
 
-    def lock_point(self, delay=False):
-        """Band, lock voltage and gain of the transistor ring with its buffer and divider, and the pump code."""
-        self.say(f"corner {self.name}: band and lock point for {self.target / 1e9:.3f} GHz")
-        point = ring.lock_point(self.header, self.netlist, KIT, self.folder / "ring", self.target, self.vdd,
-                                ratio=self.ratio, delay=delay)
-        self.point = point
-        self.band = point.band
-        self.vctrl = point.vctrl
-        self.kvco = point.kvco
-        self.icp = pump_code(point.kvco, self.ratio)
-        self.say(f"band {point.band}, vctrl {point.vctrl:.4f} V, kvco {point.kvco / 1e9:.3f} GHz/V, icp {self.icp}")
-        return point
+    def tuning(self, delays=True):
+        """Band by the counted search, then the tuning fit in it, which gives the lock voltage, gain and pump code.
 
-    def whole_deck(self, offset_lsb=0.0, tolerance_ppm=FREQUENCY_TOLERANCE_PPM):
-        """Lock point, maximum step and alignment of a run on the whole transistor deck.
-
-        fb is aligned offset_lsb ahead of the lock lead r + r0 at closure.
-        Returns the reference delay.
+        delays adds the phase-domain stand-in's edge delays to the fit.
         """
-        self.lock_point()
-        self.max_step = self.t_vco / WHOLE_DECK_STEPS_PER_CYCLE
-        self.lock_lead = RESIDUE + R0
-        self.start_lead = self.lock_lead + offset_lsb
-        return self.align(self.start_lead, residue=RESIDUE, max_step=self.max_step, options=WHOLE_DECK_OPTIONS,
-                          tolerance_ppm=tolerance_ppm)
+        self.say(f"corner {self.name}: band search and tuning fit for {self.target / 1e9:.3f} GHz")
+        self.band, tried = ring.search_band(self.header, self.netlist, KIT, self.folder / "ring", self.target,
+                                            self.vdd)
+        known = {ring.VLOW * self.vdd: tried[self.band]}
+        fit = standin.tuning_fit(self.header, self.netlist, KIT, self.folder / "tuning", self.band, self.vdd,
+                                 known=known, delays=delays)
+        self.fit = fit
+        self.vctrl = standin.lock_voltage(fit, self.target, self.vdd)
+        self.kvco = standin.gain(fit, self.vctrl)
+        self.icp = pump_code(self.kvco, self.ratio)
+        self.say(f"band {self.band}, vctrl {self.vctrl:.5f} V, gain {self.kvco / 1e9:.3f} GHz/V from the fit, "
+                 f"icp {self.icp}")
+        return fit
 
-    def logic_args(self, residue, move_after, word, cycles):
-        return [f"+ratio={self.ratio}", f"+residue={residue}", f"+band={self.band}", f"+icp={self.icp}",
-                f"+move_after={move_after}", f"+move_word={word}", f"+move_cycles={cycles}"]
+    def divider_delay(self):
+        """Delay from a ring edge to the fb edge it makes, at the lock voltage."""
+        delay = ring.divider_delay(self.header, self.netlist, KIT, self.folder / "ring", band=self.band,
+                                   vctrl=self.vctrl, vdd=self.vdd, ratio=self.ratio, step_s=self.t_vco / 50)
+        self.say(f"divider delay {delay * 1e12:.2f} ps")
+        return delay
 
-    def simulate(self, name, *, ref_delay, cycles, probes, residue, move_after=100000, word=0, move_cycles=0,
-                 max_step, behavioural=(), idle=(), standin=None, options="", power_cycles=10):
-        """One transient of the loop deck; returns its figures, waveforms and cost."""
-        stop = ref_delay + cycles * T_REF
+    def reference_delay(self, fb_edge, lead_lsb):
+        """Source delay that brings the first reference edge lead_lsb after the fb edge at fb_edge.
+
+        The buffer's delay is the one measured into the loop by place_reference,
+        or else into a light load.
+        """
+        buffer = getattr(self, "reference_buffer", None)
+        if buffer is None:
+            buffer = loopdeck.reference_delay(self.header, KIT, self.folder / "reference", self.vdd)
+        return fb_edge + lead_lsb / LSB * self.t_vco - buffer - loopdeck.REFERENCE_HALF_EDGE
+
+    def place_reference(self, first_fb, lead_lsb, **run):
+        """Source delay for lead_lsb at the first fb edge, from a short run to just past the first reference edge.
+
+        The run measures the first fb edge and the reference buffer's delay into
+        the loop's own loads, which is about 1.5 ps longer than into a light
+        load. run holds the arguments of simulate that the loop run will use.
+        """
+        guess = self.reference_delay(first_fb, lead_lsb)
+        stop = guess + loopdeck.REFERENCE_HALF_EDGE + FIRST_EDGE_MARGIN_S
+        probe = self.simulate("first_edges", ref_delay=guess, stop=stop, probes=["v(xcore.fb)", "v(ref)"], **run)
+        fb_edges, ref_edges = self.edges(probe, "v(xcore.fb)"), self.edges(probe, "v(ref)")
+        if fb_edges.size == 0 or ref_edges.size == 0:
+            raise LoopError(f"the first {stop * 1e9:.2f} ns hold no fb edge and reference edge")
+        self.first_fb = float(fb_edges[0])
+        self.reference_buffer = float(ref_edges[0]) - guess - loopdeck.REFERENCE_HALF_EDGE
+        self.probe_cpu_s = probe.cpu_s
+        delay = self.reference_delay(self.first_fb, lead_lsb)
+        self.say(f"first fb edge at {self.first_fb * 1e9:.4f} ns ({(self.first_fb - first_fb) * 1e12:+.2f} ps from the "
+                 f"expected), reference buffer {self.reference_buffer * 1e12:.2f} ps, source delay "
+                 f"{delay * 1e9:.4f} ns")
+        return delay
+
+    def settings(self, residue, open_loop=False):
+        """The logic's outputs at the preset, in test mode or, for an open loop, with the bias off."""
+        return dict(p=self.ratio, code=0 if open_loop else residue, r0en=1, offset=0, trim=TRIM_NOMINAL, icp=self.icp,
+                    band=self.band, hold=0, hold_mid=0, bb_sel=0, bias_en=0 if open_loop else 1)
+
+    def logic_args(self, residue, move_after, word, cycles, move_file=False, open_loop=False):
+        args = [f"+ratio={self.ratio}", f"+residue={residue}", f"+band={self.band}", f"+icp={self.icp}",
+                f"+trim={TRIM_NOMINAL}", f"+move_after={move_after}", f"+move_word={word}", f"+move_cycles={cycles}"]
+        return args + (["+move_file"] if move_file else []) + (["+open_loop"] if open_loop else [])
+
+    def simulate(self, name, *, ref_delay, stop, probes, residue, move_after=100000, word=0, move_cycles=0,
+                 move_file=False, max_step, standin=None, options="", held=None, nodesets=None, warmup=False,
+                 open_loop=False, commands="run", power_window=None, forced=None):
+        """One transient of the loop deck from its operating point at the preset; returns its figures, waveforms
+        and cost.
+
+        held adds node voltages to the preset's, held only while the operating
+        point is found. A warm-up starts from the initial conditions instead.
+        """
+        conditions = loopdeck.preset_conditions(self.netlist, self.vctrl, self.settings(residue, open_loop), self.vdd)
+        conditions.update(held or {})
+        nodesets = dict(nodesets or {})
+        shared = dict(header=self.header, netlist=self.netlist, kit=KIT, logic_vvp=LOGIC,
+                      logic_args=self.logic_args(residue, move_after, word, move_cycles, move_file, open_loop),
+                      max_step_s=max_step, ref_delay_s=ref_delay, standin=standin, options=options)
+        if not warmup:
+            key = tuple(sorted(conditions.items()))
+            if key not in self.guesses:
+                self.guesses[key] = self.operating_guess(name, shared, conditions)
+            rails, guesses = self.guesses[key]
+            conditions.update(rails)
+            nodesets.update(guesses)
+        power_from, power_to = power_window or (0.5 * stop, stop)
         text = loopdeck.deck(title=f"Garvane loop, {name} run, N = {self.ratio}, corner {self.name}",
-                             header=self.header, netlist=self.netlist, kit=KIT, logic_vvp=LOGIC,
-                             logic_args=self.logic_args(residue, move_after, word, move_cycles), stop_s=stop,
-                             max_step_s=max_step, ref_delay_s=ref_delay, vctrl_ic=self.vctrl, probes=probes,
-                             data_file=f"{name}.dat", behavioural=behavioural, idle=idle, standin=standin,
-                             options=options, power_from_s=stop - power_cycles * T_REF)
-        self.say(f"{name}: {cycles} reference cycles, maximum step {max_step * 1e12:.3g} ps")
+                             stop_s=stop, probes=probes, data_file=f"{name}.dat", conditions=conditions,
+                             nodesets=nodesets, warmup=warmup, commands=commands, power_from_s=power_from,
+                             power_to_s=power_to, forced=forced, **shared)
+        self.say(f"{name}: up to {stop * 1e9:.1f} ns, maximum step {max_step * 1e12:.3g} ps")
         values, log = ngspice.run(text, self.folder / name, name, expect=("supply_ua",))
         cpu = float(re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log).group(1))
         points = int(re.search(r"Transient timepoints = (\d+)", log).group(1))
         time, columns = ngspice.read_wrdata(self.folder / name / f"{name}.dat")
         self.say(f"{name}: {points} steps in {cpu:.0f} s of CPU, {1e3 * cpu / points:.2f} ms a step")
-        return Run(values, time, dict(zip(probes, columns)), cpu, points)
+        return Run(values, time, dict(zip(probes, columns)), cpu, points, log)
+
+    def whole_deck(self):
+        """Tuning, then a warm-up of the whole deck whose snapshot holds the ring, buffer and divider at the start.
+
+        The warm-up ramps the supply from the initial conditions with the loop
+        open and vctrl driven at its preset, because the nodes that start at
+        0 V would otherwise pull it tens of millivolts. Its ring frequency
+        moves the preset along the fitted gain. Returns the node voltages to
+        hold. The first fb edge of a run that starts from them is expected at
+        self.first_fb within a few picoseconds, because the restart and the
+        preset's new vctrl move it from the warm-up's; place_reference finds it.
+        """
+        self.tuning(delays=False)
+        self.max_step = self.t_vco / WHOLE_DECK_STEPS_PER_CYCLE
+        nodes = [f"xcore.{instance}.{node}" for block, instance in SNAPSHOT_BLOCKS
+                 for node in loopdeck.block_nodes(self.netlist, block)] + list(SNAPSHOT_NETS)
+        probes = [f"v({node})" for node in nodes] + [loopdeck.forced_current(0)]
+        run = self.simulate("warmup", ref_delay=2 * WARMUP_S, stop=WARMUP_S, probes=probes, residue=RESIDUE,
+                            max_step=self.max_step, options=WHOLE_DECK_OPTIONS, warmup=True, open_loop=True,
+                            forced={"xcore.vctrl": self.vctrl})
+
+        # Move the preset by the ring's frequency error
+        clk = self.edges(run, "v(clk)")
+        settled = clk[clk > WARMUP_SETTLED_S]
+        if settled.size < 3:
+            raise LoopError(f"the ring makes {settled.size} edges after {WARMUP_SETTLED_S * 1e9:g} ns of the warm-up")
+        error = (settled.size - 1) / (settled[-1] - settled[0]) / self.target - 1
+        self.vctrl -= error * self.target / self.kvco
+        self.say(f"warm-up: ring {error * 1e6:+.0f} ppm from {self.target / 1e9:.3f} GHz, vctrl moved to "
+                 f"{self.vctrl:.5f} V")
+
+        # Hold the snapshot about a nanosecond before a settled fb edge
+        # The ring's varactors draw their charge from vctrl, so the snapshot is taken where
+        # that charge equals its mean over the cycle around it. A frozen ring elsewhere moved
+        # vctrl's cycle mean by up to 5 mV once it ran again.
+        fb_edges = self.edges(run, "v(xcore.fb)")
+        later = fb_edges[fb_edges > WARMUP_SETTLED_S + SNAPSHOT_LEAD_S]
+        if later.size == 0:
+            raise LoopError(f"the warm-up has no fb edge after {(WARMUP_SETTLED_S + SNAPSHOT_LEAD_S) * 1e9:g} ns")
+        instant = mean_charge_instant(run.time, run.waves[loopdeck.forced_current(0)], self.t_vco,
+                                      later[0] - SNAPSHOT_LEAD_S)
+        self.warmup_cpu_s = run.cpu_s
+        self.first_fb = later[0] - instant
+        self.say(f"warm-up: snapshot of {len(nodes)} nodes at {instant * 1e9:.4f} ns, where vctrl's charge is at its "
+                 f"cycle mean, {self.first_fb * 1e9:.4f} ns before an fb edge")
+        return {node: float(np.interp(instant, run.time, run.waves[f"v({node})"])) for node in nodes}
+
+    def operating_guess(self, name, shared, conditions):
+        """Holds and nodesets for the operating point, found from GUESS_TEMPERATURES down to the corner's.
+
+        The deck's operating point at the first temperature needs the preset
+        alone. Each later one takes the previous one's rail holds and nodesets,
+        and so does the corner's. Returns the nodes to hold at a rail and the
+        nodesets, leaving out every node that conditions already holds.
+        """
+        nodes = [f"xcore.{instance}.{node}" for block, instance in GUESS_BLOCKS
+                 for node in loopdeck.block_nodes(self.netlist, block)]
+        nodes = [node for node in nodes if node not in conditions]
+        probes = [f"v({node})" for node in nodes]
+        corner_temperature = header_temperature(self.header)
+        steps = [GUESS_TEMPERATURES[0]] + [step for step in GUESS_TEMPERATURES[1:] if step > corner_temperature]
+        rails, guesses = {}, {}
+        for temperature in steps:
+            guess = f"{name}_guess_{temperature}"
+            text = loopdeck.deck(title=f"Garvane loop, {name} run's operating point at {temperature} C, "
+                                       f"corner {self.name}",
+                                 stop_s=shared["max_step_s"], probes=probes, data_file=f"{guess}.dat",
+                                 conditions={**conditions, **rails}, nodesets=guesses, temperature=temperature,
+                                 **shared)
+            ngspice.run(text, self.folder / name, guess, expect=("supply_ua",))
+            time, columns = ngspice.read_wrdata(self.folder / name / f"{guess}.dat")
+            rails, guesses = {}, {}
+            for node, column in zip(nodes, columns):
+                value = float(column[0])
+                if value < RAIL_SHARE * self.vdd:
+                    rails[node] = 0.0
+                elif value > (1 - RAIL_SHARE) * self.vdd:
+                    rails[node] = self.vdd
+                else:
+                    guesses[node] = value
+            self.say(f"{name}: operating point found at {temperature} C, {len(rails)} nodes held at a rail and "
+                     f"{len(guesses)} nodesets")
+        return rails, guesses
 
     def edges(self, run, node):
         return phase.rising_edges(run.time, run.waves[node], self.vdd / 2)
 
     def closure(self, run):
-        """Reference edges, the closing edge's index and the first reference edge's time."""
+        """Reference edges and the index of the one that closes the loop, which must be the first."""
         ref_edges = self.edges(run, "v(ref)")
-        bias_on = self.edges(run, "v(xcore.bias_en)")[0]
-        closing = closing_edge(ref_edges, bias_on)
-        if closing > CLOSE_LIMIT_CYCLES:
-            raise LoopError(f"the loop closes at reference edge {closing}, later than edge {CLOSE_LIMIT_CYCLES}")
+        closing = closing_edge(ref_edges, bias_on(run.time, run.waves["v(xcore.bias_en)"], self.vdd))
+        if closing != 0:
+            raise LoopError(f"the loop closes at reference edge {closing}, not at the first")
         return ref_edges, closing
 
-    def align(self, lead_lsb, *, residue, max_step, behavioural=(), standin=None, options="", frequency=True,
-              tolerance_ppm=FREQUENCY_TOLERANCE_PPM):
-        """Reference delay and preset vctrl that put fb lead_lsb ahead of ref at the closing edge, at F0.
+    def start(self, run, wanted_lsb):
+        """Check and print the run's start: vctrl's hold, the closing edge, fb's lead there and the bias's move.
 
-        Each attempt runs the first cycles of the deck that will be simulated,
-        up to just past the closing edge. Pump and DAC stay off until the bias
-        comes on, so before closure the loop is open and vctrl holds its
-        preset. On the whole deck the ring's frequency there is read from the
-        output edges, and vctrl is moved along the measured gain until it is
-        within tolerance_ppm. The reference is then moved to give the wanted
-        lead, and a further run confirms it within a quarter of the lead
-        tolerance, because the edge that closes the loop can move by one when
-        the reference moves.
+        Returns the reference edges, the closing edge and the lead in LSB.
         """
-        delay = 2e-9
-        probes = ["v(ref)", "v(xcore.fb)", "v(xcore.bias_en)", "v(clk)"] if standin is None else \
-            ["v(ref)", "v(xcore.fb)", "v(xcore.bias_en)"]
-        for attempt in range(ALIGN_ATTEMPTS):
-            run = self.simulate(f"align{attempt}", ref_delay=delay, cycles=CLOSE_LIMIT_CYCLES + 1, probes=probes,
-                                residue=residue, max_step=max_step, behavioural=behavioural, standin=standin,
-                                options=options)
-            ref_edges, closing = self.closure(run)
-            fb_edges = self.edges(run, "v(xcore.fb)")
-            error_ppm = 0.0
-            if frequency:
-                # Read only the last cycles: the band is written a few cycles after reset
-                clk = self.edges(run, "v(clk)")
-                last = clk[clk > ref_edges[closing] - FREQUENCY_CYCLES * T_REF]
-                measured = (last.size - 1) / (last[-1] - last[0])
-                error_ppm = (measured / self.target - 1) * 1e6
-            lead = leads(ref_edges[closing:closing + 1], fb_edges, self.t_vco)[0]
-            self.say(f"alignment {attempt}: vctrl {self.vctrl:.5f} V, frequency error {error_ppm:+.1f} ppm, "
-                     f"fb leads by {lead:.2f} LSB at closing edge {closing}, {lead_lsb:.2f} wanted")
-            if abs(error_ppm) > tolerance_ppm:
-                self.vctrl -= error_ppm * 1e-6 * self.target / self.kvco
-                continue
-            if abs(lead - lead_lsb) <= ALIGN_LEAD_LSB:
-                self.closing_index = closing
-                return delay
-            shift = (lead_lsb - lead) / LSB * self.t_vco
-            delay = (delay + shift - 0.5e-9) % T_REF + 0.5e-9
-        raise LoopError(f"the alignment did not bring the frequency within {tolerance_ppm:g} ppm and the lead "
-                        f"within {ALIGN_LEAD_LSB:g} LSB in {ALIGN_ATTEMPTS} runs (last {error_ppm:+.1f} ppm, "
-                        f"{lead:.2f} LSB)")
-
-    def lead_at_closure(self, run, wanted):
-        """Lead of fb at the closing edge; fails when it is off by more than LEAD_TOLERANCE_LSB."""
         ref_edges, closing = self.closure(run)
         lead = leads(ref_edges[closing:closing + 1], self.edges(run, "v(xcore.fb)"), self.t_vco)[0]
-        self.say(f"fb leads by {lead:.2f} LSB at the closing edge {closing}, {wanted:.2f} wanted")
-        if abs(lead - wanted) > LEAD_TOLERANCE_LSB:
-            raise LoopError(f"fb leads by {lead:.2f} LSB at closure, {abs(lead - wanted):.2f} LSB from the "
-                            f"{wanted:.2f} LSB aligned, beyond {LEAD_TOLERANCE_LSB} LSB")
+        on = bias_on(run.time, run.waves["v(xcore.bias_en)"], self.vdd)
+        pulse = first_pulse(ref_edges, closing, self.edges(run, "v(xcore.fb)"), on)
+        vctrl = cycle_average(run.time, run.waves["v(xcore.vctrl)"], self.t_vco)
+        held = float(np.max(np.abs(vctrl[run.time < pulse] - self.vctrl)))
+        early = run.time < BIAS_CHECK_S
+        if run.time[-1] < BIAS_CHECK_S:
+            raise LoopError(f"the run ends before {BIAS_CHECK_S * 1e9:g} ns, so the bias cannot be checked")
+        vbn = run.waves["v(xcore.vbn)"][early]
+        bias_move = float(np.max(np.abs(vbn - vbn[0])))
+        self.say(f"start: vctrl within {held * 1e3:.3f} mV of its preset, averaged over a VCO cycle, up to the first "
+                 f"pulse at {pulse * 1e9:.3f} ns, closing edge {closing}, fb leads by {lead:.2f} LSB there "
+                 f"({wanted_lsb:.2f} wanted), vbn within {bias_move * 1e3:.3f} mV over the first "
+                 f"{BIAS_CHECK_S * 1e9:g} ns")
+        if held > PRESET_HOLD_V:
+            raise LoopError(f"vctrl moves {held * 1e3:.2f} mV before the loop's first pulse, "
+                            f"beyond {PRESET_HOLD_V * 1e3:g} mV")
+        if abs(lead - wanted_lsb) > LEAD_TOLERANCE_LSB:
+            raise LoopError(f"fb leads by {lead:.2f} LSB at closure, {abs(lead - wanted_lsb):.2f} LSB from the "
+                            f"{wanted_lsb:.2f} LSB wanted, beyond {LEAD_TOLERANCE_LSB} LSB")
+        if bias_move > BIAS_HOLD_V:
+            raise LoopError(f"vbn moves {bias_move * 1e3:.2f} mV over the first {BIAS_CHECK_S * 1e9:g} ns, beyond "
+                            f"{BIAS_HOLD_V * 1e3:g} mV, so the run did not start settled")
         return ref_edges, closing, lead
-
-    def vctrl_before_closure(self, run, ref_edges, closing):
-        """Largest move of vctrl from its preset before the closed loop's first detector pulse, in volts."""
-        bias_on = self.edges(run, "v(xcore.bias_en)")[0]
-        start = first_pulse(ref_edges, closing, self.edges(run, "v(xcore.fb)"), bias_on)
-        early = run.time < start
-        return float(np.max(np.abs(run.waves["v(xcore.vctrl)"][early] - self.vctrl)))
 
 
 def dac_output_devices(netlist):

@@ -200,11 +200,11 @@ def cycle_phase(edges, fref, ratio, t0):
     return CyclePhase(float(t0) + cycles / float(fref), mean[whole], cycles)
 
 
-def _run(phase, move_start, after):
+def _run(phase, move_start, after, before=AVERAGE_CYCLES):
     phase = _samples("phase", phase)
     move_start = _whole("move_start", move_start)
-    if move_start < AVERAGE_CYCLES:
-        raise ValueError(f"move_start {move_start} leaves fewer than {AVERAGE_CYCLES} cycles of lock before it")
+    if move_start < before:
+        raise ValueError(f"move_start {move_start} leaves fewer than {before} cycles of lock before it")
     if phase.size < move_start + after:
         raise ValueError(f"{phase.size} cycles, at least {move_start + after} needed "
                          f"for a move starting at cycle {move_start}")
@@ -260,7 +260,7 @@ def excursion(phase, move_start, move_word, move_cycles, final=None):
     final defaults to the mean of the last ten cycles. Negative when the
     phase never reaches the final phase after the move starts.
     """
-    phase, move_start = _run(phase, move_start, AVERAGE_CYCLES)
+    phase, move_start = _run(phase, move_start, AVERAGE_CYCLES, 0 if final is not None else AVERAGE_CYCLES)
     _, _, direction = _direction(move_word, move_cycles)
     final = final_phase(phase, move_start) if final is None else _number("final", final)
     return float(np.max(direction * (phase[move_start:] - final)))
@@ -271,9 +271,10 @@ def settling_time(time, phase, move_start, final=None):
 
     time is each cycle's time in seconds, and final defaults to the mean of
     the last ten cycles. The crossing into the band is interpolated linearly
-    between cycles.
+    between cycles. With final given, no cycles of lock are needed before
+    the move.
     """
-    phase, move_start = _run(phase, move_start, AVERAGE_CYCLES)
+    phase, move_start = _run(phase, move_start, AVERAGE_CYCLES, 0 if final is not None else AVERAGE_CYCLES)
     time = _samples("time", time)
     if time.size != phase.size:
         raise ValueError(f"time has {time.size} values and phase {phase.size}")

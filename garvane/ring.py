@@ -140,10 +140,14 @@ def lock_point(header, netlist, kit, folder, target, vdd, ratio=28, behavioural=
 
     if not delay:
         return LockPoint(band, vctrl, f2, kvco, None)
+    return LockPoint(band, vctrl, f2, kvco, divider_delay(header, netlist, kit, folder, band=band, vctrl=vctrl, vdd=vdd,
+                                                          ratio=ratio, step_s=step, behavioural=behavioural))
 
-    # Clock-to-output delay of the divider
+
+def divider_delay(header, netlist, kit, folder, *, band, vctrl, vdd, ratio, step_s, behavioural=()):
+    """Median delay from a ring edge to the fb edge it makes, with the buffer and the loads in place."""
     data = "edges.dat"
-    text = ring_deck(header, netlist, kit, band=band, vctrl=vctrl, vdd=vdd, ratio=ratio, stop_s=14e-9, step_s=step,
+    text = ring_deck(header, netlist, kit, band=band, vctrl=vctrl, vdd=vdd, ratio=ratio, stop_s=14e-9, step_s=step_s,
                      data_file=data, behavioural=behavioural)
     ngspice.run(text, folder, "ring_edges", expect=("frequency_ghz",))
     time, (ring, fb) = ngspice.read_wrdata(folder / data)
@@ -152,4 +156,4 @@ def lock_point(header, netlist, kit, folder, target, vdd, ratio=28, behavioural=
     delays = [edge - ring_edges[ring_edges < edge][-1] for edge in fb_edges[1:] if np.any(ring_edges < edge)]
     if not delays:
         raise ngspice.SimulationError("no divider edge follows a ring edge")
-    return LockPoint(band, vctrl, f2, kvco, float(np.median(delays)))
+    return float(np.median(delays))

@@ -34,6 +34,7 @@ RAMP_LEAST = 50e-12
 LOADS = """* Loads of the loop core
 xpfd vdd 0 0 fb up upb dn dnb pfd
 xsampler vdd 0 0 fb fb1 0 bb bang_bang
+xfb1_load vdd 0 fb1 pfd_replica
 xdac vdd 0 dwin residue_dac_dwin_load
 xifb 0 vdd fb fb_n INVx1_ASAP7_75t_R
 xifb1 0 vdd fb1 fb1_n INVx1_ASAP7_75t_R
@@ -71,6 +72,13 @@ def tuning(fit, vctrl):
     return cubic + slope * (vctrl - fit.middle - inside)
 
 
+def gain(fit, vctrl):
+    """Slope of the stand-in's curve at vctrl, in Hz/V."""
+    vctrl = float(np.clip(vctrl, fit.low, fit.high)) - fit.middle
+    _, c1, c2, c3 = fit.coefficients
+    return c1 + vctrl * (2 * c2 + 3 * vctrl * c3)
+
+
 def lock_voltage(fit, target, vdd):
     """Control voltage at which the stand-in runs at target Hz, searched from 0 to vdd."""
     target = phase._number("target", target, positive=True)
@@ -88,11 +96,15 @@ def lock_voltage(fit, target, vdd):
     return 0.5 * (low + high)
 
 
-def tuning_fit(header, netlist, kit, folder, band, vdd, *, behavioural=(), points=FIT_POINTS):
+def tuning_fit(header, netlist, kit, folder, band, vdd, *, behavioural=(), points=FIT_POINTS, known=None,
+               delays=True):
     """Cubic fit of the ring's frequency over 0.3 to 0.7 of vdd at one band, with the stand-in's edge delays.
 
     The ring runs with its buffer and the transistor divider, as in
     garvane.ring.lock_point, unless behavioural names blocks to stand in.
+    known maps control voltages already measured at this band, with the same
+    step, to their frequencies, and those decks are not run again. Without
+    delays the stand-in's edge delays are not measured.
     """
     band = phase._whole("band", band, least=0)
     vdd = phase._number("vdd", vdd, positive=True)
@@ -104,8 +116,9 @@ def tuning_fit(header, netlist, kit, folder, band, vdd, *, behavioural=(), point
     # Measure the curve at the band
     measured = []
     for value in vctrl:
-        frequency = ring.frequency(header, netlist, kit, folder, band=band, vctrl=float(value), vdd=vdd,
-                                   behavioural=behavioural)
+        reused = [frequency for voltage, frequency in (known or {}).items() if abs(voltage - value) < 1e-9]
+        frequency = reused[0] if reused else ring.frequency(header, netlist, kit, folder, band=band,
+                                                            vctrl=float(value), vdd=vdd, behavioural=behavioural)
         progress(f"band {band}, vctrl {value:.4f} V: {frequency / 1e9:.4f} GHz")
         measured.append(frequency)
     measured = np.array(measured)
@@ -114,9 +127,10 @@ def tuning_fit(header, netlist, kit, folder, band, vdd, *, behavioural=(), point
     coefficients = tuple(float(c) for c in np.polynomial.polynomial.polyfit(vctrl - middle, measured, FIT_ORDER))
     fit = TuningFit(band, low, high, middle, coefficients, 0.0, {})
     error = float(np.max(np.abs(tuning(fit, vctrl) - measured)))
-    progress(f"cubic fit over {points} points: largest error {error / 1e6:.3f} MHz")
-    delays = edge_delays(header, netlist, kit, folder, vdd)
-    return fit._replace(error_hz=error, edge_delays=delays)
+    progress(f"cubic fit over {points} points: largest miss {error / 1e6:.3f} MHz")
+    if not delays:
+        return fit._replace(error_hz=error)
+    return fit._replace(error_hz=error, edge_delays=edge_delays(header, netlist, kit, folder, vdd))
 
 
 def params(fit, ratio, divider_delay):
@@ -190,8 +204,9 @@ def edge_delays(header, netlist, kit, folder, vdd, ratio=RESET_RATIO):
     """Delay of each output edge of the stand-in from the edge of u that makes it, with 1 ps buffers.
 
     The outputs carry the loads of the loop core: the detector, the sampler and a
-    kit inverter on fb, the sampler and a kit inverter on fb1, and the DAC's input
-    stage on dwin. With no netlist they carry their wire loads only.
+    kit inverter on fb, the detector's input replica, the sampler and a kit inverter
+    on fb1, and the DAC's input stage on dwin. With no netlist they carry their wire
+    loads only.
     The deck runs u at EDGE_FREF from 0, so the edges of its second period fall at
     known times. Returns {output: (rise, fall)} in seconds.
     """
@@ -203,7 +218,7 @@ def edge_delays(header, netlist, kit, folder, vdd, ratio=RESET_RATIO):
         cells = loopdeck.cells_text(None, only=("divider",), phase_domain=True)
         loads = ""
     else:
-        cells = loopdeck.cells_text(netlist, only=("pfd", "bang_bang", "divider"), phase_domain=True)
+        cells = loopdeck.cells_text(netlist, only=("pfd", "pfd_replica", "bang_bang", "divider"), phase_domain=True)
         cells += "\n" + input_load(Path(netlist).read_text(), "residue_dac", "dwin")
         loads = LOADS
     measures = []

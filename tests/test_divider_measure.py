@@ -313,6 +313,13 @@ def test_step_divides_the_timing_period_and_respects_the_fastest(tmp_path):
     assert step <= 1 / 7.75e9 / 50
 
 
+def test_fb1_carries_the_detector_input_replica(tmp_path):
+    text = bench.deck("h", "n", "k", tmp_path, "run", [(7e9, 5e-9)], 16, [16, 16], 1e-9, 50)
+    assert "xpfd vdd 0 ref fb up upb dn dnb pfd" in text
+    assert "xfb1_load vdd 0 fb1 pfd_replica" in text
+    assert "fb1_load_up" not in text
+
+
 # Skew of fb1 with seeded mismatch
 
 def test_skew_reads_a_late_fb1_with_its_sign():
@@ -349,16 +356,24 @@ Ninput b fb vss vss nmos_lvt nfin=4 l=21n
 Nstage c d vss vss nmos_lvt nfin=4 l=21n
 .ends
 """
+REPLICA = """.subckt pfd_replica vdd vss fb
+Nclock_n b fb vss vss nmos_lvt nfin=4 l=21n
+.ends
+"""
 
 
-def test_mismatch_touches_the_named_cells_and_the_dummy_draws_its_own():
-    text = bench.mismatched(CELLS + bench.renamed(CELLS, "pfd", bench.DUMMY), bench.LOADED + (bench.DUMMY,), 5)
-    assert text == bench.mismatched(CELLS + bench.renamed(CELLS, "pfd", bench.DUMMY),
-                                    bench.LOADED + (bench.DUMMY,), 5)
+def test_mismatch_touches_the_named_cells_and_the_replica_draws_its_own():
+    text = bench.mismatched(CELLS + REPLICA, bench.LOADED, 5)
+    assert text == bench.mismatched(CELLS + REPLICA, bench.LOADED, 5)
     draws = [line for line in text.splitlines() if "delvtrand" in line]
-    assert [line.split()[0] for line in draws] == ["Nflop", "Ninput", "Ninput"]
+    assert [line.split()[0] for line in draws] == ["Nflop", "Ninput", "Nclock_n"]
     assert draws[1].split("delvtrand=")[1] != draws[2].split("delvtrand=")[1]
-    assert f".subckt {bench.DUMMY} vdd vss ref fb" in text
+
+
+def test_the_replica_last_leaves_the_other_draws_alone():
+    alone = bench.mismatched(CELLS, bench.LOADED, 5).splitlines()
+    loaded = bench.mismatched(CELLS + REPLICA, bench.LOADED, 5).splitlines()
+    assert loaded[:len(alone)] == alone
 
 
 def test_mismatch_sigma_scales_with_fins():
@@ -371,8 +386,6 @@ def test_mismatch_sigma_scales_with_fins():
     assert np.std(values[16]) == pytest.approx(0.0025, rel=0.15)
 
 
-def test_mismatch_and_copy_refuse_bad_netlists():
+def test_mismatch_refuses_a_device_without_fins():
     with pytest.raises(ValueError):
         bench.mismatched(CELLS.replace("nfin=8 ", ""), bench.LOADED, 1)
-    with pytest.raises(ValueError):
-        bench.renamed(CELLS, "bang_bang", bench.DUMMY)

@@ -88,11 +88,23 @@ def checked(waves, time, fb_edges, first_time):
 def test_closure_is_read_from_the_run(closing):
     print(f"closure at reference edge {closing}")
     time, waves, ref_edges, _ = loop_waves(closing=closing)
-    run = looprun.Run({}, time, waves, 0.0, 1)
+    run = looprun.Run({}, time, waves, 0.0, 1, "")
     corner = FakeCorner()
-    bias_on = corner.edges(run, "v(xcore.bias_en)")[0]
+    bias_on = looprun.bias_on(time, waves["v(xcore.bias_en)"], VDD)
+    assert bias_on == pytest.approx(corner.edges(run, "v(xcore.bias_en)")[0], abs=2 * STEP)
     found = looprun.closing_edge(corner.edges(run, "v(ref)"), bias_on)
     assert found == closing
+
+
+def test_a_bias_on_from_the_start_closes_at_the_first_edge():
+    print("bias enable high from the operating point")
+    time, waves, ref_edges, _ = loop_waves()
+    waves["v(xcore.bias_en)"] = np.full(time.size, VDD)
+    bias_on = looprun.bias_on(time, waves["v(xcore.bias_en)"], VDD)
+    assert bias_on == time[0]
+    assert looprun.closing_edge(ref_edges, bias_on) == 0
+    with pytest.raises(looprun.LoopError):
+        looprun.bias_on(time, np.zeros(time.size), VDD)
 
 
 def test_a_run_that_never_closes_fails():
@@ -109,6 +121,50 @@ def test_first_pulse_starts_at_a_leading_fb_edge():
     assert looprun.first_pulse(ref, 11, ref + 30 * T_VCO / 128, bias_on) == pytest.approx(ref[11])
     # An fb edge before the bias comes on starts no pulse of the closed loop
     assert looprun.first_pulse(ref, 11, ref - T_REF + 0.1e-9, bias_on) == pytest.approx(ref[11])
+
+
+def test_cycle_average_takes_out_the_ripple_and_follows_a_step():
+    print("vctrl averaged over a VCO cycle")
+    time = np.arange(0, 20 * T_VCO, T_VCO / 50)
+    ripple = 0.35 + 0.003 * np.sin(2 * np.pi * time / T_VCO)
+    average = looprun.cycle_average(time, ripple, T_VCO)
+    assert np.max(np.abs(average[time >= T_VCO] - 0.35)) < 1e-5
+    assert average[0] == ripple[0]
+    step = np.where(time < 10 * T_VCO, 0.35, 0.36)
+    average = looprun.cycle_average(time, step, T_VCO)
+    assert average[np.searchsorted(time, 10.5 * T_VCO)] == pytest.approx(0.355, abs=2e-4)
+    assert average[-1] == pytest.approx(0.36)
+    with pytest.raises(looprun.LoopError):
+        looprun.cycle_average(time, step[:-1], T_VCO)
+    with pytest.raises(looprun.LoopError):
+        looprun.cycle_average(time, step, 0.0)
+
+
+def test_mean_charge_instant_finds_where_the_charge_is_at_its_cycle_mean():
+    print("snapshot instant on a varactor's charge")
+    time = np.arange(0, 30 * T_VCO, T_VCO / 100)
+    phase_offset = 0.3
+    current = 1e-4 * np.cos(2 * np.pi * time / T_VCO + phase_offset)
+    near = 12.4 * T_VCO
+    instant = looprun.mean_charge_instant(time, current, T_VCO, near)
+    # The charge is a sine about its mean, at its mean where the phase crosses a multiple of pi
+    crossing = (2 * np.pi * instant / T_VCO + phase_offset) / np.pi
+    assert abs(crossing - round(crossing)) < 0.01
+    assert abs(instant - near) <= T_VCO / 2 + T_VCO / 100
+    # A current rising steadily keeps the charge below its centred mean everywhere
+    with pytest.raises(looprun.LoopError):
+        looprun.mean_charge_instant(time, 1e5 * time, T_VCO, near)
+    with pytest.raises(looprun.LoopError):
+        looprun.mean_charge_instant(time, current[:-1], T_VCO, near)
+
+
+def test_header_temperature_is_the_last_one_set(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.include models.pm\n.temp 105\n.TEMP 0\n.param vdd=0.735\n")
+    assert looprun.header_temperature(header) == 0.0
+    header.write_text("* no temperature\n.param vdd=0.7\n")
+    with pytest.raises(looprun.LoopError):
+        looprun.header_temperature(header)
 
 
 def test_leads_in_lsb_of_either_sign():

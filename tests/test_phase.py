@@ -328,6 +328,19 @@ def test_settling_refuses_a_short_time_record_and_an_unsettled_end():
         measure.settling_time(time, profile, move_start)
 
 
+def test_settling_to_a_given_final_phase_needs_no_lock_before_the_move():
+    profile, move_start = loop_profile()
+    time = T0 + np.arange(profile.size) / FREF
+    final = float(np.mean(profile[-10:]))
+    early = move_start - 7
+    whole = measure.settling_time(time, profile, move_start, final=final)
+    assert measure.settling_time(time[early:], profile[early:], 7, final=final) == pytest.approx(whole, abs=TOLERANCE)
+    assert measure.excursion(profile[early:], 7, 8, 2, final=final) == pytest.approx(
+        measure.excursion(profile, move_start, 8, 2, final=final), abs=TOLERANCE)
+    with pytest.raises(ValueError):
+        measure.settling_time(time[early:], profile[early:], 7)
+
+
 @pytest.mark.parametrize("change", ["early", "short", "late", "nan", "fraction", "word", "cycles"])
 def test_loop_figures_refuse_garbled_runs(change):
     profile, move_start = loop_profile()

@@ -112,7 +112,8 @@ def test_the_loop_deck_takes_the_stand_in(tmp_path):
     netlist.write_text("\n".join(path.read_text() for path in parts))
     text = loopdeck.deck(title="Garvane loop with the stand-in", header="header.spice", netlist=netlist, kit=KIT,
                          logic_vvp="logic.vvp", logic_args=["+ratio=28"], stop_s=10e-9, max_step_s=20e-12,
-                         ref_delay_s=2e-9, vctrl_ic=0.35, probes=["v(ref)"], data_file="loop.dat",
+                         ref_delay_s=2e-9, probes=["v(ref)"], data_file="loop.dat",
+                         conditions={"xcore.vctrl": 0.35, "xcore.ring": 0.0},
                          standin=standin.params(FIT, RATIO, DIVIDER_DELAY), options="reltol=1e-4")
     assert "bslip vss out i =" in text and "aa rate edge_a standin_edges_a" in text
     assert text.count(".subckt ring_vco") == text.count(".subckt divider") == text.count(".subckt clock_buffer") == 1
@@ -120,6 +121,25 @@ def test_the_loop_deck_takes_the_stand_in(tmp_path):
     assert "klu reltol=1e-4" in text
     assert "echo \"Error: the phase-domain divider refused a ratio\"" in text
     assert f"save v(ref) {loopdeck.REFUSAL}" in text
+    assert ".ic v(xcore.vctrl)=0.35" in text and " uic" not in text
+
+
+def test_presets_hold_every_logic_output_and_the_latches(tmp_path):
+    print("operating-point holds of the preset")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "build" / "xschem" / "loop_filter.spice").read_text())
+    settings = dict(p=28, code=120, r0en=1, offset=0, trim=128, icp=18, band=9, hold=0, hold_mid=0, bb_sel=0,
+                    bias_en=1)
+    held = loopdeck.preset_conditions(netlist, 0.35, settings, VDD)
+    assert held["xcore.vctrl"] == 0.35
+    assert [held[f"xcore.p{bit}"] for bit in range(5, -1, -1)] == [0, VDD, VDD, VDD, 0, 0]
+    assert [held[f"xcore.code{bit}"] for bit in range(6, -1, -1)] == [VDD, VDD, VDD, VDD, 0, 0, 0]
+    assert held["xcore.bias_en"] == VDD and held["xcore.hold"] == 0
+    assert held["xcore.xpfd.up_state"] == VDD and held["xcore.bb"] == 0
+    with pytest.raises(KeyError):
+        loopdeck.preset_conditions(netlist, 0.35, {"p": 28}, VDD)
+    with pytest.raises(ValueError):
+        loopdeck.preset_conditions(netlist, 0.35, dict(settings, code=128), VDD)
 
 
 # The stand-in in ngspice

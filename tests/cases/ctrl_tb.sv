@@ -254,7 +254,7 @@ module ctrl_tb;
         if (~bench_p_n == 6'd29) bench_carries++;
 
     initial begin
-        wait (bench.cycle == 80);
+        wait (bench.edge_count == 80);
         check(bench_lock && bench_code_n == ~7'd120 && bench_p_n == ~6'd28,
               "loop script: test mode at residue 120 and p = 28 before the move");
         check(bench_band_n == ~4'd8 && bench_trim_n == ~8'd128 && bench_icp_n == ~5'd24,
@@ -262,7 +262,7 @@ module ctrl_tb;
         check(bench_hold_n && bench_hold_mid_n && !bench_bias_en_n && bench_r0en_n == 1'b0
               && bench_bb_sel_n && bench_offset_n == 8'hFF,
               "loop script: hold, hold_mid, bias_en, r0en, bb_sel and offset, inverted");
-        wait (bench.cycle == 110);
+        wait (bench.edge_count == 110);
         check(bench_carries == 1 && bench_code_n == ~7'd8 && bench_p_n == ~6'd28 && !bench_move_busy,
               $sformatf("loop script: move W 8 K 2 made %0d carries and left residue %0d", bench_carries, ~bench_code_n));
     end

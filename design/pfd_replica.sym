@@ -1,0 +1,24 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -20 -80 60 {}
+L 4 80 -20 80 60 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+L 4 -100 0 -80 0 {}
+T {vdd} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+L 4 -100 20 -80 20 {}
+T {vss} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=fb dir=in}
+L 4 -100 40 -80 40 {}
+T {fb} -75 34 0 0 0.2 0.2 {}
+T {@symname} -30 20.0 0 0 0.25 0.25 {}
+T {@name} -30 65 0 0 0.2 0.2 {}

@@ -28,6 +28,7 @@ ref ──┬────────────────► pfd ──up/dn
 | divider | design/divider.sch | vdd vss clk p[5:0] fb fb1 dwin |
 | clock_buffer | design/clock_buffer.sch | vdd vss in out |
 | bang_bang | design/bang_bang.sch | vdd vss ref fb fb1 sel q |
+| pfd_replica (fb1's load) | design/pfd_replica.sch | vdd vss fb |
 | loop top | design/pll_core.spice | vdd vss ref clk |
 
 ## Results
@@ -44,12 +45,20 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Band drift over 0 to 105 °C at fixed vctrl | ±1.5 % | 0.70 % | 0.36 % | 1.17 % | ring bench |
 | Kvco at the lock points (N = 28) | about 3 to 7.5 GHz/V | 3.79 to 6.89 (5.83) | 3.60 to 6.25 (5.55) | 4.25 to 7.48 (6.51) | ring bench |
 | In-band slope spread | at most 1.8:1 | 1.53 | 1.44 | 1.51 | ring bench |
-| lock_typical, lock_corners, lock_start, move16 | 1 LSB, 16 LSB, 4 LSB | no figure | | | settle run in CI, stopped on its hold check (listed); 0.48, 0.65, 0.20 LSB of wander and 4.68 LSB of move16 at tt before the block repairs |
-| vctrl off its preset before the loop's first pulse | at most 4 mV | 7.45 | 5.51 | 7.60 | settle run in CI; 3.81 and 3.08 mV at tt and ss from 1 ns on |
-| lock_check_count, lock_check_correction | 0, at least 4 LSB | no figure | | | loop_check, outside CI; its attempt at chgtol=1e-15 collapsed at 1.4 ns |
-| move16_transistors, move_backward | 4 LSB, 1 LSB | no figure | | | loop_move, outside CI, not run to completion |
-| power: total_mw at 7.75 GHz | at most 16 mW | 2.16 (earlier CI run, still acquiring) | | | power run, outside CI (listed) |
-| Settle-run step against T_VCO/50, 20 cycles | 0.1 LSB aimed at | 0.16 at the fb edges, 0.18 per cycle | | | `benches/standin_check.py`, same tolerances (listed) |
+| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.336 | 0.352 | 0.174 | settle run |
+| lock_start: start_error_lsb | at least 16 LSB | 20.33 | 21.55 | 23.72 | settle run |
+| move16: move16_error_lsb, before trim | at most 4 LSB (tt) | 1.015 | 0.728 | 3.347 | settle run |
+| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 57, 15.22 LSB | 64, 13.83 LSB | 55, 11.44 LSB | settle run |
+| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.031 mV, 109.35 LSB, 0.020 mV | 0.010 mV, 109.58 LSB, 0.052 mV | 0.165 mV, 108.00 LSB, 0.025 mV | settle run |
+| lock_check_count: count_error | 0 | 0 | 0 | 0 | check run |
+| lock_check_correction: correction_lsb | at least 4 LSB | 42.38 | 40.26 | 47.02 | check run, started 40 LSB off |
+| Check run's start: vctrl's move (a VCO cycle's mean), fb's lead at closure, vbn's move | 4 mV, 168 ± 2 LSB, 1 mV | 2.03 mV, 168.00 LSB, 0.022 mV | 1.45 mV, 168.00 LSB, 0.053 mV | 3.28 mV, 168.00 LSB, 0.029 mV | check run |
+| power: total_mw at 7.75 GHz, N = 31 | at most 16 mW | 2.596 | | | power run |
+| power_in_lock: frequency_error_ppm | at most 1000 ppm | 231.8 | | | power run |
+| move16_transistors: move16_error_lsb, before trim | at most 4 LSB | 0.858 | | | move run, the move less its twin |
+| move_backward: backward_step_lsb | at most 1 LSB | 0.125 | | | move run |
+| Excursion beyond the law's target, settling to 2 LSB of it | | 1.83 LSB, 32.6 ns | | | move run |
+| Settle-run step against T_VCO/50, 20 cycles | 0.1 LSB aimed at | 0.16 at the fb edges, 0.18 per cycle | | | `benches/standin_check.py` on a deck powered up from initial conditions, before the block repairs (listed) |
 | Icp at icp = 16, 24, 31 | 3.125 uA·(1 + icp) | 53.8, 79.1, 101.2 uA | 42.7, 62.8, 80.3 uA | 70.7, 104.0, 133.1 uA | pump bench |
 | Largest step between codes in use | under 6.5 % | 5.90 % | 5.89 % | 5.90 % | pump bench |
 | UP/DN mismatch, worst over the window and codes 16 to 31 | | 0.37 % | 0.94 % | 0.30 % | pump bench |
@@ -70,7 +79,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 
 The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from CI (spec/ring), pump from `pump-final4-pump-*`, DAC from `dac-final3-*`, detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every figure in the table is from the schematic; none comes from a model.
 
-The settle runs of this CI stopped on their own hold check before they printed a lock figure, so the lock rows are listed. In the first 70 ps of each run vctrl falls 7.45, 5.51 and 7.60 mV (tt, ss, ff) below its preset, because the run starts from initial conditions (uic) and the nodes of the repaired pump and DAC that touch vctrl start at 0 V and share charge with it. From 1 ns to the loop's first pulse vctrl stays within 3.81 and 3.08 mV of the preset, and the alignment runs, which start the same way, still put the lead within 0.02 LSB of the wanted 108 LSB at closure. The deck's initial conditions must be made consistent with the preset; the check is kept as it is. Before the block repairs the runs locked at every corner with 0.2 to 0.65 LSB of wander, and the 16-LSB move missed the law by 4.68 LSB at tt because the DAC's charge per LSB was 6 % under the pump's Icp·T_VCO/128. The rebuilt DAC matches the pump within 0.1 % at tt on its bench.
+Every loop run above started from the operating point of its deck at the preset (see "Loop runs"). The settle runs lock in 55 to 64 reference cycles from a start about 20 LSB off, to a phase wander of 0.17 to 0.35 LSB over the ten cycles before the move. Thirty cycles after the 16-LSB move starts they are 0.73 to 3.35 LSB from the law, at nominal trim. Their final phase, 100 cycles after the move, is 0.8 to 4.6 LSB short of it, because the DAC's charge per LSB in the run (66.6, 54.0 and 80.4 aC at tt, ss and ff) differs from the pump's Icp·T_VCO/128 and the residue falls from 120 to 8 across the move, so these figures wait for the trim. The check runs count exactly 28 output cycles in every one of their ten reference cycles and move the phase 40.3 to 47.0 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 0.86 LSB from the law 30 cycles after it starts, with no backward step over 0.13 LSB.
 
 The first closed loop ran on behavioural stand-ins of all nine blocks (an earlier version of the loop bench, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
 
@@ -78,21 +87,17 @@ The first closed loop ran on behavioural stand-ins of all nine blocks (an earlie
 
 | Deck | Tolerances | Steps | CPU | ms a step | Run |
 |---|---|---|---|---|---|
-| whole transistor deck, 20 ns at tt, before this change | default | 7667 | 212 s | 27.7 | `make slice` on the previous commit |
-| whole transistor deck, 20 ns at tt, ideal decoupling and kit cells with capacitance only | default | 7676 | 199 s | 25.9 | `make slice` |
-| the same | chgtol=1e-15 | 12785 | 371 s | 29.0 | `make slice` deck with the option changed |
-| the same | chgtol=1e-16 | 26423 | 701 s | 26.5 | `make slice` deck with the option changed |
-| settle deck with the phase-domain stand-in, 20 reference cycles at tt, 20 ps maximum step | chgtol=1e-16 | 16706 | 329 s | 19.7 | `benches/standin_check.py`, with other runs on the machine |
-| settle run at tt, 153 cycles, before the block repairs | chgtol=1e-16 | 125462 | 1514 s | 12.1 | settle run in CI of 2026-12-20 |
-| settle run at ss, 153 cycles, before the block repairs | chgtol=1e-16 | 115390 | 1337 s | 11.6 | settle run in CI of 2026-12-20 |
-| settle run at ff, 153 cycles, before the block repairs | chgtol=1e-16 | 134046 | 1652 s | 12.3 | settle run in CI of 2026-12-20 |
-| settle run at tt, 153 cycles, repaired blocks | chgtol=1e-16 | 116200 | 3273 s | 28.2 | settle run in CI |
-| settle run at ss, 153 cycles, repaired blocks | chgtol=1e-16 | 107247 | 2878 s | 26.8 | settle run in CI |
-| settle run at ff, 153 cycles, repaired blocks | chgtol=1e-16 | 124464 | 3566 s | 28.7 | settle run in CI |
+| whole transistor deck, 20 ns at tt, ideal decoupling and kit cells with capacitance only, second detector on fb1 | default | 7476 | 332.1 and 361.0 s | 44.4, 48.3 | `make slice`, two runs each beside the one below |
+| the same with the replica of the detector's fb input on fb1 | default | 7469 | 309.1 and 336.1 s | 41.4, 45.0 | `make slice` |
+| the same, powered up from initial conditions as every slice | default | 7477 | 382 s | 51.1 | `make slice` on the final tree, beside seven loop runs |
+| settle run at tt, 159 cycles, from the preset's operating point | chgtol=1e-15 | 88347 | 2562 s | 29.0 | settle run |
+| settle run at ss, 166 cycles | chgtol=1e-15 | 88344 | 2631 s | 29.8 | settle run |
+| settle run at ff, 157 cycles | chgtol=1e-15 | 90110 | 2640 s | 29.3 | settle run |
+| check run at tt, 10 cycles from the snapshot | default | 16259 | 847 s | 52.1 | check run |
+| check run at ss | default | 15263 | 758 s | 49.7 | check run |
+| power run at tt, 11 cycles at 7.75 GHz | default | 17940 | 985 s | 54.9 | power run |
 
-CI on this machine (8 cores, a clean clone of main with an empty HOME, 2026-12-21) took 5371 s, of which `signoff run` took 5339 s and 15494 s of user CPU, over CI's budget of 60 minutes and 200 CPU-minutes (listed). The repaired pump, DAC and detector and the detector load on fb1 raised the settle deck from about 390 to 665 block devices, so a step costs 26 to 33 ms instead of 12 to 15. Each loop bench now spends about 13 minutes on the lock point and the tuning fit, 13 to 16 minutes on three alignment runs, and 48 to 59 minutes of CPU on its settle run, 700 to 810 steps a reference cycle; its limit is 100 minutes.
-
-The whole deck runs at T_VCO/50 (2.86 ps at 7 GHz). At the default charge tolerance it collapsed at 38 ns and at 1e-15 at 1.4 ns, so its runs need 1e-16, about 35 s of CPU a simulated nanosecond. The settle run at every corner and the ring bench are what CI runs; the check, move and power runs on the whole deck are make targets.
+The settle run takes 527 to 568 steps a reference cycle at chgtol=1e-15, against about 750 at 1e-16 when it powered up from initial conditions. The whole deck from its snapshot runs at ngspice's default charge tolerance at every corner, about 18 to 25 s of CPU a simulated nanosecond on a loaded machine. These figures come from runs with up to eight simulations side by side on this machine, so a step costs more than it would alone.
 
 ## Using it
 
@@ -124,22 +129,24 @@ The kit's FinFET cards carry no junction geometry, and BSIM-CMG then models no s
 
 ## Loop runs
 
-Every loop run starts at N = 28 (N = 31 for power) in test mode. The bench's logic wrapper (`benches/loop_ctrl.sv`) writes RESIDUE (120) and TEST first, then BAND, ICP and TRIM, and the logic turns the bias on once the preset residue is in force, so the loop closes at reference edge 11 with every preset in place. The pump code comes from the ring gain measured at the corner, so that Icp·Kvco/N stays at the filter's design point (78.1 uA at code 24 against 4.35 GHz/V at N = 28). The output phase is read against the ideal N·FREF grid by `garvane/phase.py`.
+Every loop run starts from the deck's operating point at its preset, with the loop closed from the first reference edge. While ngspice finds the operating point it holds vctrl and the filter at the preset, every output of the logic at its preset level (test mode, band, pump code, trim 128, residue 120, bias on) and the detector's and sampler's latches at rest, and it releases them when the transient starts. The logic's outputs read zero during the operating point, so the bench's logic wrapper (`benches/loop_ctrl.sv`) resets the controller and writes its registers on a clock of its own in the first 34 ps, while its outputs hold the presets. Nodes that only leakage holds leave the matrix near singular at tt and ff, so each run first finds the operating point of its own deck at 105 °C and takes it as the guess: nodes within 5 % of vdd of a rail are held at that rail, the rest are nodesets.
 
-Each run is aligned on the deck that it simulates. An alignment run is the first 13 cycles of that deck, in which the loop stays open until the bias comes on because pump and DAC are held off while vbn is low. It gives fb's phase against the reference at the closing edge and, on the whole transistor deck, the ring's frequency at the preset, which is moved along the measured gain until it is within 20 ppm. The reference is then delayed so that fb leads by the wanted amount when the loop closes, and a further alignment run confirms the lead within 0.5 LSB. Every run fails if that lead is more than 2 LSB off at closure, or if the alignment or the lock-point secant does not converge. The closing edge is read from each run, and the move is placed from it by the wrapper (`+move_after`).
+Each run prints its start and fails on it: vctrl's largest move from its preset before the loop's first detector pulse, averaged over a VCO cycle (at most 4 mV), the closing edge (the first reference edge), fb's lead there (within 2 LSB of its target), and vbn's largest move over the first 10 ns (at most 1 mV). The pump code comes from the ring gain of the run's own tuning fit at the lock point, so that Icp·Kvco/N stays at the filter's design point (78.1 uA at code 24 against 4.35 GHz/V at N = 28). The output phase is read against the ideal N·FREF grid by `garvane/phase.py`.
 
-A time step of the whole transistor deck cost about 26 ms on this machine before the block repairs, and the deck needs a charge tolerance of 1e-16 to run without a time-step collapse, which makes it about 35 s of CPU a simulated nanosecond. A lock run of 150 reference cycles would take six hours, so the specification's split applies and each figure names its run:
+A time step of the whole transistor deck costs 40 to 55 ms on this machine, and a lock run of 150 reference cycles on it would take more than three hours, so the specification's split applies and each figure names its run:
 
 | Run | Bench | Stands in | Corners | In CI | Figures |
 |---|---|---|---|---|---|
 | settle | `loop` | ring and divider, as one phase-domain model fitted at the corner | tt, ss, ff | yes | start_error_lsb, lock_wander_lsb, move16_error_lsb |
-| check | `loop_check_run` (`make loop-check`) | nothing | tt, ss, ff | no, about an hour a corner | count_error, correction_lsb |
-| move | `loop_move_run` (`make loop-move`) | nothing | tt | no, two runs of about two and a half hours | move16_error_lsb, backward_step_lsb, excursion, settling, from the move less its twin |
-| power | `power_run` (`make power`) | nothing | tt | no, about an hour | total_mw, frequency_error_ppm |
+| check | `loop_check` (`make loop-check`) | nothing | tt, ss, ff | yes | count_error, correction_lsb |
+| power | `power` (`make power`) | nothing | tt | yes | total_mw, frequency_error_ppm |
+| move | `loop_move` (`make loop-move`) | nothing | tt | yes, the pair side by side | move16_error_lsb, backward_step_lsb, excursion, settling, from the move less its twin |
 
-The settle run keeps bias, detector, pump, DAC, filter, sampler and logic on transistors and stands in for the ring and divider with `benches/behavioural/phase_domain.spice`. The ring integrates its tuning curve, measured with its buffer and the transistor divider at that corner and band, less N·FREF into a capacitor, so its node carries the excess phase in cycles. The divider fires fb, fb1 and dwin where FREF·t plus that phase less the carries taken, over N, crosses an integer, with the divider's clock-to-output delay measured at the corner, and it takes p late in each period as the transistor divider does. The run has no carrier, so its step follows the reference-rate events; its maximum step is 20 ps. It starts 20 LSB from lock, locks for 80 reference cycles, moves W = 8 for K = 2 cycles (one carry, ending at residue 8), and runs 60 cycles more. It fails if vctrl moves more than 4 mV from its preset before the closed loop's first detector pulse (at the fb edge ahead of the closing reference edge when fb leads), if any DAC window holds a code other than the residue that p and W give, or if a window's charge is more than 2 LSB off the line through the codes. The bias comes on one cycle before closure and takes about 40 ns to settle, so the windows are checked from ten cycles after closure.
+The settle run keeps bias, detector, pump, DAC, filter, sampler and logic on transistors and stands in for the ring and divider with `benches/behavioural/phase_domain.spice`. The ring integrates its tuning curve, measured with its buffer and the transistor divider at that corner and band, less N·FREF into a capacitor, so its node carries the excess phase in cycles. The divider fires fb, fb1 and dwin where FREF·t plus that phase less the carries taken, over N, crosses an integer, with the divider's clock-to-output delay measured at the corner, and it takes p late in each period as the transistor divider does. The run has no carrier, so its step follows the reference-rate events; its maximum step is 20 ps. Its first fb edge falls one reference period after the start plus the divider's delay, and the first reference edge is placed 108 LSB after it, 20 LSB short of the lock lead of r + r0 = 128 LSB. From reference edge 40 the run pauses half a cycle after every edge and samples the stand-in's phase at the last ten edges; once their peak-to-peak is under 0.5 LSB, or at edge 100, it names the next edge for the move in a file that the logic wrapper reads at every edge. The move is W = 8 for K = 2 cycles (one carry, ending at residue 8), and the run goes on for 100 cycles after the move's first fb edge, so the final phase (the mean of the last ten cycles) comes from a settled loop. It fails if any DAC window after closure holds a code other than the residue that p and W give, or if a window's charge is more than 2 LSB off the line through the codes.
 
-The check run starts fb 40 LSB early against the lock lead of r + r0 and counts the output cycles in the ten reference cycles after closure; its correction is the phase removed toward lock. The move run closes in lock, moves ten cycles after closure and runs 40 cycles past the move, beside a twin run from the same preset without the move, and every figure comes from the difference of the two phase records.
+The whole-deck runs start from a snapshot. A warm-up of 7 ns powers the same deck up from initial conditions with the loop open and vctrl driven at its preset, and its ring frequency moves the preset along the fitted gain. Every node of the ring, buffer and divider is then held, during the operating point, at its value one nanosecond before a settled fb edge of the warm-up. A run of 1.1 ns from that snapshot finds the first fb edge, and the reference is placed against it.
+
+The check run starts fb 40 LSB early against the lock lead and counts the output cycles in the ten reference cycles from closure; its correction is the phase removed toward lock over them. The power run closes in lock at N = 31 and averages the supply current and the output frequency over ten reference cycles after the first. The move run closes in lock, starts the move after the first reference edge and runs 32 cycles past its first fb edge, beside a twin run from the same snapshot without the move, and every figure comes from the difference of the two phase records.
 
 Trim is at its nominal code (128) in every run until the model's trim exists, so every move figure is before trim.
 
