@@ -272,7 +272,7 @@ rusage totiter traniter tranpoints trancuriters time
 
 def typical_environment(folder):
     """Set up the typical corner in folder and hand it to a bench as signoff would, for runs outside signoff."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     header, netlist = typical_corner(folder)
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
                       SIGNOFF_VDD=f"{TYPICAL_VDD:g}", SIGNOFF_CORNER="tt")

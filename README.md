@@ -110,6 +110,8 @@ python3 -m pip install -r requirements.txt
 make loop
 ```
 
+`make loop` runs the settle bench at tt outside `signoff`, in `build/loop/`, in about an hour of CPU, and writes `doc/lock_transient.png`; `signoff sim signoff/garvane.toml loop --corner tt` runs the same bench under `signoff` and holds its figures to the rows. `make loop-check`, `make power` and `make loop-move` run the whole-deck benches under `signoff sim`.
+
 Build everything, run the tests and sign off every configuration:
 
 ```
