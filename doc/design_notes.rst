@@ -324,7 +324,7 @@ vctrl moving up to 5 mV at the start of the whole deck
   and once the ring runs again the difference comes out of vctrl's
   capacitance. The snapshot is now taken where the charge that the warm-up's
   vctrl source has delivered equals its mean over the cycle around it, and
-  the check runs then held 2.03 and 1.45 mV at tt and ss.
+  the check runs in CI then held 2.10, 1.50 and 3.28 mV at tt, ss and ff.
 
 Settle deck collapsing at 2 ns at the default charge tolerance
   With the repaired blocks and ngspice's default chgtol the settle deck

@@ -33,31 +33,33 @@ ref ──┬────────────────► pfd ──up/dn
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists), at the corner named, from runs on this machine on 2026-12-21 unless the row says otherwise. The block figures come from each block's bench at that corner, and the ring's were reproduced by CI. `signoff run` prints the rows that CI judges, and `signoff/pending` lists every row that is not met, with its reason.
+Every figure below comes from the schematic (no layout exists), at the corner named, from runs on this machine on 2026-12-21 unless the row says otherwise. The block figures come from each block's bench at that corner; the five ring rows are from the CI run described under "Cost of a time step". `signoff run` prints the rows that CI judges, and `signoff/pending` lists every row that is not met, with its reason.
 
 | Row or figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | band_low: fmin_ghz | at most 5.0 GHz | 3.944 | 3.431 | 4.438 | ring bench |
-| band_high: fmax_ghz (the top band at vhigh) | at least 7.75 GHz (8.4 GHz at ss aimed at) | 12.63 | 10.13 | 15.76 | ring bench |
-| band_overlap: overlap_min_pct | at least 3 % | 14.67 | 11.39 | 17.76 | ring bench |
-| band_headroom: headroom_min_pct | at least 6 % | 9.58 | 6.96 | 13.94 | ring bench, search threshold 240 |
-| band_drift: drift_margin_min_pct | at least 2 % | 5.71 | 6.37 | 5.55 | ring bench, bands searched at 0 and 105 °C |
+| band_high: fmax_ghz (the top band at vhigh) | at least 7.75 GHz (8.4 GHz at ss aimed at) | 12.62 | 10.13 | 15.76 | ring bench |
+| band_overlap: overlap_min_pct | at least 3 % | 14.67 | 11.41 | 17.77 | ring bench |
+| band_headroom: headroom_min_pct | at least 6 % | 9.57 | 6.94 | 13.96 | ring bench, search threshold 240 |
+| band_drift: drift_margin_min_pct | at least 2 % | 5.71 | 6.40 | 5.57 | ring bench, bands searched at 0 and 105 °C |
 | Band drift over 0 to 105 °C at fixed vctrl | ±1.5 % | 0.70 % | 0.36 % | 1.17 % | ring bench |
 | Kvco at the lock points (N = 28) | about 3 to 7.5 GHz/V | 3.79 to 6.89 (5.83) | 3.60 to 6.25 (5.55) | 4.25 to 7.48 (6.51) | ring bench |
 | In-band slope spread | at most 1.8:1 | 1.53 | 1.44 | 1.51 | ring bench |
-| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.336 | 0.352 | 0.174 | settle run |
-| lock_start: start_error_lsb | at least 16 LSB | 20.33 | 21.55 | 23.72 | settle run |
-| move16: move16_error_lsb, before trim | at most 4 LSB (tt) | 1.015 | 0.728 | 3.347 | settle run |
-| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 57, 15.22 LSB | 64, 13.83 LSB | 55, 11.44 LSB | settle run |
-| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.031 mV, 109.35 LSB, 0.020 mV | 0.010 mV, 109.58 LSB, 0.052 mV | 0.165 mV, 108.00 LSB, 0.025 mV | settle run |
+| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.333 | 0.398 | 0.162 | settle run |
+| lock_start: start_error_lsb | at least 16 LSB | 21.28 | 23.24 | 23.67 | settle run |
+| move16: move16_error_lsb, before trim | at most 4 LSB (tt) | 1.000 | 0.876 | 3.348 | settle run |
+| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 57, 15.24 LSB | 61, 13.67 LSB | 55, 11.44 LSB | settle run |
+| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.051 mV, 108.15 LSB, 0.100 mV | 0.009 mV, 108.17 LSB, 0.052 mV | 0.206 mV, 108.00 LSB, 0.028 mV | settle run |
 | lock_check_count: count_error | 0 | 0 | 0 | 0 | check run |
-| lock_check_correction: correction_lsb | at least 4 LSB | 42.38 | 40.26 | 47.02 | check run, started 40 LSB off |
-| Check run's start: vctrl's move (a VCO cycle's mean), fb's lead at closure, vbn's move | 4 mV, 168 ± 2 LSB, 1 mV | 2.03 mV, 168.00 LSB, 0.022 mV | 1.45 mV, 168.00 LSB, 0.053 mV | 3.28 mV, 168.00 LSB, 0.029 mV | check run |
+| lock_check_correction: correction_lsb | at least 4 LSB | 43.25 | 40.24 | 47.02 | check run, started 40 LSB off |
+| Check run's start: vctrl's move (a VCO cycle's mean), fb's lead at closure, vbn's move | 4 mV, 168 ± 2 LSB, 1 mV | 2.10 mV, 168.00 LSB, 0.100 mV | 1.50 mV, 168.00 LSB, 0.053 mV | 3.28 mV, 168.00 LSB, 0.029 mV | check run |
 | power: total_mw at 7.75 GHz, N = 31 | at most 16 mW | 2.596 | | | power run |
-| power_in_lock: frequency_error_ppm | at most 1000 ppm | 231.8 | | | power run |
-| move16_transistors: move16_error_lsb, before trim | at most 4 LSB | 0.858 | | | move run, the move less its twin |
-| move_backward: backward_step_lsb | at most 1 LSB | 0.125 | | | move run |
-| Excursion beyond the law's target, settling to 2 LSB of it | | 1.83 LSB, 32.6 ns | | | move run |
+| power_in_lock: frequency_error_ppm | at most 1000 ppm | 129.0 | | | power run |
+| Power run's start: vctrl's move, fb's lead at closure, vbn's move | 4 mV, 128 ± 2 LSB, 1 mV | 2.21 mV, 128.00 LSB, 0.100 mV | | | power run |
+| move16_transistors: move16_error_lsb, before trim | at most 4 LSB | 0.968 | | | move run, the move less its twin |
+| move_backward: backward_step_lsb | at most 1 LSB | 0.207 | | | move run |
+| Excursion beyond the law's target, settling to 2 LSB of it | | 2.13 LSB, 77.7 ns | | | move run |
+| Move run's start: vctrl's move, fb's lead at closure, vbn's move | 4 mV, 128 ± 2 LSB, 1 mV | 2.10 mV, 128.00 LSB, 0.100 mV | | | move run |
 | Settle-run step against T_VCO/50, 20 cycles | 0.1 LSB aimed at | 0.16 at the fb edges, 0.18 per cycle | | | `benches/standin_check.py` on a deck powered up from initial conditions, before the block repairs (listed) |
 | Icp at icp = 16, 24, 31 | 3.125 uA·(1 + icp) | 53.8, 79.1, 101.2 uA | 42.7, 62.8, 80.3 uA | 70.7, 104.0, 133.1 uA | pump bench |
 | Largest step between codes in use | under 6.5 % | 5.90 % | 5.89 % | 5.90 % | pump bench |
@@ -79,7 +81,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 
 The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from CI (spec/ring), pump from `pump-final4-pump-*`, DAC from `dac-final3-*`, detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every figure in the table is from the schematic; none comes from a model.
 
-Every loop run above started from the operating point of its deck at the preset (see "Loop runs"). The settle runs lock in 55 to 64 reference cycles from a start about 20 LSB off, to a phase wander of 0.17 to 0.35 LSB over the ten cycles before the move. Thirty cycles after the 16-LSB move starts they are 0.73 to 3.35 LSB from the law, at nominal trim. Their final phase, 100 cycles after the move, is 0.8 to 4.6 LSB short of it, because the DAC's charge per LSB in the run (66.6, 54.0 and 80.4 aC at tt, ss and ff) differs from the pump's Icp·T_VCO/128 and the residue falls from 120 to 8 across the move, so these figures wait for the trim. The check runs count exactly 28 output cycles in every one of their ten reference cycles and move the phase 40.3 to 47.0 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 0.86 LSB from the law 30 cycles after it starts, with no backward step over 0.13 LSB.
+The lock, check, power and move figures come from the CI run described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`. Every loop run started from the operating point of its deck at the preset (see "Loop runs"). The settle runs lock in 55 to 61 reference cycles from a start 21 to 24 LSB off, to a phase wander of 0.16 to 0.40 LSB over the ten cycles before the move. Thirty cycles after the 16-LSB move starts they are 0.88 to 3.35 LSB from the law, at nominal trim. Their final phase, 100 cycles after the move, is 0.8 to 4.6 LSB short of it: with the trim at its nominal code the loop's static lead at residue 8 differs from its lead at residue 120 by more than the 112 LSB that the codes call for (the DAC's charge per LSB in the runs is 66.7, 54.0 and 80.4 aC at tt, ss and ff), so these figures wait for the trim. The check runs count exactly 28 output cycles in every one of their ten reference cycles and move the phase 40.2 to 47.0 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 0.97 LSB from the law 30 cycles after it starts, with no backward step over 0.21 LSB, and the loop draws 2.60 mW at 7.75 GHz.
 
 The first closed loop ran on behavioural stand-ins of all nine blocks (an earlier version of the loop bench, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
 
@@ -90,14 +92,18 @@ The first closed loop ran on behavioural stand-ins of all nine blocks (an earlie
 | whole transistor deck, 20 ns at tt, ideal decoupling and kit cells with capacitance only, second detector on fb1 | default | 7476 | 332.1 and 361.0 s | 44.4, 48.3 | `make slice`, two runs each beside the one below |
 | the same with the replica of the detector's fb input on fb1 | default | 7469 | 309.1 and 336.1 s | 41.4, 45.0 | `make slice` |
 | the same, powered up from initial conditions as every slice | default | 7477 | 382 s | 51.1 | `make slice` on the final tree, beside seven loop runs |
-| settle run at tt, 159 cycles, from the preset's operating point | chgtol=1e-15 | 88347 | 2562 s | 29.0 | settle run |
-| settle run at ss, 166 cycles | chgtol=1e-15 | 88344 | 2631 s | 29.8 | settle run |
-| settle run at ff, 157 cycles | chgtol=1e-15 | 90110 | 2640 s | 29.3 | settle run |
-| check run at tt, 10 cycles from the snapshot | default | 16259 | 847 s | 52.1 | check run |
-| check run at ss | default | 15263 | 758 s | 49.7 | check run |
-| power run at tt, 11 cycles at 7.75 GHz | default | 17940 | 985 s | 54.9 | power run |
+| settle run at tt, 159 cycles, from the preset's operating point | chgtol=1e-15 | 88682 | 2577 s | 29.1 | settle run in CI |
+| settle run at ss, 163 cycles | chgtol=1e-15 | 87006 | 2564 s | 29.5 | settle run in CI |
+| settle run at ff, 157 cycles | chgtol=1e-15 | 90380 | 2691 s | 29.8 | settle run in CI |
+| check run at tt, 10 cycles from the snapshot | default | 16570 | 922 s | 55.7 | check run in CI |
+| check run at ss | default | 15601 | 832 s | 53.3 | check run in CI |
+| check run at ff | default | 19015 | 1133 s | 59.6 | check run in CI |
+| power run at tt, 11 cycles at 7.75 GHz | default | 18263 | 1041 s | 57.0 | power run in CI |
+| move run and its twin at tt, 38 cycles each | default | 58586, 58570 | 3051, 3022 s | 52.1, 51.6 | move run in CI |
 
-The settle run takes 527 to 568 steps a reference cycle at chgtol=1e-15, against about 750 at 1e-16 when it powered up from initial conditions. The whole deck from its snapshot runs at ngspice's default charge tolerance at every corner, about 18 to 25 s of CPU a simulated nanosecond on a loaded machine. These figures come from runs with up to eight simulations side by side on this machine, so a step costs more than it would alone.
+The settle run takes 529 to 570 steps a reference cycle at chgtol=1e-15, against about 750 at 1e-16 when it powered up from initial conditions. The whole deck from its snapshot runs at ngspice's default charge tolerance at every corner, 20 to 26 s of CPU a simulated nanosecond. These figures come from runs with eight or more simulations side by side on this machine, so a step costs more than it would alone.
+
+CI on this machine (8 cores, a clean clone with an empty HOME, 2026-12-21) took 4267 s, 71 minutes, of which `signoff run` took 4239 s and 23264 s of user CPU (388 CPU-minutes). Each bench printed its own CPU: the loop bench 51.1, 48.8 and 55.3 minutes at tt, ss and ff (43 to 45 of them in the settle run), the check bench 25.7, 22.9 and 32.5, the power bench 28.8, and the move bench 106.7 minutes for the move and its twin side by side on two cores; the ring bench swept its bands in 393, 253 and 277 s. The move bench ends last, about 70 minutes in, because `signoff` starts it after the ring bench.
 
 ## Using it
 
@@ -131,7 +137,7 @@ The kit's FinFET cards carry no junction geometry, and BSIM-CMG then models no s
 
 ## Loop runs
 
-Every loop run starts from the deck's operating point at its preset, with the loop closed from the first reference edge. While ngspice finds the operating point it holds vctrl and the filter at the preset, every output of the logic at its preset level (test mode, band, pump code, trim 128, residue 120, bias on) and the detector's and sampler's latches at rest, and it releases them when the transient starts. The logic's outputs read zero during the operating point, so the bench's logic wrapper (`benches/loop_ctrl.sv`) resets the controller and writes its registers on a clock of its own in the first 34 ps, while its outputs hold the presets. Nodes that only leakage holds leave the matrix near singular at tt and ff, so each run first finds the operating point of its own deck at 105 °C and takes it as the guess: nodes within 5 % of vdd of a rail are held at that rail, the rest are nodesets.
+Every loop run starts from the deck's operating point at its preset, with the loop closed from the first reference edge. While ngspice finds the operating point it holds vctrl and the filter at the preset, every output of the logic at its preset level (test mode, band, pump code, trim 128, residue 120, bias on) and the detector's and sampler's latches at rest, and it releases them when the transient starts. The logic's outputs read zero during the operating point, so the bench's logic wrapper (`benches/loop_ctrl.sv`) resets the controller and writes its registers on a clock of its own in the first 34 ps, while its outputs hold the presets. Nodes that only leakage holds leave the matrix near singular at tt and ff, so each run first finds the operating point of its own deck at 105 °C, then at 50 °C for a colder corner, and takes each as the guess for the next: nodes within 5 % of vdd of a rail are held at that rail, the rest are nodesets.
 
 Each run prints its start and fails on it: vctrl's largest move from its preset before the loop's first detector pulse, averaged over a VCO cycle (at most 4 mV), the closing edge (the first reference edge), fb's lead there (within 2 LSB of its target), and vbn's largest move over the first 10 ns (at most 1 mV). The pump code comes from the ring gain of the run's own tuning fit at the lock point, so that Icp·Kvco/N stays at the filter's design point (78.1 uA at code 24 against 4.35 GHz/V at N = 28). The output phase is read against the ideal N·FREF grid by `garvane/phase.py`.
 
