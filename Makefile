@@ -5,7 +5,7 @@ BLOCKS := bias pfd charge_pump residue_dac loop_filter ring_vco divider clock_bu
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R BUFx2_ASAP7_75t_R
 
-.PHONY: all netlist kit check test signoff loop loop-check loop-move power slice
+.PHONY: all netlist kit check test signoff loop loop-check loop-move power slice model closure-table
 
 all: netlist kit rtl
 
@@ -37,6 +37,14 @@ check: test signoff
 # The typical settle run outside signoff: lock, 16-LSB move, figures and the lock-transient plot
 loop: all
 	$(PYTHON) benches/loop.py --typical build/loop --plot doc/lock_transient.png
+
+# The loop model at every corner: block parameters, start-up and trim, closure and code error
+model: all
+	signoff sim signoff/garvane.toml model --corner tt,ss,ff
+
+# The datasheet's closure table from the model bench folders of the last signoff run
+closure-table:
+	$(PYTHON) benches/closure_table.py build/signoff/garvane/spec/model doc/closure.rst --run "$(RUN)"
 
 # Ten cycles on the whole transistor loop from a start off lock, every corner
 loop-check: all

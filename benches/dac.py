@@ -235,10 +235,11 @@ def run_case(name, folder, header, netlist, kit, periods):
             "cost": cost(output), "cpu": cpu_seconds(output)}
 
 
-def seeded_copy(cells, name, seed):
+def seeded_copy(cells, name, seed, drawn=True):
     """One subcircuit, renamed with the seed, with delvtrand on every FinFET.
 
-    Each device's threshold offset is drawn with sigma 10 mV over the square root of its fin count.
+    Each device's threshold offset is drawn with sigma 10 mV over the square root of its fin count. With
+    drawn false the devices keep their nominal thresholds.
     """
     generator = np.random.default_rng(seed)
     lines, inside = [], False
@@ -252,7 +253,7 @@ def seeded_copy(cells, name, seed):
             inside = False
             lines.append(line)
             break
-        elif inside and words and words[0][0] in "nN":
+        elif inside and drawn and words and words[0][0] in "nN":
             line = mismatch.offset_device(line, generator)
         if inside:
             lines.append(line)
@@ -280,16 +281,17 @@ def subcircuit(cells, name):
     return found.group(0) + "\n"
 
 
-def seed_deck(folder, header, cells, kit, vdd, seed, name):
+def seed_deck(folder, header, cells, kit, vdd, seed, name, drawn=True, temperature=None):
     """A seeded DAC or a seeded pump at each pump code, at one operating point.
 
     The DAC is at code 127 with r0 off and the window shut, so every cell runs into the dump, and the pump
     steers DN into out. The output is held at vdd/2. The currents are static, so this shows the mismatch
     of the array and of the mirrors and not their switching. The DAC and the pump get decks of their own
     because the pump's operating point needs gmin stepping that fails more often with the DAC beside it.
+    With drawn false the copies are nominal; temperature replaces the corner's.
     """
     copy = Path(folder) / f"seed{seed}_{name}.spice"
-    copy.write_text(seeded_copy(cells, name, seed))
+    copy.write_text(seeded_copy(cells, name, seed, drawn))
     bias = Path(folder) / f"bias_seed{seed}_{name}.spice"
     bias.write_text(subcircuit(cells, "bias"))
     levels = {"icp": bits(PUMP_CODES[0], 5), "trim": bits(128, 8), "code": bits(127, 7), "r0en": [0],
@@ -299,6 +301,9 @@ def seed_deck(folder, header, cells, kit, vdd, seed, name):
     lines = [f"* {name} currents with mismatch seed {seed}", f".include {header}", f".include {copy}",
              f".include {bias}", f".include {kit}", "vsupply vdd 0 {vdd}", "vwindow dwin_n 0 {vdd}",
              f"xwindow 0 vdd dwin_n dwin {INVERTER}"]
+    if temperature is not None:
+        # A .temp after the header's overrides it
+        lines.insert(2, f".temp {temperature:g}")
     lines += bias_lines()
 
     # Static inputs through kit inverters
@@ -329,12 +334,13 @@ def seed_deck(folder, header, cells, kit, vdd, seed, name):
     return "\n".join(lines) + "\n"
 
 
-def run_seed(folder, header, cells, kit, vdd, seed):
-    log(f"seed {seed}: seeded DAC and pump at pump codes {', '.join(map(str, PUMP_CODES))}")
+def run_seed(folder, header, cells, kit, vdd, seed, drawn=True, temperature=None):
+    log(f"seed {seed}: {'seeded' if drawn else 'nominal'} DAC and pump at pump codes "
+        f"{', '.join(map(str, PUMP_CODES))}" + ("" if temperature is None else f", {temperature:g} C"))
     values = {}
     for name in ("residue_dac", PUMP):
-        found, _ = ngspice.run(seed_deck(folder, header, cells, kit, vdd, seed, name), folder, f"seed{seed}_{name}",
-                               expect=("run_done",))
+        found, _ = ngspice.run(seed_deck(folder, header, cells, kit, vdd, seed, name, drawn, temperature), folder,
+                               f"seed{seed}_{name}", expect=("run_done",))
         values.update(found)
     return {code: ([values[f"cell{code}x{tag}"] for tag in CELL_TAGS[:7]], values[f"pump{code}"])
             for code in PUMP_CODES}

@@ -420,6 +420,12 @@ def skew(record, end, period):
     return float(np.mean(next_edge_delays(steady, record.fb1) - period))
 
 
+def clock_to_fb(record, steady):
+    """Mean delay from the clock edge that launches each of the steady fb edges to that edge."""
+    launch = record.clock[np.searchsorted(record.clock, steady) - 1]
+    return float(np.mean(steady - launch))
+
+
 def spread(deltas):
     """Mean, sample sigma and the 3-sigma bound |mean| + 3 sigma of a set of skews."""
     deltas = np.asarray(deltas, dtype=float)
@@ -458,8 +464,7 @@ def measure(record, bounds, vdd):
     results["ref_after_fb1_ps"] = 1e12 * np.mean(next_edge_delays(steady + period / 2, record.ref) - period / 2)
     opens = steady + next_edge_delays(steady, record.dwin)
     results["dwin_width_error_ps"] = 1e12 * (np.mean(next_edge_delays(opens, record.dwin_fall)) - period)
-    launch = record.clock[np.searchsorted(record.clock, steady) - 1]
-    results["clk_to_fb_ps"] = 1e12 * np.mean(steady - launch)
+    results["clk_to_fb_ps"] = 1e12 * clock_to_fb(record, steady)
 
     # Average power over the N = 31 period at 7.75 GHz
     index = inside(record, bounds[1], bounds[2])

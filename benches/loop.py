@@ -29,6 +29,7 @@ OPTIONS = "chgtol=1e-15"
 MOVE_FILE = "move_at"
 PHASE_NODE = "v(xcore.ring)"
 RUN = "settle (transistor loop, ring and divider in the phase domain)"
+MODEL_RUN = "model (edge-by-edge loop from this run's fit, pump, DAC windows and detector)"
 
 
 def arguments():
@@ -91,18 +92,22 @@ stop when time > $&finish
 resume"""
 
 
-def plot(path, corner, record, closing, move_cycle, run):
+def plot(path, corner, record, closing, move_cycle, run, modelled=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     t0 = record.time[0] - record.cycle[0] * T_REF
     figure_, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    top.plot((record.time - t0) * 1e9, record.phase, ".-", markersize=3)
+    top.plot((record.time - t0) * 1e9, record.phase, ".-", markersize=3, label="schematic")
+    if modelled is not None:
+        top.plot((modelled[0] - modelled[0][0] + closing * T_REF) * 1e9, modelled[1], "-", linewidth=1,
+                 label="model")
+        top.legend(loc="lower right")
     top.axvline(closing * T_REF * 1e9, color="grey", linestyle=":")
     top.axvline(move_cycle * T_REF * 1e9, color="grey", linestyle="--")
     top.set_ylabel("output phase (LSB)")
-    top.set_title(f"Lock and 16-LSB move, settle run, schematic, {corner.name}")
+    top.set_title(f"Lock and 16-LSB move, settle run (schematic) and model, {corner.name}")
     bottom.plot((run.time - t0) * 1e9, run.waves["v(xcore.vctrl)"], linewidth=0.8)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time from the first reference edge (ns)")
@@ -121,6 +126,10 @@ def main():
     fit = corner.tuning()
     delay = corner.divider_delay()
     params = standin.params(fit, RATIO, delay)
+
+    # Trim as the model's two-state trim finds it at the lock point
+    looprun.model_parts(corner)
+    looprun.model_trim(corner)
 
     # Place the first reference edge after the stand-in's first fb edge, one period in
     lock_lead = RESIDUE + R0
@@ -165,6 +174,27 @@ def main():
 
     for name, value in phase.loop_figures(phases, start, WORD, CYCLES).items():
         figure(name, value, RUN)
+
+    # The model on the same move, from the same preset and start
+    times = record.time[keep]
+    excursion = phase.excursion(phases, start, WORD, CYCLES)
+    settling = phase.settling_time(times, phases, start)
+    parameters = looprun.comparison_blocks(corner, per_lsb, zero, delay)
+    figure("trim", corner.trim, MODEL_RUN)
+    modelled, model_start = looprun.model_move(parameters, corner, start_lead, start - 2, WORD, CYCLES,
+                                               phases.size - start)
+    model_excursion = phase.excursion(modelled.phase, model_start, WORD, CYCLES)
+    model_settling = phase.settling_time(modelled.time, modelled.phase, model_start)
+    corner.say(f"model move from cycle {model_start}: excursion {model_excursion:.3f} LSB, settling "
+               f"{model_settling:.1f} ns")
+    figure("excursion_lsb", excursion, RUN)
+    figure("settling_ns", settling, RUN)
+    figure("model_excursion_lsb", model_excursion, MODEL_RUN)
+    figure("model_settling_ns", model_settling, MODEL_RUN)
+    figure("excursion_diff_pct", looprun.difference_pct(model_excursion, excursion), RUN)
+    figure("settling_diff_pct", looprun.difference_pct(model_settling, settling), RUN)
+    shift = phase.lock_phase(phases, start) - phase.lock_phase(modelled.phase, model_start)
+    overlay = (modelled.time, modelled.phase + shift)
     figure("lock_cycles", lock_cycles, RUN)
     figure("final_phase_lsb", phase.final_phase(phases, start) - phase.lock_phase(phases, start), RUN)
     figure("dac_q_lsb_ac", per_lsb * 1e18, RUN)
@@ -178,9 +208,9 @@ def main():
     figure("settle_max_step_ps", MAX_STEP * 1e12, RUN)
 
     figure("bench_cpu_minutes", looprun.children_cpu_minutes(), RUN)
-    plot(corner.folder / "lock_transient.png", corner, record, closing, move_cycle, run)
+    plot(corner.folder / "lock_transient.png", corner, record, closing, move_cycle, run, overlay)
     if options.plot:
-        plot(options.plot, corner, record, closing, move_cycle, run)
+        plot(options.plot, corner, record, closing, move_cycle, run, overlay)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from garvane import looprun, phase  # noqa: E402
+from garvane import looprun, phase, standin  # noqa: E402
 from garvane.looprun import R0, RESIDUE, T_REF, figure  # noqa: E402
 
 RATIO = 28
@@ -18,11 +18,14 @@ MOVE_AFTER = 0
 MOVE_LATENCY = 5
 AFTER_CYCLES = 32
 RUN = "loop_move (whole transistor deck, move less twin)"
+MODEL_RUN = "model (edge-by-edge loop from this run's fit, pump, DAC windows and detector, move less twin)"
 
 
 def main():
     corner = looprun.Corner("loop_move", RATIO)
     held = corner.whole_deck()
+    looprun.model_parts(corner)
+    looprun.model_trim(corner)
 
     # Start both runs in lock from the same snapshot
     lock_lead = RESIDUE + R0
@@ -71,10 +74,31 @@ def main():
     target = float(np.mean(before)) + WORD * CYCLES
     corner.say(f"move less twin from cycle {shared[0]}: {np.round(difference, 2).tolist()}")
 
+    excursion = float(np.max(difference[start:] - target))
+    settling = phase.settling_time(times, difference, start, final=target)
     figure("move16_error_lsb", abs(float(difference[start + phase.MOVE_CHECK_CYCLES]) - target), RUN)
     figure("backward_step_lsb", max(0.0, float(np.max(-np.diff(difference[start - 1:])))), RUN)
-    figure("excursion_lsb", float(np.max(difference[start:] - target)), RUN)
-    figure("settling_ns", phase.settling_time(times, difference, start, final=target), RUN)
+    figure("excursion_lsb", excursion, RUN)
+    figure("settling_ns", settling, RUN)
+
+    # The model's move less its twin, from the fit's lock point and the same lead
+    parameters = looprun.comparison_blocks(corner, per_lsb, zero)
+    figure("trim", corner.trim, MODEL_RUN)
+    vctrl = standin.lock_voltage(corner.fit, corner.target, corner.vdd)
+    after = difference.size - start
+    modelled, model_start = looprun.model_move(parameters, corner, lock_lead, start - 1, WORD, CYCLES, after,
+                                               vctrl=vctrl)
+    resting, _ = looprun.model_move(parameters, corner, lock_lead, start - 1, 0, 0, after, vctrl=vctrl)
+    model_difference = modelled.phase[:difference.size] - resting.phase[:difference.size]
+    model_target = float(np.mean(model_difference[:model_start])) + WORD * CYCLES
+    model_excursion = float(np.max(model_difference[model_start:] - model_target))
+    model_settling = phase.settling_time(modelled.time[:difference.size], model_difference, model_start,
+                                         final=model_target)
+    corner.say(f"model move less twin from cycle {model_start}: {np.round(model_difference, 2).tolist()}")
+    figure("model_excursion_lsb", model_excursion, MODEL_RUN)
+    figure("model_settling_ns", model_settling, MODEL_RUN)
+    figure("excursion_diff_pct", looprun.difference_pct(model_excursion, excursion), RUN)
+    figure("settling_diff_pct", looprun.difference_pct(model_settling, settling), RUN)
     figure("dac_q_lsb_ac", per_lsb * 1e18, RUN)
     figure("dac_zero_charge_ac", zero * 1e18, RUN)
     figure("dac_charge_residual_lsb", residual, RUN)

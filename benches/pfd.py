@@ -124,15 +124,15 @@ def pump_load():
     return lines
 
 
-def pfd_deck(header, netlist, kit, data):
+def pfd_deck(header, netlist, kit, data, errors_ps=ERRORS_PS):
     """The detector over one cycle per phase error, with fb delayed by the error."""
-    count = len(ERRORS_PS)
+    count = len(errors_ps)
     rises = [1e-9 + index * T_REF for index in range(count)]
     stop = count * T_REF
     lines = ["* phase detector pulse widths", f".include {header}", f".include {netlist}", f".include {kit}",
              "vsupply vdd 0 {vdd}", "vpfd vpfd 0 {vdd}"]
     lines += clock_source("ref", "ref", rises, T_REF / 2, stop)
-    lines += clock_source("fb", "fb", [rise + error * 1e-12 for rise, error in zip(rises, ERRORS_PS)], T_REF / 2, stop)
+    lines += clock_source("fb", "fb", [rise + error * 1e-12 for rise, error in zip(rises, errors_ps)], T_REF / 2, stop)
     lines += ["xpfd vpfd 0 ref fb up upb dn dnb pfd"] + pump_load()
     lines += [
         STEP_OPTIONS,
@@ -199,16 +199,15 @@ def simulate(name, folder, text):
     return output
 
 
-def measure_pfd(folder, header, netlist, kit, vdd):
-    text, rises = pfd_deck(header, netlist, kit, "pfd.dat")
-    output = simulate("pfd", folder, text)
-    time, (ref, fb, up, upb, dn, dnb, supply) = ngspice.read_wrdata(Path(folder) / "pfd.dat")
+def pulses(time, waves, rises, vdd):
+    """Phase t_fb - t_ref, UP width and DN width of each cycle after the warm-up, and the complements' skews.
+
+    waves holds ref, fb, up, upb, dn and dnb; widths are read at half swing, all in seconds.
+    """
     half = vdd / 2
     edges = {name: (crossings(time, wave, half, True), crossings(time, wave, half, False))
-             for name, wave in (("ref", ref), ("fb", fb), ("up", up), ("upb", upb), ("dn", dn), ("dnb", dnb))}
-
-    # Pulse widths and the complements' skew in each cycle
-    errors, nets, widths, skews = [], [], [], []
+             for name, wave in zip(("ref", "fb", "up", "upb", "dn", "dnb"), waves)}
+    phases, up_widths, dn_widths, skews = [], [], [], []
     for index, rise in enumerate(rises):
         start, stop = rise - T_REF / 4, rise + T_REF / 2
         t_ref = first_after(edges["ref"][0], start, stop)
@@ -219,12 +218,23 @@ def measure_pfd(folder, header, netlist, kit, vdd):
         dnb_on, dnb_off = first_after(edges["dnb"][1], start, stop), first_after(edges["dnb"][0], start, stop)
         if index < WARMUP:
             continue
-        errors.append((t_fb - t_ref) * 1e12)
-        nets.append((up_off - up_on - (dn_off - dn_on)) * 1e12)
-        widths.append(((up_off - up_on) * 1e12, (dn_off - dn_on) * 1e12))
+        phases.append(t_fb - t_ref)
+        up_widths.append(up_off - up_on)
+        dn_widths.append(dn_off - dn_on)
         skews += [upb_on - up_on, upb_off - up_off, dnb_on - dn_on, dnb_off - dn_off]
+    return np.array(phases), np.array(up_widths), np.array(dn_widths), np.array(skews)
 
-    errors, nets, widths = np.array(errors), np.array(nets), np.array(widths)
+
+def measure_pfd(folder, header, netlist, kit, vdd):
+    text, rises = pfd_deck(header, netlist, kit, "pfd.dat")
+    output = simulate("pfd", folder, text)
+    time, (ref, fb, up, upb, dn, dnb, supply) = ngspice.read_wrdata(Path(folder) / "pfd.dat")
+
+    # Pulse widths and the complements' skew in each cycle
+    phases, up_widths, dn_widths, skews = pulses(time, (ref, fb, up, upb, dn, dnb), rises, vdd)
+    errors = phases * 1e12
+    nets = (up_widths - dn_widths) * 1e12
+    widths = np.column_stack((up_widths * 1e12, dn_widths * 1e12))
     near = np.abs(np.array(ERRORS_PS[WARMUP:])) <= 5
     fit = linearity(errors[near], nets[near])
     locked = np.array(ERRORS_PS[WARMUP:]) == 0

@@ -229,7 +229,7 @@ def dc_states():
     return [(code, name) for code in CODES for name in ("up", "dn")]
 
 
-def dc_deck(header, netlist, kit, vdd, states, points, shunt, name="dc"):
+def dc_deck(header, netlist, kit, vdd, states, points, shunt, name="dc", span=SWEEP_SPAN):
     levels = {"en": 1, "hold": 0, "hold_mid": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1, **code_levels(CODES[0])}
     lines = opening(header, netlist, kit, "pump DC currents across the window")
     lines += drivers(vdd, levels, switch=("up", "upb", "dn", "dnb"))
@@ -238,7 +238,7 @@ def dc_deck(header, netlist, kit, vdd, states, points, shunt, name="dc"):
     # operating point, solved at mid-window where it converges without source stepping. Sweeping down across
     # the window fails now and then at ff, so the long part rises.
     lines += [BIAS, PUMP, "vsweep sweep 0 0",
-              f"bhold hsrc 0 v = {{vdd}} * (0.5 - {SWEEP_SPAN} * (v(sweep) < {TURN} ? v(sweep) / {TURN} : "
+              f"bhold hsrc 0 v = {{vdd}} * (0.5 - {span} * (v(sweep) < {TURN} ? v(sweep) / {TURN} : "
               f"(1 + {TURN} - 2 * v(sweep)) / (1 - {TURN})))",
               "vhold held hsrc 0", f"rhold held out {HOLD_OHMS}", "",
 
@@ -265,14 +265,16 @@ def sweep_complete(path, points):
     return data.shape[1] == 4 and data.shape[0] == points + 1 and data[-1, 0] > 1 - 0.5 / points
 
 
-def run_sweeps(header, netlist, kit, vdd, folder):
-    """Every DC state, with one retry at a finer step and a smaller shunt for sweeps that stopped."""
-    states = dc_states()
+def run_sweeps(header, netlist, kit, vdd, folder, states=None, span=SWEEP_SPAN):
+    """Every DC state, or those given, with one retry at a finer step and a smaller shunt for sweeps that stopped.
+
+    span is the sweep's reach either side of mid-window, as a share of vdd."""
+    states = dc_states() if states is None else list(states)
     attempts = (("dc", SWEEP_POINTS, 1e10), ("dc_retry", 2 * SWEEP_POINTS, 1e12))
     for name, points, shunt in attempts:
         begun = clock.time()
         try:
-            simulate(dc_deck(header, netlist, kit, vdd, states, points, shunt, name), folder, name)
+            simulate(dc_deck(header, netlist, kit, vdd, states, points, shunt, name, span), folder, name)
         except ngspice.SimulationError as error:
             log(f"{name}: stopped after {clock.time() - begun:.0f} s: {error}")
         states = [(code, state) for code, state in states

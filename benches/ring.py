@@ -351,12 +351,12 @@ def sweep_band(header, netlist, kit, folder, band, vdd, estimate, fastest=None, 
 
 
 def measure_band(header, netlist, kit, folder, band, vdd, estimate, fastest=None, temperature=None, name=None,
-                 bias_record=None):
+                 bias_record=None, levels=None):
     # Rerun with the measured curve when the guess left a step longer than T/50 or a window too short
     for attempt in range(3):
         try:
             vctrl, frequency, step, steps, _ = sweep_band(header, netlist, kit, folder, band, vdd, estimate, fastest,
-                                                          name=name, temperature=temperature,
+                                                          levels=levels, name=name, temperature=temperature,
                                                           bias_record=bias_record)
         except ValueError as error:
             if attempt == 2:
@@ -502,21 +502,25 @@ def corner_temperature(header):
     raise ngspice.SimulationError(f"{header} sets no .temp")
 
 
-def sweep(header, netlist, kit, folder, vdd, temperature=None, bias_record=None):
-    """Tuning curves of every band, each guessed from the one below, and the time steps they took."""
+def sweep(header, netlist, kit, folder, vdd, temperature=None, bias_record=None, levels=None):
+    """Tuning curves of every band, each guessed from the one below, and the time steps they took.
+
+    levels replaces the control window's POINTS voltages."""
     curves, steps = [], 0
-    estimate, fastest = np.full(POINTS, FIRST_GUESS_GHZ), FIRST_FASTEST_GHZ
+    points = POINTS if levels is None else len(levels)
+    estimate, fastest = np.full(points, FIRST_GUESS_GHZ), FIRST_FASTEST_GHZ
     suffix = "" if temperature is None else f"_t{temperature:g}"
     for band in range(BANDS):
         started = clock.time()
         vctrl, frequency, count = measure_band(header, netlist, kit, folder, band, vdd, estimate, fastest,
-                                               temperature, f"band{band}{suffix}", bias_record if band == 0 else None)
+                                               temperature, f"band{band}{suffix}", bias_record if band == 0 else None,
+                                               levels)
         fastest = None
         curves.append(frequency)
         steps += count
         where = "" if temperature is None else f" at {temperature:g} C"
         log(f"band {band}{where}: {frequency[0]:.3f} to {frequency[-1]:.3f} GHz, {clock.time() - started:.1f} s")
-        ratio = frequency / curves[-2] if band > 0 else np.full(POINTS, 1.05)
+        ratio = frequency / curves[-2] if band > 0 else np.full(points, 1.05)
         estimate = frequency * np.clip(ratio, 1.02, 1.15) * 1.03
     return vctrl, np.array(curves), steps
 

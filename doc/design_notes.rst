@@ -228,6 +228,78 @@ Loop closing on the wrong residue
   start-up sequence the bias now stays off, and in test mode it comes on only
   once the preset residue is in force.
 
+Loop model
+----------
+
+Pump pulse lost before its pair
+  The first draft of the model turned a detector output on only when the
+  second edge arrived, so the DN charge from the fb edge to the reference edge
+  was never applied, the DAC window's charge went unanswered and vctrl ran to
+  the top of the window in 400 cycles. The first edge of a pair now turns its
+  output on at once, and the pair's widths from the detector's table set when
+  each output ends.
+
+Static lead read a period off
+  With fb lagging ref the lead is read from the previous fb edge, almost a
+  reference period earlier, so the bisection that finds the trim's null saw
+  no sign change. Leads are now wrapped into half a period either way.
+
+Accumulator schedule overrun at ff
+  At ff and N = 20 the top band at vlow gives 522 fb edges in the 256 cycles
+  of the band search, more than the two edges a cycle that the schedule of
+  carries and residues covered, and the compiled loop read past its end (the
+  band below then counted 0 and the gain count divided by zero). The schedule
+  now covers four edges a cycle, and the loop raises an error rather than
+  read beyond it.
+
+Trim ending more than one code from its null
+  The two-state trim must end within one trim code of the code at which fb
+  meets ref in state A and fb1 meets ref in state B, found by bisection on
+  the same model with a continuous trim and offset. With the tt block
+  parameters (``build/blocks_work/tt``), over DAC gain starts of 0.8, 1.0 and
+  1.2 and the eight cases with a detector offset of ±4 ps and starts of 0.85
+  and 1.15:
+
+  1. Both accumulators applied by their floor, the trim ending on its floor:
+     misses of 0.26, 1.24 and 0.25 codes, and up to 1.63 codes with the
+     detector offsets.
+  2. Both applied by rounding, the trim ending on its rounded value: up to
+     2.25 codes.
+  3. Both applied by rounding, the trim ending on the rounded mean of its
+     accumulator over the last 32 pairs: 0.26, 1.24 and 0.25 codes, and up to
+     1.25 codes with the detector offsets.
+
+  The third is kept. A sign-only update cannot tell where between two codes
+  its null lies, which is up to one code, and the offset leg's half-LSB steps
+  leave state A up to 0.25 LSB off its null, which state B reads as a gain
+  error of 0.2 %, another 0.7 codes. With the tt parameters the largest miss
+  is 1.25 codes (0.45 LSB at code 127), inside the 0.5 LSB that the code
+  error budget gives the trim residue, but over one code, so it is listed.
+
+A DAC 30 % strong is trimmed, not flagged
+  The DAC's trim reaches −34 to +37 % at tt. A DAC 30 % weak needs +43 % and
+  ends at the rail with cal_fail, but a DAC 30 % strong needs −23 % and is
+  trimmed, so cal_fail is raised for one of the two ±30 % cases. The
+  design is not made weaker to raise the flag, and the case is listed.
+
+Code error from the DAC's drift over temperature
+  Trimmed at one end of the temperature range and checked at the other, the
+  model's code error is 8.9 to 10.7 LSB at code 127 at every corner, against
+  1.4 to 1.6 LSB with the trim and check at the corner's own temperature. The
+  DAC's full scale against the pump moves −1.4 % from 25 to 0 °C and +5.3 %
+  to 105 °C at tt (6.4 % over the range at ss, 6.3 % at ff), because the DAC
+  holds its own reference and mirror chain. The repair is the DAC biased from
+  the pump's programmed branch, and code_error stays listed until then.
+
+Seeded offsets following the netlist order
+  Mismatch seeds draw their offsets device by device down the cell netlist,
+  so the same seed gives other offsets when the cells come in another order.
+  With its cells in another order than the divider bench, the model bench
+  read δ at 3 sigma as 0.30 ps against the divider bench's 0.56 ps at tt. The
+  model bench now hands the seeding the divider bench's order. The seeding
+  itself is left as it is, because a change would move the divider and
+  detector benches' figures, and it is listed.
+
 Loop decks
 ----------
 

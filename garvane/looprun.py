@@ -305,6 +305,7 @@ class Corner:
         self.vdd = ngspice.corner_value("vdd")
         self.name = os.environ.get("SIGNOFF_CORNER", "?")
         self.ratio = ratio
+        self.trim = TRIM_NOMINAL
         self.target = ratio * FREF
         self.t_vco = 1 / self.target
         self.guesses = {}
@@ -376,12 +377,12 @@ class Corner:
 
     def settings(self, residue, open_loop=False):
         """The logic's outputs at the preset, in test mode or, for an open loop, with the bias off."""
-        return dict(p=self.ratio, code=0 if open_loop else residue, r0en=1, offset=0, trim=TRIM_NOMINAL, icp=self.icp,
+        return dict(p=self.ratio, code=0 if open_loop else residue, r0en=1, offset=0, trim=self.trim, icp=self.icp,
                     band=self.band, hold=0, hold_mid=0, bb_sel=0, bias_en=0 if open_loop else 1)
 
     def logic_args(self, residue, move_after, word, cycles, move_file=False, open_loop=False):
         args = [f"+ratio={self.ratio}", f"+residue={residue}", f"+band={self.band}", f"+icp={self.icp}",
-                f"+trim={TRIM_NOMINAL}", f"+move_after={move_after}", f"+move_word={word}", f"+move_cycles={cycles}"]
+                f"+trim={self.trim}", f"+move_after={move_after}", f"+move_word={word}", f"+move_cycles={cycles}"]
         return args + (["+move_file"] if move_file else []) + (["+open_loop"] if open_loop else [])
 
     def simulate(self, name, *, ref_delay, stop, probes, residue, move_after=100000, word=0, move_cycles=0,
@@ -605,3 +606,111 @@ def dac_windows(corner, run, dac_devices, first_time, residue, word, cycles):
         raise LoopError(f"a DAC window's charge is {residual:.2f} LSB off the line through its code, "
                         f"beyond {DAC_CHARGE_TOLERANCE_LSB} LSB")
     return expected, zero, per_lsb, residual
+
+
+# The model at the run's lock point
+
+def model_parts(corner):
+    """Pump currents at the run's code, the detector's widths and the DAC's window figures at the run's code,
+    each simulated at the corner for the model of the run."""
+    from garvane import blocks, kitcells
+
+    folder = corner.folder / "model"
+    for part in ("pump", "pfd", "dac"):
+        (folder / part).mkdir(parents=True, exist_ok=True)
+    kit = folder / "kit_cells.spice"
+    kit.write_text(kitcells.extract(blocks.INVERTERS))
+    context = (corner.header, corner.netlist, kit, corner.vdd)
+    up, dn = blocks.pump_currents(context, folder / "pump", corner.icp)
+    detector = blocks.detector(context, folder / "pfd")
+    result, marks = blocks.dac_window(context, folder / "dac", corner.icp)
+    pump_vctrl = blocks.PUMP_LEVELS * corner.vdd
+    icp_half = float(np.interp(0.5 * corner.vdd, pump_vctrl, dn))
+    window = blocks.bench("dac").figures_at(corner.icp, result, marks, icp_half, corner.vdd)
+    corner.say(f"model parts at icp {corner.icp}: pump DN {icp_half * 1e6:.2f} uA at vdd/2, DAC charge per LSB "
+               f"{window[f'icp{corner.icp}_lsb_to_pump_ratio']:.4f} of Icp T_VCO / 128, detector reset "
+               f"{1e12 * detector[1][np.argmin(np.abs(detector[0]))]:.1f} ps")
+    corner.parts = dict(pump_vctrl=pump_vctrl, up=up, dn=dn, detector=detector, window=window)
+    return corner.parts
+
+
+def comparison_blocks(corner, charge_lsb=None, zero_charge=None, divider_delay=0.0):
+    """Model blocks of the run from its tuning fit and model_parts.
+
+    With charge_lsb and zero_charge (C) from the run's own DAC windows the DAC
+    takes those; without them it takes the DAC bench's window figures at the
+    run's code and trim range. The other bands, the DAC's mismatch and the
+    sampler take nominal values, because the move runs at one band.
+    """
+    from garvane import blocks
+
+    parts = corner.parts
+    params = blocks.header_params(Path(corner.header).read_text())
+    filter_r, filter_c1, filter_c2 = blocks.loop_filter(Path(corner.netlist).read_text(), params)
+    ring_vctrl = np.linspace(corner.fit.low, corner.fit.high, 9)
+    ring_hz = np.tile(standin.tuning(corner.fit, ring_vctrl), (blocks.BANDS, 1))
+    phases, up_widths, dn_widths = parts["detector"]
+
+    # DAC charge per LSB over Icp(vmid) T_VCO / 128, as the model scales it
+    window = {name.split("_", 1)[1]: value for name, value in parts["window"].items()}
+    icp_mid = float(np.interp(0.5 * corner.vdd, parts["pump_vctrl"], parts["dn"]))
+    icp_half = window["pump_dn_ua"] * 1e-6
+    if charge_lsb is None:
+        ratio = window["lsb_to_pump_ratio"] * icp_half / icp_mid
+        zero, trim_low, trim_high = window["zero_code_lsb"], window["trim_low_pct"], window["trim_high_pct"]
+    else:
+        ratio = charge_lsb * 128 / (icp_mid * corner.t_vco)
+        zero, trim_low, trim_high = zero_charge / charge_lsb, -30.0, 30.0
+    weights = 2.0 ** np.arange(blocks.DAC_BITS)
+    one = np.array([corner.icp])
+    return blocks.Blocks(
+        corner=corner.name, vdd=corner.vdd, temperature=header_temperature(corner.header),
+        rscale=blocks.corner_scale(params, "rscale"), cscale=blocks.corner_scale(params, "cscale"),
+        filter_r=filter_r, filter_c1=filter_c1, filter_c2=filter_c2, ring_vctrl=ring_vctrl, ring_hz=ring_hz,
+        pump_codes=one, pump_vctrl=parts["pump_vctrl"], pump_up_a=parts["up"][None, :],
+        pump_dn_a=parts["dn"][None, :], dac_codes=one, dac_lsb_ratio=np.array([ratio]),
+        dac_zero_lsb=np.array([zero]), dac_r0_lsb=np.array([float(R0)]), dac_offset_step_lsb=np.array([0.5]),
+        dac_trim_low_pct=np.array([trim_low]), dac_trim_high_pct=np.array([trim_high]), dac_gain_vlow_pct=0.0,
+        dac_gain_vhigh_pct=0.0, dac_bits_nominal=weights[None, :], dac_bits_seeds=weights[None, None, :],
+        dac_ratio_cold=1.0, dac_ratio_hot=1.0, pfd_phase_s=phases, pfd_up_s=up_widths, pfd_dn_s=dn_widths,
+        bb_flip_s=np.zeros(2), divider_delay_s=divider_delay, delta_nominal_s=0.0, delta_seeds_s=np.zeros(1))
+
+
+def model_trim(corner, settle_cycles=200):
+    """The trim that the model's two-state trim finds at the run's band, code and lock point."""
+    from garvane import model
+
+    parameters = comparison_blocks(corner)
+    loop = model.Loop(parameters, model.Setting(ratio=corner.ratio, band=corner.band, icp=corner.icp))
+    loop.preset_residue(RESIDUE)
+    loop.start(corner.vctrl, (RESIDUE + R0) / LSB * corner.t_vco)
+    loop.run(settle_cycles)
+    trim, offset, failed, _ = model.trim(loop)
+    if failed:
+        raise LoopError(f"the model's trim raised cal_fail at the run's lock point (trim {trim}, offset {offset})")
+    corner.trim = trim
+    corner.say(f"model trim at the lock point: trim {trim}, offset leg {offset}")
+    return trim
+
+
+def model_move(parameters, corner, start_lead_lsb, before, word, cycles, after, residue=RESIDUE, vctrl=None):
+    """The model's phase record of a move from the run's preset, and the index of the move's first cycle.
+
+    With word 0 it is the twin, at rest for as many cycles.
+    """
+    from garvane import model
+
+    loop = model.Loop(parameters, model.Setting(ratio=corner.ratio, band=corner.band, icp=corner.icp))
+    loop.preset_residue(residue)
+    loop.start(corner.vctrl if vctrl is None else vctrl, start_lead_lsb / LSB * corner.t_vco)
+    if word == 0:
+        loop.run(before + after + 3, grid=True)
+        return loop.history(), before
+    return model.move_record(loop, before, word, cycles, after)
+
+
+def difference_pct(model_value, transistor_value):
+    """Model against transistors, in percent of the transistor figure."""
+    if transistor_value == 0:
+        raise LoopError("the transistor figure is zero, so no difference in percent can be taken")
+    return 100 * abs(model_value - transistor_value) / abs(transistor_value)

@@ -1,0 +1,827 @@
+"""Edge-by-edge loop model"""
+import math
+from typing import NamedTuple
+
+import numba
+import numpy as np
+
+from garvane import blocks as blocks_module
+
+FREF = 250e6
+T_REF = 1 / FREF
+LSB = 128
+R0 = 8
+TRIM_NOMINAL = 128
+TRIM_CODES = 256
+OFFSET_RANGE = (-128, 127)
+VLOW = 0.3
+VMID = 0.5
+VHIGH = 0.7
+SEARCH_WINDOW = 256
+SEARCH_THRESHOLD = 240
+GAIN_WINDOW = 2048
+LOCK_WINDOW = 256
+LOCK_WINDOWS = 4
+ICP_RESET = 24
+ICP_CODES = (16, 31)
+
+# Pump code rule: Icp = 3.125 uA x (code + 1), with Icp x Kvco / N held at code 24 against
+# 4.349 GHz/V at N = 28
+ICP_UNIT_A = 3.125e-6
+ICP_NOMINAL_A = 78.125e-6
+KVCO_NOMINAL = 4.349e9
+NOMINAL_RATIO = 28
+
+# Two-state trim: states of 320 cycles read over their last 128, 128 pairs by default
+TRIM_STATE = 320
+TRIM_SAMPLED = 128
+TRIM_PAIRS = 128
+TRIM_STATE_B_CODE = 120
+FINE_STEP = 1 / 16
+REVERSALS_TO_FINE = 2
+# cal_fail when state A's sign has not reversed over the last pairs of the trim; the trim
+# ends on its accumulator's mean over as many pairs
+REVERSAL_PAIRS = 32
+FINAL_PAIRS = 32
+
+# The accumulator's schedule covers this many fb edges a reference cycle, more than the top
+# band at vhigh gives at N = 20
+EDGES_PER_CYCLE = 4
+
+# fb stays high for half a reference period, so the sampler reads an edge that late as early
+FB_HIGH = T_REF / 2
+
+# Layout of the core's state vector
+(S_TIME, S_V, S_U, S_THETA, S_FB_TARGET, S_FB_EVENT, S_CLOSE_TARGET, S_CLOSE_EVENT, S_UP_END, S_DN_END,
+ S_PFD, S_PFD_TIME, S_DAC_ON, S_CODE, S_LAST_FB, S_LAST_FB1, S_EDGE, S_REF, S_FB_COUNT, S_RESIDUE,
+ S_WINDOW_CODE) = range(21)
+STATE_SIZE = 21
+
+# Detector states
+IDLE, REF_FIRST, FB_FIRST = 0, 1, 2
+
+
+class Setting(NamedTuple):
+    """Register settings and the die's conditions for one model run."""
+    ratio: int
+    band: int
+    icp: int
+    trim: float = TRIM_NOMINAL
+    offset: int = 0
+    r0en: int = 1
+    sel: int = 0
+    seed: int = -1
+    dac_gain: float = 1.0
+    delta_s: float = None
+    hold: float = None
+
+
+class Record(NamedTuple):
+    """One value per reference cycle."""
+    time: np.ndarray
+    phase: np.ndarray
+    vctrl: np.ndarray
+    bb: np.ndarray
+    fb_count: np.ndarray
+    lead: np.ndarray
+    lead1: np.ndarray
+    edge: np.ndarray
+
+
+# Closed-form segment
+
+@numba.njit(cache=False)
+def _ring(v, lo, hi, middle, c0, c1, c2, c3):
+    # Frequency, slope and curvature of the band's cubic, straight beyond the fitted window
+    x = min(max(v, lo), hi) - middle
+    f = c0 + x * (c1 + x * (c2 + x * c3))
+    slope = c1 + x * (2 * c2 + 3 * x * c3)
+    curve = 2 * c2 + 6 * x * c3
+    if v < lo or v > hi:
+        f += slope * (v - middle - x)
+        curve = 0.0
+    return f, slope, curve
+
+
+@numba.njit(cache=False)
+def _segment(v0, u0, current, dt, c1, c2, tau):
+    # Filter state after dt with a constant current into vctrl: total charge ramps, the
+    # zero-resistor voltage settles with tau = R C1 C2 / (C1 + C2)
+    total = c1 + c2
+    settled = current * tau / c2
+    decay = math.exp(-dt / tau)
+    u = settled + (u0 - settled) * decay
+    v = v0 + current * dt / total + c1 * (u - u0) / total
+    return v, u
+
+
+@numba.njit(cache=False)
+def _phase_gain(v0, u0, current, t, c1, c2, tau, ring):
+    # Ring phase advanced over t, vctrl = v0 + B t + E (exp(-t/tau) - 1), f taken to second order in vctrl
+    total = c1 + c2
+    b = current / total
+    e = c1 * (u0 - current * tau / c2) / total
+    x = t / tau
+    decay = math.exp(-x)
+    rise = -math.expm1(-x)
+    f, slope, curve = _ring(v0, ring[0], ring[1], ring[2], ring[3], ring[4], ring[5], ring[6])
+    g = b * t + e * (decay - 1)
+    g1 = b * t * t / 2 + e * (tau * rise - t)
+    g2 = (b * b * t ** 3 / 3 + 2 * b * e * (tau * tau * (1 - decay * (1 + x)) - t * t / 2)
+          + e * e * (tau / 2 * (-math.expm1(-2 * x)) - 2 * tau * rise + t))
+    advance = f * t + slope * g1 + 0.5 * curve * g2
+    rate = f + slope * g + 0.5 * curve * g * g
+    return advance, rate
+
+
+@numba.njit(cache=False)
+def _crossing(v0, u0, current, limit, target, c1, c2, tau, ring):
+    # Time within [0, limit] at which the ring's phase has advanced by target
+    advance, rate = _phase_gain(v0, u0, current, limit, c1, c2, tau, ring)
+    if advance < target:
+        return -1.0
+    low, high = 0.0, limit
+    f0, _, _ = _ring(v0, ring[0], ring[1], ring[2], ring[3], ring[4], ring[5], ring[6])
+    t = min(max(target / f0, 0.0), limit)
+    for _ in range(60):
+        advance, rate = _phase_gain(v0, u0, current, t, c1, c2, tau, ring)
+        error = advance - target
+        if error > 0:
+            high = t
+        else:
+            low = t
+        if abs(error) < 1e-12:
+            return t
+        step = t - error / rate
+        t = step if low < step < high else 0.5 * (low + high)
+        if high - low < 1e-18:
+            return t
+    return t
+
+
+# Detector, pump and DAC
+
+@numba.njit(cache=False)
+def _widths(delay, phases, up, dn):
+    # UP and DN widths when fb follows ref by delay, straight beyond the measured span
+    if delay < phases[0]:
+        return up[0], dn[0] + (phases[0] - delay)
+    if delay > phases[-1]:
+        return up[-1] + (delay - phases[-1]), dn[-1]
+    return np.interp(delay, phases, up), np.interp(delay, phases, dn)
+
+
+@numba.njit(cache=False)
+def _detector(state, t, reference, phases, up, dn):
+    # The first edge of a pair turns its output on; the second sets both ends from the width table
+    mine, other = (REF_FIRST, FB_FIRST) if reference else (FB_FIRST, REF_FIRST)
+    if state[S_PFD] == IDLE:
+        state[S_PFD] = mine
+        state[S_PFD_TIME] = t
+        state[S_UP_END if reference else S_DN_END] = 1e300
+    elif state[S_PFD] == other:
+        ref_time, fb_time = (t, state[S_PFD_TIME]) if reference else (state[S_PFD_TIME], t)
+        width_up, width_dn = _widths(fb_time - ref_time, phases, up, dn)
+        state[S_UP_END] = max(ref_time + width_up, t)
+        state[S_DN_END] = max(fb_time + width_dn, t)
+        state[S_PFD] = IDLE
+
+
+@numba.njit(cache=False)
+def _current(v, up_on, dn_on, dac_on, dac_current, pump_v, pump_up, pump_dn, dac_v, dac_gain):
+    current = 0.0
+    if up_on:
+        current += np.interp(v, pump_v, pump_up)
+    if dn_on:
+        current -= np.interp(v, pump_v, pump_dn)
+    if dac_on:
+        current += dac_current * np.interp(v, dac_v, dac_gain)
+    return current
+
+
+# Event loop
+
+@numba.njit(cache=False)
+def _run(state, cycles, ratio, carries, residues, jitter, grid, ring, filter_, pump_v, pump_up, pump_dn, dac_v,
+         dac_gain, dac_lsb_a, dac_weights, dac_fixed_lsb, pfd_phase, pfd_up, pfd_dn, timing, sel, hold):
+    c1, c2, resistor = filter_[0], filter_[1], filter_[2]
+    tau = resistor * c1 * c2 / (c1 + c2)
+    delay, delta, flip, t_ref = timing[0], timing[1], timing[2], timing[3]
+    never = 1e300
+    out_time = np.empty(cycles)
+    out_phase = np.zeros(cycles)
+    out_v = np.empty(cycles)
+    out_bb = np.zeros(cycles, dtype=np.int64)
+    out_count = np.zeros(cycles, dtype=np.int64)
+    out_lead = np.full(cycles, np.nan)
+    out_lead1 = np.full(cycles, np.nan)
+    out_edge = np.zeros(cycles, dtype=np.int64)
+    first_ref = int(state[S_REF])
+    first_edge = int(state[S_EDGE])
+    end = (first_ref + cycles) * t_ref
+    grid_index = 0
+    grid_next = first_ref * t_ref
+    held = not math.isnan(hold)
+    rate = ratio / t_ref
+    cycle = -1
+
+    t = state[S_TIME]
+    v, u, theta = state[S_V], state[S_U], state[S_THETA]
+    if held:
+        v, u = hold, 0.0
+    while True:
+        # Next scheduled event
+        index = int(state[S_REF]) - first_ref
+        ref_next = state[S_REF] * t_ref + (jitter[index] if index < cycles else 0.0)
+        fall_next = (state[S_REF] - 0.5) * t_ref
+        if fall_next <= t:
+            fall_next += t_ref
+        up_on = state[S_UP_END] > t
+        dn_on = state[S_DN_END] > t
+        t_next = min(ref_next, fall_next, state[S_FB_EVENT], state[S_CLOSE_EVENT], end)
+        if up_on:
+            t_next = min(t_next, state[S_UP_END])
+        if dn_on:
+            t_next = min(t_next, state[S_DN_END])
+
+        # Current into the filter over the segment
+        current = 0.0
+        if not held:
+            current = _current(v, up_on, dn_on, state[S_DAC_ON] > 0, state[S_CODE] * dac_lsb_a, pump_v, pump_up,
+                               pump_dn, dac_v, dac_gain)
+
+        # Ring crossing of fb's count or of the window's close before the event
+        span = t_next - t
+        target = min(state[S_FB_TARGET], state[S_CLOSE_TARGET]) - theta
+        hit = -1.0
+        if target <= 0:
+            hit = 0.0
+        elif span > 0:
+            hit = _crossing(v, u, current, span, target, c1, c2, tau, ring)
+        if hit >= 0:
+            span = hit
+
+        # Output phase at the grid points in the segment
+        if grid:
+            while grid_index < cycles * ratio and grid_next <= t + span:
+                advance, _ = _phase_gain(v, u, current, grid_next - t, c1, c2, tau, ring)
+                out_phase[grid_index // ratio] += theta + advance - rate * grid_next
+                grid_index += 1
+                grid_next = (first_ref + grid_index / ratio) * t_ref
+
+        # Advance the ring and the filter
+        if span > 0:
+            advance, _ = _phase_gain(v, u, current, span, c1, c2, tau, ring)
+            theta += advance
+            if not held:
+                v, u = _segment(v, u, current, span, c1, c2, tau)
+
+        if hit >= 0:
+            t += span
+            if state[S_FB_TARGET] <= state[S_CLOSE_TARGET]:
+                # Divider count reached: fb follows after the divider's delay, the next period is N + c
+                state[S_FB_EVENT] = t + delay
+                state[S_CLOSE_TARGET] = state[S_FB_TARGET] + 1.0
+                edge = int(state[S_EDGE]) - first_edge
+                if edge >= carries.size:
+                    raise ValueError("more fb edges than the accumulator's schedule holds")
+                state[S_FB_TARGET] += ratio + carries[edge]
+            else:
+                state[S_CLOSE_EVENT] = t + delay
+                state[S_CLOSE_TARGET] = never
+            continue
+        t = t_next
+        if t >= end:
+            break
+
+        if t == state[S_FB_EVENT]:
+            # fb edge: accumulator, DAC window, detector
+            state[S_FB_EVENT] = never
+            state[S_RESIDUE] = residues[int(state[S_EDGE]) - first_edge]
+            state[S_EDGE] += 1
+            state[S_LAST_FB] = t
+            state[S_FB_COUNT] += 1
+            state[S_DAC_ON] = 1.0
+            state[S_CODE] = state[S_WINDOW_CODE]
+            if not held:
+                _detector(state, t, False, pfd_phase, pfd_up, pfd_dn)
+        elif t == state[S_CLOSE_EVENT]:
+            # Window closes on fb1 in the divider, and fb1 reaches the sampler delta later
+            state[S_CLOSE_EVENT] = never
+            state[S_DAC_ON] = 0.0
+            state[S_LAST_FB1] = t + delta
+        elif t == ref_next:
+            # Reference edge: close the last cycle's count, sample, detector
+            if cycle >= 0:
+                out_count[cycle] = int(state[S_FB_COUNT])
+            cycle += 1
+            state[S_FB_COUNT] = 0
+            out_time[cycle] = t
+            out_v[cycle] = v
+            out_lead[cycle] = t - state[S_LAST_FB]
+            out_lead1[cycle] = t - state[S_LAST_FB1]
+            out_edge[cycle] = int(state[S_EDGE]) - 1
+            lead = t - (state[S_LAST_FB1] if sel else state[S_LAST_FB])
+            out_bb[cycle] = 1 if flip < lead < flip + FB_HIGH else 0
+            if not grid:
+                out_phase[cycle] = theta - rate * t
+            state[S_REF] += 1
+            if not held:
+                _detector(state, t, True, pfd_phase, pfd_up, pfd_dn)
+        elif t == fall_next:
+            # Code register takes the residue on the falling edge of ref
+            residue = int(state[S_RESIDUE])
+            code = dac_fixed_lsb
+            for bit in range(7):
+                if (residue >> bit) & 1:
+                    code += dac_weights[bit]
+            state[S_WINDOW_CODE] = code
+
+    if cycle >= 0:
+        out_count[cycle] = int(state[S_FB_COUNT])
+    state[S_TIME], state[S_V], state[S_U], state[S_THETA] = t, v, u, theta
+    if grid:
+        out_phase /= ratio
+    return out_time, LSB * out_phase, out_v, out_bb, out_count, out_lead, out_lead1, out_edge
+
+
+# Block parameters at one setting
+
+def ring_fit(vctrl, frequency, window):
+    """Cubic of one band's frequency about the window's middle: (low, high, middle, c0, c1, c2, c3)."""
+    low, high = window
+    middle = 0.5 * (low + high)
+    inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
+    coefficients = np.polynomial.polynomial.polyfit(vctrl[inside] - middle, frequency[inside], 3)
+    return np.array([low, high, middle, *coefficients])
+
+
+def ring_frequency(ring, vctrl):
+    return _ring(float(vctrl), *ring)[0]
+
+
+def ring_slope(ring, vctrl):
+    return _ring(float(vctrl), *ring)[1]
+
+
+def ring_voltage(ring, frequency):
+    """Control voltage at which the band's cubic runs at frequency, by bisection over 0 to 1 V."""
+    low, high = 0.0, 1.0
+    if not ring_frequency(ring, low) < frequency < ring_frequency(ring, high):
+        raise ValueError(f"{frequency / 1e9:.4f} GHz is outside the band's curve")
+    while high - low > 1e-7:
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if ring_frequency(ring, middle) < frequency else (low, middle)
+    return 0.5 * (low + high)
+
+
+def _by_code(codes, values, code):
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.ndim == 1:
+        return float(np.interp(code, codes, values))
+    return np.array([np.interp(code, codes, column) for column in values.T])
+
+
+def pump_currents(blocks, icp):
+    """UP and DN current tables against vctrl at pump code icp, interpolated between measured codes."""
+    up = np.array([_by_code(blocks.pump_codes, blocks.pump_up_a[:, point], icp)
+                   for point in range(blocks.pump_vctrl.size)])
+    dn = np.array([_by_code(blocks.pump_codes, blocks.pump_dn_a[:, point], icp)
+                   for point in range(blocks.pump_vctrl.size)])
+    return up, dn
+
+
+def trim_factor(blocks, icp, trim):
+    """DAC gain at a trim code against trim 128, straight between the measured ends."""
+    low = _by_code(blocks.dac_codes, blocks.dac_trim_low_pct, icp) / 100
+    high = _by_code(blocks.dac_codes, blocks.dac_trim_high_pct, icp) / 100
+    if trim <= TRIM_NOMINAL:
+        return 1 + low * (TRIM_NOMINAL - trim) / TRIM_NOMINAL
+    return 1 + high * (trim - TRIM_NOMINAL) / (TRIM_CODES - 1 - TRIM_NOMINAL)
+
+
+def trim_for(blocks, icp, factor):
+    """Trim code, not rounded, whose gain is factor."""
+    low = _by_code(blocks.dac_codes, blocks.dac_trim_low_pct, icp) / 100
+    high = _by_code(blocks.dac_codes, blocks.dac_trim_high_pct, icp) / 100
+    if factor <= 1:
+        return TRIM_NOMINAL - (factor - 1) / low * TRIM_NOMINAL
+    return TRIM_NOMINAL + (factor - 1) / high * (TRIM_CODES - 1 - TRIM_NOMINAL)
+
+
+def dac_weights(blocks, icp, seed):
+    """Bit weights in LSB: the static cells scaled so that the nominal full scale is 127 LSB."""
+    nominal = _by_code(blocks.dac_codes, blocks.dac_bits_nominal, icp)
+    cells = nominal if seed < 0 else _by_code(blocks.dac_codes, blocks.dac_bits_seeds[seed], icp)
+    return cells * 127 / nominal.sum()
+
+
+class Loop:
+    """The loop at one corner and setting, advanced a reference cycle at a time."""
+
+    def __init__(self, blocks, setting, dac_ratio=1.0, detector_offset_s=0.0):
+        self.blocks = blocks
+        self.dac_ratio = dac_ratio
+        self.detector_offset_s = detector_offset_s
+        self.state = np.zeros(STATE_SIZE)
+        self.state[[S_FB_EVENT, S_CLOSE_EVENT, S_CLOSE_TARGET]] = 1e300
+        self.state[[S_LAST_FB, S_LAST_FB1]] = -1e300
+        self.schedule = {}
+        self.residue_preset = 0
+        self.edge_base = 0
+        self.fits = {}
+        self.carries = np.zeros(0, dtype=np.int64)
+        self.residues = np.zeros(0, dtype=np.int64)
+        self.records = []
+        self.configure(setting)
+
+    # Settings
+    def configure(self, setting):
+        blocks = self.blocks
+        self.setting = setting
+        vdd = blocks.vdd
+        if setting.band not in self.fits:
+            self.fits[setting.band] = ring_fit(blocks.ring_vctrl, blocks.ring_hz[setting.band],
+                                               (VLOW * vdd, VHIGH * vdd))
+        self.ring = self.fits[setting.band]
+        self.filter = np.array([blocks.filter_c1, blocks.filter_c2, blocks.filter_r])
+        self.pump_v = np.asarray(blocks.pump_vctrl, dtype=float)
+        self.pump_up, self.pump_dn = pump_currents(blocks, setting.icp)
+        self.dac_v = np.array([VLOW, VMID, VHIGH]) * vdd
+        self.dac_gain = 1 + np.array([blocks.dac_gain_vlow_pct, 0.0, blocks.dac_gain_vhigh_pct]) / 100
+        icp_mid = float(np.interp(VMID * vdd, self.pump_v, self.pump_dn))
+        ratio = _by_code(blocks.dac_codes, blocks.dac_lsb_ratio, setting.icp)
+        self.dac_lsb_a = (ratio * icp_mid / LSB * trim_factor(blocks, setting.icp, setting.trim)
+                          * setting.dac_gain * self.dac_ratio)
+        self.weights = dac_weights(blocks, setting.icp, setting.seed)
+        zero = _by_code(blocks.dac_codes, blocks.dac_zero_lsb, setting.icp)
+        r0 = _by_code(blocks.dac_codes, blocks.dac_r0_lsb, setting.icp)
+        step = _by_code(blocks.dac_codes, blocks.dac_offset_step_lsb, setting.icp)
+        self.fixed_lsb = zero + setting.r0en * r0 + setting.offset * step
+        self.pfd = (np.asarray(blocks.pfd_phase_s, dtype=float) + self.detector_offset_s,
+                    np.asarray(blocks.pfd_up_s, dtype=float), np.asarray(blocks.pfd_dn_s, dtype=float))
+        delta = blocks.delta_nominal_s if setting.delta_s is None else setting.delta_s
+        self.timing = np.array([blocks.divider_delay_s, delta, blocks.bb_flip_s[setting.sel], T_REF])
+
+    def change(self, **changes):
+        self.configure(self.setting._replace(**changes))
+
+    # Start
+    def start(self, vctrl, lead_s):
+        """Start at rest at vctrl, with the first fb edge lead_s before the first reference edge."""
+        frequency = ring_frequency(self.ring, vctrl)
+        self.state[S_TIME] = 0.0
+        self.state[S_V], self.state[S_U], self.state[S_THETA] = vctrl, 0.0, 0.0
+        self.state[S_REF] = 1
+        self.state[S_FB_TARGET] = frequency * (T_REF - lead_s - self.blocks.divider_delay_s)
+        self.state[S_RESIDUE] = self.residue_preset
+        self.state[S_WINDOW_CODE] = self.fixed_lsb + sum(
+            weight for bit, weight in enumerate(self.weights) if self.residue_preset >> bit & 1)
+
+    # Accumulator
+    def preset_residue(self, residue):
+        """Residue register preset from the next fb edge on, as test mode and the trim states set it."""
+        self.residue_preset = int(residue)
+        self.state[S_RESIDUE] = residue
+        self.schedule = {edge: move for edge, move in self.schedule.items() if edge < self.next_edge}
+        self.schedule[self.next_edge] = ("set", int(residue))
+        self._trim_schedule(self.next_edge)
+
+    @property
+    def next_edge(self):
+        return int(self.state[S_EDGE])
+
+    def move(self, word, cycles, latency=0):
+        """Add word to the accumulator at cycles fb edges, from latency edges after the next one."""
+        first = self.next_edge + 1 + latency
+        for edge in range(first, first + cycles):
+            self.schedule[edge] = ("add", int(word))
+        self._trim_schedule(first)
+        return first
+
+    def _trim_schedule(self, edge):
+        keep = max(edge - self.edge_base, 0)
+        self.carries = self.carries[:keep]
+        self.residues = self.residues[:keep]
+
+    def _accumulate(self, first, last):
+        # Carry and residue of every edge from first to last; earlier edges are dropped
+        drop = first - self.edge_base
+        if drop > 0:
+            self.carries, self.residues = self.carries[drop:], self.residues[drop:]
+            self.edge_base = first
+            self.schedule = {edge: move for edge, move in self.schedule.items() if edge >= first}
+        edge = self.edge_base + self.residues.size
+        residue = int(self.residues[-1]) if self.residues.size else self.residue_preset
+        carries, residues = [], []
+        while edge <= last:
+            carry = 0
+            kind, value = self.schedule.get(edge, ("hold", 0))
+            if kind == "set":
+                residue = value
+            elif kind == "add":
+                residue += value
+                carry, residue = residue // LSB, residue % LSB
+            carries.append(carry)
+            residues.append(residue)
+            edge += 1
+        self.carries = np.concatenate((self.carries, np.array(carries, dtype=np.int64)))
+        self.residues = np.concatenate((self.residues, np.array(residues, dtype=np.int64)))
+
+    # Run
+    def run(self, cycles, grid=False, jitter=None):
+        """Run whole reference cycles and return their record."""
+        first = self.next_edge
+        self._accumulate(first, first + EDGES_PER_CYCLE * cycles + 8)
+        hold = np.nan if self.setting.hold is None else self.setting.hold * self.blocks.vdd
+        jitter = np.zeros(cycles) if jitter is None else np.asarray(jitter, dtype=float)
+        outputs = _run(self.state, int(cycles), int(self.setting.ratio), self.carries, self.residues, jitter, bool(grid), self.ring, self.filter, self.pump_v, self.pump_up,
+                       self.pump_dn, self.dac_v, self.dac_gain, self.dac_lsb_a, self.weights, self.fixed_lsb,
+                       self.pfd[0], self.pfd[1], self.pfd[2], self.timing, int(self.setting.sel), hold)
+        record = Record(*outputs)
+        self.records.append(record)
+        return record
+
+    def history(self):
+        return Record(*(np.concatenate(values) for values in zip(*self.records)))
+
+
+# Start-up sequencer
+
+class Calibration(NamedTuple):
+    loop: Loop
+    band: int
+    icp: int
+    trim: int
+    offset: int
+    cal_fail: bool
+    locked: bool
+    band_counts: dict
+    gain_count: int
+    lock_windows: int
+    trim_log: list
+
+
+def pump_code(kvco, ratio):
+    """Pump code that holds Icp·Kvco/N at its design point."""
+    units = ICP_NOMINAL_A * KVCO_NOMINAL / kvco * ratio / NOMINAL_RATIO / ICP_UNIT_A
+    return int(np.clip(round(units) - 1, *ICP_CODES))
+
+
+def count(loop, cycles):
+    return int(loop.run(cycles).fb_count.sum())
+
+
+def search_band(loop, threshold=SEARCH_THRESHOLD):
+    """Band whose fb count at vlow over 256 cycles is at most threshold and nearest 256, from the top down."""
+    counts = {}
+    for band in range(len(loop.blocks.ring_hz) - 1, -1, -1):
+        loop.change(band=band, hold=VLOW)
+        counts[band] = count(loop, SEARCH_WINDOW)
+        if counts[band] <= threshold:
+            return band, counts
+    return None, counts
+
+
+def count_gain(loop):
+    """fb count at vmid less the count at vlow, each over 2048 cycles, and the pump code it gives."""
+    loop.change(hold=VLOW)
+    low = count(loop, GAIN_WINDOW)
+    loop.change(hold=VMID)
+    middle = count(loop, GAIN_WINDOW)
+    kvco = (middle - low) * loop.setting.ratio * FREF / GAIN_WINDOW / ((VMID - VLOW) * loop.blocks.vdd)
+    return middle - low, pump_code(kvco, loop.setting.ratio)
+
+
+def wait_for_lock(loop, most_windows=64):
+    """Reference windows until four in a row count exactly one fb edge a reference edge."""
+    agreeing = 0
+    for window in range(1, most_windows + 1):
+        agreeing = agreeing + 1 if count(loop, LOCK_WINDOW) == LOCK_WINDOW else 0
+        if agreeing == LOCK_WINDOWS:
+            return window
+    return None
+
+
+def lock_lost(counts):
+    """Window at which lock is lost: two counts off in one window, or one in two windows in a row."""
+    previous = 0
+    for window, found in enumerate(counts):
+        miss = abs(int(found) - LOCK_WINDOW)
+        if miss >= 2 or (miss == 1 and previous == 1):
+            return window
+        previous = miss
+    return None
+
+
+def _sign(bb):
+    # Majority of the last 128 samples, +1 when fb or fb1 led ref beyond the sampler's flip point
+    total = int(np.sum(2 * np.asarray(bb[-TRIM_SAMPLED:]) - 1))
+    return (total > 0) - (total < 0)
+
+
+def trim(loop, pairs=TRIM_PAIRS, jitter_s=0.0, seed=1):
+    """Two-state trim: the offset leg nulls state A on fb, trim nulls state B on fb1.
+
+    Returns the trim and offset codes, cal_fail and one line a pair.
+    """
+    generator = np.random.default_rng(seed)
+    legs = {"offset": [float(loop.setting.offset), 1.0, 0, 0, OFFSET_RANGE],
+            "trim": [float(loop.setting.trim), 1.0, 0, 0, (0, TRIM_CODES - 1)]}
+    log, signs_a = [], []
+    for pair in range(pairs):
+        signs = {}
+        for state, (residue, r0en, sel, leg) in enumerate(((0, 0, 0, "offset"), (TRIM_STATE_B_CODE, 1, 1, "trim"))):
+            loop.change(r0en=r0en, sel=sel, offset=round(legs["offset"][0]), trim=round(legs["trim"][0]))
+            loop.preset_residue(residue)
+            jitter = generator.normal(0.0, jitter_s, TRIM_STATE) if jitter_s else None
+            signs[leg] = _sign(loop.run(TRIM_STATE, jitter=jitter).bb)
+
+        # Step each leg against its sign, one code until two reversals, then a sixteenth
+        for leg, sign in signs.items():
+            value, step, reversals, last, (low, high) = legs[leg]
+            if sign and last and sign != last:
+                reversals += 1
+                if reversals >= REVERSALS_TO_FINE:
+                    step = FINE_STEP
+            value = min(max(value - step * sign, low), high)
+            legs[leg] = [value, step, reversals, sign or last, (low, high)]
+        signs_a.append(signs["offset"])
+        log.append((pair, signs["offset"], signs["trim"], legs["offset"][0], legs["trim"][0]))
+
+    # End on the rounded mean of the trim accumulator over the last pairs, which halves the
+    # dither that the offset leg's half-LSB steps leave on state B
+    offset = round(legs["offset"][0])
+    trim_code = int(round(np.mean([entry[4] for entry in log[-FINAL_PAIRS:]])))
+    recent = signs_a[-REVERSAL_PAIRS:]
+    stalled = len(set(recent)) < 2
+    at_rail = legs["trim"][0] in (0, TRIM_CODES - 1) or legs["offset"][0] in OFFSET_RANGE
+    if legs["trim"][0] in (0, TRIM_CODES - 1):
+        trim_code = int(legs["trim"][0])
+    return trim_code, offset, bool(stalled or at_rail), log
+
+
+def calibrate(blocks, ratio, seed=-1, dac_gain=1.0, dac_ratio=1.0, threshold=SEARCH_THRESHOLD, pairs=TRIM_PAIRS,
+              delta_s=None, detector_offset_s=0.0, jitter_s=0.0):
+    """Start-up as the sequencer runs it: band search, gain count, release, lock, trim."""
+    setting = Setting(ratio=ratio, band=len(blocks.ring_hz) - 1, icp=ICP_RESET, seed=seed, dac_gain=dac_gain,
+                      delta_s=delta_s, hold=VLOW)
+    loop = Loop(blocks, setting, dac_ratio=dac_ratio, detector_offset_s=detector_offset_s)
+    loop.start(VLOW * blocks.vdd, 0.0)
+    band, counts = search_band(loop, threshold)
+    if band is None:
+        return Calibration(loop, -1, ICP_RESET, TRIM_NOMINAL, 0, True, False, counts, 0, 0, [])
+    loop.change(band=band)
+    gain, icp = count_gain(loop)
+
+    # Release vctrl from vlow and wait for lock
+    loop.change(icp=icp, hold=None)
+    windows = wait_for_lock(loop)
+    if windows is None:
+        return Calibration(loop, band, icp, TRIM_NOMINAL, 0, True, False, counts, gain, 0, [])
+
+    # Trim, then the offset leg off and the residue in use at 0
+    trim_code, offset, failed, log = trim(loop, pairs, jitter_s)
+    loop.change(trim=trim_code, offset=0, r0en=1, sel=0)
+    loop.preset_residue(0)
+    return Calibration(loop, band, icp, trim_code, offset, failed, True, counts, gain, windows, log)
+
+
+# Static operating points
+
+def settled_lead(loop, which=0, cycles=300, tail=20):
+    """fb's (which 0) or fb1's (which 1) lead on ref less the sampler's flip point, after cycles at rest."""
+    record = loop.run(cycles)
+    lead = (record.lead1 if which else record.lead)[-tail:]
+    lead = np.mod(lead + T_REF / 2, T_REF) - T_REF / 2
+    return float(np.mean(lead)) - loop.blocks.bb_flip_s[which]
+
+
+def _bisect(function, low, high, tolerance):
+    # Root of an increasing function between low and high
+    f_low, f_high = function(low), function(high)
+    if f_low > 0 or f_high < 0:
+        return None
+    while high - low > tolerance:
+        middle = 0.5 * (low + high)
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def trim_equilibrium(loop, rounds=3):
+    """Trim and offset, not rounded, at which fb meets ref in state A and fb1 meets ref in state B.
+
+    The offset leg adds charge with trim, so the two are solved in turn.
+    """
+    trim_value, offset = float(loop.setting.trim), float(loop.setting.offset)
+
+    def state_a(value):
+        loop.change(r0en=0, sel=0, offset=value, trim=trim_value)
+        loop.preset_residue(0)
+        return settled_lead(loop, 0)
+
+    def state_b(value):
+        loop.change(r0en=1, sel=1, offset=offset, trim=value)
+        loop.preset_residue(TRIM_STATE_B_CODE)
+        return settled_lead(loop, 1)
+
+    for _ in range(rounds):
+        offset = _bisect(state_a, OFFSET_RANGE[0], OFFSET_RANGE[1], 0.01)
+        if offset is None:
+            return None, None
+        trim_value = _bisect(state_b, 0, TRIM_CODES - 1, 0.01)
+        if trim_value is None:
+            return None, offset
+    return trim_value, offset
+
+
+# Rows of the model
+
+def code_errors(loop, dwell=64, averaged=8):
+    """Distance from the law of every code of a full accumulator cycle, in LSB, from residue 0 with W = 1.
+
+    The last entry is residue 0 again after the carry, one VCO cycle on.
+    """
+    loop.preset_residue(0)
+    phases = [float(np.mean(loop.run(4 * dwell, grid=True).phase[-averaged:]))]
+    for _ in range(LSB):
+        loop.move(1, 1)
+        phases.append(float(np.mean(loop.run(dwell, grid=True).phase[-averaged:])))
+    phases = np.array(phases)
+    return phases - phases[0] - np.arange(LSB + 1)
+
+
+def detector_gain(blocks, icp, vctrl, lead_s, step_s=2e-12):
+    """Charge into the filter per second of fb lateness at the detector's operating point, in amperes."""
+    up = np.interp(vctrl, blocks.pump_vctrl, pump_currents(blocks, icp)[0])
+    dn = np.interp(vctrl, blocks.pump_vctrl, pump_currents(blocks, icp)[1])
+
+    def charge(delay):
+        width_up, width_dn = _widths(delay, np.asarray(blocks.pfd_phase_s, dtype=float),
+                                     np.asarray(blocks.pfd_up_s, dtype=float), np.asarray(blocks.pfd_dn_s, dtype=float))
+        return up * width_up - dn * width_dn
+    return (charge(-lead_s + step_s) - charge(-lead_s - step_s)) / (2 * step_s)
+
+
+def open_loop(blocks, gain_a, kvco, ratio, frequency):
+    """Open-loop gain at frequency: Icp·Kvco·Z(s)/(N s) with the detector's half-period delay."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    r, c1, c2 = blocks.filter_r, blocks.filter_c1, blocks.filter_c2
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    return gain_a * kvco * impedance / (ratio * s) * np.exp(-s * T_REF / 2)
+
+
+def closure(blocks, gain_a, kvco, ratio):
+    """Unity-gain frequency in Hz and phase margin in degrees."""
+    low, high = 1e4, 1e9
+    if not abs(open_loop(blocks, gain_a, kvco, ratio, low)) > 1 > abs(open_loop(blocks, gain_a, kvco, ratio, high)):
+        raise ValueError("the open loop does not cross unity between 10 kHz and 1 GHz")
+    while high / low > 1 + 1e-9:
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(open_loop(blocks, gain_a, kvco, ratio, middle)) > 1 else (low, middle)
+    crossing = math.sqrt(low * high)
+
+    # Two integrators, the zero, the ripple pole and the delay
+    omega = 2 * math.pi * crossing
+    r, c1, c2 = blocks.filter_r, blocks.filter_c1, blocks.filter_c2
+    margin = math.atan(omega * r * c1) - math.atan(omega * r * c1 * c2 / (c1 + c2)) - omega * T_REF / 2
+    return crossing, math.degrees(margin)
+
+
+def closure_points(blocks, calibration, residue=64):
+    """Bandwidth and margin at the lock point and at the two ends of a full-scale move's frequency."""
+    ratio, band, icp = calibration.loop.setting.ratio, calibration.band, calibration.icp
+    ring = calibration.loop.fits[band]
+    window = (VLOW * blocks.vdd, VHIGH * blocks.vdd)
+    target = ratio * FREF
+    points = []
+    for name, frequency in (("low", target - FREF * 127 / 128), ("lock", target), ("high", target + FREF * 127 / 128)):
+        vctrl = min(max(ring_voltage(ring, frequency), window[0]), window[1])
+        lead = (residue + R0) / LSB / ring_frequency(ring, vctrl)
+        gain_a = detector_gain(blocks, icp, vctrl, lead)
+        kvco = ring_slope(ring, vctrl)
+        bandwidth, margin = closure(blocks, gain_a, kvco, ratio)
+        points.append((name, vctrl, kvco, gain_a, bandwidth, margin))
+    return points
+
+
+def move_cycle(record, edge):
+    """Index of the reference cycle whose edge follows the given fb edge."""
+    found = np.flatnonzero(record.edge == edge)
+    if found.size == 0:
+        raise ValueError(f"fb edge {edge} is not in the record")
+    return int(found[0])
+
+
+def move_record(loop, before, word, cycles, after, latency=0):
+    """Phase record of a move after before cycles, and the index of its first cycle."""
+    first = len(loop.records)
+    loop.run(before, grid=True)
+    edge = loop.move(word, cycles, latency)
+    loop.run(after + latency + 2, grid=True)
+    record = Record(*(np.concatenate(values) for values in zip(*loop.records[first:])))
+    return record, move_cycle(record, edge)

@@ -1,0 +1,229 @@
+"""Block parameter reading tests."""
+import tomllib
+
+import numpy as np
+import pytest
+
+from garvane import blocks, ngspice
+
+FILTER = """** sch_path: design/loop_filter.sch
+.subckt loop_filter vctrl vss
+*.PININFO vctrl:B vss:B
+Rzero vctrl zero {3.66k*rscale}
+Cint zero vss {21.7p*cscale}
+Cripple vctrl vss {905f*cscale}
+Cw1 vctrl vss {cwire*cscale}
+Cw2 zero vss {cwire*cscale}
+.ends
+"""
+PARAMS = {"rscale": 1.2, "cscale": 0.8, "cwire": 1.5e-16}
+
+
+def synthetic(seeds=8):
+    # Build a plausible set of blocks with every field of its shape
+    vctrl = np.linspace(0.175, 0.525, 11)
+    phases = 1e-12 * np.array([-10, -5, -2, 0, 2, 5, 10], dtype=float)
+    up = 32e-12 + np.clip(phases, 0, None)
+    dn = 38e-12 + np.clip(-phases, 0, None)
+    bits = np.tile(2.0 ** np.arange(7), (3, 1))
+    return blocks.Blocks(
+        corner="tt", vdd=0.7, temperature=25.0, rscale=1.0, cscale=1.0,
+        filter_r=3660.0, filter_c1=21.7e-12, filter_c2=905e-15,
+        ring_vctrl=vctrl, ring_hz=np.outer(np.linspace(4e9, 10e9, 16), 1 + vctrl),
+        pump_codes=np.array([16.0, 24.0, 31.0]), pump_vctrl=vctrl,
+        pump_up_a=np.outer([53e-6, 79e-6, 101e-6], np.ones(11)), pump_dn_a=np.outer([53e-6, 79e-6, 101e-6],
+                                                                                      np.ones(11)),
+        dac_codes=np.array([16.0, 24.0, 31.0]), dac_lsb_ratio=np.array([1.0, 1.0, 1.01]),
+        dac_zero_lsb=np.full(3, 2.0), dac_r0_lsb=np.full(3, 8.1), dac_offset_step_lsb=np.full(3, 0.5),
+        dac_trim_low_pct=np.full(3, -34.0), dac_trim_high_pct=np.full(3, 35.0),
+        dac_gain_vlow_pct=1.2, dac_gain_vhigh_pct=-4.0,
+        dac_bits_nominal=bits, dac_bits_seeds=np.array([bits * (1 + 0.01 * seed) for seed in range(seeds)]),
+        dac_ratio_cold=1.001, dac_ratio_hot=0.999,
+        pfd_phase_s=phases, pfd_up_s=up, pfd_dn_s=dn, bb_flip_s=np.array([1.5e-12, 2.0e-12]),
+        divider_delay_s=41e-12, delta_nominal_s=-0.06e-12, delta_seeds_s=1e-12 * np.linspace(-0.2, 0.2, seeds),
+    )
+
+
+# Numbers and parameters
+
+@pytest.mark.parametrize("text, value", [
+    ("3.66k", 3660.0), ("21.7p", 21.7e-12), ("905f", 905e-15), ("1.5e-16", 1.5e-16), ("2meg", 2e6),
+    ("1m", 1e-3), ("10", 10.0), ("-0.5u", -0.5e-6), (".3n", 0.3e-9), ("4.7kohm", 4700.0),
+])
+def test_spice_number_reads_suffixes(text, value):
+    assert blocks.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["abc", "{cwire}", "", "1.2.3", "k5"])
+def test_spice_number_refuses_other_text(text):
+    with pytest.raises(ValueError):
+        blocks.spice_number(text)
+
+
+def test_header_params_read_both_header_styles():
+    signoff = ".temp 105\n.param vdd=0.665\n.param rscale=1.2\n.param cscale=1.2\n.param cwire=1.5e-16\n"
+    typical = ".temp 25\n.param vdd=0.7 cwire=0.15e-15 rscale=1 cscale=1\n"
+    assert blocks.header_params(signoff) == pytest.approx({"vdd": 0.665, "rscale": 1.2, "cscale": 1.2,
+                                                           "cwire": 1.5e-16})
+    assert blocks.header_params(typical) == pytest.approx({"vdd": 0.7, "cwire": 0.15e-15, "rscale": 1.0,
+                                                           "cscale": 1.0})
+
+
+def test_header_params_skip_expressions():
+    found = blocks.header_params(".PARAM Vdd=0.7 half={vdd/2}\n* .param ignored=1\n")
+    assert found == {"vdd": 0.7}
+
+
+def test_element_value_multiplies_parameters():
+    assert blocks.element_value("{3.66k*rscale}", PARAMS) == pytest.approx(4392.0)
+    assert blocks.element_value("{cwire*cscale}", PARAMS) == pytest.approx(1.2e-16)
+    assert blocks.element_value("905f", PARAMS) == pytest.approx(905e-15)
+
+
+def test_element_value_refuses_an_unknown_parameter():
+    with pytest.raises(ValueError):
+        blocks.element_value("{3.66k*tscale}", PARAMS)
+
+
+# Loop filter
+
+def test_loop_filter_reads_the_netlist_with_its_scales():
+    resistance, integrating, ripple = blocks.loop_filter(FILTER, PARAMS)
+    assert resistance == pytest.approx(3660 * 1.2)
+    assert integrating == pytest.approx((21.7e-12 + 1.5e-16) * 0.8)
+    assert ripple == pytest.approx((905e-15 + 1.5e-16) * 0.8)
+
+
+def test_loop_filter_finds_the_zero_node_by_its_resistor():
+    # Rename the inner node and swap the resistor's ends
+    text = FILTER.replace("Rzero vctrl zero", "Rzero node7 vctrl").replace(" zero ", " node7 ")
+    assert blocks.loop_filter(text, PARAMS)[1] == pytest.approx((21.7e-12 + 1.5e-16) * 0.8)
+
+
+@pytest.mark.parametrize("old, new", [
+    (".subckt loop_filter vctrl vss", ".subckt other_filter vctrl vss"),
+    ("Cint zero vss {21.7p*cscale}", "Rextra zero vss 1k"),
+    ("Rzero vctrl zero", "Rzero vss zero"),
+    ("Cint zero vss {21.7p*cscale}\nCripple vctrl vss {905f*cscale}\nCw1 vctrl vss {cwire*cscale}\n"
+     "Cw2 zero vss {cwire*cscale}\n", "Cripple vctrl vss {905f*cscale}\nCw1 vctrl vss {cwire*cscale}\n"),
+    ("Cw2 zero vss", "Cw2 zero vctrl"),
+    ("Cripple vctrl vss", "Lripple vctrl vss"),
+    ("{905f*cscale}", "{905f*xscale}"),
+])
+def test_loop_filter_refuses_another_topology(old, new):
+    text = FILTER.replace(old, new)
+    assert text != FILTER
+    with pytest.raises(ValueError):
+        blocks.loop_filter(text, PARAMS)
+
+
+# Detector and DAC readings
+
+def test_pfd_errors_lead_with_the_warm_up_then_ascend():
+    errors = blocks.pfd_errors()
+    warmup = blocks.bench("pfd").WARMUP
+    assert errors[:warmup] == (0,) * warmup
+    steps = np.array(errors[warmup:])
+    assert np.all(np.diff(steps) > 0)
+    assert steps[0] == -150 and steps[-1] == 150
+    assert np.array_equal(steps, -steps[::-1])
+    assert steps.size == 2 * len(blocks.PFD_STEPS_PS) - 1
+
+
+def test_sorted_widths_order_by_phase():
+    phases, up, dn = blocks.sorted_widths([2e-12, -1e-12, 0.0], [34e-12, 32e-12, 33e-12], [36e-12, 39e-12, 38e-12])
+    assert phases.tolist() == [-1e-12, 0.0, 2e-12]
+    assert up.tolist() == [32e-12, 33e-12, 34e-12]
+    assert dn.tolist() == [39e-12, 38e-12, 36e-12]
+
+
+@pytest.mark.parametrize("phases, up, dn", [
+    ([0.0, 1e-12, 1e-12], [3e-11] * 3, [3e-11] * 3),
+    ([0.0, 1e-12, 2e-12], [3e-11, 0.0, 3e-11], [3e-11] * 3),
+    ([0.0, np.nan, 2e-12], [3e-11] * 3, [3e-11] * 3),
+    ([0.0, 1e-12], [3e-11] * 2, [3e-11] * 2),
+    ([0.0, 1e-12, 2e-12], [3e-11] * 3, [3e-11] * 2),
+])
+def test_sorted_widths_refuse_bad_cycles(phases, up, dn):
+    with pytest.raises(ValueError):
+        blocks.sorted_widths(phases, up, dn)
+
+
+def test_bits_in_lsb_of_an_ideal_array():
+    pump = 79e-6
+    cells = pump / 128 * 2.0 ** np.arange(7)
+    assert blocks.bits_in_lsb(cells, pump) == pytest.approx(2.0 ** np.arange(7))
+
+
+@pytest.mark.parametrize("cells, pump", [
+    (np.ones(6) * 1e-6, 79e-6),
+    (np.array([1, 2, 4, 8, 16, 32, -64]) * 1e-6, 79e-6),
+    (np.ones(7) * 1e-6, 0.0),
+    (np.ones(7) * 1e-6, np.nan),
+])
+def test_bits_in_lsb_refuse_bad_currents(cells, pump):
+    with pytest.raises(ValueError):
+        blocks.bits_in_lsb(cells, pump)
+
+
+# The record and its summaries
+
+def test_save_and_load_keep_every_field(tmp_path):
+    original = synthetic()
+    blocks.save(original, tmp_path / "blocks.json")
+    loaded = blocks.load(tmp_path / "blocks.json")
+    for name in blocks.Blocks._fields:
+        assert np.array_equal(np.asarray(getattr(loaded, name)), np.asarray(getattr(original, name))), name
+
+
+def test_check_passes_a_whole_record():
+    blocks.check(synthetic())
+
+
+def test_check_refuses_a_value_that_is_not_finite():
+    with pytest.raises(ngspice.SimulationError):
+        blocks.check(synthetic()._replace(divider_delay_s=np.nan))
+
+
+def test_check_refuses_a_wrong_shape():
+    record = synthetic()
+    with pytest.raises(ngspice.SimulationError):
+        blocks.check(record._replace(ring_hz=record.ring_hz[:15]))
+    with pytest.raises(ngspice.SimulationError):
+        blocks.check(record._replace(delta_seeds_s=record.delta_seeds_s[:7]))
+
+
+def test_summaries_of_a_synthetic_record():
+    found = blocks.summaries(synthetic())
+    assert found["filter_r_ohm"] == pytest.approx(3660)
+    assert found["filter_c1_pf"] == pytest.approx(21.7)
+    assert found["pfd_reset_ps"] == pytest.approx(35.0)
+    assert found["pfd_gain_5ps"] == pytest.approx(1.0)
+    assert found["dac_full_scale_icp24_lsb"] == pytest.approx(127)
+    assert found["dac_ratio_cold_pct"] == pytest.approx(0.1)
+    assert found["bb_flip_fb1_ps"] == pytest.approx(2.0)
+    deltas = np.linspace(-0.2, 0.2, 8)
+    assert found["delta_3sigma_ps"] == pytest.approx(3 * np.std(deltas, ddof=1))
+    assert found["pump_icp24_mid_ua"] == pytest.approx(79)
+
+
+# Seeded cell order
+
+def test_in_order_puts_the_named_cells_first():
+    text = ".subckt a x\nNa x x x x n nfin=1\n.ends\n.subckt b y\nNb y y y y n nfin=1\n.ends\n" \
+           ".subckt c z\nNc z z z z n nfin=1\n.ends\n"
+    ordered = blocks.in_order(text, ("c", "a"))
+    assert [line.split()[1] for line in ordered.splitlines() if line.startswith(".subckt")] == ["c", "a", "b"]
+    assert sorted(ordered.splitlines()) == sorted(text.splitlines())
+
+
+def test_in_order_refuses_a_missing_cell():
+    with pytest.raises(ValueError):
+        blocks.in_order(".subckt a x\n.ends\n", ("a", "divider"))
+
+
+def test_divider_seeds_follow_the_divider_bench_netlist():
+    # The divider bench's signoff netlist holds its cells in the order of its cell list
+    config = tomllib.loads((blocks.ROOT / "signoff" / "garvane.toml").read_text())
+    cells = [entry["cell"] for entry in config["bench"] if entry["name"] == "divider"]
+    assert cells and tuple(cells[0]) == tuple(blocks.bench("divider").LOADED)

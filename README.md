@@ -126,6 +126,25 @@ make check
 
 `make check` netlists the schematics into `build/xschem/`, converts the kit cells that the loop uses, compiles the logic for d_cosim, runs the unit tests, runs `signoff run` on each configuration in `signoff/` with its CPU time, prints the CPU time of every simulation run and then the pending list. `.ci/run` installs the packages and calls `make check`.
 
+## Loop model
+
+`garvane/model.py` runs the loop one event at a time in Python, compiled with numba. Between two events every current into the filter is constant, so the filter's state advances in closed form: the total charge on C1 and C2 ramps, and the voltage across the zero resistor settles with τ = R·C1·C2/(C1 + C2). The ring's phase is the integral of its band's cubic tuning curve along that vctrl, taken to second order about the segment's start, and the instants at which it reaches the divider's count (fb, after the divider's delay) and one VCO cycle more (the end of the DAC window, and fb1 at the sampler δ later) are found by Newton's method on that integral. The events are the reference's rising and falling edges, fb, the window's end and the ends of the detector's pulses.
+
+| Block | In the model | Measured by |
+|---|---|---|
+| Detector | a tri-state detector: the first edge turns its output on, and the pair's UP and DN widths come from the width table against phase (−150 to +150 ps), straight beyond it | detector deck at the corner |
+| Pump | UP and DN current against vctrl at the code in use, between the codes measured (16, 20, 24, 28, 31) | DC sweeps of the pump into a held output |
+| Residue DAC | for one VCO cycle from each fb edge: the seven bit weights (static cells over the pump's LSB, scaled to the window's charge per LSB), r0 and offset legs, zero-code charge, trim range, gain against vctrl, and its full scale against the pump at 0 and 105 °C | DAC window transients at codes 16, 24 and 31, static cells at nominal, over 8 seeds and at 0 and 105 °C |
+| Filter | R, C1 and C2 of the schematic with rscale, cscale and the wire loads | the corner's netlist |
+| Ring | each band's clk frequency over 0.25·vdd to 0.75·vdd, fitted by a cubic over the control window | ring, buffer and divider decks, 16 bands |
+| Divider and sampler | clk-to-fb delay, δ nominal and over 8 seeds, the sampler's flip point for fb and fb1 | divider and sampler decks |
+
+The logic's part runs as the architecture states it. At fb edge k the accumulator takes W and gives c[k] and r[k]; the divider's next period is N + c[k]; the code register takes the residue on ref's falling edge, so the window at edge k + 1 carries r[k] + r0. Start-up searches the bands from the top down, with vctrl held at vlow, for the first whose fb count over 256 cycles is at most the threshold (240), counts fb at vlow and vmid over 2048 cycles each, sets the pump code from that gain, releases vctrl and waits for four agreeing windows. Lock is lost on two counts off in one window or one in two windows in a row. The trim runs 128 pairs of states of 320 cycles: state A (code 0, r0 off, fb sampled) steps the offset leg and state B (code 120, r0 on, fb1 sampled) steps the trim, each against the majority sign of its last 128 samples, one code at a time until two sign reversals and a sixteenth after. The legs are applied rounded, and the trim ends on the rounded mean of its accumulator over the last 32 pairs. cal_fail is raised when the trim or the offset leg ends at a rail, or when state A's sign has not reversed in the last 32 pairs.
+
+The `model` bench (`benches/model.py`, `make model`) measures every block at its corner (`garvane/blocks.py`, about 26 minutes of CPU on two cores) and prints each parameter with its unit, then runs the model: start-up, trim and closure at every ratio from 20 to 31, the 128-LSB move (W = 64 for K = 2) at every ratio, the code error of a whole accumulator cycle (W = 1 at a time, 64 cycles a code) at N = 20, 28 and 31 for nominal devices and each of the 8 seeds, trimmed at one end of 0 to 105 °C and checked at the other, and the review runs below. Bandwidth and phase margin come from the open loop Icp·Kvco·Z(s)/(N·s) with the detector's half-period delay, where Icp is the slope of the detector's and pump's net charge against phase at the lock lead and Kvco the slope of the band's curve, at the lock point and at the lock frequency ± FREF·127/128, after the band search and gain count of that ratio. `benches/closure_table.py` writes the datasheet's closure table (`doc/closure.rst`) from the bench's `closure.csv` at each corner.
+
+The settle run and the move run use the same model on their own move. Each measures what the move needs at its lock point (the pump at its code, the detector's widths and the DAC's window at its code, about three minutes of CPU), runs the model's two-state trim there and presets that trim, and after the run builds the model from its tuning fit, those currents and widths, and the DAC's charge per LSB and zero-code charge read from the run's own windows. The model then makes the same move from the same start, and the bench prints the excursion beyond the final phase and the settling time to 2 LSB of it from both, and their difference in percent of the transistor figure.
+
 ## Device geometry
 
 The kit's FinFET cards carry no junction geometry, and BSIM-CMG then models no source or drain junction capacitance. Every device therefore gets its junctions from its fin count by one rule, set in the FinFET symbols (`design/symbols/`) and applied in the same way to the kit cells that the loop top uses. Each fin contributes a junction one fin pitch (27 nm) wide and half a gate pitch (27 nm) long on each side:
@@ -156,7 +175,7 @@ The whole-deck runs start from a snapshot. A warm-up of 7 ns powers the same dec
 
 The check run starts fb 40 LSB early against the lock lead and counts the output cycles in the ten reference cycles from closure; its correction is the phase removed toward lock over them. The power run closes in lock at N = 31 and averages the supply current and the output frequency over ten reference cycles after the first. The move run closes in lock, starts the move after the first reference edge and runs 32 cycles past its first fb edge, beside a twin run from the same snapshot without the move, and every figure comes from the difference of the two phase records.
 
-Trim is at its nominal code (128) in every run until the model's trim exists, so every move figure is before trim.
+The settle and move runs preset the trim that the model's two-state trim finds at their lock point; the check and power runs keep trim 128, because their figures do not depend on it.
 
 ## Repository
 
