@@ -17,6 +17,7 @@ CYCLES = 2
 MOVE_AFTER = 0
 MOVE_LATENCY = 5
 AFTER_CYCLES = 32
+MODEL_AFTER = 100
 RUN = "loop_move (whole transistor deck, move less twin)"
 MODEL_RUN = "model (edge-by-edge loop from this run's fit, pump, DAC windows and detector, move less twin)"
 
@@ -81,19 +82,24 @@ def main():
     figure("excursion_lsb", excursion, RUN)
     figure("settling_ns", settling, RUN)
 
-    # The model's move less its twin, from the fit's lock point and the same lead
+    # The model's move less its twin, from the fit's lock point and the same lead; the model runs
+    # MODEL_AFTER cycles past the transistor runs, so that its settling time is defined even when it
+    # settles later than they do
     parameters = looprun.comparison_blocks(corner, per_lsb, zero)
     figure("trim", corner.trim, MODEL_RUN)
     vctrl = standin.lock_voltage(corner.fit, corner.target, corner.vdd)
-    after = difference.size - start
+    after = difference.size - start + MODEL_AFTER
     modelled, model_start = looprun.model_move(parameters, corner, lock_lead, start - 1, WORD, CYCLES, after,
                                                vctrl=vctrl)
     resting, _ = looprun.model_move(parameters, corner, lock_lead, start - 1, 0, 0, after, vctrl=vctrl)
-    model_difference = modelled.phase[:difference.size] - resting.phase[:difference.size]
+    length = min(modelled.phase.size, resting.phase.size)
+    model_difference = modelled.phase[:length] - resting.phase[:length]
     model_target = float(np.mean(model_difference[:model_start])) + WORD * CYCLES
     model_excursion = float(np.max(model_difference[model_start:] - model_target))
-    model_settling = phase.settling_time(modelled.time[:difference.size], model_difference, model_start,
+    model_settling = phase.settling_time(modelled.time[:length], model_difference, model_start,
                                          final=model_target)
+    figure("model_move16_error_lsb",
+           abs(float(model_difference[model_start + phase.MOVE_CHECK_CYCLES]) - model_target), MODEL_RUN)
     corner.say(f"model move less twin from cycle {model_start}: {np.round(model_difference, 2).tolist()}")
     figure("model_excursion_lsb", model_excursion, MODEL_RUN)
     figure("model_settling_ns", model_settling, MODEL_RUN)

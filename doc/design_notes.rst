@@ -291,6 +291,28 @@ Code error from the DAC's drift over temperature
   holds its own reference and mirror chain. The repair is the DAC biased from
   the pump's programmed branch, and code_error stays listed until then.
 
+Model unsettled at the end of the move run
+  The move run compares the model with the whole deck over the deck's 32
+  cycles after the move, and the model's move less its twin was still more
+  than 2 LSB from the law's target at the end, so the settling time could not
+  be read and the bench failed after its two hour-long runs (tt, a run of
+  ``signoff sim`` outside CI). The model now runs 100 cycles past the deck,
+  which costs milliseconds.
+
+Model and whole deck apart on the 16-LSB move
+  In that run the whole deck's move less its twin peaks at 18.1 LSB and
+  settles to 2 LSB of the law's target in 77.7 ns, while the model made from
+  the same deck's tuning fit, pump, detector and trim (with the settle run's
+  DAC charge per LSB) peaks at 19.7 LSB and settles in 154 ns. On the settle
+  runs the same model is 6.6 to 11 % above the transistors on excursion at
+  every corner, and its settling time is 6.9, 29.6 and 0.7 % apart at tt, ss
+  and ff; at ss both overshoots sit at the 2 LSB band's edge (2.13 and 2.00
+  LSB). A larger vctrl capacitance or a weaker pump in the model both raise
+  its excursion (2 % for 10 % more ripple capacitance, 3 % for 5 % less
+  pump current at tt), so the gap points at charge that the transistor pump
+  or the ring's varactors deliver and the model's static currents do not.
+  Both agreement pairs are listed; this is the first attempt.
+
 Seeded offsets following the netlist order
   Mismatch seeds draw their offsets device by device down the cell netlist,
   so the same seed gives other offsets when the cells come in another order.

@@ -35,7 +35,10 @@ Findings
      - Model trim from gain errors of -20 %, 0 and +20 % at every corner
        ends within one step; ±30 % raises cal_fail; cocotb case with a
        +10 % DAC error converges.
-     - not built
+     - model bench at every corner: from DAC gain starts of 0.8, 1.0 and 1.2
+       the trim ends up to 1.24, 1.10 and 0.43 codes from its null at tt,
+       ss and ff (listed, over one code); a DAC 30 % weak raises
+       cal_fail, one 30 % strong is trimmed (listed); cocotb not built
    * - 2
      - One pump code per ratio cannot hold bandwidth and phase margin
        over the corners, because Kvco inside the window spans 3.1:1.
@@ -44,7 +47,9 @@ Findings
        C1/C2 about 24.
      - Model sweep of ratio, corner and lock point feeding bandwidth and
        phase margin, with a closure table in the datasheet.
-     - not built
+     - model bench at every corner and ratio, at the lock point and both
+       ends of a full-scale move: 6.1 to 8.4 MHz, at least 56.1°;
+       closure table in ``doc/closure.rst``
    * - 3
      - The band plan gave under 2 % overlap and a search at vmid can leave
        the lock point near the top of its band.
@@ -53,7 +58,8 @@ Findings
        point lowest, trim without frequency offset, the band_headroom row.
      - ``ring`` bench at every corner (overlap_min_pct,
        headroom_min_pct); model run of W = 127 for 255 cycles at N = 20.
-     - ring bench exists; model run not built
+     - ring bench; model run of W = 127 for 255 cycles at N = 20 at every
+       corner peaks vctrl at 0.59, 0.62 and 0.50 of vdd (tt, ss, ff)
    * - 4
      - Loss of lock at two counts in 256 misses a loop 0.3 % off
        frequency.
@@ -62,7 +68,8 @@ Findings
        row.
      - cocotb and model case with a 0.3 % error: lock drops within two
        windows.
-     - not built
+     - model bench: held 0.3 % slow, lock is lost in the second window at
+       every corner; cocotb not built
    * - 5
      - Residue register and DAC window launched by the same fb edge let
        the code change inside the window, so a move first stepped 13 LSB
@@ -75,7 +82,8 @@ Findings
        checks the timing rule. A model with the code one edge early must
        fail (model not built).
      - charge log and its unit tests exist (finding 24); logic test
-       exists; model not built
+       exists; ``tests/test_model.py`` shows the model with the code one
+       edge early stepping back over 1 LSB
    * - 6
      - The old trim paired a ref-domain sample with an fb-domain residue,
        so crossing delay moved trim by 18 to 32 codes.
@@ -99,7 +107,9 @@ Findings
      - Excursion beyond the final phase, settling against the final
        phase, wander before the move, 60 cycles after the move.
      - Comparison fed a model with half the pump current must fail.
-     - measurement exists; model not built
+     - ``tests/test_model.py``: half the pump current moves the
+       excursion or settling by more than 20 %; the loop bench compares
+       the model with every settle run
    * - 9
      - The two-state trim stalls when the offset of state A exceeds the
        noise, which a noiseless simulation always meets.
@@ -107,7 +117,9 @@ Findings
      - Signed offset leg of ±8 LSB stepped against state A's sign.
      - Model trim with state-A offsets of ±4 ps, jitter 0 and 1 ps,
        starts of ±5 % and ±15 %.
-     - not built
+     - model bench at every corner: with detector offsets of ±4 ps,
+       jitter 0 and 1 ps and starts of ±5 % and ±15 % the trim ends up to
+       1.26, 1.68 and 0.81 codes from its null at tt, ss and ff (listed)
    * - 10
      - After the gain count the loop gain still left the window at ff and
        ss (temperature, supply and count resolution).
@@ -117,7 +129,9 @@ Findings
        crossover over 3.5.
      - Model sweep at ff and ss with count, step, slope and supply terms
        at their extremes.
-     - pump bench exists; model not built
+     - model bench at ss and ff (with tt): bandwidth and margin after
+       the gain count at every ratio; the count, step and supply terms
+       at their extremes are not swept apart
    * - 11
      - The band rule gave about 3 % of headroom against the 6.1 to 6.5 %
        that a W = 127 move at N = 20 needs.
@@ -132,7 +146,10 @@ Findings
      - Trim over ±30 % in 8 bits, fine steps in a fractional accumulator.
      - Trim from ±20 % and ±25 % ends within one code; ±30 % raises
        cal_fail.
-     - DAC trim range on the ``dac`` bench; trim not built
+     - model bench: the trim ends within 0.43 to 1.24 codes from ±20 %
+       (over one code at tt and ss, listed); a DAC 30 % weak raises
+       cal_fail, one 30 % strong is trimmed (listed); the number of
+       states is fixed at 128 pairs
    * - 13
      - The skew δ of fb1 against fb plus one VCO period is the trim's one
        remaining error.
@@ -141,7 +158,9 @@ Findings
        least 8 fins in the retiming flops and the select.
      - Divider bench prints δ; mismatch seeds and a code-error run with δ
        at 3 sigma.
-     - nominal δ on the divider bench; mismatch not built
+     - divider bench δ over 8 seeds (0.56, 0.69 and 0.44 ps at 3 sigma,
+       listed); the model bench's code error with δ at 3 sigma is 0.38,
+       0.93 and 0.40 LSB at tt, ss and ff
    * - R1
      - The band is chosen at one supply and temperature and never
        searched again, so a later 5 % drift can push vctrl out of the
@@ -533,4 +552,7 @@ the architecture as revised after it. No limit was eased.
        the other.
      - DAC bench ratio at 0 and 105 °C; model code error across
        temperature.
-     - open
+     - model bench trims at one end and checks at the other: 9.7, 10.7 and
+       9.0 LSB at tt, ss and ff from the DAC's own reference (ratio
+       −1.4 % and +5.3 % from 25 °C at tt), listed until the DAC takes the
+       pump's bias
