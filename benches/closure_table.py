@@ -62,6 +62,8 @@ def table(rows, run):
 
 def main():
     options = arguments()
+    if not options.run.strip():
+        raise ValueError("name the run that made the folder with --run")
     text = table(read(options.folder), options.run)
     Path(options.output).write_text(text)
     print(f"closure_table: wrote {options.output}", file=sys.stderr)

@@ -300,18 +300,21 @@ Model unsettled at the end of the move run
   which costs milliseconds.
 
 Model and whole deck apart on the 16-LSB move
-  In that run the whole deck's move less its twin peaks at 18.1 LSB and
-  settles to 2 LSB of the law's target in 77.7 ns, while the model made from
-  the same deck's tuning fit, pump, detector and trim (with the settle run's
-  DAC charge per LSB) peaks at 19.7 LSB and settles in 154 ns. On the settle
-  runs the same model is 6.6 to 11 % above the transistors on excursion at
-  every corner, and its settling time is 6.9, 29.6 and 0.7 % apart at tt, ss
-  and ff; at ss both overshoots sit at the 2 LSB band's edge (2.13 and 2.00
-  LSB). A larger vctrl capacitance or a weaker pump in the model both raise
-  its excursion (2 % for 10 % more ripple capacitance, 3 % for 5 % less
-  pump current at tt), so the gap points at charge that the transistor pump
-  or the ring's varactors deliver and the model's static currents do not.
-  Both agreement pairs are listed; this is the first attempt.
+  In CI the whole deck's move less its twin peaks 2.13 LSB beyond the law's
+  target and settles to 2 LSB of it in 77.7 ns at tt, while the model made
+  from the same run's tuning fit, pump, detector, trim and DAC windows
+  overshoots 4.16 LSB and settles in 182.5 ns (95 and 135 % apart). An
+  earlier estimate with the settle run's DAC charge per LSB gave 3.65 LSB and
+  154 ns. On the settle runs the same model is 6.6 to 11 % above the
+  transistors on excursion at every corner, and its settling time is 6.9,
+  29.6 and 0.7 % apart at tt, ss and ff; at ss both overshoots sit at the
+  2 LSB band's edge (2.13 and 2.00 LSB). The settle and whole decks differ
+  only in the ring and divider, so the gap lies there: the ring's varactors
+  on vctrl and its gain under the loop's own ripple are the first suspects.
+  A larger vctrl capacitance or a weaker pump in the model both raise its
+  excursion (2 % for 10 % more ripple capacitance, 3 % for 5 % less pump
+  current at tt). Both agreement pairs and the settling at ss are listed;
+  this is the first attempt.
 
 Seeded offsets following the netlist order
   Mismatch seeds draw their offsets device by device down the cell netlist,

@@ -45,10 +45,10 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Band drift over 0 to 105 °C at fixed vctrl | ±1.5 % | 0.70 % | 0.36 % | 1.17 % | ring bench |
 | Kvco at the lock points (N = 28) | about 3 to 7.5 GHz/V | 3.79 to 6.89 (5.83) | 3.60 to 6.25 (5.55) | 4.25 to 7.48 (6.51) | ring bench |
 | In-band slope spread | at most 1.8:1 | 1.53 | 1.44 | 1.51 | ring bench |
-| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.333 | 0.398 | 0.162 | settle run |
-| lock_start: start_error_lsb | at least 16 LSB | 21.28 | 23.24 | 23.67 | settle run |
-| move16: move16_error_lsb, before trim | at most 4 LSB (tt) | 1.000 | 0.876 | 3.348 | settle run |
-| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 57, 15.24 LSB | 61, 13.67 LSB | 55, 11.44 LSB | settle run |
+| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.333 | 0.357 | 0.215 | settle run |
+| lock_start: start_error_lsb | at least 16 LSB | 21.28 | 23.02 | 20.47 | settle run |
+| move16: move16_error_lsb, after the model's trim | at most 4 LSB (tt) | 1.000 | 0.641 | 0.158 | settle run, trim 128, 127 and 118 |
+| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 57, 15.24 LSB | 59, 13.89 LSB | 54, 14.74 LSB | settle run |
 | Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.051 mV, 108.15 LSB, 0.100 mV | 0.009 mV, 108.17 LSB, 0.052 mV | 0.206 mV, 108.00 LSB, 0.028 mV | settle run |
 | lock_check_count: count_error | 0 | 0 | 0 | 0 | check run |
 | lock_check_correction: correction_lsb | at least 4 LSB | 43.25 | 40.24 | 47.02 | check run, started 40 LSB off |
@@ -56,10 +56,25 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | power: total_mw at 7.75 GHz, N = 31 | at most 16 mW | 2.596 | | | power run |
 | power_in_lock: frequency_error_ppm | at most 1000 ppm | 129.0 | | | power run |
 | Power run's start: vctrl's move, fb's lead at closure, vbn's move | 4 mV, 128 ± 2 LSB, 1 mV | 2.21 mV, 128.00 LSB, 0.100 mV | | | power run |
-| move16_transistors: move16_error_lsb, before trim | at most 4 LSB | 0.968 | | | move run, the move less its twin |
+| move16_transistors: move16_error_lsb, after the model's trim | at most 4 LSB | 0.968 | | | move run, the move less its twin, trim 128 |
 | move_backward: backward_step_lsb | at most 1 LSB | 0.207 | | | move run |
 | Excursion beyond the law's target, settling to 2 LSB of it | | 2.13 LSB, 77.7 ns | | | move run |
 | Move run's start: vctrl's move, fb's lead at closure, vbn's move | 4 mV, 128 ± 2 LSB, 1 mV | 2.10 mV, 128.00 LSB, 0.100 mV | | | move run |
+| bandwidth_low, bandwidth_high: bandwidth_min_mhz, bandwidth_max_mhz, N = 20 to 31 | 4 to 12 MHz | 6.61 to 7.66 | 6.08 to 7.21 | 7.23 to 8.40 | model bench |
+| phase_margin: phase_margin_min_deg | at least 45° | 60.85 | 62.17 | 56.09 | model bench |
+| settle128: settle128_ns, N = 20 to 31 | at most 1000 ns | 231.8 | 321.6 | 164.0 | model bench |
+| code_error: code_error_lsb, trimmed at one end of 0 to 105 °C and checked at the other, 9 seeds, N = 20, 28, 31 | at most 3 LSB | 9.68 | 10.69 | 8.98 | model bench (listed) |
+| Code error trimmed and checked at the corner's temperature; with δ at 3 sigma | | 1.38; 0.38 | 1.62; 0.93 | 1.39; 0.40 | model bench |
+| DAC full scale against the pump at 0 and 105 °C, against the corner's own temperature | ±0.2 % | −1.36 %, +5.30 % | −6.43 % at 0 °C | +6.27 % at 105 °C | model bench |
+| Trim's largest miss from its null: starts 0.8 to 1.2; with ±4 ps of detector offset and 0 or 1 ps of jitter | one code | 1.24; 1.26 | 1.10; 1.68 | 0.43; 0.81 | model bench (listed) |
+| cal_fail from starts 30 % weak and 30 % strong | both | weak only | weak only | weak only | model bench (listed) |
+| W = 127 for 255 cycles at N = 20: vctrl's peak | under 0.7·vdd | 0.589·vdd | 0.622·vdd | 0.502·vdd | model bench |
+| Held 0.3 % slow: window in which lock is lost | within two | second | second | second | model bench |
+| agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 10.7, 6.9 | 6.6, 29.6 | 11.0, 0.7 | settle run and its model (settling listed) |
+| Settle run's excursion and settling time, transistors against the model | | 2.50 and 2.77 LSB, 109.3 and 116.9 ns | 2.00 and 2.13 LSB, 76.8 and 99.6 ns | 3.04 and 3.38 LSB, 107.3 and 106.6 ns | settle run and its model |
+| agree_excursion_transistors, agree_settling_transistors | at most 20 % | 95.1, 134.9 | | | move run and its model (listed) |
+| Move run's model: excursion beyond the law's target, settling, distance from the law 30 cycles on | | 4.16 LSB, 182.5 ns, 3.30 LSB | | | move run's model |
+| Trim preset in the settle and move runs | | 128 | 127 | 0.43; 0.81SET | model trim at the run's lock point |
 | Settle-run step against T_VCO/50, 20 cycles | 0.1 LSB aimed at | 0.16 at the fb edges, 0.18 per cycle | | | `benches/standin_check.py` on a deck powered up from initial conditions, before the block repairs (listed) |
 | Icp at icp = 16, 24, 31 | 3.125 uA·(1 + icp) | 53.8, 79.1, 101.2 uA | 42.7, 62.8, 80.3 uA | 70.7, 104.0, 133.1 uA | pump bench |
 | Largest step between codes in use | under 6.5 % | 5.90 % | 5.89 % | 5.90 % | pump bench |
@@ -79,9 +94,13 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
 | δ, fb1 against fb plus one VCO period, with the loop's loads, 8 seeds | 0.35 ps at 3 sigma | 0.56 ps | 0.69 ps | 0.44 ps | divider bench (listed) |
 
-The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from CI (spec/ring), pump from `pump-final4-pump-*`, DAC from `dac-final3-*`, detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every figure in the table is from the schematic; none comes from a model.
+The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from CI (spec/ring), pump from `pump-final4-pump-*`, DAC from `dac-final3-*`, detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every block figure in the table is from the schematic; the rows that name the model bench or a run's model are from the model, fed with the block parameters that the same bench measured on the schematic at that corner.
 
-The lock, check, power and move figures come from the CI run described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`. Every loop run started from the operating point of its deck at the preset (see "Loop runs"). The settle runs lock in 55 to 61 reference cycles from a start 21 to 24 LSB off, to a phase wander of 0.16 to 0.40 LSB over the ten cycles before the move. Thirty cycles after the 16-LSB move starts they are 0.88 to 3.35 LSB from the law, at nominal trim. Their final phase, 100 cycles after the move, is 0.8 to 4.6 LSB short of it: with the trim at its nominal code the loop's static lead at residue 8 differs from its lead at residue 120 by more than the 112 LSB that the codes call for (the DAC's charge per LSB in the runs is 66.7, 54.0 and 80.4 aC at tt, ss and ff), so these figures wait for the trim. The check runs count exactly 28 output cycles in every one of their ten reference cycles and move the phase 40.2 to 47.0 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 0.97 LSB from the law 30 cycles after it starts, with no backward step over 0.21 LSB, and the loop draws 2.60 mW at 7.75 GHz.
+The lock, check, power, move and model figures come from the CI run described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`. Every loop run started from the operating point of its deck at the preset (see "Loop runs"). The settle runs lock in 54 to 59 reference cycles from a start 20 to 23 LSB off, to a phase wander of 0.22 to 0.36 LSB over the ten cycles before the move. With the trim that the model finds at their lock point they are 0.16 to 1.00 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase, 100 cycles after the move, is 0.8 to 2.1 LSB short of it (the model's trim at ss, 127, reads the DAC's window at vdd/2 rather than at the lock point). The check runs count exactly 28 output cycles in every one of their ten reference cycles and move the phase 40.2 to 47.0 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 0.97 LSB from the law 30 cycles after it starts, with no backward step over 0.21 LSB, and the loop draws 2.60 mW at 7.75 GHz.
+
+The model meets the bandwidth, phase margin and settling rows at every corner with wide margins (6.1 to 8.4 MHz, at least 56°, at most 322 ns). Its code error across the temperature range is 9.0 to 10.7 LSB, because the DAC's full scale against the pump moves 6.3 to 6.7 % over 0 to 105 °C; trimmed and checked at one temperature it is 1.4 to 1.6 LSB over the 8 mismatch seeds. On the settle runs' move it is 6.6 to 11 % above the transistors on excursion; on the whole deck's move it overshoots 4.16 LSB against 2.13 LSB, a gap whose cause is not found yet (`doc/design_notes.rst`, Loop model). The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the tt settle run with the model on the same move.
+
+The model runs 2.1 to 3.0 million edges a second on one core (10 to 15 µs a reference cycle with the output phase on the grid), so a microsecond of loop time costs about 3 ms, against about 40 minutes of CPU for the settle run's 0.64 µs on transistors. The model bench spends 24 to 27 minutes of CPU at a corner, two of them in the model and the rest in its block runs.
 
 The first closed loop ran on behavioural stand-ins of all nine blocks (an earlier version of the loop bench, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
 
@@ -92,18 +111,18 @@ The first closed loop ran on behavioural stand-ins of all nine blocks (an earlie
 | whole transistor deck, 20 ns at tt, ideal decoupling and kit cells with capacitance only, second detector on fb1 | default | 7476 | 332.1 and 361.0 s | 44.4, 48.3 | `make slice`, two runs each beside the one below |
 | the same with the replica of the detector's fb input on fb1 | default | 7469 | 309.1 and 336.1 s | 41.4, 45.0 | `make slice` |
 | the same, powered up from initial conditions as every slice | default | 7477 | 382 s | 51.1 | `make slice` on the final tree, beside seven loop runs |
-| settle run at tt, 159 cycles, from the preset's operating point | chgtol=1e-15 | 88682 | 2577 s | 29.1 | settle run in CI |
-| settle run at ss, 163 cycles | chgtol=1e-15 | 87006 | 2564 s | 29.5 | settle run in CI |
-| settle run at ff, 157 cycles | chgtol=1e-15 | 90380 | 2691 s | 29.8 | settle run in CI |
-| check run at tt, 10 cycles from the snapshot | default | 16570 | 922 s | 55.7 | check run in CI |
-| check run at ss | default | 15601 | 832 s | 53.3 | check run in CI |
-| check run at ff | default | 19015 | 1133 s | 59.6 | check run in CI |
-| power run at tt, 11 cycles at 7.75 GHz | default | 18263 | 1041 s | 57.0 | power run in CI |
-| move run and its twin at tt, 38 cycles each | default | 58586, 58570 | 3051, 3022 s | 52.1, 51.6 | move run in CI |
+| settle run at tt, 159 cycles, from the preset's operating point | chgtol=1e-15 | 88682 | 2403 s | 27.1 | settle run in CI |
+| settle run at ss, 161 cycles | chgtol=1e-15 | 85970 | 2367 s | 27.5 | settle run in CI |
+| settle run at ff, 156 cycles | chgtol=1e-15 | 89788 | 2473 s | 27.5 | settle run in CI |
+| check run at tt, 10 cycles from the snapshot | default | 16570 | 770 s | 46.5 | check run in CI |
+| check run at ss | default | 15601 | 736 s | 47.2 | check run in CI |
+| check run at ff | default | 19015 | 1295 s | 68.1 | check run in CI |
+| power run at tt, 11 cycles at 7.75 GHz | default | 18263 | 1026 s | 56.2 | power run in CI |
+| move run and its twin at tt, 38 cycles each | default | 58586, 58570 | 2758, 2778 s | 47.1, 47.4 | move run in CI |
 
 The settle run takes 529 to 570 steps a reference cycle at chgtol=1e-15, against about 750 at 1e-16 when it powered up from initial conditions. The whole deck from its snapshot runs at ngspice's default charge tolerance at every corner, 20 to 26 s of CPU a simulated nanosecond. These figures come from runs with eight or more simulations side by side on this machine, so a step costs more than it would alone.
 
-CI on this machine (8 cores, a clean clone with an empty HOME, 2026-12-21) took 4267 s, 71 minutes, of which `signoff run` took 4239 s and 23264 s of user CPU (388 CPU-minutes). Each bench printed its own CPU: the loop bench 51.1, 48.8 and 55.3 minutes at tt, ss and ff (43 to 45 of them in the settle run), the check bench 25.7, 22.9 and 32.5, the power bench 28.8, and the move bench 106.7 minutes for the move and its twin side by side on two cores; the ring bench swept its bands in 393, 253 and 277 s. The move bench ends last, about 70 minutes in, because `signoff` starts it after the ring bench.
+CI on this machine (8 cores, a clean clone of commit 389f0e8 with an empty HOME, 2026-12-21) took 3897 s, 65 minutes, of which `signoff run` took 3857 s and 24996 s of user CPU (417 CPU-minutes). Each bench printed its own CPU: the loop bench 45.1, 42.8 and 50.2 minutes at tt, ss and ff (39 to 41 of them in the settle run, about 3 in the model's block runs), the check bench 22.3, 19.5 and 28.5, the power bench 26.2, the move bench 92.0 minutes for the move and its twin side by side on two cores, and the model bench 25.0, 24.2 and 27.0; the ring bench swept its bands in 304, 195 and 237 s.
 
 ## Using it
 
@@ -116,7 +135,7 @@ python3 -m pip install -r requirements.txt
 make loop
 ```
 
-`make loop` runs the settle bench at tt outside `signoff`, in `build/loop/`, in about an hour of CPU, and writes `doc/lock_transient.png`; `signoff sim signoff/garvane.toml loop --corner tt` runs the same bench under `signoff` and holds its figures to the rows. `make loop-check`, `make power` and `make loop-move` run the whole-deck benches under `signoff sim`.
+`make loop` runs the settle bench at tt outside `signoff`, in `build/loop/`, in about an hour of CPU, and writes `doc/lock_transient.png`; `signoff sim signoff/garvane.toml loop --corner tt` runs the same bench under `signoff` and holds its figures to the rows. `make loop-check`, `make power` and `make loop-move` run the whole-deck benches under `signoff sim`, and `make model` runs the model bench at every corner. After a `signoff run`, `make closure-table RUN="..."` writes `doc/closure.rst` from the model bench's folders, naming the run you give it.
 
 Build everything, run the tests and sign off every configuration:
 
@@ -164,10 +183,10 @@ A time step of the whole transistor deck costs 40 to 55 ms on this machine, and 
 
 | Run | Bench | Stands in | Corners | In CI | Figures |
 |---|---|---|---|---|---|
-| settle | `loop` | ring and divider, as one phase-domain model fitted at the corner | tt, ss, ff | yes | start_error_lsb, lock_wander_lsb, move16_error_lsb |
+| settle | `loop` | ring and divider, as one phase-domain model fitted at the corner | tt, ss, ff | yes | start_error_lsb, lock_wander_lsb, move16_error_lsb, excursion and settling against the model's |
 | check | `loop_check` (`make loop-check`) | nothing | tt, ss, ff | yes | count_error, correction_lsb |
 | power | `power` (`make power`) | nothing | tt | yes | total_mw, frequency_error_ppm |
-| move | `loop_move` (`make loop-move`) | nothing | tt | yes, the pair side by side | move16_error_lsb, backward_step_lsb, excursion, settling, from the move less its twin |
+| move | `loop_move` (`make loop-move`) | nothing | tt | yes, the pair side by side | move16_error_lsb, backward_step_lsb, excursion, settling, from the move less its twin, against the model's |
 
 The settle run keeps bias, detector, pump, DAC, filter, sampler and logic on transistors and stands in for the ring and divider with `benches/behavioural/phase_domain.spice`. The ring integrates its tuning curve, measured with its buffer and the transistor divider at that corner and band, less N·FREF into a capacitor, so its node carries the excess phase in cycles. The divider fires fb, fb1 and dwin where FREF·t plus that phase less the carries taken, over N, crosses an integer, with the divider's clock-to-output delay measured at the corner, and it takes p late in each period as the transistor divider does. The run has no carrier, so its step follows the reference-rate events; its maximum step is 20 ps. Its first fb edge falls one reference period after the start plus the divider's delay, and the first reference edge is placed 108 LSB after it, 20 LSB short of the lock lead of r + r0 = 128 LSB. From reference edge 40 the run pauses half a cycle after every edge and samples the stand-in's phase at the last ten edges; once their peak-to-peak is under 0.5 LSB, or at edge 100, it names the next edge for the move in a file that the logic wrapper reads at every edge. The move is W = 8 for K = 2 cycles (one carry, ending at residue 8), and the run goes on for 100 cycles after the move's first fb edge, so the final phase (the mean of the last ten cycles) comes from a settled loop. It fails if any DAC window after closure holds a code other than the residue that p and W give, or if a window's charge is more than 2 LSB off the line through the codes.
 
