@@ -111,6 +111,10 @@ def code_error_cases(parameters):
     say(f"code error with delta {delta * 1e12:.3f} ps (3 sigma): trim {calibration.trim}")
 
 
+def null(wanted):
+    return "no null inside the trim's range" if wanted is None else f"{wanted:.2f}"
+
+
 def trim_runs(parameters):
     """Trim from DAC gain errors, with detector offsets and reference jitter, and the cases it must flag."""
     worst = 0.0
@@ -119,7 +123,7 @@ def trim_runs(parameters):
         wanted, _ = model.trim_equilibrium(calibration.loop)
         miss = abs(calibration.trim - wanted) if wanted is not None else float("inf")
         worst = max(worst, miss)
-        say(f"trim from DAC gain {gain:.2f}: trim {calibration.trim} against {wanted:.2f}, offset "
+        say(f"trim from DAC gain {gain:.2f}: trim {calibration.trim} against {null(wanted)}, offset "
             f"{calibration.offset}, cal_fail {int(calibration.cal_fail)}")
         if calibration.cal_fail:
             worst = float("inf")
@@ -141,7 +145,7 @@ def trim_runs(parameters):
         miss = abs(calibration.trim - wanted) if wanted is not None and not calibration.cal_fail else float("inf")
         worst = max(worst, miss)
         say(f"trim with detector offset {offset * 1e12:+.0f} ps, jitter {jitter * 1e12:.0f} ps, DAC gain {gain:.2f}: "
-            f"trim {calibration.trim} against {wanted:.2f}, cal_fail {int(calibration.cal_fail)}")
+            f"trim {calibration.trim} against {null(wanted)}, cal_fail {int(calibration.cal_fail)}")
     figure("trim_offset_miss_codes", worst, RUN)
 
 
