@@ -5,7 +5,7 @@ from typing import NamedTuple
 import numba
 import numpy as np
 
-from garvane import blocks as blocks_module
+from garvane.looprun import pump_code
 
 FREF = 250e6
 T_REF = 1 / FREF
@@ -23,14 +23,6 @@ GAIN_WINDOW = 2048
 LOCK_WINDOW = 256
 LOCK_WINDOWS = 4
 ICP_RESET = 24
-ICP_CODES = (16, 31)
-
-# Pump code rule: Icp = 3.125 uA x (code + 1), with Icp x Kvco / N held at code 24 against
-# 4.349 GHz/V at N = 28
-ICP_UNIT_A = 3.125e-6
-ICP_NOMINAL_A = 78.125e-6
-KVCO_NOMINAL = 4.349e9
-NOMINAL_RATIO = 28
 
 # Two-state trim: states of 320 cycles read over their last 128, 128 pairs by default
 TRIM_STATE = 320
@@ -561,12 +553,6 @@ class Calibration(NamedTuple):
     gain_count: int
     lock_windows: int
     trim_log: list
-
-
-def pump_code(kvco, ratio):
-    """Pump code that holds Icp·Kvco/N at its design point."""
-    units = ICP_NOMINAL_A * KVCO_NOMINAL / kvco * ratio / NOMINAL_RATIO / ICP_UNIT_A
-    return int(np.clip(round(units) - 1, *ICP_CODES))
 
 
 def count(loop, cycles):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from garvane import model, phase
+from garvane import looprun, model, phase
 from model_blocks import ideal
 
 RATIO = 28
@@ -139,6 +139,6 @@ def test_lock_is_lost_by_the_rule():
 
 
 def test_pump_code_rule():
-    assert model.pump_code(model.KVCO_NOMINAL, 28) == 24
-    assert model.pump_code(2 * model.KVCO_NOMINAL, 28) == 16
-    assert model.pump_code(0.5 * model.KVCO_NOMINAL, 31) == 31
+    assert model.pump_code(looprun.KVCO_NOMINAL, 28) == 24
+    assert model.pump_code(2 * looprun.KVCO_NOMINAL, 28) == 16
+    assert model.pump_code(0.5 * looprun.KVCO_NOMINAL, 31) == 31
