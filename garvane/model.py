@@ -5,20 +5,13 @@ from typing import NamedTuple
 import numba
 import numpy as np
 
-from garvane.looprun import pump_code
+from garvane.looprun import FREF, LSB, R0, T_REF, TRIM_NOMINAL, pump_code
+from garvane.ring import SEARCH_COUNT as SEARCH_THRESHOLD
+from garvane.ring import SEARCH_WINDOW, VHIGH, VLOW
 
-FREF = 250e6
-T_REF = 1 / FREF
-LSB = 128
-R0 = 8
-TRIM_NOMINAL = 128
 TRIM_CODES = 256
 OFFSET_RANGE = (-128, 127)
-VLOW = 0.3
 VMID = 0.5
-VHIGH = 0.7
-SEARCH_WINDOW = 256
-SEARCH_THRESHOLD = 240
 GAIN_WINDOW = 2048
 LOCK_WINDOW = 256
 LOCK_WINDOWS = 4
