@@ -24,6 +24,7 @@ OFFSET_CASES = tuple((offset, jitter, gain) for offset in (-4e-12, 4e-12) for ji
 WIDE_RATIO, WIDE_WORD, WIDE_CYCLES = 20, 127, 255
 SLIP = 0.003
 SLIP_WINDOWS = 4
+SLIP_LOST_BY = 2
 BENCHMARK_S = 1e-6
 RUN = "model (edge-by-edge loop, block parameters from this bench)"
 
@@ -162,6 +163,9 @@ def wide_move(parameters):
     say(f"W = {WIDE_WORD} for {WIDE_CYCLES} cycles at N = {WIDE_RATIO}: vctrl from {np.min(record.vctrl):.4f} to "
         f"{np.max(record.vctrl):.4f} V in a window of {model.VLOW * parameters.vdd:.4f} to "
         f"{model.VHIGH * parameters.vdd:.4f} V")
+    if peak > model.VHIGH:
+        raise ngspice.SimulationError(f"the full-scale move at N = {WIDE_RATIO} takes vctrl to {peak:.3f} of vdd, "
+                                      f"above the window's top at {model.VHIGH}")
 
 
 def slow_slip(parameters):
@@ -175,6 +179,8 @@ def slow_slip(parameters):
     lost = model.lock_lost(counts)
     figure("slip_lock_lost_window", SLIP_WINDOWS if lost is None else lost + 1, RUN)
     say(f"held {100 * SLIP:.1f} % slow: window counts {counts}")
+    if lost is None or lost + 1 > SLIP_LOST_BY:
+        raise ngspice.SimulationError(f"held {100 * SLIP:.1f} % slow, lock was not lost within {SLIP_LOST_BY} windows")
 
 
 def benchmark(parameters):
