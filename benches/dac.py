@@ -427,10 +427,11 @@ def cpu_seconds(output):
     return float(seconds.group(1)) if seconds else float("nan")
 
 
-def sequence(icp):
+def sequence(icp, lock_hold=None):
     """Periods at one pump code, and the index of each measured setting.
 
-    A trim change gets one period to settle before it is read.
+    A trim change gets one period to settle before it is read. With lock_hold, a share of vdd, the gain is
+    also read with the output held there.
     """
     base = {"icp": icp}
     periods = [dict(base)] * WARMUP
@@ -456,6 +457,9 @@ def sequence(icp):
         for name, hold in (("vlow", 0.3), ("vhigh", 0.7)):
             add(f"{name}_zero", {"hold": hold}, settle=1)
             add(f"{name}_full", {"hold": hold, "code": 127})
+    if lock_hold is not None:
+        add("lock_zero", {"hold": lock_hold}, settle=1)
+        add("lock_full", {"hold": lock_hold, "code": 127})
     return periods, marks
 
 
@@ -494,6 +498,8 @@ def figures_at(icp, result, marks, pump_current, vdd):
     if "vlow_zero" in marks:
         out["gain_vlow_pct"] = 100 * (gain("vlow") - 1)
         out["gain_vhigh_pct"] = 100 * (gain("vhigh") - 1)
+    if "lock_zero" in marks:
+        out["gain_lock_pct"] = 100 * (gain("lock") - 1)
     if icp == PUMP_CODES[-1]:
         out["power_fullscale_uw"] = result["supply"][marks["code127"]] / T_REF * vdd * 1e6
     out["zero_code_share_of_offset_pct"] = 100 * offset_headroom(out["zero_code_lsb"], 0.0, out["offset_low_lsb"],

@@ -128,7 +128,7 @@ def main():
     params = standin.params(fit, RATIO, delay)
 
     # Trim as the model's two-state trim finds it at the lock point
-    looprun.model_parts(corner)
+    looprun.model_parts(corner, ring_on_vctrl=False)
     looprun.model_trim(corner)
 
     # Place the first reference edge after the stand-in's first fb edge, one period in

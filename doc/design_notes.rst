@@ -301,20 +301,48 @@ Model unsettled at the end of the move run
 
 Model and whole deck apart on the 16-LSB move
   In CI the whole deck's move less its twin peaks 2.13 LSB beyond the law's
-  target and settles to 2 LSB of it in 77.7 ns at tt, while the model made
-  from the same run's tuning fit, pump, detector, trim and DAC windows
-  overshoots 4.16 LSB and settles in 182.5 ns (95 and 135 % apart). An
-  earlier estimate with the settle run's DAC charge per LSB gave 3.65 LSB and
-  154 ns. On the settle runs the same model is 6.6 to 11 % above the
-  transistors on excursion at every corner, and its settling time is 6.9,
-  29.6 and 0.7 % apart at tt, ss and ff; at ss both overshoots sit at the
-  2 LSB band's edge (2.13 and 2.00 LSB). The settle and whole decks differ
-  only in the ring and divider, so the gap lies there: the ring's varactors
-  on vctrl and its gain under the loop's own ripple are the first suspects.
-  A larger vctrl capacitance or a weaker pump in the model both raise its
-  excursion (2 % for 10 % more ripple capacitance, 3 % for 5 % less pump
-  current at tt). Both agreement pairs and the settling at ss are listed;
-  this is the first attempt.
+  target and settles to 2 LSB of it in 77.7 ns at tt, while the first model
+  of the same run overshot 4.16 LSB and settled in 182.5 ns (95 and 135 %
+  apart). On the settle runs the same model was 6.6 to 11 % above the
+  transistors on excursion. Three attempts, each scored against the CI run's
+  move and twin records (``build/signoff/garvane/spec/loop_move/tt``), which
+  the model changes do not touch:
+
+  1. The model from the run's tuning fit, pump DC currents, detector widths
+     and the run's own DAC windows: 4.16 LSB and 182.5 ns (95 and 135 %).
+     The model's move less its twin settles 1.33 LSB beyond the law's
+     target, so most of that excursion is a static error, which the settle
+     runs' figure (beyond the final phase) does not see.
+  2. The pump's charge per second of phase as the detector drives it,
+     measured on a deck of the detector, bias and pump into a held node at
+     the run's code and lock point, in place of the DC current times the
+     detector's widths. It is 1.6 % (UP) and 1.1 % (DN) below at tt and
+     code 18, 0.3 % below to 0.3 % above at ss and 2.3 to 3.0 % below at ff
+     (code 24). A deck with the DAC beside the pump confirms the law: 112
+     codes of DAC charge (7.438 fC) move the DN pulse by 112.4 LSB, so the
+     transistor move lands near 15.6 LSB, where the first model put it at
+     17.3. The model's excursion becomes 2.76 LSB and its settling 119.2 ns
+     (30 and 53 % apart).
+  3. The capacitance of the ring, pump and DAC on vctrl beside the filter's
+     905 fF ripple capacitor, read at 10 MHz with the ring at its mid-rail
+     operating point: 610, 8 and 2 fF at tt, almost all of it the drain and
+     source junctions of the ring's varactors. With it the model's first
+     four cycles after the move follow the whole deck's within 0.1 LSB
+     (0.43, 1.83, 3.95 and 6.27 against 0.39, 1.78, 4.02 and 6.55 LSB),
+     but its excursion grows to 3.14 LSB and its settling to 122.6 ns (47
+     and 58 % apart). Starting the model from the deck's measured first
+     cycle (vctrl 1.5 mV below the preset on the ripple capacitor) changes
+     the excursion by under 0.1 LSB.
+
+  Both changes are kept, because each is a measured property of the loop.
+  The remaining gap is in the deck's recovery: from its fourth cycle after
+  the move the whole deck's frequency falls about 1.5 times faster than the
+  model's, and its twin recovers from the start's 6.6 LSB dip within four
+  cycles where the model's takes fifteen. The ring's gain with vctrl on the
+  filter's ripple capacitor (5.806 GHz/V) matches its gain from an ideal
+  source (5.805 GHz/V), and a step of vctrl kicks the ring's phase by only
+  0.3 LSB per 10 mV, so neither explains it. Both whole-deck agreement rows
+  stay listed.
 
 Seeded offsets following the netlist order
   Mismatch seeds draw their offsets device by device down the cell netlist,

@@ -33,6 +33,19 @@ PUMP_SPAN = 0.27
 # Detector phases t_fb - t_ref, dense near zero
 PFD_STEPS_PS = (0, 1, 2, 3, 5, 7, 10, 15, 20, 30, 50, 80, 110, 150)
 
+# The detector driving the pump: fb's lead on ref in seconds (DN pulses first, then UP), each for
+# PULSE_REPEAT reference cycles of which the last is read; 20 and 140 ps span the 16 to 128 LSB of a move.
+# The deck powers up from zero, and the bias and pump settle within six cycles of the first lead.
+PULSE_LEADS_S = (140e-12, 20e-12, -20e-12, -140e-12)
+PULSE_REPEAT = 3
+PULSE_WARMUP = 6
+
+# The ring, pump and DAC on vctrl besides the filter, read at a loop frequency with the ring held at its
+# mid-rail operating point, the pump between pulses and the DAC's window closed
+LOAD_FREQUENCY = 10e6
+LOAD_BAND = 8
+LOAD_PARTS = ("ring", "pump", "dac")
+
 COLD, HOT = 0.0, 105.0
 RATIO_CODE = 24
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -96,6 +109,14 @@ class Blocks(NamedTuple):
     delta_nominal_s: float
     delta_seeds_s: np.ndarray
 
+    # The detector driving the pump: charge per second of phase, UP and DN, over what the DC currents and
+    # the detector's widths give
+    pump_pulse_up: float
+    pump_pulse_dn: float
+
+    # Capacitance of the ring, pump and DAC on vctrl, in parallel with the filter's ripple capacitor
+    vctrl_load_f: float
+
 
 UNITS = {
     "vdd": "V", "temperature": "C", "rscale": "", "cscale": "", "filter_r": "Ohm", "filter_c1": "F",
@@ -104,7 +125,8 @@ UNITS = {
     "dac_offset_step_lsb": "LSB", "dac_trim_low_pct": "%", "dac_trim_high_pct": "%", "dac_gain_vlow_pct": "%",
     "dac_gain_vhigh_pct": "%", "dac_bits_nominal": "pump LSB", "dac_bits_seeds": "pump LSB", "dac_ratio_cold": "",
     "dac_ratio_hot": "", "pfd_phase_s": "s", "pfd_up_s": "s", "pfd_dn_s": "s", "bb_flip_s": "s",
-    "divider_delay_s": "s", "delta_nominal_s": "s", "delta_seeds_s": "s",
+    "divider_delay_s": "s", "delta_nominal_s": "s", "delta_seeds_s": "s", "pump_pulse_up": "",
+    "pump_pulse_dn": "", "vctrl_load_f": "F",
 }
 
 
@@ -305,10 +327,129 @@ def pump_currents(context, folder, code):
     return currents["up"], currents["dn"]
 
 
-def dac_window(context, folder, icp):
+def pulse_deck(header, netlist, kit, vdd, code, vheld):
+    """The detector driving the pump at one code into a source held at vheld, fb leading ref by each of
+    PULSE_LEADS_S in turn."""
+    pump, pfd = bench("pump"), bench("pfd")
+    errors = [-PULSE_LEADS_S[0]] * PULSE_WARMUP + [-lead for lead in PULSE_LEADS_S for _ in range(PULSE_REPEAT)]
+    rises = [1e-9 + index * pfd.T_REF for index in range(len(errors))]
+    stop = rises[-1] + pfd.T_REF
+    lines = pump.opening(header, netlist, kit, "the detector driving the pump into a held node")
+
+    # Ramp both supplies from zero: the operating point of detector and pump together is not always found
+    lines = [line.replace(" {vdd}", " pwl(0 0 200p {vdd})") if line.startswith(("vdd ", "vdrv ")) else line
+             for line in lines]
+    lines += pump.drivers(vdd, {"en": 1, "hold": 0, "hold_mid": 0, **pump.code_levels(code)})
+    lines += pfd.clock_source("ref", "ref", rises, pfd.T_REF / 2, stop)
+    lines += pfd.clock_source("fb", "fb", [rise + error for rise, error in zip(rises, errors)], pfd.T_REF / 2, stop)
+    lines += ["xpfd vdd 0 ref fb up upb dn dnb pfd", pump.PUMP, pump.BIAS, f"vheld out 0 {vheld:.6f}",
+              pfd.STEP_OPTIONS,
+              f".tran 0.2p {stop:.6e} 0 {pfd.T_VCO / 50:.6e} uic",
+              ".control", "run", "wrdata pulses.dat i(vheld)", "rusage trantime tranpoints", "echo run_done = 1",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", rises
+
+
+def pump_pulses(context, folder, code, vheld=None):
+    """Charge into the held node over the last reference cycle of each lead of PULSE_LEADS_S, in coulombs.
+
+    vheld defaults to mid-window.
+    """
+    header, netlist, kit, vdd = context
+    text, rises = pulse_deck(header, netlist, kit, vdd, code, 0.5 * vdd if vheld is None else vheld)
+    bench("pfd").simulate("pulses", folder, text)
+    time, (held,) = ngspice.read_wrdata(Path(folder) / "pulses.dat")
+    charges = []
+    for rise in rises[PULSE_WARMUP + PULSE_REPEAT - 1::PULSE_REPEAT]:
+        # The source's current is positive where the pump drives charge into the node
+        span = (time >= rise - 1e-9) & (time <= rise + 2e-9)
+        charges.append(float(np.trapezoid(held[span], time[span])))
+    return np.array(charges)
+
+
+def pulse_gains(charges, vheld, pump_vctrl, up, dn, pfd_phase_s, pfd_up_s, pfd_dn_s):
+    """UP and DN charge per second of phase from pump_pulses over the DC currents times the detector's widths.
+
+    Each is the slope between the two leads of its sign, so the charge that does not move with phase
+    (the overlap of both outputs, the switches' edges) drops out.
+    """
+    from garvane import model
+
+    charges = np.asarray(charges, dtype=float)
+    if charges.shape != (len(PULSE_LEADS_S),) or not np.all(np.isfinite(charges)):
+        raise ValueError(f"need {len(PULSE_LEADS_S)} finite charges, not {charges.tolist()}")
+    current_up = float(np.interp(vheld, pump_vctrl, up))
+    current_dn = float(np.interp(vheld, pump_vctrl, dn))
+    tables = tuple(np.asarray(values, dtype=float) for values in (pfd_phase_s, pfd_up_s, pfd_dn_s))
+
+    def expected(lead):
+        width_up, width_dn = model._widths(-lead, *tables)
+        return current_up * width_up - current_dn * width_dn
+
+    gains = []
+    for first, second in ((2, 3), (0, 1)):
+        lead_a, lead_b = PULSE_LEADS_S[first], PULSE_LEADS_S[second]
+        wanted = expected(lead_a) - expected(lead_b)
+        if wanted == 0:
+            raise ValueError(f"the widths give no charge between leads {lead_a:.3g} and {lead_b:.3g} s")
+        gains.append((charges[first] - charges[second]) / wanted)
+    if not all(0.5 < gain < 1.5 for gain in gains):
+        raise ValueError(f"the pulses' charge is {gains[0]:.3f} (UP) and {gains[1]:.3f} (DN) of what the DC "
+                         f"currents and widths give, outside 0.5 to 1.5")
+    return gains[0], gains[1]
+
+
+def load_deck(header, netlist, vctrl, band, code, parts):
+    """Each part of parts on its own copy of vctrl, driven by a source with an AC magnitude of one."""
+    ring, pump, dac = (part in parts for part in LOAD_PARTS)
+    lines = ["* capacitance on vctrl", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}"]
+    levels = [(f"band{bit}", band >> bit & 1) for bit in range(4)] + [(f"icp{bit}", code >> bit & 1) for bit in range(5)]
+    lines += [f"v{name} {name} 0 {{vdd*{level}}}" for name, level in levels]
+    if ring:
+        lines += [f"vring vring 0 dc {vctrl:.6f} ac 1", "xvco vdd 0 vring band3 band2 band1 band0 out ring_vco"]
+    if pump or dac:
+        lines += ["ven en 0 {vdd}", "xbias vdd 0 en vbn vmid vlow bias"]
+    if pump:
+        # Both steering pairs rest as between detector pulses
+        lines += ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vhold hold 0 0",
+                  "vhold_mid hold_mid 0 0", f"vpump vpump 0 dc {vctrl:.6f} ac 1",
+                  "xpump vdd 0 vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid vpump charge_pump"]
+    if dac:
+        # Code 0, trim and offset at mid-scale, window closed
+        bits = [f"trim{bit}" for bit in range(7, -1, -1)] + [f"code{bit}" for bit in range(6, -1, -1)]
+        bits += ["r0en"] + [f"offset{bit}" for bit in range(7, -1, -1)]
+        lines += [f"v{name} {name} 0 {{vdd*{1 if name in ('trim7', 'offset7') else 0}}}" for name in bits]
+        lines += ["vdwin dwin 0 0", f"vdac vdac 0 dc {vctrl:.6f} ac 1",
+                  f"xdac vdd 0 vbn icp4 icp3 icp2 icp1 icp0 {' '.join(bits)} dwin vdac residue_dac"]
+    lines += [".control", "op", f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}"]
+    for part in parts:
+        lines += [f"let {part}_load_f = -imag(i(v{part}))/(2*pi*{LOAD_FREQUENCY:g})", f"print {part}_load_f"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vctrl_load(context, folder, band=LOAD_BAND, code=RATIO_CODE, vctrl=None, parts=LOAD_PARTS):
+    """Capacitance of each part of parts on vctrl in farads, by part, at vctrl (mid-window by default)."""
+    header, netlist, _, vdd = context
+    unknown = set(parts) - set(LOAD_PARTS)
+    if unknown or not parts:
+        raise ValueError(f"parts must be some of {', '.join(LOAD_PARTS)}, not {parts}")
+
+    # Read each part on its own: the operating point of pump and DAC together is not always found
+    loads = {}
+    for part in parts:
+        text = load_deck(header, netlist, 0.5 * vdd if vctrl is None else vctrl, band, code, (part,))
+        values, _ = ngspice.run(text, folder, f"{part}_load", expect=(f"{part}_load_f",))
+        loads[part] = values[f"{part}_load_f"]
+    if not all(0 < value < 1e-11 for value in loads.values()):
+        raise ValueError(f"a load on vctrl is outside 0 to 10 pF: {loads}")
+    return loads
+
+
+def dac_window(context, folder, icp, lock_hold=None):
     header, netlist, kit, _ = context
     dac = bench("dac")
-    periods, marks = dac.sequence(icp)
+    periods, marks = dac.sequence(icp, lock_hold)
     return dac.run_case(f"icp{icp}", folder, header, netlist, kit, periods), marks
 
 
@@ -395,6 +536,8 @@ def plan(seeds, temperature):
     runs += [("sampler", "sampler", sampler, ())]
     runs += [("detector", "pfd", detector, ())]
     runs += [("pump", f"pump_icp{code}", pump_currents, (code,)) for code in PUMP_CODES]
+    runs += [("pump", "pump_pulses", pump_pulses, (RATIO_CODE,))]
+    runs += [("vctrl load", "vctrl_load", vctrl_load, ())]
     runs += [("dac statics", "dac_nominal", dac_static, (0,))]
     runs += [("dac statics", f"dac_seed{seed}", dac_static, (seed,)) for seed in seeds]
     runs += [("dac statics", f"dac_nominal_t{end:g}", dac_static, (0, end)) for end in (COLD, HOT)
@@ -428,6 +571,10 @@ def assemble(results, corner, vdd, temperature, rscale, cscale, filter_values, s
         cells, pump = found[RATIO_CODE]
         return sum(cells) / pump
 
+    # The detector driving the pump at mid-window, at the code of the DAC's ratio
+    pulse_up, pulse_dn = pulse_gains(results["pump_pulses"], 0.5 * vdd, PUMP_LEVELS * vdd,
+                                     *results[f"pump_icp{RATIO_CODE}"], *results["pfd"])
+
     ratio_here = full_scale(results["dac_nominal"])
     ends = {end: (full_scale(results[f"dac_nominal_t{end:g}"]) / ratio_here if end != temperature else 1.0)
             for end in (COLD, HOT)}
@@ -451,6 +598,8 @@ def assemble(results, corner, vdd, temperature, rscale, cscale, filter_values, s
         bb_flip_s=results["sampler"],
         divider_delay_s=float(results["divider_nominal"][0]), delta_nominal_s=float(results["divider_nominal"][1]),
         delta_seeds_s=np.array([results[f"divider_seed{seed}"] for seed in seeds]),
+        pump_pulse_up=float(pulse_up), pump_pulse_dn=float(pulse_dn),
+        vctrl_load_f=float(sum(results["vctrl_load"].values())),
     )
 
 
@@ -610,6 +759,9 @@ def report(blocks):
     progress(f"bb_flip_s: {blocks.bb_flip_s[0]:+.4e} s with fb, {blocks.bb_flip_s[1]:+.4e} s with fb1")
     progress(f"divider_delay_s {blocks.divider_delay_s:.4e} s, delta_nominal_s {blocks.delta_nominal_s:+.4e} s")
     progress(f"delta_seeds_s: {listed(blocks.delta_seeds_s, 's')}")
+    progress(f"pump_pulse_up {blocks.pump_pulse_up:.5f}, pump_pulse_dn {blocks.pump_pulse_dn:.5f} of the DC "
+             f"currents times the detector's widths")
+    progress(f"vctrl_load_f {blocks.vctrl_load_f:.4e} F beside the filter's ripple capacitor")
 
     for name, value in summaries(blocks).items():
         print(f"{name} = {value:.6g}")
@@ -629,8 +781,11 @@ def summaries(blocks):
         "filter_r_ohm": blocks.filter_r,
         "filter_c1_pf": 1e12 * blocks.filter_c1,
         "filter_c2_ff": 1e15 * blocks.filter_c2,
+        "vctrl_load_ff": 1e15 * blocks.vctrl_load_f,
         "ring_band0_vlow_ghz": 1e-9 * np.interp(0.3 * vdd, blocks.ring_vctrl, blocks.ring_hz[0]),
         "ring_top_vhigh_ghz": 1e-9 * np.interp(0.7 * vdd, blocks.ring_vctrl, blocks.ring_hz[-1]),
+        "pump_pulse_up_pct": 100 * (blocks.pump_pulse_up - 1),
+        "pump_pulse_dn_pct": 100 * (blocks.pump_pulse_dn - 1),
         "pump_icp24_mid_ua": 1e6 * np.interp(0.5 * vdd, blocks.pump_vctrl,
                                              0.5 * (blocks.pump_up_a[pump] + blocks.pump_dn_a[pump])),
         "dac_lsb_ratio_icp24": blocks.dac_lsb_ratio[code],

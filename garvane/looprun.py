@@ -610,27 +610,39 @@ def dac_windows(corner, run, dac_devices, first_time, residue, word, cycles):
 
 # The model at the run's lock point
 
-def model_parts(corner):
-    """Pump currents at the run's code, the detector's widths and the DAC's window figures at the run's code,
-    each simulated at the corner for the model of the run."""
+def model_parts(corner, ring_on_vctrl=True):
+    """Pump currents at the run's code, the detector's widths, the charge of the detector driving the pump at the
+    lock point, the DAC's window figures at the run's code and the capacitance on vctrl beside the filter, each
+    simulated at the corner for the model of the run.
+
+    ring_on_vctrl is false for a run whose ring stands in without the transistor ring's load on vctrl.
+    """
     from garvane import blocks, kitcells
 
     folder = corner.folder / "model"
-    for part in ("pump", "pfd", "dac"):
+    for part in ("pump", "pfd", "dac", "pulses", "load"):
         (folder / part).mkdir(parents=True, exist_ok=True)
     kit = folder / "kit_cells.spice"
     kit.write_text(kitcells.extract(blocks.INVERTERS))
     context = (corner.header, corner.netlist, kit, corner.vdd)
     up, dn = blocks.pump_currents(context, folder / "pump", corner.icp)
     detector = blocks.detector(context, folder / "pfd")
-    result, marks = blocks.dac_window(context, folder / "dac", corner.icp)
+    result, marks = blocks.dac_window(context, folder / "dac", corner.icp, corner.vctrl / corner.vdd)
     pump_vctrl = blocks.PUMP_LEVELS * corner.vdd
+    charges = blocks.pump_pulses(context, folder / "pulses", corner.icp, corner.vctrl)
+    pulses = blocks.pulse_gains(charges, corner.vctrl, pump_vctrl, up, dn, *detector)
+    on_vctrl = blocks.LOAD_PARTS if ring_on_vctrl else tuple(part for part in blocks.LOAD_PARTS if part != "ring")
+    loads = blocks.vctrl_load(context, folder / "load", corner.band, corner.icp, corner.vctrl, on_vctrl)
     icp_half = float(np.interp(0.5 * corner.vdd, pump_vctrl, dn))
     window = blocks.bench("dac").figures_at(corner.icp, result, marks, icp_half, corner.vdd)
     corner.say(f"model parts at icp {corner.icp}: pump DN {icp_half * 1e6:.2f} uA at vdd/2, DAC charge per LSB "
-               f"{window[f'icp{corner.icp}_lsb_to_pump_ratio']:.4f} of Icp T_VCO / 128, detector reset "
-               f"{1e12 * detector[1][np.argmin(np.abs(detector[0]))]:.1f} ps")
-    corner.parts = dict(pump_vctrl=pump_vctrl, up=up, dn=dn, detector=detector, window=window)
+               f"{window[f'icp{corner.icp}_lsb_to_pump_ratio']:.4f} of Icp T_VCO / 128 at vdd/2 and "
+               f"{window[f'icp{corner.icp}_gain_lock_pct']:+.2f} % at the lock point, detector reset "
+               f"{1e12 * detector[1][np.argmin(np.abs(detector[0]))]:.1f} ps, the detector driving the pump "
+               f"{pulses[0]:.4f} (UP) and {pulses[1]:.4f} (DN) of the DC currents times its widths, on vctrl "
+               + ", ".join(f"{part} {value * 1e15:.1f} fF" for part, value in loads.items()))
+    corner.parts = dict(pump_vctrl=pump_vctrl, up=up, dn=dn, detector=detector, window=window, pulses=pulses,
+                        load=sum(loads.values()))
     return corner.parts
 
 
@@ -639,7 +651,7 @@ def comparison_blocks(corner, charge_lsb=None, zero_charge=None, divider_delay=0
 
     With charge_lsb and zero_charge (C) from the run's own DAC windows the DAC
     takes those; without them it takes the DAC bench's window figures at the
-    run's code and trim range. The other bands, the DAC's mismatch and the
+    run's code and trim range, with its gain at the lock point. The other bands, the DAC's mismatch and the
     sampler take nominal values, because the move runs at one band.
     """
     from garvane import blocks
@@ -656,7 +668,8 @@ def comparison_blocks(corner, charge_lsb=None, zero_charge=None, divider_delay=0
     icp_mid = float(np.interp(0.5 * corner.vdd, parts["pump_vctrl"], parts["dn"]))
     icp_half = window["pump_dn_ua"] * 1e-6
     if charge_lsb is None:
-        ratio = window["lsb_to_pump_ratio"] * icp_half / icp_mid
+        # The window's charge at the lock point, where the DAC's gain has moved from its value at vdd/2
+        ratio = window["lsb_to_pump_ratio"] * (1 + window["gain_lock_pct"] / 100) * icp_half / icp_mid
         zero, trim_low, trim_high = window["zero_code_lsb"], window["trim_low_pct"], window["trim_high_pct"]
     else:
         ratio = charge_lsb * 128 / (icp_mid * corner.t_vco)
@@ -673,7 +686,8 @@ def comparison_blocks(corner, charge_lsb=None, zero_charge=None, divider_delay=0
         dac_trim_low_pct=np.array([trim_low]), dac_trim_high_pct=np.array([trim_high]), dac_gain_vlow_pct=0.0,
         dac_gain_vhigh_pct=0.0, dac_bits_nominal=weights[None, :], dac_bits_seeds=weights[None, None, :],
         dac_ratio_cold=1.0, dac_ratio_hot=1.0, pfd_phase_s=phases, pfd_up_s=up_widths, pfd_dn_s=dn_widths,
-        bb_flip_s=np.zeros(2), divider_delay_s=divider_delay, delta_nominal_s=0.0, delta_seeds_s=np.zeros(1))
+        bb_flip_s=np.zeros(2), divider_delay_s=divider_delay, delta_nominal_s=0.0, delta_seeds_s=np.zeros(1),
+        pump_pulse_up=parts["pulses"][0], pump_pulse_dn=parts["pulses"][1], vctrl_load_f=parts["load"])
 
 
 def model_trim(corner, settle_cycles=200):

@@ -377,6 +377,18 @@ def pump_currents(blocks, icp):
     return up, dn
 
 
+def ripple_capacitance(blocks):
+    """The filter's ripple capacitor with the ring, pump and DAC on vctrl beside it."""
+    return blocks.filter_c2 + blocks.vctrl_load_f
+
+
+def pulse_currents(blocks, icp):
+    """UP and DN currents as the detector's pulses deliver them: the DC tables times the detector-and-pump
+    charge per second of phase over DC current times width."""
+    up, dn = pump_currents(blocks, icp)
+    return up * blocks.pump_pulse_up, dn * blocks.pump_pulse_dn
+
+
 def trim_factor(blocks, icp, trim):
     """DAC gain at a trim code against trim 128, straight between the measured ends."""
     low = _by_code(blocks.dac_codes, blocks.dac_trim_low_pct, icp) / 100
@@ -430,12 +442,13 @@ class Loop:
             self.fits[setting.band] = ring_fit(blocks.ring_vctrl, blocks.ring_hz[setting.band],
                                                (VLOW * vdd, VHIGH * vdd))
         self.ring = self.fits[setting.band]
-        self.filter = np.array([blocks.filter_c1, blocks.filter_c2, blocks.filter_r])
+        self.filter = np.array([blocks.filter_c1, ripple_capacitance(blocks), blocks.filter_r])
         self.pump_v = np.asarray(blocks.pump_vctrl, dtype=float)
-        self.pump_up, self.pump_dn = pump_currents(blocks, setting.icp)
+        self.pump_up, self.pump_dn = pulse_currents(blocks, setting.icp)
         self.dac_v = np.array([VLOW, VMID, VHIGH]) * vdd
         self.dac_gain = 1 + np.array([blocks.dac_gain_vlow_pct, 0.0, blocks.dac_gain_vhigh_pct]) / 100
-        icp_mid = float(np.interp(VMID * vdd, self.pump_v, self.pump_dn))
+        # The DAC's ratio is to the pump's DC current at mid-window
+        icp_mid = float(np.interp(VMID * vdd, self.pump_v, pump_currents(blocks, setting.icp)[1]))
         ratio = _by_code(blocks.dac_codes, blocks.dac_lsb_ratio, setting.icp)
         self.dac_lsb_a = (ratio * icp_mid / LSB * trim_factor(blocks, setting.icp, setting.trim)
                           * setting.dac_gain * self.dac_ratio)
@@ -736,8 +749,8 @@ def code_errors(loop, dwell=64, averaged=8):
 
 def detector_gain(blocks, icp, vctrl, lead_s, step_s=2e-12):
     """Charge into the filter per second of fb lateness at the detector's operating point, in amperes."""
-    up = np.interp(vctrl, blocks.pump_vctrl, pump_currents(blocks, icp)[0])
-    dn = np.interp(vctrl, blocks.pump_vctrl, pump_currents(blocks, icp)[1])
+    up = np.interp(vctrl, blocks.pump_vctrl, pulse_currents(blocks, icp)[0])
+    dn = np.interp(vctrl, blocks.pump_vctrl, pulse_currents(blocks, icp)[1])
 
     def charge(delay):
         width_up, width_dn = _widths(delay, np.asarray(blocks.pfd_phase_s, dtype=float),
@@ -749,7 +762,7 @@ def detector_gain(blocks, icp, vctrl, lead_s, step_s=2e-12):
 def open_loop(blocks, gain_a, kvco, ratio, frequency):
     """Open-loop gain at frequency: Icp·Kvco·Z(s)/(N s) with the detector's half-period delay."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    r, c1, c2 = blocks.filter_r, blocks.filter_c1, blocks.filter_c2
+    r, c1, c2 = blocks.filter_r, blocks.filter_c1, ripple_capacitance(blocks)
     impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
     return gain_a * kvco * impedance / (ratio * s) * np.exp(-s * T_REF / 2)
 
@@ -766,7 +779,7 @@ def closure(blocks, gain_a, kvco, ratio):
 
     # Two integrators, the zero, the ripple pole and the delay
     omega = 2 * math.pi * crossing
-    r, c1, c2 = blocks.filter_r, blocks.filter_c1, blocks.filter_c2
+    r, c1, c2 = blocks.filter_r, blocks.filter_c1, ripple_capacitance(blocks)
     margin = math.atan(omega * r * c1) - math.atan(omega * r * c1 * c2 / (c1 + c2)) - omega * T_REF / 2
     return crossing, math.degrees(margin)
 

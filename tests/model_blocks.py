@@ -24,4 +24,5 @@ def ideal(vdd=0.7, pump_scale=1.0, reset_s=35e-12):
         dac_bits_nominal=np.tile(weights, (3, 1)), dac_bits_seeds=np.tile(weights, (2, 3, 1)),
         dac_ratio_cold=1.0, dac_ratio_hot=1.0,
         pfd_phase_s=phases, pfd_up_s=reset_s + np.maximum(phases, 0), pfd_dn_s=reset_s + np.maximum(-phases, 0),
-        bb_flip_s=np.zeros(2), divider_delay_s=20e-12, delta_nominal_s=0.0, delta_seeds_s=np.zeros(4))
+        bb_flip_s=np.zeros(2), divider_delay_s=20e-12, delta_nominal_s=0.0, delta_seeds_s=np.zeros(4),
+        pump_pulse_up=1.0, pump_pulse_dn=1.0, vctrl_load_f=0.0)

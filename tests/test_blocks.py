@@ -4,7 +4,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from garvane import blocks, ngspice
+from garvane import blocks, model, ngspice
 
 FILTER = """** sch_path: design/loop_filter.sch
 .subckt loop_filter vctrl vss
@@ -41,6 +41,7 @@ def synthetic(seeds=8):
         dac_ratio_cold=1.001, dac_ratio_hot=0.999,
         pfd_phase_s=phases, pfd_up_s=up, pfd_dn_s=dn, bb_flip_s=np.array([1.5e-12, 2.0e-12]),
         divider_delay_s=41e-12, delta_nominal_s=-0.06e-12, delta_seeds_s=1e-12 * np.linspace(-0.2, 0.2, seeds),
+        pump_pulse_up=1.0, pump_pulse_dn=1.0, vctrl_load_f=0.6e-12,
     )
 
 
@@ -164,6 +165,49 @@ def test_bits_in_lsb_of_an_ideal_array():
 def test_bits_in_lsb_refuse_bad_currents(cells, pump):
     with pytest.raises(ValueError):
         blocks.bits_in_lsb(cells, pump)
+
+
+# The detector driving the pump
+
+def _pulse_charges(gain_up, gain_dn, up, dn, phases, widths_up, widths_dn):
+    charges = []
+    for lead in blocks.PULSE_LEADS_S:
+        width_up, width_dn = model._widths(-lead, phases, widths_up, widths_dn)
+        charges.append(gain_up * up * width_up - gain_dn * dn * width_dn + 0.2e-15)
+    return np.array(charges)
+
+
+def test_pulse_gains_recover_the_pulses_charge_over_the_widths():
+    vctrl = np.linspace(0.175, 0.525, 11)
+    up, dn = np.full(11, 61e-6), np.full(11, 60e-6)
+    phases = 1e-12 * np.array([-150.0, -20.0, 0.0, 20.0, 150.0])
+    widths_up = 35e-12 + np.maximum(phases, 0)
+    widths_dn = 36e-12 + np.maximum(-phases, 0)
+    charges = _pulse_charges(0.98, 0.99, 61e-6, 60e-6, phases, widths_up, widths_dn)
+    gains = blocks.pulse_gains(charges, 0.35, vctrl, up, dn, phases, widths_up, widths_dn)
+    assert gains == pytest.approx((0.98, 0.99), rel=1e-9)
+
+
+@pytest.mark.parametrize("charges", [np.zeros(4), np.array([1e-15, np.nan, 0, 0]), np.zeros(3)])
+def test_pulse_gains_refuse_charges_that_do_not_move_with_phase(charges):
+    vctrl = np.linspace(0.175, 0.525, 11)
+    phases = 1e-12 * np.array([-150.0, 0.0, 150.0])
+    with pytest.raises(ValueError):
+        blocks.pulse_gains(charges, 0.35, vctrl, np.full(11, 60e-6), np.full(11, 60e-6), phases,
+                           35e-12 + np.maximum(phases, 0), 35e-12 + np.maximum(-phases, 0))
+
+
+def test_load_deck_puts_each_part_on_its_own_source():
+    text = blocks.load_deck("header.spice", "cells.spice", 0.35, 9, 18, ("ring", "dac"))
+    assert "vring vring 0 dc 0.350000 ac 1" in text and "vdac vdac 0 dc 0.350000 ac 1" in text
+    assert "charge_pump" not in text and "print ring_load_f" in text and "print dac_load_f" in text
+    assert "vband3 band3 0 {vdd*1}" in text and "vband1 band1 0 {vdd*0}" in text
+
+
+@pytest.mark.parametrize("parts", [(), ("ring", "filter")])
+def test_vctrl_load_refuses_other_parts(tmp_path, parts):
+    with pytest.raises(ValueError):
+        blocks.vctrl_load(("header.spice", "cells.spice", None, 0.7), tmp_path, parts=parts)
 
 
 # The record and its summaries

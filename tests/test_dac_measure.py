@@ -211,6 +211,14 @@ def test_sequence_marks_every_code_once():
     assert "vlow_zero" in marks and "vlow_zero" not in dac.sequence(16)[1]
 
 
+def test_sequence_reads_the_gain_at_a_lock_point_when_asked():
+    report("lock point")
+    periods, marks = dac.sequence(18, 0.49)
+    assert periods[marks["lock_full"]] == {"icp": 18, "hold": 0.49, "code": 127}
+    assert periods[marks["lock_zero"]] == {"icp": 18, "hold": 0.49}
+    assert "lock_zero" not in dac.sequence(18)[1]
+
+
 def test_pulse_width_at_half_swing():
     report("window width")
     time = np.linspace(0, 1e-9, 10001)

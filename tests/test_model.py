@@ -59,6 +59,21 @@ def test_lock_holds_the_residue_as_a_lead():
     assert np.mean(record.lead) == pytest.approx(128 / 128 * T_VCO, abs=0.02e-12)
 
 
+def test_pulse_gain_scales_the_pump_and_not_the_dac():
+    # A pump that delivers 5 % less charge per second of phase than its DC current needs 5 % more lead
+    blocks = ideal()
+    weak = blocks._replace(pump_pulse_up=0.95, pump_pulse_dn=0.95)
+    for record, scale in ((locked_loop(blocks).run(20), 1.0), (locked_loop(weak, cycles=300).run(20), 1 / 0.95)):
+        assert np.mean(record.lead) == pytest.approx(scale * T_VCO, abs=0.05e-12)
+
+
+def test_load_on_vctrl_lowers_the_phase_margin():
+    blocks = ideal()
+    bare = model.closure(blocks, 60e-6, 5e9, RATIO)
+    loaded = model.closure(blocks._replace(vctrl_load_f=0.6e-12), 60e-6, 5e9, RATIO)
+    assert loaded[1] < bare[1] - 2
+
+
 def test_move_follows_the_law():
     loop = locked_loop(ideal())
     record, start = model.move_record(loop, 20, 8, 2, 120)

@@ -152,9 +152,9 @@ make check
 | Block | In the model | Measured by |
 |---|---|---|
 | Detector | a tri-state detector: the first edge turns its output on, and the pair's UP and DN widths come from the width table against phase (−150 to +150 ps), straight beyond it | detector deck at the corner |
-| Pump | UP and DN current against vctrl at the code in use, between the codes measured (16, 20, 24, 28, 31) | DC sweeps of the pump into a held output |
+| Pump | UP and DN current against vctrl at the code in use, between the codes measured (16, 20, 24, 28, 31), each scaled by the charge per second of phase that the detector's pulses draw from it over what the DC current and the detector's widths give | DC sweeps of the pump into a held output; the detector driving the pump into a held output at fb leads of 140, 20, −20 and −140 ps, code 24 at vdd/2 |
 | Residue DAC | for one VCO cycle from each fb edge: the seven bit weights (static cells over the pump's LSB, scaled to the window's charge per LSB), r0 and offset legs, zero-code charge, trim range, gain against vctrl, and its full scale against the pump at 0 and 105 °C | DAC window transients at codes 16, 24 and 31, static cells at nominal, over 8 seeds and at 0 and 105 °C |
-| Filter | R, C1 and C2 of the schematic with rscale, cscale and the wire loads | the corner's netlist |
+| Filter | R, C1 and C2 of the schematic with rscale, cscale and the wire loads, and beside C2 the capacitance of the ring, pump and DAC on vctrl | the corner's netlist; an AC run of each block on vctrl at 10 MHz, the ring at band 8 and its mid-rail operating point |
 | Ring | each band's clk frequency over 0.25·vdd to 0.75·vdd, fitted by a cubic over the control window | ring, buffer and divider decks, 16 bands |
 | Divider and sampler | clk-to-fb delay, δ nominal and over 8 seeds, the sampler's flip point for fb and fb1 | divider and sampler decks |
 
@@ -162,7 +162,7 @@ The logic's part runs as the architecture states it. At fb edge k the accumulato
 
 The `model` bench (`benches/model.py`, `make model`) measures every block at its corner (`garvane/blocks.py`, about 26 minutes of CPU on two cores) and prints each parameter with its unit, then runs the model: start-up, trim and closure at every ratio from 20 to 31, the 128-LSB move (W = 64 for K = 2) at every ratio, the code error of a whole accumulator cycle (W = 1 at a time, 64 cycles a code) at N = 20, 28 and 31 for nominal devices and each of the 8 seeds, trimmed at one end of 0 to 105 °C and checked at the other, and the review runs below. Bandwidth and phase margin come from the open loop Icp·Kvco·Z(s)/(N·s) with the detector's half-period delay, where Icp is the slope of the detector's and pump's net charge against phase at the lock lead and Kvco the slope of the band's curve, at the lock point and at the lock frequency ± FREF·127/128, after the band search and gain count of that ratio. `benches/closure_table.py` writes the datasheet's closure table (`doc/closure.rst`) from the bench's `closure.csv` at each corner.
 
-The settle run and the move run use the same model on their own move. Each measures what the move needs at its lock point (the pump at its code, the detector's widths and the DAC's window at its code, about three minutes of CPU), runs the model's two-state trim there and presets that trim, and after the run builds the model from its tuning fit, those currents and widths, and the DAC's charge per LSB and zero-code charge read from the run's own windows. The model then makes the same move from the same start, and the bench prints the excursion beyond the final phase and the settling time to 2 LSB of it from both, and their difference in percent of the transistor figure.
+The settle run and the move run use the same model on their own move. Each measures what the move needs at its lock point (the pump at its code, the detector's widths, the detector driving the pump, the DAC's window at its code with its gain at the lock point, and the capacitance on vctrl, about six minutes of CPU), runs the model's two-state trim there and presets that trim, and after the run builds the model from its tuning fit, those currents and widths, and the DAC's charge per LSB and zero-code charge read from the run's own windows. The settle run's model leaves out the ring's load on vctrl, because its stand-in ring has none. The model then makes the same move from the same start, and the bench prints the excursion beyond the final phase and the settling time to 2 LSB of it from both, and their difference in percent of the transistor figure.
 
 ## Device geometry
 
