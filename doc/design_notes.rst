@@ -300,13 +300,13 @@ Model unsettled at the end of the move run
   which costs milliseconds.
 
 Model and whole deck apart on the 16-LSB move
-  In CI the whole deck's move less its twin peaks 2.13 LSB beyond the law's
-  target and settles to 2 LSB of it in 77.7 ns at tt, while the first model
-  of the same run overshot 4.16 LSB and settled in 182.5 ns (95 and 135 %
-  apart). On the settle runs the same model was 6.6 to 11 % above the
-  transistors on excursion. Three attempts, each scored against the CI run's
-  move and twin records (``build/signoff/garvane/spec/loop_move/tt``), which
-  the model changes do not touch:
+  In the CI run of 389f0e8 the whole deck's move less its twin peaks 2.13
+  LSB beyond the law's target and settles to 2 LSB of it in 77.7 ns at tt,
+  while the first model of the same run overshot 4.16 LSB and settled in
+  182.5 ns (95 and 135 % apart). On the settle runs the same model was 6.6
+  to 11 % above the transistors on excursion. Three attempts, each scored
+  against the move less its twin that this CI run printed, with trim 128 in
+  both:
 
   1. The model from the run's tuning fit, pump DC currents, detector widths
      and the run's own DAC windows: 4.16 LSB and 182.5 ns (95 and 135 %).
@@ -335,14 +335,28 @@ Model and whole deck apart on the 16-LSB move
      the excursion by under 0.1 LSB.
 
   Both changes are kept, because each is a measured property of the loop.
-  The remaining gap is in the deck's recovery: from its fourth cycle after
-  the move the whole deck's frequency falls about 1.5 times faster than the
-  model's, and its twin recovers from the start's 6.6 LSB dip within four
-  cycles where the model's takes fifteen. The ring's gain with vctrl on the
-  filter's ripple capacitor (5.806 GHz/V) matches its gain from an ideal
-  source (5.805 GHz/V), and a step of vctrl kicks the ring's phase by only
-  0.3 LSB per 10 mV, so neither explains it. Both whole-deck agreement rows
-  stay listed.
+  The remaining gap lies in the ring. Integrating the ring's tuning curve
+  along the whole deck's own vctrl (the move's less the twin's, from an
+  earlier ``make loop-move`` run of the same deck that printed the same
+  move less twin) gives 18.56 LSB at the peak and 17.61 LSB 32 cycles on,
+  where the deck's ring moved 18.14 and 16.81. The ring gains 1.3 LSB on
+  that integral in the four cycles in which the carry is taken and the
+  detector crosses to UP pulses, then loses 0.03 to 0.06 LSB a cycle while
+  fb's lead sits 110 LSB short of the twin's. That loss acts as a path from
+  the detector straight to frequency, which damps the deck's recovery. The
+  ring alone follows its curve: over 80 ns after a 2 mV step its gain stays
+  at 5.818 GHz/V within 0.01 %, and with vctrl on the ripple capacitor
+  through 200 ohm its gain is 5.806 GHz/V against 5.805 from an ideal
+  source. A 30 mV pulse of 35 ps on vctrl, however, moves its phase 1.05
+  LSB where the curve gives 0.78, because the varactors couple the edge
+  into the ring's nodes at whatever point of its cycle the edge falls. The
+  pump's and DAC's edges on vctrl fall at points that move with fb's lead,
+  so they kick the ring by an amount that depends on the lead. The model
+  has no such path, so both whole-deck agreement rows stay listed. A model
+  of it needs the kick against the edges' timing in the ring's cycle, and
+  the circuit could instead take the edges off the varactors with a series
+  resistor between the filter and the ring's vctrl, which would also lower
+  the reference spur.
 
 Seeded offsets following the netlist order
   Mismatch seeds draw their offsets device by device down the cell netlist,
