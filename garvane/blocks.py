@@ -403,7 +403,8 @@ def load_deck(header, netlist, vctrl, band, code, parts):
     """Each part of parts on its own copy of vctrl, driven by a source with an AC magnitude of one."""
     ring, pump, dac = (part in parts for part in LOAD_PARTS)
     lines = ["* capacitance on vctrl", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}"]
-    levels = [(f"band{bit}", band >> bit & 1) for bit in range(4)] + [(f"icp{bit}", code >> bit & 1) for bit in range(5)]
+    levels = [(f"band{bit}", band >> bit & 1) for bit in range(4)]
+    levels += [(f"icp{bit}", code >> bit & 1) for bit in range(5)]
     lines += [f"v{name} {name} 0 {{vdd*{level}}}" for name, level in levels]
     if ring:
         lines += [f"vring vring 0 dc {vctrl:.6f} ac 1", "xvco vdd 0 vring band3 band2 band1 band0 out ring_vco"]
