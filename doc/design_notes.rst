@@ -358,6 +358,35 @@ Model and whole deck apart on the 16-LSB move
   resistor between the filter and the ring's vctrl, which would also lower
   the reference spur.
 
+Settle run's settling at ss apart from the model's
+  The settle runs' settling time is read where the move's overshoot last
+  leaves the 2 LSB band, and at ss both overshoots sat at that edge.
+
+  1. CI run of 389f0e8: transistors 2.00 LSB and 76.8 ns, model 2.13 LSB
+     and 99.6 ns, settling 29.6 % apart (trim 127).
+  2. The pump's charge as the detector drives it and the pump's and DAC's
+     capacitance on vctrl in the model (a ``signoff sim`` run of the loop
+     bench at ss outside CI): the trim stayed 127, so the transistor run
+     was the same, and the model gave 2.12 LSB and 98.8 ns (28.5 %).
+  3. The model's trim reading the DAC's window at the lock point as well
+     as at vdd/2 (CI run of bee78dc): trim 125, transistors 2.16 LSB and
+     95.7 ns, model 2.20 LSB and 104.2 ns, 8.9 % apart, and 3.6 and 4.2 %
+     at tt, 7.0 and 5.7 % at ff. The row is met.
+
+DAC gain at the lock point read 0.4 % low
+  The model's trim takes the DAC's window charge at the lock point from its
+  end-point gain (code 127 less code 0) over the LSB fitted through every
+  code at vdd/2. The two methods differ by the DAC's integral nonlinearity
+  at code 127, so at tt, where the lock point sits at vdd/2, the gain at
+  the lock point reads −0.38 % (the settle run) and −0.46 % (the move run)
+  instead of 0, and the trim preset is two codes low (126). The fix is to
+  read the lock point's gain against the end-point gain at vdd/2. The
+  settle runs' final phase is 15.70, 14.59 and 17.37 LSB at tt, ss and ff
+  against the law's 16 (CI run of bee78dc, trim 126, 125 and 109). Whether
+  the 1.4 LSB beyond the law at ff comes from this reading, from the pump's
+  pulse charge at ff (2.3 % below its DC current) or from the trim's own
+  step is not yet separated.
+
 Seeded offsets following the netlist order
   Mismatch seeds draw their offsets device by device down the cell netlist,
   so the same seed gives other offsets when the cells come in another order.
