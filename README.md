@@ -45,36 +45,38 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Band drift over 0 to 105 °C at fixed vctrl | ±1.5 % | 0.70 % | 0.36 % | 1.17 % | ring bench |
 | Kvco at the lock points (N = 28) | about 3 to 7.5 GHz/V | 3.79 to 6.89 (5.83) | 3.60 to 6.25 (5.55) | 4.25 to 7.48 (6.51) | ring bench |
 | In-band slope spread | at most 1.8:1 | 1.53 | 1.44 | 1.51 | ring bench |
-| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.333 | 0.357 | 0.215 | settle run |
-| lock_start: start_error_lsb | at least 16 LSB | 21.28 | 23.02 | 20.47 | settle run |
-| move16: move16_error_lsb, after the model's trim | at most 4 LSB (tt) | 1.000 | 0.641 | 0.158 | settle run, trim 128, 127 and 118 |
-| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 57, 15.24 LSB | 59, 13.89 LSB | 54, 14.74 LSB | settle run |
-| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.051 mV, 108.15 LSB, 0.100 mV | 0.009 mV, 108.17 LSB, 0.052 mV | 0.206 mV, 108.00 LSB, 0.028 mV | settle run |
+| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.301 | 0.551 | 0.159 | settle run |
+| lock_start: start_error_lsb | at least 16 LSB | 20.64 | 22.19 | 17.61 | settle run |
+| move16: move16_error_lsb, after the model's trim | at most 4 LSB (tt) | 1.709 | 0.212 | 3.153 | settle run, trim 126, 125 and 109 |
+| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 58, 15.70 LSB | 59, 14.59 LSB | 52, 17.37 LSB | settle run |
+| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.051 mV, 108.14 LSB, 0.100 mV | 0.009 mV, 108.17 LSB, 0.052 mV | 0.206 mV, 108.00 LSB, 0.028 mV | settle run |
 | lock_check_count: count_error | 0 | 0 | 0 | 0 | check run |
 | lock_check_correction: correction_lsb | at least 4 LSB | 43.25 | 40.24 | 47.02 | check run, started 40 LSB off |
 | Check run's start: vctrl's move (a VCO cycle's mean), fb's lead at closure, vbn's move | 4 mV, 168 ± 2 LSB, 1 mV | 2.10 mV, 168.00 LSB, 0.100 mV | 1.50 mV, 168.00 LSB, 0.053 mV | 3.28 mV, 168.00 LSB, 0.029 mV | check run |
 | power: total_mw at 7.75 GHz, N = 31 | at most 16 mW | 2.596 | | | power run |
 | power_in_lock: frequency_error_ppm | at most 1000 ppm | 129.0 | | | power run |
 | Power run's start: vctrl's move, fb's lead at closure, vbn's move | 4 mV, 128 ± 2 LSB, 1 mV | 2.21 mV, 128.00 LSB, 0.100 mV | | | power run |
-| move16_transistors: move16_error_lsb, after the model's trim | at most 4 LSB | 0.968 | | | move run, the move less its twin, trim 128 |
-| move_backward: backward_step_lsb | at most 1 LSB | 0.207 | | | move run |
-| Excursion beyond the law's target, settling to 2 LSB of it | | 2.13 LSB, 77.7 ns | | | move run |
+| move16_transistors: move16_error_lsb, after the model's trim | at most 4 LSB | 1.507 | | | move run, the move less its twin, trim 126 |
+| move_backward: backward_step_lsb | at most 1 LSB | 0.214 | | | move run |
+| Excursion beyond the law's target, settling to 2 LSB of it | | 2.86 LSB, 99.9 ns | | | move run |
 | Move run's start: vctrl's move, fb's lead at closure, vbn's move | 4 mV, 128 ± 2 LSB, 1 mV | 2.10 mV, 128.00 LSB, 0.100 mV | | | move run |
-| bandwidth_low, bandwidth_high: bandwidth_min_mhz, bandwidth_max_mhz, N = 20 to 31 | 4 to 12 MHz | 6.61 to 7.66 | 6.08 to 7.21 | 7.23 to 8.40 | model bench |
-| phase_margin: phase_margin_min_deg | at least 45° | 60.85 | 62.17 | 56.09 | model bench |
-| settle128: settle128_ns, N = 20 to 31 | at most 1000 ns | 231.8 | 321.6 | 164.0 | model bench |
-| code_error: code_error_lsb, trimmed at one end of 0 to 105 °C and checked at the other, 9 seeds, N = 20, 28, 31 | at most 3 LSB | 9.68 | 10.69 | 8.98 | model bench (listed) |
-| Code error trimmed and checked at the corner's temperature; with δ at 3 sigma | | 1.38; 0.38 | 1.62; 0.93 | 1.39; 0.40 | model bench |
+| bandwidth_low, bandwidth_high: bandwidth_min_mhz, bandwidth_max_mhz, N = 20 to 31 | 4 to 12 MHz | 6.32 to 7.29 | 5.86 to 6.91 | 6.83 to 7.90 | model bench |
+| phase_margin: phase_margin_min_deg | at least 45° | 55.94 | 56.63 | 51.48 | model bench |
+| settle128: settle128_ns, N = 20 to 31 | at most 1000 ns | 229.1 | 318.9 | 162.3 | model bench |
+| code_error: code_error_lsb, trimmed at one end of 0 to 105 °C and checked at the other, 9 seeds, N = 20, 28, 31 | at most 3 LSB | 9.68 | 10.17 | 8.86 | model bench (listed) |
+| Code error trimmed and checked at the corner's temperature; with δ at 3 sigma | | 1.46; 1.01 | 1.65; 1.25 | 1.30; 0.23 | model bench |
 | DAC full scale against the pump at 0 and 105 °C, against the corner's own temperature | ±0.2 % | −1.36 %, +5.30 % | −6.43 % at 0 °C | +6.27 % at 105 °C | model bench |
-| Trim's largest miss from its null: starts 0.8 to 1.2; with ±4 ps of detector offset and 0 or 1 ps of jitter | one code | 1.24; 1.26 | 1.10; 1.68 | 0.43; 0.81 | model bench (listed) |
-| cal_fail from starts 30 % weak and 30 % strong | both | weak only | weak only | weak only | model bench (listed) |
-| W = 127 for 255 cycles at N = 20: vctrl's peak | under 0.7·vdd | 0.589·vdd | 0.622·vdd | 0.502·vdd | model bench |
+| Detector driving the pump: charge per second of phase over DC current times widths, UP and DN, code 24 | | −1.50 %, −1.04 % | −0.14 %, +0.29 % | −2.97 %, −2.33 % | model bench |
+| Ring, pump and DAC on vctrl beside the filter's 905 fF | | 620.7 fF | 622.8 fF | 630.5 fF | model bench |
+| Trim's largest miss from its null: starts 0.8 to 1.2; with ±4 ps of detector offset and 0 or 1 ps of jitter | one code | 0.49; 1.19 | 0.62; 0.75 | 0.72; 2.08 | model bench (listed) |
+| cal_fail from starts 30 % weak and 30 % strong | both | weak only | weak only | neither | model bench (listed) |
+| W = 127 for 255 cycles at N = 20: vctrl's peak | under 0.7·vdd | 0.594·vdd | 0.627·vdd | 0.507·vdd | model bench |
 | Held 0.3 % slow: window in which lock is lost | within two | second | second | second | model bench |
-| agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 10.7, 6.9 | 6.6, 29.6 | 11.0, 0.7 | settle run and its model (settling listed) |
-| Settle run's excursion and settling time, transistors against the model | | 2.50 and 2.77 LSB, 109.3 and 116.9 ns | 2.00 and 2.13 LSB, 76.8 and 99.6 ns | 3.04 and 3.38 LSB, 107.3 and 106.6 ns | settle run and its model |
-| agree_excursion_transistors, agree_settling_transistors | at most 20 % | 95.1, 134.9 | | | move run and its model (listed) |
-| Move run's model: excursion beyond the law's target, settling, distance from the law 30 cycles on | | 4.16 LSB, 182.5 ns, 3.30 LSB | | | move run's model |
-| Trim preset in the settle and move runs | | 128 | 127 | 0.43; 0.81SET | model trim at the run's lock point |
+| agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 3.6, 4.2 | 2.2, 8.9 | 7.0, 5.7 | settle run and its model |
+| Settle run's excursion and settling time, transistors against the model | | 2.79 and 2.69 LSB, 120.6 and 115.5 ns | 2.16 and 2.20 LSB, 95.7 and 104.2 ns | 3.73 and 3.47 LSB, 115.8 and 109.2 ns | settle run and its model |
+| agree_excursion_transistors, agree_settling_transistors | at most 20 % | 27.6, 39.7 | | | move run and its model (listed) |
+| Move run's model: excursion beyond the law's target, settling, distance from the law 30 cycles on | | 3.65 LSB, 139.6 ns, 2.56 LSB | | | move run's model |
+| Trim preset in the settle and move runs | | 126 | 125 | 109 | model trim at the run's lock point |
 | Settle-run step against T_VCO/50, 20 cycles | 0.1 LSB aimed at | 0.16 at the fb edges, 0.18 per cycle | | | `benches/standin_check.py` on a deck powered up from initial conditions, before the block repairs (listed) |
 | Icp at icp = 16, 24, 31 | 3.125 uA·(1 + icp) | 53.8, 79.1, 101.2 uA | 42.7, 62.8, 80.3 uA | 70.7, 104.0, 133.1 uA | pump bench |
 | Largest step between codes in use | under 6.5 % | 5.90 % | 5.89 % | 5.90 % | pump bench |
@@ -96,11 +98,11 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 
 The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from CI (spec/ring), pump from `pump-final4-pump-*`, DAC from `dac-final3-*`, detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every block figure in the table is from the schematic; the rows that name the model bench or a run's model are from the model, fed with the block parameters that the same bench measured on the schematic at that corner.
 
-The lock, check, power, move and model figures come from the CI run described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`. Every loop run started from the operating point of its deck at the preset (see "Loop runs"). The settle runs lock in 54 to 59 reference cycles from a start 20 to 23 LSB off, to a phase wander of 0.22 to 0.36 LSB over the ten cycles before the move. With the trim that the model finds at their lock point they are 0.16 to 1.00 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase, 100 cycles after the move, is 0.8 to 2.1 LSB short of it (the model's trim at ss, 127, reads the DAC's window at vdd/2 rather than at the lock point). The check runs count exactly 28 output cycles in every one of their ten reference cycles and move the phase 40.2 to 47.0 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 0.97 LSB from the law 30 cycles after it starts, with no backward step over 0.21 LSB, and the loop draws 2.60 mW at 7.75 GHz.
+The lock, check, power, move and model figures come from the CI run described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`. Every loop run started from the operating point of its deck at the preset (see "Loop runs"). The settle runs lock in 52 to 59 reference cycles from a start 18 to 22 LSB off, to a phase wander of 0.16 to 0.55 LSB over the ten cycles before the move. With the trim that the model finds at their lock point (126, 125 and 109) they are 0.21 to 3.15 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase, 100 cycles after the move, is 15.70, 14.59 and 17.37 LSB against the law's 16. The check runs count exactly 28 output cycles in every one of their ten reference cycles and move the phase 40.2 to 47.0 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 1.51 LSB from the law 30 cycles after it starts, with no backward step over 0.22 LSB, and the loop draws 2.60 mW at 7.75 GHz.
 
-The model meets the bandwidth, phase margin and settling rows at every corner with wide margins (6.1 to 8.4 MHz, at least 56°, at most 322 ns). Its code error across the temperature range is 9.0 to 10.7 LSB, because the DAC's full scale against the pump moves 6.3 to 6.7 % over 0 to 105 °C; trimmed and checked at one temperature it is 1.4 to 1.6 LSB over the 8 mismatch seeds. On the settle runs' move it is 6.6 to 11 % above the transistors on excursion; on the whole deck's move it overshoots 4.16 LSB against 2.13 LSB, a gap whose cause is not found yet (`doc/design_notes.rst`, Loop model). The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the tt settle run with the model on the same move.
+The model meets the bandwidth, phase margin and settling rows at every corner with wide margins (5.9 to 7.9 MHz, at least 51°, at most 319 ns), with the ring's 610 to 620 fF of varactor junctions on vctrl beside the filter's ripple capacitor and the pump's charge as the detector drives it, 1.0 to 3.0 % below its DC current at tt and ff. Its code error across the temperature range is 8.9 to 10.2 LSB, because the DAC's full scale against the pump moves 6.3 to 6.7 % over 0 to 105 °C; trimmed and checked at one temperature it is 1.3 to 1.7 LSB over the 8 mismatch seeds. On the settle runs' move it is within 2.2 to 7.0 % of the transistors on excursion and 4.2 to 8.9 % on settling. On the whole deck's move it overshoots 3.65 LSB against 2.86 LSB and settles in 139.6 ns against 99.9 ns, because the transistor ring gains and loses phase on the integral of its own vctrl where the pump's and DAC's edges on vctrl kick it (`doc/design_notes.rst`, Loop model). The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the tt settle run with the model on the same move.
 
-The model runs 2.1 to 3.0 million edges a second on one core (10 to 15 µs a reference cycle with the output phase on the grid), so a microsecond of loop time costs about 3 ms, against about 40 minutes of CPU for the settle run's 0.64 µs on transistors. The model bench spends 24 to 27 minutes of CPU at a corner, two of them in the model and the rest in its block runs.
+The model runs 2.1 to 3.0 million edges a second on one core (10 to 15 µs a reference cycle with the output phase on the grid), so a microsecond of loop time costs about 3 ms, against about 40 minutes of CPU for the settle run's 0.64 µs on transistors. The model bench spends 27 to 31 minutes of CPU at a corner, two or three of them in the model and the rest in its block runs.
 
 The first closed loop ran on behavioural stand-ins of all nine blocks (an earlier version of the loop bench, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
 
@@ -122,7 +124,7 @@ The first closed loop ran on behavioural stand-ins of all nine blocks (an earlie
 
 The settle run takes 529 to 570 steps a reference cycle at chgtol=1e-15, against about 750 at 1e-16 when it powered up from initial conditions. The whole deck from its snapshot runs at ngspice's default charge tolerance at every corner, 20 to 26 s of CPU a simulated nanosecond. These figures come from runs with eight or more simulations side by side on this machine, so a step costs more than it would alone.
 
-CI on this machine (8 cores, a clean clone of commit 389f0e8 with an empty HOME, 2026-12-21) took 3897 s, 65 minutes, of which `signoff run` took 3857 s and 24996 s of user CPU (417 CPU-minutes). Each bench printed its own CPU: the loop bench 45.1, 42.8 and 50.2 minutes at tt, ss and ff (39 to 41 of them in the settle run, about 3 in the model's block runs), the check bench 22.3, 19.5 and 28.5, the power bench 26.2, the move bench 92.0 minutes for the move and its twin side by side on two cores, and the model bench 25.0, 24.2 and 27.0; the ring bench swept its bands in 304, 195 and 237 s.
+CI on this machine (8 cores, a clean clone of commit bee78dc with an empty HOME, 2026-12-22) took 4625 s, 77 minutes, with other runs sharing the machine for its first 40 minutes; `signoff run` took 4580 s and 26623 s of user CPU (444 CPU-minutes). Its verdict was SIGNOFF FAIL for one reason only: the pending row of agree_settling, which that run met at every corner, had to be removed, and 55691d8 removes it. Each bench printed its own CPU: the loop bench 50.4, 46.5 and 54.2 minutes at tt, ss and ff (40 to 42 of them in the settle run, about 6 in the model's block runs), the check bench 20.9, 19.4 and 27.7, the power bench 24.8, the move bench 100.3 minutes for the move and its twin side by side on two cores, and the model bench 26.8, 27.3 and 30.6; the ring bench swept its bands in 454, 300 and 319 s.
 
 ## Using it
 
@@ -160,7 +162,7 @@ make check
 
 The logic's part runs as the architecture states it. At fb edge k the accumulator takes W and gives c[k] and r[k]; the divider's next period is N + c[k]; the code register takes the residue on ref's falling edge, so the window at edge k + 1 carries r[k] + r0. Start-up searches the bands from the top down, with vctrl held at vlow, for the first whose fb count over 256 cycles is at most the threshold (240), counts fb at vlow and vmid over 2048 cycles each, sets the pump code from that gain, releases vctrl and waits for four agreeing windows. Lock is lost on two counts off in one window or one in two windows in a row. The trim runs 128 pairs of states of 320 cycles: state A (code 0, r0 off, fb sampled) steps the offset leg and state B (code 120, r0 on, fb1 sampled) steps the trim, each against the majority sign of its last 128 samples, one code at a time until two sign reversals and a sixteenth after. The legs are applied rounded, and the trim ends on the rounded mean of its accumulator over the last 32 pairs. cal_fail is raised when the trim or the offset leg ends at a rail, or when state A's sign has not reversed in the last 32 pairs.
 
-The `model` bench (`benches/model.py`, `make model`) measures every block at its corner (`garvane/blocks.py`, about 26 minutes of CPU on two cores) and prints each parameter with its unit, then runs the model: start-up, trim and closure at every ratio from 20 to 31, the 128-LSB move (W = 64 for K = 2) at every ratio, the code error of a whole accumulator cycle (W = 1 at a time, 64 cycles a code) at N = 20, 28 and 31 for nominal devices and each of the 8 seeds, trimmed at one end of 0 to 105 °C and checked at the other, and the review runs below. Bandwidth and phase margin come from the open loop Icp·Kvco·Z(s)/(N·s) with the detector's half-period delay, where Icp is the slope of the detector's and pump's net charge against phase at the lock lead and Kvco the slope of the band's curve, at the lock point and at the lock frequency ± FREF·127/128, after the band search and gain count of that ratio. `benches/closure_table.py` writes the datasheet's closure table (`doc/closure.rst`) from the bench's `closure.csv` at each corner.
+The `model` bench (`benches/model.py`, `make model`) measures every block at its corner (`garvane/blocks.py`, 27 to 31 minutes of CPU on two cores) and prints each parameter with its unit, then runs the model: start-up, trim and closure at every ratio from 20 to 31, the 128-LSB move (W = 64 for K = 2) at every ratio, the code error of a whole accumulator cycle (W = 1 at a time, 64 cycles a code) at N = 20, 28 and 31 for nominal devices and each of the 8 seeds, trimmed at one end of 0 to 105 °C and checked at the other, and the review runs below. Bandwidth and phase margin come from the open loop Icp·Kvco·Z(s)/(N·s) with the detector's half-period delay, where Icp is the slope of the detector's and pump's net charge against phase at the lock lead and Kvco the slope of the band's curve, at the lock point and at the lock frequency ± FREF·127/128, after the band search and gain count of that ratio. `benches/closure_table.py` writes the datasheet's closure table (`doc/closure.rst`) from the bench's `closure.csv` at each corner.
 
 The settle run and the move run use the same model on their own move. Each measures what the move needs at its lock point (the pump at its code, the detector's widths, the detector driving the pump, the DAC's window at its code with its gain at the lock point, and the capacitance on vctrl, about six minutes of CPU), runs the model's two-state trim there and presets that trim, and after the run builds the model from its tuning fit, those currents and widths, and the DAC's charge per LSB and zero-code charge read from the run's own windows. The settle run's model leaves out the ring's load on vctrl, because its stand-in ring has none. The model then makes the same move from the same start, and the bench prints the excursion beyond the final phase and the settling time to 2 LSB of it from both, and their difference in percent of the transistor figure.
 
