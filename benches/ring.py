@@ -36,7 +36,7 @@ LOAD_CAP = "20f"
 # vctrl carries the loop filter's ripple capacitor, as in the loop. With the varactors' load a 20-ohm source
 # left the first period after a step 0.27% long, so a 5-ohm source settles each step in about 40 ps
 SOURCE_OHMS = 5
-FILTER_CAP = "905f"
+FILTER_CAP = "285f"
 RAMP = 200e-12
 START_CYCLES = 4.0
 SETTLE = 100e-12

@@ -10,6 +10,10 @@ SPACING_TOLERANCE = 0.2
 AVERAGE_CYCLES = 10
 MOVE_CHECK_CYCLES = 30
 SETTLE_BAND_LSB = 2.0
+# The agreement rows settle to 1 LSB, a band that the decay crosses; at 2 LSB the band
+# sits on the overshoot of a 16-LSB move itself
+AGREE_BAND_LSB = 1.0
+AGREE_RMS_CYCLES = 40
 
 
 class EdgePhase(NamedTuple):
@@ -266,8 +270,8 @@ def excursion(phase, move_start, move_word, move_cycles, final=None):
     return float(np.max(direction * (phase[move_start:] - final)))
 
 
-def settling_time(time, phase, move_start, final=None):
-    """Time from the move start until the phase stays within 2 LSB of the final phase, in ns.
+def settling_time(time, phase, move_start, final=None, band=SETTLE_BAND_LSB):
+    """Time from the move start until the phase stays within band LSB of the final phase, in ns.
 
     time is each cycle's time in seconds, and final defaults to the mean of
     the last ten cycles. The crossing into the band is interpolated linearly
@@ -280,22 +284,78 @@ def settling_time(time, phase, move_start, final=None):
         raise ValueError(f"time has {time.size} values and phase {phase.size}")
     _increasing("time", time)
     final = final_phase(phase, move_start) if final is None else _number("final", final)
+    band = _number("band", band, positive=True)
 
     # Find the last cycle outside the band
     error = phase[move_start:] - final
-    outside = np.flatnonzero(np.abs(error) > SETTLE_BAND_LSB)
+    outside = np.flatnonzero(np.abs(error) > band)
     if outside.size == 0:
         return 0.0
     last = int(outside[-1])
     if last == error.size - 1:
-        raise ValueError(f"the phase is still more than {SETTLE_BAND_LSB} LSB from its final value at the end of the run")
+        raise ValueError(f"the phase is still more than {band} LSB from its final value at the end of the run")
 
     # Interpolate the crossing into the band
-    edge = math.copysign(SETTLE_BAND_LSB, error[last])
+    edge = math.copysign(band, error[last])
     fraction = (error[last] - edge) / (error[last] - error[last + 1])
     cycle = move_start + last
     settled = time[cycle] + fraction * (time[cycle + 1] - time[cycle])
     return float((settled - time[move_start]) * 1e9)
+
+
+def rms_difference_pct(first, first_start, second, second_start, move_lsb, cycles=AGREE_RMS_CYCLES):
+    """Rms difference of two phase records over cycles from their move starts, in percent of the move.
+
+    Each record is taken relative to its own phase at the cycle before its
+    move, so a constant offset between the two does not count.
+    """
+    records = []
+    for name, values, start in (("first", first, first_start), ("second", second, second_start)):
+        values = _samples(name, values)
+        start = _whole(f"{name}_start", start, least=1)
+        if values.size < start + cycles:
+            raise ValueError(f"the {name} record holds {values.size - start} cycles from its move, {cycles} needed")
+        records.append(values[start:start + cycles] - values[start - 1])
+    move_lsb = _number("move_lsb", move_lsb)
+    if move_lsb == 0:
+        raise ValueError("move_lsb is 0, so no difference in percent of it can be taken")
+    return float(100 * np.sqrt(np.mean((records[0] - records[1]) ** 2)) / abs(move_lsb))
+
+
+def percent_apart(model_value, transistor_value):
+    """Model against transistors, in percent of the transistor figure."""
+    model_value = _number("model_value", model_value)
+    transistor_value = _number("transistor_value", transistor_value)
+    if transistor_value == 0:
+        raise ValueError("the transistor figure is zero, so no difference in percent can be taken")
+    return 100 * abs(model_value - transistor_value) / abs(transistor_value)
+
+
+class Agreement(NamedTuple):
+    excursion_lsb: float
+    model_excursion_lsb: float
+    settling_ns: float
+    model_settling_ns: float
+    excursion_diff_pct: float
+    settling_diff_pct: float
+    rms_diff_pct: float
+
+
+def agreement(transistor, model, move_word, move_cycles, finals=(None, None)):
+    """Excursion, settling to 1 LSB and the rms difference of a move, transistors against the model.
+
+    transistor and model are (time, phase, move_start) with phase in LSB per
+    reference cycle; finals holds each record's final phase, or None for the
+    mean of its last ten cycles.
+    """
+    figures = []
+    for (time, values, start), final in zip((transistor, model), finals):
+        figures.append((excursion(values, start, move_word, move_cycles, final=final),
+                        settling_time(time, values, start, final=final, band=AGREE_BAND_LSB)))
+    (excursion_t, settling_t), (excursion_m, settling_m) = figures
+    rms = rms_difference_pct(transistor[1], transistor[2], model[1], model[2], move_word * move_cycles)
+    return Agreement(excursion_t, excursion_m, settling_t, settling_m, percent_apart(excursion_m, excursion_t),
+                     percent_apart(settling_m, settling_t), rms)
 
 
 def backward_step_max(phase, move_start, move_word, move_cycles):
