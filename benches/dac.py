@@ -25,6 +25,11 @@ SEEDS = tuple(range(1, 9))
 OFFSET_SPARE = 0.25
 RATIO_SPREAD_LIMIT = 0.30
 CELL_TAGS = ("0", "1", "2", "3", "4", "5", "6", "_r0")
+
+# Periods at a new hold before its pair is read. After a step of 0.2 vdd at tt the zero-code charge is
+# 1.4 LSB off in the next period and within 0.01 LSB three periods later; held at 0.3 vdd it still
+# creeps by about 0.1 LSB a period.
+HOLD_SETTLE = 4
 NOMINAL = {"code": 0, "r0en": 0, "offset": 0, "trim": 128, "icp": 24, "hold": 0.5}
 WORDS = (("icp", 5), ("trim", 8), ("code", 7), ("r0en", 1), ("offset", 8))
 PUMP = "charge_pump"
@@ -153,11 +158,34 @@ def port_names(word, width):
     return [word] if word == "r0en" else [f"{word}{bit}" for bit in range(width - 1, -1, -1)]
 
 
+def output_devices(cells):
+    """Devices of residue_dac whose drain or source is its output, each with the sign of its current into it."""
+    text = re.sub(r"\n\+", " ", subcircuit(cells, "residue_dac"))
+    lines = text.splitlines()
+    out = lines[0].split()[-1]
+    devices = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) < 4 or words[0][0] not in "nN":
+            continue
+        if words[1] == out:
+            devices.append((words[0].lower(), -1.0))
+        elif words[3] == out:
+            devices.append((words[0].lower(), 1.0))
+    if not devices:
+        raise ValueError("no device of residue_dac reaches its output")
+    return devices
+
+
 def deck(header, netlist, kit, periods, data):
     """One transient: each period sets its inputs at its start and opens one window 2 ns later.
 
     A period is a dict of code, r0en, offset, trim, icp and hold (the share of vdd that out is held at).
+    The held source's current is the charge on the node, edges' feedthrough included, and the channel
+    currents of the devices on out are written beside it.
     """
+    devices = output_devices(Path(netlist).read_text())
+    probes = [f"@n.xdac.{name}[ids]" for name, _ in devices]
     count = len(periods)
     starts = [index * T_REF for index in range(count)]
     setting = [{**NOMINAL, **period} for period in periods]
@@ -199,10 +227,12 @@ def deck(header, netlist, kit, periods, data):
         STEP_OPTIONS,
         f".tran 0.5p {count * T_REF:.6e} 0 {T_VCO / 10:.6e}",
         ".control",
+        f"save vhold#branch vdac#branch dwin {' '.join(probes)}",
         "run",
         "let iout = i(vhold)",
         "let idac = -i(vdac)",
-        f"wrdata {data} iout idac v(dwin)",
+        "let idevices = " + " + ".join(f"{'-' if sign < 0 else ''}{probe}" for probe, (_, sign) in zip(probes, devices)),
+        f"wrdata {data} iout idac v(dwin) idevices",
         "rusage trantime tranpoints",
         "echo run_done = 1",
         ".endc",
@@ -227,12 +257,14 @@ def run_case(name, folder, header, netlist, kit, periods):
         _, output = ngspice.run(text.replace("chgtol=1e-15", "chgtol=1e-16"), folder, name,
                                 expect=("run_done",))
     log(f"{name}: done in {clock.time() - begun:.0f} s")
-    time, (iout, idac, dwin) = ngspice.read_wrdata(Path(folder) / data)
+    time, (iout, idac, dwin, idevices) = ngspice.read_wrdata(Path(folder) / data)
     stop = len(periods) * T_REF
     charges = window_charges(time, iout, starts, stop)
     supply = window_charges(time, idac, starts, stop)
-    return {"charges": charges, "supply": supply, "width": pulse_width(time, dwin, WINDOW_AT + WARMUP * T_REF),
-            "cost": cost(output), "cpu": cpu_seconds(output)}
+    devices = window_charges(time, idevices, starts, stop)
+    return {"charges": charges, "supply": supply, "devices": devices,
+            "width": pulse_width(time, dwin, WINDOW_AT + WARMUP * T_REF), "cost": cost(output),
+            "cpu": cpu_seconds(output)}
 
 
 def seeded_copy(cells, name, seed, drawn=True):
@@ -430,8 +462,9 @@ def cpu_seconds(output):
 def sequence(icp, lock_hold=None):
     """Periods at one pump code, and the index of each measured setting.
 
-    A trim change gets one period to settle before it is read. With lock_hold, a share of vdd, the gain is
-    also read with the output held there.
+    A trim change gets one period to settle before it is read. A gain against the output's voltage is read as a
+    pair, code 0 then code 127, after HOLD_SETTLE periods at the pair's hold, and set against a pair read the
+    same way at vdd/2. With lock_hold, a share of vdd, the gain is also read with the output held there.
     """
     base = {"icp": icp}
     periods = [dict(base)] * WARMUP
@@ -453,13 +486,17 @@ def sequence(icp, lock_hold=None):
     add("zero_again", {}, settle=1)
     for name, setting in (("trim0", {"trim": 0}), ("trim255", {"trim": 255})):
         add(f"{name}_full", {**setting, "code": 127}, settle=1)
+    # Pairs at vdd/2, the window's ends and the lock point, each after the same settling
+    holds = []
     if icp == NOMINAL["icp"]:
-        for name, hold in (("vlow", 0.3), ("vhigh", 0.7)):
-            add(f"{name}_zero", {"hold": hold}, settle=1)
-            add(f"{name}_full", {"hold": hold, "code": 127})
+        holds += [("vlow", 0.3), ("vhigh", 0.7)]
     if lock_hold is not None:
-        add("lock_zero", {"hold": lock_hold}, settle=1)
-        add("lock_full", {"hold": lock_hold, "code": 127})
+        holds.append(("lock", lock_hold))
+    if holds:
+        holds.insert(0, ("mid", NOMINAL["hold"]))
+    for name, hold in holds:
+        add(f"{name}_zero", {"hold": hold}, settle=HOLD_SETTLE)
+        add(f"{name}_full", {"hold": hold, "code": 127})
     return periods, marks
 
 
@@ -495,11 +532,17 @@ def figures_at(icp, result, marks, pump_current, vdd):
         "trim_low_pct": 100 * (gain("trim0") - 1),
         "trim_high_pct": 100 * (gain("trim255") - 1),
     }
-    if "vlow_zero" in marks:
-        out["gain_vlow_pct"] = 100 * (gain("vlow") - 1)
-        out["gain_vhigh_pct"] = 100 * (gain("vhigh") - 1)
-    if "lock_zero" in marks:
-        out["gain_lock_pct"] = 100 * (gain("lock") - 1)
+    # Gains against the pair at vdd/2, which is read as they are; against the code sweep's LSB a pair reads
+    # a few tenths of a percent apart from its history alone
+    if "mid_zero" in marks:
+        out["gain_mid_pct"] = 100 * (gain("mid") - 1)
+    for name in ("vlow", "vhigh", "lock"):
+        if f"{name}_zero" in marks:
+            out[f"gain_{name}_pct"] = 100 * (gain(name) / gain("mid") - 1)
+    # Feedthrough at the window's edges: charge on the held node less the output devices' channel charge
+    if "devices" in result:
+        for code in CODES:
+            out[f"feedthrough_code{code}_fc"] = 1e15 * (at(f"code{code}") - result["devices"][marks[f"code{code}"]])
     if icp == PUMP_CODES[-1]:
         out["power_fullscale_uw"] = result["supply"][marks["code127"]] / T_REF * vdd * 1e6
     out["zero_code_share_of_offset_pct"] = 100 * offset_headroom(out["zero_code_lsb"], 0.0, out["offset_low_lsb"],
@@ -520,7 +563,8 @@ def main():
 
     # Pump DN current at each code, then one transient per pump code and the seeded operating points
     pump = pump_currents(folder, header, netlist, kit, vdd)
-    plans = {icp: sequence(icp) for icp in PUMP_CODES}
+    # The lock pair read at vdd/2 too, where its gain must match the pair at vdd/2 before it
+    plans = {icp: sequence(icp, NOMINAL["hold"]) for icp in PUMP_CODES}
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {icp: pool.submit(run_case, f"icp{icp}", folder, header, netlist, kit, periods)
                 for icp, (periods, _) in plans.items()}
@@ -544,6 +588,9 @@ def main():
     out["fullscale_to_pump_3sigma_max_pct"] = worst("fullscale_to_pump_3sigma_pct")
     out["trim_low_worst_pct"] = worst("trim_low_pct", pick=max, key=lambda value: value)
     out["trim_high_worst_pct"] = worst("trim_high_pct", pick=min, key=lambda value: value)
+    feedthrough = [out[f"icp{icp}_feedthrough_code{code}_fc"] for icp in PUMP_CODES for code in CODES]
+    out["feedthrough_min_fc"] = min(feedthrough)
+    out["feedthrough_max_fc"] = max(feedthrough)
     out["dwin_width_ps"] = results[NOMINAL["icp"]]["width"] * 1e12
     out["ms_per_step"] = max(result["cost"] for result in results.values())
     out["transient_cpu_s"] = sum(result["cpu"] for result in results.values())

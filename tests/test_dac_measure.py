@@ -219,6 +219,90 @@ def test_sequence_reads_the_gain_at_a_lock_point_when_asked():
     assert "lock_zero" not in dac.sequence(18)[1]
 
 
+@pytest.mark.parametrize("icp, lock_hold", [(18, 0.49), (24, 0.5), (24, None)])
+def test_sequence_settles_every_pair_alike_after_one_at_vdd_half(icp, lock_hold):
+    report("pairs against vdd/2")
+    periods, marks = dac.sequence(icp, lock_hold)
+    pairs = [name[:-5] for name in marks if name.endswith("_zero") and name != "zero_again" and name != "code0"]
+    assert pairs[0] == "mid" and periods[marks["mid_zero"]]["hold"] == 0.5
+    for name in pairs:
+        zero = marks[f"{name}_zero"]
+        assert marks[f"{name}_full"] == zero + 1 and periods[zero + 1]["code"] == 127
+        assert all(periods[index] == periods[zero] for index in range(zero - dac.HOLD_SETTLE, zero + 1))
+        assert periods[zero - dac.HOLD_SETTLE - 1] != periods[zero]
+
+
+def _pairs_result(icp, lock_hold, full, zero=0.2e-15, mid_full=None, lock_full=None, devices=0.0):
+    # Windows of an ideal DAC whose pairs read their own full scale
+    periods, marks = dac.sequence(icp, lock_hold)
+    steps = [period.get("code", 0) + 0.5 * period.get("offset", 0) + 8 * period.get("r0en", 0) for period in periods]
+    charges = np.array([zero + step * full / 127 for step in steps])
+    if mid_full is not None:
+        charges[marks["mid_full"]] = zero + mid_full
+    if lock_full is not None:
+        charges[marks["lock_full"]] = zero + lock_full
+    return {"charges": charges, "devices": charges - devices, "supply": charges}, marks
+
+
+@pytest.mark.parametrize("lock_scale, gain", [(1.02, 2.0), (0.97, -3.0), (1.0, 0.0)])
+def test_lock_gain_is_read_against_the_pair_at_vdd_half(lock_scale, gain):
+    report("lock gain against vdd/2")
+    full = 127 * 79e-6 / 128 / 7e9
+    result, marks = _pairs_result(18, 0.49, full, mid_full=1.004 * full, lock_full=1.004 * lock_scale * full)
+    found = dac.figures_at(18, result, marks, 79e-6, 0.7)
+    assert found["icp18_gain_mid_pct"] == pytest.approx(0.4, abs=1e-9)
+    assert found["icp18_gain_lock_pct"] == pytest.approx(gain, abs=1e-9)
+
+
+def test_window_gains_are_read_against_the_pair_at_vdd_half():
+    report("window ends against vdd/2")
+    full = 127 * 79e-6 / 128 / 7e9
+    result, marks = _pairs_result(24, None, full, mid_full=0.99 * full)
+    result["charges"][marks["vlow_full"]] = 0.2e-15 + 0.99 * 1.03 * full
+    result["charges"][marks["vhigh_full"]] = 0.2e-15 + 0.99 * 0.95 * full
+    found = dac.figures_at(24, result, marks, 79e-6, 0.7)
+    assert found["icp24_gain_vlow_pct"] == pytest.approx(3.0, abs=1e-9)
+    assert found["icp24_gain_vhigh_pct"] == pytest.approx(-5.0, abs=1e-9)
+    assert "icp24_gain_lock_pct" not in found
+
+
+@pytest.mark.parametrize("extra", [0.37e-15, -0.1e-15])
+def test_feedthrough_is_the_node_charge_less_the_devices(extra):
+    report("edge feedthrough")
+    full = 127 * 79e-6 / 128 / 7e9
+    result, marks = _pairs_result(24, None, full, devices=extra)
+    found = dac.figures_at(24, result, marks, 79e-6, 0.7)
+    for code in dac.CODES:
+        assert found[f"icp24_feedthrough_code{code}_fc"] == pytest.approx(1e15 * extra, abs=1e-9)
+
+
+DAC_OUT = """.subckt residue_dac vdd vss vbn dwin
++ out
+Nsign_out out window sign_middle vss nmos_slvt nfin=8 l=21n
+Nwindow_out out window_n window_node vdd pmos_slvt nfin=32 l=21n
+Nclamp node clamp_gate
++ out vss nmos_lvt nfin=2 l=21n
+Ndump_in_b dump_error out dump_tail vss nmos_slvt nfin=16 l=21n
+Cw out vss {cwire*cscale}
+.ends
+"""
+
+
+def test_output_devices_take_drains_and_sources_on_out():
+    report("devices on the output")
+    assert dac.output_devices(DAC_OUT) == [("nsign_out", -1.0), ("nwindow_out", -1.0), ("nclamp", 1.0)]
+
+
+@pytest.mark.parametrize("cells", [DAC_OUT.replace("residue_dac", "other_dac"),
+                                   DAC_OUT.replace(" out window", " node1 window").replace("Nwindow_out out",
+                                                                                           "Nwindow_out node2")
+                                   .replace("+ out vss", "+ node3 vss")])
+def test_output_devices_refuse_a_dac_without_them(cells):
+    report("no devices on the output")
+    with pytest.raises(ValueError):
+        dac.output_devices(cells)
+
+
 def test_pulse_width_at_half_swing():
     report("window width")
     time = np.linspace(0, 1e-9, 10001)
