@@ -117,6 +117,11 @@ class Blocks(NamedTuple):
     # Capacitance of the ring, pump and DAC on vctrl, in parallel with the filter's ripple capacitor
     vctrl_load_f: float
 
+    # Sampler at each mismatch seed, in the order of delta_seeds_s: flip point with fb, then with fb1. It comes
+    # last with no value so that blocks built for one run at nominal devices can leave it out; check() and
+    # load() refuse a record without it.
+    bb_flip_seeds_s: np.ndarray = None
+
 
 UNITS = {
     "vdd": "V", "temperature": "C", "rscale": "", "cscale": "", "filter_r": "Ohm", "filter_c1": "F",
@@ -126,7 +131,7 @@ UNITS = {
     "dac_gain_vhigh_pct": "%", "dac_bits_nominal": "pump LSB", "dac_bits_seeds": "pump LSB", "dac_ratio_cold": "",
     "dac_ratio_hot": "", "pfd_phase_s": "s", "pfd_up_s": "s", "pfd_dn_s": "s", "bb_flip_s": "s",
     "divider_delay_s": "s", "delta_nominal_s": "s", "delta_seeds_s": "s", "pump_pulse_up": "",
-    "pump_pulse_dn": "", "vctrl_load_f": "F",
+    "pump_pulse_dn": "", "vctrl_load_f": "F", "bb_flip_seeds_s": "s",
 }
 
 
@@ -138,7 +143,7 @@ def save(blocks, path):
 
 def load(path):
     data = json.loads(Path(path).read_text())
-    missing = [name for name in Blocks._fields if name not in data]
+    missing = [name for name in Blocks._fields if data.get(name) is None]
     if missing:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
     return Blocks(**{name: (np.array(value, dtype=float) if isinstance(value, list) else value)
@@ -490,22 +495,39 @@ def coarse_flip(context, folder, select):
     return pfd.flip_point(pfd.COARSE_PS[primed:], values[primed:])
 
 
-def sampler(context, folder):
+def sampler(context, folder, rounds=None, tag="nominal"):
     """Lead of fb and of fb1 on ref at which q flips, in seconds.
 
     The coarse sweep of fb also starts the search for fb1, whose select is matched to it; fb1 gets a coarse
-    sweep of its own only when that search finds no flip.
+    sweep of its own only when that search finds no flip. rounds defaults to the pfd bench's nominal search.
     """
     header, netlist, kit, vdd = context
     pfd = bench("pfd")
+    rounds = pfd.SEARCH_ROUNDS if rounds is None else rounds
     centre = coarse_flip(context, folder, 0)
-    flips = [pfd.find_flip(folder, header, netlist, kit, vdd, 0, centre, "nominal")]
+    flips = [pfd.find_flip(folder, header, netlist, kit, vdd, 0, centre, tag, rounds)]
     try:
-        flips.append(pfd.find_flip(folder, header, netlist, kit, vdd, 1, centre, "nominal"))
+        flips.append(pfd.find_flip(folder, header, netlist, kit, vdd, 1, centre, tag, rounds))
     except ngspice.SimulationError:
-        progress(f"sampler: no flip of fb1 near {centre:.2f} ps, sweeping fb1 alone")
-        flips.append(pfd.find_flip(folder, header, netlist, kit, vdd, 1, coarse_flip(context, folder, 1), "alone"))
+        progress(f"sampler {tag}: no flip of fb1 near {centre:.2f} ps, sweeping fb1 alone")
+        flips.append(pfd.find_flip(folder, header, netlist, kit, vdd, 1, coarse_flip(context, folder, 1),
+                                   f"{tag}_alone", rounds))
     return 1e-12 * np.array(flips)
+
+
+def sampler_seed(context, folder, seed):
+    """Flip points of fb and fb1 with the seed's threshold offsets in the sampler, in seconds.
+
+    The offsets are drawn over the divider bench's cells in its order, so the sampler gets exactly the offsets
+    that it had in that seed's delta. The pfd bench draws over the sampler alone, so its seeds differ.
+    """
+    from garvane.mismatch import mismatched
+
+    header, netlist, kit, vdd = context
+    loaded = bench("divider").LOADED
+    path = Path(folder) / f"cells_seed{seed}.spice"
+    path.write_text(mismatched(in_order(netlist.read_text(), loaded), loaded, seed))
+    return sampler((header, path, kit, vdd), folder, bench("pfd").SEED_ROUNDS, f"seed{seed}")
 
 
 def divider_nominal(context, folder):
@@ -535,6 +557,7 @@ def plan(seeds, temperature):
     runs += [("divider", "divider_nominal", divider_nominal, ())]
     runs += [("divider", f"divider_seed{seed}", divider_seed, (seed,)) for seed in seeds]
     runs += [("sampler", "sampler", sampler, ())]
+    runs += [("sampler", f"sampler_seed{seed}", sampler_seed, (seed,)) for seed in seeds]
     runs += [("detector", "pfd", detector, ())]
     runs += [("pump", f"pump_icp{code}", pump_currents, (code,)) for code in PUMP_CODES]
     runs += [("pump", "pump_pulses", pump_pulses, (RATIO_CODE,))]
@@ -601,6 +624,7 @@ def assemble(results, corner, vdd, temperature, rscale, cscale, filter_values, s
         delta_seeds_s=np.array([results[f"divider_seed{seed}"] for seed in seeds]),
         pump_pulse_up=float(pulse_up), pump_pulse_dn=float(pulse_dn),
         vctrl_load_f=float(sum(results["vctrl_load"].values())),
+        bb_flip_seeds_s=np.array([results[f"sampler_seed{seed}"] for seed in seeds]),
     )
 
 
@@ -699,13 +723,15 @@ def check(blocks):
               "dac_bits_nominal": (blocks.dac_codes.size, DAC_BITS),
               "dac_bits_seeds": (seeds, blocks.dac_codes.size, DAC_BITS),
               "pfd_up_s": blocks.pfd_phase_s.shape, "pfd_dn_s": blocks.pfd_phase_s.shape, "bb_flip_s": (2,),
-              "delta_seeds_s": (seeds,)}
+              "delta_seeds_s": (seeds,), "bb_flip_seeds_s": (seeds, 2)}
     for name in ("dac_lsb_ratio", "dac_zero_lsb", "dac_r0_lsb", "dac_offset_step_lsb", "dac_trim_low_pct",
                  "dac_trim_high_pct"):
         shapes[name] = blocks.dac_codes.shape
     for name, value in blocks._asdict().items():
         if name == "corner":
             continue
+        if value is None:
+            raise ngspice.SimulationError(f"{name} is missing")
         if not np.all(np.isfinite(value)):
             raise ngspice.SimulationError(f"{name} holds a value that is not finite")
         if name in shapes and np.shape(value) != shapes[name]:
@@ -760,6 +786,8 @@ def report(blocks):
     progress(f"bb_flip_s: {blocks.bb_flip_s[0]:+.4e} s with fb, {blocks.bb_flip_s[1]:+.4e} s with fb1")
     progress(f"divider_delay_s {blocks.divider_delay_s:.4e} s, delta_nominal_s {blocks.delta_nominal_s:+.4e} s")
     progress(f"delta_seeds_s: {listed(blocks.delta_seeds_s, 's')}")
+    for seed, (fb, fb1) in enumerate(blocks.bb_flip_seeds_s, 1):
+        progress(f"bb_flip_seeds_s seed {seed}: {fb:+.4e} s with fb, {fb1:+.4e} s with fb1")
     progress(f"pump_pulse_up {blocks.pump_pulse_up:.5f}, pump_pulse_dn {blocks.pump_pulse_dn:.5f} of the DC "
              f"currents times the detector's widths")
     progress(f"vctrl_load_f {blocks.vctrl_load_f:.4e} F beside the filter's ripple capacitor")
@@ -778,6 +806,8 @@ def summaries(blocks):
     pump = int(np.flatnonzero(blocks.pump_codes == RATIO_CODE)[0])
     full = blocks.dac_bits_seeds[:, code].sum(axis=1)
     deltas = blocks.delta_seeds_s
+    flips = np.asarray(blocks.bb_flip_seeds_s)
+    skews = flips[:, 1] - flips[:, 0]
     return {
         "filter_r_ohm": blocks.filter_r,
         "filter_c1_pf": 1e12 * blocks.filter_c1,
@@ -799,6 +829,8 @@ def summaries(blocks):
         "pfd_gain_5ps": np.polyfit(blocks.pfd_phase_s[near], net[near], 1)[0],
         "bb_flip_fb_ps": 1e12 * blocks.bb_flip_s[0],
         "bb_flip_fb1_ps": 1e12 * blocks.bb_flip_s[1],
+        "bb_flip_fb_seeds_sigma_ps": 1e12 * np.std(flips[:, 0], ddof=1),
+        "bb_skew_seeds_3sigma_ps": 1e12 * (abs(np.mean(skews)) + 3 * np.std(skews, ddof=1)),
         "divider_delay_ps": 1e12 * blocks.divider_delay_s,
         "delta_nominal_ps": 1e12 * blocks.delta_nominal_s,
         "delta_3sigma_ps": 1e12 * (abs(np.mean(deltas)) + 3 * np.std(deltas, ddof=1)),

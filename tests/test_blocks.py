@@ -1,10 +1,14 @@
 """Block parameter reading tests."""
+import json
+import re
+import sys
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from garvane import blocks, model, ngspice
+from garvane import blocks, mismatch, model, ngspice
 
 FILTER = """** sch_path: design/loop_filter.sch
 .subckt loop_filter vctrl vss
@@ -42,6 +46,7 @@ def synthetic(seeds=8):
         pfd_phase_s=phases, pfd_up_s=up, pfd_dn_s=dn, bb_flip_s=np.array([1.5e-12, 2.0e-12]),
         divider_delay_s=41e-12, delta_nominal_s=-0.06e-12, delta_seeds_s=1e-12 * np.linspace(-0.2, 0.2, seeds),
         pump_pulse_up=1.0, pump_pulse_dn=1.0, vctrl_load_f=0.6e-12,
+        bb_flip_seeds_s=1e-12 * np.column_stack((np.linspace(1.2, 1.8, seeds), np.linspace(1.6, 2.4, seeds))),
     )
 
 
@@ -237,6 +242,43 @@ def test_check_refuses_a_wrong_shape():
         blocks.check(record._replace(delta_seeds_s=record.delta_seeds_s[:7]))
 
 
+@pytest.mark.parametrize("flips", [np.zeros((7, 2)), np.zeros((8, 3)), np.zeros(16), np.zeros((2, 8))])
+def test_check_refuses_sampler_seeds_of_another_shape(flips):
+    with pytest.raises(ngspice.SimulationError):
+        blocks.check(synthetic()._replace(bb_flip_seeds_s=flips))
+
+
+def test_check_refuses_a_record_without_sampler_seeds():
+    print("test_blocks: sampler seeds left out", file=sys.stderr)
+    with pytest.raises(ngspice.SimulationError):
+        blocks.check(synthetic()._replace(bb_flip_seeds_s=None))
+    record = synthetic()._replace(bb_flip_seeds_s=np.array([[1e-12, np.nan]] * 8))
+    with pytest.raises(ngspice.SimulationError):
+        blocks.check(record)
+
+
+def test_load_refuses_a_file_without_sampler_seeds(tmp_path):
+    blocks.save(synthetic(), tmp_path / "blocks.json")
+    data = json.loads((tmp_path / "blocks.json").read_text())
+    del data["bb_flip_seeds_s"]
+    (tmp_path / "lacking.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="bb_flip_seeds_s"):
+        blocks.load(tmp_path / "lacking.json")
+    data["bb_flip_seeds_s"] = None
+    (tmp_path / "null.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="bb_flip_seeds_s"):
+        blocks.load(tmp_path / "null.json")
+
+
+def test_load_keeps_the_sampler_seeds_in_seconds_by_seed(tmp_path):
+    original = synthetic()
+    blocks.save(original, tmp_path / "blocks.json")
+    loaded = blocks.load(tmp_path / "blocks.json").bb_flip_seeds_s
+    assert loaded.shape == (8, 2)
+    assert loaded[0] == pytest.approx([1.2e-12, 1.6e-12])
+    assert loaded[-1] == pytest.approx([1.8e-12, 2.4e-12])
+
+
 def test_summaries_of_a_synthetic_record():
     found = blocks.summaries(synthetic())
     assert found["filter_r_ohm"] == pytest.approx(3660)
@@ -249,6 +291,27 @@ def test_summaries_of_a_synthetic_record():
     deltas = np.linspace(-0.2, 0.2, 8)
     assert found["delta_3sigma_ps"] == pytest.approx(3 * np.std(deltas, ddof=1))
     assert found["pump_icp24_mid_ua"] == pytest.approx(79)
+    skews = np.linspace(0.4, 0.6, 8)
+    assert found["bb_skew_seeds_3sigma_ps"] == pytest.approx(0.5 + 3 * np.std(skews, ddof=1))
+    assert found["bb_flip_fb_seeds_sigma_ps"] == pytest.approx(np.std(np.linspace(1.2, 1.8, 8), ddof=1))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sampler_skew_summary_keeps_its_sign_in_either_order(order):
+    # fb1 before fb gives a negative skew, whose 3 sigma bound takes its size
+    fb = np.full(8, 1.5e-12)
+    fb1 = fb + order * 1e-12 * np.array([0.3, 0.5, 0.4, 0.6, 0.2, 0.5, 0.4, 0.3])
+    found = blocks.summaries(synthetic()._replace(bb_flip_seeds_s=np.column_stack((fb, fb1))))
+    skews = (fb1 - fb) * 1e12
+    assert found["bb_skew_seeds_3sigma_ps"] == pytest.approx(abs(np.mean(skews)) + 3 * np.std(skews, ddof=1))
+    assert found["bb_skew_seeds_3sigma_ps"] > 0.4
+
+
+def test_report_prints_every_sampler_seed_with_its_unit(capsys):
+    blocks.report(synthetic())
+    lines = [line for line in capsys.readouterr().err.splitlines() if "bb_flip_seeds_s" in line]
+    assert len(lines) == 8
+    assert lines[0].endswith("seed 1: +1.2000e-12 s with fb, +1.6000e-12 s with fb1")
 
 
 # Seeded cell order
@@ -264,6 +327,74 @@ def test_in_order_puts_the_named_cells_first():
 def test_in_order_refuses_a_missing_cell():
     with pytest.raises(ValueError):
         blocks.in_order(".subckt a x\n.ends\n", ("a", "divider"))
+
+
+def test_plan_runs_the_sampler_at_every_seed_of_the_divider_and_dac():
+    seeds = tuple(range(1, 9))
+    labels = {label: arguments for _, label, _, arguments in blocks.plan(seeds, 25.0)}
+    for seed in seeds:
+        assert labels[f"sampler_seed{seed}"] == (seed,)
+        assert labels[f"divider_seed{seed}"] == (seed,) and labels[f"dac_seed{seed}"] == (seed,)
+    assert "sampler_seed0" not in labels and "sampler_seed9" not in labels
+
+
+SAMPLER_CELLS = """.subckt bang_bang vdd vss ref fb fb1 sel q
+Nin_a a fb vss vss nmos_lvt nfin=2 l=21n
+Nin_b b fb1 vss vss nmos_lvt nfin=2 l=21n
+.ends
+.subckt pfd_replica vdd vss a
+Nrep a a vss vss nmos_lvt nfin=4 l=21n
+.ends
+.subckt divider vdd vss clk fb fb1
+Ndiv fb clk vss vss nmos_lvt nfin=1 l=21n
+Ndiv2 fb1 clk vss vss nmos_lvt nfin=1 l=21n
+.ends
+.subckt pfd vdd vss ref fb up dn
+Npfd up ref vss vss nmos_lvt nfin=3 l=21n
+.ends
+"""
+
+
+def _offsets(text, cell):
+    inside, found = False, []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            inside = words[1] == cell
+        elif inside and words and words[0].startswith("N"):
+            found.append(float(re.search(r"delvtrand=(\S+)", line).group(1)))
+    return found
+
+
+def test_sampler_seed_draws_the_divider_bench_offsets(tmp_path, monkeypatch):
+    # Catch the seeded netlist that the search would simulate
+    handed = {}
+
+    def search(context, folder, rounds=None, tag="nominal"):
+        handed.update(netlist=Path(context[1]).read_text(), rounds=rounds, tag=tag)
+        return np.array([1e-12, 2e-12])
+
+    monkeypatch.setattr(blocks, "sampler", search)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SAMPLER_CELLS)
+    flips = blocks.sampler_seed(("header.spice", netlist, "kit.spice", 0.7), tmp_path, 3)
+    assert flips.tolist() == [1e-12, 2e-12]
+    assert handed["tag"] == "seed3" and handed["rounds"] == blocks.bench("pfd").SEED_ROUNDS
+
+    # The divider bench's seed 3 over its cells in its order, against the sampler drawn alone
+    loaded = blocks.bench("divider").LOADED
+    divider_draws = mismatch.mismatched(blocks.in_order(SAMPLER_CELLS, loaded), loaded, 3)
+    alone = mismatch.mismatched(SAMPLER_CELLS, "bang_bang", 3)
+    assert _offsets(handed["netlist"], "bang_bang") == _offsets(divider_draws, "bang_bang")
+    assert _offsets(handed["netlist"], "bang_bang") != _offsets(alone, "bang_bang")
+    assert len(_offsets(handed["netlist"], "bang_bang")) == 2
+
+
+def test_sampler_seed_refuses_a_netlist_without_the_sampler(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SAMPLER_CELLS.split(".subckt pfd_replica")[0])
+    with pytest.raises(ValueError):
+        blocks.sampler_seed(("header.spice", netlist, "kit.spice", 0.7), tmp_path, 1)
 
 
 def test_divider_seeds_follow_the_divider_bench_netlist():
