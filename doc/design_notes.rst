@@ -686,3 +686,44 @@ KLU and initial conditions
   KLU, which halves the cost of a step, cannot take ``.ic`` on a node that only
   an XSPICE output drives. The runs no longer set the ring's node, because a
   start from initial conditions kicks the ring by itself.
+
+Block parameters for the model
+------------------------------
+
+Sampler left out of the mismatch seeds
+  code_error drew the DAC's bits and the divider's δ at each seed but gave
+  the sampler its nominal flip points, although its select skew is 0.31 to
+  0.76 ps at 3 sigma (pfd bench, 4 seeds). The model bench now searches the
+  sampler's flip point for fb and for fb1 at each of the 8 seeds
+  (``bb_flip_seeds_s``, 0.1 ps steps). The offsets are drawn over the
+  divider bench's cells in its order, so each seed's sampler carries the
+  offsets that it had in that seed's δ. The pfd bench draws over the
+  sampler alone, so its seeds are other samplers.
+
+DAC gain at the lock point read 0.4 % low
+  The lock point's pair (code 0, then code 127) was read one period after
+  the trim returned from 255, or after a step of the held output, and set
+  against the LSB of the code sweep. The trim takes three periods to
+  settle: at tt the window at code 127 gives 11.333 fC in the second period
+  after the return against 11.373 fC settled (−0.35 %). After a step of
+  0.2·vdd on the output the zero-code charge is 1.4 LSB off in the next
+  period. Every pair is now read after four periods at its hold and set
+  against a pair at vdd/2 read the same way. The DAC bench at tt reads the
+  lock pair at vdd/2 within 0.005 % of the pair before it at icp 16, 24 and
+  31, and that pair within −0.10 to +0.11 % of the code sweep's LSB, which
+  is the spread that the reading's history alone leaves. The gains at
+  0.3·vdd and 0.7·vdd, read the same way, are +1.21 % and −4.19 % at icp
+  24 (+1.23 % and −3.95 % before). At 0.3·vdd the zero-code charge still
+  creeps by about 0.1 LSB a period after four.
+
+Window charge on the node against the output devices
+  The DAC bench's window deck reads the current of the source that holds
+  the output, so its charges, and the model's DAC parameters taken from
+  them, already hold the feedthrough of the window's edges. The loop decks'
+  window check integrates the channel currents of the devices on the
+  output, which leaves it out. The bench now prints the difference at every
+  code it reads: 0.063 to 0.102 fC at tt (0.7 to 1.2 LSB at icp 24),
+  0.063 fC at code 0 and 0.09 to 0.10 fC from code 4 up.
+  The window here is driven by two kit inverters, not by the divider, and
+  the 0.37 fC estimated for the loop decks' windows has not been checked
+  there.

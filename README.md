@@ -88,7 +88,10 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | DAC INL, DNL at 3 sigma, 8 seeds, worst code | INL 1.5 LSB | 1.09, 1.96 LSB | 0.89, 1.61 LSB | 1.14, 2.06 LSB | dac bench |
 | DAC-to-pump ratio spread at 3 sigma, 8 seeds | inside the ±30 % trim | 17.8 % | 16.8 % | 17.4 % | dac bench |
 | Trim range | ±30 % | −34.1 to +35.1 % | −33.1 to +35.6 % | −35.0 to +34.7 % | dac bench |
-| DAC gain at 0.7·vdd, icp 24 | | −4.0 % | −12.6 % | −3.9 % | dac bench |
+| DAC gain at 0.7·vdd, icp 24 | | −4.19 % | −12.6 % | −3.9 % | dac bench; tt from `dac-blockparams-tt` (pairs read after four periods at their hold, against the pair at vdd/2), ss and ff from the earlier reading one period after the step |
+| DAC gain at 0.3·vdd, icp 24, read the same way | | +1.21 % | | | dac bench, `dac-blockparams-tt` |
+| DAC gain of the lock pair read at vdd/2 against the pair at vdd/2, icp 16, 24, 31 | 0 | −0.0005, +0.004, +0.0002 % | | | dac bench, `dac-blockparams-tt` |
+| DAC window's edge feedthrough, charge on the held node less the output devices' channel charge, every code read at icp 16, 24, 31 | | 0.063 to 0.102 fC | | | dac bench, `dac-blockparams-tt` |
 | Detector reset pulse | 30 to 40 ps | 35.0 ps | 36.2 ps | 33.1 ps | pfd bench |
 | Detector gain within ±5 ps | | 1.09 | 1.26 | 1.03 | pfd bench (listed) |
 | Sampler's slowest decision near its metastable point | | 61 ps | 94 ps | 48 ps | pfd bench |
