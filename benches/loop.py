@@ -8,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import loopdeck, looprun, phase, standin  # noqa: E402
-from garvane.looprun import FREF, LSB, R0, RESIDUE, T_REF, figure  # noqa: E402
+from garvane.looprun import RESIDUE, figure  # noqa: E402
+from garvane.rules import FREF, LSB, R0, T_REF  # noqa: E402
 
 RATIO = 28
 START_ERROR_LSB = 20.0

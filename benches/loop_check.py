@@ -7,7 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import looprun, phase  # noqa: E402
-from garvane.looprun import R0, RESIDUE, T_REF, figure  # noqa: E402
+from garvane.looprun import RESIDUE, figure  # noqa: E402
+from garvane.rules import FREF, LSB, R0, T_REF  # noqa: E402
 
 RATIO = 28
 OFFSET_LSB = 40.0
@@ -25,7 +26,7 @@ def main():
     start_lead = lock_lead + OFFSET_LSB
     common = dict(residue=RESIDUE, max_step=corner.max_step, options=looprun.WHOLE_DECK_OPTIONS, held=held)
     ref_delay = corner.place_reference(corner.first_fb, start_lead, **common)
-    first_ref = corner.first_fb + start_lead / looprun.LSB * corner.t_vco
+    first_ref = corner.first_fb + start_lead / LSB * corner.t_vco
     stop = first_ref + (CHECKED_CYCLES + 0.5) * T_REF
     probes = ["v(clk)", "v(ref)", "v(xcore.vctrl)", "v(xcore.bias_en)", "v(xcore.fb)", "v(xcore.vbn)"]
     run = corner.simulate("check", ref_delay=ref_delay, stop=stop, probes=probes, **common)
@@ -40,7 +41,7 @@ def main():
     corner.say(f"counts from closure: {counts.tolist()}")
 
     # Phase removed toward lock, from the output edges against the N*FREF grid
-    record = phase.cycle_phase(clk_edges, looprun.FREF, RATIO, ref_edges[0])
+    record = phase.cycle_phase(clk_edges, FREF, RATIO, ref_edges[0])
     index = {int(cycle): position for position, cycle in enumerate(record.cycle)}
     for cycle in (closing, closing + CHECKED_CYCLES - 1):
         if cycle not in index:

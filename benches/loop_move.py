@@ -8,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import looprun, phase, standin  # noqa: E402
-from garvane.looprun import R0, RESIDUE, T_REF, figure  # noqa: E402
+from garvane.looprun import RESIDUE, figure  # noqa: E402
+from garvane.rules import FREF, LSB, R0, T_REF  # noqa: E402
 
 RATIO = 28
 WORD = 8
@@ -32,7 +33,7 @@ def main():
     lock_lead = RESIDUE + R0
     common = dict(residue=RESIDUE, max_step=corner.max_step, options=looprun.WHOLE_DECK_OPTIONS, held=held)
     ref_delay = corner.place_reference(corner.first_fb, lock_lead, **common)
-    first_ref = corner.first_fb + lock_lead / looprun.LSB * corner.t_vco
+    first_ref = corner.first_fb + lock_lead / LSB * corner.t_vco
     stop = first_ref + (MOVE_AFTER + MOVE_LATENCY + AFTER_CYCLES + 1.5) * T_REF
     dac_devices = looprun.dac_output_devices(corner.netlist)
     probes = ["v(clk)", "v(xcore.vbn)"] + looprun.move_probes(dac_devices)
@@ -49,7 +50,7 @@ def main():
     records = []
     for run in (move, twin):
         ref_edges, closing, _ = corner.start(run, lock_lead)
-        records.append(phase.cycle_phase(corner.edges(run, "v(clk)"), looprun.FREF, RATIO, ref_edges[0]))
+        records.append(phase.cycle_phase(corner.edges(run, "v(clk)"), FREF, RATIO, ref_edges[0]))
     ref_edges, closing = corner.closure(move)
 
     # Check every DAC window of the move against the residue from p and W

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from garvane import blocks, looprun, model, ngspice, phase  # noqa: E402
+from garvane import blocks, looprun, model, ngspice, phase, rules  # noqa: E402
 from garvane.looprun import figure  # noqa: E402
 
 RATIOS = range(20, 32)
@@ -161,11 +161,11 @@ def wide_move(parameters):
     figure("wide_move_vctrl_peak_vdd", peak, RUN)
     figure("wide_move_fb_count_max", int(np.max(record.fb_count)), RUN)
     say(f"W = {WIDE_WORD} for {WIDE_CYCLES} cycles at N = {WIDE_RATIO}: vctrl from {np.min(record.vctrl):.4f} to "
-        f"{np.max(record.vctrl):.4f} V in a window of {model.VLOW * parameters.vdd:.4f} to "
-        f"{model.VHIGH * parameters.vdd:.4f} V")
-    if peak > model.VHIGH:
+        f"{np.max(record.vctrl):.4f} V in a window of {rules.VLOW * parameters.vdd:.4f} to "
+        f"{rules.VHIGH * parameters.vdd:.4f} V")
+    if peak > rules.VHIGH:
         raise ngspice.SimulationError(f"the full-scale move at N = {WIDE_RATIO} takes vctrl to {peak:.3f} of vdd, "
-                                      f"above the window's top at {model.VHIGH}")
+                                      f"above the window's top at {rules.VHIGH}")
 
 
 def slow_slip(parameters):
@@ -173,9 +173,9 @@ def slow_slip(parameters):
     calibration = model.calibrate(parameters, NOMINAL_RATIO)
     loop = calibration.loop
     ring = loop.fits[calibration.band]
-    held = model.ring_voltage(ring, (1 - SLIP) * NOMINAL_RATIO * model.FREF) / parameters.vdd
+    held = model.ring_voltage(ring, (1 - SLIP) * NOMINAL_RATIO * rules.FREF) / parameters.vdd
     loop.change(hold=held)
-    counts = [model.count(loop, model.LOCK_WINDOW) for _ in range(SLIP_WINDOWS)]
+    counts = [model.count(loop, rules.LOCK_WINDOW) for _ in range(SLIP_WINDOWS)]
     lost = model.lock_lost(counts)
     figure("slip_lock_lost_window", SLIP_WINDOWS if lost is None else lost + 1, RUN)
     say(f"held {100 * SLIP:.1f} % slow: window counts {counts}")
@@ -187,7 +187,7 @@ def benchmark(parameters):
     """Edges a second of the model on one core over a microsecond at rest, with the output phase on the grid."""
     calibration = model.calibrate(parameters, NOMINAL_RATIO)
     loop = calibration.loop
-    cycles = int(round(BENCHMARK_S / model.T_REF))
+    cycles = int(round(BENCHMARK_S / rules.T_REF))
     begun = clock.process_time()
     record = loop.run(cycles, grid=True)
     spent = clock.process_time() - begun
@@ -206,7 +206,7 @@ def main():
     else:
         header, netlist, folder = ngspice.corner()
         vdd = ngspice.corner_value("vdd")
-        parameters = blocks.measure(header, netlist, folder / "blocks", vdd, looprun.header_temperature(header))
+        parameters = blocks.measure(header, netlist, folder / "blocks", vdd, blocks.header_temperature(header))
         blocks.save(parameters, folder / "blocks.json")
     blocks.report(parameters)
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import looprun  # noqa: E402
-from garvane.looprun import R0, RESIDUE, T_REF, figure  # noqa: E402
+from garvane.looprun import RESIDUE, figure  # noqa: E402
+from garvane.rules import LSB, R0, T_REF  # noqa: E402
 
 RATIO = 31
 SETTLE_CYCLES = 1
@@ -21,7 +22,7 @@ def main():
     lock_lead = RESIDUE + R0
     common = dict(residue=RESIDUE, max_step=corner.max_step, options=looprun.WHOLE_DECK_OPTIONS, held=held)
     ref_delay = corner.place_reference(corner.first_fb, lock_lead, **common)
-    first_ref = corner.first_fb + lock_lead / looprun.LSB * corner.t_vco
+    first_ref = corner.first_fb + lock_lead / LSB * corner.t_vco
     start = first_ref + SETTLE_CYCLES * T_REF
     stop = start + AVERAGED_CYCLES * T_REF
     run = corner.simulate("power", ref_delay=ref_delay, stop=stop, power_window=(start, stop),

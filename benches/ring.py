@@ -11,15 +11,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import kitcells, ngspice, phase  # noqa: E402
+from garvane.rules import FREF, SEARCH_WINDOW, VHIGH, VLOW  # noqa: E402
 
 BANDS = 16
 POINTS = 9
-VLOW = 0.3
-VHIGH = 0.7
-FREF_GHZ = 0.25
+FREF_GHZ = FREF / 1e9
 RATIOS = range(20, 32)
 LOCK_RATIO = 28
-SEARCH_WINDOW = 256
 # Search thresholds by the drift over temperature that they allow, in percent either way
 THRESHOLDS = ((1.5, 240), (3.0, 235))
 COLD, HOT = 0.0, 105.0

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from garvane import loopdeck, looprun, ngspice, phase, standin  # noqa: E402
-from garvane.looprun import FREF, LSB, R0, RESIDUE, T_REF  # noqa: E402
+from garvane.looprun import RESIDUE  # noqa: E402
+from garvane.rules import FREF, LSB, R0, T_REF  # noqa: E402
 
 BENCH = "standin_check"
 RATIO = 28

@@ -12,7 +12,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from garvane import kitcells, loopdeck, looprun, ngspice
+from garvane import kitcells, loopdeck, ngspice, rules
 
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = 16
@@ -177,6 +177,14 @@ def header_params(text):
             except ValueError:
                 continue
     return found
+
+
+def header_temperature(header):
+    """The temperature that a corner's header sets, in degrees Celsius."""
+    found = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise ngspice.SimulationError(f"{header} sets no temperature")
+    return float(found[-1])
 
 
 def element_value(text, params):
@@ -373,8 +381,6 @@ def pulse_gains(charges, vheld, pump_vctrl, up, dn, pfd_phase_s, pfd_up_s, pfd_d
     Each is the slope between the two leads of its sign, so the charge that does not move with phase
     (the overlap of both outputs, the switches' edges) drops out.
     """
-    from garvane import model
-
     charges = np.asarray(charges, dtype=float)
     if charges.shape != (len(PULSE_LEADS_S),) or not np.all(np.isfinite(charges)):
         raise ValueError(f"need {len(PULSE_LEADS_S)} finite charges, not {charges.tolist()}")
@@ -383,7 +389,7 @@ def pulse_gains(charges, vheld, pump_vctrl, up, dn, pfd_phase_s, pfd_up_s, pfd_d
     tables = tuple(np.asarray(values, dtype=float) for values in (pfd_phase_s, pfd_up_s, pfd_dn_s))
 
     def expected(lead):
-        width_up, width_dn = model._widths(-lead, *tables)
+        width_up, width_dn = rules.widths(-lead, *tables)
         return current_up * width_up - current_dn * width_dn
 
     gains = []
@@ -627,7 +633,7 @@ def measure(header, netlist, folder, vdd, temperature, workers=2):
     if missing:
         raise ngspice.SimulationError(f"the cell netlist has no {', '.join(missing)}")
     params = header_params(header.read_text())
-    here = looprun.header_temperature(header)
+    here = header_temperature(header)
     if here != temperature:
         raise ngspice.SimulationError(f"the header sets {here:g} C and the call {temperature:g} C")
     if "vdd" in params and abs(params["vdd"] - vdd) > 1e-6:

@@ -14,7 +14,6 @@ PHASE_DOMAIN_BLOCKS = ("ring_vco", "clock_buffer", "divider")
 REFUSAL = "v(xcore.xdivider.refused)"
 BLOCKS = ("bias", "pfd", "pfd_replica", "charge_pump", "residue_dac", "loop_filter", "ring_vco", "clock_buffer",
           "divider", "bang_bang")
-FREF = 250e6
 CELLS = ROOT / "build" / "xschem"
 TYPICAL_VDD = 0.7
 TYPICAL = """* tt, written by garvane/loopdeck.py for runs outside signoff

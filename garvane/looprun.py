@@ -8,24 +8,14 @@ from typing import NamedTuple
 
 import numpy as np
 
-from garvane import loopdeck, ngspice, phase, ring, standin
+from garvane import blocks, kitcells, loopdeck, model, ngspice, phase, ring, standin
+from garvane.blocks import header_temperature
+from garvane.rules import FREF, LSB, R0, TRIM_NOMINAL, VLOW, pump_code
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "build" / "rtl" / "loop_ctrl.vvp"
 KIT = ROOT / "build" / "kit" / "asap7_cells.spice"
-FREF = loopdeck.FREF
-T_REF = 1 / FREF
-R0 = 8
-LSB = phase.LSB_PER_CYCLE
-# Pump code: Icp = 3.125 uA x (icp + 1), codes 16 to 31 in use, loop gain held at the filter's
-# design point of code 24 (78.125 uA) against 4.349 GHz/V at N = 28
-ICP_UNIT_UA = 3.125
-ICP_NOMINAL_UA = 78.125
-KVCO_NOMINAL = 4.349e9
-ICP_CODES = (16, 31)
-NOMINAL_RATIO = 28
 LOOP_BLOCKS = ("bias", "pfd", "charge_pump", "residue_dac", "loop_filter", "bang_bang")
-TRIM_NOMINAL = 128
 LEAD_TOLERANCE_LSB = 2.0
 PRESET_HOLD_V = 4e-3
 BIAS_HOLD_V = 1e-3
@@ -63,12 +53,6 @@ SNAPSHOT_BLOCKS = (("ring_vco", "xvco"), ("clock_buffer", "xbuffer"), ("divider"
 SNAPSHOT_NETS = ("xcore.ring", "clk", "xcore.fb", "xcore.fb1", "xcore.dwin")
 
 
-def pump_code(kvco, ratio):
-    """Pump code that holds Icp·Kvco/N at the filter's design point."""
-    units = ICP_NOMINAL_UA * KVCO_NOMINAL / kvco * ratio / NOMINAL_RATIO / ICP_UNIT_UA
-    return int(np.clip(round(units) - 1, *ICP_CODES))
-
-
 class LoopError(ngspice.SimulationError):
     pass
 
@@ -93,14 +77,6 @@ def run_bench(bench, main):
     except (ngspice.SimulationError, ValueError, KeyError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         sys.exit(1)
-
-
-def header_temperature(header):
-    """The temperature that a corner's header sets, in degrees Celsius."""
-    found = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.M | re.I)
-    if not found:
-        raise LoopError(f"{header} sets no temperature")
-    return float(found[-1])
 
 
 def children_cpu_minutes():
@@ -324,7 +300,7 @@ class Corner:
         self.say(f"corner {self.name}: band search and tuning fit for {self.target / 1e9:.3f} GHz")
         self.band, tried = ring.search_band(self.header, self.netlist, KIT, self.folder / "ring", self.target,
                                             self.vdd)
-        known = {ring.VLOW * self.vdd: tried[self.band]}
+        known = {VLOW * self.vdd: tried[self.band]}
         fit = standin.tuning_fit(self.header, self.netlist, KIT, self.folder / "tuning", self.band, self.vdd,
                                  known=known, delays=delays)
         self.fit = fit
@@ -617,8 +593,6 @@ def model_parts(corner, ring_on_vctrl=True):
 
     ring_on_vctrl is false for a run whose ring stands in without the transistor ring's load on vctrl.
     """
-    from garvane import blocks, kitcells
-
     folder = corner.folder / "model"
     for part in ("pump", "pfd", "dac", "pulses", "load"):
         (folder / part).mkdir(parents=True, exist_ok=True)
@@ -654,8 +628,6 @@ def comparison_blocks(corner, charge_lsb=None, zero_charge=None, divider_delay=0
     run's code and trim range, with its gain at the lock point. The other bands, the DAC's mismatch and the
     sampler take nominal values, because the move runs at one band.
     """
-    from garvane import blocks
-
     parts = corner.parts
     params = blocks.header_params(Path(corner.header).read_text())
     filter_r, filter_c1, filter_c2 = blocks.loop_filter(Path(corner.netlist).read_text(), params)
@@ -692,8 +664,6 @@ def comparison_blocks(corner, charge_lsb=None, zero_charge=None, divider_delay=0
 
 def model_trim(corner, settle_cycles=200):
     """The trim that the model's two-state trim finds at the run's band, code and lock point."""
-    from garvane import model
-
     parameters = comparison_blocks(corner)
     loop = model.Loop(parameters, model.Setting(ratio=corner.ratio, band=corner.band, icp=corner.icp))
     loop.preset_residue(RESIDUE)
@@ -712,8 +682,6 @@ def model_move(parameters, corner, start_lead_lsb, before, word, cycles, after, 
 
     With word 0 it is the twin, at rest for as many cycles.
     """
-    from garvane import model
-
     loop = model.Loop(parameters, model.Setting(ratio=corner.ratio, band=corner.band, icp=corner.icp))
     loop.preset_residue(residue)
     loop.start(corner.vctrl if vctrl is None else vctrl, start_lead_lsb / LSB * corner.t_vco)

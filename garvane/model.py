@@ -5,23 +5,14 @@ from typing import NamedTuple
 import numba
 import numpy as np
 
-from garvane.looprun import FREF, LSB, R0, T_REF, TRIM_NOMINAL, pump_code
-from garvane.ring import SEARCH_COUNT as SEARCH_THRESHOLD
-from garvane.ring import SEARCH_WINDOW, VHIGH, VLOW
+from garvane.rules import (FREF, GAIN_WINDOW, LOCK_WINDOW, LOCK_WINDOWS, LSB, R0, SEARCH_THRESHOLD, SEARCH_WINDOW,
+                           T_REF, TRIM_CODES, TRIM_NOMINAL, TRIM_PAIRS, TRIM_SAMPLED, TRIM_STATE, TRIM_STATE_B_CODE,
+                           VHIGH, VLOW, VMID, pump_code, widths)
 
-TRIM_CODES = 256
 OFFSET_RANGE = (-128, 127)
-VMID = 0.5
-GAIN_WINDOW = 2048
-LOCK_WINDOW = 256
-LOCK_WINDOWS = 4
 ICP_RESET = 24
 
-# Two-state trim: states of 320 cycles read over their last 128, 128 pairs by default
-TRIM_STATE = 320
-TRIM_SAMPLED = 128
-TRIM_PAIRS = 128
-TRIM_STATE_B_CODE = 120
+# Trim's fine steps
 FINE_STEP = 1 / 16
 REVERSALS_TO_FINE = 2
 # cal_fail when state A's sign has not reversed over the last pairs of the trim; the trim
@@ -147,16 +138,6 @@ def _crossing(v0, u0, current, limit, target, c1, c2, tau, ring):
 # Detector, pump and DAC
 
 @numba.njit(cache=False)
-def _widths(delay, phases, up, dn):
-    # UP and DN widths when fb follows ref by delay, straight beyond the measured span
-    if delay < phases[0]:
-        return up[0], dn[0] + (phases[0] - delay)
-    if delay > phases[-1]:
-        return up[-1] + (delay - phases[-1]), dn[-1]
-    return np.interp(delay, phases, up), np.interp(delay, phases, dn)
-
-
-@numba.njit(cache=False)
 def _detector(state, t, reference, phases, up, dn):
     # The first edge of a pair turns its output on; the second sets both ends from the width table
     mine, other = (REF_FIRST, FB_FIRST) if reference else (FB_FIRST, REF_FIRST)
@@ -166,7 +147,7 @@ def _detector(state, t, reference, phases, up, dn):
         state[S_UP_END if reference else S_DN_END] = 1e300
     elif state[S_PFD] == other:
         ref_time, fb_time = (t, state[S_PFD_TIME]) if reference else (state[S_PFD_TIME], t)
-        width_up, width_dn = _widths(fb_time - ref_time, phases, up, dn)
+        width_up, width_dn = widths(fb_time - ref_time, phases, up, dn)
         state[S_UP_END] = max(ref_time + width_up, t)
         state[S_DN_END] = max(fb_time + width_dn, t)
         state[S_PFD] = IDLE
@@ -753,7 +734,7 @@ def detector_gain(blocks, icp, vctrl, lead_s, step_s=2e-12):
     dn = np.interp(vctrl, blocks.pump_vctrl, pulse_currents(blocks, icp)[1])
 
     def charge(delay):
-        width_up, width_dn = _widths(delay, np.asarray(blocks.pfd_phase_s, dtype=float),
+        width_up, width_dn = widths(delay, np.asarray(blocks.pfd_phase_s, dtype=float),
                                      np.asarray(blocks.pfd_up_s, dtype=float), np.asarray(blocks.pfd_dn_s, dtype=float))
         return up * width_up - dn * width_dn
     return (charge(-lead_s + step_s) - charge(-lead_s - step_s)) / (2 * step_s)

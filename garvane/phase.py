@@ -5,7 +5,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-LSB_PER_CYCLE = 128
+from garvane.rules import LSB
+
 SPACING_TOLERANCE = 0.2
 AVERAGE_CYCLES = 10
 MOVE_CHECK_CYCLES = 30
@@ -176,7 +177,7 @@ def edge_phase(edges, fref, ratio, t0):
         raise ValueError(f"edges are spaced {spread:.3f} times the grid period on average, "
                          f"more than {SPACING_TOLERANCE:.0%} off")
 
-    phase = (grid[matched] - edges) / period[matched] * LSB_PER_CYCLE
+    phase = (grid[matched] - edges) / period[matched] * LSB
     return EdgePhase(edges, phase, cycle[matched])
 
 

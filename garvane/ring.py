@@ -4,13 +4,8 @@ from typing import NamedTuple
 import numpy as np
 
 from garvane import loopdeck, ngspice, phase
+from garvane.rules import SEARCH_THRESHOLD, SEARCH_WINDOW, VHIGH, VLOW
 
-FREF = loopdeck.FREF
-# The search threshold's default, for a ring that holds its band within 1.5% over temperature
-SEARCH_COUNT = 240
-SEARCH_WINDOW = 256
-VLOW = 0.3
-VHIGH = 0.7
 SECANT_STEPS = 5
 FIRST_RISE = 6
 PERIODS = 12
@@ -85,9 +80,9 @@ def frequency(header, netlist, kit, folder, *, band, vctrl, vdd, ratio=28, behav
 
 
 def search_band(header, netlist, kit, folder, target, vdd, behavioural=(), step_s=STEP_S):
-    """The band the counted search keeps, the highest whose count at vlow is at most SEARCH_COUNT of 256, and
+    """The band the counted search keeps, the highest whose count at vlow is at most SEARCH_THRESHOLD of 256, and
     the frequencies at vlow of the bands tried."""
-    limit = target * SEARCH_COUNT / SEARCH_WINDOW
+    limit = target * SEARCH_THRESHOLD / SEARCH_WINDOW
     tried = {}
 
     def at_vlow(band):

@@ -8,8 +8,8 @@ from typing import NamedTuple
 import numpy as np
 
 from garvane import loopdeck, ngspice, phase, ring
+from garvane.rules import FREF, VHIGH, VLOW
 
-FREF = loopdeck.FREF
 FIT_POINTS = 7
 FIT_ORDER = 3
 OUTPUTS = ("fb", "fb1", "dwin")
@@ -109,7 +109,7 @@ def tuning_fit(header, netlist, kit, folder, band, vdd, *, behavioural=(), point
     band = phase._whole("band", band, least=0)
     vdd = phase._number("vdd", vdd, positive=True)
     points = phase._whole("points", points, least=FIT_ORDER + 3)
-    low, high = ring.VLOW * vdd, ring.VHIGH * vdd
+    low, high = VLOW * vdd, VHIGH * vdd
     middle = 0.5 * (low + high)
     vctrl = np.linspace(low, high, points)
 

@@ -4,7 +4,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from garvane import blocks, model, ngspice
+from garvane import blocks, ngspice, rules
 
 FILTER = """** sch_path: design/loop_filter.sch
 .subckt loop_filter vctrl vss
@@ -74,6 +74,14 @@ def test_header_params_skip_expressions():
     found = blocks.header_params(".PARAM Vdd=0.7 half={vdd/2}\n* .param ignored=1\n")
     assert found == {"vdd": 0.7}
 
+
+def test_header_temperature_is_the_last_one_set(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.include models.pm\n.temp 105\n.TEMP 0\n.param vdd=0.735\n")
+    assert blocks.header_temperature(header) == 0.0
+    header.write_text("* no temperature\n.param vdd=0.7\n")
+    with pytest.raises(ngspice.SimulationError):
+        blocks.header_temperature(header)
 
 def test_element_value_multiplies_parameters():
     assert blocks.element_value("{3.66k*rscale}", PARAMS) == pytest.approx(4392.0)
@@ -172,7 +180,7 @@ def test_bits_in_lsb_refuse_bad_currents(cells, pump):
 def _pulse_charges(gain_up, gain_dn, up, dn, phases, widths_up, widths_dn):
     charges = []
     for lead in blocks.PULSE_LEADS_S:
-        width_up, width_dn = model._widths(-lead, phases, widths_up, widths_dn)
+        width_up, width_dn = rules.widths(-lead, phases, widths_up, widths_dn)
         charges.append(gain_up * up * width_up - gain_dn * dn * width_dn + 0.2e-15)
     return np.array(charges)
 

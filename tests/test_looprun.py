@@ -158,15 +158,6 @@ def test_mean_charge_instant_finds_where_the_charge_is_at_its_cycle_mean():
         looprun.mean_charge_instant(time, current[:-1], T_VCO, near)
 
 
-def test_header_temperature_is_the_last_one_set(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* ff\n.include models.pm\n.temp 105\n.TEMP 0\n.param vdd=0.735\n")
-    assert looprun.header_temperature(header) == 0.0
-    header.write_text("* no temperature\n.param vdd=0.7\n")
-    with pytest.raises(looprun.LoopError):
-        looprun.header_temperature(header)
-
-
 def test_leads_in_lsb_of_either_sign():
     ref = np.array([10e-9, 14e-9])
     fb = np.array([10e-9 - 20 * T_VCO / 128, 14e-9 + 5 * T_VCO / 128])
@@ -228,11 +219,3 @@ def test_charge_fit_recovers_the_line_and_finds_an_outlier():
     assert looprun.charge_fit(charges, codes)[2] > 1.5
     with pytest.raises(looprun.LoopError):
         looprun.charge_fit(charges[:2], codes[:2])
-
-
-def test_pump_code_holds_the_loop_gain():
-    assert looprun.pump_code(4.349e9, 28) == 24
-    assert looprun.pump_code(5.83e9, 28) == 18
-    assert looprun.pump_code(4.349e9, 21) == 18
-    assert looprun.pump_code(2.0e9, 28) == 31
-    assert looprun.pump_code(9.0e9, 20) == 16

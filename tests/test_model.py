@@ -4,18 +4,18 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from garvane import looprun, model, phase
+from garvane import model, phase, rules
 from model_blocks import ideal
 
 RATIO = 28
-T_VCO = 1 / (RATIO * model.FREF)
+T_VCO = 1 / (RATIO * rules.FREF)
 
 
 def locked_loop(blocks, residue=120, start_error=20.0, cycles=150):
     loop = model.Loop(blocks, model.Setting(ratio=RATIO, band=6, icp=24))
-    vctrl = model.ring_voltage(loop.ring, RATIO * model.FREF)
+    vctrl = model.ring_voltage(loop.ring, RATIO * rules.FREF)
     loop.preset_residue(residue)
-    loop.start(vctrl, (residue + model.R0 - start_error) / model.LSB * T_VCO)
+    loop.start(vctrl, (residue + rules.R0 - start_error) / rules.LSB * T_VCO)
     loop.run(cycles, grid=True)
     return loop
 
@@ -97,7 +97,7 @@ def test_code_one_edge_early_steps_backward():
     assert phase.backward_step_max(record.phase, start, 8, 2) < 1
 
     early = EarlyCode(blocks, model.Setting(ratio=RATIO, band=6, icp=24))
-    vctrl = model.ring_voltage(early.ring, RATIO * model.FREF)
+    vctrl = model.ring_voltage(early.ring, RATIO * rules.FREF)
     early.preset_residue(120)
     early.start(vctrl, 100 / 128 * T_VCO)
     early.run(150, grid=True)
@@ -128,7 +128,7 @@ def test_trim_nulls_both_states():
 def test_trim_flags_a_rail():
     calibration = model.calibrate(ideal(), RATIO, dac_gain=0.7)
     assert calibration.cal_fail
-    assert calibration.trim == model.TRIM_CODES - 1
+    assert calibration.trim == rules.TRIM_CODES - 1
 
 
 def test_code_errors_of_an_ideal_dac_are_small():
@@ -151,9 +151,3 @@ def test_lock_is_lost_by_the_rule():
     assert model.lock_lost([256, 255, 256, 255]) is None
     assert model.lock_lost([256, 254]) == 1
     assert model.lock_lost([256, 255, 255]) == 2
-
-
-def test_pump_code_rule():
-    assert model.pump_code(looprun.KVCO_NOMINAL, 28) == 24
-    assert model.pump_code(2 * looprun.KVCO_NOMINAL, 28) == 16
-    assert model.pump_code(0.5 * looprun.KVCO_NOMINAL, 31) == 31

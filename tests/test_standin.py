@@ -6,13 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from garvane import loopdeck, ngspice, phase, standin
+from garvane import loopdeck, ngspice, phase, rules, standin
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = ROOT / "build" / "kit" / "asap7_cells.spice"
 VDD = 0.7
 RATIO = 28
-LSB = phase.LSB_PER_CYCLE
+LSB = rules.LSB
 DIVIDER_DELAY = 35e-12
 FIT = standin.TuningFit(band=8, low=0.21, high=0.49, middle=0.35, coefficients=(7.0e9, 2.5e9, 1.0e8, -5.0e8),
                         error_hz=0.0, edge_delays={name: (18e-12, 15e-12) for name in standin.OUTPUTS})
@@ -84,7 +84,7 @@ def test_lock_voltage_inverts_the_curve():
 
 def test_params_meet_the_divider_delay():
     values = standin.params(FIT, RATIO, DIVIDER_DELAY)
-    assert values["standin_f0"] == RATIO * standin.FREF
+    assert values["standin_f0"] == RATIO * rules.FREF
     assert values["standin_fb_rise"] == pytest.approx(standin.EDGE_BUFFER + DIVIDER_DELAY - 18e-12)
     assert values["standin_fb_fall"] == pytest.approx(standin.EDGE_BUFFER + DIVIDER_DELAY - 15e-12)
     assert (values["standin_step_low"], values["standin_step_high"]) == (0, 1)
