@@ -209,3 +209,5 @@ The settle and move runs preset the trim that the model's two-state trim finds a
 | tests/ | unit tests, and in tests/cases/ the inputs the project writes |
 | signoff/ | sign-off configuration, the locked limits' copy, the pending list |
 | doc/ | design review, design notes, plots |
+
+The loop's constants and register rules are kept once in `garvane/rules.py`: the reference, the LSB and r0, the trim and pump codes with the pump-code rule, the control window, the band search, the gain-count and lock windows, the trim's states and the detector's width-table lookup. The model, the block measurements and the loop runs import them from there. The model imports no module that runs a transistor deck, and `tests/test_imports.py` fails on any import cycle inside `garvane/`.
