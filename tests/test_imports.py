@@ -94,29 +94,29 @@ def write_package(root, files):
 
 # Checks of the graph on a planted package
 
-def test_a_planted_two_module_cycle_is_found(tmp_path):
-    folder = write_package(tmp_path, {
+PLANTED = {
+    "two-module cycle": ({
         "__init__": "",
         "first": "from pkg import second\n",
         "second": "import numpy\n\n\ndef late():\n    from pkg.first import value\n    return value\n",
         "third": "from pkg import first\n",
-    })
-    graph = import_graph(folder)
-    progress(f"planted graph {graph}")
-    assert graph == {"__init__": [], "first": ["second"], "second": ["first"], "third": ["first"]}
-    assert find_cycle(graph) == ["first", "second", "first"]
-
-
-def test_a_planted_chain_has_no_cycle(tmp_path):
-    folder = write_package(tmp_path, {
+    }, {"__init__": [], "first": ["second"], "second": ["first"], "third": ["first"]}, ["first", "second", "first"]),
+    "chain": ({
         "__init__": "",
         "top": "import pkg.middle\nfrom . import bottom\n",
         "middle": "from .bottom import value\n",
         "bottom": "import os\nvalue = 1\n",
-    })
-    graph = import_graph(folder)
-    assert graph["top"] == ["bottom", "middle"] and graph["middle"] == ["bottom"]
-    assert find_cycle(graph) is None
+    }, {"__init__": [], "top": ["bottom", "middle"], "middle": ["bottom"], "bottom": []}, None),
+}
+
+
+@pytest.mark.parametrize("name", PLANTED)
+def test_a_planted_package_gives_its_known_graph_and_cycle(tmp_path, name):
+    files, graph, cycle = PLANTED[name]
+    found = import_graph(write_package(tmp_path, files))
+    progress(f"planted {name}: {found}, cycle {find_cycle(found)}")
+    assert found == graph
+    assert find_cycle(found) == cycle
 
 
 def test_an_unparseable_file_fails(tmp_path):
