@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from garvane import kitcells, ngspice, mismatch  # noqa: E402
+from garvane import kitcells, looprun, ngspice, mismatch  # noqa: E402
 
 T_VCO = 1 / 7.0e9
 T_REF = 4e-9
@@ -158,25 +158,6 @@ def port_names(word, width):
     return [word] if word == "r0en" else [f"{word}{bit}" for bit in range(width - 1, -1, -1)]
 
 
-def output_devices(cells):
-    """Devices of residue_dac whose drain or source is its output, each with the sign of its current into it."""
-    text = re.sub(r"\n\+", " ", subcircuit(cells, "residue_dac"))
-    lines = text.splitlines()
-    out = lines[0].split()[-1]
-    devices = []
-    for line in lines[1:]:
-        words = line.split()
-        if len(words) < 4 or words[0][0] not in "nN":
-            continue
-        if words[1] == out:
-            devices.append((words[0].lower(), -1.0))
-        elif words[3] == out:
-            devices.append((words[0].lower(), 1.0))
-    if not devices:
-        raise ValueError("no device of residue_dac reaches its output")
-    return devices
-
-
 def deck(header, netlist, kit, periods, data):
     """One transient: each period sets its inputs at its start and opens one window 2 ns later.
 
@@ -184,7 +165,7 @@ def deck(header, netlist, kit, periods, data):
     The held source's current is the charge on the node, edges' feedthrough included, and the channel
     currents of the devices on out are written beside it.
     """
-    devices = output_devices(Path(netlist).read_text())
+    devices = looprun.dac_output_devices(netlist)
     probes = [f"@n.xdac.{name}[ids]" for name, _ in devices]
     count = len(periods)
     starts = [index * T_REF for index in range(count)]

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from garvane import ngspice
+
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "dac.py"
 spec = importlib.util.spec_from_file_location("dac_bench", BENCH)
 dac = importlib.util.module_from_spec(spec)
@@ -279,28 +281,29 @@ def test_feedthrough_is_the_node_charge_less_the_devices(extra):
 DAC_OUT = """.subckt residue_dac vdd vss vbn dwin
 + out
 Nsign_out out window sign_middle vss nmos_slvt nfin=8 l=21n
-Nwindow_out out window_n window_node vdd pmos_slvt nfin=32 l=21n
 Nclamp node clamp_gate
 + out vss nmos_lvt nfin=2 l=21n
 Ndump_in_b dump_error out dump_tail vss nmos_slvt nfin=16 l=21n
-Cw out vss {cwire*cscale}
 .ends
 """
 
 
-def test_output_devices_take_drains_and_sources_on_out():
+def test_deck_writes_the_output_devices_beside_the_held_node(tmp_path):
     report("devices on the output")
-    assert dac.output_devices(DAC_OUT) == [("nsign_out", -1.0), ("nwindow_out", -1.0), ("nclamp", 1.0)]
+    cells = tmp_path / "cells.spice"
+    cells.write_text(DAC_OUT)
+    text, _ = dac.deck("header.spice", cells, "kit.spice", [{}, {"code": 1}], "run.dat")
+    assert "let idevices = -@n.xdac.nsign_out[ids] + @n.xdac.nclamp[ids]" in text.splitlines()
+    assert "save vhold#branch vdac#branch dwin @n.xdac.nsign_out[ids] @n.xdac.nclamp[ids]" in text.splitlines()
+    assert "wrdata run.dat iout idac v(dwin) idevices" in text.splitlines()
 
 
-@pytest.mark.parametrize("cells", [DAC_OUT.replace("residue_dac", "other_dac"),
-                                   DAC_OUT.replace(" out window", " node1 window").replace("Nwindow_out out",
-                                                                                           "Nwindow_out node2")
-                                   .replace("+ out vss", "+ node3 vss")])
-def test_output_devices_refuse_a_dac_without_them(cells):
+def test_deck_refuses_a_dac_without_devices_on_its_output(tmp_path):
     report("no devices on the output")
-    with pytest.raises(ValueError):
-        dac.output_devices(cells)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(DAC_OUT.replace("Nsign_out out", "Nsign_out node1").replace("+ out vss", "+ node3 vss"))
+    with pytest.raises(ngspice.SimulationError):
+        dac.deck("header.spice", cells, "kit.spice", [{}], "run.dat")
 
 
 def test_pulse_width_at_half_swing():
