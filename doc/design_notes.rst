@@ -698,7 +698,11 @@ Sampler left out of the mismatch seeds
   (``bb_flip_seeds_s``, 0.1 ps steps). The offsets are drawn over the
   divider bench's cells in its order, so each seed's sampler carries the
   offsets that it had in that seed's δ. The pfd bench draws over the
-  sampler alone, so its seeds are other samplers.
+  sampler alone, so its seeds are other samplers. At tt the fb flip
+  point spreads 0.16 ps (sigma) over the 8 seeds and the select skew is
+  0.38 ps at 3 sigma, against 0.26 ps and 0.60 ps over the pfd bench's 4
+  seeds. The sampler's runs, nominal and seeded, took 778 s at tt with
+  two runs sharing one core, of the 1107 s of CPU of all block runs.
 
 DAC gain at the lock point read 0.4 % low
   The lock point's pair (code 0, then code 127) was read one period after

@@ -95,7 +95,8 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Detector reset pulse | 30 to 40 ps | 35.0 ps | 36.2 ps | 33.1 ps | pfd bench |
 | Detector gain within ±5 ps | | 1.09 | 1.26 | 1.03 | pfd bench (listed) |
 | Sampler's slowest decision near its metastable point | | 61 ps | 94 ps | 48 ps | pfd bench |
-| Sampler offset, select skew at 3 sigma (4 seeds) | | 1.33, 0.60 ps | 1.73, 0.76 ps | 1.28, 0.31 ps | pfd bench |
+| Sampler offset, select skew at 3 sigma (4 seeds) | | 1.33, 0.60 ps | 1.73, 0.76 ps | 1.28, 0.31 ps | pfd bench; tt again in `pfd-blockparams-tt` |
+| Sampler at the model's 8 mismatch seeds, drawn as the divider bench draws them: flip point with fb from 1.15 to 1.65 ps (sigma), select skew at 3 sigma | | 0.16 ps, 0.38 ps | | | model bench's block runs, `model-blockparams-tt` |
 | Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
 | δ, fb1 against fb plus one VCO period, with the loop's loads, 8 seeds | 0.35 ps at 3 sigma | 0.56 ps | 0.69 ps | 0.44 ps | divider bench (listed) |
 
