@@ -11,14 +11,20 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import blocks, looprun, model, ngspice, phase  # noqa: E402
 from garvane.looprun import figure  # noqa: E402
+from garvane.model import Record  # noqa: E402
 
 RATIOS = range(20, 32)
 CODE_RATIOS = (20, 28, 31)
 NOMINAL_RATIO = 28
-SETTLE_WORD, SETTLE_CYCLES = 64, 2
-SETTLE_BEFORE, SETTLE_AFTER = 100, 300
-TRIM_STARTS = (0.8, 1.0, 1.2)
-TRIM_FAILS = (0.7, 1.3)
+CLOSURE_RESIDUES = (0, 64)
+SETTLE_WORDS = (1, 2, 4, 8, 16, 32, 64)
+SETTLE_LSB = 128
+SETTLE_BEFORE, SETTLE_AFTER = 300, 600
+# Cycles after a move's last add that the lock windows of every alignment must cover
+WINDOWED_AFTER = 200
+TRIM_GAINS = (0.75, 0.8, 1.0, 1.2, 1.25, 1.45)
+TRIM_STALE = (0, 255)
+TRIM_FAILS = (0.7, 1.6)
 OFFSET_CASES = tuple((offset, jitter, gain) for offset in (-4e-12, 4e-12) for jitter in (0.0, 1e-12)
                      for gain in (0.85, 0.95, 1.05, 1.15))
 WIDE_RATIO, WIDE_WORD, WIDE_CYCLES = 20, 127, 255
@@ -40,67 +46,111 @@ def say(text):
     looprun.progress("model", text)
 
 
-def sweep_ratios(parameters, folder):
-    """Start-up at every ratio: band, pump code, trim, closure at three points and the 128-LSB settling."""
-    rows, settling = [], []
+def sweep_ratios(parameters, folder, failures):
+    """Start-up at every ratio: band, pump code, trim, closure, and every 128-LSB move with its lock windows."""
+    rows, settling = [], {word: [] for word in SETTLE_WORDS}
+    tried = lost = 0
     for ratio in RATIOS:
         calibration = model.calibrate(parameters, ratio)
         if not calibration.locked:
             raise ngspice.SimulationError(f"the model did not lock at N = {ratio}")
-        for name, vctrl, kvco, gain_a, bandwidth, margin in model.closure_points(parameters, calibration):
-            rows.append(dict(ratio=ratio, point=name, band=calibration.band, icp=calibration.icp, vctrl_v=vctrl,
-                             kvco_ghz_v=kvco / 1e9, icp_eff_ua=gain_a * 1e6, bandwidth_mhz=bandwidth / 1e6,
-                             margin_deg=margin))
-        record, start = model.move_record(calibration.loop, SETTLE_BEFORE, SETTLE_WORD, SETTLE_CYCLES, SETTLE_AFTER)
-        target = phase.lock_phase(record.phase, start) + SETTLE_WORD * SETTLE_CYCLES
-        settled = phase.settling_time(record.time, record.phase, start, final=target)
-        settling.append(settled)
+        for point in model.closure_points(parameters, calibration, CLOSURE_RESIDUES):
+            rows.append(dict(ratio=ratio, residue=point["residue"], point=point["point"], band=calibration.band,
+                             icp=calibration.icp, vctrl_v=point["vctrl"], kvco_ghz_v=point["kvco"] / 1e9,
+                             icp_eff_ua=point["gain_a"] * 1e6, bandwidth_mhz=point["bandwidth"] / 1e6,
+                             bandwidth_3db_mhz=point["bandwidth_3db"] / 1e6, margin_deg=point["margin"]))
         say(f"N = {ratio}: band {calibration.band}, gain count {calibration.gain_count}, icp {calibration.icp}, "
             f"trim {calibration.trim}, offset {calibration.offset}, cal_fail {int(calibration.cal_fail)}, "
-            f"lock after {calibration.lock_windows} windows, 128-LSB move settled in {settled:.1f} ns")
+            f"lock after {calibration.lock_windows} windows")
         if calibration.cal_fail:
-            raise ngspice.SimulationError(f"the model's trim raised cal_fail at N = {ratio} with nominal blocks")
+            failures.append(f"the model's trim raised cal_fail at N = {ratio} with nominal blocks")
+
+        # Every W K = 128, one after another from residue 0, each with every lock window alignment
+        for word in SETTLE_WORDS:
+            cycles = SETTLE_LSB // word
+            record, start = model.move_record(calibration.loop, SETTLE_BEFORE, word, cycles, SETTLE_AFTER)
+            target = phase.lock_phase(record.phase, start) + SETTLE_LSB
+            settled = phase.settling_time(record.time, record.phase, start, final=target)
+            settling[word].append(settled)
+            missed = model.alignments_lost(record.fb_count, start, start + cycles + WINDOWED_AFTER)
+            tried += model.LOCK_WINDOW
+            lost += missed
+            say(f"N = {ratio}, W = {word} for K = {cycles}: settled in {settled:.1f} ns, lock lost at {missed} of "
+                f"{model.LOCK_WINDOW} window alignments")
 
     with open(folder / "closure.csv", "w", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
     for row in rows:
-        say(f"closure N = {row['ratio']} at {row['point']}: vctrl {row['vctrl_v']:.4f} V, Kvco "
-            f"{row['kvco_ghz_v']:.3f} GHz/V, Icp {row['icp_eff_ua']:.2f} uA, {row['bandwidth_mhz']:.3f} MHz, "
-            f"{row['margin_deg']:.2f} deg")
+        say(f"closure N = {row['ratio']}, residue {row['residue']}, at {row['point']}: vctrl {row['vctrl_v']:.4f} V, "
+            f"Kvco {row['kvco_ghz_v']:.3f} GHz/V, Icp {row['icp_eff_ua']:.2f} uA, unity gain "
+            f"{row['bandwidth_mhz']:.3f} MHz, -3 dB {row['bandwidth_3db_mhz']:.3f} MHz, {row['margin_deg']:.2f} deg")
+    for residue in CLOSURE_RESIDUES:
+        chosen = [row for row in rows if row["residue"] == residue]
+        say(f"closure at residue {residue}: unity gain {min(row['bandwidth_mhz'] for row in chosen):.3f} to "
+            f"{max(row['bandwidth_mhz'] for row in chosen):.3f} MHz, -3 dB "
+            f"{min(row['bandwidth_3db_mhz'] for row in chosen):.3f} to "
+            f"{max(row['bandwidth_3db_mhz'] for row in chosen):.3f} MHz, margin at least "
+            f"{min(row['margin_deg'] for row in chosen):.2f} deg")
     figure("bandwidth_min_mhz", min(row["bandwidth_mhz"] for row in rows), RUN)
     figure("bandwidth_max_mhz", max(row["bandwidth_mhz"] for row in rows), RUN)
+    figure("bandwidth_3db_min_mhz", min(row["bandwidth_3db_mhz"] for row in rows), RUN)
+    figure("bandwidth_3db_max_mhz", max(row["bandwidth_3db_mhz"] for row in rows), RUN)
     figure("phase_margin_min_deg", min(row["margin_deg"] for row in rows), RUN)
-    figure("settle128_ns", max(settling), RUN)
+    for word in SETTLE_WORDS:
+        worst = int(np.argmax(settling[word]))
+        say(f"settle128 with W = {word}, K = {SETTLE_LSB // word}: worst {settling[word][worst]:.1f} ns at "
+            f"N = {RATIOS[worst]}")
+    figure("settle128_ns", max(max(values) for values in settling.values()), RUN)
+    return tried, lost
 
 
 def code_error_cases(parameters):
-    """Code error after trim at one end of the temperature range and checked at the other, every seed."""
-    seeds = [(-1, parameters.delta_nominal_s)] + list(enumerate(parameters.delta_seeds_s))
-    seeds = [(seed, delta) for seed, delta in seeds if seed < len(parameters.dac_bits_seeds)]
+    """Code error after trim at one end of the temperature range and checked at the other, every seed.
+
+    A seed sets the DAC's bits, the divider's skew and the sampler's flip points for fb and fb1 together.
+    """
+    sizes = {len(parameters.dac_bits_seeds), len(parameters.delta_seeds_s), len(parameters.bb_flip_seeds_s)}
+    if len(sizes) != 1:
+        raise ngspice.SimulationError(f"the DAC, divider and sampler hold {len(parameters.dac_bits_seeds)}, "
+                                      f"{len(parameters.delta_seeds_s)} and {len(parameters.bb_flip_seeds_s)} seeds, "
+                                      f"which cannot be paired")
+    seeds = [-1] + list(range(sizes.pop()))
     ends = {"cold": parameters.dac_ratio_cold, "hot": parameters.dac_ratio_hot}
+
+    def name(seed):
+        if seed < 0:
+            return (f"nominal, delta {parameters.delta_nominal_s * 1e12:+.3f} ps, flips "
+                    f"{parameters.bb_flip_s[0] * 1e12:+.3f} and {parameters.bb_flip_s[1] * 1e12:+.3f} ps")
+        flips = parameters.bb_flip_seeds_s[seed]
+        return (f"seed {seed}, delta {parameters.delta_seeds_s[seed] * 1e12:+.3f} ps, flips {flips[0] * 1e12:+.3f} "
+                f"and {flips[1] * 1e12:+.3f} ps")
+
     worst = 0.0
     for ratio in CODE_RATIOS:
-        for seed, delta in seeds:
+        for seed in seeds:
             for trimmed, checked in (("cold", "hot"), ("hot", "cold")):
-                calibration = model.calibrate(parameters, ratio, seed=seed, dac_ratio=ends[trimmed], delta_s=delta)
+                calibration = model.calibrate(parameters, ratio, seed=seed, dac_ratio=ends[trimmed])
                 loop = calibration.loop
                 loop.dac_ratio = ends[checked]
                 loop.configure(loop.setting)
                 errors = model.code_errors(loop)
                 largest = float(np.max(np.abs(errors)))
                 worst = max(worst, largest)
-                say(f"code error N = {ratio}, seed {'nominal' if seed < 0 else seed}, delta {delta * 1e12:.3f} ps, "
-                    f"trimmed {trimmed} and checked {checked}: trim {calibration.trim}, cal_fail "
-                    f"{int(calibration.cal_fail)}, largest {largest:.3f} LSB at code {int(np.argmax(np.abs(errors)))}")
+                say(f"code error N = {ratio}, {name(seed)}, trimmed {trimmed} and checked {checked}: trim "
+                    f"{calibration.trim}, cal_fail {int(calibration.cal_fail)}, largest {largest:.3f} LSB at code "
+                    f"{int(np.argmax(np.abs(errors)))}")
     figure("code_error_lsb", worst, RUN)
 
     # The same at one temperature, which leaves out the DAC-to-pump drift
     worst = 0.0
-    for seed, delta in seeds:
-        calibration = model.calibrate(parameters, NOMINAL_RATIO, seed=seed, delta_s=delta)
-        worst = max(worst, float(np.max(np.abs(model.code_errors(calibration.loop)))))
+    for seed in seeds:
+        calibration = model.calibrate(parameters, NOMINAL_RATIO, seed=seed)
+        largest = float(np.max(np.abs(model.code_errors(calibration.loop))))
+        worst = max(worst, largest)
+        say(f"code error N = {NOMINAL_RATIO} at one temperature, {name(seed)}: trim {calibration.trim}, largest "
+            f"{largest:.3f} LSB")
     figure("code_error_one_temperature_lsb", worst, RUN)
 
     # Skew of fb1 at 3 sigma over the divider's seeds
@@ -116,59 +166,66 @@ def null(wanted):
     return "no null inside the trim's range" if wanted is None else f"{wanted:.2f}"
 
 
+def trim_case(parameters, text, **options):
+    """Trim at the nominal ratio and its miss from its null in codes, inf when it raised cal_fail or has no null."""
+    calibration = model.calibrate(parameters, NOMINAL_RATIO, **options)
+    wanted, _ = model.trim_equilibrium(calibration.loop)
+    miss = float("inf") if wanted is None or calibration.cal_fail else abs(calibration.trim - wanted)
+    fine = sum(1 for entry in calibration.trim_log if entry[6] == model.FINE_STEP)
+    say(f"trim {text}: trim {calibration.trim} against its null {null(wanted)}, miss {miss:.2f} codes, offset "
+        f"{calibration.offset}, {fine} fine pairs, cal_fail {int(calibration.cal_fail)}")
+    return miss, calibration
+
+
 def trim_runs(parameters):
-    """Trim from DAC gain errors, with detector offsets and reference jitter, and the cases it must flag."""
+    """Trim from DAC gain errors and stale trims, with detector offsets and reference jitter, and the cases it
+    must flag."""
     worst = 0.0
-    for gain in TRIM_STARTS:
-        calibration = model.calibrate(parameters, NOMINAL_RATIO, dac_gain=gain)
-        wanted, _ = model.trim_equilibrium(calibration.loop)
-        miss = abs(calibration.trim - wanted) if wanted is not None else float("inf")
-        worst = max(worst, miss)
-        say(f"trim from DAC gain {gain:.2f}: trim {calibration.trim} against {null(wanted)}, offset "
-            f"{calibration.offset}, cal_fail {int(calibration.cal_fail)}")
-        if calibration.cal_fail:
-            worst = float("inf")
+    for gain in TRIM_GAINS:
+        worst = max(worst, trim_case(parameters, f"from DAC gain {gain:.2f}", dac_gain=gain)[0])
+    for start in TRIM_STALE:
+        worst = max(worst, trim_case(parameters, f"from a stale trim of {start}", trim_start=start)[0])
     figure("trim_miss_codes", worst, RUN)
 
     flagged = 0
     for gain in TRIM_FAILS:
-        calibration = model.calibrate(parameters, NOMINAL_RATIO, dac_gain=gain)
-        flagged += int(calibration.cal_fail)
-        say(f"trim from DAC gain {gain:.2f}: trim {calibration.trim}, offset {calibration.offset}, cal_fail "
-            f"{int(calibration.cal_fail)}")
+        flagged += int(trim_case(parameters, f"from DAC gain {gain:.2f}, beyond its reach", dac_gain=gain)[1].cal_fail)
     figure("trim_flagged_of_2", flagged, RUN)
 
     worst = 0.0
     for offset, jitter, gain in OFFSET_CASES:
-        calibration = model.calibrate(parameters, NOMINAL_RATIO, dac_gain=gain, detector_offset_s=offset,
-                                      jitter_s=jitter)
-        wanted, _ = model.trim_equilibrium(calibration.loop)
-        miss = abs(calibration.trim - wanted) if wanted is not None and not calibration.cal_fail else float("inf")
+        text = f"with detector offset {offset * 1e12:+.0f} ps, jitter {jitter * 1e12:.0f} ps, DAC gain {gain:.2f}"
+        miss, _ = trim_case(parameters, text, dac_gain=gain, detector_offset_s=offset, jitter_s=jitter)
         worst = max(worst, miss)
-        say(f"trim with detector offset {offset * 1e12:+.0f} ps, jitter {jitter * 1e12:.0f} ps, DAC gain {gain:.2f}: "
-            f"trim {calibration.trim} against {null(wanted)}, cal_fail {int(calibration.cal_fail)}")
     figure("trim_offset_miss_codes", worst, RUN)
 
 
-def wide_move(parameters):
-    """W = 127 held for 255 cycles at N = 20: vctrl against the window."""
+def wide_move(parameters, failures):
+    """W = 127 held for 255 cycles at N = 20: vctrl against the window at every event, and the lock windows."""
     calibration = model.calibrate(parameters, WIDE_RATIO)
     loop = calibration.loop
-    loop.run(100)
+    before = model.LOCK_WINDOW + 44
+    loop.run(before)
     loop.move(WIDE_WORD, WIDE_CYCLES)
-    record = loop.run(WIDE_CYCLES + 100)
-    peak = float(np.max(record.vctrl)) / parameters.vdd
+    loop.run(WIDE_CYCLES + SETTLE_AFTER)
+    record = Record(*(np.concatenate(values) for values in zip(*loop.records[-2:])))
+    peak = float(np.max(record.vctrl_max)) / parameters.vdd
     figure("wide_move_vctrl_peak_vdd", peak, RUN)
     figure("wide_move_fb_count_max", int(np.max(record.fb_count)), RUN)
-    say(f"W = {WIDE_WORD} for {WIDE_CYCLES} cycles at N = {WIDE_RATIO}: vctrl from {np.min(record.vctrl):.4f} to "
-        f"{np.max(record.vctrl):.4f} V in a window of {model.VLOW * parameters.vdd:.4f} to "
+    say(f"W = {WIDE_WORD} for {WIDE_CYCLES} cycles at N = {WIDE_RATIO}: vctrl from {np.min(record.vctrl_min):.4f} to "
+        f"{np.max(record.vctrl_max):.4f} V at its events ({np.min(record.vctrl):.4f} to {np.max(record.vctrl):.4f} V "
+        f"at reference edges) in a window of {model.VLOW * parameters.vdd:.4f} to "
         f"{model.VHIGH * parameters.vdd:.4f} V")
     if peak > model.VHIGH:
-        raise ngspice.SimulationError(f"the full-scale move at N = {WIDE_RATIO} takes vctrl to {peak:.3f} of vdd, "
-                                      f"above the window's top at {model.VHIGH}")
+        failures.append(f"the full-scale move at N = {WIDE_RATIO} takes vctrl to {peak:.3f} of vdd, above the "
+                        f"window's top at {model.VHIGH}")
+    missed = model.alignments_lost(record.fb_count, before, before + WIDE_CYCLES + WINDOWED_AFTER)
+    say(f"W = {WIDE_WORD} for {WIDE_CYCLES} cycles at N = {WIDE_RATIO}: lock lost at {missed} of "
+        f"{model.LOCK_WINDOW} window alignments")
+    return model.LOCK_WINDOW, missed
 
 
-def slow_slip(parameters):
+def slow_slip(parameters, failures):
     """A loop held 0.3 % slow must lose lock within two windows."""
     calibration = model.calibrate(parameters, NOMINAL_RATIO)
     loop = calibration.loop
@@ -180,7 +237,7 @@ def slow_slip(parameters):
     figure("slip_lock_lost_window", SLIP_WINDOWS if lost is None else lost + 1, RUN)
     say(f"held {100 * SLIP:.1f} % slow: window counts {counts}")
     if lost is None or lost + 1 > SLIP_LOST_BY:
-        raise ngspice.SimulationError(f"held {100 * SLIP:.1f} % slow, lock was not lost within {SLIP_LOST_BY} windows")
+        failures.append(f"held {100 * SLIP:.1f} % slow, lock was not lost within {SLIP_LOST_BY} windows")
 
 
 def benchmark(parameters):
@@ -210,14 +267,23 @@ def main():
         blocks.save(parameters, folder / "blocks.json")
     blocks.report(parameters)
 
-    sweep_ratios(parameters, Path(folder))
-    code_error_cases(parameters)
+    # Checks that fail the bench are collected, so that every figure is printed first
+    failures = []
+    tried, lost = sweep_ratios(parameters, Path(folder), failures)
+    wide_tried, wide_lost = wide_move(parameters, failures)
+    tried, lost = tried + wide_tried, lost + wide_lost
+    say(f"moves with a carry at every window alignment: lock lost at {lost} of {tried} alignments")
+    figure("carry_alignments_lost", lost, RUN)
+    if lost:
+        failures.append(f"lock was lost at {lost} of {tried} window alignments of the 128-LSB and full-scale moves")
+    slow_slip(parameters, failures)
     trim_runs(parameters)
-    wide_move(parameters)
-    slow_slip(parameters)
+    code_error_cases(parameters)
     benchmark(parameters)
     figure("model_cpu_s", clock.process_time() - begun, RUN)
     figure("bench_cpu_minutes", looprun.children_cpu_minutes() + (clock.process_time() - begun) / 60, RUN)
+    if failures:
+        raise ngspice.SimulationError("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -22,12 +22,10 @@ TRIM_STATE = 320
 TRIM_SAMPLED = 128
 TRIM_PAIRS = 128
 TRIM_STATE_B_CODE = 120
+COARSE_STEP = 16.0
 FINE_STEP = 1 / 16
-REVERSALS_TO_FINE = 2
-# cal_fail when state A's sign has not reversed over the last pairs of the trim; the trim
-# ends on its accumulator's mean over as many pairs
+FINE_PAIRS_LEAST = 32
 REVERSAL_PAIRS = 32
-FINAL_PAIRS = 32
 
 # The accumulator's schedule covers this many fb edges a reference cycle, more than the top
 # band at vhigh gives at N = 20
@@ -71,6 +69,8 @@ class Record(NamedTuple):
     lead: np.ndarray
     lead1: np.ndarray
     edge: np.ndarray
+    vctrl_max: np.ndarray
+    vctrl_min: np.ndarray
 
 
 # Closed-form segment
@@ -100,28 +100,52 @@ def _segment(v0, u0, current, dt, c1, c2, tau):
     return v, u
 
 
+# Gauss-Legendre nodes and weights on [0, 1]
+_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(8)
+NODES = 0.5 * (_NODES + 1)
+WEIGHTS = 0.5 * _WEIGHTS
+
+
 @numba.njit(cache=False)
-def _phase_gain(v0, u0, current, t, c1, c2, tau, ring):
-    # Ring phase advanced over t, vctrl = v0 + B t + E (exp(-t/tau) - 1), f taken to second order in vctrl
+def _vctrl(v0, u0, current, t, c1, c2, tau):
+    # vctrl = v0 + b t + e (exp(-t/tau) - 1) along a segment of constant current; also b and e
     total = c1 + c2
     b = current / total
     e = c1 * (u0 - current * tau / c2) / total
-    x = t / tau
-    decay = math.exp(-x)
-    rise = -math.expm1(-x)
-    f, slope, curve = _ring(v0, ring[0], ring[1], ring[2], ring[3], ring[4], ring[5], ring[6])
-    g = b * t + e * (decay - 1)
-    g1 = b * t * t / 2 + e * (tau * rise - t)
-    g2 = (b * b * t ** 3 / 3 + 2 * b * e * (tau * tau * (1 - decay * (1 + x)) - t * t / 2)
-          + e * e * (tau / 2 * (-math.expm1(-2 * x)) - 2 * tau * rise + t))
-    advance = f * t + slope * g1 + 0.5 * curve * g2
-    rate = f + slope * g + 0.5 * curve * g * g
-    return advance, rate
+    return v0 + b * t + e * math.expm1(-t / tau), b, e
+
+
+@numba.njit(cache=False)
+def _phase_gain(v0, u0, current, t, c1, c2, tau, ring):
+    # Ring phase advanced over t and the ring's frequency at t, by quadrature of the band's curve along vctrl
+    if t <= 0:
+        return 0.0, _ring(v0, ring[0], ring[1], ring[2], ring[3], ring[4], ring[5], ring[6])[0]
+    advance = 0.0
+    for node in range(NODES.size):
+        v, _, _ = _vctrl(v0, u0, current, NODES[node] * t, c1, c2, tau)
+        advance += WEIGHTS[node] * _ring(v, ring[0], ring[1], ring[2], ring[3], ring[4], ring[5], ring[6])[0]
+    v, _, _ = _vctrl(v0, u0, current, t, c1, c2, tau)
+    rate = _ring(v, ring[0], ring[1], ring[2], ring[3], ring[4], ring[5], ring[6])[0]
+    return advance * t, rate
+
+
+@numba.njit(cache=False)
+def _extremes(v0, u0, current, t, c1, c2, tau, low, high):
+    # Lowest and highest vctrl over a segment: its ends and the turn of the exponential between them
+    v, b, e = _vctrl(v0, u0, current, t, c1, c2, tau)
+    low, high = min(low, v0, v), max(high, v0, v)
+    if b != 0 and e != 0 and 0 < b * tau / e < 1:
+        turn = -tau * math.log(b * tau / e)
+        if 0 < turn < t:
+            v, _, _ = _vctrl(v0, u0, current, turn, c1, c2, tau)
+            low, high = min(low, v), max(high, v)
+    return low, high
 
 
 @numba.njit(cache=False)
 def _crossing(v0, u0, current, limit, target, c1, c2, tau, ring):
-    # Time within [0, limit] at which the ring's phase has advanced by target
+    # Time within [0, limit] at which the ring's phase has advanced by target, by Newton's method
+    # kept inside a shrinking bracket
     advance, rate = _phase_gain(v0, u0, current, limit, c1, c2, tau, ring)
     if advance < target:
         return -1.0
@@ -188,7 +212,7 @@ def _current(v, up_on, dn_on, dac_on, dac_current, pump_v, pump_up, pump_dn, dac
 
 @numba.njit(cache=False)
 def _run(state, cycles, ratio, carries, residues, jitter, grid, ring, filter_, pump_v, pump_up, pump_dn, dac_v,
-         dac_gain, dac_lsb_a, dac_weights, dac_fixed_lsb, pfd_phase, pfd_up, pfd_dn, timing, sel, hold):
+         dac_gain, dac_lsb_a, dac_weights, dac_fixed_lsb, pfd_phase, pfd_up, pfd_dn, timing, sel, hold, split):
     c1, c2, resistor = filter_[0], filter_[1], filter_[2]
     tau = resistor * c1 * c2 / (c1 + c2)
     delay, delta, flip, t_ref = timing[0], timing[1], timing[2], timing[3]
@@ -201,6 +225,8 @@ def _run(state, cycles, ratio, carries, residues, jitter, grid, ring, filter_, p
     out_lead = np.full(cycles, np.nan)
     out_lead1 = np.full(cycles, np.nan)
     out_edge = np.zeros(cycles, dtype=np.int64)
+    out_high = np.full(cycles, -np.inf)
+    out_low = np.full(cycles, np.inf)
     first_ref = int(state[S_REF])
     first_edge = int(state[S_EDGE])
     end = (first_ref + cycles) * t_ref
@@ -209,6 +235,7 @@ def _run(state, cycles, ratio, carries, residues, jitter, grid, ring, filter_, p
     held = not math.isnan(hold)
     rate = ratio / t_ref
     cycle = -1
+    second_half = False
 
     t = state[S_TIME]
     v, u, theta = state[S_V], state[S_U], state[S_THETA]
@@ -229,22 +256,45 @@ def _run(state, cycles, ratio, carries, residues, jitter, grid, ring, filter_, p
         if dn_on:
             t_next = min(t_next, state[S_DN_END])
 
-        # Current into the filter over the segment
+        # Current into the filter and the ring's crossing of fb's count or of the window's close before the
+        # event; the current is taken again at the segment's middle vctrl, so that the pump's and DAC's
+        # output resistance act to second order over the segment
         current = 0.0
         if not held:
             current = _current(v, up_on, dn_on, state[S_DAC_ON] > 0, state[S_CODE] * dac_lsb_a, pump_v, pump_up,
                                pump_dn, dac_v, dac_gain)
-
-        # Ring crossing of fb's count or of the window's close before the event
-        span = t_next - t
         target = min(state[S_FB_TARGET], state[S_CLOSE_TARGET]) - theta
+        span = t_next - t
         hit = -1.0
-        if target <= 0:
-            hit = 0.0
-        elif span > 0:
-            hit = _crossing(v, u, current, span, target, c1, c2, tau, ring)
-        if hit >= 0:
-            span = hit
+        for attempt in range(1 if held else 2):
+            if attempt:
+                middle, _ = _segment(v, u, current, 0.5 * span, c1, c2, tau)
+                current = _current(middle, up_on, dn_on, state[S_DAC_ON] > 0, state[S_CODE] * dac_lsb_a, pump_v,
+                                   pump_up, pump_dn, dac_v, dac_gain)
+            span = t_next - t
+            hit = -1.0
+            if target <= 0:
+                hit = 0.0
+            elif span > 0:
+                hit = _crossing(v, u, current, span, target, c1, c2, tau, ring)
+            if hit >= 0:
+                span = hit
+
+        # Test switch: cut every segment in two at its middle, with no event there
+        halfway = False
+        if split:
+            if second_half:
+                second_half = False
+            elif span > 1e-15:
+                span *= 0.5
+                hit = -1.0
+                t_next = t + span
+                halfway = second_half = True
+
+        # vctrl's extremes over the segment
+        if cycle >= 0 and span > 0:
+            out_low[cycle], out_high[cycle] = _extremes(v, u, current, span, c1, c2, tau, out_low[cycle],
+                                                        out_high[cycle])
 
         # Output phase at the grid points in the segment
         if grid:
@@ -278,6 +328,8 @@ def _run(state, cycles, ratio, carries, residues, jitter, grid, ring, filter_, p
         t = t_next
         if t >= end:
             break
+        if halfway:
+            continue
 
         if t == state[S_FB_EVENT]:
             # fb edge: accumulator, DAC window, detector
@@ -303,6 +355,8 @@ def _run(state, cycles, ratio, carries, residues, jitter, grid, ring, filter_, p
             state[S_FB_COUNT] = 0
             out_time[cycle] = t
             out_v[cycle] = v
+            out_low[cycle] = min(out_low[cycle], v)
+            out_high[cycle] = max(out_high[cycle], v)
             out_lead[cycle] = t - state[S_LAST_FB]
             out_lead1[cycle] = t - state[S_LAST_FB1]
             out_edge[cycle] = int(state[S_EDGE]) - 1
@@ -327,7 +381,7 @@ def _run(state, cycles, ratio, carries, residues, jitter, grid, ring, filter_, p
     state[S_TIME], state[S_V], state[S_U], state[S_THETA] = t, v, u, theta
     if grid:
         out_phase /= ratio
-    return out_time, LSB * out_phase, out_v, out_bb, out_count, out_lead, out_lead1, out_edge
+    return out_time, LSB * out_phase, out_v, out_bb, out_count, out_lead, out_lead1, out_edge, out_high, out_low
 
 
 # Block parameters at one setting
@@ -417,10 +471,11 @@ def dac_weights(blocks, icp, seed):
 class Loop:
     """The loop at one corner and setting, advanced a reference cycle at a time."""
 
-    def __init__(self, blocks, setting, dac_ratio=1.0, detector_offset_s=0.0):
+    def __init__(self, blocks, setting, dac_ratio=1.0, detector_offset_s=0.0, split=False):
         self.blocks = blocks
         self.dac_ratio = dac_ratio
         self.detector_offset_s = detector_offset_s
+        self.split = split
         self.state = np.zeros(STATE_SIZE)
         self.state[[S_FB_EVENT, S_CLOSE_EVENT, S_CLOSE_TARGET]] = 1e300
         self.state[[S_LAST_FB, S_LAST_FB1]] = -1e300
@@ -459,8 +514,16 @@ class Loop:
         self.fixed_lsb = zero + setting.r0en * r0 + setting.offset * step
         self.pfd = (np.asarray(blocks.pfd_phase_s, dtype=float) + self.detector_offset_s,
                     np.asarray(blocks.pfd_up_s, dtype=float), np.asarray(blocks.pfd_dn_s, dtype=float))
-        delta = blocks.delta_nominal_s if setting.delta_s is None else setting.delta_s
-        self.timing = np.array([blocks.divider_delay_s, delta, blocks.bb_flip_s[setting.sel], T_REF])
+
+        # A mismatch seed sets the DAC's bits, the divider's skew and the sampler's flip points together
+        if setting.seed < 0:
+            delta, self.flips = blocks.delta_nominal_s, np.asarray(blocks.bb_flip_s, dtype=float)
+        else:
+            delta, self.flips = blocks.delta_seeds_s[setting.seed], np.asarray(blocks.bb_flip_seeds_s[setting.seed],
+                                                                              dtype=float)
+        if setting.delta_s is not None:
+            delta = setting.delta_s
+        self.timing = np.array([blocks.divider_delay_s, delta, self.flips[setting.sel], T_REF])
 
     def change(self, **changes):
         self.configure(self.setting._replace(**changes))
@@ -534,9 +597,11 @@ class Loop:
         self._accumulate(first, first + EDGES_PER_CYCLE * cycles + 8)
         hold = np.nan if self.setting.hold is None else self.setting.hold * self.blocks.vdd
         jitter = np.zeros(cycles) if jitter is None else np.asarray(jitter, dtype=float)
-        outputs = _run(self.state, int(cycles), int(self.setting.ratio), self.carries, self.residues, jitter, bool(grid), self.ring, self.filter, self.pump_v, self.pump_up,
-                       self.pump_dn, self.dac_v, self.dac_gain, self.dac_lsb_a, self.weights, self.fixed_lsb,
-                       self.pfd[0], self.pfd[1], self.pfd[2], self.timing, int(self.setting.sel), hold)
+        outputs = _run(self.state, int(cycles), int(self.setting.ratio), self.carries, self.residues, jitter,
+                       bool(grid), self.ring, self.filter, self.pump_v, self.pump_up, self.pump_dn, self.dac_v,
+                       self.dac_gain, self.dac_lsb_a, self.weights, self.fixed_lsb,
+                       self.pfd[0], self.pfd[1], self.pfd[2], self.timing, int(self.setting.sel), hold,
+                       bool(self.split))
         record = Record(*outputs)
         self.records.append(record)
         return record
@@ -597,14 +662,35 @@ def wait_for_lock(loop, most_windows=64):
 
 
 def lock_lost(counts):
-    """Window at which lock is lost: two counts off in one window, or one in two windows in a row."""
+    """Window at which lock is lost, or None.
+
+    A window's miss is its fb count less 256. Lock is lost at a window whose miss is 2 or more either
+    way, or whose miss and the previous window's add up to 2 or more either way, so a carry that moves
+    one fb edge into the next window (255 then 257) keeps lock.
+    """
     previous = 0
     for window, found in enumerate(counts):
-        miss = abs(int(found) - LOCK_WINDOW)
-        if miss >= 2 or (miss == 1 and previous == 1):
+        miss = int(found) - LOCK_WINDOW
+        if abs(miss) >= 2 or abs(miss + previous) >= 2:
             return window
         previous = miss
     return None
+
+
+def alignments_lost(counts, first, last):
+    """Lock windows' alignments, of the 256 that a record of fb counts a reference cycle allows, at which lock
+    is lost. Every alignment's windows must cover the cycles first to last.
+    """
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or first < LOCK_WINDOW or counts.size - last < LOCK_WINDOW:
+        raise ValueError(f"a record of {counts.size} cycles cannot window cycles {first} to {last} at every "
+                         f"alignment")
+    lost = 0
+    for alignment in range(LOCK_WINDOW):
+        whole = (counts.size - alignment) // LOCK_WINDOW
+        sums = counts[alignment:alignment + whole * LOCK_WINDOW].reshape(whole, LOCK_WINDOW).sum(axis=1)
+        lost += lock_lost(sums) is not None
+    return lost
 
 
 def _sign(bb):
@@ -613,53 +699,86 @@ def _sign(bb):
     return (total > 0) - (total < 0)
 
 
+def applied(value):
+    """The code that the logic applies from an accumulator with a fraction: its value plus a half, truncated."""
+    return math.floor(value + 0.5)
+
+
+class Search:
+    """One leg of the trim: a coarse-to-fine sign-sign search in an accumulator with a fraction."""
+
+    def __init__(self, value, low, high):
+        self.value, self.low, self.high = float(value), low, high
+        self.step = COARSE_STEP
+        self.last = 0
+        self.fine = []
+
+    def update(self, sign):
+        # Halve the step at a reversal, and after one code drop to the fine step
+        if sign and self.last and sign != self.last:
+            self.step = FINE_STEP if self.step <= 1 else self.step / 2
+        self.value = min(max(self.value - self.step * sign, self.low), self.high)
+        if self.step == FINE_STEP:
+            self.fine.append(self.value)
+        self.last = sign or self.last
+
+    @property
+    def railed(self):
+        return self.value <= self.low or self.value >= self.high
+
+
 def trim(loop, pairs=TRIM_PAIRS, jitter_s=0.0, seed=1):
     """Two-state trim: the offset leg nulls state A on fb, trim nulls state B on fb1.
+
+    Each pair runs state A (code 0, r0 off, fb sampled) and then state B (code 120, r0 on, fb1 sampled)
+    for 320 reference cycles each, with the offset leg and trim applied as their accumulators plus a
+    half, truncated. A state's sign is the majority of its last 128 samples, +1 when the edge led ref
+    (a tie is 0 and moves nothing). After each pair the offset accumulator steps against state A's sign
+    and the trim accumulator against state B's, each clamped to its range (offset -128 to 127 half-LSB
+    codes, trim 0 to 255). Each step starts at 16 codes and is halved at every reversal of its own
+    leg's sign (a nonzero sign opposite to the last nonzero one) down to 1 code; the next reversal drops
+    it to 1/16 of a code, where it stays. The halving comes before that pair's step. Pairs stepped with
+    1/16 are fine pairs, and the trim ends on the mean of its accumulator after each of its fine pairs,
+    plus a half, truncated. cal_fail is raised when, after the last pair, either accumulator sits on an
+    end of its range, the trim has fewer than 32 fine pairs, or state A's signs over the last 32 pairs
+    are not both +1 and -1. With cal_fail on a rail the trim is that rail.
 
     Returns the trim and offset codes, cal_fail and one line a pair.
     """
     generator = np.random.default_rng(seed)
-    legs = {"offset": [float(loop.setting.offset), 1.0, 0, 0, OFFSET_RANGE],
-            "trim": [float(loop.setting.trim), 1.0, 0, 0, (0, TRIM_CODES - 1)]}
+    legs = {"offset": Search(loop.setting.offset, *OFFSET_RANGE),
+            "trim": Search(loop.setting.trim, 0, TRIM_CODES - 1)}
     log, signs_a = [], []
     for pair in range(pairs):
         signs = {}
-        for state, (residue, r0en, sel, leg) in enumerate(((0, 0, 0, "offset"), (TRIM_STATE_B_CODE, 1, 1, "trim"))):
-            loop.change(r0en=r0en, sel=sel, offset=round(legs["offset"][0]), trim=round(legs["trim"][0]))
+        for residue, r0en, sel, leg in ((0, 0, 0, "offset"), (TRIM_STATE_B_CODE, 1, 1, "trim")):
+            loop.change(r0en=r0en, sel=sel, offset=applied(legs["offset"].value), trim=applied(legs["trim"].value))
             loop.preset_residue(residue)
             jitter = generator.normal(0.0, jitter_s, TRIM_STATE) if jitter_s else None
             signs[leg] = _sign(loop.run(TRIM_STATE, jitter=jitter).bb)
-
-        # Step each leg against its sign, one code until two reversals, then a sixteenth
         for leg, sign in signs.items():
-            value, step, reversals, last, (low, high) = legs[leg]
-            if sign and last and sign != last:
-                reversals += 1
-                if reversals >= REVERSALS_TO_FINE:
-                    step = FINE_STEP
-            value = min(max(value - step * sign, low), high)
-            legs[leg] = [value, step, reversals, sign or last, (low, high)]
+            legs[leg].update(sign)
         signs_a.append(signs["offset"])
-        log.append((pair, signs["offset"], signs["trim"], legs["offset"][0], legs["trim"][0]))
+        log.append((pair, signs["offset"], signs["trim"], legs["offset"].value, legs["trim"].value,
+                    legs["offset"].step, legs["trim"].step))
 
-    # End on the rounded mean of the trim accumulator over the last pairs, which halves the
-    # dither that the offset leg's half-LSB steps leave on state B
-    offset = round(legs["offset"][0])
-    trim_code = int(round(np.mean([entry[4] for entry in log[-FINAL_PAIRS:]])))
-    recent = signs_a[-REVERSAL_PAIRS:]
-    stalled = len(set(recent)) < 2
-    at_rail = legs["trim"][0] in (0, TRIM_CODES - 1) or legs["offset"][0] in OFFSET_RANGE
-    if legs["trim"][0] in (0, TRIM_CODES - 1):
-        trim_code = int(legs["trim"][0])
-    return trim_code, offset, bool(stalled or at_rail), log
+    # End value and the checks
+    search = legs["trim"]
+    fine = search.fine
+    trim_code = applied(float(np.mean(fine))) if fine else applied(search.value)
+    if search.railed:
+        trim_code = int(search.value)
+    stalled = not {1, -1} <= set(signs_a[-REVERSAL_PAIRS:])
+    failed = search.railed or legs["offset"].railed or len(fine) < FINE_PAIRS_LEAST or stalled
+    return trim_code, applied(legs["offset"].value), bool(failed), log
 
 
 def calibrate(blocks, ratio, seed=-1, dac_gain=1.0, dac_ratio=1.0, threshold=SEARCH_THRESHOLD, pairs=TRIM_PAIRS,
-              delta_s=None, detector_offset_s=0.0, jitter_s=0.0):
-    """Start-up as the sequencer runs it: band search, gain count, release, lock, trim."""
-    setting = Setting(ratio=ratio, band=len(blocks.ring_hz) - 1, icp=ICP_RESET, seed=seed, dac_gain=dac_gain,
-                      delta_s=delta_s, hold=VLOW)
-    loop = Loop(blocks, setting, dac_ratio=dac_ratio, detector_offset_s=detector_offset_s)
+              delta_s=None, detector_offset_s=0.0, jitter_s=0.0, trim_start=TRIM_NOMINAL, split=False):
+    """Start-up as the sequencer runs it: band search, gain count, release, lock, trim from trim_start."""
+    setting = Setting(ratio=ratio, band=len(blocks.ring_hz) - 1, icp=ICP_RESET, trim=trim_start, seed=seed,
+                      dac_gain=dac_gain, delta_s=delta_s, hold=VLOW)
+    loop = Loop(blocks, setting, dac_ratio=dac_ratio, detector_offset_s=detector_offset_s, split=split)
     loop.start(VLOW * blocks.vdd, 0.0)
     band, counts = search_band(loop, threshold)
     if band is None:
@@ -687,7 +806,7 @@ def settled_lead(loop, which=0, cycles=300, tail=20):
     record = loop.run(cycles)
     lead = (record.lead1 if which else record.lead)[-tail:]
     lead = np.mod(lead + T_REF / 2, T_REF) - T_REF / 2
-    return float(np.mean(lead)) - loop.blocks.bb_flip_s[which]
+    return float(np.mean(lead)) - loop.flips[which]
 
 
 def _bisect(function, low, high, tolerance):
@@ -784,20 +903,58 @@ def closure(blocks, gain_a, kvco, ratio):
     return crossing, math.degrees(margin)
 
 
-def closure_points(blocks, calibration, residue=64):
-    """Bandwidth and margin at the lock point and at the two ends of a full-scale move's frequency."""
+def closed_loop_bandwidth(gain, low=1e4, high=1e9, points=2001):
+    """Closed-loop -3 dB frequency in Hz: the highest at which |G/(1+G)| falls through 1/sqrt(2).
+
+    gain is the open loop as a function of frequency in Hz.
+    """
+    frequency = np.geomspace(low, high, points)
+    open_ = gain(frequency)
+    closed = np.abs(open_ / (1 + open_))
+    if not np.all(np.isfinite(closed)):
+        raise ValueError("the closed loop is not finite over the sweep")
+    above = closed >= 1 / math.sqrt(2)
+    if not above[0] or above[-1]:
+        raise ValueError("the closed loop does not fall through -3 dB between the sweep's ends")
+    last = int(np.flatnonzero(above)[-1])
+    low, high = frequency[last], frequency[last + 1]
+
+    def level(f):
+        value = gain(f)
+        return abs(value / (1 + value))
+    while high / low > 1 + 1e-9:
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if level(middle) >= 1 / math.sqrt(2) else (low, middle)
+    return math.sqrt(low * high)
+
+
+def bandwidth_3db(blocks, gain_a, kvco, ratio):
+    """Closed-loop -3 dB bandwidth of the loop in Hz, with the detector's half-period delay."""
+    return closed_loop_bandwidth(lambda frequency: open_loop(blocks, gain_a, kvco, ratio, frequency))
+
+
+def closure_points(blocks, calibration, residues=(0, 64)):
+    """Closure at each residue, at the lock point and at the two ends of a full-scale move's frequency.
+
+    One dict a point: residue, point, vctrl, kvco, gain_a, bandwidth (unity gain), margin and
+    bandwidth_3db, in SI units and degrees.
+    """
     ratio, band, icp = calibration.loop.setting.ratio, calibration.band, calibration.icp
     ring = calibration.loop.fits[band]
     window = (VLOW * blocks.vdd, VHIGH * blocks.vdd)
     target = ratio * FREF
     points = []
-    for name, frequency in (("low", target - FREF * 127 / 128), ("lock", target), ("high", target + FREF * 127 / 128)):
-        vctrl = min(max(ring_voltage(ring, frequency), window[0]), window[1])
-        lead = (residue + R0) / LSB / ring_frequency(ring, vctrl)
-        gain_a = detector_gain(blocks, icp, vctrl, lead)
-        kvco = ring_slope(ring, vctrl)
-        bandwidth, margin = closure(blocks, gain_a, kvco, ratio)
-        points.append((name, vctrl, kvco, gain_a, bandwidth, margin))
+    for residue in residues:
+        for name, frequency in (("low", target - FREF * 127 / 128), ("lock", target),
+                                ("high", target + FREF * 127 / 128)):
+            vctrl = min(max(ring_voltage(ring, frequency), window[0]), window[1])
+            lead = (residue + R0) / LSB / ring_frequency(ring, vctrl)
+            gain_a = detector_gain(blocks, icp, vctrl, lead)
+            kvco = ring_slope(ring, vctrl)
+            bandwidth, margin = closure(blocks, gain_a, kvco, ratio)
+            points.append(dict(residue=residue, point=name, vctrl=vctrl, kvco=kvco, gain_a=gain_a,
+                               bandwidth=bandwidth, margin=margin,
+                               bandwidth_3db=bandwidth_3db(blocks, gain_a, kvco, ratio)))
     return points
 
 

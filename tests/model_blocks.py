@@ -1,7 +1,15 @@
 """Ideal blocks for the loop model's tests"""
+from typing import NamedTuple
+
 import numpy as np
 
 from garvane import blocks
+
+# Blocks with the sampler's flip points per mismatch seed, until the block parameters carry them
+if "bb_flip_seeds_s" in blocks.Blocks._fields:
+    Blocks = blocks.Blocks
+else:
+    Blocks = NamedTuple("Blocks", [(name, object) for name in blocks.Blocks._fields] + [("bb_flip_seeds_s", object)])
 
 
 def ideal(vdd=0.7, pump_scale=1.0, reset_s=35e-12):
@@ -13,7 +21,7 @@ def ideal(vdd=0.7, pump_scale=1.0, reset_s=35e-12):
     pump = pump_scale * 3.125e-6 * (codes[:, None] + 1) * np.ones((1, pump_v.size))
     phases = np.array([-150, -50, -10, -1, 0, 1, 10, 50, 150]) * 1e-12
     weights = 2.0 ** np.arange(7)
-    return blocks.Blocks(
+    return Blocks(
         corner="ideal", vdd=vdd, temperature=25.0, rscale=1.0, cscale=1.0,
         filter_r=3.66e3, filter_c1=21.7e-12, filter_c2=0.905e-12,
         ring_vctrl=vctrl, ring_hz=bands[:, None] * (1 + 0.75 * (vctrl - 0.35))[None, :],
@@ -24,5 +32,5 @@ def ideal(vdd=0.7, pump_scale=1.0, reset_s=35e-12):
         dac_bits_nominal=np.tile(weights, (3, 1)), dac_bits_seeds=np.tile(weights, (2, 3, 1)),
         dac_ratio_cold=1.0, dac_ratio_hot=1.0,
         pfd_phase_s=phases, pfd_up_s=reset_s + np.maximum(phases, 0), pfd_dn_s=reset_s + np.maximum(-phases, 0),
-        bb_flip_s=np.zeros(2), divider_delay_s=20e-12, delta_nominal_s=0.0, delta_seeds_s=np.zeros(4),
+        bb_flip_s=np.zeros(2), bb_flip_seeds_s=np.zeros((2, 2)), divider_delay_s=20e-12, delta_nominal_s=0.0, delta_seeds_s=np.zeros(4),
         pump_pulse_up=1.0, pump_pulse_dn=1.0, vctrl_load_f=0.0)

@@ -1,4 +1,7 @@
+import csv
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +10,7 @@ from scipy.integrate import solve_ivp
 from garvane import looprun, model, phase
 from model_blocks import ideal
 
+ROOT = Path(__file__).resolve().parent.parent
 RATIO = 28
 T_VCO = 1 / (RATIO * model.FREF)
 
@@ -38,7 +42,7 @@ def test_segment_matches_integration():
     advance, _ = model._phase_gain(v0, u0, current, span, c1, c2, tau, ring)
     assert v == pytest.approx(solution.y[0, -1], abs=1e-9)
     assert v - u == pytest.approx(solution.y[1, -1], abs=1e-9)
-    assert advance == pytest.approx(solution.y[2, -1], abs=1e-5)
+    assert advance == pytest.approx(solution.y[2, -1], abs=1e-7)
 
 
 def test_crossing_lands_on_its_target():
@@ -125,10 +129,57 @@ def test_trim_nulls_both_states():
         assert abs(calibration.trim - wanted) <= 1.5
 
 
-def test_trim_flags_a_rail():
-    calibration = model.calibrate(ideal(), RATIO, dac_gain=0.7)
+def test_trim_reaches_a_far_null():
+    # A DAC 25 % weak needs trim near 246, 118 codes from the start
+    calibration = model.calibrate(ideal(), RATIO, dac_gain=0.75)
+    wanted, _ = model.trim_equilibrium(calibration.loop)
+    print(f"trim {calibration.trim} against its null {wanted:.2f}")
+    assert wanted > 240
+    assert abs(calibration.trim - wanted) <= 1
+    assert not calibration.cal_fail
+    fine = [entry for entry in calibration.trim_log if entry[6] == model.FINE_STEP]
+    assert len(fine) >= model.FINE_PAIRS_LEAST
+    assert fine[0][0] < 40
+
+
+def test_trim_flags_gains_beyond_its_reach():
+    for gain, rail in ((0.7, model.TRIM_CODES - 1), (1.6, 0)):
+        calibration = model.calibrate(ideal(), RATIO, dac_gain=gain)
+        assert calibration.cal_fail
+        assert calibration.trim == rail
+
+
+def test_trim_search_halves_at_reversals():
+    search = model.Search(128, 0, 255)
+    steps = []
+    for sign in (-1, -1, 1, 1, -1, 1, -1, 1, -1):
+        search.update(sign)
+        steps.append(search.step)
+    assert steps == [16, 16, 8, 8, 4, 2, 1, model.FINE_STEP, model.FINE_STEP]
+    assert search.value == pytest.approx(128 + 16 + 16 - 8 - 8 + 4 - 2 + 1 - 1 / 16 + 1 / 16)
+    assert len(search.fine) == 2
+    assert not search.railed
+    assert model.applied(2.5) == 3 and model.applied(-2.5) == -2 and model.applied(2.4375) == 2
+
+
+def test_trim_without_fine_pairs_fails():
+    # Too few pairs to reach the fine step
+    calibration = model.calibrate(ideal(), RATIO, dac_gain=0.75, pairs=12)
     assert calibration.cal_fail
-    assert calibration.trim == model.TRIM_CODES - 1
+
+
+def test_seeded_flip_points_move_the_trim():
+    # fb1's flip point 0.76 ps late on one seed moves the null by about two codes
+    blocks = ideal()._replace(bb_flip_seeds_s=np.array([[0.0, 0.0], [0.0, 0.76e-12]]))
+    nulls = []
+    for seed in (0, 1):
+        calibration = model.calibrate(blocks, RATIO, seed=seed)
+        assert calibration.loop.flips[1] == blocks.bb_flip_seeds_s[seed][1]
+        wanted, _ = model.trim_equilibrium(calibration.loop)
+        assert abs(calibration.trim - wanted) <= 1
+        nulls.append(wanted)
+    print(f"nulls {nulls[0]:.2f} and {nulls[1]:.2f}")
+    assert 1 < abs(nulls[1] - nulls[0]) < 4
 
 
 def test_code_errors_of_an_ideal_dac_are_small():
@@ -148,12 +199,125 @@ def test_closure_crosses_unity():
 
 
 def test_lock_is_lost_by_the_rule():
+    assert model.lock_lost([256, 255, 257, 256]) is None
+    assert model.lock_lost([256, 257, 255, 256]) is None
     assert model.lock_lost([256, 255, 256, 255]) is None
     assert model.lock_lost([256, 254]) == 1
+    assert model.lock_lost([256, 258, 256]) == 1
     assert model.lock_lost([256, 255, 255]) == 2
+    assert model.lock_lost([257, 257]) == 1
+    assert model.lock_lost([256, 257, 255, 255]) == 3
+
+
+def test_alignments_lost():
+    # A carry moves one fb edge a cycle later; two missing edges are a slip
+    counts = np.ones(1024, dtype=int)
+    counts[500], counts[501] = 0, 2
+    assert model.alignments_lost(counts, 300, 600) == 0
+    counts[501] = 1
+    counts[520] = 0
+    assert model.alignments_lost(counts, 300, 600) == model.LOCK_WINDOW
+    with pytest.raises(ValueError):
+        model.alignments_lost(counts, 200, 600)
+    with pytest.raises(ValueError):
+        model.alignments_lost(counts, 300, 900)
 
 
 def test_pump_code_rule():
     assert model.pump_code(looprun.KVCO_NOMINAL, 28) == 24
     assert model.pump_code(2 * looprun.KVCO_NOMINAL, 28) == 16
     assert model.pump_code(0.5 * looprun.KVCO_NOMINAL, 31) == 31
+
+
+def test_closed_loop_bandwidth_of_a_second_order_loop():
+    # H = (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2) falls to -3 dB at
+    # wn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1))
+    natural = 2 * math.pi * 3e6
+    for zeta in (0.5, 0.707, 1.0):
+        def gain(frequency):
+            s = 2j * np.pi * np.asarray(frequency, dtype=float)
+            return (2 * zeta * natural * s + natural ** 2) / s ** 2
+        a = 1 + 2 * zeta ** 2
+        wanted = natural * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi)
+        assert model.closed_loop_bandwidth(gain) == pytest.approx(wanted, rel=1e-6)
+    with pytest.raises(ValueError):
+        model.closed_loop_bandwidth(lambda frequency: np.full(np.shape(frequency), 1e6 + 0j))
+
+
+def test_closed_loop_bandwidth_beside_unity_gain():
+    blocks = ideal()
+    crossing, _ = model.closure(blocks, 78e-6, 4.3e9, RATIO)
+    ratio = model.bandwidth_3db(blocks, 78e-6, 4.3e9, RATIO) / crossing
+    assert 1.4 < ratio < 1.9
+
+
+def test_vctrl_extremes_over_a_segment():
+    blocks = ideal()
+    c1, c2, r = blocks.filter_c1, blocks.filter_c2, blocks.filter_r
+    tau = r * c1 * c2 / (c1 + c2)
+    # A current against the charge that the zero resistor returns turns vctrl around inside the segment
+    for current, u0 in ((60e-6, 0.25), (-60e-6, -0.25)):
+        times = np.linspace(0, 8e-9, 20001)
+        dense = [model._vctrl(0.35, u0, current, t, c1, c2, tau)[0] for t in times]
+        low, high = model._extremes(0.35, u0, current, 8e-9, c1, c2, tau, np.inf, -np.inf)
+        assert low == pytest.approx(min(dense), abs=1e-9)
+        assert high == pytest.approx(max(dense), abs=1e-9)
+        assert min(dense) < min(dense[0], dense[-1]) or max(dense) > max(dense[0], dense[-1])
+
+
+def test_record_keeps_vctrl_between_reference_edges():
+    # At residue 56 the DN pulse ends halfway through the DAC's window, so vctrl ripples between reference
+    # edges by about Icp T_VCO / 4 over C2, some 4 mV
+    record = locked_loop(ideal(), residue=56).run(5)
+    assert np.all(record.vctrl_max >= record.vctrl)
+    assert np.all(record.vctrl_min <= record.vctrl)
+    print(f"ripple {1e3 * np.min(record.vctrl_max - record.vctrl_min):.2f} mV")
+    assert np.all(record.vctrl_max - record.vctrl_min > 2e-3)
+    assert np.all(record.vctrl_max - record.vctrl_min < 8e-3)
+
+
+def test_split_segments_change_no_figure():
+    # A ring with curvature, and pump currents that rise 10 % a volt as the pump bench measures them, so
+    # that neither the phase integral nor the current is constant over a segment
+    blocks = ideal()
+    curved = blocks.ring_hz * (1 + 0.8 * (blocks.ring_vctrl - 0.35) ** 2)[None, :]
+    slope = 1 + 0.1 * (blocks.pump_vctrl - 0.35)[None, :]
+    blocks = blocks._replace(ring_hz=curved, pump_up_a=blocks.pump_up_a * slope, pump_dn_a=blocks.pump_dn_a * slope)
+    figures = []
+    for split in (False, True):
+        calibration = model.calibrate(blocks, RATIO, dac_gain=0.9, split=split)
+        record, start = model.move_record(calibration.loop, 300, 8, 16, 200)
+        settled = phase.settling_time(record.time, record.phase, start,
+                                      final=phase.lock_phase(record.phase, start) + 128)
+        figures.append((calibration.trim, calibration.offset, record.phase, settled))
+        print(f"split {split}: trim {calibration.trim}, offset {calibration.offset}, settled in {settled:.2f} ns")
+    (trim, offset, whole, settled), (trim_split, offset_split, halves, settled_split) = figures
+    assert (trim, offset) == (trim_split, offset_split)
+    print(f"largest phase difference {np.max(np.abs(halves - whole)):.5f} LSB")
+    assert np.max(np.abs(halves - whole)) < 0.01
+    assert settled_split == pytest.approx(settled, abs=0.1)
+
+
+def test_closure_table_keeps_residue_and_closed_loop_bandwidth(tmp_path):
+    spec = importlib.util.spec_from_file_location("closure_table", ROOT / "benches" / "closure_table.py")
+    closure_table = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(closure_table)
+    fields = ["ratio", "residue", "point", "band", "icp", "vctrl_v", "kvco_ghz_v", "icp_eff_ua", "bandwidth_mhz",
+              "bandwidth_3db_mhz", "margin_deg"]
+    for number, corner in enumerate(closure_table.CORNERS):
+        folder = tmp_path / corner
+        folder.mkdir()
+        with open(folder / "closure.csv", "w", newline="") as stream:
+            writer = csv.writer(stream)
+            writer.writerow(fields)
+            for residue in (0, 64):
+                for point, scale in (("low", 0.9), ("lock", 1.0), ("high", 1.1)):
+                    writer.writerow([28, residue, point, 9, 19, 0.35, 4.3, 78, 7 * scale + number + residue / 64,
+                                     11 * scale, 60 - residue / 32 - scale])
+    text = closure_table.table(closure_table.read(tmp_path), "a test run")
+    assert "residue" in text and "-3 dB" in text
+    # tt at residue 64: unity gain 7.30 to 8.70 MHz, -3 dB 9.90 to 12.10 MHz, margin 56.9 deg
+    assert "     - 7.30 to 8.70\n     - 9.90 to 12.10\n     - 56.9" in text
+    (tmp_path / "ss" / "closure.csv").unlink()
+    with pytest.raises(FileNotFoundError):
+        closure_table.read(tmp_path)
