@@ -25,6 +25,7 @@ TRIM_STATE_B_CODE = 120
 COARSE_STEP = 16.0
 FINE_STEP = 1 / 16
 FINE_PAIRS_LEAST = 32
+FINE_RUN = 32
 REVERSAL_PAIRS = 32
 
 # The accumulator's schedule covers this many fb edges a reference cycle, more than the top
@@ -212,7 +213,8 @@ def _current(v, up_on, dn_on, dac_on, dac_current, pump_v, pump_up, pump_dn, dac
 
 @numba.njit(cache=False)
 def _run(state, cycles, ratio, carries, residues, jitter, grid, ring, filter_, pump_v, pump_up, pump_dn, dac_v,
-         dac_gain, dac_lsb_a, dac_weights, dac_fixed_lsb, pfd_phase, pfd_up, pfd_dn, timing, sel, hold, split):
+         dac_gain, dac_lsb_a, dac_weights, dac_fixed_lsb, pfd_phase, pfd_up, pfd_dn, timing, sel, hold, split,
+         code_add, code_scale):
     c1, c2, resistor = filter_[0], filter_[1], filter_[2]
     tau = resistor * c1 * c2 / (c1 + c2)
     delay, delta, flip, t_ref = timing[0], timing[1], timing[2], timing[3]
@@ -374,7 +376,8 @@ def _run(state, cycles, ratio, carries, residues, jitter, grid, ring, filter_, p
             for bit in range(7):
                 if (residue >> bit) & 1:
                     code += dac_weights[bit]
-            state[S_WINDOW_CODE] = code
+            index = min(max(int(state[S_REF]) - first_ref - 1, 0), cycles - 1)
+            state[S_WINDOW_CODE] = (code + code_add[index]) * code_scale[index]
 
     if cycle >= 0:
         out_count[cycle] = int(state[S_FB_COUNT])
@@ -591,8 +594,12 @@ class Loop:
         self.residues = np.concatenate((self.residues, np.array(residues, dtype=np.int64)))
 
     # Run
-    def run(self, cycles, grid=False, jitter=None):
-        """Run whole reference cycles and return their record."""
+    def run(self, cycles, grid=False, jitter=None, code_add=None, code_scale=None):
+        """Run whole reference cycles and return their record.
+
+        code_add (LSB) and code_scale, one a cycle, change the code that the window after that cycle's
+        falling edge carries: (code + code_add) code_scale.
+        """
         first = self.next_edge
         self._accumulate(first, first + EDGES_PER_CYCLE * cycles + 8)
         hold = np.nan if self.setting.hold is None else self.setting.hold * self.blocks.vdd
@@ -601,7 +608,8 @@ class Loop:
                        bool(grid), self.ring, self.filter, self.pump_v, self.pump_up, self.pump_dn, self.dac_v,
                        self.dac_gain, self.dac_lsb_a, self.weights, self.fixed_lsb,
                        self.pfd[0], self.pfd[1], self.pfd[2], self.timing, int(self.setting.sel), hold,
-                       bool(self.split))
+                       bool(self.split), np.zeros(cycles) if code_add is None else np.asarray(code_add, dtype=float),
+                       np.ones(cycles) if code_scale is None else np.asarray(code_scale, dtype=float))
         record = Record(*outputs)
         self.records.append(record)
         return record
@@ -694,9 +702,9 @@ def alignments_lost(counts, first, last):
 
 
 def _sign(bb):
-    # Majority of the last 128 samples, +1 when fb or fb1 led ref beyond the sampler's flip point
-    total = int(np.sum(2 * np.asarray(bb[-TRIM_SAMPLED:]) - 1))
-    return (total > 0) - (total < 0)
+    # +1 when fb or fb1 led ref beyond the sampler's flip point in at least half of the last 128 samples;
+    # a tie counts as a lead, because with the legs' dither a noiseless run can split the samples evenly
+    return 1 if 2 * int(np.sum(np.asarray(bb[-TRIM_SAMPLED:]))) >= TRIM_SAMPLED else -1
 
 
 def applied(value):
@@ -711,37 +719,66 @@ class Search:
         self.value, self.low, self.high = float(value), low, high
         self.step = COARSE_STEP
         self.last = 0
+        self.run = 0
         self.fine = []
 
     def update(self, sign):
         # Halve the step at a reversal, and after one code drop to the fine step
-        if sign and self.last and sign != self.last:
+        self.run = self.run + 1 if sign == self.last else 1
+        if self.last and sign != self.last:
             self.step = FINE_STEP if self.step <= 1 else self.step / 2
+
+        # A whole code of fine steps one way means the null has moved: back to one code
+        if self.step == FINE_STEP and self.run > FINE_RUN:
+            self.step = 1.0
+            self.fine = []
         self.value = min(max(self.value - self.step * sign, self.low), self.high)
         if self.step == FINE_STEP:
             self.fine.append(self.value)
-        self.last = sign or self.last
+        self.last = sign
 
     @property
     def railed(self):
         return self.value <= self.low or self.value >= self.high
 
 
+def dithered(value, cycles):
+    """Whole part of an accumulator in sixteenths, and one bit a cycle whose mean is its fraction.
+
+    The bit is the carry of a 4-bit phase accumulator, cleared at the state's start, that adds the fraction's
+    sixteenths every cycle.
+    """
+    whole = math.floor(value)
+    sixteenths = int(round((value - whole) * 16))
+    phase, bits = 0, np.zeros(cycles)
+    for cycle in range(cycles):
+        phase += sixteenths
+        if phase >= 16:
+            phase -= 16
+            bits[cycle] = 1
+    return whole, bits
+
+
 def trim(loop, pairs=TRIM_PAIRS, jitter_s=0.0, seed=1):
     """Two-state trim: the offset leg nulls state A on fb, trim nulls state B on fb1.
 
     Each pair runs state A (code 0, r0 off, fb sampled) and then state B (code 120, r0 on, fb1 sampled)
-    for 320 reference cycles each, with the offset leg and trim applied as their accumulators plus a
-    half, truncated. A state's sign is the majority of its last 128 samples, +1 when the edge led ref
-    (a tie is 0 and moves nothing). After each pair the offset accumulator steps against state A's sign
-    and the trim accumulator against state B's, each clamped to its range (offset -128 to 127 half-LSB
-    codes, trim 0 to 255). Each step starts at 16 codes and is halved at every reversal of its own
-    leg's sign (a nonzero sign opposite to the last nonzero one) down to 1 code; the next reversal drops
-    it to 1/16 of a code, where it stays. The halving comes before that pair's step. Pairs stepped with
-    1/16 are fine pairs, and the trim ends on the mean of its accumulator after each of its fine pairs,
-    plus a half, truncated. cal_fail is raised when, after the last pair, either accumulator sits on an
-    end of its range, the trim has fewer than 32 fine pairs, or state A's signs over the last 32 pairs
-    are not both +1 and -1. With cal_fail on a rail the trim is that rail.
+    for 320 reference cycles each. The offset leg (half-LSB codes, -128 to 127) and the trim (0 to 255)
+    are accumulators with four fraction bits. Both are applied in both states as their whole part plus
+    one code on the cycles on which a 4-bit phase accumulator, cleared at the state's start and adding the
+    fraction's sixteenths every cycle, carries; the codes change with the code register on ref's falling
+    edge. A state's sign is +1 when at least 64 of its last 128 samples found the edge leading ref, else
+    -1. After each pair the offset accumulator steps against state A's sign, and from the first pair
+    whose offset step is 1/16 on, the trim accumulator steps against state B's; each is clamped to its
+    range. Each leg's step starts at 16 codes and is halved, before that pair's step, at every reversal
+    of its own sign (a sign opposite to the one it last used) down to 1 code; the next reversal drops
+    it to 1/16 of a code. A leg at 1/16 whose sign has been the same for more than 32 of its updates in
+    a row goes back to 1 code and drops its fine pairs, because its null has moved. Pairs stepped by
+    1/16 are fine pairs. The trim ends on the mean of its accumulator after each of its remaining fine
+    pairs, plus a half, truncated, and the offset register takes the offset accumulator plus a half,
+    truncated. cal_fail is raised when, after the last pair, either accumulator sits on an end of its
+    range, the trim has fewer than 32 fine pairs, or state A's sign has not taken both values over the
+    last 32 pairs; with cal_fail on a rail the trim is that rail.
 
     Returns the trim and offset codes, cal_fail and one line a pair.
     """
@@ -752,12 +789,20 @@ def trim(loop, pairs=TRIM_PAIRS, jitter_s=0.0, seed=1):
     for pair in range(pairs):
         signs = {}
         for residue, r0en, sel, leg in ((0, 0, 0, "offset"), (TRIM_STATE_B_CODE, 1, 1, "trim")):
-            loop.change(r0en=r0en, sel=sel, offset=applied(legs["offset"].value), trim=applied(legs["trim"].value))
+            offset_code, offset_bits = dithered(legs["offset"].value, TRIM_STATE)
+            trim_code, trim_bits = dithered(legs["trim"].value, TRIM_STATE)
+            loop.change(r0en=r0en, sel=sel, offset=offset_code, trim=trim_code)
             loop.preset_residue(residue)
+            icp = loop.setting.icp
+            step = _by_code(loop.blocks.dac_codes, loop.blocks.dac_offset_step_lsb, icp)
+            ratio = trim_factor(loop.blocks, icp, trim_code + 1) / trim_factor(loop.blocks, icp, trim_code)
             jitter = generator.normal(0.0, jitter_s, TRIM_STATE) if jitter_s else None
-            signs[leg] = _sign(loop.run(TRIM_STATE, jitter=jitter).bb)
-        for leg, sign in signs.items():
-            legs[leg].update(sign)
+            signs[leg] = _sign(loop.run(TRIM_STATE, jitter=jitter, code_add=offset_bits * step,
+                                        code_scale=1 + trim_bits * (ratio - 1)).bb)
+        # The trim waits for the offset leg's fine step, because state B reads the offset leg's error too
+        legs["offset"].update(signs["offset"])
+        if legs["offset"].step == FINE_STEP:
+            legs["trim"].update(signs["trim"])
         signs_a.append(signs["offset"])
         log.append((pair, signs["offset"], signs["trim"], legs["offset"].value, legs["trim"].value,
                     legs["offset"].step, legs["trim"].step))

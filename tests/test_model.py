@@ -162,6 +162,30 @@ def test_trim_search_halves_at_reversals():
     assert model.applied(2.5) == 3 and model.applied(-2.5) == -2 and model.applied(2.4375) == 2
 
 
+def test_trim_search_goes_back_to_one_code_when_its_null_moves():
+    search = model.Search(100, 0, 255)
+    for sign in (-1, 1, -1, 1, -1, 1):
+        search.update(sign)
+    assert search.step == model.FINE_STEP and len(search.fine) == 1
+    for _ in range(model.FINE_RUN - 1):
+        search.update(1)
+    assert search.step == model.FINE_STEP and len(search.fine) == model.FINE_RUN
+    search.update(1)
+    assert search.step == 1 and search.fine == []
+    search.update(-1)
+    assert search.step == model.FINE_STEP and len(search.fine) == 1
+
+
+def test_dithered_leg_averages_its_fraction():
+    for value, whole, ones in ((12.75, 12, 240), (-3.0625, -4, 300), (7.0, 7, 0), (0.5, 0, 160)):
+        code, bits = model.dithered(value, 320)
+        assert code == whole
+        assert bits.sum() == ones
+    # The carries are spread out, not bunched at the state's start
+    _, bits = model.dithered(0.25, 16)
+    assert list(np.flatnonzero(bits)) == [3, 7, 11, 15]
+
+
 def test_trim_without_fine_pairs_fails():
     # Too few pairs to reach the fine step
     calibration = model.calibrate(ideal(), RATIO, dac_gain=0.75, pairs=12)
