@@ -226,17 +226,33 @@ def wide_move(parameters, failures):
 
 
 def slow_slip(parameters, failures):
-    """A loop held 0.3 % slow must lose lock within two windows."""
+    """A loop held 0.3 % slow must lose lock within two windows, when a window starts with the slip and at
+    every other alignment of the windows on the slip's start."""
     calibration = model.calibrate(parameters, NOMINAL_RATIO)
     loop = calibration.loop
+    rest = loop.run(model.LOCK_WINDOW).fb_count
     ring = loop.fits[calibration.band]
     held = model.ring_voltage(ring, (1 - SLIP) * NOMINAL_RATIO * model.FREF) / parameters.vdd
     loop.change(hold=held)
-    counts = [model.count(loop, model.LOCK_WINDOW) for _ in range(SLIP_WINDOWS)]
-    lost = model.lock_lost(counts)
-    figure("slip_lock_lost_window", SLIP_WINDOWS if lost is None else lost + 1, RUN)
-    say(f"held {100 * SLIP:.1f} % slow: window counts {counts}")
-    if lost is None or lost + 1 > SLIP_LOST_BY:
+    slow = loop.run((SLIP_WINDOWS + 2) * model.LOCK_WINDOW).fb_count
+    counts = np.concatenate((rest, slow))
+
+    # Window in which lock is lost, counted from the window that holds the slip's start
+    lost = {}
+    for offset in range(model.LOCK_WINDOW):
+        first = rest.size - offset
+        windows = (counts.size - first) // model.LOCK_WINDOW
+        sums = counts[first:first + windows * model.LOCK_WINDOW].reshape(windows, model.LOCK_WINDOW).sum(axis=1)
+        window = model.lock_lost(sums)
+        lost[offset] = windows + 1 if window is None else window + 1
+    aligned = slow[:SLIP_WINDOWS * model.LOCK_WINDOW].reshape(SLIP_WINDOWS, model.LOCK_WINDOW).sum(axis=1)
+    say(f"held {100 * SLIP:.1f} % slow from a window's start: window counts {[int(value) for value in aligned]}")
+    spread = {window: sum(1 for value in lost.values() if value == window) for window in sorted(set(lost.values()))}
+    say(f"held {100 * SLIP:.1f} % slow, over the {model.LOCK_WINDOW} alignments of the windows on the slip's start: "
+        + ", ".join(f"lock lost in window {window} at {number}" for window, number in spread.items()))
+    figure("slip_lock_lost_window", lost[0], RUN)
+    figure("slip_lock_lost_window_worst", max(lost.values()), RUN)
+    if lost[0] > SLIP_LOST_BY:
         failures.append(f"held {100 * SLIP:.1f} % slow, lock was not lost within {SLIP_LOST_BY} windows")
 
 

@@ -149,7 +149,7 @@ make check
 
 ## Loop model
 
-`garvane/model.py` runs the loop one event at a time in Python, compiled with numba. Between two events every current into the filter is constant, so the filter's state advances in closed form: the total charge on C1 and C2 ramps, and the voltage across the zero resistor settles with τ = R·C1·C2/(C1 + C2). The ring's phase is the integral of its band's cubic tuning curve along that vctrl, taken to second order about the segment's start, and the instants at which it reaches the divider's count (fb, after the divider's delay) and one VCO cycle more (the end of the DAC window, and fb1 at the sampler δ later) are found by Newton's method on that integral. The events are the reference's rising and falling edges, fb, the window's end and the ends of the detector's pulses.
+`garvane/model.py` runs the loop one event at a time in Python, compiled with numba. Between two events every current into the filter is constant, so the filter's state advances in closed form: the total charge on C1 and C2 ramps, and the voltage across the zero resistor settles with τ = R·C1·C2/(C1 + C2). The pump's and DAC's currents are taken at the segment's middle vctrl, so that their output resistance acts to second order. The ring's phase is the integral of its band's cubic tuning curve along the closed-form vctrl(t), by eight-point Gauss-Legendre quadrature, and the instants at which it reaches the divider's count (fb, after the divider's delay) and one VCO cycle more (the end of the DAC window, and fb1 at the sampler δ later) are found by Newton's method on that integral. Splitting every segment in two moves the phase record by under 0.01 LSB (0.0093 LSB over start-up, trim and a 128-LSB move at N = 20 with the tt block parameters, 0.006 LSB in the unit test). The events are the reference's rising and falling edges, fb, the window's end and the ends of the detector's pulses, and the record keeps vctrl's highest and lowest value between them in every reference cycle.
 
 | Block | In the model | Measured by |
 |---|---|---|
@@ -160,9 +160,50 @@ make check
 | Ring | each band's clk frequency over 0.25·vdd to 0.75·vdd, fitted by a cubic over the control window | ring, buffer and divider decks, 16 bands |
 | Divider and sampler | clk-to-fb delay, δ nominal and over 8 seeds, the sampler's flip point for fb and fb1 | divider and sampler decks |
 
-The logic's part runs as the architecture states it. At fb edge k the accumulator takes W and gives c[k] and r[k]; the divider's next period is N + c[k]; the code register takes the residue on ref's falling edge, so the window at edge k + 1 carries r[k] + r0. Start-up searches the bands from the top down, with vctrl held at vlow, for the first whose fb count over 256 cycles is at most the threshold (240), counts fb at vlow and vmid over 2048 cycles each, sets the pump code from that gain, releases vctrl and waits for four agreeing windows. Lock is lost on two counts off in one window or one in two windows in a row. The trim runs 128 pairs of states of 320 cycles: state A (code 0, r0 off, fb sampled) steps the offset leg and state B (code 120, r0 on, fb1 sampled) steps the trim, each against the majority sign of its last 128 samples, one code at a time until two sign reversals and a sixteenth after. The legs are applied rounded, and the trim ends on the rounded mean of its accumulator over the last 32 pairs. cal_fail is raised when the trim or the offset leg ends at a rail, or when state A's sign has not reversed in the last 32 pairs.
+The logic's part runs as the architecture states it. At fb edge k the accumulator takes W and gives c[k] and r[k]; the divider's next period is N + c[k]; the code register takes the residue on ref's falling edge, so the window at edge k + 1 carries r[k] + r0. Start-up searches the bands from the top down, with vctrl held at vlow, for the first whose fb count over 256 cycles is at most the threshold (240), counts fb at vlow and vmid over 2048 cycles each, sets the pump code from that gain, releases vctrl, and waits for lock and then trims. The lock rule and the trim below are what the logic must implement, bit for bit.
 
-The `model` bench (`benches/model.py`, `make model`) measures every block at its corner (`garvane/blocks.py`, 27 to 31 minutes of CPU on two cores) and prints each parameter with its unit, then runs the model: start-up, trim and closure at every ratio from 20 to 31, the 128-LSB move (W = 64 for K = 2) at every ratio, the code error of a whole accumulator cycle (W = 1 at a time, 64 cycles a code) at N = 20, 28 and 31 for nominal devices and each of the 8 seeds, trimmed at one end of 0 to 105 °C and checked at the other, and the review runs below. Bandwidth and phase margin come from the open loop Icp·Kvco·Z(s)/(N·s) with the detector's half-period delay, where Icp is the slope of the detector's and pump's net charge against phase at the lock lead and Kvco the slope of the band's curve, at the lock point and at the lock frequency ± FREF·127/128, after the band search and gain count of that ratio. `benches/closure_table.py` writes the datasheet's closure table (`doc/closure.rst`) from the bench's `closure.csv` at each corner.
+### Lock and loss of lock
+
+The lock detector counts fb edges over windows of 256 reference cycles. Lock is declared at the end of the fourth window in a row that counts exactly 256. From then on each window's miss m is its count less 256, and lock is lost at the end of a window when:
+
+1. |m| ≥ 2, or
+2. |m + m'| ≥ 2, where m' is the previous window's miss (0 for the first window after lock is declared).
+
+A carry delays one fb edge by a VCO period, and the loop's transient after a move can carry an edge across a window's boundary, so two windows read 255 and 257. Their misses add to zero and lock holds. Over every W·K = 128 move at every ratio and the full-scale move at N = 20, lock holds at all 21760 window alignments (model bench, tt). A loop 0.3 % slow misses 0.77 edges a window. When a window starts with the slip it reads 255 twice and loses lock in the second window, but at 77 of the 256 alignments of the windows on the slip's start it loses lock only in the fourth (model bench, tt).
+
+### Trim
+
+The trim runs after lock, for 128 pairs of states of 320 reference cycles each:
+
+| State | Residue code | r0 | Offset leg | Sampler reads | Leg stepped |
+|---|---|---|---|---|---|
+| A | 0 | off | on | fb | offset (half-LSB codes, −128 to 127) |
+| B | 120 | on | on | fb1 | trim (0 to 255) |
+
+1. Each leg is an accumulator with four fraction bits. The offset accumulator starts at 0 and the trim accumulator at the TRIM register's value.
+2. In both states each leg drives the DAC with its whole part plus one code on the cycles on which a 4-bit phase accumulator, cleared at the state's start and adding the leg's fraction (in sixteenths) every cycle, carries. The codes change with the code register on ref's falling edge, never inside a window.
+3. A state's sign is +1 when at least 64 of its last 128 samples found the edge leading ref, and −1 otherwise.
+4. After each pair the offset accumulator steps against state A's sign. The trim accumulator steps against state B's sign from the first pair at which the offset leg's step is 1/16 on, because state B reads the offset leg's error as well. Both are clamped to their range.
+5. A leg's step starts at 16 codes. At every reversal of its sign (a sign opposite to the one that leg last used) the step is halved before the pair's update, down to 1 code, and the reversal after that drops it to 1/16 of a code. Updates made with 1/16 are fine pairs.
+6. A leg at 1/16 whose sign has been the same for more than 32 updates in a row returns to a step of 1 code and drops its fine pairs, because its null has moved (the offset leg's null moves with the trim, since the trim scales the leg and the zero-code charge).
+7. After the last pair the trim is the mean of the trim accumulator after each of its remaining fine pairs, plus a half, truncated. OFFSET takes the offset accumulator plus a half, truncated, and the leg is switched off.
+8. cal_fail is raised when, after the last pair, either accumulator sits at an end of its range (the trim is then that end), when the trim has fewer than 32 fine pairs, or when state A's signs over the last 32 pairs are not both +1 and −1.
+
+A null anywhere in the trim's range is reached in about 20 to 30 pairs, and the fine pairs then hold no ramp. The dither of step 2 lets a noiseless loop read the fine steps. Without it the offset leg's half-LSB steps leave state B a band of about 1.7 trim codes in which its sign follows the offset leg's dither, and the trim ended up to 1.53 codes from its null at tt. The DAC's trim reaches −34 to +37 % at tt, so a DAC 30 % weak (which needs +43 %) and one 60 % strong (which needs −37.5 %) end at a rail with cal_fail.
+
+The `model` bench (`benches/model.py`, `make model`) measures every block at its corner (`garvane/blocks.py`, 27 to 31 minutes of CPU on two cores) and prints each parameter with its unit, then runs the model:
+
+| Case | What it runs | Figures |
+|---|---|---|
+| closure | start-up and trim at every ratio from 20 to 31; the open loop Icp·Kvco·Z(s)/(N·s) with the detector's half-period delay at residue 0 and 64, at the lock point and at the lock frequency ± FREF·127/128, where Icp is the slope of the detector's and pump's net charge against phase at the lead of that residue and Kvco the slope of the band's curve | bandwidth_min_mhz, bandwidth_max_mhz (unity gain), phase_margin_min_deg; bandwidth_3db_min_mhz and bandwidth_3db_max_mhz (closed loop, printed beside them); `closure.csv` |
+| settle128 | every W·K = 128 (W = 1, 2, 4, 8, 16, 32, 64) at every ratio, each settled to 2 LSB of the law's target; each W's worst is printed | settle128_ns |
+| lock windows | the fb counts of every settle128 move and of W = 127 held 255 cycles at N = 20, windowed at each of the 256 alignments | carry_alignments_lost (the bench fails unless it is 0) |
+| full-scale move | W = 127 held 255 cycles at N = 20, vctrl's extremes at every event against the window | wide_move_vctrl_peak_vdd (the bench fails above 0.7) |
+| slip | the loop held 0.3 % slow, windows from the slip's start and at every alignment | slip_lock_lost_window (the bench fails above 2), slip_lock_lost_window_worst |
+| trim | at N = 28 from DAC gains 0.75, 0.8, 1.0, 1.2, 1.25 and 1.45 and from stale trims 0 and 255, each against its null (the trim and offset at which fb and fb1 meet ref, by bisection on a continuous trim); gains 0.70 and 1.60, which must raise cal_fail; detector offsets of ±4 ps with and without 1 ps of reference jitter at gains 0.85 to 1.15 | trim_miss_codes (inf when a case raises cal_fail), trim_flagged_of_2, trim_offset_miss_codes |
+| code error | a whole accumulator cycle (W = 1 at a time, 64 cycles a code) at N = 20, 28 and 31 for nominal devices and each mismatch seed, trimmed at one end of 0 to 105 °C and checked at the other; a seed sets the DAC's bits, the divider's δ and the sampler's flip points for fb and fb1 together | code_error_lsb, code_error_one_temperature_lsb, code_error_delta_3sigma_lsb |
+
+The bench fails when a nominal ratio raises cal_fail, and it prints every figure before it fails. `benches/closure_table.py` writes the datasheet's closure table (`doc/closure.rst`) from the bench's `closure.csv` at each corner, with the residue and the −3 dB bandwidth.
 
 The settle run and the move run use the same model on their own move. Each measures what the move needs at its lock point (the pump at its code, the detector's widths, the detector driving the pump, the DAC's window at its code with its gain at the lock point, and the capacitance on vctrl, about six minutes of CPU), runs the model's two-state trim there and presets that trim, and after the run builds the model from its tuning fit, those currents and widths, and the DAC's charge per LSB and zero-code charge read from the run's own windows. The settle run's model leaves out the ring's load on vctrl, because its stand-in ring has none. The model then makes the same move from the same start, and the bench prints the excursion beyond the final phase and the settling time to 2 LSB of it from both, and their difference in percent of the transistor figure.
 
