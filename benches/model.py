@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from garvane import blocks, looprun, model, ngspice, phase  # noqa: E402
+from garvane import blocks, looprun, model, ngspice, phase, rules  # noqa: E402
 from garvane.looprun import figure  # noqa: E402
 from garvane.model import Record  # noqa: E402
 
@@ -73,10 +73,10 @@ def sweep_ratios(parameters, folder, failures):
             settled = phase.settling_time(record.time, record.phase, start, final=target)
             settling[word].append(settled)
             missed = model.alignments_lost(record.fb_count, start, start + cycles + WINDOWED_AFTER)
-            tried += model.LOCK_WINDOW
+            tried += rules.LOCK_WINDOW
             lost += missed
             say(f"N = {ratio}, W = {word} for K = {cycles}: settled in {settled:.1f} ns, lock lost at {missed} of "
-                f"{model.LOCK_WINDOW} window alignments")
+                f"{rules.LOCK_WINDOW} window alignments")
 
     with open(folder / "closure.csv", "w", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
@@ -204,7 +204,7 @@ def wide_move(parameters, failures):
     """W = 127 held for 255 cycles at N = 20: vctrl against the window at every event, and the lock windows."""
     calibration = model.calibrate(parameters, WIDE_RATIO)
     loop = calibration.loop
-    before = model.LOCK_WINDOW + 44
+    before = rules.LOCK_WINDOW + 44
     loop.run(before)
     loop.move(WIDE_WORD, WIDE_CYCLES)
     loop.run(WIDE_CYCLES + SETTLE_AFTER)
@@ -214,15 +214,15 @@ def wide_move(parameters, failures):
     figure("wide_move_fb_count_max", int(np.max(record.fb_count)), RUN)
     say(f"W = {WIDE_WORD} for {WIDE_CYCLES} cycles at N = {WIDE_RATIO}: vctrl from {np.min(record.vctrl_min):.4f} to "
         f"{np.max(record.vctrl_max):.4f} V at its events ({np.min(record.vctrl):.4f} to {np.max(record.vctrl):.4f} V "
-        f"at reference edges) in a window of {model.VLOW * parameters.vdd:.4f} to "
-        f"{model.VHIGH * parameters.vdd:.4f} V")
-    if peak > model.VHIGH:
+        f"at reference edges) in a window of {rules.VLOW * parameters.vdd:.4f} to "
+        f"{rules.VHIGH * parameters.vdd:.4f} V")
+    if peak > rules.VHIGH:
         failures.append(f"the full-scale move at N = {WIDE_RATIO} takes vctrl to {peak:.3f} of vdd, above the "
-                        f"window's top at {model.VHIGH}")
+                        f"window's top at {rules.VHIGH}")
     missed = model.alignments_lost(record.fb_count, before, before + WIDE_CYCLES + WINDOWED_AFTER)
     say(f"W = {WIDE_WORD} for {WIDE_CYCLES} cycles at N = {WIDE_RATIO}: lock lost at {missed} of "
-        f"{model.LOCK_WINDOW} window alignments")
-    return model.LOCK_WINDOW, missed
+        f"{rules.LOCK_WINDOW} window alignments")
+    return rules.LOCK_WINDOW, missed
 
 
 def slow_slip(parameters, failures):
@@ -230,25 +230,25 @@ def slow_slip(parameters, failures):
     every other alignment of the windows on the slip's start."""
     calibration = model.calibrate(parameters, NOMINAL_RATIO)
     loop = calibration.loop
-    rest = loop.run(model.LOCK_WINDOW).fb_count
+    rest = loop.run(rules.LOCK_WINDOW).fb_count
     ring = loop.fits[calibration.band]
-    held = model.ring_voltage(ring, (1 - SLIP) * NOMINAL_RATIO * model.FREF) / parameters.vdd
+    held = model.ring_voltage(ring, (1 - SLIP) * NOMINAL_RATIO * rules.FREF) / parameters.vdd
     loop.change(hold=held)
-    slow = loop.run((SLIP_WINDOWS + 2) * model.LOCK_WINDOW).fb_count
+    slow = loop.run((SLIP_WINDOWS + 2) * rules.LOCK_WINDOW).fb_count
     counts = np.concatenate((rest, slow))
 
     # Window in which lock is lost, counted from the window that holds the slip's start
     lost = {}
-    for offset in range(model.LOCK_WINDOW):
+    for offset in range(rules.LOCK_WINDOW):
         first = rest.size - offset
-        windows = (counts.size - first) // model.LOCK_WINDOW
-        sums = counts[first:first + windows * model.LOCK_WINDOW].reshape(windows, model.LOCK_WINDOW).sum(axis=1)
+        windows = (counts.size - first) // rules.LOCK_WINDOW
+        sums = counts[first:first + windows * rules.LOCK_WINDOW].reshape(windows, rules.LOCK_WINDOW).sum(axis=1)
         window = model.lock_lost(sums)
         lost[offset] = windows + 1 if window is None else window + 1
-    aligned = slow[:SLIP_WINDOWS * model.LOCK_WINDOW].reshape(SLIP_WINDOWS, model.LOCK_WINDOW).sum(axis=1)
+    aligned = slow[:SLIP_WINDOWS * rules.LOCK_WINDOW].reshape(SLIP_WINDOWS, rules.LOCK_WINDOW).sum(axis=1)
     say(f"held {100 * SLIP:.1f} % slow from a window's start: window counts {[int(value) for value in aligned]}")
     spread = {window: sum(1 for value in lost.values() if value == window) for window in sorted(set(lost.values()))}
-    say(f"held {100 * SLIP:.1f} % slow, over the {model.LOCK_WINDOW} alignments of the windows on the slip's start: "
+    say(f"held {100 * SLIP:.1f} % slow, over the {rules.LOCK_WINDOW} alignments of the windows on the slip's start: "
         + ", ".join(f"lock lost in window {window} at {number}" for window, number in spread.items()))
     figure("slip_lock_lost_window", lost[0], RUN)
     figure("slip_lock_lost_window_worst", max(lost.values()), RUN)
@@ -260,7 +260,7 @@ def benchmark(parameters):
     """Edges a second of the model on one core over a microsecond at rest, with the output phase on the grid."""
     calibration = model.calibrate(parameters, NOMINAL_RATIO)
     loop = calibration.loop
-    cycles = int(round(BENCHMARK_S / model.T_REF))
+    cycles = int(round(BENCHMARK_S / rules.T_REF))
     begun = clock.process_time()
     record = loop.run(cycles, grid=True)
     spent = clock.process_time() - begun
@@ -279,7 +279,7 @@ def main():
     else:
         header, netlist, folder = ngspice.corner()
         vdd = ngspice.corner_value("vdd")
-        parameters = blocks.measure(header, netlist, folder / "blocks", vdd, looprun.header_temperature(header))
+        parameters = blocks.measure(header, netlist, folder / "blocks", vdd, blocks.header_temperature(header))
         blocks.save(parameters, folder / "blocks.json")
     blocks.report(parameters)
 

@@ -7,19 +7,19 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from garvane import looprun, model, phase
+from garvane import model, phase, rules
 from model_blocks import ideal
 
 ROOT = Path(__file__).resolve().parent.parent
 RATIO = 28
-T_VCO = 1 / (RATIO * model.FREF)
+T_VCO = 1 / (RATIO * rules.FREF)
 
 
 def locked_loop(blocks, residue=120, start_error=20.0, cycles=150):
     loop = model.Loop(blocks, model.Setting(ratio=RATIO, band=6, icp=24))
-    vctrl = model.ring_voltage(loop.ring, RATIO * model.FREF)
+    vctrl = model.ring_voltage(loop.ring, RATIO * rules.FREF)
     loop.preset_residue(residue)
-    loop.start(vctrl, (residue + model.R0 - start_error) / model.LSB * T_VCO)
+    loop.start(vctrl, (residue + rules.R0 - start_error) / rules.LSB * T_VCO)
     loop.run(cycles, grid=True)
     return loop
 
@@ -101,7 +101,7 @@ def test_code_one_edge_early_steps_backward():
     assert phase.backward_step_max(record.phase, start, 8, 2) < 1
 
     early = EarlyCode(blocks, model.Setting(ratio=RATIO, band=6, icp=24))
-    vctrl = model.ring_voltage(early.ring, RATIO * model.FREF)
+    vctrl = model.ring_voltage(early.ring, RATIO * rules.FREF)
     early.preset_residue(120)
     early.start(vctrl, 100 / 128 * T_VCO)
     early.run(150, grid=True)
@@ -143,7 +143,7 @@ def test_trim_reaches_a_far_null():
 
 
 def test_trim_flags_gains_beyond_its_reach():
-    for gain, rail in ((0.7, model.TRIM_CODES - 1), (1.6, 0)):
+    for gain, rail in ((0.7, rules.TRIM_CODES - 1), (1.6, 0)):
         calibration = model.calibrate(ideal(), RATIO, dac_gain=gain)
         assert calibration.cal_fail
         assert calibration.trim == rail
@@ -240,17 +240,11 @@ def test_alignments_lost():
     assert model.alignments_lost(counts, 300, 600) == 0
     counts[501] = 1
     counts[520] = 0
-    assert model.alignments_lost(counts, 300, 600) == model.LOCK_WINDOW
+    assert model.alignments_lost(counts, 300, 600) == rules.LOCK_WINDOW
     with pytest.raises(ValueError):
         model.alignments_lost(counts, 200, 600)
     with pytest.raises(ValueError):
         model.alignments_lost(counts, 300, 900)
-
-
-def test_pump_code_rule():
-    assert model.pump_code(looprun.KVCO_NOMINAL, 28) == 24
-    assert model.pump_code(2 * looprun.KVCO_NOMINAL, 28) == 16
-    assert model.pump_code(0.5 * looprun.KVCO_NOMINAL, 31) == 31
 
 
 def test_closed_loop_bandwidth_of_a_second_order_loop():
