@@ -396,6 +396,72 @@ Seeded offsets following the netlist order
   itself is left as it is, because a change would move the divider and
   detector benches' figures, and it is listed.
 
+Loop model (fourth review)
+--------------------------
+
+The figures below come from the model bench run on the block parameters of a
+``signoff sim`` run of the model bench at tt (``python3 benches/model.py
+--blocks``), unless an entry names the ideal blocks of the unit tests.
+
+Trim held in the offset leg's dead band
+  The first coarse-to-fine trim applied each leg as its accumulator rounded
+  to a whole code. It ended 1.21 codes from its null from a DAC gain of 0.75
+  and 1.53 codes with a detector offset of +4 ps. Near its null the offset
+  leg flips between two half-LSB codes every pair, and state B's sign follows
+  that flip whenever the trim lies within a band of about 1.7 codes, so the
+  trim stops wherever it enters that band. Each leg now adds one code on the
+  cycles on which a 4-bit phase accumulator of its fraction carries, so the
+  loop sees the sixteenths, and every trim case ends within 0.52 codes.
+
+Trim frozen by a tie of its samples
+  With the dither, a pattern whose period divides 128 split state A's and
+  state B's samples 64 to 64 at N = 24, 26 and 27. A tie read as no sign, so
+  neither leg moved again and a nominal ratio raised cal_fail. A tie now
+  counts as a lead.
+
+Trim in its fine step before the offset leg
+  With both legs stepping from the first pair, state B read the offset
+  leg's coarse steps as reversals of its own. On the ideal blocks with fb1's
+  flip point 0.76 ps late the trim reached its 1/16 step three codes above
+  its null and ended at 131 against 129.88. The trim now waits for the
+  offset leg's fine step.
+
+Offset leg's null moving with the trim
+  The trim scales the offset leg and the DAC's zero-code charge, so the
+  offset leg's null moves as the trim moves. From a stale trim of 0 the
+  offset leg reached its fine step at trim 0's null and then had to walk
+  seven codes a sixteenth at a time while the trim rose to 124, and the trim
+  ended at 119 against 123.83 (from a DAC gain of 0.75, 3.21 codes off). A
+  leg in its fine step whose sign holds for more than 32 updates now returns
+  to one code and drops its fine pairs. With 16 updates the case from a gain
+  of 1.20 returned every time it reached its null, because crossing its
+  one-code bracket takes 16 fine steps, and it raised cal_fail.
+
+Segment splitting moving the phase
+  Splitting every segment in two moved the phase record over start-up, trim
+  and a 128-LSB move at N = 20 by 0.0103 LSB, with the ring's phase to
+  second order and with the quadrature alike, so the integral was not the
+  cause there. The pump's and DAC's currents were held at their value at the
+  segment's start vctrl. Taking them at the segment's middle vctrl brings it
+  to 0.0093 LSB (0.0032 LSB at N = 31), and the trim did not move in either
+  case. A pump whose currents move 50 % a volt (the pump bench gives about
+  10 %) still moves the unit test's record by 0.029 LSB, from the current's
+  shape inside a segment.
+
+Slow loop keeping lock past two windows
+  A loop 0.3 % slow misses 0.77 fb edges a window. With a window starting as
+  the slip starts it reads 255 and 255 and loses lock in the second window,
+  but at 77 of the 256 alignments of the windows on the slip's start it
+  loses lock only in the fourth. Two windows miss two edges only when the
+  slip has passed 0.46 of an edge at the first boundary, and a rule that
+  lets a carry move one edge into the next window cannot drop lock on a
+  single missing edge. A running sum of the misses since lock, which a
+  carry moves by at most one, would drop lock at |sum| ≥ 2 by the third
+  window at every alignment; on the same records it kept lock through every
+  W·K = 128 move at N = 20 and 31 at all 256 alignments. The lock rule is
+  left as the architecture states it, and the case is listed
+  (slip_lock_lost_window_worst).
+
 Loop decks
 ----------
 
