@@ -111,6 +111,9 @@ def code_error_cases(parameters):
 
     A seed sets the DAC's bits, the divider's skew and the sampler's flip points for fb and fb1 together.
     """
+    if getattr(parameters, "bb_flip_seeds_s", None) is None:
+        raise ngspice.SimulationError("the block parameters hold no sampler flip points per mismatch seed "
+                                      "(bb_flip_seeds_s), so the seeds cannot set them")
     sizes = {len(parameters.dac_bits_seeds), len(parameters.delta_seeds_s), len(parameters.bb_flip_seeds_s)}
     if len(sizes) != 1:
         raise ngspice.SimulationError(f"the DAC, divider and sampler hold {len(parameters.dac_bits_seeds)}, "

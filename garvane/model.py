@@ -503,8 +503,10 @@ class Loop:
         if setting.seed < 0:
             delta, self.flips = blocks.delta_nominal_s, np.asarray(blocks.bb_flip_s, dtype=float)
         else:
-            delta, self.flips = blocks.delta_seeds_s[setting.seed], np.asarray(blocks.bb_flip_seeds_s[setting.seed],
-                                                                              dtype=float)
+            seeded = getattr(blocks, "bb_flip_seeds_s", None)
+            if seeded is None:
+                raise ValueError("the block parameters hold no sampler flip points per mismatch seed")
+            delta, self.flips = blocks.delta_seeds_s[setting.seed], np.asarray(seeded[setting.seed], dtype=float)
         if setting.delta_s is not None:
             delta = setting.delta_s
         self.timing = np.array([blocks.divider_delay_s, delta, self.flips[setting.sel], T_REF])
@@ -709,7 +711,7 @@ class Search:
         if self.last and sign != self.last:
             self.step = FINE_STEP if self.step <= 1 else self.step / 2
 
-        # A whole code of fine steps one way means the null has moved: back to one code
+        # Two codes of fine steps one way mean that the null has moved: back to one code
         if self.step == FINE_STEP and self.run > FINE_RUN:
             self.step = 1.0
             self.fine = []

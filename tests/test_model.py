@@ -204,6 +204,8 @@ def test_seeded_flip_points_move_the_trim():
         nulls.append(wanted)
     print(f"nulls {nulls[0]:.2f} and {nulls[1]:.2f}")
     assert 1 < abs(nulls[1] - nulls[0]) < 4
+    with pytest.raises(ValueError):
+        model.Loop(blocks._replace(bb_flip_seeds_s=None), model.Setting(ratio=RATIO, band=6, icp=24, seed=0))
 
 
 def test_code_errors_of_an_ideal_dac_are_small():
