@@ -104,6 +104,8 @@ The model meets the bandwidth, phase margin and settling rows at every corner wi
 
 The model runs 2.1 to 3.0 million edges a second on one core (10 to 15 µs a reference cycle with the output phase on the grid), so a microsecond of loop time costs about 3 ms, against about 40 minutes of CPU for the settle run's 0.64 µs on transistors. The model bench spends 27 to 31 minutes of CPU at a corner, two or three of them in the model and the rest in its block runs.
 
+The repaired model (quadrature of the ring's phase, coarse-to-fine trim, every W·K = 128 move, closure at residue 0 and 64) gave at tt, in a `signoff sim` run of the model bench on this tree with its blocks measured in the same run: unity-gain bandwidth 6.53 to 7.73 MHz and closed-loop −3 dB bandwidth 10.16 to 12.38 MHz over both residues, phase margin at least 60.8°, settle128 620 ns (W = 1 for K = 128 at N = 31, against 231 ns for W = 64 for K = 2), every trim case within 0.52 codes of its null, and lock held at all 21760 window alignments of those moves and the full-scale move. In the full-scale move vctrl peaks at 0.638·vdd between events, where the reference edges read 0.589·vdd. The quadrature and the second current per segment make the model about three times slower, about 2.5 million edges a second on one core.
+
 The first closed loop ran on behavioural stand-ins of all nine blocks (an earlier version of the loop bench, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
 
 ### Cost of a time step
