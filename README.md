@@ -151,7 +151,7 @@ make check
 
 ## Loop model
 
-`garvane/model.py` runs the loop one event at a time in Python, compiled with numba. Between two events every current into the filter is constant, so the filter's state advances in closed form: the total charge on C1 and C2 ramps, and the voltage across the zero resistor settles with τ = R·C1·C2/(C1 + C2). The pump's and DAC's currents are taken at the segment's middle vctrl, so that their output resistance acts to second order. The ring's phase is the integral of its band's cubic tuning curve along the closed-form vctrl(t), by eight-point Gauss-Legendre quadrature, and the instants at which it reaches the divider's count (fb, after the divider's delay) and one VCO cycle more (the end of the DAC window, and fb1 at the sampler δ later) are found by Newton's method on that integral. Splitting every segment in two moves the phase record by under 0.01 LSB (0.0093 LSB over start-up, trim and a 128-LSB move at N = 20 with the tt block parameters, 0.006 LSB in the unit test). The events are the reference's rising and falling edges, fb, the window's end and the ends of the detector's pulses, and the record keeps vctrl's highest and lowest value between them in every reference cycle.
+`garvane/model.py` runs the loop one event at a time in Python, compiled with numba. Between two events the current into the filter is held constant, so the filter's state advances in closed form: the total charge on C1 and C2 ramps, and the voltage across the zero resistor settles with τ = R·C1·C2/(C1 + C2). The pump's and DAC's currents are read at the segment's middle vctrl, so that their output resistance acts to second order. The ring's phase is the integral of its band's cubic tuning curve along the closed-form vctrl(t), by eight-point Gauss-Legendre quadrature, and the instants at which it reaches the divider's count (fb, after the divider's delay) and one VCO cycle more (the end of the DAC window, and fb1 at the sampler δ later) are found by Newton's method on that integral. Splitting every segment in two moves the phase record by under 0.01 LSB (0.0093 LSB over start-up, trim and a 128-LSB move at N = 20 with the tt block parameters, 0.006 LSB in the unit test). The events are the reference's rising and falling edges, fb, the window's end and the ends of the detector's pulses, and the record keeps vctrl's highest and lowest value between them in every reference cycle.
 
 | Block | In the model | Measured by |
 |---|---|---|
