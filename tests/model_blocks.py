@@ -1,15 +1,7 @@
 """Ideal blocks for the loop model's tests"""
-from typing import NamedTuple
-
 import numpy as np
 
-from garvane import blocks
-
-# Blocks with the sampler's flip points per mismatch seed, until the block parameters carry them
-if "bb_flip_seeds_s" in blocks.Blocks._fields:
-    Blocks = blocks.Blocks
-else:
-    Blocks = NamedTuple("Blocks", [(name, object) for name in blocks.Blocks._fields] + [("bb_flip_seeds_s", object)])
+from garvane.blocks import Blocks
 
 
 def ideal(vdd=0.7, pump_scale=1.0, reset_s=35e-12):
