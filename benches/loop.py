@@ -126,10 +126,15 @@ def main():
     # Fit the ring's tuning curve in the searched band and preset vctrl on it
     fit = corner.tuning()
     delay = corner.divider_delay()
-    params = standin.params(fit, RATIO, delay)
+
+    # Load the stand-in's vctrl with the ring's capacitance at the band and lock point
+    ring_load = looprun.ring_load(corner)
+    params = standin.params(fit, RATIO, delay, ring_load)
+    figure("standin_vctrl_load_ff", ring_load * 1e15, RUN)
 
     # Trim as the model's two-state trim finds it at the lock point
-    looprun.model_parts(corner, ring_on_vctrl=False)
+    looprun.model_parts(corner, ring_on_vctrl=True)
+    figure("model_vctrl_load_ff", corner.parts["load"] * 1e15, MODEL_RUN)
     looprun.model_trim(corner)
 
     # Place the first reference edge after the stand-in's first fb edge, one period in
@@ -178,22 +183,22 @@ def main():
 
     # The model on the same move, from the same preset and start
     times = record.time[keep]
-    excursion = phase.excursion(phases, start, WORD, CYCLES)
-    settling = phase.settling_time(times, phases, start)
     parameters = looprun.comparison_blocks(corner, per_lsb, zero, delay)
     figure("trim", corner.trim, MODEL_RUN)
     modelled, model_start = looprun.model_move(parameters, corner, start_lead, start - 2, WORD, CYCLES,
                                                phases.size - start)
-    model_excursion = phase.excursion(modelled.phase, model_start, WORD, CYCLES)
-    model_settling = phase.settling_time(modelled.time, modelled.phase, model_start)
-    corner.say(f"model move from cycle {model_start}: excursion {model_excursion:.3f} LSB, settling "
-               f"{model_settling:.1f} ns")
-    figure("excursion_lsb", excursion, RUN)
-    figure("settling_ns", settling, RUN)
-    figure("model_excursion_lsb", model_excursion, MODEL_RUN)
-    figure("model_settling_ns", model_settling, MODEL_RUN)
-    figure("excursion_diff_pct", looprun.difference_pct(model_excursion, excursion), RUN)
-    figure("settling_diff_pct", looprun.difference_pct(model_settling, settling), RUN)
+
+    # Compare the two moves, each settling to its own final phase
+    agreed = phase.agreement((times, phases, start), (modelled.time, modelled.phase, model_start), WORD, CYCLES)
+    corner.say(f"model move from cycle {model_start}: excursion {agreed.model_excursion_lsb:.3f} LSB, settling "
+               f"{agreed.model_settling_ns:.1f} ns to {phase.AGREE_BAND_LSB:g} LSB")
+    figure("excursion_lsb", agreed.excursion_lsb, RUN)
+    figure("settling_ns", agreed.settling_ns, RUN)
+    figure("model_excursion_lsb", agreed.model_excursion_lsb, MODEL_RUN)
+    figure("model_settling_ns", agreed.model_settling_ns, MODEL_RUN)
+    figure("excursion_diff_pct", agreed.excursion_diff_pct, RUN)
+    figure("settling_diff_pct", agreed.settling_diff_pct, RUN)
+    figure("rms_diff_pct", agreed.rms_diff_pct, RUN)
     shift = phase.lock_phase(phases, start) - phase.lock_phase(modelled.phase, model_start)
     overlay = (modelled.time, modelled.phase + shift)
     figure("lock_cycles", lock_cycles, RUN)

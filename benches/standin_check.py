@@ -124,7 +124,7 @@ def main():
     # Fit the ring's tuning curve in the searched band and preset vctrl on it
     fit = corner.tuning()
     delay = corner.divider_delay()
-    params = standin.params(fit, RATIO, delay)
+    params = standin.params(fit, RATIO, delay, looprun.ring_load(corner))
 
     # Place the first reference edge after the stand-in's first fb edge, one period in
     start_lead = RESIDUE + R0 - START_ERROR_LSB

@@ -586,6 +586,24 @@ def dac_windows(corner, run, dac_devices, first_time, residue, word, cycles):
 
 # The model at the run's lock point
 
+def model_context(corner):
+    """Folder of the model's block runs at the corner and the context that garvane.blocks takes."""
+    folder = corner.folder / "model"
+    for part in ("pump", "pfd", "dac", "pulses", "load"):
+        (folder / part).mkdir(parents=True, exist_ok=True)
+    kit = folder / "kit_cells.spice"
+    kit.write_text(kitcells.extract(blocks.INVERTERS))
+    return folder, (corner.header, corner.netlist, kit, corner.vdd)
+
+
+def ring_load(corner):
+    """The transistor ring's capacitance on vctrl at the run's band, code and lock point, in farads."""
+    folder, context = model_context(corner)
+    load = blocks.vctrl_load(context, folder / "load", corner.band, corner.icp, corner.vctrl, ("ring",))["ring"]
+    corner.say(f"ring on vctrl at band {corner.band} and {corner.vctrl:.5f} V: {load * 1e15:.1f} fF")
+    return load
+
+
 def model_parts(corner, ring_on_vctrl=True):
     """Pump currents at the run's code, the detector's widths, the charge of the detector driving the pump at the
     lock point, the DAC's window figures at the run's code and the capacitance on vctrl beside the filter, each
@@ -593,12 +611,7 @@ def model_parts(corner, ring_on_vctrl=True):
 
     ring_on_vctrl is false for a run whose ring stands in without the transistor ring's load on vctrl.
     """
-    folder = corner.folder / "model"
-    for part in ("pump", "pfd", "dac", "pulses", "load"):
-        (folder / part).mkdir(parents=True, exist_ok=True)
-    kit = folder / "kit_cells.spice"
-    kit.write_text(kitcells.extract(blocks.INVERTERS))
-    context = (corner.header, corner.netlist, kit, corner.vdd)
+    folder, context = model_context(corner)
     up, dn = blocks.pump_currents(context, folder / "pump", corner.icp)
     detector = blocks.detector(context, folder / "pfd")
     result, marks = blocks.dac_window(context, folder / "dac", corner.icp, corner.vctrl / corner.vdd)
@@ -616,7 +629,7 @@ def model_parts(corner, ring_on_vctrl=True):
                f"{pulses[0]:.4f} (UP) and {pulses[1]:.4f} (DN) of the DC currents times its widths, on vctrl "
                + ", ".join(f"{part} {value * 1e15:.1f} fF" for part, value in loads.items()))
     corner.parts = dict(pump_vctrl=pump_vctrl, up=up, dn=dn, detector=detector, window=window, pulses=pulses,
-                        load=sum(loads.values()))
+                        loads=loads, load=sum(loads.values()))
     return corner.parts
 
 

@@ -243,6 +243,12 @@ def start_error(phase, move_start):
 
 
 def lock_wander(phase, move_start):
+    """Peak-to-peak phase over the last ten cycles, which must all follow the move start, in LSB."""
+    phase, move_start = _run(phase, move_start, AVERAGE_CYCLES)
+    return float(np.ptp(phase[-AVERAGE_CYCLES:]))
+
+
+def lock_spread(phase, move_start):
     """Peak-to-peak phase over the ten cycles before the move, in LSB."""
     phase, move_start = _run(phase, move_start, 0)
     return float(np.ptp(phase[move_start - AVERAGE_CYCLES:move_start]))
@@ -375,11 +381,14 @@ def loop_figures(phase, move_start, move_word, move_cycles):
     """Figures of the settle run that its rows read, from the per-cycle phase.
 
     phase (LSB) is as cycle_phase returns it, and move_start is the index in
-    it of the first cycle of the move.
+    it of the first cycle of the move. The wander is read over the record's
+    last ten cycles, so the record must run on until the loop has settled
+    again; the spread over the ten cycles before the move is printed beside it.
     """
     return {
         "start_error_lsb": start_error(phase, move_start),
         "lock_wander_lsb": lock_wander(phase, move_start),
+        "lock_spread_at_move_lsb": lock_spread(phase, move_start),
         "move16_error_lsb": move_error(phase, move_start, move_word, move_cycles),
     }
 

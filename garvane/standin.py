@@ -133,8 +133,11 @@ def tuning_fit(header, netlist, kit, folder, band, vdd, *, behavioural=(), point
     return fit._replace(error_hz=error, edge_delays=edge_delays(header, netlist, kit, folder, vdd))
 
 
-def params(fit, ratio, divider_delay):
+def params(fit, ratio, divider_delay, vctrl_load):
     """The .param values of the stand-in at one ratio, with the divider's clock-to-output delay in seconds.
+
+    vctrl_load is the transistor ring's capacitance on vctrl in farads, which
+    the stand-in puts on vctrl in its place.
 
     The step p - N is accepted from min(0, 28 - N) to max(1, 28 - N), which holds a
     single carry and the logic's reset ratio. The count takes it late in the period
@@ -145,11 +148,13 @@ def params(fit, ratio, divider_delay):
     if ratio > 63:
         raise ValueError(f"ratio must be at most 63, not {ratio}")
     divider_delay = phase._number("divider_delay", divider_delay, positive=True)
+    vctrl_load = phase._number("vctrl_load", vctrl_load, positive=True)
     missing = [name for name in OUTPUTS if name not in fit.edge_delays]
     if missing:
         raise ValueError(f"the fit has no edge delays of {', '.join(missing)}")
     values = {"standin_ratio": ratio, "standin_fref": FREF, "standin_f0": ratio * FREF,
-              "standin_vlow": fit.low, "standin_vhigh": fit.high, "standin_vmid": fit.middle}
+              "standin_vlow": fit.low, "standin_vhigh": fit.high, "standin_vmid": fit.middle,
+              "standin_vctrl_load": vctrl_load}
     values.update({f"standin_c{order}": value for order, value in enumerate(fit.coefficients)})
 
     # Delay each output edge to the divider's delay

@@ -216,7 +216,8 @@ def test_loop_figures_from_an_edge_train():
     assert np.all(np.abs(result.phase - profile) < 1e-6)
     figures = measure.loop_figures(result.phase, move_start, 8, 2)
     assert figures["start_error_lsb"] == pytest.approx(20.0, abs=TOLERANCE)
-    assert figures["lock_wander_lsb"] == pytest.approx(0.6, abs=TOLERANCE)
+    assert figures["lock_spread_at_move_lsb"] == pytest.approx(0.6, abs=TOLERANCE)
+    assert figures["lock_wander_lsb"] == pytest.approx(0.0, abs=TOLERANCE)
     assert figures["move16_error_lsb"] == pytest.approx(0.0, abs=TOLERANCE)
     assert measure.excursion(result.phase, move_start, 8, 2) == pytest.approx(3.0, abs=TOLERANCE)
     assert measure.settling_time(result.time, result.phase, move_start) == pytest.approx(10.0, abs=TOLERANCE)
@@ -262,11 +263,24 @@ def test_retard_move_mirrors_the_figures():
     assert measure.excursion(-profile, move_start, 8, 2) == pytest.approx(8.0, abs=TOLERANCE)
 
 
-def test_lock_wander_picks_the_extremes_in_either_order():
+def test_lock_spread_picks_the_extremes_in_either_order():
     for lock in ([5.0, 5.9, 5.0, 4.2, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0],
                  [5.0, 4.2, 5.0, 5.9, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0]):
         phase = np.concatenate(([30.0], lock, [9.0]))
-        assert measure.lock_wander(phase, 11) == pytest.approx(1.7, abs=TOLERANCE)
+        assert measure.lock_spread(phase, 11) == pytest.approx(1.7, abs=TOLERANCE)
+
+
+def test_lock_wander_is_read_over_the_last_ten_cycles():
+    # The move's overshoot and the lock before it stay out of the wander
+    lock = [5.0, 5.9, 5.0, 4.2, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0]
+    tail = [21.0, 21.2, 20.9, 21.0, 21.1, 21.0, 20.8, 21.0, 21.0, 21.0]
+    phase = np.concatenate(([30.0], lock, [13.0, 24.0, 22.5], np.full(20, 21.0), tail))
+    assert measure.lock_wander(phase, 11) == pytest.approx(0.4, abs=TOLERANCE)
+    assert measure.lock_spread(phase, 11) == pytest.approx(1.7, abs=TOLERANCE)
+    figures = measure.loop_figures(np.concatenate((phase, tail, tail, tail)), 11, 8, 2)
+    assert figures["lock_wander_lsb"] == pytest.approx(0.4, abs=TOLERANCE)
+    with pytest.raises(ValueError):
+        measure.lock_wander(phase[:15], 11)
 
 
 def test_excursion_picks_the_larger_overshoot_in_either_order():

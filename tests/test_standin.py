@@ -14,6 +14,7 @@ VDD = 0.7
 RATIO = 28
 LSB = rules.LSB
 DIVIDER_DELAY = 35e-12
+VCTRL_LOAD = 610e-15
 FIT = standin.TuningFit(band=8, low=0.21, high=0.49, middle=0.35, coefficients=(7.0e9, 2.5e9, 1.0e8, -5.0e8),
                         error_hz=0.0, edge_delays={name: (18e-12, 15e-12) for name in standin.OUTPUTS})
 VCTRL = 0.36
@@ -83,25 +84,30 @@ def test_lock_voltage_inverts_the_curve():
 
 
 def test_params_meet_the_divider_delay():
-    values = standin.params(FIT, RATIO, DIVIDER_DELAY)
+    values = standin.params(FIT, RATIO, DIVIDER_DELAY, VCTRL_LOAD)
     assert values["standin_f0"] == RATIO * rules.FREF
     assert values["standin_fb_rise"] == pytest.approx(standin.EDGE_BUFFER + DIVIDER_DELAY - 18e-12)
     assert values["standin_fb_fall"] == pytest.approx(standin.EDGE_BUFFER + DIVIDER_DELAY - 15e-12)
     assert (values["standin_step_low"], values["standin_step_high"]) == (0, 1)
+    assert values["standin_vctrl_load"] == VCTRL_LOAD
 
 
 @pytest.mark.parametrize("ratio", range(20, 32))
 def test_params_hold_the_reset_ratio_at_every_ratio(ratio):
-    values = standin.params(FIT, ratio, DIVIDER_DELAY)
+    values = standin.params(FIT, ratio, DIVIDER_DELAY, VCTRL_LOAD)
     assert values["standin_step_low"] <= standin.RESET_RATIO - ratio <= values["standin_step_high"]
     assert 9 / ratio < values["standin_take"] < 1
 
 
-@pytest.mark.parametrize("ratio, delay", [(15, DIVIDER_DELAY), (64, DIVIDER_DELAY), (28.5, DIVIDER_DELAY),
-                                          (RATIO, 10e-12), (RATIO, -1e-12), (RATIO, float("nan"))])
-def test_params_refuse_what_they_cannot_meet(ratio, delay):
+@pytest.mark.parametrize("ratio, delay, load", [
+    (15, DIVIDER_DELAY, VCTRL_LOAD), (64, DIVIDER_DELAY, VCTRL_LOAD), (28.5, DIVIDER_DELAY, VCTRL_LOAD),
+    (RATIO, 10e-12, VCTRL_LOAD), (RATIO, -1e-12, VCTRL_LOAD), (RATIO, float("nan"), VCTRL_LOAD),
+    (RATIO, DIVIDER_DELAY, 0.0), (RATIO, DIVIDER_DELAY, -1e-15), (RATIO, DIVIDER_DELAY, float("nan")),
+    (RATIO, DIVIDER_DELAY, None),
+])
+def test_params_refuse_what_they_cannot_meet(ratio, delay, load):
     with pytest.raises(ValueError):
-        standin.params(FIT, ratio, delay)
+        standin.params(FIT, ratio, delay, load)
 
 
 def test_the_loop_deck_takes_the_stand_in(tmp_path):
@@ -114,8 +120,9 @@ def test_the_loop_deck_takes_the_stand_in(tmp_path):
                          logic_vvp="logic.vvp", logic_args=["+ratio=28"], stop_s=10e-9, max_step_s=20e-12,
                          ref_delay_s=2e-9, probes=["v(ref)"], data_file="loop.dat",
                          conditions={"xcore.vctrl": 0.35, "xcore.ring": 0.0},
-                         standin=standin.params(FIT, RATIO, DIVIDER_DELAY), options="reltol=1e-4")
+                         standin=standin.params(FIT, RATIO, DIVIDER_DELAY, VCTRL_LOAD), options="reltol=1e-4")
     assert "bslip vss out i =" in text and "aa rate edge_a standin_edges_a" in text
+    assert "cload vctrl vss {standin_vctrl_load}" in text and f".param standin_vctrl_load={VCTRL_LOAD!r}" in text
     assert text.count(".subckt ring_vco") == text.count(".subckt divider") == text.count(".subckt clock_buffer") == 1
     assert f".param standin_ratio={RATIO}" in text
     assert "klu reltol=1e-4" in text
@@ -179,7 +186,7 @@ def run_standin(folder, steps, name, fit, stop=STOP):
 .include {header(folder)}
 .include {KIT}
 {loopdeck.cells_text(None, only=("ring_vco", "divider"), phase_domain=True)}
-{standin.deck_params(standin.params(fit, RATIO, DIVIDER_DELAY))}
+{standin.deck_params(standin.params(fit, RATIO, DIVIDER_DELAY, VCTRL_LOAD))}
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {VCTRL}
 {ratio_sources(edge_times, steps)}

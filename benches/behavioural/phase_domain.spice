@@ -18,6 +18,9 @@
 bslip vss out i = 1p*(standin_tuning(v(vctrl,vss)) - standin_f0)
 cphase out vss 1p
 
+* Load vctrl as the transistor ring does at the run's band and lock point
+cload vctrl vss {standin_vctrl_load}
+
 * Force time points every 4 ps for the first 400 ps
 * The supply comes up from the initial conditions over 200 ps, and the FinFET
 * blocks need short steps to power up, which the ring's carrier used to force.
