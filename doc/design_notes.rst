@@ -753,6 +753,26 @@ KLU and initial conditions
   an XSPICE output drives. The runs no longer set the ring's node, because a
   start from initial conditions kicks the ring by itself.
 
+Settle run with the ring's load
+  The ripple capacitor was resized from 905 to 285 fF, so that with the
+  ring's, pump's and DAC's 620 fF on vctrl it makes up the design's ripple
+  capacitance. The settle run's stand-in put no load on vctrl, so that run
+  had 285 fF alone, and CI at tt, ss and ff gave a start error of 14.90
+  LSB at ff (at least 16) and a move16 error of 5.65 LSB at tt (at most
+  4). The stand-in's ring now puts a capacitor on vctrl of the transistor
+  ring's capacitance, read at the run's band, pump code and lock point
+  before the run, and the run's model keeps the ring's load beside the
+  pump's and DAC's. The same change reads the agreement to 1 LSB of each
+  record's final phase with the rms difference of the two records, and the
+  lock wander over the run's last ten cycles. The settle run with the
+  ring's load (``signoff sim`` of the loop bench at tt on 2026-12-22,
+  schematic, trim 125) gave a ring load of 609.7 fF and 619.9 fF in the
+  model, start error 20.33 LSB, wander 0.060 LSB and 0.338 LSB at the
+  move's start, and move16 error 2.02 LSB. The excursion was 2.91 LSB
+  against the model's 2.73 and the settling 174.3 ns against 159.4 (6.0
+  and 8.5 % apart), with an rms difference of 1.10 % of the move. Every
+  row is met at tt. The ss and ff runs have not been repeated.
+
 Block parameters for the model
 ------------------------------
 

@@ -45,11 +45,13 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Band drift over 0 to 105 °C at fixed vctrl | ±1.5 % | 0.70 % | 0.36 % | 1.17 % | ring bench |
 | Kvco at the lock points (N = 28) | about 3 to 7.5 GHz/V | 3.79 to 6.89 (5.83) | 3.60 to 6.25 (5.55) | 4.25 to 7.48 (6.51) | ring bench |
 | In-band slope spread | at most 1.8:1 | 1.53 | 1.44 | 1.51 | ring bench |
-| lock_typical, lock_corners: lock_wander_lsb | at most 1 LSB | 0.301 | 0.551 | 0.159 | settle run |
-| lock_start: start_error_lsb | at least 16 LSB | 20.64 | 22.19 | 17.61 | settle run |
-| move16: move16_error_lsb, after the model's trim | at most 4 LSB (tt) | 1.709 | 0.212 | 3.153 | settle run, trim 126, 125 and 109 |
-| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 58, 15.70 LSB | 59, 14.59 LSB | 52, 17.37 LSB | settle run |
-| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.051 mV, 108.14 LSB, 0.100 mV | 0.009 mV, 108.17 LSB, 0.052 mV | 0.206 mV, 108.00 LSB, 0.028 mV | settle run |
+| lock_typical, lock_corners: lock_wander_lsb, over the run's last ten cycles | at most 1 LSB | 0.060 | 0.551 | 0.159 | tt: settle run with the ring's load, 2026-12-22; ss, ff: settle run in the CI run of bee78dc, read over the ten cycles before the move |
+| Phase spread over the ten cycles before the move | | 0.338 | | | settle run with the ring's load, 2026-12-22 |
+| lock_start: start_error_lsb | at least 16 LSB | 20.33 | 22.19 | 17.61 | tt: settle run with the ring's load, 2026-12-22; ss, ff: CI run of bee78dc |
+| move16: move16_error_lsb, after the model's trim | at most 4 LSB (tt) | 2.020 | 0.212 | 3.153 | tt: settle run with the ring's load, 2026-12-22, trim 125; ss, ff: CI run of bee78dc, trim 125 and 109 |
+| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 58, 15.92 LSB | 59, 14.59 LSB | 52, 17.37 LSB | tt: settle run with the ring's load, 2026-12-22; ss, ff: CI run of bee78dc |
+| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.051 mV, 108.15 LSB, 0.100 mV | 0.009 mV, 108.17 LSB, 0.052 mV | 0.206 mV, 108.00 LSB, 0.028 mV | tt: settle run with the ring's load, 2026-12-22; ss, ff: CI run of bee78dc |
+| Ring's capacitance on vctrl in the stand-in, and the ring's, pump's and DAC's in the settle run's model | | 609.7 fF, 619.9 fF | | | settle run with the ring's load, 2026-12-22, band 9 at 0.3525 V |
 | lock_check_count: count_error | 0 | 0 | 0 | 0 | check run |
 | lock_check_correction: correction_lsb | at least 4 LSB | 43.25 | 40.24 | 47.02 | check run, started 40 LSB off |
 | Check run's start: vctrl's move (a VCO cycle's mean), fb's lead at closure, vbn's move | 4 mV, 168 ± 2 LSB, 1 mV | 2.10 mV, 168.00 LSB, 0.100 mV | 1.50 mV, 168.00 LSB, 0.053 mV | 3.28 mV, 168.00 LSB, 0.029 mV | check run |
@@ -72,11 +74,12 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | cal_fail from starts 30 % weak and 30 % strong | both | weak only | weak only | neither | model bench (listed) |
 | W = 127 for 255 cycles at N = 20: vctrl's peak | under 0.7·vdd | 0.594·vdd | 0.627·vdd | 0.507·vdd | model bench |
 | Held 0.3 % slow: window in which lock is lost | within two | second | second | second | model bench |
-| agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 3.6, 4.2 | 2.2, 8.9 | 7.0, 5.7 | settle run and its model |
-| Settle run's excursion and settling time, transistors against the model | | 2.79 and 2.69 LSB, 120.6 and 115.5 ns | 2.16 and 2.20 LSB, 95.7 and 104.2 ns | 3.73 and 3.47 LSB, 115.8 and 109.2 ns | settle run and its model |
+| agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 6.0, 8.5 | 2.2, 8.9 | 7.0, 5.7 | tt: settle run with the ring's load, 2026-12-22, settling to 1 LSB, and its model; ss, ff: CI run of bee78dc, settling to 2 LSB |
+| Rms difference of the settle run and its model over 40 cycles from the move, in percent of the move | | 1.10 % | | | settle run with the ring's load, 2026-12-22, and its model |
+| Settle run's excursion and settling time, transistors against the model | | 2.91 and 2.73 LSB, 174.3 and 159.4 ns to 1 LSB | 2.16 and 2.20 LSB, 95.7 and 104.2 ns to 2 LSB | 3.73 and 3.47 LSB, 115.8 and 109.2 ns to 2 LSB | tt: settle run with the ring's load, 2026-12-22, and its model; ss, ff: CI run of bee78dc |
 | agree_excursion_transistors, agree_settling_transistors | at most 20 % | 27.6, 39.7 | | | move run and its model (listed) |
 | Move run's model: excursion beyond the law's target, settling, distance from the law 30 cycles on | | 3.65 LSB, 139.6 ns, 2.56 LSB | | | move run's model |
-| Trim preset in the settle and move runs | | 126 | 125 | 109 | model trim at the run's lock point |
+| Trim preset in the settle and move runs | | 125 (settle), 126 (move) | 125 | 109 | model trim at the run's lock point; tt settle from the settle run with the ring's load, 2026-12-22 |
 | Settle-run step against T_VCO/50, 20 cycles | 0.1 LSB aimed at | 0.16 at the fb edges, 0.18 per cycle | | | `benches/standin_check.py` on a deck powered up from initial conditions, before the block repairs (listed) |
 | Icp at icp = 16, 24, 31 | 3.125 uA·(1 + icp) | 53.8, 79.1, 101.2 uA | 42.7, 62.8, 80.3 uA | 70.7, 104.0, 133.1 uA | pump bench |
 | Largest step between codes in use | under 6.5 % | 5.90 % | 5.89 % | 5.90 % | pump bench |
@@ -102,9 +105,9 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 
 The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from CI (spec/ring), pump from `pump-final4-pump-*`, DAC from `dac-final3-*`, detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every block figure in the table is from the schematic; the rows that name the model bench or a run's model are from the model, fed with the block parameters that the same bench measured on the schematic at that corner.
 
-The lock, check, power, move and model figures come from the CI run described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`. Every loop run started from the operating point of its deck at the preset (see "Loop runs"). The settle runs lock in 52 to 59 reference cycles from a start 18 to 22 LSB off, to a phase wander of 0.16 to 0.55 LSB over the ten cycles before the move. With the trim that the model finds at their lock point (126, 125 and 109) they are 0.21 to 3.15 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase, 100 cycles after the move, is 15.70, 14.59 and 17.37 LSB against the law's 16. The check runs count exactly 28 output cycles in every one of their ten reference cycles and move the phase 40.2 to 47.0 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 1.51 LSB from the law 30 cycles after it starts, with no backward step over 0.22 LSB, and the loop draws 2.60 mW at 7.75 GHz.
+The lock, check, power, move and model figures come from the CI run described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`, except the settle run's figures at tt. Those come from the settle run with the ring's load (a `signoff sim` run of the loop bench at tt on 2026-12-22, schematic, with the 285 fF ripple capacitor and the ring's capacitance in the stand-in). It locks in 58 cycles from a start 20.33 LSB off, with a spread of 0.338 LSB over the ten cycles before the move and a wander of 0.060 LSB over the run's last ten cycles, 100 cycles after the move. With trim 125 it is 2.02 LSB from the law thirty cycles after the move starts, and its final phase is 15.92 LSB against the law's 16. The model on the same move overshoots 2.73 LSB against 2.91 LSB and settles to 1 LSB in 159.4 ns against 174.3 ns (6.0 and 8.5 % apart), and the two phase records differ by 1.10 % of the move (rms over 40 cycles). The ss and ff settle runs below are from that CI run, before the ripple capacitor was resized. Every loop run started from the operating point of its deck at the preset (see "Loop runs"). In that CI run the settle runs at ss and ff lock in 59 and 52 reference cycles from a start 22 and 18 LSB off, to a spread of 0.55 and 0.16 LSB over the ten cycles before the move. With the trim that the model finds at their lock point (125 and 109) they are 0.21 and 3.15 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase, 100 cycles after the move, is 14.59 and 17.37 LSB against the law's 16. The check runs count exactly 28 output cycles in every one of their ten reference cycles and move the phase 40.2 to 47.0 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 1.51 LSB from the law 30 cycles after it starts, with no backward step over 0.22 LSB, and the loop draws 2.60 mW at 7.75 GHz.
 
-The model meets the bandwidth, phase margin and settling rows at every corner with wide margins (5.9 to 7.9 MHz, at least 51°, at most 319 ns), with the ring's 610 to 620 fF of varactor junctions on vctrl beside the filter's ripple capacitor and the pump's charge as the detector drives it, 1.0 to 3.0 % below its DC current at tt and ff. Its code error across the temperature range is 8.9 to 10.2 LSB, because the DAC's full scale against the pump moves 6.3 to 6.7 % over 0 to 105 °C; trimmed and checked at one temperature it is 1.3 to 1.7 LSB over the 8 mismatch seeds. On the settle runs' move it is within 2.2 to 7.0 % of the transistors on excursion and 4.2 to 8.9 % on settling. On the whole deck's move it overshoots 3.65 LSB against 2.86 LSB and settles in 139.6 ns against 99.9 ns, because the transistor ring gains and loses phase on the integral of its own vctrl where the pump's and DAC's edges on vctrl kick it (`doc/design_notes.rst`, Loop model). The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the tt settle run with the model on the same move.
+The model meets the bandwidth, phase margin and settling rows at every corner with wide margins (5.9 to 7.9 MHz, at least 51°, at most 319 ns), with the ring's 610 to 620 fF of varactor junctions on vctrl beside the filter's ripple capacitor and the pump's charge as the detector drives it, 1.0 to 3.0 % below its DC current at tt and ff. Its code error across the temperature range is 8.9 to 10.2 LSB, because the DAC's full scale against the pump moves 6.3 to 6.7 % over 0 to 105 °C; trimmed and checked at one temperature it is 1.3 to 1.7 LSB over the 8 mismatch seeds. On the settle runs' move it is within 2.2 to 7.0 % of the transistors on excursion and 5.7 to 8.9 % on settling (tt from the settle run with the ring's load, ss and ff from CI). On the whole deck's move it overshoots 3.65 LSB against 2.86 LSB and settles in 139.6 ns against 99.9 ns, because the transistor ring gains and loses phase on the integral of its own vctrl where the pump's and DAC's edges on vctrl kick it (`doc/design_notes.rst`, Loop model). The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the settle run with the ring's load at tt with the model on the same move.
 
 The model runs 2.1 to 3.0 million edges a second on one core (10 to 15 µs a reference cycle with the output phase on the grid), so a microsecond of loop time costs about 3 ms, against about 40 minutes of CPU for the settle run's 0.64 µs on transistors. The model bench spends 27 to 31 minutes of CPU at a corner, two or three of them in the model and the rest in its block runs.
 
@@ -120,6 +123,7 @@ The first closed loop ran on behavioural stand-ins of all nine blocks (an earlie
 | the same with the replica of the detector's fb input on fb1 | default | 7469 | 309.1 and 336.1 s | 41.4, 45.0 | `make slice` |
 | the same, powered up from initial conditions as every slice | default | 7477 | 382 s | 51.1 | `make slice` on the final tree, beside seven loop runs |
 | settle run at tt, 159 cycles, from the preset's operating point | chgtol=1e-15 | 88682 | 2403 s | 27.1 | settle run in CI |
+| settle run at tt, 160 cycles, with the ring's load in the stand-in | chgtol=1e-15 | 89255 | 804 s | 9.01 | settle run with the ring's load, 2026-12-22, bench 19.9 CPU minutes |
 | settle run at ss, 161 cycles | chgtol=1e-15 | 85970 | 2367 s | 27.5 | settle run in CI |
 | settle run at ff, 156 cycles | chgtol=1e-15 | 89788 | 2473 s | 27.5 | settle run in CI |
 | check run at tt, 10 cycles from the snapshot | default | 16570 | 770 s | 46.5 | check run in CI |
@@ -211,7 +215,7 @@ The `model` bench (`benches/model.py`, `make model`) measures every block at its
 
 The bench fails when a nominal ratio raises cal_fail, and it prints every figure before it fails. `benches/closure_table.py` writes the datasheet's closure table (`doc/closure.rst`) from the bench's `closure.csv` at each corner, with the residue and the −3 dB bandwidth.
 
-The settle run and the move run use the same model on their own move. Each measures what the move needs at its lock point (the pump at its code, the detector's widths, the detector driving the pump, the DAC's window at its code with its gain at the lock point, and the capacitance on vctrl, about six minutes of CPU), runs the model's two-state trim there and presets that trim, and after the run builds the model from its tuning fit, those currents and widths, and the DAC's charge per LSB and zero-code charge read from the run's own windows. The settle run's model leaves out the ring's load on vctrl, because its stand-in ring has none. The model then makes the same move from the same start, and the bench prints the excursion beyond the final phase and the settling time to 2 LSB of it from both, and their difference in percent of the transistor figure.
+The settle run and the move run use the same model on their own move. Each measures what the move needs at its lock point (the pump at its code, the detector's widths, the detector driving the pump, the DAC's window at its code with its gain at the lock point, and the capacitance on vctrl, about six minutes of CPU), runs the model's two-state trim there and presets that trim, and after the run builds the model from its tuning fit, those currents and widths, and the DAC's charge per LSB and zero-code charge read from the run's own windows. The settle run's stand-in puts the ring's capacitance on vctrl, so its model keeps the ring's load as well. The model then makes the same move from the same start. The settle bench prints the excursion beyond the final phase and the settling time to 1 LSB of it from both, their difference in percent of the transistor figure, and the rms difference of the two phase records over the 40 cycles from the move, each taken from its phase before the move, in percent of the move. The move bench still reads its settling to 2 LSB of the law's target.
 
 ## Device geometry
 
@@ -237,7 +241,7 @@ A time step of the whole transistor deck costs 40 to 55 ms on this machine, and 
 | power | `power` (`make power`) | nothing | tt | yes | total_mw, frequency_error_ppm |
 | move | `loop_move` (`make loop-move`) | nothing | tt | yes, the pair side by side | move16_error_lsb, backward_step_lsb, excursion, settling, from the move less its twin, against the model's |
 
-The settle run keeps bias, detector, pump, DAC, filter, sampler and logic on transistors and stands in for the ring and divider with `benches/behavioural/phase_domain.spice`. The ring integrates its tuning curve, measured with its buffer and the transistor divider at that corner and band, less N·FREF into a capacitor, so its node carries the excess phase in cycles. The divider fires fb, fb1 and dwin where FREF·t plus that phase less the carries taken, over N, crosses an integer, with the divider's clock-to-output delay measured at the corner, and it takes p late in each period as the transistor divider does. The run has no carrier, so its step follows the reference-rate events; its maximum step is 20 ps. Its first fb edge falls one reference period after the start plus the divider's delay, and the first reference edge is placed 108 LSB after it, 20 LSB short of the lock lead of r + r0 = 128 LSB. From reference edge 40 the run pauses half a cycle after every edge and samples the stand-in's phase at the last ten edges; once their peak-to-peak is under 0.5 LSB, or at edge 100, it names the next edge for the move in a file that the logic wrapper reads at every edge. The move is W = 8 for K = 2 cycles (one carry, ending at residue 8), and the run goes on for 100 cycles after the move's first fb edge, so the final phase (the mean of the last ten cycles) comes from a settled loop. It fails if any DAC window after closure holds a code other than the residue that p and W give, or if a window's charge is more than 2 LSB off the line through the codes.
+The settle run keeps bias, detector, pump, DAC, filter, sampler and logic on transistors and stands in for the ring and divider with `benches/behavioural/phase_domain.spice`. The ring integrates its tuning curve, measured with its buffer and the transistor divider at that corner and band, less N·FREF into a capacitor, so its node carries the excess phase in cycles. It loads vctrl with the transistor ring's capacitance, which the bench reads at the run's band, pump code and lock point before the run (610 fF at tt), because the filter's ripple capacitor is sized with that load beside it. The divider fires fb, fb1 and dwin where FREF·t plus that phase less the carries taken, over N, crosses an integer, with the divider's clock-to-output delay measured at the corner, and it takes p late in each period as the transistor divider does. The run has no carrier, so its step follows the reference-rate events; its maximum step is 20 ps. Its first fb edge falls one reference period after the start plus the divider's delay, and the first reference edge is placed 108 LSB after it, 20 LSB short of the lock lead of r + r0 = 128 LSB. From reference edge 40 the run pauses half a cycle after every edge and samples the stand-in's phase at the last ten edges; once their peak-to-peak is under 0.5 LSB, or at edge 100, it names the next edge for the move in a file that the logic wrapper reads at every edge. The move is W = 8 for K = 2 cycles (one carry, ending at residue 8), and the run goes on for 100 cycles after the move's first fb edge, so the final phase (the mean of the last ten cycles) comes from a settled loop. The lock wander is the peak-to-peak phase over those last ten cycles, and the spread over the ten cycles before the move is printed beside it. It fails if any DAC window after closure holds a code other than the residue that p and W give, or if a window's charge is more than 2 LSB off the line through the codes.
 
 The whole-deck runs start from a snapshot. A warm-up of 7 ns powers the same deck up from initial conditions with the loop open and vctrl driven at its preset, and its ring frequency moves the preset along the fitted gain. Every node of the ring, buffer and divider is then held, during the operating point, at its value one nanosecond before a settled fb edge of the warm-up. A run of 1.1 ns from that snapshot finds the first fb edge, and the reference is placed against it.
 
