@@ -50,7 +50,11 @@ aout [ p5_nd p4_nd p3_nd p2_nd p1_nd p0_nd code6_nd code5_nd code4_nd code3_nd c
 + code1_n code0_n r0en_n offset7_n offset6_n offset5_n offset4_n offset3_n offset2_n offset1_n
 + offset0_n trim7_n trim6_n trim5_n trim4_n trim3_n trim2_n trim1_n trim0_n icp4_n icp3_n icp2_n
 + icp1_n icp0_n band3_n band2_n band1_n band0_n hold_n hold_mid_n bb_sel_n bias_en_n ] core_out
-.model core_out dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
+* The bridges drive 0 V while the operating point is found and switch to the presets once
+* the transient starts, so every bit preset low pulses high for as long as its bridge takes
+* to cross the inverter's threshold. With 10 ps edges that pulse turned on the DAC's pump
+* code and trim legs for 15 ps and moved its cell bias by 4 mV at ff.
+.model core_out dac_bridge(out_low=0 out_high={vdd} t_rise=1p t_fall=1p)
 xip5 vss vdd p5_n p5 INVx1_ASAP7_75t_R
 xip4 vss vdd p4_n p4 INVx1_ASAP7_75t_R
 xip3 vss vdd p3_n p3 INVx1_ASAP7_75t_R
