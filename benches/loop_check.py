@@ -28,9 +28,11 @@ def main():
     ref_delay = corner.place_reference(corner.first_fb, start_lead, **common)
     first_ref = corner.first_fb + start_lead / LSB * corner.t_vco
     stop = first_ref + (CHECKED_CYCLES + 0.5) * T_REF
-    probes = ["v(clk)", "v(ref)", "v(xcore.vctrl)", "v(xcore.bias_en)", "v(xcore.fb)", "v(xcore.vbn)"]
+    dac_devices = looprun.dac_output_devices(corner.netlist)
+    probes = ["v(clk)", "v(xcore.vbn)"] + looprun.move_probes(dac_devices)
     run = corner.simulate("check", ref_delay=ref_delay, stop=stop, probes=probes, **common)
     ref_edges, closing, lead = corner.start(run, start_lead)
+    corner.start_windows(run, dac_devices)
     if ref_edges.size < closing + CHECKED_CYCLES + 1:
         raise looprun.LoopError(f"the run ends {ref_edges.size - closing - 1} cycles after closure, "
                                 f"{CHECKED_CYCLES} needed")

@@ -25,10 +25,11 @@ def main():
     first_ref = corner.first_fb + lock_lead / LSB * corner.t_vco
     start = first_ref + SETTLE_CYCLES * T_REF
     stop = start + AVERAGED_CYCLES * T_REF
+    dac_devices = looprun.dac_output_devices(corner.netlist)
     run = corner.simulate("power", ref_delay=ref_delay, stop=stop, power_window=(start, stop),
-                          probes=["v(clk)", "v(ref)", "v(xcore.bias_en)", "v(xcore.fb)", "v(xcore.vctrl)",
-                                  "v(xcore.vbn)"], **common)
+                          probes=["v(clk)", "v(xcore.vbn)"] + looprun.move_probes(dac_devices), **common)
     corner.start(run, lock_lead)
+    corner.start_windows(run, dac_devices)
 
     # Frequency over the same ten cycles as the supply current
     clk = corner.edges(run, "v(clk)")

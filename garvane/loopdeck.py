@@ -67,6 +67,28 @@ def block_nodes(netlist, name):
     return sorted(nodes - ports - {"0"})
 
 
+def block_devices(netlist, name):
+    """Every transistor and resistor of a block as (name, drain, source), the two ends of a resistor in their
+    places, names in lower case as ngspice gives them."""
+    text = split_subcircuits(Path(netlist).read_text()).get(name)
+    if text is None:
+        raise KeyError(f"{name} is missing from the cell netlist")
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    devices = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0][0] in "nN":
+            devices.append((words[0].lower(), words[1], words[3]))
+        elif words and words[0][0] in "rR":
+            devices.append((words[0].lower(), words[1], words[2]))
+    return devices
+
+
+def device_current(path, device):
+    """The vector of a device's current in an instance path: a transistor's drain current or a resistor's."""
+    return f"@{device[0]}.{path}.{device}[{'i' if device[0] == 'r' else 'ids'}]"
+
+
 def behavioural_blocks(names, source=BEHAVIOURAL):
     """The behavioural stand-ins of the named blocks, for decks outside the product."""
     text = source.read_text()

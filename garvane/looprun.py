@@ -21,18 +21,29 @@ PRESET_HOLD_V = 4e-3
 BIAS_HOLD_V = 1e-3
 BIAS_CHECK_S = 10e-9
 DAC_CHARGE_TOLERANCE_LSB = 2.0
+# The first two DAC windows of a run against its later ones, and each window's charge span in
+# VCO cycles about its opening
+START_WINDOWS = 2
+START_WINDOW_LSB = 0.5
+WINDOW_SPAN = (-0.2, 2.0)
 RESIDUE = 120
 
 # Operating point
 # At tt and ff the operating point does not converge from the preset alone, because nodes
-# that only leakage holds leave the matrix near singular. It is first found at 105 C,
-# where leakage is high, then at 50 C for a colder corner. From each, nodes within 5 % of
-# vdd of a rail are held at that rail and the rest are nodesets for the next. At ff a 2 %
-# band held too few nodes to converge, a 10 % band held bias nodes that then moved vbn
-# by 7 mV after the start, and one whole-deck snapshot converged from 105 C only by way
-# of 50 C.
-GUESS_TEMPERATURES = (105, 50)
+# that only leakage holds leave the matrix near singular. It is found at 105 C, where
+# leakage is high, then at 50 and 25 C on the way to a colder corner, and last at the
+# corner's own temperature, each step starting from the one before. A node whose devices
+# carry under 100 nA is held, at a rail when it lies within 5 % of vdd of it and at its
+# voltage otherwise; every node that carries current is a nodeset. Held at a rail, the
+# DAC's cell stacks set a wrong cell bias, and the first DAC window gave 27 % less charge
+# than the later ones. The run holds the last step's nodes but leaves the DAC's leakage
+# nodes between the rails as nodesets: they sit in the off legs of the cell bias's mirror,
+# and held at a warmer step's voltage they drew charge from the cell bias once released.
+# At ff the run does not converge with the other blocks' ones free.
+GUESS_TEMPERATURES = (105, 50, 25)
 RAIL_SHARE = 0.05
+LEAKAGE_A = 100e-9
+FREE_BETWEEN = ("xcore.xdac.",)
 GUESS_BLOCKS = (("bias", "xbias"), ("pfd", "xpfd"), ("pfd_replica", "xfb1_load"), ("charge_pump", "xpump"),
                 ("residue_dac", "xdac"), ("bang_bang", "xsampler"))
 
@@ -383,6 +394,7 @@ class Corner:
             rails, guesses = self.guesses[key]
             conditions.update(rails)
             nodesets.update(guesses)
+            self.say(f"{name}: operating point with {hold_summary(rails, guesses, self.vdd)}")
         power_from, power_to = power_window or (0.5 * stop, stop)
         text = loopdeck.deck(title=f"Garvane loop, {name} run, N = {self.ratio}, corner {self.name}",
                              stop_s=stop, probes=probes, data_file=f"{name}.dat", conditions=conditions,
@@ -446,38 +458,38 @@ class Corner:
         """Holds and nodesets for the operating point, found from GUESS_TEMPERATURES down to the corner's.
 
         The deck's operating point at the first temperature needs the preset
-        alone. Each later one takes the previous one's rail holds and nodesets,
-        and so does the corner's. Returns the nodes to hold at a rail and the
-        nodesets, leaving out every node that conditions already holds.
+        alone. Each later one takes the previous one's holds and nodesets, and
+        the last is at the corner's temperature. Returns the nodes to hold and
+        the nodesets, leaving out every node that conditions already holds.
         """
-        nodes = [f"xcore.{instance}.{node}" for block, instance in GUESS_BLOCKS
-                 for node in loopdeck.block_nodes(self.netlist, block)]
+        devices, nodes = [], []
+        for block, instance in GUESS_BLOCKS:
+            path = f"xcore.{instance}"
+            devices += [(loopdeck.device_current(path, device), f"{path}.{drain}", f"{path}.{source}")
+                        for device, drain, source in loopdeck.block_devices(self.netlist, block)]
+            nodes += [f"{path}.{node}" for node in loopdeck.block_nodes(self.netlist, block)]
         nodes = [node for node in nodes if node not in conditions]
-        probes = [f"v({node})" for node in nodes]
+        probes = [f"v({node})" for node in nodes] + [current for current, _, _ in devices]
         corner_temperature = header_temperature(self.header)
         steps = [GUESS_TEMPERATURES[0]] + [step for step in GUESS_TEMPERATURES[1:] if step > corner_temperature]
-        rails, guesses = {}, {}
-        for temperature in steps:
-            guess = f"{name}_guess_{temperature}"
-            text = loopdeck.deck(title=f"Garvane loop, {name} run's operating point at {temperature} C, "
+        steps.append(corner_temperature)
+        held, guesses = {}, {}
+        for index, temperature in enumerate(steps):
+            guess = f"{name}_guess_{index}_{temperature:g}"
+            text = loopdeck.deck(title=f"Garvane loop, {name} run's operating point at {temperature:g} C, "
                                        f"corner {self.name}",
                                  stop_s=shared["max_step_s"], probes=probes, data_file=f"{guess}.dat",
-                                 conditions={**conditions, **rails}, nodesets=guesses, temperature=temperature,
+                                 conditions={**conditions, **held}, nodesets=guesses, temperature=temperature,
                                  **shared)
             ngspice.run(text, self.folder / name, guess, expect=("supply_ua",))
-            time, columns = ngspice.read_wrdata(self.folder / name / f"{guess}.dat")
-            rails, guesses = {}, {}
-            for node, column in zip(nodes, columns):
-                value = float(column[0])
-                if value < RAIL_SHARE * self.vdd:
-                    rails[node] = 0.0
-                elif value > (1 - RAIL_SHARE) * self.vdd:
-                    rails[node] = self.vdd
-                else:
-                    guesses[node] = value
-            self.say(f"{name}: operating point found at {temperature} C, {len(rails)} nodes held at a rail and "
-                     f"{len(guesses)} nodesets")
-        return rails, guesses
+            _, columns = ngspice.read_wrdata(self.folder / name / f"{guess}.dat")
+            voltages = {node: float(column[0]) for node, column in zip(nodes, columns)}
+            currents = [float(column[0]) for column in columns[len(nodes):]]
+            free = FREE_BETWEEN if index == len(steps) - 1 else ()
+            held, guesses = split_guess(voltages, node_currents(devices, currents), self.vdd, free)
+            self.say(f"{name}: operating point found at {temperature:g} C; for the next, "
+                     f"{hold_summary(held, guesses, self.vdd)}")
+        return held, guesses
 
     def edges(self, run, node):
         return phase.rising_edges(run.time, run.waves[node], self.vdd / 2)
@@ -499,15 +511,23 @@ class Corner:
         lead = leads(ref_edges[closing:closing + 1], self.edges(run, "v(xcore.fb)"), self.t_vco)[0]
         on = bias_on(run.time, run.waves["v(xcore.bias_en)"], self.vdd)
         pulse = first_pulse(ref_edges, closing, self.edges(run, "v(xcore.fb)"), on)
+
+        # Read vctrl's mean over whole VCO cycles only
+        # A mean from the start over part of the first cycle reads the ring's ripple on vctrl.
+        # 17 ps into the run it read 3.51 mV at tt and 5.04 mV at ff above the preset, where the
+        # mean over each whole cycle stayed within 0.08 and 0.25 mV of it.
         vctrl = cycle_average(run.time, run.waves["v(xcore.vctrl)"], self.t_vco)
-        held = float(np.max(np.abs(vctrl[run.time < pulse] - self.vctrl)))
+        whole = (run.time >= run.time[0] + self.t_vco) & (run.time < pulse)
+        if not np.any(whole):
+            raise LoopError(f"the first pulse at {pulse * 1e9:.3f} ns comes within the run's first VCO cycle")
+        held = float(np.max(np.abs(vctrl[whole] - self.vctrl)))
         early = run.time < BIAS_CHECK_S
         if run.time[-1] < BIAS_CHECK_S:
             raise LoopError(f"the run ends before {BIAS_CHECK_S * 1e9:g} ns, so the bias cannot be checked")
         vbn = run.waves["v(xcore.vbn)"][early]
         bias_move = float(np.max(np.abs(vbn - vbn[0])))
-        self.say(f"start: vctrl within {held * 1e3:.3f} mV of its preset, averaged over a VCO cycle, up to the first "
-                 f"pulse at {pulse * 1e9:.3f} ns, closing edge {closing}, fb leads by {lead:.2f} LSB there "
+        self.say(f"start: vctrl within {held * 1e3:.3f} mV of its preset, averaged over whole VCO cycles, up to the "
+                 f"first pulse at {pulse * 1e9:.3f} ns, closing edge {closing}, fb leads by {lead:.2f} LSB there "
                  f"({wanted_lsb:.2f} wanted), vbn within {bias_move * 1e3:.3f} mV over the first "
                  f"{BIAS_CHECK_S * 1e9:g} ns")
         if held > PRESET_HOLD_V:
@@ -520,6 +540,52 @@ class Corner:
             raise LoopError(f"vbn moves {bias_move * 1e3:.2f} mV over the first {BIAS_CHECK_S * 1e9:g} ns, beyond "
                             f"{BIAS_HOLD_V * 1e3:g} mV, so the run did not start settled")
         return ref_edges, closing, lead
+
+
+def node_currents(devices, currents):
+    """Largest current magnitude among the devices whose drain or source, or a resistor's end, is each node.
+
+    devices holds (name, drain, source) in the order of currents.
+    """
+    if len(devices) != len(currents):
+        raise LoopError(f"{len(devices)} devices and {len(currents)} currents")
+    carried = {}
+    for (_, drain, source), current in zip(devices, currents):
+        for node in (drain, source):
+            carried[node] = max(carried.get(node, 0.0), abs(float(current)))
+    return carried
+
+
+def split_guess(voltages, carried, vdd, free=()):
+    """Holds and nodesets from an operating point's node voltages and the current each node carries.
+
+    A node whose devices carry under LEAKAGE_A is held at a rail when it lies
+    within RAIL_SHARE of vdd of it, and otherwise at its own voltage unless its
+    name starts with one of free, which makes it a nodeset. Every other node
+    is a nodeset at its voltage. A node that no device reaches carries no
+    current.
+    """
+    held, guesses = {}, {}
+    for node, value in voltages.items():
+        if carried.get(node, 0.0) >= LEAKAGE_A:
+            guesses[node] = value
+        elif value < RAIL_SHARE * vdd:
+            held[node] = 0.0
+        elif value > (1 - RAIL_SHARE) * vdd:
+            held[node] = vdd
+        elif node.startswith(tuple(free)):
+            guesses[node] = value
+        else:
+            held[node] = value
+    return held, guesses
+
+
+def hold_summary(held, nodesets, vdd):
+    """How many nodes a run holds at each rail and between, and how many are nodesets."""
+    low = sum(1 for value in held.values() if value == 0)
+    high = sum(1 for value in held.values() if value == vdd)
+    return (f"{low} leakage nodes held at 0 V, {high} at vdd and {len(held) - low - high} between at their own "
+            f"voltages, {len(nodesets)} nodesets")
 
 
 def dac_output_devices(netlist):
@@ -582,6 +648,39 @@ def dac_windows(corner, run, dac_devices, first_time, residue, word, cycles):
         raise LoopError(f"a DAC window's charge is {residual:.2f} LSB off the line through its code, "
                         f"beyond {DAC_CHARGE_TOLERANCE_LSB} LSB")
     return expected, zero, per_lsb, residual
+
+
+def window_charges(corner, run, dac_devices):
+    """Opening, code and charge of every whole DAC window of a run, the charge from its output devices."""
+    time, waves = run.time, run.waves
+    openings, codes = window_codes(time, waves["v(xcore.dwin)"], {name: waves[name] for name in CODE_BITS},
+                                   corner.vdd)
+    current = sum(sign * waves[f"@n.xcore.xdac.{name}[ids]"] for name, sign in dac_devices)
+    whole = openings + WINDOW_SPAN[1] * corner.t_vco < time[-1]
+    charges = []
+    for opening in openings[whole]:
+        span = (time >= opening + WINDOW_SPAN[0] * corner.t_vco) & (time <= opening + WINDOW_SPAN[1] * corner.t_vco)
+        charges.append(np.trapezoid(current[span], time[span]))
+    return openings[whole], codes[whole], np.array(charges)
+
+
+def first_windows(codes, charges, count=START_WINDOWS):
+    """Each of the first count windows' charge less the mean of the later windows of its code, in LSB.
+
+    The LSB is that mean over the code plus r0. Fails when a first window's
+    code has no later window.
+    """
+    codes, charges = np.asarray(codes), np.asarray(charges, dtype=float)
+    if codes.size != charges.size or codes.size < count:
+        raise LoopError(f"{charges.size} DAC windows with {codes.size} codes, at least {count} needed")
+    differences = []
+    for index in range(count):
+        later = charges[count:][codes[count:] == codes[index]]
+        if later.size == 0:
+            raise LoopError(f"no later DAC window holds code {codes[index]} of window {index}")
+        mean = float(np.mean(later))
+        differences.append((charges[index] - mean) / (mean / (codes[index] + R0)))
+    return np.array(differences)
 
 
 # The model at the run's lock point

@@ -219,3 +219,49 @@ def test_charge_fit_recovers_the_line_and_finds_an_outlier():
     assert looprun.charge_fit(charges, codes)[2] > 1.5
     with pytest.raises(looprun.LoopError):
         looprun.charge_fit(charges[:2], codes[:2])
+
+
+def test_only_near_rail_nodes_that_carry_leakage_are_held():
+    print("rail holds and nodesets from an operating point")
+    devices = [("n1", "stack", "vdd"), ("n2", "out", "stack"), ("n3", "gate", "vss"), ("n4", "low", "vss")]
+    carried = looprun.node_currents(devices, [-2e-6, 2e-6, 1e-9, -5e-6])
+    assert carried["stack"] == pytest.approx(2e-6)
+    assert carried["gate"] == pytest.approx(1e-9)
+    voltages = {"stack": 0.69, "out": 0.35, "gate": 0.01, "low": 0.005, "floating": 0.699, "middle": 0.4}
+    held, guesses = looprun.split_guess(voltages, carried, VDD)
+    assert held == {"gate": 0.0, "floating": VDD, "middle": 0.4}
+    assert guesses == {"stack": 0.69, "out": 0.35, "low": 0.005}
+    rails, hints = looprun.split_guess(voltages, carried, VDD, free=("mid",))
+    assert rails == {"gate": 0.0, "floating": VDD}
+    assert hints == {**guesses, "middle": 0.4}
+    summary = looprun.hold_summary(held, guesses, VDD)
+    assert summary.startswith("1 leakage nodes held at 0 V, 1 at vdd and 1 between")
+    assert summary.endswith("3 nodesets")
+    with pytest.raises(looprun.LoopError):
+        looprun.node_currents(devices, [1e-6])
+
+
+def test_first_windows_against_the_later_ones_of_their_code():
+    print("first two DAC windows in LSB of the later mean")
+    steady = 8.0e-15
+    lsb = steady / (120 + looprun.R0)
+    charges = [steady + 1.5 * lsb, steady - 0.25 * lsb, steady, steady, 3e-15, steady]
+    codes = [120, 120, 120, 120, 8, 120]
+    differences = looprun.first_windows(codes, charges)
+    assert differences == pytest.approx([1.5, -0.25])
+    with pytest.raises(looprun.LoopError):
+        looprun.first_windows([120, 8, 120], [steady, steady, steady])
+    with pytest.raises(looprun.LoopError):
+        looprun.first_windows([120], [steady])
+
+
+def test_window_charges_integrate_the_output_current():
+    print("charge of each DAC window from the output devices")
+    time, waves, _, _ = loop_waves(closing=2, cycles=8, word=0, move_cycles=0)
+    current = 1e-6 * (waves["v(xcore.dwin)"] > VDD / 2)
+    waves["@n.xcore.xdac.nout[ids]"] = -current
+    run = looprun.Run({}, time, waves, 0.0, 1, "")
+    openings, codes, charges = looprun.window_charges(FakeCorner(), run, [("nout", -1.0)])
+    assert openings.size == 8
+    assert np.all(codes == 120)
+    assert charges == pytest.approx(1e-6 * T_VCO, rel=0.02)
