@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """16-LSB move on the whole transistor loop, against a twin run without it"""
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,13 +15,90 @@ from garvane.rules import FREF, LSB, R0, T_REF  # noqa: E402
 RATIO = 28
 WORD = 8
 CYCLES = 2
-# move_go follows the first reference edge, and the move's first fb edge comes five edges later
-MOVE_AFTER = 0
+# Reference edges from move_go to the move's first fb edge, through the synchronizers
 MOVE_LATENCY = 5
-AFTER_CYCLES = 32
+# The move waits until fb's lead over the last SETTLE_EDGES reference edges spans under 0.5 LSB,
+# checked from SETTLE_LEAST on; at SETTLE_MOST it moves anyway and the bench fails
+SETTLE_LEAST = 7
+SETTLE_MOST = 60
+SETTLE_EDGES = 8
+SETTLE_SPREAD_LSB = 0.5
+AFTER_CYCLES = 42
 MODEL_AFTER = 100
+# The logic wrapper reads the move's edge from this file
+MOVE_FILE = "move_at"
 RUN = "loop_move (whole transistor deck, move less twin)"
 MODEL_RUN = "model (edge-by-edge loop from this run's fit, pump, DAC windows and detector, move less twin)"
+
+
+def settle_commands(first_ref, t_vco, vdd, end_after):
+    """ngspice commands that wait for fb's lead to settle, name the move's edge and run end_after cycles past it.
+
+    The run pauses half a cycle after each reference edge from SETTLE_LEAST
+    on and measures fb's lead at the last SETTLE_EDGES edges. Once their
+    spread is under SETTLE_SPREAD_LSB, or at SETTLE_MOST, it names the next
+    edge in MOVE_FILE, which the logic wrapper reads at every edge. The twin
+    runs the same commands, so both runs stop together.
+    """
+    return f"""* Run until fb's lead has settled, one reference cycle at a time
+let first_ref = {first_ref:.9e}
+let period = {T_REF:.9e}
+let edge = {SETTLE_LEAST}
+let settled = 0
+let pause = first_ref + (edge + 0.5)*period
+stop when time > $&pause
+run
+while settled = 0
+  let high = -1e9
+  let low = 1e9
+  let back = 0
+  while back < {SETTLE_EDGES}
+    let from = first_ref + (edge - back - 0.5)*period
+    meas tran fb_rise when v(xcore.fb)={vdd / 2:.6g} rise=1 td=$&from
+    let lead = (first_ref + (edge - back)*period - fb_rise)*{LSB / t_vco:.9e}
+    if lead > high
+      let high = lead
+    end
+    if lead < low
+      let low = lead
+    end
+    let back = back + 1
+  end
+  let spread = high - low
+  echo "settle check at reference edge $&edge: lead spread $&spread LSB over {SETTLE_EDGES} edges"
+  if spread < {SETTLE_SPREAD_LSB} | edge >= {SETTLE_MOST}
+    let settled = 1
+    let move_edge = edge + 1
+    echo $&move_edge > {MOVE_FILE}
+    echo "move_go at reference edge $&move_edge"
+  else
+    let edge = edge + 1
+    let pause = first_ref + (edge + 0.5)*period
+    delete all
+    stop when time > $&pause
+    resume
+  end
+end
+let finish = first_ref + (move_edge + {end_after} + 0.5)*period
+delete all
+stop when time > $&finish
+resume"""
+
+
+def move_edge(log):
+    """The reference edge after which a run's commands started the move, from its log."""
+    found = re.findall(r"move_go at reference edge\s+([-+0-9.eE]+)", log)
+    if len(found) != 1:
+        raise looprun.LoopError(f"the run's log names {len(found)} move edges, not one")
+    return int(round(float(found[0])))
+
+
+def settled_spread(leads, edge, count=SETTLE_EDGES):
+    """Spread of the leads (LSB, one per reference edge from the first) over the count edges up to edge."""
+    leads = np.asarray(leads, dtype=float)
+    if edge + 1 > leads.size or edge + 1 < count:
+        raise looprun.LoopError(f"{leads.size} leads, edge {edge} needs {count} up to it")
+    return float(np.ptp(leads[edge + 1 - count:edge + 1]))
 
 
 def main():
@@ -34,24 +112,39 @@ def main():
     common = dict(residue=RESIDUE, max_step=corner.max_step, options=looprun.WHOLE_DECK_OPTIONS, held=held)
     ref_delay = corner.place_reference(corner.first_fb, lock_lead, **common)
     first_ref = corner.first_fb + lock_lead / LSB * corner.t_vco
-    stop = first_ref + (MOVE_AFTER + MOVE_LATENCY + AFTER_CYCLES + 1.5) * T_REF
+    end_after = MOVE_LATENCY + AFTER_CYCLES + 1
+    stop = first_ref + (SETTLE_MOST + 1 + end_after + 0.5) * T_REF
     dac_devices = looprun.dac_output_devices(corner.netlist)
     probes = ["v(clk)", "v(xcore.vbn)"] + looprun.move_probes(dac_devices)
-    corner.say(f"move_go after reference edge {MOVE_AFTER}, {AFTER_CYCLES} cycles after the move; "
+    corner.say(f"move once fb's lead spans under {SETTLE_SPREAD_LSB} LSB over {SETTLE_EDGES} reference edges "
+               f"(checked from edge {SETTLE_LEAST} to {SETTLE_MOST}), {AFTER_CYCLES} cycles after the move; "
                f"the move and its twin run side by side")
-    common.update(ref_delay=ref_delay, stop=stop, probes=probes)
+    common.update(ref_delay=ref_delay, stop=stop, probes=probes,
+                  commands=settle_commands(first_ref, corner.t_vco, corner.vdd, end_after))
     with ThreadPoolExecutor(2) as pool:
-        moving = pool.submit(corner.simulate, "move", move_after=MOVE_AFTER, word=WORD, move_cycles=CYCLES,
-                             **common)
+        moving = pool.submit(corner.simulate, "move", word=WORD, move_cycles=CYCLES, move_file=True, **common)
         resting = pool.submit(corner.simulate, "twin", **common)
         move, twin = moving.result(), resting.result()
 
-    # Both runs close at the lock lead
+    # Both runs start in lock, with their first DAC windows as the later ones
     records = []
     for run in (move, twin):
         ref_edges, closing, _ = corner.start(run, lock_lead)
+        corner.start_windows(run, dac_devices)
         records.append(phase.cycle_phase(corner.edges(run, "v(clk)"), FREF, RATIO, ref_edges[0]))
     ref_edges, closing = corner.closure(move)
+
+    # Both runs named the same edge once the twin's lead had settled
+    edge = move_edge(move.log)
+    if move_edge(twin.log) != edge:
+        raise looprun.LoopError(f"the move run named reference edge {edge} and its twin {move_edge(twin.log)}")
+    twin_leads = looprun.leads(corner.edges(twin, "v(ref)"), corner.edges(twin, "v(xcore.fb)"), corner.t_vco)
+    spread = settled_spread(twin_leads, edge - 1)
+    corner.say(f"twin's lead from closure: {np.round(twin_leads[:edge + MOVE_LATENCY + 2], 2).tolist()}; "
+               f"spread {spread:.3f} LSB over the {SETTLE_EDGES} edges up to {edge - 1}, move_go after edge {edge}")
+    if spread > SETTLE_SPREAD_LSB:
+        raise looprun.LoopError(f"the twin's lead still spans {spread:.2f} LSB at edge {SETTLE_MOST}, "
+                                f"beyond {SETTLE_SPREAD_LSB} LSB")
 
     # Check every DAC window of the move against the residue from p and W
     first_time = ref_edges[closing]
@@ -59,7 +152,7 @@ def main():
                                                            CYCLES)
     fb_edges = corner.edges(move, "v(xcore.fb)")
     fb_edges = fb_edges[fb_edges > first_time]
-    move_edge = fb_edges[int(np.flatnonzero(expected != RESIDUE)[0])]
+    first_move = fb_edges[int(np.flatnonzero(expected != RESIDUE)[0])]
     corner.say(f"window codes from {first_time * 1e9:.2f} ns: {expected.tolist()}")
 
     # Difference of the two phase records, from the cycle of the first move edge
@@ -67,21 +160,16 @@ def main():
     difference = np.array([records[0].phase[records[0].cycle == cycle][0] - records[1].phase[records[1].cycle == cycle][0]
                            for cycle in shared])
     times = records[0].time[np.isin(records[0].cycle, shared)]
-    start_cycle = int(round((move_edge - ref_edges[0]) / T_REF))
+    start_cycle = int(round((first_move - ref_edges[0]) / T_REF))
     start = int(np.flatnonzero(shared == start_cycle)[0])
-    if shared.size < start + phase.MOVE_CHECK_CYCLES + 1:
-        raise looprun.LoopError(f"the phase records end before thirty cycles after the move "
+    if shared.size < start + phase.AGREE_RMS_CYCLES + 1:
+        raise looprun.LoopError(f"the phase records end before {phase.AGREE_RMS_CYCLES} cycles after the move "
                                 f"(cycles {shared[0]} to {shared[-1]}, move at {start_cycle})")
     before = difference[:start]
     target = float(np.mean(before)) + WORD * CYCLES
     corner.say(f"move less twin from cycle {shared[0]}: {np.round(difference, 2).tolist()}")
-
-    excursion = float(np.max(difference[start:] - target))
-    settling = phase.settling_time(times, difference, start, final=target)
     figure("move16_error_lsb", abs(float(difference[start + phase.MOVE_CHECK_CYCLES]) - target), RUN)
     figure("backward_step_lsb", max(0.0, float(np.max(-np.diff(difference[start - 1:])))), RUN)
-    figure("excursion_lsb", excursion, RUN)
-    figure("settling_ns", settling, RUN)
 
     # The model's move less its twin, from the fit's lock point and the same lead; the model runs
     # MODEL_AFTER cycles past the transistor runs, so that its settling time is defined even when it
@@ -96,16 +184,22 @@ def main():
     length = min(modelled.phase.size, resting.phase.size)
     model_difference = modelled.phase[:length] - resting.phase[:length]
     model_target = float(np.mean(model_difference[:model_start])) + WORD * CYCLES
-    model_excursion = float(np.max(model_difference[model_start:] - model_target))
-    model_settling = phase.settling_time(modelled.time[:length], model_difference, model_start,
-                                         final=model_target)
     figure("model_move16_error_lsb",
            abs(float(model_difference[model_start + phase.MOVE_CHECK_CYCLES]) - model_target), MODEL_RUN)
     corner.say(f"model move less twin from cycle {model_start}: {np.round(model_difference, 2).tolist()}")
-    figure("model_excursion_lsb", model_excursion, MODEL_RUN)
-    figure("model_settling_ns", model_settling, MODEL_RUN)
-    figure("excursion_diff_pct", looprun.difference_pct(model_excursion, excursion), RUN)
-    figure("settling_diff_pct", looprun.difference_pct(model_settling, settling), RUN)
+
+    # Excursion, settling to 1 LSB and rms difference, each from the law's target
+    agreement = phase.agreement((times, difference, start),
+                                (modelled.time[:length], model_difference, model_start), WORD, CYCLES,
+                                finals=(target, model_target))
+    figure("excursion_lsb", agreement.excursion_lsb, RUN)
+    figure("settling_ns", agreement.settling_ns, RUN)
+    figure("model_excursion_lsb", agreement.model_excursion_lsb, MODEL_RUN)
+    figure("model_settling_ns", agreement.model_settling_ns, MODEL_RUN)
+    figure("excursion_diff_pct", agreement.excursion_diff_pct, RUN)
+    figure("settling_diff_pct", agreement.settling_diff_pct, RUN)
+    figure("rms_diff_pct", agreement.rms_diff_pct, RUN)
+    figure("move_edge", edge, RUN)
     figure("dac_q_lsb_ac", per_lsb * 1e18, RUN)
     figure("dac_zero_charge_ac", zero * 1e18, RUN)
     figure("dac_charge_residual_lsb", residual, RUN)
