@@ -51,9 +51,9 @@ aout [ p5_nd p4_nd p3_nd p2_nd p1_nd p0_nd code6_nd code5_nd code4_nd code3_nd c
 + offset0_n trim7_n trim6_n trim5_n trim4_n trim3_n trim2_n trim1_n trim0_n icp4_n icp3_n icp2_n
 + icp1_n icp0_n band3_n band2_n band1_n band0_n hold_n hold_mid_n bb_sel_n bias_en_n ] core_out
 * The bridges drive 0 V while the operating point is found and switch to the presets once
-* the transient starts, so every bit preset low pulses high for as long as its bridge takes
-* to cross the inverter's threshold. With 10 ps edges that pulse turned on the DAC's pump
-* code and trim legs for 15 ps and moved its cell bias by 4 mV at ff.
+* the transient starts, so every bit preset low pulses high until its bridge crosses the
+* inverter's threshold. With 10 ps edges that pulse turned on the DAC's unused pump-code
+* and trim legs for 14 ps and pulled its cell bias 3.3 mV low at ff.
 .model core_out dac_bridge(out_low=0 out_high={vdd} t_rise=1p t_fall=1p)
 xip5 vss vdd p5_n p5 INVx1_ASAP7_75t_R
 xip4 vss vdd p4_n p4 INVx1_ASAP7_75t_R

@@ -560,6 +560,76 @@ vctrl moving up to 5 mV at the start of the whole deck
   vctrl source has delivered equals its mean over the cycle around it, and
   the check runs in CI then held 2.10, 1.50 and 3.28 mV at tt, ss and ff.
 
+First DAC windows short after the operating point
+  Every node within 5 % of vdd of a rail in the operating point's guess was
+  held at that rail, among them 27 nodes of the DAC's cell stacks that carry
+  the cell current. The cell bias found with them held was wrong, so the
+  first DAC window of the move run's twin gave 6.23 fC against a steady
+  8.55 fC (design review, finding 49). The guess now reads every transistor's
+  and resistor's current as well as the node voltages, holds only the nodes
+  whose devices carry under 100 nA, and sets every other node as a nodeset.
+  Every whole-deck run now fails when either of its first two DAC windows is
+  more than 0.5 LSB from the later windows of its code. In short runs of the
+  whole deck from its operating point (five reference cycles in lock,
+  schematic, tt, 22 December 2026) the first two windows gave 8.4376 and
+  8.4340 fC against 8.4243 fC later, +0.20 and +0.15 LSB.
+
+Operating point not found at ff with the current-carrying nodes free
+  With only the leakage nodes near a rail held, the operating point at ff
+  converged at 25 °C but not at 0 °C, singular at internal nodes of the
+  DAC's offset, trim and sign stacks and of the pump's park devices. A last
+  step at the corner's own temperature, with every leakage node held (those
+  between the rails at the voltage of the step before), converges, but the
+  run's operating point from its nodesets did not. Holding the leakage nodes
+  between the rails in the run as well made it converge at ff, but at tt it
+  kept the DAC's cell bias moving for about 20 ns after the start and gave a
+  second window 0.63 LSB above the later ones. Most of those DAC nodes sit in
+  the unused legs of the mirror that sets the cell bias, held at the warmer
+  step's voltage. The run now holds the leakage nodes between the rails of
+  every block but the DAC and sets the DAC's as nodesets, which converges at
+  tt and ff (short runs, schematic, 22 December 2026).
+
+Logic outputs pulsing at the start
+  The logic's bridges drive 0 V while the operating point is found and take
+  the presets only once the transient starts, so every bit preset low pulsed
+  high behind its kit inverter while the bridge's 10 ps edge crossed the
+  inverter's threshold, to 0.71 V at ff for about 14 ps. This turned on the
+  DAC's unused pump-code and trim legs, lifted the trim node by 35 mV and
+  pulled the cell bias 3.3 mV low, which took about 10 ns to recover. The
+  first two windows gave 10.7213 and 10.3300 fC against 10.2651 fC later
+  (+5.69 and +0.81 LSB, short run, schematic, ff, 22 December 2026). With
+  1 ps edges on the bridges the pulse is over within 7 ps, the trim node
+  rises 7 mV, and the same runs gave 10.2372 and 10.2264 fC against
+  10.2237 fC at ff (+0.17 and +0.03 LSB) and 8.4066 and 8.4210 fC against
+  8.4049 fC at tt (+0.03 and +0.25 LSB).
+
+vctrl's start check reading the ring's ripple
+  After the filter's ripple capacitor went from 905 to 285 fF, the ff check
+  run in CI failed with vctrl 5.04 mV from its preset before the first pulse.
+  The check took vctrl's mean over the VCO cycle before each instant, and
+  over the part of the first cycle before an instant when the run was still
+  shorter than a cycle. That partial mean reads the ring's ripple on vctrl,
+  which grew with the smaller capacitor. The same 5.04 mV came back 17 ps
+  into a short run at ff, and 3.51 mV at tt, where vctrl's mean over each
+  whole cycle stayed within 0.23 and 0.08 mV of the preset up to the first
+  pulse (short runs, schematic, 22 December 2026). The check now reads the
+  mean over whole cycles only, from the end of the first cycle, at the same
+  4 mV limit.
+
+Move started inside the start transient
+  loop_move started its move at cycle 5, while the twin's lead was still
+  falling from 128 LSB, and the twin could not cancel a move that took fb
+  across the detector's zero. The move run now pauses half a cycle after
+  each reference edge from edge 7 on, measures fb's lead at the last eight
+  edges, and once their spread is under 0.5 LSB (or at edge 60) names the
+  next edge for move_go in a file that the logic wrapper reads. The twin runs
+  the same commands, so both stop together, and the bench fails when the two
+  name other edges or the twin's lead had not settled. Even from a clean
+  start the lead falls over the first five cycles, by 0.6 LSB a cycle at tt
+  and 2.2 at ff (short runs, schematic, 22 December 2026), so the ring in
+  the loop runs about 170 and 600 ppm slower than the warm-up's measure at
+  the same preset. The cause of that offset is not yet found.
+
 Settle deck collapsing at 2 ns at the default charge tolerance
   With the repaired blocks and ngspice's default chgtol the settle deck
   stopped at 2.07 ns, before the bias comes on, with the singular node in the

@@ -33,13 +33,12 @@ RESIDUE = 120
 # that only leakage holds leave the matrix near singular. It is found at 105 C, where
 # leakage is high, then at 50 and 25 C on the way to a colder corner, and last at the
 # corner's own temperature, each step starting from the one before. A node whose devices
-# carry under 100 nA is held, at a rail when it lies within 5 % of vdd of it and at its
-# voltage otherwise; every node that carries current is a nodeset. Held at a rail, the
-# DAC's cell stacks set a wrong cell bias, and the first DAC window gave 27 % less charge
-# than the later ones. The run holds the last step's nodes but leaves the DAC's leakage
-# nodes between the rails as nodesets: they sit in the off legs of the cell bias's mirror,
-# and held at a warmer step's voltage they drew charge from the cell bias once released.
-# At ff the run does not converge with the other blocks' ones free.
+# carry under 100 nA is held, at a rail within 5 % of vdd of it or else at its own
+# voltage, and every node that carries current is a nodeset. Held at a rail, the DAC's
+# cell stacks set a wrong cell bias and the first DAC window gave 27 % less charge than
+# the later ones. The run sets the DAC's leakage nodes between the rails as nodesets too,
+# because held at a warmer step's voltage they kept the cell bias moving for 20 ns at tt.
+# The other blocks' ones stay held, since without them the run does not converge at ff.
 GUESS_TEMPERATURES = (105, 50, 25)
 RAIL_SHARE = 0.05
 LEAKAGE_A = 100e-9

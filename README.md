@@ -224,9 +224,9 @@ The kit's FinFET cards carry no junction geometry, and BSIM-CMG then models no s
 
 ## Loop runs
 
-Every loop run starts from the deck's operating point at its preset, with the loop closed from the first reference edge. While ngspice finds the operating point it holds vctrl and the filter at the preset, every output of the logic at its preset level (test mode, band, pump code, trim 128, residue 120, bias on) and the detector's and sampler's latches at rest, and it releases them when the transient starts. The logic's outputs read zero during the operating point, so the bench's logic wrapper (`benches/loop_ctrl.sv`) resets the controller and writes its registers on a clock of its own in the first 34 ps, while its outputs hold the presets. Nodes that only leakage holds leave the matrix near singular at tt and ff, so each run first finds the operating point of its own deck at 105 °C, then at 50 °C for a colder corner, and takes each as the guess for the next: nodes within 5 % of vdd of a rail are held at that rail, the rest are nodesets.
+Every loop run starts from the deck's operating point at its preset, with the loop closed from the first reference edge. While ngspice finds the operating point it holds vctrl and the filter at the preset, every output of the logic at its preset level (test mode, band, pump code, trim 128, residue 120, bias on) and the detector's and sampler's latches at rest, and it releases them when the transient starts. The logic's outputs read zero during the operating point, so the bench's logic wrapper (`benches/loop_ctrl.sv`) resets the controller and writes its registers on a clock of its own in the first 34 ps, while its outputs hold the presets. Nodes that only leakage holds leave the matrix near singular at tt and ff, so each run first finds the operating point of its own deck at 105 °C, then at 50 and 25 °C on the way to a colder corner and last at the corner's temperature, and takes each as the guess for the next. Each step reads every transistor's and resistor's current as well as the node voltages. A node whose devices carry under 100 nA is held, at a rail when it lies within 5 % of vdd of it and at its voltage otherwise, and every node that carries current is a nodeset. The run itself sets the DAC's leakage nodes between the rails as nodesets as well. Each run prints how many nodes it holds at each rail and between, and how many are nodesets.
 
-Each run prints its start and fails on it: vctrl's largest move from its preset before the loop's first detector pulse, averaged over a VCO cycle (at most 4 mV), the closing edge (the first reference edge), fb's lead there (within 2 LSB of its target), and vbn's largest move over the first 10 ns (at most 1 mV). The pump code comes from the ring gain of the run's own tuning fit at the lock point, so that Icp·Kvco/N stays at the filter's design point (78.1 uA at code 24 against 4.35 GHz/V at N = 28). The output phase is read against the ideal N·FREF grid by `garvane/phase.py`.
+Each run prints its start and fails on it: vctrl's largest move from its preset before the loop's first detector pulse, averaged over whole VCO cycles from the end of the first (at most 4 mV), the closing edge (the first reference edge), fb's lead there (within 2 LSB of its target), and vbn's largest move over the first 10 ns (at most 1 mV). Every whole-deck run also prints the charge of its first two DAC windows against the mean of its later windows of the same code, and fails when either is more than 0.5 LSB from it, the LSB being that mean over the code plus r0. The pump code comes from the ring gain of the run's own tuning fit at the lock point, so that Icp·Kvco/N stays at the filter's design point (78.1 uA at code 24 against 4.35 GHz/V at N = 28). The output phase is read against the ideal N·FREF grid by `garvane/phase.py`.
 
 A time step of the whole transistor deck costs 40 to 55 ms on this machine, and a lock run of 150 reference cycles on it would take more than three hours, so the specification's split applies and each figure names its run:
 
@@ -235,13 +235,13 @@ A time step of the whole transistor deck costs 40 to 55 ms on this machine, and 
 | settle | `loop` | ring and divider, as one phase-domain model fitted at the corner | tt, ss, ff | yes | start_error_lsb, lock_wander_lsb, move16_error_lsb, excursion and settling against the model's |
 | check | `loop_check` (`make loop-check`) | nothing | tt, ss, ff | yes | count_error, correction_lsb |
 | power | `power` (`make power`) | nothing | tt | yes | total_mw, frequency_error_ppm |
-| move | `loop_move` (`make loop-move`) | nothing | tt | yes, the pair side by side | move16_error_lsb, backward_step_lsb, excursion, settling, from the move less its twin, against the model's |
+| move | `loop_move` (`make loop-move`) | nothing | tt | yes, the pair side by side | move16_error_lsb, backward_step_lsb, excursion, settling to 1 LSB and rms difference, from the move less its twin, against the model's |
 
 The settle run keeps bias, detector, pump, DAC, filter, sampler and logic on transistors and stands in for the ring and divider with `benches/behavioural/phase_domain.spice`. The ring integrates its tuning curve, measured with its buffer and the transistor divider at that corner and band, less N·FREF into a capacitor, so its node carries the excess phase in cycles. The divider fires fb, fb1 and dwin where FREF·t plus that phase less the carries taken, over N, crosses an integer, with the divider's clock-to-output delay measured at the corner, and it takes p late in each period as the transistor divider does. The run has no carrier, so its step follows the reference-rate events; its maximum step is 20 ps. Its first fb edge falls one reference period after the start plus the divider's delay, and the first reference edge is placed 108 LSB after it, 20 LSB short of the lock lead of r + r0 = 128 LSB. From reference edge 40 the run pauses half a cycle after every edge and samples the stand-in's phase at the last ten edges; once their peak-to-peak is under 0.5 LSB, or at edge 100, it names the next edge for the move in a file that the logic wrapper reads at every edge. The move is W = 8 for K = 2 cycles (one carry, ending at residue 8), and the run goes on for 100 cycles after the move's first fb edge, so the final phase (the mean of the last ten cycles) comes from a settled loop. It fails if any DAC window after closure holds a code other than the residue that p and W give, or if a window's charge is more than 2 LSB off the line through the codes.
 
 The whole-deck runs start from a snapshot. A warm-up of 7 ns powers the same deck up from initial conditions with the loop open and vctrl driven at its preset, and its ring frequency moves the preset along the fitted gain. Every node of the ring, buffer and divider is then held, during the operating point, at its value one nanosecond before a settled fb edge of the warm-up. A run of 1.1 ns from that snapshot finds the first fb edge, and the reference is placed against it.
 
-The check run starts fb 40 LSB early against the lock lead and counts the output cycles in the ten reference cycles from closure; its correction is the phase removed toward lock over them. The power run closes in lock at N = 31 and averages the supply current and the output frequency over ten reference cycles after the first. The move run closes in lock, starts the move after the first reference edge and runs 32 cycles past its first fb edge, beside a twin run from the same snapshot without the move, and every figure comes from the difference of the two phase records.
+The check run starts fb 40 LSB early against the lock lead and counts the output cycles in the ten reference cycles from closure; its correction is the phase removed toward lock over them. The power run closes in lock at N = 31 and averages the supply current and the output frequency over ten reference cycles after the first. The move run closes in lock beside a twin run from the same snapshot without the move. From reference edge 7 both pause half a cycle after each edge and measure fb's lead at the last eight edges; once their spread is under 0.5 LSB, or at edge 60, they name the next edge for move_go in the file that the logic wrapper reads, and both run 42 cycles past the move's first fb edge. The bench fails when the two runs name other edges or the twin's lead had not settled. Every figure comes from the difference of the two phase records: the excursion beyond the law's target, the settling time to 1 LSB of it and the rms difference from the model over 40 cycles after the move, each against the model's move less its twin.
 
 The settle and move runs preset the trim that the model's two-state trim finds at their lock point; the check and power runs keep trim 128, because their figures do not depend on it.
 
