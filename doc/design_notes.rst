@@ -587,7 +587,7 @@ Operating point not found at ff with the current-carrying nodes free
   the unused legs of the mirror that sets the cell bias, held at the warmer
   step's voltage. The run now holds the leakage nodes between the rails of
   every block but the DAC and sets the DAC's as nodesets, which converges at
-  tt and ff (short runs, schematic, 22 December 2026).
+  tt, ss and ff (short runs, schematic, 22 December 2026).
 
 Logic outputs pulsing at the start
   The logic's bridges drive 0 V while the operating point is found and take

@@ -540,6 +540,26 @@ class Corner:
                             f"{BIAS_HOLD_V * 1e3:g} mV, so the run did not start settled")
         return ref_edges, closing, lead
 
+    def start_windows(self, run, dac_devices):
+        """Check and print the run's first DAC windows against the later ones of the same code.
+
+        Returns the first windows' differences in LSB.
+        """
+        openings, codes, charges = window_charges(self, run, dac_devices)
+        differences = first_windows(codes, charges)
+        later = [float(np.mean(charges[START_WINDOWS:][codes[START_WINDOWS:] == code]))
+                 for code in codes[:START_WINDOWS]]
+        self.say(f"start: first DAC windows at "
+                 f"{' and '.join(f'{opening * 1e9:.3f}' for opening in openings[:START_WINDOWS])} ns give "
+                 f"{' and '.join(f'{charge * 1e15:.4f}' for charge in charges[:START_WINDOWS])} fC against "
+                 f"{' and '.join(f'{mean * 1e15:.4f}' for mean in later)} fC in the later windows of their code "
+                 f"({' and '.join(f'{difference:+.2f}' for difference in differences)} LSB), "
+                 f"{charges.size} windows in all")
+        worst = float(np.max(np.abs(differences)))
+        if worst > START_WINDOW_LSB:
+            raise LoopError(f"a first DAC window is {worst:.2f} LSB from the later ones, beyond {START_WINDOW_LSB} LSB")
+        return differences
+
 
 def node_currents(devices, currents):
     """Largest current magnitude among the devices whose drain or source, or a resistor's end, is each node.

@@ -265,3 +265,23 @@ def test_window_charges_integrate_the_output_current():
     assert openings.size == 8
     assert np.all(codes == 120)
     assert charges == pytest.approx(1e-6 * T_VCO, rel=0.02)
+
+
+def test_start_windows_fail_beyond_half_an_lsb():
+    print("first DAC windows checked on a run")
+    time, waves, _, _ = loop_waves(closing=2, cycles=8, word=0, move_cycles=0)
+    window = (waves["v(xcore.dwin)"] > VDD / 2).astype(float)
+    current = 1e-6 * window
+    waves["@n.xcore.xdac.nout[ids]"] = -current
+    run = looprun.Run({}, time, waves, 0.0, 1, "")
+    corner = FakeCorner()
+    corner.say = print
+    differences = looprun.Corner.start_windows(corner, run, [("nout", -1.0)])
+    assert np.max(np.abs(differences)) < 0.3
+
+    # A first window 2 % strong is 2.56 LSB off at code 120
+    openings = looprun.phase.rising_edges(time, waves["v(xcore.dwin)"], VDD / 2)
+    first = (time >= openings[0]) & (time < openings[0] + T_VCO)
+    waves["@n.xcore.xdac.nout[ids]"] = -current * np.where(first, 1.02, 1.0)
+    with pytest.raises(looprun.LoopError):
+        looprun.Corner.start_windows(corner, run, [("nout", -1.0)])
