@@ -46,15 +46,103 @@ aout [ p5_nd p4_nd p3_nd p2_nd p1_nd p0_nd code6_nd code5_nd code4_nd code3_nd c
 + code0_nd r0en_nd offset7_nd offset6_nd offset5_nd offset4_nd offset3_nd offset2_nd offset1_nd
 + offset0_nd trim7_nd trim6_nd trim5_nd trim4_nd trim3_nd trim2_nd trim1_nd trim0_nd icp4_nd
 + icp3_nd icp2_nd icp1_nd icp0_nd band3_nd band2_nd band1_nd band0_nd hold_nd hold_mid_nd
-+ bb_sel_nd bias_en_nd ] [ p5_n p4_n p3_n p2_n p1_n p0_n code6_n code5_n code4_n code3_n code2_n
-+ code1_n code0_n r0en_n offset7_n offset6_n offset5_n offset4_n offset3_n offset2_n offset1_n
-+ offset0_n trim7_n trim6_n trim5_n trim4_n trim3_n trim2_n trim1_n trim0_n icp4_n icp3_n icp2_n
-+ icp1_n icp0_n band3_n band2_n band1_n band0_n hold_n hold_mid_n bb_sel_n bias_en_n ] core_out
++ bb_sel_nd bias_en_nd ] [ p5_nb p4_nb p3_nb p2_nb p1_nb p0_nb code6_nb code5_nb code4_nb code3_nb code2_nb
++ code1_nb code0_nb r0en_nb offset7_nb offset6_nb offset5_nb offset4_nb offset3_nb offset2_nb offset1_nb
++ offset0_nb trim7_nb trim6_nb trim5_nb trim4_nb trim3_nb trim2_nb trim1_nb trim0_nb icp4_nb icp3_nb icp2_nb
++ icp1_nb icp0_nb band3_nb band2_nb band1_nb band0_nb hold_nb hold_mid_nb bb_sel_nb bias_en_nb ] core_out
 * The bridges drive 0 V while the operating point is found and switch to the presets once
-* the transient starts, so every bit preset low pulses high until its bridge crosses the
-* inverter's threshold. With 10 ps edges that pulse turned on the DAC's unused pump-code
-* and trim legs for 14 ps and pulled its cell bias 3.3 mV low at ff.
+* the transient starts. Each reaches its inverter through 2 kohm and 10 fF, which the deck
+* holds at the preset during the operating point, so the bridge's first edge moves the
+* inverter's input by under 50 mV. Driven directly, every bit preset low pulsed high until
+* its bridge crossed the inverter's threshold, which turned on the DAC's unused pump-code
+* and trim legs and pulled its cell bias 3.3 mV low at ff.
 .model core_out dac_bridge(out_low=0 out_high={vdd} t_rise=1p t_fall=1p)
+rlogic_p5 p5_nb p5_n 2k
+clogic_p5 p5_n vss 10f
+rlogic_p4 p4_nb p4_n 2k
+clogic_p4 p4_n vss 10f
+rlogic_p3 p3_nb p3_n 2k
+clogic_p3 p3_n vss 10f
+rlogic_p2 p2_nb p2_n 2k
+clogic_p2 p2_n vss 10f
+rlogic_p1 p1_nb p1_n 2k
+clogic_p1 p1_n vss 10f
+rlogic_p0 p0_nb p0_n 2k
+clogic_p0 p0_n vss 10f
+rlogic_code6 code6_nb code6_n 2k
+clogic_code6 code6_n vss 10f
+rlogic_code5 code5_nb code5_n 2k
+clogic_code5 code5_n vss 10f
+rlogic_code4 code4_nb code4_n 2k
+clogic_code4 code4_n vss 10f
+rlogic_code3 code3_nb code3_n 2k
+clogic_code3 code3_n vss 10f
+rlogic_code2 code2_nb code2_n 2k
+clogic_code2 code2_n vss 10f
+rlogic_code1 code1_nb code1_n 2k
+clogic_code1 code1_n vss 10f
+rlogic_code0 code0_nb code0_n 2k
+clogic_code0 code0_n vss 10f
+rlogic_r0en r0en_nb r0en_n 2k
+clogic_r0en r0en_n vss 10f
+rlogic_offset7 offset7_nb offset7_n 2k
+clogic_offset7 offset7_n vss 10f
+rlogic_offset6 offset6_nb offset6_n 2k
+clogic_offset6 offset6_n vss 10f
+rlogic_offset5 offset5_nb offset5_n 2k
+clogic_offset5 offset5_n vss 10f
+rlogic_offset4 offset4_nb offset4_n 2k
+clogic_offset4 offset4_n vss 10f
+rlogic_offset3 offset3_nb offset3_n 2k
+clogic_offset3 offset3_n vss 10f
+rlogic_offset2 offset2_nb offset2_n 2k
+clogic_offset2 offset2_n vss 10f
+rlogic_offset1 offset1_nb offset1_n 2k
+clogic_offset1 offset1_n vss 10f
+rlogic_offset0 offset0_nb offset0_n 2k
+clogic_offset0 offset0_n vss 10f
+rlogic_trim7 trim7_nb trim7_n 2k
+clogic_trim7 trim7_n vss 10f
+rlogic_trim6 trim6_nb trim6_n 2k
+clogic_trim6 trim6_n vss 10f
+rlogic_trim5 trim5_nb trim5_n 2k
+clogic_trim5 trim5_n vss 10f
+rlogic_trim4 trim4_nb trim4_n 2k
+clogic_trim4 trim4_n vss 10f
+rlogic_trim3 trim3_nb trim3_n 2k
+clogic_trim3 trim3_n vss 10f
+rlogic_trim2 trim2_nb trim2_n 2k
+clogic_trim2 trim2_n vss 10f
+rlogic_trim1 trim1_nb trim1_n 2k
+clogic_trim1 trim1_n vss 10f
+rlogic_trim0 trim0_nb trim0_n 2k
+clogic_trim0 trim0_n vss 10f
+rlogic_icp4 icp4_nb icp4_n 2k
+clogic_icp4 icp4_n vss 10f
+rlogic_icp3 icp3_nb icp3_n 2k
+clogic_icp3 icp3_n vss 10f
+rlogic_icp2 icp2_nb icp2_n 2k
+clogic_icp2 icp2_n vss 10f
+rlogic_icp1 icp1_nb icp1_n 2k
+clogic_icp1 icp1_n vss 10f
+rlogic_icp0 icp0_nb icp0_n 2k
+clogic_icp0 icp0_n vss 10f
+rlogic_band3 band3_nb band3_n 2k
+clogic_band3 band3_n vss 10f
+rlogic_band2 band2_nb band2_n 2k
+clogic_band2 band2_n vss 10f
+rlogic_band1 band1_nb band1_n 2k
+clogic_band1 band1_n vss 10f
+rlogic_band0 band0_nb band0_n 2k
+clogic_band0 band0_n vss 10f
+rlogic_hold hold_nb hold_n 2k
+clogic_hold hold_n vss 10f
+rlogic_hold_mid hold_mid_nb hold_mid_n 2k
+clogic_hold_mid hold_mid_n vss 10f
+rlogic_bb_sel bb_sel_nb bb_sel_n 2k
+clogic_bb_sel bb_sel_n vss 10f
+rlogic_bias_en bias_en_nb bias_en_n 2k
+clogic_bias_en bias_en_n vss 10f
 xip5 vss vdd p5_n p5 INVx1_ASAP7_75t_R
 xip4 vss vdd p4_n p4 INVx1_ASAP7_75t_R
 xip3 vss vdd p3_n p3 INVx1_ASAP7_75t_R

@@ -204,6 +204,7 @@ def preset_conditions(netlist, vctrl, settings, vdd, behavioural=(), idle=()):
         bits = [name] if width == 1 else [f"{name}{bit}" for bit in range(width)]
         for bit, node in enumerate(bits):
             held[f"xcore.{node}"] = vdd * ((value >> bit) & 1)
+            held[f"xcore.{node}_n"] = vdd * (1 - ((value >> bit) & 1))
     for node, share in LATCHES.items():
         held[f"xcore.{node}"] = vdd * share
     return held

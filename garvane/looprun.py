@@ -39,9 +39,12 @@ RESIDUE = 120
 # the later ones. The run sets the DAC's leakage nodes between the rails as nodesets too,
 # because held at a warmer step's voltage they kept the cell bias moving for 20 ns at tt.
 # The other blocks' ones stay held, since without them the run does not converge at ff.
+# The last step counts 10 nA as current, because the DAC's smallest trim legs and its sign
+# cell carry 15 to 95 nA at tt, and held at vdd they set the trim node 1.6 mV off.
 GUESS_TEMPERATURES = (105, 50, 25)
 RAIL_SHARE = 0.05
 LEAKAGE_A = 100e-9
+LAST_LEAKAGE_A = 10e-9
 FREE_BETWEEN = ("xcore.xdac.",)
 GUESS_BLOCKS = (("bias", "xbias"), ("pfd", "xpfd"), ("pfd_replica", "xfb1_load"), ("charge_pump", "xpump"),
                 ("residue_dac", "xdac"), ("bang_bang", "xsampler"))
@@ -484,8 +487,9 @@ class Corner:
             _, columns = ngspice.read_wrdata(self.folder / name / f"{guess}.dat")
             voltages = {node: float(column[0]) for node, column in zip(nodes, columns)}
             currents = [float(column[0]) for column in columns[len(nodes):]]
-            free = FREE_BETWEEN if index == len(steps) - 1 else ()
-            held, guesses = split_guess(voltages, node_currents(devices, currents), self.vdd, free)
+            last = index == len(steps) - 1
+            held, guesses = split_guess(voltages, node_currents(devices, currents), self.vdd,
+                                        FREE_BETWEEN if last else (), LAST_LEAKAGE_A if last else LEAKAGE_A)
             self.say(f"{name}: operating point found at {temperature:g} C; for the next, "
                      f"{hold_summary(held, guesses, self.vdd)}")
         return held, guesses
@@ -575,10 +579,10 @@ def node_currents(devices, currents):
     return carried
 
 
-def split_guess(voltages, carried, vdd, free=()):
+def split_guess(voltages, carried, vdd, free=(), leakage=LEAKAGE_A):
     """Holds and nodesets from an operating point's node voltages and the current each node carries.
 
-    A node whose devices carry under LEAKAGE_A is held at a rail when it lies
+    A node whose devices carry under leakage is held at a rail when it lies
     within RAIL_SHARE of vdd of it, and otherwise at its own voltage unless its
     name starts with one of free, which makes it a nodeset. Every other node
     is a nodeset at its voltage. A node that no device reaches carries no
@@ -586,7 +590,7 @@ def split_guess(voltages, carried, vdd, free=()):
     """
     held, guesses = {}, {}
     for node, value in voltages.items():
-        if carried.get(node, 0.0) >= LEAKAGE_A:
+        if carried.get(node, 0.0) >= leakage:
             guesses[node] = value
         elif value < RAIL_SHARE * vdd:
             held[node] = 0.0

@@ -134,6 +134,7 @@ def test_presets_hold_every_logic_output_and_the_latches(tmp_path):
     assert held["xcore.vctrl"] == 0.35
     assert [held[f"xcore.p{bit}"] for bit in range(5, -1, -1)] == [0, VDD, VDD, VDD, 0, 0]
     assert [held[f"xcore.code{bit}"] for bit in range(6, -1, -1)] == [VDD, VDD, VDD, VDD, 0, 0, 0]
+    assert [held[f"xcore.code{bit}_n"] for bit in range(6, -1, -1)] == [0, 0, 0, 0, VDD, VDD, VDD]
     assert held["xcore.bias_en"] == VDD and held["xcore.hold"] == 0
     assert held["xcore.xpfd.up_state"] == VDD and held["xcore.bb"] == 0
     with pytest.raises(KeyError):
