@@ -598,10 +598,32 @@ Logic outputs pulsing at the start
   pulled the cell bias 3.3 mV low, which took about 10 ns to recover. The
   first two windows gave 10.7213 and 10.3300 fC against 10.2651 fC later
   (+5.69 and +0.81 LSB, short run, schematic, ff, 22 December 2026). With
-  1 ps edges on the bridges the pulse is over within 7 ps, the trim node
-  rises 7 mV, and the same runs gave 10.2372 and 10.2264 fC against
-  10.2237 fC at ff (+0.17 and +0.03 LSB) and 8.4066 and 8.4210 fC against
-  8.4049 fC at tt (+0.03 and +0.25 LSB).
+  1 ps edges on the bridges the same runs gave 10.2372 and 10.2264 fC
+  against 10.2237 fC at ff (+0.17 and +0.03 LSB) and 8.4066 and 8.4210 fC
+  against 8.4049 fC at tt (+0.03 and +0.25 LSB), but the pulse still reached
+  0.54 V at ff and 0.40 V at tt for about 5 ps. Each bridge now reaches its
+  inverter through 2 kohm and 10 fF, and the deck holds the inverter's input
+  at the preset during the operating point as it holds the output. The
+  first edge then moves a bit preset low by under 10 mV, and the trim node
+  by 0.1 mV (short runs at tt and ff). The 14 ps that the RC adds to every
+  logic output is far inside the margins of the code and ratio timing.
+
+Small trim legs held at vdd
+  The first loop_move run with the rules above (schematic, tt, 22 December
+  2026) failed its window check on both runs: 8.6361 and 8.3938 fC against
+  8.3350 fC later, +4.62 and +0.90 LSB. It presets the model's trim, 125,
+  where the check and power runs keep 128. At 125 the DAC's trim legs 0, 2
+  and 3 are on, and at 25 °C they and the sign cell carry 15 to 95 nA,
+  under the 100 nA of the rule, so their stack nodes were held at vdd. The
+  trim node then sat 1.6 mV high and the cell bias 3.7 mV low at the
+  operating point, and the cell bias took about 8 ns to reach its steady
+  value (short run at trim 125, schematic, tt). The next current below
+  them at 25 °C is 3.9 nA, so the last step now counts 10 nA as current,
+  while the warmer steps keep 100 nA. At trim 125 the first two windows then
+  gave 8.3387 and 8.3379 fC against 8.3388 fC later at tt (−0.00 and −0.01
+  LSB) and 10.1614 and 10.1393 fC against 10.1494 fC at ff (+0.15 and −0.13
+  LSB), and the operating point still converges at ff (short runs,
+  schematic, 22 December 2026).
 
 vctrl's start check reading the ring's ripple
   After the filter's ripple capacitor went from 905 to 285 fF, the ff check

@@ -224,7 +224,7 @@ The kit's FinFET cards carry no junction geometry, and BSIM-CMG then models no s
 
 ## Loop runs
 
-Every loop run starts from the deck's operating point at its preset, with the loop closed from the first reference edge. While ngspice finds the operating point it holds vctrl and the filter at the preset, every output of the logic at its preset level (test mode, band, pump code, trim 128, residue 120, bias on) and the detector's and sampler's latches at rest, and it releases them when the transient starts. The logic's outputs read zero during the operating point, so the bench's logic wrapper (`benches/loop_ctrl.sv`) resets the controller and writes its registers on a clock of its own in the first 34 ps, while its outputs hold the presets. Nodes that only leakage holds leave the matrix near singular at tt and ff, so each run first finds the operating point of its own deck at 105 °C, then at 50 and 25 °C on the way to a colder corner and last at the corner's temperature, and takes each as the guess for the next. Each step reads every transistor's and resistor's current as well as the node voltages. A node whose devices carry under 100 nA is held, at a rail when it lies within 5 % of vdd of it and at its voltage otherwise, and every node that carries current is a nodeset. The run itself sets the DAC's leakage nodes between the rails as nodesets as well. Each run prints how many nodes it holds at each rail and between, and how many are nodesets.
+Every loop run starts from the deck's operating point at its preset, with the loop closed from the first reference edge. While ngspice finds the operating point it holds vctrl and the filter at the preset, every output of the logic at its preset level (test mode, band, pump code, trim 128, residue 120, bias on) and the detector's and sampler's latches at rest, and it releases them when the transient starts. The logic's outputs read zero during the operating point, so the bench's logic wrapper (`benches/loop_ctrl.sv`) resets the controller and writes its registers on a clock of its own in the first 34 ps, while its outputs hold the presets. Nodes that only leakage holds leave the matrix near singular at tt and ff, so each run first finds the operating point of its own deck at 105 °C, then at 50 and 25 °C on the way to a colder corner and last at the corner's temperature, and takes each as the guess for the next. Each step reads every transistor's and resistor's current as well as the node voltages. A node whose devices carry under 100 nA (10 nA at the corner's own temperature) is held, at a rail when it lies within 5 % of vdd of it and at its voltage otherwise, and every node that carries current is a nodeset. The run itself sets the DAC's leakage nodes between the rails as nodesets as well. The logic's outputs reach their kit inverters through an RC that the deck also holds at the presets, because the co-simulation's bridges drive 0 V until the transient starts. Each run prints how many nodes it holds at each rail and between, and how many are nodesets.
 
 Each run prints its start and fails on it: vctrl's largest move from its preset before the loop's first detector pulse, averaged over whole VCO cycles from the end of the first (at most 4 mV), the closing edge (the first reference edge), fb's lead there (within 2 LSB of its target), and vbn's largest move over the first 10 ns (at most 1 mV). Every whole-deck run also prints the charge of its first two DAC windows against the mean of its later windows of the same code, and fails when either is more than 0.5 LSB from it, the LSB being that mean over the code plus r0. The pump code comes from the ring gain of the run's own tuning fit at the lock point, so that Icp·Kvco/N stays at the filter's design point (78.1 uA at code 24 against 4.35 GHz/V at N = 28). The output phase is read against the ideal N·FREF grid by `garvane/phase.py`.
 
