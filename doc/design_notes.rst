@@ -625,6 +625,19 @@ Small trim legs held at vdd
   LSB), and the operating point still converges at ff (short runs,
   schematic, 22 December 2026).
 
+Count of 27 in the tenth check cycle at ff
+  With every start fix above, the check run at ff (``signoff sim``,
+  schematic, 22 December 2026) removed 53.16 LSB in ten cycles but counted
+  27 output cycles in the tenth. fb's lead fell from 168 LSB through the
+  lock lead of 128 to 108.95 LSB at the eleventh reference edge, and the
+  output edge nearest the reference edge moved from 0.16 LSB before the
+  tenth to 1.68 LSB after the eleventh, so the tenth cycle held 27. The
+  same run before the bridges' RC and the 10 nA rule removed 49.96 LSB and
+  stopped 3.15 LSB short of that crossing, with every count 28. The fall of
+  fb's lead seen from a clean start in lock (2.2 LSB a cycle at ff, below)
+  points the same way. Its cause is not yet found, and the row stays missed
+  at ff.
+
 vctrl's start check reading the ring's ripple
   After the filter's ripple capacitor went from 905 to 285 fF, the ff check
   run in CI failed with vctrl 5.04 mV from its preset before the first pulse.
