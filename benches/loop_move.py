@@ -17,8 +17,8 @@ WORD = 8
 CYCLES = 2
 # Reference edges from move_go to the move's first fb edge, through the synchronizers
 MOVE_LATENCY = 5
-# The move waits until fb's lead over the last SETTLE_EDGES reference edges spans under 0.5 LSB,
-# checked from SETTLE_LEAST on; at SETTLE_MOST it moves anyway and the bench fails
+# The move waits until fb's lead over the last eight reference edges spans under 0.5 LSB,
+# checked from edge 7 on. At edge 60 it moves anyway, and the bench then fails.
 SETTLE_LEAST = 7
 SETTLE_MOST = 60
 SETTLE_EDGES = 8
