@@ -358,6 +358,24 @@ Model and whole deck apart on the 16-LSB move
   resistor between the filter and the ring's vctrl, which would also lower
   the reference spur.
 
+  4. A run that starts in lock (loop_move, schematic, tt, 22 December 2026,
+     trim 125), with the start fixes of the Loop decks entries below. Its
+     first two DAC windows were within 0.09 LSB of the later ones, the move
+     waited until the twin's lead spanned 0.40 LSB over eight edges and
+     started in cycle 27. The twin's lead had fallen from 128 to 110.7 LSB
+     by then and rose again by 0.1 to 0.3 LSB a cycle after it. The move
+     less its twin peaked at 20.84 LSB against
+     the model's 20.43 (excursions beyond the law's target 8.5 % apart), and
+     the rms difference over 40 cycles after the move was 12.2 % of the
+     move. Both records then stayed above the target: the deck at 19.1 LSB
+     over its last ten cycles, 42 cycles after the move, and the model at
+     17.6 LSB 100 cycles later (move16_error_lsb 3.44 and 3.57 LSB). So
+     neither settles to 1 LSB of the target, the settling time is not
+     defined, and the bench failed before it printed the agreement rows.
+     The previous three attempts, from an unsettled start and with settling
+     to 2 LSB, came no closer than 27.6 % on excursion and 39.7 % on
+     settling.
+
 Settle run's settling at ss apart from the model's
   The settle runs' settling time is read where the move's overshoot last
   leaves the 2 LSB band, and at ss both overshoots sat at that edge.
