@@ -188,17 +188,31 @@ def main():
            abs(float(model_difference[model_start + phase.MOVE_CHECK_CYCLES]) - model_target), MODEL_RUN)
     corner.say(f"model move less twin from cycle {model_start}: {np.round(model_difference, 2).tolist()}")
 
-    # Excursion, settling to 1 LSB and rms difference, each from the law's target
-    agreement = phase.agreement((times, difference, start),
-                                (modelled.time[:length], model_difference, model_start), WORD, CYCLES,
-                                finals=(target, model_target))
-    figure("excursion_lsb", agreement.excursion_lsb, RUN)
-    figure("settling_ns", agreement.settling_ns, RUN)
-    figure("model_excursion_lsb", agreement.model_excursion_lsb, MODEL_RUN)
-    figure("model_settling_ns", agreement.model_settling_ns, MODEL_RUN)
-    figure("excursion_diff_pct", agreement.excursion_diff_pct, RUN)
-    figure("settling_diff_pct", agreement.settling_diff_pct, RUN)
-    figure("rms_diff_pct", agreement.rms_diff_pct, RUN)
+    # Excursion and rms difference, each from the law's target
+    deck = (times, difference, start)
+    model_record = (modelled.time[:length], model_difference, model_start)
+    excursion = phase.excursion(difference, start, WORD, CYCLES, final=target)
+    model_excursion = phase.excursion(model_difference, model_start, WORD, CYCLES, final=model_target)
+    figure("excursion_lsb", excursion, RUN)
+    figure("model_excursion_lsb", model_excursion, MODEL_RUN)
+    figure("excursion_diff_pct", phase.percent_apart(model_excursion, excursion), RUN)
+    figure("rms_diff_pct", phase.rms_difference_pct(difference, start, model_difference, model_start,
+                                                    WORD * CYCLES), RUN)
+
+    # Settling to 1 LSB of the law's target, printed only where both records reach it
+    settled = {}
+    for name, (time, values, first), final in (("deck", deck, target), ("model", model_record, model_target)):
+        try:
+            settled[name] = phase.settling_time(time, values, first, final=final, band=phase.AGREE_BAND_LSB)
+        except ValueError:
+            corner.say(f"{name}: the move less its twin ends {values[-1] - final:+.2f} LSB from the law's target, "
+                       f"so it never settles to {phase.AGREE_BAND_LSB:g} LSB of it and no settling time is printed")
+    if "deck" in settled:
+        figure("settling_ns", settled["deck"], RUN)
+    if "model" in settled:
+        figure("model_settling_ns", settled["model"], MODEL_RUN)
+    if len(settled) == 2:
+        figure("settling_diff_pct", phase.percent_apart(settled["model"], settled["deck"]), RUN)
     figure("move_edge", edge, RUN)
     figure("dac_q_lsb_ac", per_lsb * 1e18, RUN)
     figure("dac_zero_charge_ac", zero * 1e18, RUN)

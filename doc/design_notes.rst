@@ -370,8 +370,12 @@ Model and whole deck apart on the 16-LSB move
      move. Both records then stayed above the target: the deck at 19.1 LSB
      over its last ten cycles, 42 cycles after the move, and the model at
      17.6 LSB 100 cycles later (move16_error_lsb 3.44 and 3.57 LSB). So
-     neither settles to 1 LSB of the target, the settling time is not
-     defined, and the bench failed before it printed the agreement rows.
+     neither settles to 1 LSB of the target and the settling time is not
+     defined. That run's bench stopped there, before printing any agreement
+     figure. The bench now prints the excursions and the rms difference,
+     says that no settling time exists, and leaves settling_diff_pct
+     unprinted, so agree_excursion_transistors is met on these figures and
+     agree_settling_transistors stays listed.
      The previous three attempts, from an unsettled start and with settling
      to 2 LSB, came no closer than 27.6 % on excursion and 39.7 % on
      settling.
