@@ -364,10 +364,10 @@ Model and whole deck apart on the 16-LSB move
      waited until the twin's lead spanned 0.40 LSB over eight edges and
      started in cycle 27. The twin's lead had fallen from 128 to 110.7 LSB
      by then and rose again by 0.1 to 0.3 LSB a cycle after it. The move
-     less its twin peaked at 20.84 LSB against
-     the model's 20.43 (excursions beyond the law's target 8.5 % apart), and
-     the rms difference over 40 cycles after the move was 12.2 % of the
-     move. Both records then stayed above the target: the deck at 19.1 LSB
+     less its twin peaked 4.85 LSB beyond the law's target against the
+     model's 4.43 (8.7 % apart), and the rms difference over 40 cycles
+     after the move was 7.2 % of the move (the bench's figures in the CI run
+     of 572eb37, which repeated this run). Both records then stayed above the target: the deck at 19.1 LSB
      over its last ten cycles, 42 cycles after the move, and the model at
      17.6 LSB 100 cycles later (move16_error_lsb 3.44 and 3.57 LSB). So
      neither settles to 1 LSB of the target and the settling time is not
@@ -483,6 +483,16 @@ Slow loop keeping lock past two windows
   W·K = 128 move at N = 20 and 31 at all 256 alignments. The lock rule is
   left as the architecture states it, and the case is listed
   (slip_lock_lost_window_worst).
+
+cal_fail case inside the trim's reach at ff
+  In the CI run of 572eb37 the model bench's cal_fail cases, DAC gains of
+  0.70 and 1.60, both raised cal_fail at tt and ss. At ff the DAC is 2.5 %
+  strong at the lock point, so its trim for a nominal gain is 107, and a
+  gain of 0.70 has its null at trim 253.16, inside the range. The trim
+  reached it with a miss of 0.16 codes and rightly raised no cal_fail. The
+  case, not the trim, is wrong at ff: the cases must be placed beyond the
+  reach that each corner's DAC bench measures. It is listed
+  (trim_flag_30).
 
 Loop decks
 ----------

@@ -8,8 +8,9 @@ and the test or run that covers it. A second reading of the revised architecture
 added cases R1 to R3. The first transistor loop was later reviewed in the
 same way, and its findings 14 to 31 are in the second table. A third review
 read the repaired blocks and the corner runs, with findings 32 to 43 in the
-last table. The status column says whether that test or run exists in this
-repository yet.
+third table, and a fourth read the loop model and the loop decks, with
+findings 44 to 52 in the last. The status column says whether that test or
+run exists in this repository yet.
 
 Findings
 --------
@@ -35,10 +36,12 @@ Findings
      - Model trim from gain errors of -20 %, 0 and +20 % at every corner
        ends within one step; ±30 % raises cal_fail; cocotb case with a
        +10 % DAC error converges.
-     - model bench at every corner: from DAC gain starts of 0.8, 1.0 and 1.2
-       the trim ends up to 1.24, 1.10 and 0.43 codes from its null at tt,
-       ss and ff (listed, over one code); a DAC 30 % weak raises
-       cal_fail, one 30 % strong is trimmed (listed); cocotb not built
+     - model bench in the CI run of 572eb37, with the coarse-to-fine trim
+       of finding 44: every case from DAC gains of 0.75 to 1.45 and stale
+       trims of 0 and 255 ends within 0.52, 0.52 and 0.66 codes of its
+       null at tt, ss and ff; gains of 0.70 and 1.60 raise cal_fail at tt
+       and ss, and at ff 0.70 is inside the trim's reach and is trimmed
+       (listed); cocotb not built
    * - 2
      - One pump code per ratio cannot hold bandwidth and phase margin
        over the corners, because Kvco inside the window spans 3.1:1.
@@ -556,3 +559,140 @@ the architecture as revised after it. No limit was eased.
        9.0 LSB at tt, ss and ff from the DAC's own reference (ratio
        −1.4 % and +5.3 % from 25 °C at tt), listed until the DAC takes the
        pump's bias
+
+Loop model and runs from the operating point
+--------------------------------------------
+
+The design review read the loop model, the loop decks and the waveforms of a
+CI run (findings 44 to 52). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 44
+     - The trim stepped one code a pair and ended on the mean of its last
+       32 pairs, so a null far from its start was reached late and the
+       mean held the ramp; a DAC 25 % weak ended 7.6 codes short with
+       cal_fail low. The cal_fail case of a DAC 30 % strong was wrong as a
+       case, because the trim reaches it.
+     - code error inside the trim's range, unflagged
+     - Coarse-to-fine search (16 codes halving to one, then 1/16), end on
+       the mean of the fine pairs, cal_fail at a rail or with fewer than
+       32 fine pairs; cases at gains 0.75 to 1.45 and stale trims 0 and
+       255; cal_fail cases 0.70 and 1.60.
+     - Model bench trim figures at every corner; the logic bench runs the
+       same cases on the RTL.
+     - model bench in the CI run of 572eb37: every trim case ends within
+       0.52, 0.52 and 0.66 codes of its null at tt, ss and ff, with
+       detector offsets of ±4 ps and 1 ps of jitter included; both
+       cal_fail cases flag at tt and ss, but at ff a gain of 0.70 lies
+       inside the trim's reach and is trimmed (listed); logic bench
+       not built
+   * - 45
+     - The settle run's stand-in put no load on vctrl beside the ring's
+       610 fF of varactor junctions, so every settle-run figure came from
+       a better-damped loop than the circuit's.
+     - lock and agreement rows on a kinder loop
+     - The stand-in carries the ring's capacitance measured at its band
+       and lock point, the settle run's model keeps it, and the filter's
+       ripple capacitor is 285 fF so that it and the ring's, pump's and
+       DAC's load make the design's value.
+     - Settle runs at three corners; the model bench's closure with the
+       resized filter.
+     - met in the CI run of 572eb37: the stand-in carries 609.7, 631.3 and
+       629.7 fF at tt, ss and ff; lock_start 20.06, 21.16 and 17.78
+       LSB, move16 2.12, 0.48 and 2.86 LSB; phase margin at least
+       60.8°, 62.7° and 54.8° with the 285 fF capacitor (model bench)
+   * - 46
+     - The agreement figures barely reacted to a wrong loop gain, because
+       settling was read where the overshoot leaves a 2 LSB band.
+     - agreement rows that cannot fail
+     - Settling to 1 LSB of the final phase, and the rms difference of the
+       two phase records over 40 cycles after the move.
+     - Unit test: a model with ×0.7 and ×1.4 loop gain fails against the
+       nominal.
+     - met: the unit test's ×0.7 model is 24.2 % and 28.7 % apart on
+       excursion and settling, the ×1.4 model 18.1 % and 24.5 %
+   * - 47
+     - settle128 was judged only on W = 64 for K = 2.
+     - margin to 1 µs overstated about threefold
+     - The worst over every W·K = 128 at every ratio.
+     - Model bench settle128.
+     - met in the CI run of 572eb37: 620.2, 637.6 and 590.1 ns at tt, ss and
+       ff, each from W = 1 for K = 128
+   * - 48
+     - code_error seeded the DAC and δ but not the sampler's flip points.
+     - a quarter of code_error's margin unseen
+     - Seeded sampler flip points for fb and fb1, paired with the DAC's and
+       divider's seeds.
+     - Model bench code_error over the seeds.
+     - model bench in the CI run of 572eb37: 9.36, 9.99 and 8.82 LSB trimmed
+       at one end of 0 to 105 °C and checked at the other (listed
+       until the DAC takes the pump's bias), 1.17, 1.53 and 1.11 LSB
+       at one temperature
+   * - 49
+     - The whole-deck runs did not start in lock: nodes near a rail were
+       held at it, among them current-carrying nodes of the DAC's cell
+       stacks, so the first DAC window gave 6.23 fC against 8.55, and the
+       move started inside the dip that followed.
+     - whole-deck agreement rows
+     - Hold only nodes that leakage sets, nodesets for the rest, a start
+       check on the first two DAC windows (0.5 LSB), the move after the
+       twin's lead has settled within 0.5 LSB.
+     - The start figures of every whole-deck run; the whole-deck agreement
+       rerun.
+     - start met in the CI run of 572eb37: the first two DAC windows of every
+       whole-deck run are within 0.31 LSB of the later ones, and the
+       move starts in cycle 27 once the twin's lead spans 0.40 LSB
+       over eight edges; excursions 8.7 % apart
+       (agree_excursion_transistors met), rms difference 7.2 % of the
+       move, and neither record settles to 1 LSB of the law's target
+       (agree_settling_transistors listed, fourth attempt); the twin's
+       lead still falls from 128 to 110.7 LSB after the start, and the
+       ff check run counts 27 in one cycle (listed)
+   * - 50
+     - The lock rule dropped lock on an ordinary move, because a carry
+       moves one fb edge into the next window.
+     - false loss of lock after a move
+     - Lock lost when one window is off by two or more, or two windows in
+       a row together; a 0.3 % slow loop must still lose it within two
+       windows.
+     - Model and logic bench: a carry at every window alignment keeps
+       lock; the slow loop drops it.
+     - model bench in the CI run of 572eb37: no lock lost at any window
+       alignment of every W·K = 128 move and the full-scale move; held
+       0.3 % slow, lock is lost in the second window at 179 of 256
+       alignments and in the fourth at 77, at every corner (listed);
+       logic bench not built
+   * - 51
+     - lock_wander was read where the run starts its move, so the row could
+       hardly fail.
+     - a row that can hardly fail
+     - lock_wander over the last ten cycles, 100 cycles after the move,
+       beside the spread at the move's start.
+     - Settle runs at three corners.
+     - met in the CI run of 572eb37: lock_wander 0.058, 0.076 and 0.009 LSB
+       at tt, ss and ff, spread at the move's start 0.29, 0.42 and
+       0.19 LSB
+   * - 52
+     - vctrl's peak read at reference edges only, the window's edge
+       feedthrough missed, the ring's phase integral moving the trim,
+       closure judged at residue 64 only, and no −3 dB bandwidth printed.
+     - figures that read better than the circuit
+     - vctrl's extremes at every event, window charge on the filter's
+       nodes, the phase integral exact to 0.01 LSB a segment, closure at
+       residue 0 and 64, the −3 dB bandwidth beside the unity-gain
+       frequency.
+     - Model bench figures; unit test of segment splitting.
+     - met in the CI run of 572eb37: vctrl's peak between events 0.638, 0.667
+       and 0.552·vdd in the full-scale move, −3 dB bandwidth 9.26 to
+       13.44 MHz beside unity-gain 6.01 to 8.29 MHz, closure at
+       residue 0 and 64 (``doc/closure.rst``); the window charge read
+       on the held node; the segment-split unit test passes

@@ -45,41 +45,43 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Band drift over 0 to 105 °C at fixed vctrl | ±1.5 % | 0.70 % | 0.36 % | 1.17 % | ring bench |
 | Kvco at the lock points (N = 28) | about 3 to 7.5 GHz/V | 3.79 to 6.89 (5.83) | 3.60 to 6.25 (5.55) | 4.25 to 7.48 (6.51) | ring bench |
 | In-band slope spread | at most 1.8:1 | 1.53 | 1.44 | 1.51 | ring bench |
-| lock_typical, lock_corners: lock_wander_lsb, over the run's last ten cycles | at most 1 LSB | 0.060 | 0.551 | 0.159 | tt: settle run with the ring's load, 2026-12-22; ss, ff: settle run in the CI run of bee78dc, read over the ten cycles before the move |
-| Phase spread over the ten cycles before the move | | 0.338 | | | settle run with the ring's load, 2026-12-22 |
-| lock_start: start_error_lsb | at least 16 LSB | 20.33 | 22.19 | 17.61 | tt: settle run with the ring's load, 2026-12-22; ss, ff: CI run of bee78dc |
-| move16: move16_error_lsb, after the model's trim | at most 4 LSB (tt) | 2.020 | 0.212 | 3.153 | tt: settle run with the ring's load, 2026-12-22, trim 125; ss, ff: CI run of bee78dc, trim 125 and 109 |
-| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 58, 15.92 LSB | 59, 14.59 LSB | 52, 17.37 LSB | tt: settle run with the ring's load, 2026-12-22; ss, ff: CI run of bee78dc |
-| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.051 mV, 108.15 LSB, 0.100 mV | 0.009 mV, 108.17 LSB, 0.052 mV | 0.206 mV, 108.00 LSB, 0.028 mV | tt: settle run with the ring's load, 2026-12-22; ss, ff: CI run of bee78dc |
-| Ring's capacitance on vctrl in the stand-in, and the ring's, pump's and DAC's in the settle run's model | | 609.7 fF, 619.9 fF | | | settle run with the ring's load, 2026-12-22, band 9 at 0.3525 V |
-| lock_check_count: count_error | 0 | 0 | 0 | 0 | check run |
-| lock_check_correction: correction_lsb | at least 4 LSB | 43.25 | 40.24 | 47.02 | check run, started 40 LSB off |
-| Check run's start: vctrl's move (a VCO cycle's mean), fb's lead at closure, vbn's move | 4 mV, 168 ± 2 LSB, 1 mV | 2.10 mV, 168.00 LSB, 0.100 mV | 1.50 mV, 168.00 LSB, 0.053 mV | 3.28 mV, 168.00 LSB, 0.029 mV | check run |
-| power: total_mw at 7.75 GHz, N = 31 | at most 16 mW | 2.596 | | | power run |
-| power_in_lock: frequency_error_ppm | at most 1000 ppm | 129.0 | | | power run |
-| Power run's start: vctrl's move, fb's lead at closure, vbn's move | 4 mV, 128 ± 2 LSB, 1 mV | 2.21 mV, 128.00 LSB, 0.100 mV | | | power run |
-| move16_transistors: move16_error_lsb, after the model's trim | at most 4 LSB | 1.507 | | | move run, the move less its twin, trim 126 |
-| move_backward: backward_step_lsb | at most 1 LSB | 0.214 | | | move run |
-| Excursion beyond the law's target, settling to 2 LSB of it | | 2.86 LSB, 99.9 ns | | | move run |
-| Move run's start: vctrl's move, fb's lead at closure, vbn's move | 4 mV, 128 ± 2 LSB, 1 mV | 2.10 mV, 128.00 LSB, 0.100 mV | | | move run |
-| bandwidth_low, bandwidth_high: bandwidth_min_mhz, bandwidth_max_mhz, N = 20 to 31 | 4 to 12 MHz | 6.32 to 7.29 | 5.86 to 6.91 | 6.83 to 7.90 | model bench |
-| phase_margin: phase_margin_min_deg | at least 45° | 55.94 | 56.63 | 51.48 | model bench |
-| settle128: settle128_ns, N = 20 to 31 | at most 1000 ns | 229.1 | 318.9 | 162.3 | model bench |
-| code_error: code_error_lsb, trimmed at one end of 0 to 105 °C and checked at the other, 9 seeds, N = 20, 28, 31 | at most 3 LSB | 9.68 | 10.17 | 8.86 | model bench (listed) |
-| Code error trimmed and checked at the corner's temperature; with δ at 3 sigma | | 1.46; 1.01 | 1.65; 1.25 | 1.30; 0.23 | model bench |
-| DAC full scale against the pump at 0 and 105 °C, against the corner's own temperature | ±0.2 % | −1.36 %, +5.30 % | −6.43 % at 0 °C | +6.27 % at 105 °C | model bench |
-| Detector driving the pump: charge per second of phase over DC current times widths, UP and DN, code 24 | | −1.50 %, −1.04 % | −0.14 %, +0.29 % | −2.97 %, −2.33 % | model bench |
-| Ring, pump and DAC on vctrl beside the filter's 905 fF | | 620.7 fF | 622.8 fF | 630.5 fF | model bench |
-| Trim's largest miss from its null: starts 0.8 to 1.2; with ±4 ps of detector offset and 0 or 1 ps of jitter | one code | 0.49; 1.19 | 0.62; 0.75 | 0.72; 2.08 | model bench (listed) |
-| cal_fail from starts 30 % weak and 30 % strong | both | weak only | weak only | neither | model bench (listed) |
-| W = 127 for 255 cycles at N = 20: vctrl's peak | under 0.7·vdd | 0.594·vdd | 0.627·vdd | 0.507·vdd | model bench |
-| Held 0.3 % slow: window in which lock is lost | within two | second | second | second | model bench |
-| agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 6.0, 8.5 | 2.2, 8.9 | 7.0, 5.7 | tt: settle run with the ring's load, 2026-12-22, settling to 1 LSB, and its model; ss, ff: CI run of bee78dc, settling to 2 LSB |
-| Rms difference of the settle run and its model over 40 cycles from the move, in percent of the move | | 1.10 % | | | settle run with the ring's load, 2026-12-22, and its model |
-| Settle run's excursion and settling time, transistors against the model | | 2.91 and 2.73 LSB, 174.3 and 159.4 ns to 1 LSB | 2.16 and 2.20 LSB, 95.7 and 104.2 ns to 2 LSB | 3.73 and 3.47 LSB, 115.8 and 109.2 ns to 2 LSB | tt: settle run with the ring's load, 2026-12-22, and its model; ss, ff: CI run of bee78dc |
-| agree_excursion_transistors, agree_settling_transistors | at most 20 % | 27.6, 39.7 | | | move run and its model (listed) |
-| Move run's model: excursion beyond the law's target, settling, distance from the law 30 cycles on | | 3.65 LSB, 139.6 ns, 2.56 LSB | | | move run's model |
-| Trim preset in the settle and move runs | | 125 (settle), 126 (move) | 125 | 109 | model trim at the run's lock point; tt settle from the settle run with the ring's load, 2026-12-22 |
+| lock_typical, lock_corners: lock_wander_lsb, over the run's last ten cycles, 100 after the move | at most 1 LSB | 0.058 | 0.076 | 0.009 | settle run, CI run of 572eb37 |
+| Phase spread over the ten cycles before the move | | 0.292 | 0.421 | 0.191 | settle run, CI run of 572eb37 |
+| lock_start: start_error_lsb | at least 16 LSB | 20.06 | 21.16 | 17.78 | settle run, CI run of 572eb37 |
+| move16: move16_error_lsb, after the model's trim | at most 4 LSB (tt) | 2.120 | 0.479 | 2.864 | settle run, CI run of 572eb37, trim 125, 124 and 109 |
+| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 59, 15.99 LSB | 52, 14.77 LSB | 52, 17.15 LSB | settle run, CI run of 572eb37 |
+| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.001 mV, 108.07 LSB, 0.016 mV | 0.000 mV, 108.48 LSB, 0.011 mV | 0.000 mV, 107.99 LSB, 0.025 mV | settle run, CI run of 572eb37 |
+| Ring's capacitance on vctrl in the stand-in | | 609.7 fF | 631.3 fF | 629.7 fF | settle run, CI run of 572eb37, at its band and lock point |
+| lock_check_count: count_error | 0 | 0 | 0 | 1 | check run, CI run of 572eb37 (listed at ff) |
+| lock_check_correction: correction_lsb | at least 4 LSB | 51.02 | 38.99 | 53.16 | check run, CI run of 572eb37, started 40 LSB off |
+| Check run's start: vctrl's move (whole VCO cycles), fb's lead at closure, first two DAC windows against the later ones | 4 mV, 168 ± 2 LSB, 0.5 LSB | 0.229 mV, 168.00 LSB, −0.23 and +0.22 LSB | 0.080 mV, 168.00 LSB, −0.31 and −0.15 LSB | 0.200 mV, 168.00 LSB, +0.29 and +0.29 LSB | check run, CI run of 572eb37 |
+| power: total_mw at 7.75 GHz, N = 31 | at most 16 mW | 2.597 | | | power run, CI run of 572eb37 |
+| power_in_lock: frequency_error_ppm | at most 1000 ppm | 425.3 | | | power run, CI run of 572eb37 |
+| Power run's start: vctrl's move, fb's lead at closure, first two DAC windows | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.098 mV, 128.00 LSB, −0.03 and +0.14 LSB | | | power run, CI run of 572eb37 |
+| move16_transistors: move16_error_lsb, after the model's trim | at most 4 LSB | 3.443 | | | move run, the move less its twin, CI run of 572eb37, trim 125 |
+| move_backward: backward_step_lsb | at most 1 LSB | 0.178 | | | move run, CI run of 572eb37 |
+| Move run's start: vctrl's move, fb's lead at closure, first two DAC windows of the move and the twin | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.230 mV, 128.00 LSB, −0.09 and −0.04, −0.03 and +0.02 LSB | | | move run, CI run of 572eb37; the move starts in cycle 27, once the twin's lead spans 0.40 LSB over eight edges |
+| agree_excursion_transistors: excursion_diff_pct | at most 20 % | 8.69 | | | move run and its model, CI run of 572eb37 |
+| agree_settling_transistors: settling_diff_pct | at most 20 % | none | | | move run and its model, CI run of 572eb37: the move less its twin ends 3.08 LSB above the law's target and the model 1.56 LSB, so neither settles to 1 LSB of it (listed) |
+| Move run's excursion beyond the law's target, transistors and model; rms difference over 40 cycles | | 4.85 and 4.43 LSB; 7.17 % | | | move run and its model, CI run of 572eb37 |
+| bandwidth_low, bandwidth_high: bandwidth_min_mhz, bandwidth_max_mhz, N = 20 to 31, residue 0 and 64 | 4 to 12 MHz | 6.53 to 7.73 | 6.01 to 8.11 | 6.98 to 8.29 | model bench, CI run of 572eb37 |
+| Closed-loop −3 dB bandwidth beside them | | 10.16 to 12.38 | 9.26 to 13.31 | 11.08 to 13.44 | model bench, CI run of 572eb37 |
+| phase_margin: phase_margin_min_deg | at least 45° | 60.80 | 62.66 | 54.82 | model bench, CI run of 572eb37 |
+| settle128: settle128_ns, the worst over W·K = 128 and N = 20 to 31 | at most 1000 ns | 620.2 | 637.6 | 590.1 | model bench, CI run of 572eb37 |
+| code_error: code_error_lsb, trimmed at one end of 0 to 105 °C and checked at the other, 9 seeds with the sampler's flip points, N = 20, 28, 31 | at most 3 LSB | 9.36 | 9.99 | 8.82 | model bench, CI run of 572eb37 (listed) |
+| Code error trimmed and checked at the corner's temperature; with δ at 3 sigma | | 1.17; 0.33 | 1.53; 1.01 | 1.11; 0.37 | model bench, CI run of 572eb37 |
+| DAC full scale against the pump at 0 and 105 °C, against the corner's own temperature | ±0.2 % | −1.36 %, +5.30 % | −6.43 % at 0 °C | +6.27 % at 105 °C | model bench, CI run of 572eb37 |
+| Detector driving the pump: charge per second of phase over DC current times widths, UP and DN, code 24 | | −1.50 %, −1.04 % | −0.14 %, +0.29 % | −2.97 %, −2.33 % | model bench, CI run of 572eb37 |
+| Ring, pump and DAC on vctrl beside the filter's 285 fF | | 620.7 fF | 622.8 fF | 630.5 fF | model bench, CI run of 572eb37 |
+| Trim's largest miss from its null: DAC gains 0.75 to 1.45, stale trims 0 and 255, detector offsets of ±4 ps with 0 or 1 ps of jitter | one code | 0.51 | 0.52 | 0.66 | model bench, CI run of 572eb37 |
+| cal_fail from DAC gains of 0.70 and 1.60 | both | both | both | 1.60 only (0.70 is inside the trim's reach at ff) | model bench, CI run of 572eb37 (listed) |
+| W = 127 for 255 cycles at N = 20: vctrl's peak between events | under 0.7·vdd | 0.638·vdd | 0.667·vdd | 0.552·vdd | model bench, CI run of 572eb37 |
+| Lock lost on every W·K = 128 move and the full-scale move, over the 256 window alignments | none | none | none | none | model bench, CI run of 572eb37 |
+| Held 0.3 % slow: window in which lock is lost, a window starting with the slip; at the worst alignment | within two | second; fourth | second; fourth | second; fourth | model bench, CI run of 572eb37 (listed) |
+| agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 5.64, 7.57 | 0.81, 0.19 | 5.62, 2.25 | settle run and its model, CI run of 572eb37, settling to 1 LSB |
+| Rms difference of the settle run and its model over 40 cycles from the move, in percent of the move | | 1.49 % | 3.01 % | 1.90 % | settle run and its model, CI run of 572eb37 |
+| Settle run's excursion and settling time to 1 LSB, transistors against the model | | 2.91 and 2.74 LSB, 172.7 and 159.6 ns | 2.25 and 2.27 LSB, 174.4 and 174.1 ns | 3.74 and 3.53 LSB, 136.0 and 133.0 ns | settle run and its model, CI run of 572eb37 |
+| Trim preset in the settle and move runs | | 125 | 124 | 109 | model trim at the run's lock point, CI run of 572eb37 |
 | Settle-run step against T_VCO/50, 20 cycles | 0.1 LSB aimed at | 0.16 at the fb edges, 0.18 per cycle | | | `benches/standin_check.py` on a deck powered up from initial conditions, before the block repairs (listed) |
 | Icp at icp = 16, 24, 31 | 3.125 uA·(1 + icp) | 53.8, 79.1, 101.2 uA | 42.7, 62.8, 80.3 uA | 70.7, 104.0, 133.1 uA | pump bench |
 | Largest step between codes in use | under 6.5 % | 5.90 % | 5.89 % | 5.90 % | pump bench |
@@ -105,13 +107,11 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 
 The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from CI (spec/ring), pump from `pump-final4-pump-*`, DAC from `dac-final3-*`, detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every block figure in the table is from the schematic; the rows that name the model bench or a run's model are from the model, fed with the block parameters that the same bench measured on the schematic at that corner.
 
-The lock, check, power, move and model figures come from the CI run described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`, except the settle run's figures at tt. Those come from the settle run with the ring's load (a `signoff sim` run of the loop bench at tt on 2026-12-22, schematic, with the 285 fF ripple capacitor and the ring's capacitance in the stand-in). It locks in 58 cycles from a start 20.33 LSB off, with a spread of 0.338 LSB over the ten cycles before the move and a wander of 0.060 LSB over the run's last ten cycles, 100 cycles after the move. With trim 125 it is 2.02 LSB from the law thirty cycles after the move starts, and its final phase is 15.92 LSB against the law's 16. The model on the same move overshoots 2.73 LSB against 2.91 LSB and settles to 1 LSB in 159.4 ns against 174.3 ns (6.0 and 8.5 % apart), and the two phase records differ by 1.10 % of the move (rms over 40 cycles). The ss and ff settle runs below are from that CI run, before the ripple capacitor was resized. Every loop run started from the operating point of its deck at the preset (see "Loop runs"). In that CI run the settle runs at ss and ff lock in 59 and 52 reference cycles from a start 22 and 18 LSB off, to a spread of 0.55 and 0.16 LSB over the ten cycles before the move. With the trim that the model finds at their lock point (125 and 109) they are 0.21 and 3.15 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase, 100 cycles after the move, is 14.59 and 17.37 LSB against the law's 16. The check runs count exactly 28 output cycles in every one of their ten reference cycles and move the phase 40.2 to 47.0 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 1.51 LSB from the law 30 cycles after it starts, with no backward step over 0.22 LSB, and the loop draws 2.60 mW at 7.75 GHz.
+The lock, check, power, move and model figures come from the CI run of 572eb37 described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`. Every loop run started from the operating point of its deck at the preset (see "Loop runs"), and every whole-deck run's first two DAC windows were within 0.31 LSB of the later ones. The settle runs, whose stand-in carries the ring's 610 to 631 fF on vctrl beside the 285 fF ripple capacitor, lock in 52 to 59 reference cycles from a start 17.8 to 21.2 LSB off, with a spread of 0.19 to 0.42 LSB over the ten cycles before the move and a wander of 0.009 to 0.076 LSB over the run's last ten cycles, 100 cycles after the move. With the trim that the model finds at their lock point (125, 124 and 109) they are 0.48 to 2.86 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase is 14.77 to 17.15 LSB against the law's 16. The check runs count exactly 28 output cycles in every reference cycle at tt and ss and move the phase 39.0 to 53.2 LSB toward lock from a start 40 LSB off it. At ff the phase passes the lock lead in the tenth cycle, and that cycle counts 27 (listed). On the whole transistor deck the 16-LSB move is 3.44 LSB from the law 30 cycles after it starts, with no backward step over 0.18 LSB, and the loop draws 2.60 mW at 7.75 GHz. The move's twin shows that the whole deck does not yet start at its lock frequency: from its preset, fb's lead falls from 128 to 110.7 LSB over 17 cycles and then recovers by 0.1 to 0.3 LSB a cycle, as if the ring in the loop ran about 600 ppm slower than in the warm-up that sets its preset (`doc/design_notes.rst`, Loop decks).
 
-The model meets the bandwidth, phase margin and settling rows at every corner with wide margins (5.9 to 7.9 MHz, at least 51°, at most 319 ns), with the ring's 610 to 620 fF of varactor junctions on vctrl beside the filter's ripple capacitor and the pump's charge as the detector drives it, 1.0 to 3.0 % below its DC current at tt and ff. Its code error across the temperature range is 8.9 to 10.2 LSB, because the DAC's full scale against the pump moves 6.3 to 6.7 % over 0 to 105 °C; trimmed and checked at one temperature it is 1.3 to 1.7 LSB over the 8 mismatch seeds. On the settle runs' move it is within 2.2 to 7.0 % of the transistors on excursion and 5.7 to 8.9 % on settling (tt from the settle run with the ring's load, ss and ff from CI). On the whole deck's move it overshoots 3.65 LSB against 2.86 LSB and settles in 139.6 ns against 99.9 ns, because the transistor ring gains and loses phase on the integral of its own vctrl where the pump's and DAC's edges on vctrl kick it (`doc/design_notes.rst`, Loop model). The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the settle run with the ring's load at tt with the model on the same move.
+The model meets the bandwidth, phase margin and settling rows at every corner (6.0 to 8.3 MHz, at least 54.8°, at most 638 ns), with the ring's, pump's and DAC's 621 to 631 fF on vctrl beside the filter's 285 fF and the pump's charge as the detector drives it. Its closed-loop −3 dB bandwidth is 9.3 to 13.4 MHz. settle128 is set by W = 1 for K = 128 at every corner. Its code error across the temperature range is 8.8 to 10.0 LSB, because the DAC's full scale against the pump moves 6.3 to 6.7 % over 0 to 105 °C; trimmed and checked at one temperature it is 1.1 to 1.5 LSB over the 8 mismatch seeds, each with its own sampler flip points. Every trim case ends within 0.66 codes of its null. On the settle runs' move it is within 0.8 to 5.6 % of the transistors on excursion and 0.2 to 7.6 % on settling to 1 LSB, and the rms difference of the two records over 40 cycles is 1.5 to 3.0 % of the move. On the whole deck's move it overshoots the law's target by 4.43 LSB against 4.85 LSB (8.7 % apart) with an rms difference of 7.2 % of the move, but both records end above the target (1.56 and 3.08 LSB), so neither settles to 1 LSB of it. The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the tt settle run with the model on the same move.
 
-The model runs 2.1 to 3.0 million edges a second on one core (10 to 15 µs a reference cycle with the output phase on the grid), so a microsecond of loop time costs about 3 ms, against about 40 minutes of CPU for the settle run's 0.64 µs on transistors. The model bench spends 27 to 31 minutes of CPU at a corner, two or three of them in the model and the rest in its block runs.
-
-The repaired model (quadrature of the ring's phase, coarse-to-fine trim, every W·K = 128 move, closure at residue 0 and 64) gave at tt, in a `signoff sim` run of the model bench on this tree with its blocks measured in the same run: unity-gain bandwidth 6.53 to 7.73 MHz and closed-loop −3 dB bandwidth 10.16 to 12.38 MHz over both residues, phase margin at least 60.8°, settle128 620 ns (W = 1 for K = 128 at N = 31, against 231 ns for W = 64 for K = 2), every trim case within 0.52 codes of its null, and lock held at all 21760 window alignments of those moves and the full-scale move. In the full-scale move vctrl peaks at 0.638·vdd between events, where the reference edges read 0.589·vdd. The quadrature and the second current per segment make the model about three times slower, about 2.5 million edges a second on one core.
+The model runs about 2.5 million edges a second on one core (the quadrature of the ring's phase and the second current per segment made it about three times slower than the first model), so a microsecond of loop time costs about 10 ms, against about 26 minutes of CPU for the settle run's 0.64 µs on transistors. The model bench spends 24 to 26 minutes of CPU at a corner, two or three of them in the model and the rest in its block runs.
 
 The first closed loop ran on behavioural stand-ins of all nine blocks (an earlier version of the loop bench, tt): start error 46 LSB, wander 0.28 LSB over the ten cycles before the move, move16 error 2.26 LSB, settling to 2 LSB in 106 ns, largest backward step 0.13 LSB. Those figures are from behavioural models, not transistors.
 
@@ -122,19 +122,18 @@ The first closed loop ran on behavioural stand-ins of all nine blocks (an earlie
 | whole transistor deck, 20 ns at tt, ideal decoupling and kit cells with capacitance only, second detector on fb1 | default | 7476 | 332.1 and 361.0 s | 44.4, 48.3 | `make slice`, two runs each beside the one below |
 | the same with the replica of the detector's fb input on fb1 | default | 7469 | 309.1 and 336.1 s | 41.4, 45.0 | `make slice` |
 | the same, powered up from initial conditions as every slice | default | 7477 | 382 s | 51.1 | `make slice` on the final tree, beside seven loop runs |
-| settle run at tt, 159 cycles, from the preset's operating point | chgtol=1e-15 | 88682 | 2403 s | 27.1 | settle run in CI |
-| settle run at tt, 160 cycles, with the ring's load in the stand-in | chgtol=1e-15 | 89255 | 804 s | 9.01 | settle run with the ring's load, 2026-12-22, bench 19.9 CPU minutes |
-| settle run at ss, 161 cycles | chgtol=1e-15 | 85970 | 2367 s | 27.5 | settle run in CI |
-| settle run at ff, 156 cycles | chgtol=1e-15 | 89788 | 2473 s | 27.5 | settle run in CI |
-| check run at tt, 10 cycles from the snapshot | default | 16570 | 770 s | 46.5 | check run in CI |
-| check run at ss | default | 15601 | 736 s | 47.2 | check run in CI |
-| check run at ff | default | 19015 | 1295 s | 68.1 | check run in CI |
-| power run at tt, 11 cycles at 7.75 GHz | default | 18263 | 1026 s | 56.2 | power run in CI |
-| move run and its twin at tt, 38 cycles each | default | 58586, 58570 | 2758, 2778 s | 47.1, 47.4 | move run in CI |
+| settle run at tt, 163 cycles, with the ring's load in the stand-in | chgtol=1e-15 | 89838 | 1575 s | 17.5 | settle run, CI run of 572eb37 |
+| settle run at ss, 156 cycles | chgtol=1e-15 | 82200 | 1431 s | 17.4 | settle run, CI run of 572eb37 |
+| settle run at ff, 156 cycles | chgtol=1e-15 | 88850 | 1601 s | 18.0 | settle run, CI run of 572eb37 |
+| check run at tt, 10 cycles from the snapshot | default | 16607 | 384 s | 23.1 | check run, CI run of 572eb37 |
+| check run at ss | default | 15601 | 354 s | 22.7 | check run, CI run of 572eb37 |
+| check run at ff | default | 18916 | 675 s | 35.7 | check run, CI run of 572eb37 |
+| power run at tt, 11 cycles at 7.75 GHz | default | 18267 | 434 s | 23.7 | power run, CI run of 572eb37 |
+| move run and its twin at tt, 69 cycles each | default | 106602, 106481 | 2927, 2865 s | 27.5, 26.9 | move run, CI run of 572eb37 |
 
 The settle run takes 529 to 570 steps a reference cycle at chgtol=1e-15, against about 750 at 1e-16 when it powered up from initial conditions. The whole deck from its snapshot runs at ngspice's default charge tolerance at every corner, 20 to 26 s of CPU a simulated nanosecond. These figures come from runs with eight or more simulations side by side on this machine, so a step costs more than it would alone.
 
-CI on this machine (8 cores, a clean clone of commit bee78dc with an empty HOME, 2026-12-22) took 4625 s, 77 minutes, with other runs sharing the machine for its first 40 minutes; `signoff run` took 4580 s and 26623 s of user CPU (444 CPU-minutes). Its verdict was SIGNOFF FAIL for one reason only: the pending row of agree_settling, which that run met at every corner, had to be removed, and 55691d8 removes it. Each bench printed its own CPU: the loop bench 50.4, 46.5 and 54.2 minutes at tt, ss and ff (40 to 42 of them in the settle run, about 6 in the model's block runs), the check bench 20.9, 19.4 and 27.7, the power bench 24.8, the move bench 100.3 minutes for the move and its twin side by side on two cores, and the model bench 26.8, 27.3 and 30.6; the ring bench swept its bands in 454, 300 and 319 s.
+CI on this machine (8 cores, a clean clone of commit 572eb37 with an empty HOME, 2026-12-22) took 3719 s, 62 minutes, and 19030 s of user CPU (317 CPU-minutes); `signoff run` took 3688 s. Its verdict was SIGNOFF OPEN, with every failing row in `signoff/pending`. Each bench printed its own CPU: the loop bench 29.6, 25.9 and 32.0 minutes at tt, ss and ff (24 to 27 of them in the settle run), the check bench 12.4, 10.7 and 15.4, the power bench 13.1, the move bench 96.0 minutes for the move and its twin side by side on two cores, and the model bench 24.1, 24.0 and 26.2; the ring bench swept its bands in 167, 105 and 123 s.
 
 ## Using it
 
