@@ -667,8 +667,19 @@ Count of 27 in the tenth check cycle at ff
   same run before the bridges' RC and the 10 nA rule removed 49.96 LSB and
   stopped 3.15 LSB short of that crossing, with every count 28. The fall of
   fb's lead seen from a clean start in lock (2.2 LSB a cycle at ff, below)
-  points the same way. Its cause is not yet found, and the row stays missed
-  at ff.
+  points the same way. The row stays missed at ff (listed).
+
+  The CI run of 572eb37 repeated these figures exactly. Read from its
+  waveforms, the ring in the closed loop runs slower than the warm-up's
+  line through the preset at the same vctrl, averaged over each reference
+  cycle: by 1050 to 1110 ppm in every cycle of the ff check run, by 86 to
+  140 ppm in the tt check run and by 80 to 99 ppm over the tt move's twin.
+  The warm-up drives vctrl from an ideal source, so the pump's and DAC's
+  edges never reach the ring's varactors there. The preset therefore sits
+  about 1.2 mV low at ff (0.1 mV at tt), and the loop spends its first
+  cycles taking that up. A preset that includes the closed loop's offset,
+  read from a short closed-loop run before the measured one, is the next
+  step.
 
 vctrl's start check reading the ring's ripple
   After the filter's ripple capacitor went from 905 to 285 fF, the ff check
