@@ -677,9 +677,19 @@ Count of 27 in the tenth check cycle at ff
   The warm-up drives vctrl from an ideal source, so the pump's and DAC's
   edges never reach the ring's varactors there. The preset therefore sits
   about 1.2 mV low at ff (0.1 mV at tt), and the loop spends its first
-  cycles taking that up. A preset that includes the closed loop's offset,
-  read from a short closed-loop run before the measured one, is the next
-  step.
+  cycles taking that up.
+
+  A trial of the check bench moved the preset by the closed loop's offset,
+  read from a four-cycle closed-loop run in lock before the check run
+  (cycle-mean frequency against the warm-up's line, cycles 1 to 3). In
+  ``signoff sim`` runs of that bench outside CI on 22 December 2026
+  (schematic) it read −930 ppm at ff and moved the preset up by 0.99 mV,
+  and then every checked cycle counted 28 and the correction was
+  41.55 LSB. At tt it read +45 ppm, every cycle counted 28 and the
+  correction was 51.61 LSB. The first DAC windows were within 0.43 LSB of
+  the later ones. The trial is not in the benches yet. It belongs in the
+  whole-deck start that the check, power and move runs share, and it must
+  run at every corner in CI before the row leaves the list.
 
 vctrl's start check reading the ring's ripple
   After the filter's ripple capacitor went from 905 to 285 fF, the ff check
