@@ -244,7 +244,7 @@ The settle run keeps bias, detector, pump, DAC, filter, sampler and logic on tra
 
 The whole-deck runs start from a snapshot. A warm-up of 7 ns powers the same deck up from initial conditions with the loop open and vctrl driven at its preset, and its ring frequency moves the preset along the fitted gain. Every node of the ring, buffer and divider is then held, during the operating point, at its value one nanosecond before a settled fb edge of the warm-up. A run of 1.1 ns from that snapshot finds the first fb edge, and the reference is placed against it.
 
-The check run starts fb 40 LSB early against the lock lead and counts the output cycles in the ten reference cycles from closure; its correction is the phase removed toward lock over them. The power run closes in lock at N = 31 and averages the supply current and the output frequency over ten reference cycles after the first. The move run closes in lock beside a twin run from the same snapshot without the move. From reference edge 7 both pause half a cycle after each edge and measure fb's lead at the last eight edges; once their spread is under 0.5 LSB, or at edge 60, they name the next edge for move_go in the file that the logic wrapper reads, and both run 42 cycles past the move's first fb edge. The bench fails when the two runs name other edges or the twin's lead had not settled. Every figure comes from the difference of the two phase records: the excursion beyond the law's target, the settling time to 1 LSB of it and the rms difference from the model over 40 cycles after the move, each against the model's move less its twin.
+The check run starts fb 40 LSB early against the lock lead and counts the output cycles in the ten reference cycles from closure; its correction is the phase removed toward lock over them. The power run closes in lock at N = 31 and averages the supply current and the output frequency over ten reference cycles after the first. The move run closes in lock beside a twin run from the same snapshot without the move. From reference edge 7 both pause half a cycle after each edge and measure fb's lead at the last eight edges; once their spread is under 0.5 LSB, or at edge 60, they name the next edge for move_go in the file that the logic wrapper reads, and both run 42 cycles past the move's first fb edge. The bench fails when the two runs name other edges or the twin's lead had not settled. Every figure comes from the difference of the two phase records: the excursion beyond the law's target, the settling time to 1 LSB of it and the rms difference from the model over 40 cycles after the move, each against the model's move less its twin. When either record never comes within 1 LSB of the law's target, the bench says so and prints no settling time, and the settling row fails.
 
 The settle and move runs preset the trim that the model's two-state trim finds at their lock point; the check and power runs keep trim 128, because their figures do not depend on it.
 
