@@ -550,9 +550,7 @@ class Corner:
         Returns the first windows' differences in LSB.
         """
         openings, codes, charges = window_charges(self, run, dac_devices)
-        differences = first_windows(codes, charges)
-        later = [float(np.mean(charges[START_WINDOWS:][codes[START_WINDOWS:] == code]))
-                 for code in codes[:START_WINDOWS]]
+        differences, later = first_windows(codes, charges)
         self.say(f"start: first DAC windows at "
                  f"{' and '.join(f'{opening * 1e9:.3f}' for opening in openings[:START_WINDOWS])} ns give "
                  f"{' and '.join(f'{charge * 1e15:.4f}' for charge in charges[:START_WINDOWS])} fC against "
@@ -661,11 +659,7 @@ def dac_windows(corner, run, dac_devices, first_time, residue, word, cycles):
     expected = code_timing(fb_edges, openings, codes, carries, residue, word, cycles, corner.t_vco)
 
     # Charge of each checked window
-    current = sum(sign * waves[f"@n.xcore.xdac.{name}[ids]"] for name, sign in dac_devices)
-    charges = []
-    for edge in fb_edges[1:expected.size + 1]:
-        span = (time >= edge - 0.2 * corner.t_vco) & (time <= edge + 2.0 * corner.t_vco)
-        charges.append(np.trapezoid(current[span], time[span]))
+    charges = window_charge(run, dac_devices, fb_edges[1:expected.size + 1], corner.t_vco)
     zero, per_lsb, residual = charge_fit(charges, expected)
     if residual > DAC_CHARGE_TOLERANCE_LSB:
         raise LoopError(f"a DAC window's charge is {residual:.2f} LSB off the line through its code, "
@@ -678,17 +672,23 @@ def window_charges(corner, run, dac_devices):
     time, waves = run.time, run.waves
     openings, codes = window_codes(time, waves["v(xcore.dwin)"], {name: waves[name] for name in CODE_BITS},
                                    corner.vdd)
-    current = sum(sign * waves[f"@n.xcore.xdac.{name}[ids]"] for name, sign in dac_devices)
     whole = openings + WINDOW_SPAN[1] * corner.t_vco < time[-1]
+    return openings[whole], codes[whole], window_charge(run, dac_devices, openings[whole], corner.t_vco)
+
+
+def window_charge(run, dac_devices, openings, t_vco):
+    """Charge through the DAC's output devices over WINDOW_SPAN about each window's opening, in coulombs."""
+    current = sum(sign * run.waves[f"@n.xcore.xdac.{name}[ids]"] for name, sign in dac_devices)
     charges = []
-    for opening in openings[whole]:
-        span = (time >= opening + WINDOW_SPAN[0] * corner.t_vco) & (time <= opening + WINDOW_SPAN[1] * corner.t_vco)
-        charges.append(np.trapezoid(current[span], time[span]))
-    return openings[whole], codes[whole], np.array(charges)
+    for opening in openings:
+        span = (run.time >= opening + WINDOW_SPAN[0] * t_vco) & (run.time <= opening + WINDOW_SPAN[1] * t_vco)
+        charges.append(np.trapezoid(current[span], run.time[span]))
+    return np.array(charges)
 
 
 def first_windows(codes, charges, count=START_WINDOWS):
-    """Each of the first count windows' charge less the mean of the later windows of its code, in LSB.
+    """Each of the first count windows' charge less the mean of the later windows of its code, in LSB, and
+    those means in coulombs.
 
     The LSB is that mean over the code plus r0. Fails when a first window's
     code has no later window.
@@ -696,14 +696,15 @@ def first_windows(codes, charges, count=START_WINDOWS):
     codes, charges = np.asarray(codes), np.asarray(charges, dtype=float)
     if codes.size != charges.size or codes.size < count:
         raise LoopError(f"{charges.size} DAC windows with {codes.size} codes, at least {count} needed")
-    differences = []
+    differences, means = [], []
     for index in range(count):
         later = charges[count:][codes[count:] == codes[index]]
         if later.size == 0:
             raise LoopError(f"no later DAC window holds code {codes[index]} of window {index}")
         mean = float(np.mean(later))
+        means.append(mean)
         differences.append((charges[index] - mean) / (mean / (codes[index] + R0)))
-    return np.array(differences)
+    return np.array(differences), np.array(means)
 
 
 # The model at the run's lock point

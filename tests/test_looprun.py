@@ -247,8 +247,9 @@ def test_first_windows_against_the_later_ones_of_their_code():
     lsb = steady / (120 + looprun.R0)
     charges = [steady + 1.5 * lsb, steady - 0.25 * lsb, steady, steady, 3e-15, steady]
     codes = [120, 120, 120, 120, 8, 120]
-    differences = looprun.first_windows(codes, charges)
+    differences, means = looprun.first_windows(codes, charges)
     assert differences == pytest.approx([1.5, -0.25])
+    assert means == pytest.approx([steady, steady])
     with pytest.raises(looprun.LoopError):
         looprun.first_windows([120, 8, 120], [steady, steady, steady])
     with pytest.raises(looprun.LoopError):
