@@ -26,8 +26,6 @@ MOVE_LATENCY = 5
 # 100 ps drifts 0.14 LSB. The charge tolerance keeps the step from collapsing on the latches.
 MAX_STEP = 20e-12
 OPTIONS = "chgtol=1e-15"
-# The logic wrapper reads the move's edge from this file
-MOVE_FILE = "move_at"
 PHASE_NODE = "v(xcore.ring)"
 RUN = "settle (transistor loop, ring and divider in the phase domain)"
 MODEL_RUN = "model (edge-by-edge loop from this run's fit, pump, DAC windows and detector)"
@@ -41,56 +39,14 @@ def arguments():
 
 
 def lock_commands(first_ref, end_after):
-    """ngspice commands that run to lock, start the move and run end_after cycles past it.
-
-    The run pauses half a cycle after each reference edge from LOCK_LEAST on,
-    samples the stand-in's phase at the last ten reference edges, and once
-    their spread is under LOCK_SPREAD_LSB (or at LOCK_MOST) names the next edge
-    for the move in MOVE_FILE, which the logic wrapper reads at every edge.
-    """
-    return f"""* Run to lock one reference cycle at a time
-let first_ref = {first_ref:.9e}
-let period = {T_REF:.9e}
-let edge = {LOCK_LEAST}
-let limit = {LOCK_SPREAD_LSB / LSB:.9e}
-let locked = 0
-let pause = first_ref + (edge + 0.5)*period
-stop when time > $&pause
-run
-while locked = 0
-  let high = -1e9
-  let low = 1e9
-  let back = 0
-  while back < {LOCK_CYCLES_CHECKED}
-    let sampled = first_ref + (edge - back)*period
-    meas tran psi_sample find {PHASE_NODE} at=$&sampled
-    if psi_sample > high
-      let high = psi_sample
-    end
-    if psi_sample < low
-      let low = psi_sample
-    end
-    let back = back + 1
-  end
-  let spread = (high - low)*{LSB}
-  echo "lock check at reference edge $&edge: phase spread $&spread LSB over {LOCK_CYCLES_CHECKED} edges"
-  if spread < {LOCK_SPREAD_LSB} | edge >= {LOCK_MOST}
-    let locked = 1
-    let move_edge = edge + 1
-    echo $&move_edge > {MOVE_FILE}
-    echo "move_go at reference edge $&move_edge"
-  else
-    let edge = edge + 1
-    let pause = first_ref + (edge + 0.5)*period
-    delete all
-    stop when time > $&pause
-    resume
-  end
-end
-let finish = first_ref + (move_edge + {end_after} + 0.5)*period
-delete all
-stop when time > $&finish
-resume"""
+    """ngspice commands that wait until the stand-in's phase at the last LOCK_CYCLES_CHECKED reference edges
+    spans under LOCK_SPREAD_LSB, checked from LOCK_LEAST to LOCK_MOST, start the move and run end_after cycles
+    past it."""
+    sample = f"""    meas tran psi_sample find {PHASE_NODE} at=$&at
+    let value = psi_sample*{LSB}"""
+    return looprun.paced_commands(first_ref=first_ref, least=LOCK_LEAST, most=LOCK_MOST, count=LOCK_CYCLES_CHECKED,
+                                  sample=sample, limit_lsb=LOCK_SPREAD_LSB, end_after=end_after,
+                                  what="the phase")
 
 
 def plot(path, corner, record, closing, move_cycle, run, modelled=None):

@@ -25,6 +25,7 @@ def main():
     lock_lead = RESIDUE + R0
     start_lead = lock_lead + OFFSET_LSB
     common = dict(residue=RESIDUE, max_step=corner.max_step, options=looprun.WHOLE_DECK_OPTIONS, held=held)
+    corner.preset_in_loop(lock_lead, **common)
     ref_delay = corner.place_reference(corner.first_fb, start_lead, **common)
     first_ref = corner.first_fb + start_lead / LSB * corner.t_vco
     stop = first_ref + (CHECKED_CYCLES + 0.5) * T_REF
@@ -57,6 +58,8 @@ def main():
     figure("correction_lsb", correction, RUN)
     figure("start_offset_lsb", lead - lock_lead, RUN)
     figure("warmup_cpu_s", corner.warmup_cpu_s, RUN)
+    figure("ring_offset_ppm", corner.ring_offset * 1e6, RUN)
+    figure("preset_cpu_s", corner.preset_cpu_s, RUN)
     figure("placing_cpu_s", corner.probe_cpu_s, RUN)
     figure("check_cpu_s", run.cpu_s, RUN)
     figure("check_ms_per_step", 1e3 * run.cpu_s / run.points, RUN)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """16-LSB move on the whole transistor loop, against a twin run without it"""
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,72 +24,19 @@ SETTLE_EDGES = 8
 SETTLE_SPREAD_LSB = 0.5
 AFTER_CYCLES = 42
 MODEL_AFTER = 100
-# The logic wrapper reads the move's edge from this file
-MOVE_FILE = "move_at"
 RUN = "loop_move (whole transistor deck, move less twin)"
 MODEL_RUN = "model (edge-by-edge loop from this run's fit, pump, DAC windows and detector, move less twin)"
 
 
 def settle_commands(first_ref, t_vco, vdd, end_after):
-    """ngspice commands that wait for fb's lead to settle, name the move's edge and run end_after cycles past it.
-
-    The run pauses half a cycle after each reference edge from SETTLE_LEAST
-    on and measures fb's lead at the last SETTLE_EDGES edges. Once their
-    spread is under SETTLE_SPREAD_LSB, or at SETTLE_MOST, it names the next
-    edge in MOVE_FILE, which the logic wrapper reads at every edge. The twin
-    runs the same commands, so both runs stop together.
-    """
-    return f"""* Run until fb's lead has settled, one reference cycle at a time
-let first_ref = {first_ref:.9e}
-let period = {T_REF:.9e}
-let edge = {SETTLE_LEAST}
-let settled = 0
-let pause = first_ref + (edge + 0.5)*period
-stop when time > $&pause
-run
-while settled = 0
-  let high = -1e9
-  let low = 1e9
-  let back = 0
-  while back < {SETTLE_EDGES}
-    let from = first_ref + (edge - back - 0.5)*period
+    """ngspice commands that wait until fb's lead over the last SETTLE_EDGES reference edges spans under
+    SETTLE_SPREAD_LSB, checked from SETTLE_LEAST to SETTLE_MOST, name the move's edge and run end_after cycles
+    past it. The twin runs the same commands, so both runs stop together."""
+    sample = f"""    let from = at - 0.5*period
     meas tran fb_rise when v(xcore.fb)={vdd / 2:.6g} rise=1 td=$&from
-    let lead = (first_ref + (edge - back)*period - fb_rise)*{LSB / t_vco:.9e}
-    if lead > high
-      let high = lead
-    end
-    if lead < low
-      let low = lead
-    end
-    let back = back + 1
-  end
-  let spread = high - low
-  echo "settle check at reference edge $&edge: lead spread $&spread LSB over {SETTLE_EDGES} edges"
-  if spread < {SETTLE_SPREAD_LSB} | edge >= {SETTLE_MOST}
-    let settled = 1
-    let move_edge = edge + 1
-    echo $&move_edge > {MOVE_FILE}
-    echo "move_go at reference edge $&move_edge"
-  else
-    let edge = edge + 1
-    let pause = first_ref + (edge + 0.5)*period
-    delete all
-    stop when time > $&pause
-    resume
-  end
-end
-let finish = first_ref + (move_edge + {end_after} + 0.5)*period
-delete all
-stop when time > $&finish
-resume"""
-
-
-def move_edge(log):
-    """The reference edge after which a run's commands started the move, from its log."""
-    found = re.findall(r"move_go at reference edge\s+([-+0-9.eE]+)", log)
-    if len(found) != 1:
-        raise looprun.LoopError(f"the run's log names {len(found)} move edges, not one")
-    return int(round(float(found[0])))
+    let value = (at - fb_rise)*{LSB / t_vco:.9e}"""
+    return looprun.paced_commands(first_ref=first_ref, least=SETTLE_LEAST, most=SETTLE_MOST, count=SETTLE_EDGES,
+                                  sample=sample, limit_lsb=SETTLE_SPREAD_LSB, end_after=end_after, what="fb's lead")
 
 
 def settled_spread(leads, edge, count=SETTLE_EDGES):
@@ -110,6 +56,7 @@ def main():
     # Start both runs in lock from the same snapshot
     lock_lead = RESIDUE + R0
     common = dict(residue=RESIDUE, max_step=corner.max_step, options=looprun.WHOLE_DECK_OPTIONS, held=held)
+    corner.preset_in_loop(lock_lead, **common)
     ref_delay = corner.place_reference(corner.first_fb, lock_lead, **common)
     first_ref = corner.first_fb + lock_lead / LSB * corner.t_vco
     end_after = MOVE_LATENCY + AFTER_CYCLES + 1
@@ -135,9 +82,9 @@ def main():
     ref_edges, closing = corner.closure(move)
 
     # Both runs named the same edge once the twin's lead had settled
-    edge = move_edge(move.log)
-    if move_edge(twin.log) != edge:
-        raise looprun.LoopError(f"the move run named reference edge {edge} and its twin {move_edge(twin.log)}")
+    edge, twin_edge = looprun.move_edge(move.log), looprun.move_edge(twin.log)
+    if twin_edge != edge:
+        raise looprun.LoopError(f"the move run named reference edge {edge} and its twin {twin_edge}")
     twin_leads = looprun.leads(corner.edges(twin, "v(ref)"), corner.edges(twin, "v(xcore.fb)"), corner.t_vco)
     spread = settled_spread(twin_leads, edge - 1)
     corner.say(f"twin's lead from closure: {np.round(twin_leads[:edge + MOVE_LATENCY + 2], 2).tolist()}; "
@@ -218,6 +165,8 @@ def main():
     figure("dac_zero_charge_ac", zero * 1e18, RUN)
     figure("dac_charge_residual_lsb", residual, RUN)
     figure("warmup_cpu_s", corner.warmup_cpu_s, RUN)
+    figure("ring_offset_ppm", corner.ring_offset * 1e6, RUN)
+    figure("preset_cpu_s", corner.preset_cpu_s, RUN)
     figure("placing_cpu_s", corner.probe_cpu_s, RUN)
     figure("move_cpu_s", move.cpu_s, RUN)
     figure("twin_cpu_s", twin.cpu_s, RUN)

@@ -24,7 +24,11 @@ SETTLE_BEFORE, SETTLE_AFTER = 300, 600
 WINDOWED_AFTER = 200
 TRIM_GAINS = (0.75, 0.8, 1.0, 1.2, 1.25, 1.45)
 TRIM_STALE = (0, 255)
+# The cal_fail cases are the design review's gains of 0.70 and 1.60, each moved further out where
+# the trim's reach at this corner comes within 5 % of it: at ff the DAC's trim for a nominal gain
+# is near 109, so a gain of 0.70 has its null inside the range and is rightly trimmed
 TRIM_FAILS = (0.7, 1.6)
+TRIM_FAIL_MARGIN = 0.05
 OFFSET_CASES = tuple((offset, jitter, gain) for offset in (-4e-12, 4e-12) for jitter in (0.0, 1e-12)
                      for gain in (0.85, 0.95, 1.05, 1.15))
 WIDE_RATIO, WIDE_WORD, WIDE_CYCLES = 20, 127, 255
@@ -180,6 +184,30 @@ def trim_case(parameters, text, **options):
     return miss, calibration
 
 
+def trim_reach(parameters):
+    """DAC gains whose null lies at trim 0 and at trim 255, from the nominal gain's null at the nominal ratio.
+
+    At its null the DAC's gain times the trim's factor is the same for every
+    gain, so the ends of the range bound the gains the trim can null.
+    """
+    calibration = model.calibrate(parameters, NOMINAL_RATIO)
+    wanted, _ = model.trim_equilibrium(calibration.loop)
+    if wanted is None:
+        raise ngspice.SimulationError("the nominal DAC's trim has no null inside the trim's range")
+    icp = calibration.loop.setting.icp
+    at_null = model.trim_factor(parameters, icp, wanted)
+    ends = sorted(at_null / model.trim_factor(parameters, icp, end) for end in (0, rules.TRIM_CODES - 1))
+    say(f"trim reach: null {wanted:.2f} at the nominal gain, gains {ends[0]:.3f} to {ends[1]:.3f} reach the ends")
+    return ends
+
+
+def fail_gains(parameters):
+    """The cal_fail cases: TRIM_FAILS, each moved out to TRIM_FAIL_MARGIN beyond the reach at this corner where
+    the reach comes closer to it."""
+    low, high = trim_reach(parameters)
+    return (min(TRIM_FAILS[0], low * (1 - TRIM_FAIL_MARGIN)), max(TRIM_FAILS[1], high * (1 + TRIM_FAIL_MARGIN)))
+
+
 def trim_runs(parameters):
     """Trim from DAC gain errors and stale trims, with detector offsets and reference jitter, and the cases it
     must flag."""
@@ -191,8 +219,8 @@ def trim_runs(parameters):
     figure("trim_miss_codes", worst, RUN)
 
     flagged = 0
-    for gain in TRIM_FAILS:
-        flagged += int(trim_case(parameters, f"from DAC gain {gain:.2f}, beyond its reach", dac_gain=gain)[1].cal_fail)
+    for gain in fail_gains(parameters):
+        flagged += int(trim_case(parameters, f"from DAC gain {gain:.3f}, beyond its reach", dac_gain=gain)[1].cal_fail)
     figure("trim_flagged_of_2", flagged, RUN)
 
     worst = 0.0

@@ -21,6 +21,7 @@ def main():
     # Close in lock, then average over whole reference cycles
     lock_lead = RESIDUE + R0
     common = dict(residue=RESIDUE, max_step=corner.max_step, options=looprun.WHOLE_DECK_OPTIONS, held=held)
+    corner.preset_in_loop(lock_lead, **common)
     ref_delay = corner.place_reference(corner.first_fb, lock_lead, **common)
     first_ref = corner.first_fb + lock_lead / LSB * corner.t_vco
     start = first_ref + SETTLE_CYCLES * T_REF
@@ -40,6 +41,8 @@ def main():
     figure("total_mw", run.values["supply_ua"] * 1e-3 * corner.vdd, RUN)
     figure("frequency_error_ppm", abs(frequency / corner.target - 1) * 1e6, RUN)
     figure("warmup_cpu_s", corner.warmup_cpu_s, RUN)
+    figure("ring_offset_ppm", corner.ring_offset * 1e6, RUN)
+    figure("preset_cpu_s", corner.preset_cpu_s, RUN)
     figure("placing_cpu_s", corner.probe_cpu_s, RUN)
     figure("power_cpu_s", run.cpu_s, RUN)
     figure("power_ms_per_step", 1e3 * run.cpu_s / run.points, RUN)

@@ -379,6 +379,26 @@ Model and whole deck apart on the 16-LSB move
      The previous three attempts, from an unsettled start and with settling
      to 2 LSB, came no closer than 27.6 % on excursion and 39.7 % on
      settling.
+  5. The same bench with vctrl preset from the closed loop's ring offset
+     (loop_move, ``signoff sim`` at tt, schematic, 22 December 2026,
+     trim 125). The offset read −140 ppm and moved the preset up 0.17 mV;
+     the first DAC windows were within 0.09 LSB of the later ones. The
+     twin's lead still fell from 128 to 112.5 LSB over 20 cycles, so at tt
+     the fall does not come from the ring's offset: 128 LSB is the lock
+     lead of an ideal loop, and the deck's own pump and DAC offsets hold
+     it about 15 LSB lower. The move started in cycle 28, once the lead
+     spanned 0.47 LSB over eight edges. The move less its twin peaked at
+     20.82 LSB, 4.82 LSB beyond the law's target against the model's 4.40
+     (8.8 % apart, agree_excursion_transistors met), the rms difference
+     over 40 cycles after the move was 5.9 % of the move, and move16 was
+     3.59 LSB. The deck ended 2.98 LSB and the model 1.54 LSB above the
+     law's target, still falling by about 0.05 LSB a cycle, so neither
+     settles to 1 LSB of it and agree_settling_transistors stays listed.
+     Both settle above the law because the trim preset from the model
+     before the run does not null the DAC's gain that the run's own
+     windows give (65.59 aC per LSB). Reading the settling at each record's
+     own final phase needs the deck to run until its tail has settled,
+     about 60 more cycles or 26 minutes of CPU a run.
 
 Settle run's settling at ss apart from the model's
   The settle runs' settling time is read where the move's overshoot last
@@ -491,8 +511,18 @@ cal_fail case inside the trim's reach at ff
   gain of 0.70 has its null at trim 253.16, inside the range. The trim
   reached it with a miss of 0.16 codes and rightly raised no cal_fail. The
   case, not the trim, is wrong at ff: the cases must be placed beyond the
-  reach that each corner's DAC bench measures. It is listed
-  (trim_flag_30).
+  reach that each corner's DAC bench measures.
+
+  The model bench now reads the trim's reach at its corner: the nominal
+  gain's null at N = 28 by bisection, and the DAC gains whose null lies at
+  trim 0 and at trim 255 through the trim's measured factor. Each of the two
+  cases moves out to 5 % beyond that reach where the reach comes within 5 %
+  of it. At ff (``signoff sim``, schematic, 22 December 2026) the null was
+  108.69 and the reach 0.697 to 1.459, so the cases were 0.662 and 1.60, and
+  both ended on a rail with cal_fail (trim_flagged_of_2 = 2). On the block
+  parameters of the tt and ss model benches of a CI run of 15efc0e, run
+  outside signoff, the reach was 0.723 to 1.507 and 0.721 to 1.490, the
+  cases 0.687 and 1.60 and 0.684 and 1.60, and all four raised cal_fail.
 
 Loop decks
 ----------
@@ -687,9 +717,21 @@ Count of 27 in the tenth check cycle at ff
   and then every checked cycle counted 28 and the correction was
   41.55 LSB. At tt it read +45 ppm, every cycle counted 28 and the
   correction was 51.61 LSB. The first DAC windows were within 0.43 LSB of
-  the later ones. The trial is not in the benches yet. It belongs in the
-  whole-deck start that the check, power and move runs share, and it must
-  run at every corner in CI before the row leaves the list.
+  the later ones.
+
+  The whole-deck start that the check, power and move runs share now makes
+  that run (``Corner.preset_in_loop``): four reference cycles in lock from
+  the snapshot, the ring's frequency over the whole VCO cycles of cycles 1
+  to 3 against the warm-up's line at each cycle's mean vctrl, the preset
+  moved by their mean along the fitted gain, and the reference placed again
+  from the moved preset. In ``signoff sim`` runs of the check bench on
+  22 December 2026 (schematic) the offset read −1113, −138 and +46 ppm at
+  ff, tt and ss, every checked cycle counted 28 at every corner, and the
+  correction was 39.31, 48.89 and 39.67 LSB; the first DAC windows were
+  within 0.42 LSB of the later ones. The power run at tt read −470 ppm at
+  N = 31 and its output frequency in lock moved from 425 to 282 ppm off
+  its target at the same 2.60 mW. The offset run costs 150 to 180 s of CPU
+  a bench.
 
 vctrl's start check reading the ring's ripple
   After the filter's ripple capacitor went from 905 to 285 fF, the ff check
@@ -716,7 +758,9 @@ Move started inside the start transient
   start the lead falls over the first five cycles, by 0.6 LSB a cycle at tt
   and 2.2 at ff (short runs, schematic, 22 December 2026), so the ring in
   the loop runs about 170 and 600 ppm slower than the warm-up's measure at
-  the same preset. The cause of that offset is not yet found.
+  the same preset. The warm-up keeps the pump's and DAC's edges off the
+  ring's varactors, and the runs now preset vctrl from a short run in the
+  closed loop (Count of 27 in the tenth check cycle at ff, above).
 
 Settle deck collapsing at 2 ns at the default charge tolerance
   With the repaired blocks and ngspice's default chgtol the settle deck

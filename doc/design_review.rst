@@ -591,10 +591,13 @@ CI run (findings 44 to 52). No limit was eased.
        same cases on the RTL.
      - model bench in the CI run of 572eb37: every trim case ends within
        0.52, 0.52 and 0.66 codes of its null at tt, ss and ff, with
-       detector offsets of ±4 ps and 1 ps of jitter included; both
-       cal_fail cases flag at tt and ss, but at ff a gain of 0.70 lies
-       inside the trim's reach and is trimmed (listed); logic bench
-       not built
+       detector offsets of ±4 ps and 1 ps of jitter included; at ff a
+       gain of 0.70 lies inside the trim's reach (0.697 to 1.459) and is
+       rightly trimmed, so each cal_fail case now moves out to 5 % beyond
+       the reach at its corner, and 0.662 and 1.60 both flag at ff
+       (``signoff sim``, 22 December 2026), as 0.687 and 1.60 and 0.684
+       and 1.60 do at tt and ss on the block parameters of a CI run of
+       15efc0e; logic bench not built
    * - 45
      - The settle run's stand-in put no load on vctrl beside the ring's
        610 fF of varactor junctions, so every settle-run figure came from
@@ -654,9 +657,14 @@ CI run (findings 44 to 52). No limit was eased.
        over eight edges; excursions 8.7 % apart
        (agree_excursion_transistors met), rms difference 7.2 % of the
        move, and neither record settles to 1 LSB of the law's target
-       (agree_settling_transistors listed, fourth attempt); the twin's
-       lead still falls from 128 to 110.7 LSB after the start, and the
-       ff check run counts 27 in one cycle (listed)
+       (agree_settling_transistors listed, fourth attempt); the ff check
+       run counted 27 in one cycle, because in the closed loop the ring
+       ran 1113 ppm slower than the warm-up's line that set the preset.
+       With vctrl preset from a short closed-loop run (``signoff sim``,
+       22 December 2026) every check cycle counts 28 at every corner,
+       and the move run's excursions are 8.8 % apart with an rms
+       difference of 5.9 %, while neither record settles to 1 LSB of the
+       law's target (fifth attempt, listed)
    * - 50
      - The lock rule dropped lock on an ordinary move, because a carry
        moves one fb edge into the next window.

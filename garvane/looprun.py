@@ -10,7 +10,7 @@ import numpy as np
 
 from garvane import blocks, kitcells, loopdeck, model, ngspice, phase, ring, standin
 from garvane.blocks import header_temperature
-from garvane.rules import FREF, LSB, R0, TRIM_NOMINAL, VLOW, pump_code
+from garvane.rules import FREF, LSB, R0, T_REF, TRIM_NOMINAL, VLOW, pump_code
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "build" / "rtl" / "loop_ctrl.vvp"
@@ -64,6 +64,16 @@ SNAPSHOT_LEAD_S = 1e-9
 FIRST_EDGE_MARGIN_S = 0.1e-9
 SNAPSHOT_BLOCKS = (("ring_vco", "xvco"), ("clock_buffer", "xbuffer"), ("divider", "xdivider"))
 SNAPSHOT_NETS = ("xcore.ring", "clk", "xcore.fb", "xcore.fb1", "xcore.dwin")
+# The logic wrapper reads the move's edge from this file
+MOVE_FILE = "move_at"
+# The preset in the closed loop
+# The warm-up drives vctrl from an ideal source, so the pump's and DAC's edges never reach
+# the ring's varactors there. In the closed loop the ring ran 1050 to 1110 ppm slower at ff,
+# and 86 to 140 ppm at tt, than the warm-up's line through the preset at the same cycle-mean
+# vctrl, so the preset sat 1.2 mV low at ff and the check run fell through lock. A short run
+# in lock reads that offset over its reference cycles 1 to 3, and the preset moves by it.
+PRESET_CYCLES = 4
+PRESET_READ = (1, 4)
 
 
 class LoopError(ngspice.SimulationError):
@@ -364,6 +374,34 @@ class Corner:
                  f"{delay * 1e9:.4f} ns")
         return delay
 
+    def preset_in_loop(self, lock_lead, **run):
+        """Move vctrl's preset by the closed loop's ring offset against the warm-up's line.
+
+        A run of PRESET_CYCLES reference cycles from the lock lead gives, in
+        each of its cycles PRESET_READ, the ring's frequency over its whole VCO
+        cycles against the warm-up's line, target plus gain times the cycle's
+        mean vctrl less the preset. Their mean moves the preset. run holds the
+        arguments of simulate that the loop run will use; the loop run places
+        its reference again from the moved preset. Returns the offset.
+        """
+        ref_delay = self.place_reference(self.first_fb, lock_lead, **run)
+        first_ref = self.first_fb + lock_lead / LSB * self.t_vco
+        stop = first_ref + (PRESET_CYCLES + 0.5) * T_REF
+        probe = self.simulate("preset", ref_delay=ref_delay, stop=stop,
+                              probes=["v(clk)", "v(ref)", "v(xcore.vctrl)", "v(xcore.bias_en)"], **run)
+        ref_edges, closing = self.closure(probe)
+        offsets = ring_offsets(probe.time, probe.waves["v(xcore.vctrl)"], self.edges(probe, "v(clk)"),
+                               ref_edges[closing + PRESET_READ[0]:closing + PRESET_READ[1] + 1], self.target,
+                               self.kvco, self.vctrl)
+        self.ring_offset = float(np.mean(offsets))
+        self.preset_cpu_s = probe.cpu_s
+        moved = -self.ring_offset * self.target / self.kvco
+        self.say(f"preset in the loop: ring {', '.join(f'{offset * 1e6:+.0f}' for offset in offsets)} ppm from the "
+                 f"warm-up's line in cycles {PRESET_READ[0]} to {PRESET_READ[1] - 1}, vctrl's preset moved "
+                 f"{moved * 1e3:+.3f} mV to {self.vctrl + moved:.5f} V")
+        self.vctrl += moved
+        return self.ring_offset
+
     def settings(self, residue, open_loop=False):
         """The logic's outputs at the preset, in test mode or, for an open loop, with the bias off."""
         return dict(p=self.ratio, code=0 if open_loop else residue, r0en=1, offset=0, trim=self.trim, icp=self.icp,
@@ -561,6 +599,89 @@ class Corner:
         if worst > START_WINDOW_LSB:
             raise LoopError(f"a first DAC window is {worst:.2f} LSB from the later ones, beyond {START_WINDOW_LSB} LSB")
         return differences
+
+
+def paced_commands(*, first_ref, least, most, count, sample, limit_lsb, end_after, what):
+    """ngspice commands that wait for a measure to settle, name the move's edge and run end_after cycles past it.
+
+    The run pauses half a cycle after each reference edge from least on.
+    sample holds ngspice lines that set value, in LSB, at the reference edge
+    at time at. Once the spread of value over the last count edges is under
+    limit_lsb, or at edge most, the commands name the next edge in MOVE_FILE,
+    which the logic wrapper reads at every edge, and echo it in the log.
+    what names the measure in the log.
+    """
+    return f"""* Run until {what} has settled, one reference cycle at a time
+let first_ref = {first_ref:.9e}
+let period = {T_REF:.9e}
+let edge = {least}
+let settled = 0
+let pause = first_ref + (edge + 0.5)*period
+stop when time > $&pause
+run
+while settled = 0
+  let high = -1e9
+  let low = 1e9
+  let back = 0
+  while back < {count}
+    let at = first_ref + (edge - back)*period
+{sample}
+    if value > high
+      let high = value
+    end
+    if value < low
+      let low = value
+    end
+    let back = back + 1
+  end
+  let spread = high - low
+  echo "settle check at reference edge $&edge: {what} spread $&spread LSB over {count} edges"
+  if spread < {limit_lsb} | edge >= {most}
+    let settled = 1
+    let move_edge = edge + 1
+    echo $&move_edge > {MOVE_FILE}
+    echo "move_go at reference edge $&move_edge"
+  else
+    let edge = edge + 1
+    let pause = first_ref + (edge + 0.5)*period
+    delete all
+    stop when time > $&pause
+    resume
+  end
+end
+let finish = first_ref + (move_edge + {end_after} + 0.5)*period
+delete all
+stop when time > $&finish
+resume"""
+
+
+def move_edge(log):
+    """The reference edge after which a run's commands started the move, from its log."""
+    found = re.findall(r"move_go at reference edge\s+([-+0-9.eE]+)", log)
+    if len(found) != 1:
+        raise LoopError(f"the run's log names {len(found)} move edges, not one")
+    return int(round(float(found[0])))
+
+
+def ring_offsets(time, vctrl, clk_edges, ref_edges, target, kvco, preset):
+    """The ring's frequency against the line target + kvco (v - preset) in each reference cycle, as a fraction.
+
+    Each cycle's frequency is taken over its whole VCO cycles, and v is
+    vctrl's mean over the same span.
+    """
+    time, vctrl, clk_edges = np.asarray(time, dtype=float), np.asarray(vctrl, dtype=float), np.asarray(clk_edges)
+    offsets = []
+    for start, end in zip(ref_edges[:-1], ref_edges[1:]):
+        inside = clk_edges[(clk_edges >= start) & (clk_edges < end)]
+        if inside.size < 3:
+            raise LoopError(f"the reference cycle from {start * 1e9:.3f} ns holds {inside.size} output edges")
+        span = (time >= inside[0]) & (time <= inside[-1])
+        mean = np.trapezoid(vctrl[span], time[span]) / (time[span][-1] - time[span][0])
+        frequency = (inside.size - 1) / (inside[-1] - inside[0])
+        offsets.append(frequency / (target + kvco * (mean - preset)) - 1)
+    if not offsets:
+        raise LoopError("the ring's offset needs two reference edges or more")
+    return np.array(offsets)
 
 
 def node_currents(devices, currents):

@@ -286,3 +286,37 @@ def test_start_windows_fail_beyond_half_an_lsb():
     waves["@n.xcore.xdac.nout[ids]"] = -current * np.where(first, 1.02, 1.0)
     with pytest.raises(looprun.LoopError):
         looprun.Corner.start_windows(corner, run, [("nout", -1.0)])
+
+
+def test_ring_offset_against_the_line_through_the_preset():
+    target, kvco, preset, offset = 7e9, 5e9, 0.35, -1e-3
+    time = np.linspace(0, 20e-9, 20001)
+    vctrl = np.where(time < 8e-9, preset + 2e-3, preset - 1e-3) + 0.5e-3 * np.sin(2 * np.pi * target * time)
+    ref_edges = np.array([0.0, 4e-9, 8e-9, 12e-9, 16e-9])
+    edges = []
+    for start, end, level in zip(ref_edges[:-1], ref_edges[1:], (2e-3, 2e-3, -1e-3, -1e-3)):
+        frequency = (target + kvco * level) * (1 + offset)
+        edges.append(np.arange(start + 1e-12, end, 1 / frequency))
+    offsets = looprun.ring_offsets(time, vctrl, np.concatenate(edges), ref_edges, target, kvco, preset)
+    assert offsets == pytest.approx(np.full(4, offset), abs=2e-5)
+
+
+def test_ring_offset_needs_edges_in_every_cycle():
+    time = np.linspace(0, 8e-9, 801)
+    with pytest.raises(looprun.LoopError):
+        looprun.ring_offsets(time, np.zeros_like(time), np.array([1e-9, 2e-9]), np.array([0.0, 4e-9, 8e-9]),
+                             7e9, 5e9, 0.0)
+
+
+def test_paced_commands_check_from_the_least_edge_and_name_the_move_once_settled():
+    sample = "    meas tran psi_sample find v(x) at=$&at\n    let value = psi_sample*128"
+    text = looprun.paced_commands(first_ref=1.2e-9, least=7, most=60, count=8, sample=sample, limit_lsb=0.5,
+                                  end_after=48, what="the phase")
+    assert "let edge = 7" in text
+    assert "while back < 8" in text
+    assert sample in text
+    assert "if spread < 0.5 | edge >= 60" in text
+    assert f"echo $&move_edge > {looprun.MOVE_FILE}" in text
+    assert 'echo "move_go at reference edge $&move_edge"' in text
+    assert "let finish = first_ref + (move_edge + 48 + 0.5)*period" in text
+    assert text.count("resume") == 2

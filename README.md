@@ -52,18 +52,19 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 59, 15.99 LSB | 52, 14.77 LSB | 52, 17.15 LSB | settle run, CI run of 572eb37 |
 | Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.001 mV, 108.07 LSB, 0.016 mV | 0.000 mV, 108.48 LSB, 0.011 mV | 0.000 mV, 107.99 LSB, 0.025 mV | settle run, CI run of 572eb37 |
 | Ring's capacitance on vctrl in the stand-in | | 609.7 fF | 631.3 fF | 629.7 fF | settle run, CI run of 572eb37, at its band and lock point |
-| lock_check_count: count_error | 0 | 0 | 0 | 1 | check run, CI run of 572eb37 (listed at ff) |
-| lock_check_correction: correction_lsb | at least 4 LSB | 51.02 | 38.99 | 53.16 | check run, CI run of 572eb37, started 40 LSB off |
-| Check run's start: vctrl's move (whole VCO cycles), fb's lead at closure, first two DAC windows against the later ones | 4 mV, 168 ± 2 LSB, 0.5 LSB | 0.229 mV, 168.00 LSB, −0.23 and +0.22 LSB | 0.080 mV, 168.00 LSB, −0.31 and −0.15 LSB | 0.200 mV, 168.00 LSB, +0.29 and +0.29 LSB | check run, CI run of 572eb37 |
-| power: total_mw at 7.75 GHz, N = 31 | at most 16 mW | 2.597 | | | power run, CI run of 572eb37 |
-| power_in_lock: frequency_error_ppm | at most 1000 ppm | 425.3 | | | power run, CI run of 572eb37 |
-| Power run's start: vctrl's move, fb's lead at closure, first two DAC windows | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.098 mV, 128.00 LSB, −0.03 and +0.14 LSB | | | power run, CI run of 572eb37 |
-| move16_transistors: move16_error_lsb, after the model's trim | at most 4 LSB | 3.443 | | | move run, the move less its twin, CI run of 572eb37, trim 125 |
-| move_backward: backward_step_lsb | at most 1 LSB | 0.178 | | | move run, CI run of 572eb37 |
-| Move run's start: vctrl's move, fb's lead at closure, first two DAC windows of the move and the twin | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.230 mV, 128.00 LSB, −0.09 and −0.04, −0.03 and +0.02 LSB | | | move run, CI run of 572eb37; the move starts in cycle 27, once the twin's lead spans 0.40 LSB over eight edges |
-| agree_excursion_transistors: excursion_diff_pct | at most 20 % | 8.69 | | | move run and its model, CI run of 572eb37 |
-| agree_settling_transistors: settling_diff_pct | at most 20 % | none | | | move run and its model, CI run of 572eb37: the move less its twin ends 3.08 LSB above the law's target and the model 1.56 LSB, so neither settles to 1 LSB of it (listed) |
-| Move run's excursion beyond the law's target, transistors and model; rms difference over 40 cycles | | 4.85 and 4.43 LSB; 7.17 % | | | move run and its model, CI run of 572eb37 |
+| lock_check_count: count_error | 0 | 0 | 0 | 0 | check run, `signoff sim` run of 22 December 2026 at each corner |
+| lock_check_correction: correction_lsb | at least 4 LSB | 48.89 | 39.67 | 39.31 | check run, `signoff sim` run of 22 December 2026 at each corner, started 40 LSB off |
+| Check run's start: vctrl's move (whole VCO cycles), fb's lead at closure, first two DAC windows against the later ones | 4 mV, 168 ± 2 LSB, 0.5 LSB | 0.231 mV, 168.00 LSB, −0.15 and −0.12 LSB | 0.078 mV, 168.00 LSB, −0.34 and −0.16 LSB | 0.223 mV, 167.98 LSB, +0.42 and +0.04 LSB | check run, `signoff sim` run of 22 December 2026 at each corner |
+| Ring in the closed loop against the warm-up's line, cycles 1 to 3 of the preset run; preset moved by it | | −138 ppm, +0.165 mV | +46 ppm, −0.057 mV | −1113 ppm, +1.186 mV | check run, `signoff sim` run of 22 December 2026 at each corner |
+| power: total_mw at 7.75 GHz, N = 31 | at most 16 mW | 2.597 | | | power run, `signoff sim` run of 22 December 2026 |
+| power_in_lock: frequency_error_ppm | at most 1000 ppm | 281.8 | | | power run, `signoff sim` run of 22 December 2026, preset moved +0.520 mV by a ring offset of −470 ppm |
+| Power run's start: vctrl's move, fb's lead at closure, first two DAC windows | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.106 mV, 128.00 LSB, +0.03 and +0.13 LSB | | | power run, `signoff sim` run of 22 December 2026 |
+| move16_transistors: move16_error_lsb, after the model's trim | at most 4 LSB | 3.594 | | | move run, the move less its twin, `signoff sim` run of 22 December 2026, trim 125 |
+| move_backward: backward_step_lsb | at most 1 LSB | 0.166 | | | move run, `signoff sim` run of 22 December 2026 |
+| Move run's start: vctrl's move, fb's lead at closure, first two DAC windows of the move and the twin | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.234 mV, 128.00 LSB, −0.09 and −0.05, +0.00 and +0.04 LSB | | | move run, `signoff sim` run of 22 December 2026, preset moved +0.168 mV by a ring offset of −140 ppm; the move starts in cycle 28, once the twin's lead spans 0.47 LSB over eight edges |
+| agree_excursion_transistors: excursion_diff_pct | at most 20 % | 8.76 | | | move run and its model, `signoff sim` run of 22 December 2026 |
+| agree_settling_transistors: settling_diff_pct | at most 20 % | none | | | move run and its model, `signoff sim` run of 22 December 2026: the move less its twin ends 2.98 LSB above the law's target and the model 1.54 LSB, so neither settles to 1 LSB of it (listed) |
+| Move run's excursion beyond the law's target, transistors and model; rms difference over 40 cycles | | 4.82 and 4.40 LSB; 5.94 % | | | move run and its model, `signoff sim` run of 22 December 2026 |
 | bandwidth_low, bandwidth_high: bandwidth_min_mhz, bandwidth_max_mhz, N = 20 to 31, residue 0 and 64 | 4 to 12 MHz | 6.53 to 7.73 | 6.01 to 8.11 | 6.98 to 8.29 | model bench, CI run of 572eb37 |
 | Closed-loop −3 dB bandwidth beside them | | 10.16 to 12.38 | 9.26 to 13.31 | 11.08 to 13.44 | model bench, CI run of 572eb37 |
 | phase_margin: phase_margin_min_deg | at least 45° | 60.80 | 62.66 | 54.82 | model bench, CI run of 572eb37 |
@@ -74,7 +75,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Detector driving the pump: charge per second of phase over DC current times widths, UP and DN, code 24 | | −1.50 %, −1.04 % | −0.14 %, +0.29 % | −2.97 %, −2.33 % | model bench, CI run of 572eb37 |
 | Ring, pump and DAC on vctrl beside the filter's 285 fF | | 620.7 fF | 622.8 fF | 630.5 fF | model bench, CI run of 572eb37 |
 | Trim's largest miss from its null: DAC gains 0.75 to 1.45, stale trims 0 and 255, detector offsets of ±4 ps with 0 or 1 ps of jitter | one code | 0.51 | 0.52 | 0.66 | model bench, CI run of 572eb37 |
-| cal_fail from DAC gains of 0.70 and 1.60 | both | both | both | 1.60 only (0.70 is inside the trim's reach at ff) | model bench, CI run of 572eb37 (listed) |
+| cal_fail from DAC gains beyond the trim's reach: 0.70 and 1.60, each moved out to 5 % beyond the reach where it comes within 5 % | both | 0.687 and 1.60: both | 0.684 and 1.60: both | 0.662 and 1.60: both | model bench; ff from a `signoff sim` run of 22 December 2026, tt and ss from the same cases on the block parameters of the model benches of a CI run of 15efc0e, outside signoff |
 | W = 127 for 255 cycles at N = 20: vctrl's peak between events | under 0.7·vdd | 0.638·vdd | 0.667·vdd | 0.552·vdd | model bench, CI run of 572eb37 |
 | Lock lost on every W·K = 128 move and the full-scale move, over the 256 window alignments | none | none | none | none | model bench, CI run of 572eb37 |
 | Held 0.3 % slow: window in which lock is lost, a window starting with the slip; at the worst alignment | within two | second; fourth | second; fourth | second; fourth | model bench, CI run of 572eb37 (listed) |
@@ -107,9 +108,9 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 
 The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from CI (spec/ring), pump from `pump-final4-pump-*`, DAC from `dac-final3-*`, detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every block figure in the table is from the schematic; the rows that name the model bench or a run's model are from the model, fed with the block parameters that the same bench measured on the schematic at that corner.
 
-The lock, check, power, move and model figures come from the CI run of 572eb37 described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`. Every loop run started from the operating point of its deck at the preset (see "Loop runs"), and every whole-deck run's first two DAC windows were within 0.31 LSB of the later ones. The settle runs, whose stand-in carries the ring's 610 to 631 fF on vctrl beside the 285 fF ripple capacitor, lock in 52 to 59 reference cycles from a start 17.8 to 21.2 LSB off, with a spread of 0.19 to 0.42 LSB over the ten cycles before the move and a wander of 0.009 to 0.076 LSB over the run's last ten cycles, 100 cycles after the move. With the trim that the model finds at their lock point (125, 124 and 109) they are 0.48 to 2.86 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase is 14.77 to 17.15 LSB against the law's 16. The check runs count exactly 28 output cycles in every reference cycle at tt and ss and move the phase 39.0 to 53.2 LSB toward lock from a start 40 LSB off it. At ff the phase passes the lock lead in the tenth cycle, and that cycle counts 27 (listed). On the whole transistor deck the 16-LSB move is 3.44 LSB from the law 30 cycles after it starts, with no backward step over 0.18 LSB, and the loop draws 2.60 mW at 7.75 GHz. The move's twin shows that the whole deck does not yet start at its lock frequency: from its preset, fb's lead falls from 128 to 110.7 LSB over 17 cycles and then recovers by 0.1 to 0.3 LSB a cycle, as if the ring in the loop ran about 600 ppm slower than in the warm-up that sets its preset (`doc/design_notes.rst`, Loop decks).
+The lock and model figures come from the CI run of 572eb37 described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`, and the check, power and move figures from `signoff sim` runs of 22 December 2026 that preset vctrl from the closed loop's ring offset (see "Loop runs"), except where a row names another run. Every loop run started from the operating point of its deck at the preset (see "Loop runs"), and every whole-deck run's first two DAC windows were within 0.31 LSB of the later ones. The settle runs, whose stand-in carries the ring's 610 to 631 fF on vctrl beside the 285 fF ripple capacitor, lock in 52 to 59 reference cycles from a start 17.8 to 21.2 LSB off, with a spread of 0.19 to 0.42 LSB over the ten cycles before the move and a wander of 0.009 to 0.076 LSB over the run's last ten cycles, 100 cycles after the move. With the trim that the model finds at their lock point (125, 124 and 109) they are 0.48 to 2.86 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase is 14.77 to 17.15 LSB against the law's 16. In the closed loop the ring runs 1113 ppm slower at ff and 138 ppm slower at tt than the warm-up's line through the preset, and 46 ppm faster at ss, and the preset moves by that offset. The check runs then count exactly 28 output cycles in every reference cycle at every corner and move the phase 39.3 to 48.9 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 3.59 LSB from the law 30 cycles after it starts, with no backward step over 0.17 LSB, and the loop draws 2.60 mW at 7.75 GHz. The move's twin still shows fb's lead falling from 128 to 112.5 LSB over 20 cycles: 128 LSB is an ideal loop's lock lead, and the deck's pump and DAC offsets hold it about 15 LSB lower (`doc/design_notes.rst`, Loop model).
 
-The model meets the bandwidth, phase margin and settling rows at every corner (6.0 to 8.3 MHz, at least 54.8°, at most 638 ns), with the ring's, pump's and DAC's 621 to 631 fF on vctrl beside the filter's 285 fF and the pump's charge as the detector drives it. Its closed-loop −3 dB bandwidth is 9.3 to 13.4 MHz. settle128 is set by W = 1 for K = 128 at every corner. Its code error across the temperature range is 8.8 to 10.0 LSB, because the DAC's full scale against the pump moves 6.3 to 6.7 % over 0 to 105 °C; trimmed and checked at one temperature it is 1.1 to 1.5 LSB over the 8 mismatch seeds, each with its own sampler flip points. Every trim case ends within 0.66 codes of its null. On the settle runs' move it is within 0.8 to 5.6 % of the transistors on excursion and 0.2 to 7.6 % on settling to 1 LSB, and the rms difference of the two records over 40 cycles is 1.5 to 3.0 % of the move. On the whole deck's move it overshoots the law's target by 4.43 LSB against 4.85 LSB (8.7 % apart) with an rms difference of 7.2 % of the move, but both records end above the target (1.56 and 3.08 LSB), so neither settles to 1 LSB of it. The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the tt settle run with the model on the same move.
+The model meets the bandwidth, phase margin and settling rows at every corner (6.0 to 8.3 MHz, at least 54.8°, at most 638 ns), with the ring's, pump's and DAC's 621 to 631 fF on vctrl beside the filter's 285 fF and the pump's charge as the detector drives it. Its closed-loop −3 dB bandwidth is 9.3 to 13.4 MHz. settle128 is set by W = 1 for K = 128 at every corner. Its code error across the temperature range is 8.8 to 10.0 LSB, because the DAC's full scale against the pump moves 6.3 to 6.7 % over 0 to 105 °C; trimmed and checked at one temperature it is 1.1 to 1.5 LSB over the 8 mismatch seeds, each with its own sampler flip points. Every trim case ends within 0.66 codes of its null. On the settle runs' move it is within 0.8 to 5.6 % of the transistors on excursion and 0.2 to 7.6 % on settling to 1 LSB, and the rms difference of the two records over 40 cycles is 1.5 to 3.0 % of the move. On the whole deck's move (`signoff sim`, 22 December 2026) it overshoots the law's target by 4.40 LSB against 4.82 LSB (8.8 % apart) with an rms difference of 5.9 % of the move, but both records end above the target (1.54 and 2.98 LSB), so neither settles to 1 LSB of it. The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the tt settle run with the model on the same move.
 
 The model runs about 2.5 million edges a second on one core (the quadrature of the ring's phase and the second current per segment made it about three times slower than the first model), so a microsecond of loop time costs about 10 ms, against about 26 minutes of CPU for the settle run's 0.64 µs on transistors. The model bench spends 24 to 26 minutes of CPU at a corner, two or three of them in the model and the rest in its block runs.
 
@@ -130,6 +131,7 @@ The first closed loop ran on behavioural stand-ins of all nine blocks (an earlie
 | check run at ff | default | 18916 | 675 s | 35.7 | check run, CI run of 572eb37 |
 | power run at tt, 11 cycles at 7.75 GHz | default | 18267 | 434 s | 23.7 | power run, CI run of 572eb37 |
 | move run and its twin at tt, 69 cycles each | default | 106602, 106481 | 2927, 2865 s | 27.5, 26.9 | move run, CI run of 572eb37 |
+| preset run in the closed loop, 4.5 cycles from the snapshot, at tt, ss and ff (check bench) | default | | 165, 149 and 177 s | | check run, `signoff sim` runs of 22 December 2026 |
 
 The settle run takes 529 to 570 steps a reference cycle at chgtol=1e-15, against about 750 at 1e-16 when it powered up from initial conditions. The whole deck from its snapshot runs at ngspice's default charge tolerance at every corner, 20 to 26 s of CPU a simulated nanosecond. These figures come from runs with eight or more simulations side by side on this machine, so a step costs more than it would alone.
 
@@ -209,12 +211,12 @@ The `model` bench (`benches/model.py`, `make model`) measures every block at its
 | lock windows | the fb counts of every settle128 move and of W = 127 held 255 cycles at N = 20, windowed at each of the 256 alignments | carry_alignments_lost (the bench fails unless it is 0) |
 | full-scale move | W = 127 held 255 cycles at N = 20, vctrl's extremes at every event against the window | wide_move_vctrl_peak_vdd (the bench fails above 0.7) |
 | slip | the loop held 0.3 % slow, windows from the slip's start and at every alignment | slip_lock_lost_window (the bench fails above 2), slip_lock_lost_window_worst |
-| trim | at N = 28 from DAC gains 0.75, 0.8, 1.0, 1.2, 1.25 and 1.45 and from stale trims 0 and 255, each against its null (the trim and offset at which fb and fb1 meet ref, by bisection on a continuous trim); gains 0.70 and 1.60, which must raise cal_fail; detector offsets of ±4 ps with and without 1 ps of reference jitter at gains 0.85 to 1.15 | trim_miss_codes (inf when a case raises cal_fail), trim_flagged_of_2, trim_offset_miss_codes |
+| trim | at N = 28 from DAC gains 0.75, 0.8, 1.0, 1.2, 1.25 and 1.45 and from stale trims 0 and 255, each against its null (the trim and offset at which fb and fb1 meet ref, by bisection on a continuous trim); gains 0.70 and 1.60, each moved out to 5 % beyond the trim's reach at the corner where that reach comes within 5 % of it, which must raise cal_fail; detector offsets of ±4 ps with and without 1 ps of reference jitter at gains 0.85 to 1.15 | trim_miss_codes (inf when a case raises cal_fail), trim_flagged_of_2, trim_offset_miss_codes |
 | code error | a whole accumulator cycle (W = 1 at a time, 64 cycles a code) at N = 20, 28 and 31 for nominal devices and each mismatch seed, trimmed at one end of 0 to 105 °C and checked at the other; a seed sets the DAC's bits, the divider's δ and the sampler's flip points for fb and fb1 together | code_error_lsb, code_error_one_temperature_lsb, code_error_delta_3sigma_lsb |
 
 The bench fails when a nominal ratio raises cal_fail, and it prints every figure before it fails. `benches/closure_table.py` writes the datasheet's closure table (`doc/closure.rst`) from the bench's `closure.csv` at each corner, with the residue and the −3 dB bandwidth.
 
-The settle run and the move run use the same model on their own move. Each measures what the move needs at its lock point (the pump at its code, the detector's widths, the detector driving the pump, the DAC's window at its code with its gain at the lock point, and the capacitance on vctrl, about six minutes of CPU), runs the model's two-state trim there and presets that trim, and after the run builds the model from its tuning fit, those currents and widths, and the DAC's charge per LSB and zero-code charge read from the run's own windows. The settle run's stand-in puts the ring's capacitance on vctrl, so its model keeps the ring's load as well. The model then makes the same move from the same start. The settle bench prints the excursion beyond the final phase and the settling time to 1 LSB of it from both, their difference in percent of the transistor figure, and the rms difference of the two phase records over the 40 cycles from the move, each taken from its phase before the move, in percent of the move. The move bench still reads its settling to 2 LSB of the law's target.
+The settle run and the move run use the same model on their own move. Each measures what the move needs at its lock point (the pump at its code, the detector's widths, the detector driving the pump, the DAC's window at its code with its gain at the lock point, and the capacitance on vctrl, about six minutes of CPU), runs the model's two-state trim there and presets that trim, and after the run builds the model from its tuning fit, those currents and widths, and the DAC's charge per LSB and zero-code charge read from the run's own windows. The settle run's stand-in puts the ring's capacitance on vctrl, so its model keeps the ring's load as well. The model then makes the same move from the same start. The settle bench prints the excursion beyond the final phase and the settling time to 1 LSB of it from both, their difference in percent of the transistor figure, and the rms difference of the two phase records over the 40 cycles from the move, each taken from its phase before the move, in percent of the move. The move bench reads its excursion, settling and rms difference the same way, against the law's target, and prints no settling time when a record never settles to 1 LSB of it.
 
 ## Device geometry
 
@@ -242,7 +244,7 @@ A time step of the whole transistor deck costs 40 to 55 ms on this machine, and 
 
 The settle run keeps bias, detector, pump, DAC, filter, sampler and logic on transistors and stands in for the ring and divider with `benches/behavioural/phase_domain.spice`. The ring integrates its tuning curve, measured with its buffer and the transistor divider at that corner and band, less N·FREF into a capacitor, so its node carries the excess phase in cycles. It loads vctrl with the transistor ring's capacitance, which the bench reads at the run's band, pump code and lock point before the run (610 fF at tt), because the filter's ripple capacitor is sized with that load beside it. The divider fires fb, fb1 and dwin where FREF·t plus that phase less the carries taken, over N, crosses an integer, with the divider's clock-to-output delay measured at the corner, and it takes p late in each period as the transistor divider does. The run has no carrier, so its step follows the reference-rate events; its maximum step is 20 ps. Its first fb edge falls one reference period after the start plus the divider's delay, and the first reference edge is placed 108 LSB after it, 20 LSB short of the lock lead of r + r0 = 128 LSB. From reference edge 40 the run pauses half a cycle after every edge and samples the stand-in's phase at the last ten edges; once their peak-to-peak is under 0.5 LSB, or at edge 100, it names the next edge for the move in a file that the logic wrapper reads at every edge. The move is W = 8 for K = 2 cycles (one carry, ending at residue 8), and the run goes on for 100 cycles after the move's first fb edge, so the final phase (the mean of the last ten cycles) comes from a settled loop. The lock wander is the peak-to-peak phase over those last ten cycles, and the spread over the ten cycles before the move is printed beside it. It fails if any DAC window after closure holds a code other than the residue that p and W give, or if a window's charge is more than 2 LSB off the line through the codes.
 
-The whole-deck runs start from a snapshot. A warm-up of 7 ns powers the same deck up from initial conditions with the loop open and vctrl driven at its preset, and its ring frequency moves the preset along the fitted gain. Every node of the ring, buffer and divider is then held, during the operating point, at its value one nanosecond before a settled fb edge of the warm-up. A run of 1.1 ns from that snapshot finds the first fb edge, and the reference is placed against it.
+The whole-deck runs start from a snapshot. A warm-up of 7 ns powers the same deck up from initial conditions with the loop open and vctrl driven at its preset, and its ring frequency moves the preset along the fitted gain. Every node of the ring, buffer and divider is then held, during the operating point, at its value one nanosecond before a settled fb edge of the warm-up. A run of 1.1 ns from that snapshot finds the first fb edge, and the reference is placed against it. The warm-up drives vctrl from an ideal source, so the pump's and DAC's edges never reach the ring's varactors there, and in the closed loop the ring runs slower than the warm-up's line through the preset at the same mean vctrl (by 1050 to 1110 ppm in the ff check run of 572eb37). A run of four reference cycles in lock from the snapshot therefore reads the ring's frequency over the whole VCO cycles of its cycles 1 to 3 against that line at each cycle's mean vctrl, moves the preset by the mean offset along the fitted gain, and the reference is placed again from the moved preset. Each whole-deck bench prints the offset (ring_offset_ppm).
 
 The check run starts fb 40 LSB early against the lock lead and counts the output cycles in the ten reference cycles from closure; its correction is the phase removed toward lock over them. The power run closes in lock at N = 31 and averages the supply current and the output frequency over ten reference cycles after the first. The move run closes in lock beside a twin run from the same snapshot without the move. From reference edge 7 both pause half a cycle after each edge and measure fb's lead at the last eight edges; once their spread is under 0.5 LSB, or at edge 60, they name the next edge for move_go in the file that the logic wrapper reads, and both run 42 cycles past the move's first fb edge. The bench fails when the two runs name other edges or the twin's lead had not settled. Every figure comes from the difference of the two phase records: the excursion beyond the law's target, the settling time to 1 LSB of it and the rms difference from the model over 40 cycles after the move, each against the model's move less its twin. When either record never comes within 1 LSB of the law's target, the bench says so and prints no settling time, and the settling row fails.
 
