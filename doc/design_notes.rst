@@ -697,7 +697,7 @@ Count of 27 in the tenth check cycle at ff
   same run before the bridges' RC and the 10 nA rule removed 49.96 LSB and
   stopped 3.15 LSB short of that crossing, with every count 28. The fall of
   fb's lead seen from a clean start in lock (2.2 LSB a cycle at ff, below)
-  points the same way. The row stays missed at ff (listed).
+  points the same way. The row was missed at ff until the preset below.
 
   The CI run of 572eb37 repeated these figures exactly. Read from its
   waveforms, the ring in the closed loop runs slower than the warm-up's
