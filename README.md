@@ -137,6 +137,8 @@ The settle run takes 529 to 570 steps a reference cycle at chgtol=1e-15, against
 
 CI on this machine (8 cores, a clean clone of commit 572eb37 with an empty HOME, 2026-12-22) took 3719 s, 62 minutes, and 19030 s of user CPU (317 CPU-minutes); `signoff run` took 3688 s. Its verdict was SIGNOFF OPEN, with every failing row in `signoff/pending`. Each bench printed its own CPU: the loop bench 29.6, 25.9 and 32.0 minutes at tt, ss and ff (24 to 27 of them in the settle run), the check bench 12.4, 10.7 and 15.4, the power bench 13.1, the move bench 96.0 minutes for the move and its twin side by side on two cores, and the model bench 24.1, 24.0 and 26.2; the ring bench swept its bands in 167, 105 and 123 s.
 
+CI on a clean clone of commit 01cc4ea with an empty HOME (8 cores, 2026-12-22) took 53 minutes from 20:22 to 21:15, and `signoff run` 3168 s with 16416 s of user CPU (274 CPU-minutes). Its verdict was SIGNOFF OPEN with 22 of 34 spec items passed and every failing row in `signoff/pending`, and it printed the check, power, move and model figures of the `signoff sim` runs named above to the last digit. Each bench printed its own CPU: the loop bench 23.3, 20.8 and 24.4 minutes at tt, ss and ff, the check bench 13.2, 11.8 and 16.3, the power bench 14.2, the move bench 81.4 and the model bench 20.2, 20.1 and 21.9.
+
 ## Using it
 
 You need the tools of this machine's image: ngspice 45 with its XSPICE and Icarus co-simulation libraries, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the benches that this repository holds. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
