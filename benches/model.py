@@ -174,24 +174,24 @@ def null(wanted):
 
 
 def trim_case(parameters, text, **options):
-    """Trim at the nominal ratio and its miss from its null in codes, inf when it raised cal_fail or has no null."""
+    """Trim at the nominal ratio: its miss from its null in codes (inf when it raised cal_fail or has no null), the
+    calibration and the null (None outside the trim's range)."""
     calibration = model.calibrate(parameters, NOMINAL_RATIO, **options)
     wanted, _ = model.trim_equilibrium(calibration.loop)
     miss = float("inf") if wanted is None or calibration.cal_fail else abs(calibration.trim - wanted)
     fine = sum(1 for entry in calibration.trim_log if entry[6] == model.FINE_STEP)
     say(f"trim {text}: trim {calibration.trim} against its null {null(wanted)}, miss {miss:.2f} codes, offset "
         f"{calibration.offset}, {fine} fine pairs, cal_fail {int(calibration.cal_fail)}")
-    return miss, calibration
+    return miss, calibration, wanted
 
 
-def trim_reach(parameters):
-    """DAC gains whose null lies at trim 0 and at trim 255, from the nominal gain's null at the nominal ratio.
+def trim_reach(parameters, calibration, wanted):
+    """DAC gains whose null lies at trim 0 and at trim 255, from the nominal gain's calibration and null at the
+    nominal ratio.
 
     At its null the DAC's gain times the trim's factor is the same for every
     gain, so the ends of the range bound the gains the trim can null.
     """
-    calibration = model.calibrate(parameters, NOMINAL_RATIO)
-    wanted, _ = model.trim_equilibrium(calibration.loop)
     if wanted is None:
         raise ngspice.SimulationError("the nominal DAC's trim has no null inside the trim's range")
     icp = calibration.loop.setting.icp
@@ -201,32 +201,37 @@ def trim_reach(parameters):
     return ends
 
 
-def fail_gains(parameters):
+def fail_gains(parameters, calibration, wanted):
     """The cal_fail cases: TRIM_FAILS, each moved out to TRIM_FAIL_MARGIN beyond the reach at this corner where
-    the reach comes closer to it."""
-    low, high = trim_reach(parameters)
+    the reach comes closer to it, from the nominal gain's calibration and null."""
+    low, high = trim_reach(parameters, calibration, wanted)
     return (min(TRIM_FAILS[0], low * (1 - TRIM_FAIL_MARGIN)), max(TRIM_FAILS[1], high * (1 + TRIM_FAIL_MARGIN)))
 
 
 def trim_runs(parameters):
     """Trim from DAC gain errors and stale trims, with detector offsets and reference jitter, and the cases it
     must flag."""
-    worst = 0.0
+    worst, nominal = 0.0, None
     for gain in TRIM_GAINS:
-        worst = max(worst, trim_case(parameters, f"from DAC gain {gain:.2f}", dac_gain=gain)[0])
+        miss, calibration, wanted = trim_case(parameters, f"from DAC gain {gain:.2f}", dac_gain=gain)
+        worst = max(worst, miss)
+        if gain == 1.0:
+            nominal = calibration, wanted
+    if nominal is None:
+        raise ngspice.SimulationError("the trim cases hold no nominal DAC gain of 1.0, from which the reach is read")
     for start in TRIM_STALE:
         worst = max(worst, trim_case(parameters, f"from a stale trim of {start}", trim_start=start)[0])
     figure("trim_miss_codes", worst, RUN)
 
     flagged = 0
-    for gain in fail_gains(parameters):
+    for gain in fail_gains(parameters, *nominal):
         flagged += int(trim_case(parameters, f"from DAC gain {gain:.3f}, beyond its reach", dac_gain=gain)[1].cal_fail)
     figure("trim_flagged_of_2", flagged, RUN)
 
     worst = 0.0
     for offset, jitter, gain in OFFSET_CASES:
         text = f"with detector offset {offset * 1e12:+.0f} ps, jitter {jitter * 1e12:.0f} ps, DAC gain {gain:.2f}"
-        miss, _ = trim_case(parameters, text, dac_gain=gain, detector_offset_s=offset, jitter_s=jitter)
+        miss = trim_case(parameters, text, dac_gain=gain, detector_offset_s=offset, jitter_s=jitter)[0]
         worst = max(worst, miss)
     figure("trim_offset_miss_codes", worst, RUN)
 
