@@ -29,6 +29,8 @@ TRIM_STALE = (0, 255)
 # is near 109, so a gain of 0.70 has its null inside the range and is rightly trimmed
 TRIM_FAILS = (0.7, 1.6)
 TRIM_FAIL_MARGIN = 0.05
+# Every trim case ends within one code of its null (design review findings 12 and 44)
+TRIM_MISS_MOST = 1.0
 OFFSET_CASES = tuple((offset, jitter, gain) for offset in (-4e-12, 4e-12) for jitter in (0.0, 1e-12)
                      for gain in (0.85, 0.95, 1.05, 1.15))
 WIDE_RATIO, WIDE_WORD, WIDE_CYCLES = 20, 127, 255
@@ -208,9 +210,9 @@ def fail_gains(parameters, calibration, wanted):
     return (min(TRIM_FAILS[0], low * (1 - TRIM_FAIL_MARGIN)), max(TRIM_FAILS[1], high * (1 + TRIM_FAIL_MARGIN)))
 
 
-def trim_runs(parameters):
+def trim_runs(parameters, failures):
     """Trim from DAC gain errors and stale trims, with detector offsets and reference jitter, and the cases it
-    must flag."""
+    must flag. A miss over TRIM_MISS_MOST or a case beyond the reach without cal_fail is a failure."""
     worst, nominal = 0.0, None
     for gain in TRIM_GAINS:
         miss, calibration, wanted = trim_case(parameters, f"from DAC gain {gain:.2f}", dac_gain=gain)
@@ -222,11 +224,16 @@ def trim_runs(parameters):
     for start in TRIM_STALE:
         worst = max(worst, trim_case(parameters, f"from a stale trim of {start}", trim_start=start)[0])
     figure("trim_miss_codes", worst, RUN)
+    if worst > TRIM_MISS_MOST:
+        failures.append(f"a trim from a DAC gain error or a stale trim ends {worst:.2f} codes from its null, "
+                        f"beyond {TRIM_MISS_MOST:g}")
 
     flagged = 0
     for gain in fail_gains(parameters, *nominal):
         flagged += int(trim_case(parameters, f"from DAC gain {gain:.3f}, beyond its reach", dac_gain=gain)[1].cal_fail)
     figure("trim_flagged_of_2", flagged, RUN)
+    if flagged < len(TRIM_FAILS):
+        failures.append(f"{flagged} of the {len(TRIM_FAILS)} DAC gains beyond the trim's reach raised cal_fail")
 
     worst = 0.0
     for offset, jitter, gain in OFFSET_CASES:
@@ -234,6 +241,8 @@ def trim_runs(parameters):
         miss = trim_case(parameters, text, dac_gain=gain, detector_offset_s=offset, jitter_s=jitter)[0]
         worst = max(worst, miss)
     figure("trim_offset_miss_codes", worst, RUN)
+    if worst > TRIM_MISS_MOST:
+        failures.append(f"a trim with a detector offset ends {worst:.2f} codes from its null, beyond {TRIM_MISS_MOST:g}")
 
 
 def wide_move(parameters, failures):
@@ -329,7 +338,7 @@ def main():
     if lost:
         failures.append(f"lock was lost at {lost} of {tried} window alignments of the 128-LSB and full-scale moves")
     slow_slip(parameters, failures)
-    trim_runs(parameters)
+    trim_runs(parameters, failures)
     code_error_cases(parameters)
     benchmark(parameters)
     figure("model_cpu_s", clock.process_time() - begun, RUN)

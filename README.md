@@ -213,7 +213,7 @@ The `model` bench (`benches/model.py`, `make model`) measures every block at its
 | lock windows | the fb counts of every settle128 move and of W = 127 held 255 cycles at N = 20, windowed at each of the 256 alignments | carry_alignments_lost (the bench fails unless it is 0) |
 | full-scale move | W = 127 held 255 cycles at N = 20, vctrl's extremes at every event against the window | wide_move_vctrl_peak_vdd (the bench fails above 0.7) |
 | slip | the loop held 0.3 % slow, windows from the slip's start and at every alignment | slip_lock_lost_window (the bench fails above 2), slip_lock_lost_window_worst |
-| trim | at N = 28 from DAC gains 0.75, 0.8, 1.0, 1.2, 1.25 and 1.45 and from stale trims 0 and 255, each against its null (the trim and offset at which fb and fb1 meet ref, by bisection on a continuous trim); gains 0.70 and 1.60, each moved out to 5 % beyond the trim's reach at the corner where that reach comes within 5 % of it, which must raise cal_fail; detector offsets of ±4 ps with and without 1 ps of reference jitter at gains 0.85 to 1.15 | trim_miss_codes (inf when a case raises cal_fail), trim_flagged_of_2, trim_offset_miss_codes |
+| trim | at N = 28 from DAC gains 0.75, 0.8, 1.0, 1.2, 1.25 and 1.45 and from stale trims 0 and 255, each against its null (the trim and offset at which fb and fb1 meet ref, by bisection on a continuous trim); gains 0.70 and 1.60, each moved out to 5 % beyond the trim's reach at the corner where that reach comes within 5 % of it, which must raise cal_fail; detector offsets of ±4 ps with and without 1 ps of reference jitter at gains 0.85 to 1.15 | trim_miss_codes (inf when a case raises cal_fail), trim_flagged_of_2, trim_offset_miss_codes; the bench fails when a miss is over one code or a case beyond the reach raises no cal_fail |
 | code error | a whole accumulator cycle (W = 1 at a time, 64 cycles a code) at N = 20, 28 and 31 for nominal devices and each mismatch seed, trimmed at one end of 0 to 105 °C and checked at the other; a seed sets the DAC's bits, the divider's δ and the sampler's flip points for fb and fb1 together | code_error_lsb, code_error_one_temperature_lsb, code_error_delta_3sigma_lsb |
 
 The bench fails when a nominal ratio raises cal_fail, and it prints every figure before it fails. `benches/closure_table.py` writes the datasheet's closure table (`doc/closure.rst`) from the bench's `closure.csv` at each corner, with the residue and the −3 dB bandwidth.
