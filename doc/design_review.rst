@@ -594,10 +594,11 @@ CI run (findings 44 to 52). No limit was eased.
        detector offsets of ±4 ps and 1 ps of jitter included; at ff a
        gain of 0.70 lies inside the trim's reach (0.697 to 1.459) and is
        rightly trimmed, so each cal_fail case now moves out to 5 % beyond
-       the reach at its corner, and 0.662 and 1.60 both flag at ff
-       (``signoff sim``, 22 December 2026), as 0.687 and 1.60 and 0.684
-       and 1.60 do at tt and ss on the block parameters of a CI run of
-       15efc0e; logic bench not built
+       the reach at its corner, and 0.687 and 1.60, 0.684 and 1.60, and
+       0.662 and 1.60 all raise cal_fail at tt, ss and ff (model bench in
+       the CI run of 01cc4ea); the bench now fails on a miss over one
+       code or a case beyond the reach without cal_fail; logic bench not
+       built
    * - 45
      - The settle run's stand-in put no load on vctrl beside the ring's
        610 fF of varactor junctions, so every settle-run figure came from

@@ -75,7 +75,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Detector driving the pump: charge per second of phase over DC current times widths, UP and DN, code 24 | | −1.50 %, −1.04 % | −0.14 %, +0.29 % | −2.97 %, −2.33 % | model bench, CI run of 572eb37 |
 | Ring, pump and DAC on vctrl beside the filter's 285 fF | | 620.7 fF | 622.8 fF | 630.5 fF | model bench, CI run of 572eb37 |
 | Trim's largest miss from its null: DAC gains 0.75 to 1.45, stale trims 0 and 255, detector offsets of ±4 ps with 0 or 1 ps of jitter | one code | 0.51 | 0.52 | 0.66 | model bench, CI run of 572eb37 |
-| cal_fail from DAC gains beyond the trim's reach: 0.70 and 1.60, each moved out to 5 % beyond the reach where it comes within 5 % | both | 0.687 and 1.60: both | 0.684 and 1.60: both | 0.662 and 1.60: both | model bench; ff from a `signoff sim` run of 22 December 2026, tt and ss from the same cases on the block parameters of the model benches of a CI run of 15efc0e, outside signoff |
+| cal_fail from DAC gains beyond the trim's reach: 0.70 and 1.60, each moved out to 5 % beyond the reach where it comes within 5 % | both | 0.687 and 1.60: both | 0.684 and 1.60: both | 0.662 and 1.60: both | model bench, CI run of 01cc4ea |
 | W = 127 for 255 cycles at N = 20: vctrl's peak between events | under 0.7·vdd | 0.638·vdd | 0.667·vdd | 0.552·vdd | model bench, CI run of 572eb37 |
 | Lock lost on every W·K = 128 move and the full-scale move, over the 256 window alignments | none | none | none | none | model bench, CI run of 572eb37 |
 | Held 0.3 % slow: window in which lock is lost, a window starting with the slip; at the worst alignment | within two | second; fourth | second; fourth | second; fourth | model bench, CI run of 572eb37 (listed) |
