@@ -125,6 +125,71 @@ Hold settling of 600 ns at ff
   average of vmid and vlow over the last 100 ns of each phase (56 ns and
   0.04 mV at ff).
 
+Steps over 6.5 % at 3 sigma
+  Every FinFET of the pump takes a seeded threshold offset of 10 mV over the
+  square root of its fin count, as in the DAC bench, and each of 8 seeds
+  gives the UP and DN currents at every code in use with out held at vdd/2.
+  The 3-sigma step is the mean over the seeds plus three standard
+  deviations, and UP and DN are judged apart. With unit legs of 4 fins four
+  high, the unit spread by 7.2 % on DN and 3.6 % on UP, and the step from
+  icp 17 to 18 reached 7.05 % on DN and 6.70 % on UP (seeded decks of the
+  pump_mismatch bench run on the corner's netlist at tt, 2026-12-22,
+  schematic). The DN legs are now twelve high at 12 fins a unit and the UP
+  legs eight high at 8 fins a unit, and each replica leg follows its side.
+  Fins and stack height grow together, so the unit current stays at
+  3.125 uA: icp 16 gives 53.00 uA against 53.76 uA before (pump bench, tt).
+  The legs do not connect to out, so the capacitance on vctrl is unchanged. The
+  steering nodes carry three times the drain capacitance on DN, and the net
+  charge with 45 ps overlaps at tt moved from -0.145 to -0.192 LSB. The
+  table gives each leg as fins by stack height.
+
+  ================  ======  ==============================  ==========================
+  DN legs, UP legs  Corner  Largest step at 3 sigma         Run (schematic)
+  ================  ======  ==============================  ==========================
+  4 × 4, 4 × 4      tt      7.05 % (DN, icp 17 to 18)       seeded decks, 2026-12-22
+  12 × 12, 8 × 8    tt      6.11 % (UP, icp 16 to 17)       pump_mismatch, 2026-12-23
+  12 × 12, 8 × 8    ss      6.08 % (UP, icp 16 to 17)       pump_mismatch, 2026-12-23
+  12 × 12, 8 × 8    ff      6.13 % (UP, icp 16 to 17)       pump_mismatch, 2026-12-23
+  ================  ======  ==============================  ==========================
+
+  The nominal steps are unchanged by the longer legs. The table gives the
+  pump and pump_mismatch benches of 2026-12-23 at each corner.
+
+  ======  ==================  ===================  ================  ===========
+  Corner  Icp at icp 16, 31   Largest step         Largest step at   UP/DN
+                              (nominal)            3 sigma           mismatch
+  ======  ==================  ===================  ================  ===========
+  tt      53.0, 99.7 uA       5.87 %               6.11 %            0.59 %
+  ss      42.4, 79.7 uA       5.87 %               6.08 %            1.22 %
+  ff      69.5, 130.7 uA      5.88 %               6.13 %            0.45 %
+  ======  ==================  ===================  ================  ===========
+
+  At tt the UP/DN mismatch over the window rose from 0.37 % with the
+  four-high legs (pump bench, 2026-12-22), because the UP and DN stacks now
+  differ in height and so in output resistance.
+
+DC sweeps thirty times slower with long stacks
+  With eight-high legs, two DC sweeps of the pump took 183 s against 6.6 s
+  for the four-high legs (scratch decks at tt), because the stacks of an
+  idle leg float on leakage and nearly every point of the sweep fell back
+  to gmin stepping. The DC part of the pump bench puts 1 nS from every node
+  to ground rather than 100 pS, which brings the two sweeps to 4.4 s with
+  the twelve-high DN legs. On the four-high legs at icp 16 the larger shunt
+  raised UP by 0.2 % and DN by 0.07 %. A transient step of the overlap run
+  costs 3.42 ms at tt against 3.08 ms before, and the seeded operating
+  points take about 75 s a seed.
+
+Pump bench as a plain deck
+  The pump bench is a plain ngspice deck with a short post script, which
+  reads the cost of a transient step from the log and fails the run when
+  a step reaches 6.5 %, the bias-off charge exceeds 1 fC a cycle, vbn
+  passes 50 mV with the bias off or stays under 100 mV after start-up.
+  Note that the steps over seeds stay in a script, the pump_mismatch bench.
+  The kit has no mismatch models, so each seed's offsets must be written
+  into a copy of the pump's netlist, while a deck takes its cells from
+  signoff. No row of the specification reads the pump either, so signoff
+  draws no samples for it.
+
 Detector, residue DAC and sampler
 ---------------------------------
 
