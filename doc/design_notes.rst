@@ -140,8 +140,11 @@ Steps over 6.5 % at 3 sigma
   3.125 uA: icp 16 gives 53.00 uA against 53.76 uA before (pump bench, tt).
   The legs do not connect to out, so the capacitance on vctrl is unchanged. The
   steering nodes carry three times the drain capacitance on DN, and the net
-  charge with 45 ps overlaps at tt moved from -0.145 to -0.192 LSB. The
-  table gives each leg as fins by stack height.
+  charge with 45 ps overlaps at tt moved from -0.145 to -0.192 LSB. The DN
+  master in the reference branch stays four high at 16 fins, so it is no
+  longer a copy of a leg. Icp at icp 16 is 53.00, 42.37 and 69.47 uA at
+  tt, ss and ff against 53.8, 42.7 and 70.7 uA before (Garvane, Results),
+  within 1.7 %. The table gives each leg as fins by stack height.
 
   ================  ======  ==============================  ==========================
   DN legs, UP legs  Corner  Largest step at 3 sigma         Run (schematic)
