@@ -49,7 +49,8 @@ xbias vdd 0 en vbn vmid vlow bias
 xpump vdd 0 vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid out charge_pump
 xfilter out 0 loop_filter
 
-* Output held through 100 ohm; sweep runs from mid-window to the bottom, then up to the top
+* Output held through 100 ohm. The sweep runs from mid-window to the bottom and then up to the top,
+* so that each state needs one operating point, solved at mid-window.
 vsweep sweep 0 0
 bhold hsrc 0 v = {vdd} * (0.5 - 0.24 * (v(sweep) < 0.333333333 ? v(sweep) / 0.333333333
 + : (1.333333333 - 2 * v(sweep)) / 0.666666667))
@@ -210,8 +211,8 @@ echo pump_bias_start_ns = $&pump_start
 
 * DC currents across the window at every code in use, UP then DN. Allow 200 iterations a point and
 * put 1 nS from every node to ground, because the stacks of an idle leg float on leakage and leave
-* the matrix near singular, so that each point of the sweep falls back to gmin stepping. The shunt
-* moves the currents by 0.2 % and their steps by far less.
+* the matrix near singular, so that each point of the sweep falls back to gmin stepping. Against
+* 100 pS the shunt moves the currents by at most 0.2 %.
 alter @vdd[pwl] = [ 0 $&supply 1n $&supply ]
 alter rhold = 100
 alter vs_en dc = 0
