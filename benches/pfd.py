@@ -10,14 +10,19 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from garvane import kitcells, ngspice  # noqa: E402
+from garvane.blocks import PFD_STEPS_PS  # noqa: E402
 from garvane.mismatch import mismatched  # noqa: E402
 
 T_VCO = 1 / 7.0e9
 T_REF = 4e-9
 EDGE = 15e-12
 INVERTER = "INVx1_ASAP7_75t_R"
-ERRORS_PS = (0, 0, 0, 0.5, -0.5, 1, -1, 2, -2, 3, -3, 4, -4, 5, -5, 50, -50, -10, -20, -40, -80, -120, -160, 0)
 WARMUP = 2
+# The model's width table phases, after the warm-up cycles
+ERRORS_PS = (0,) * WARMUP + tuple(sorted({sign * step for step in PFD_STEPS_PS for sign in (-1, 1)}))
+# The detector deck steps at 1 ps at most, because crossings read between points T_VCO/50 apart scattered
+# the net width by ±0.2 ps, about 0.015 of gain over ±10 ps
+DETECTOR_STEP = 1e-12
 PRIMERS = (-20, 20, -20)
 COARSE_PS = PRIMERS + tuple(range(-8, 17))
 SEARCH_ROUNDS = ((0.6, 7), (0.2, 9))
@@ -134,9 +139,12 @@ def pfd_deck(header, netlist, kit, data, errors_ps=ERRORS_PS):
     lines += clock_source("ref", "ref", rises, T_REF / 2, stop)
     lines += clock_source("fb", "fb", [rise + error * 1e-12 for rise, error in zip(rises, errors_ps)], T_REF / 2, stop)
     lines += ["xpfd vpfd 0 ref fb up upb dn dnb pfd"] + pump_load()
+
+    # Hold both flops at rest for the operating point, or it may start with one output open
+    lines += [".ic v(xpfd.up_state)={vdd} v(xpfd.dn_state)={vdd} v(xpfd.up_true)=0 v(xpfd.dn_true)=0"]
     lines += [
         STEP_OPTIONS,
-        f".tran 0.2p {stop:.6e} 0 {T_VCO / 50:.6e}",
+        f".tran 0.2p {stop:.6e} 0 {DETECTOR_STEP:.6e}",
         ".control",
         "run",
         "let ipfd = -i(vpfd)",
@@ -234,26 +242,28 @@ def measure_pfd(folder, header, netlist, kit, vdd):
     phases, up_widths, dn_widths, skews = pulses(time, (ref, fb, up, upb, dn, dnb), rises, vdd)
     errors = phases * 1e12
     nets = (up_widths - dn_widths) * 1e12
-    widths = np.column_stack((up_widths * 1e12, dn_widths * 1e12))
-    near = np.abs(np.array(ERRORS_PS[WARMUP:])) <= 5
-    fit = linearity(errors[near], nets[near])
-    locked = np.array(ERRORS_PS[WARMUP:]) == 0
-    plus = np.flatnonzero(np.array(ERRORS_PS[WARMUP:]) == 1)[0]
-    minus = np.flatnonzero(np.array(ERRORS_PS[WARMUP:]) == -1)[0]
-    large = np.abs(np.array(ERRORS_PS[WARMUP:])) == 50
-    leading = (np.array(ERRORS_PS[WARMUP:]) <= -10)
+    steps = np.array(ERRORS_PS[WARMUP:])
+    near = np.abs(steps) <= 5
+    span = np.abs(steps) <= 10
+    fit = linearity(errors[span], nets[span])
+    locked = steps == 0
+    plus = np.flatnonzero(steps == 1)[0]
+    minus = np.flatnonzero(steps == -1)[0]
+    large = np.abs(steps) == 50
+    leading = steps <= -10
     resting = linearity(errors[leading], nets[leading])
 
-    # Supply over the locked cycles after warm-up
+    # Supply over the locked cycle after warm-up
     energy = []
     for index in np.flatnonzero(locked):
         start = rises[index + WARMUP] - T_REF / 4
         mask = (time >= start) & (time <= start + T_REF)
         energy.append(np.trapezoid(supply[mask], time[mask]) * vdd)
-    return {
-        "reset_width_ps": float(np.mean(widths[locked])),
-        "reset_width_min_ps": float(np.min(widths[near])),
-        "pfd_gain": fit["slope"],
+    figures = {
+        "reset_width_ps": float(np.mean([up_widths[locked], dn_widths[locked]]) * 1e12),
+        "reset_width_min_ps": float(min(np.min(up_widths[near]), np.min(dn_widths[near])) * 1e12),
+        "pfd_gain_10ps": fit["slope"],
+        "pfd_gain_5ps": linearity(errors[near], nets[near])["slope"],
         "pfd_offset_ps": fit["offset"],
         "pfd_nonlinearity_ps": fit["nonlinearity"],
         "pfd_gain_1ps": float((nets[plus] - nets[minus]) / (errors[plus] - errors[minus])),
@@ -264,6 +274,14 @@ def measure_pfd(folder, header, netlist, kit, vdd):
         "pfd_power_uw": float(np.mean(energy) / T_REF * 1e6),
         "pfd_ms_per_step": cost(output),
     }
+
+    # Width table as the model reads it, by nominal phase
+    for step, phase, width_up, width_dn in zip(steps, errors, up_widths, dn_widths):
+        tag = f"{'m' if step < 0 else 'p'}{abs(step):03d}"
+        figures[f"pfd_phase_{tag}_ps"] = float(np.round(phase, 3))
+        figures[f"pfd_up_{tag}_ps"] = float(width_up * 1e12)
+        figures[f"pfd_dn_{tag}_ps"] = float(width_dn * 1e12)
+    return figures
 
 
 def decisions(folder, name, vdd, rises, period, timed=0):

@@ -103,6 +103,23 @@ def test_linearity_refuses_bad_input(errors, nets):
         pfd.linearity(errors, nets)
 
 
+def test_detector_deck_runs_the_model_phases():
+    report("detector deck phases against the model's width table")
+    from garvane import blocks
+    assert pfd.ERRORS_PS == blocks.pfd_errors()
+    steps = pfd.ERRORS_PS[pfd.WARMUP:]
+    assert min(steps) == -150 and max(steps) == 150
+    assert {-10, -5, 0, 5, 10} <= set(steps)
+
+
+def test_detector_deck_holds_the_flops_at_rest():
+    report("detector deck starts with both flops at rest")
+    text, rises = pfd.pfd_deck("header.spice", "cells.spice", "kit.spice", "pfd.dat", (0, 0, 3))
+    assert len(rises) == 3
+    assert re.search(r"^\.ic .*v\(xpfd\.up_state\)=\{vdd\}.*v\(xpfd\.dn_state\)=\{vdd\}", text, re.M)
+    assert f" 0 {pfd.DETECTOR_STEP:.6e}" in text
+
+
 # Sampler flip point
 
 def test_flip_point_of_a_clean_step():
