@@ -57,18 +57,18 @@ C {lab_pin.sym} 2980 0 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 3020 30 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 3020 0 0 1 {name=l32 lab=vdd}
 T {1 fin rvt: the off keeper's junction} 2960 50 0 0 0.2 0.2 {}
-C {pfet.sym} 200 300 0 0 {name=Nstate_gates_p model=pmos_lvt nfin=22 l=21n}
+C {pfet.sym} 200 300 0 0 {name=Nstate_gates_p model=pmos_lvt nfin=5 l=21n}
 C {lab_pin.sym} 220 270 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 180 300 0 0 {name=l34 lab=state}
 C {lab_pin.sym} 220 330 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 220 300 0 1 {name=l36 lab=vdd}
-T {22 fins: the pmos gates on state and its pass net (4 + 2 + 8 + 8)} 160 350 0 0 0.2 0.2 {}
-C {nfet.sym} 600 300 0 0 {name=Nstate_gates_n model=nmos_lvt nfin=13 l=21n}
+T {5 fins: the pmos gates on state (4 + 1)} 160 350 0 0 0.2 0.2 {}
+C {nfet.sym} 600 300 0 0 {name=Nstate_gates_n model=nmos_lvt nfin=5 l=21n}
 C {lab_pin.sym} 620 270 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 580 300 0 0 {name=l38 lab=state}
 C {lab_pin.sym} 620 330 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l40 lab=vss}
-T {13 fins: the nmos gates on state and its pass net (4 + 1 + 4 + 4)} 560 350 0 0 0.2 0.2 {}
+T {5 fins: the nmos gates on state (4 + 1)} 560 350 0 0 0.2 0.2 {}
 T {wire loads} 160 560 0 0 0.4 0.4 {}
 C {wire_cap.sym} 200 700 0 0 {name=Cw1}
 C {lab_pin.sym} 200 670 0 1 {name=l41 lab=precharge}

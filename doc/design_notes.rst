@@ -186,7 +186,99 @@ Reset pulse following transistor speed
   (pfd bench). The kit's gate capacitance moves against the resistor's
   corner, so the product stays within about ±5 %. At a crossing of passives
   against transistors it would spread, and no crossing has been run. The
-  gain within ±5 ps rose to 1.09, 1.26 and 1.03 (listed).
+  gain within ±5 ps rose to 1.09, 1.26 and 1.03 (next entry).
+
+PFD gain of 1.09 to 1.26 near zero phase
+  The trim equates 128 LSB with the width difference between a state near
+  zero phase and one VCO period later, so the net width (UP less DN) must
+  follow phase with a gain of 1.00 ± 0.03 over ±10 ps. Each output opened
+  through a NOR of reset, the state and a delayed state, with three PMOS in
+  series. When reset came, the NOR of the later flop had reached only 0.59 V at ss,
+  where the earlier one had settled, so the later pulse closed early and the
+  net width stepped by about 0.8 ps across zero phase at tt.
+
+  Any gate that joins the delayed state with reset has only about one pulse
+  width to settle, so every node from that gate to the output must settle
+  within about 30 ps at ss. The attempts below were run on the detector
+  deck of the pfd bench alone, on the schematic (2026-12-22), at its
+  former time step of T_VCO/50.
+
+  ======= ============================================ ================ =======
+  Attempt Change                                       Gain ±5/±10 ps   Pulse
+  ======= ============================================ ================ =======
+  1       State input dropped, one NOR for both         1.071/1.036 tt   50.0 ps
+          outputs, 12-fin stack, wider delay inverters
+  2       20-fin stack, 4-fin taper                    1.016/0.999 tt   52.9 ps
+  3       As 2 with 8 kOhm                             1.202/1.142 tt   31.6 ps
+  4       As 3 with 24-fin stack and taper             1.276/1.195 tt   32.2 ps
+  5       As 3 with a 4-fin PMOS holding the NOR       1.131/1.085 tt   43.7 ps
+          output high once switched
+  6       Reset sharpened by two inverters, 4 kOhm     1.132/1.094 tt   33.3 ps
+  7       As 6 with a 16-fin closing NMOS              1.106/1.065 tt   26.0 ps
+  8       As 7 with a 32-fin output stage, 6 kOhm      1.118/1.079 tt   27.7 ps
+  9       NAND of the delayed state and reset_b,       1.060/1.018 tt   27.1 ps
+          three-stage taper, 10 kOhm
+  10      As 9 with 16 kOhm                            1.023/0.991 tt   36.5 ps
+                                                       1.036/1.021 ss   41.0 ps
+                                                       0.975/0.996 ff   33.1 ps
+  11      As 10 with a 1-fin delay chain, 20 kOhm      1.020/0.999 tt   34.4 ps
+                                                       1.065/1.045 ss   35.7 ps
+                                                       0.957/0.987 ff   32.5 ps
+  12      As 11 with 16-fin NAND and closing PMOS,     1.039/1.019 ss   31.1 ps
+          wider taper, 18 kOhm                         1.010/0.989 tt   30.6 ps
+                                                       0.978/0.988 ff   29.3 ps
+  13      As 12 with 22 kOhm                           1.018/1.003 ss   37.6 ps
+                                                       1.008/0.986 tt   36.6 ps
+                                                       0.975/0.985 ff   34.9 ps
+  ======= ============================================ ================ =======
+
+  In the NOR attempts with a pulse under 35 ps the NOR output of the later
+  flop sat up to 80 mV below the rail when reset arrived, because the series
+  pair settles slowly into its own drain load. Attempt 10 met the gain but its
+  pulse was 41 ps at ss, because its reset path held one gate more than its
+  opening path. The ff figures of attempts 11 to 13 are within the scatter
+  that the time step left (last entry of this section).
+
+  The gate is now a NAND. Its lower NMOS is driven by reset_b and is on
+  between pulses, so the stack node is low before the delayed state opens
+  the upper one, and reset closes the pulse through a single 16-fin PMOS.
+  Three stages (6, 12 and 28 fins) drive the pump's switches, and a pass
+  gate and two stages drive the complement from the same node. The delay
+  chain before the gate is made of 1-fin inverters, so its delay grows
+  with the reset path's at ss, and 22 kOhm sets the pulse. The pfd bench
+  gives (schematic, 2026-12-23):
+
+  ====== =========== ========== ======= =============== =======
+  Corner Gain ±10 ps Gain ±5 ps Pulse   Complement skew Power
+  ====== =========== ========== ======= =============== =======
+  tt     1.002       1.005      36.4 ps 2.1 ps          11.2 uW
+  ss     1.015       1.020      37.3 ps 2.4 ps          9.9 uW
+  ff     0.998       0.996      34.7 ps 1.9 ps          13.8 uW
+  ====== =========== ========== ======= =============== =======
+
+  The complement skew was 8.7 ps at tt and 13 ps at ss with the NOR. The
+  power was 8.0 uW at tt, and most of the rise comes from the 28-fin output
+  stages. The pump's charge as the detector drives it is 0.987 (UP) and
+  0.992 (DN) of the DC currents times the widths at tt, against 0.985 and
+  0.990 with the NOR, from the model's pump-pulse and detector runs alone
+  at code 24. The replica of the fb input stage carries the
+  new gate load on its state node (5 fins of each type).
+
+Detector bench starting with an output open
+  With the state input dropped from the gate (attempt 2 above) the detector
+  deck's operating point came out with UP open at tt, a stable state of a tristate detector, so the first warm-up
+  cycle had no rising edge and the bench stopped. The deck now holds both
+  flops at rest through .ic during the operating point, as the loop decks
+  do.
+
+Detector widths scattered by the time step
+  At the former maximum step of T_VCO/50 (2.9 ps) the crossings read
+  between time points scattered the net width by ±0.2 ps about its line at
+  ff, about 0.015 of gain over ±10 ps. At 0.5 ps the scatter was within
+  0.02 ps. The detector deck runs at 1 ps, where its worst residual over
+  ±10 ps is 0.028, 0.047 and 0.022 ps at tt, ss and ff (pfd bench). Its
+  transient takes 132 s at tt, against 29 s for the former deck of 24
+  cycles at T_VCO/50.
 
 PFD bench missing the ss flip
   With junctions the sampler flips at 7.2 ps at ss, outside the coarse
