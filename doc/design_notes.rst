@@ -243,10 +243,10 @@ PFD gain of 1.09 to 1.26 near zero phase
   between pulses, so the stack node is low before the delayed state opens
   the upper one, and reset closes the pulse through a single 16-fin PMOS.
   Three stages (6, 12 and 28 fins) drive the pump's switches, and a pass
-  gate and two stages drive the complement from the same node. The delay
-  chain before the gate is made of 1-fin inverters, so its delay grows
-  with the reset path's at ss, and 22 kOhm sets the pulse. The pfd bench
-  gives (schematic, 2026-12-23):
+  gate and two stages drive the complement from the same node. The first
+  two of the three inverters that delay the state into the gate have 1 fin,
+  so the opening path slows with the reset path at ss, and 22 kOhm sets the
+  pulse. The pfd bench gives (schematic, 2026-12-23):
 
   ====== =========== ========== ======= =============== =======
   Corner Gain ±10 ps Gain ±5 ps Pulse   Complement skew Power
@@ -256,20 +256,29 @@ PFD gain of 1.09 to 1.26 near zero phase
   ff     0.998       0.996      34.7 ps 1.9 ps          13.8 uW
   ====== =========== ========== ======= =============== =======
 
-  The complement skew was 8.7 ps at tt and 13 ps at ss with the NOR. The
-  power was 8.0 uW at tt, and most of the rise comes from the 28-fin output
-  stages. The pump's charge as the detector drives it is 0.987 (UP) and
-  0.992 (DN) of the DC currents times the widths at tt, against 0.985 and
-  0.990 with the NOR, from the model's pump-pulse and detector runs alone
-  at code 24. The replica of the fb input stage carries the
-  new gate load on its state node (5 fins of each type).
+  With the NOR the complement skew was 8.7 ps at tt and 13 ps at ss, and
+  the power 8.0 uW at tt. The pump's charge as the detector drives it,
+  over the DC currents times the widths, is in the table below (the
+  model's pump-pulse and detector runs alone at code 24, schematic,
+  2026-12-23).
+
+  ====== ============== ==============
+  Corner UP, NAND / NOR DN, NAND / NOR
+  ====== ============== ==============
+  tt     0.987 / 0.985  0.992 / 0.990
+  ss     0.996 / 0.999  1.000 / 1.003
+  ff     0.974 / 0.970  0.981 / 0.977
+  ====== ============== ==============
+
+  The replica of the fb input stage carries the new gate load on its
+  state node (5 fins of each type).
 
 Detector bench starting with an output open
-  With the state input dropped from the gate (attempt 2 above) the detector
-  deck's operating point came out with UP open at tt, a stable state of a tristate detector, so the first warm-up
-  cycle had no rising edge and the bench stopped. The deck now holds both
-  flops at rest through .ic during the operating point, as the loop decks
-  do.
+  With the state input dropped from the gate (attempt 2 above) the
+  detector deck's operating point came out with UP open at tt, a stable
+  state of a tristate detector, so the first warm-up cycle had no rising
+  edge and the bench stopped. The deck now holds both flops at rest
+  through .ic during the operating point, as the loop decks do.
 
 Detector widths scattered by the time step
   At the former maximum step of T_VCO/50 (2.9 ps) the crossings read
