@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -47,7 +48,7 @@ def run(deck, folder, name, timeout_s=None, expect=()):
 
     # Load the FinFET model and keep each run on one thread
     init = [f"osdi {os.path.expandvars(OSDI)}", "set num_threads=1", "set ngbehavior=hsa"]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_init(folder / ".spiceinit", "\n".join(init) + "\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
 
@@ -70,6 +71,16 @@ def run(deck, folder, name, timeout_s=None, expect=()):
     if absent:
         raise SimulationError(f"{name}: no value printed for {', '.join(absent)}; see {log}")
     return values, text
+
+
+def write_init(path, text):
+    """Write ngspice's start-up file by rename, so that a run starting beside it never reads it half-written."""
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return
+    partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def figures(text):

@@ -410,3 +410,23 @@ def test_divider_seeds_follow_the_divider_bench_netlist():
     config = tomllib.loads((blocks.ROOT / "signoff" / "garvane.toml").read_text())
     cells = [entry["cell"] for entry in config["bench"] if entry["name"] == "divider"]
     assert cells and tuple(cells[0]) == tuple(blocks.bench("divider").LOADED)
+
+
+def test_spiceinit_written_whole_by_parallel_runs(tmp_path):
+    import threading
+    from garvane import ngspice
+    text = "osdi model.osdi\nset num_threads=1\n"
+    seen = []
+
+    def write_and_read():
+        for _ in range(200):
+            ngspice.write_init(tmp_path / ".spiceinit", text)
+            seen.append((tmp_path / ".spiceinit").read_text())
+
+    workers = [threading.Thread(target=write_and_read) for _ in range(4)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    assert set(seen) == {text}
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
