@@ -5,7 +5,7 @@ BLOCKS := bias pfd charge_pump residue_dac loop_filter ring_vco divider clock_bu
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 KIT_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R BUFx2_ASAP7_75t_R
 
-.PHONY: all netlist kit check test signoff loop loop-check loop-move power slice model closure-table
+.PHONY: all netlist kit check test signoff loop loop-check loop-move power slice model closure-table crossings
 
 all: netlist kit rtl
 
@@ -61,6 +61,11 @@ power: all
 # Time a 20 ns slice of the whole deck on transistors, typical
 slice: all
 	$(PYTHON) benches/slice.py
+
+# Each block's shortest bench at every corner crossing, then doc/crossings.rst from the runs
+JOBS ?= 8
+crossings: all
+	$(PYTHON) benches/crossings.py run --jobs $(JOBS) $(if $(CASES),--cases $(CASES)) $(if $(BENCHES),--benches $(BENCHES))
 
 include rtl/rules.mk
 
