@@ -28,6 +28,7 @@ CASE_KEYS = {"name", "corner", "at", "about"}
 BENCH_KEYS = {"name", "block", "slots", "figure"}
 FIGURE_KEYS = {"name", "label", "unit", "row", "min", "max", "strict", "wider", "shown"}
 WIDER_KEYS = {"figure", "equals", "max"}
+ROW_VERDICT = re.compile(r"^row ([A-Za-z0-9_]+), ([^:]+):")
 
 
 class ListError(ValueError):
@@ -272,12 +273,15 @@ def run_figures(folder, bench):
         raise FileNotFoundError(f"no log in {where}")
     found = {}
     for path in logs:
-        found.update(ngspice.figures(path.read_text(errors="replace")))
+        try:
+            found.update(ngspice.figures(path.read_text(errors="replace")))
+        except ValueError as error:
+            raise ValueError(f"{path}: a figure is not a number ({error})") from None
     return found
 
 
 def last_error(folder, bench):
-    """The last line of the run's log that names a failure, for the table's notes."""
+    """The last line of the bench's log that names a failure, else of signoff's own output."""
     texts = []
     try:
         where = bench_folder(folder, bench)
@@ -287,21 +291,41 @@ def last_error(folder, bench):
     path = Path(folder) / "signoff.log"
     if path.is_file():
         texts.append(path.read_text(errors="replace"))
-    found = ""
     for text in texts:
-        for line in text.splitlines():
-            if re.search(r"fail|error|not under|beyond|no value|missing", line, re.I) and "=" not in line:
-                found = line.strip()
+        found = [line.strip() for line in text.splitlines()
+                 if re.search(r"fail|error|not under|beyond|no value|missing|abort", line, re.I)
+                 and not ngspice.FIGURE.match(line)]
+        if found:
+            return found[-1]
+    return ""
+
+
+def row_verdicts(folder):
+    """Each row's verdict as signoff sim printed it, by row name."""
+    path = Path(folder) / "signoff.log"
+    if not path.is_file():
+        return {}
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = ROW_VERDICT.match(line)
+        if match:
+            found[match.group(1)] = match.group(2).strip()
     return found
 
 
-def judge(figure, values):
-    """(value, verdict, note) of one figure: verdict is met, missed, shown or absent."""
+def judge(figure, values, verdicts=None):
+    """(value, verdict, note) of one figure: verdict is met, missed, shown or absent.
+
+    A row's verdict is signoff's own where signoff printed one."""
     value = values.get(figure["name"])
     if value is None:
         return None, "absent", ""
     if figure["shown"]:
         return value, "shown", ""
+    status = (verdicts or {}).get(figure["row"]) if figure["row"] else None
+    if status is not None:
+        plain = status in ("met on the schematic", "missed on the schematic")
+        return value, "met" if status.startswith("met") else "missed", "" if plain else f"signoff: {status}"
     low, high, note = figure["min"], figure["max"], ""
     wider = figure["wider"]
     if wider and values.get(wider["figure"]) == wider["equals"]:
@@ -355,14 +379,15 @@ def results(cases, benches, folder):
                     entry["failure"] = f"signoff sim exited {entry['record']['exit']}"
                 try:
                     entry["values"] = run_figures(where, bench["name"])
-                except FileNotFoundError as error:
+                except (FileNotFoundError, ValueError) as error:
                     entry["failure"] = entry["failure"] or str(error)
             if entry["failure"]:
                 reason = last_error(where, bench["name"])
                 entry["failure"] += f" ({reason})" if reason else ""
                 errors.append(f"{bench['name']} at {case['name']}: {entry['failure']}")
+            verdicts = row_verdicts(where)
             for figure in bench["figures"]:
-                value, verdict, note = judge(figure, entry["values"])
+                value, verdict, note = judge(figure, entry["values"], verdicts)
                 entry["cells"].append((figure, value, verdict, note))
                 if verdict == "absent":
                     errors.append(f"{bench['name']} at {case['name']}: {figure['name']} not printed")
@@ -432,7 +457,10 @@ def write_table(path, cases, benches, folder, manifest, listed):
         "",
         f"This page was written by ``benches/crossings.py`` from the run started {manifest['started']} and "
         f"ended {manifest['ended']} at commit {manifest['commit']}, with {manifest['jobs']} ngspice runs at "
-        f"once and {cpu / 60:.1f} minutes of CPU in all.",
+        f"once and {cpu / 60:.1f} minutes of CPU in all."
+        + (f" The table was written again from that run's folders at commit {manifest['written']}, with the "
+           f"figures and limits of that commit's list." if manifest.get("written", manifest["commit"])
+           != manifest["commit"] else ""),
         ""]
 
     # Cases and the CPU of each run
@@ -516,6 +544,7 @@ def main():
             manifest = json.loads(manifest_path.read_text())
             chosen_cases = select(cases, ",".join(manifest["cases"]), "case")
             chosen_benches = select(benches, ",".join(manifest["benches"]), "bench")
+            manifest["written"] = commit()
         listed = {"cases": [case["name"] for case in cases], "benches": [bench["name"] for bench in benches]}
         errors = write_table(arguments.output, chosen_cases, chosen_benches, arguments.folder, manifest, listed)
     except (ListError, FileNotFoundError, json.JSONDecodeError, KeyError) as error:

@@ -152,6 +152,8 @@ make loop
 
 `make loop` runs the settle bench at tt outside `signoff`, in `build/loop/`, in about an hour of CPU, and writes `doc/lock_transient.png`; `signoff sim signoff/garvane.toml loop --corner tt` runs the same bench under `signoff` and holds its figures to the rows. `make loop-check`, `make power` and `make loop-move` run the whole-deck benches under `signoff sim`, and `make model` runs the model bench at every corner. After a `signoff run`, `make closure-table RUN="..."` writes `doc/closure.rst` from the model bench's folders, naming the run you give it.
 
+`make crossings` runs the shortest bench of every block (ring, power-up, pump, detector, DAC, divider) through `signoff sim` at each corner crossing listed in `benches/crossings.toml`, such as ss at 0 °C or ff at 105 °C and 0.665 V, with `JOBS` ngspice runs at once (8 by default) and each run in `build/crossings/CASE/BENCH/`. It prints each run's CPU time and the total, writes `doc/crossings.rst` with every judged figure marked met or missed, and fails when a run fails or a figure is missing. `CASES=` and `BENCHES=` take comma lists to run fewer, and the page names what was left out.
+
 Build everything, run the tests and sign off every configuration:
 
 ```
