@@ -26,8 +26,7 @@ TABLE = ROOT / "doc" / "crossings.rst"
 SETTINGS = ("vdd", "temp", "rscale", "cscale", "cwire")
 CASE_KEYS = {"name", "corner", "at", "about"}
 BENCH_KEYS = {"name", "block", "slots", "figure"}
-FIGURE_KEYS = {"name", "label", "unit", "row", "min", "max", "strict", "wider", "shown"}
-WIDER_KEYS = {"figure", "equals", "max"}
+FIGURE_KEYS = {"name", "label", "unit", "row", "min", "max", "strict", "shown"}
 ROW_VERDICT = re.compile(r"^row ([A-Za-z0-9_]+), ([^:]+):")
 
 
@@ -63,7 +62,7 @@ def read_figure(entry, rows, where):
     if not isinstance(entry.get("label"), str) or not entry["label"]:
         raise ListError(f"{where}: no label")
     figure = {"name": entry["name"], "label": entry["label"], "unit": entry.get("unit", ""),
-              "min": None, "max": None, "strict": bool(entry.get("strict", False)), "wider": None,
+              "min": None, "max": None, "strict": bool(entry.get("strict", False)),
               "shown": bool(entry.get("shown", False)), "row": entry.get("row")}
     bounds = [key for key in ("min", "max") if key in entry]
 
@@ -91,12 +90,6 @@ def read_figure(entry, rows, where):
         raise ListError(f"{where}: no limits, and not shown")
     if figure["min"] is not None and figure["max"] is not None and figure["min"] > figure["max"]:
         raise ListError(f"{where}: min is above max")
-    if "wider" in entry:
-        wider = entry["wider"]
-        if not isinstance(wider, dict) or set(wider) != WIDER_KEYS or figure["max"] is None:
-            raise ListError(f"{where}: wider needs figure, equals and max, and a max to widen")
-        figure["wider"] = {"figure": str(wider["figure"]), "equals": _number(wider["equals"], f"{where}: equals"),
-                           "max": _number(wider["max"], f"{where}: wider max")}
     return figure
 
 
@@ -136,9 +129,6 @@ def read_list(path=CASES, limits=LIMITS):
         figures = [read_figure(item, rows, f"{where} figure") for item in entry.get("figure", [])]
         if not figures:
             raise ListError(f"{where}: no figure")
-        names = [figure["name"] for figure in figures]
-        if len(set(names)) != len(names):
-            raise ListError(f"{where}: a figure is listed twice")
         benches.append({"name": entry["name"], "block": str(entry.get("block", entry["name"])), "slots": slots,
                         "figures": figures})
 
@@ -313,6 +303,22 @@ def row_verdicts(folder):
     return found
 
 
+def rows_explain(status, folder, bench):
+    """True when the run succeeded, or when signoff sim failed it only for the rows it printed as missed.
+
+    signoff sim exits 1 both when the bench's command fails and when a row misses at the case, and
+    only the first is a failed run."""
+    if status == 0:
+        return True
+    path = Path(folder) / "signoff.log"
+    if status != 1 or not path.is_file():
+        return False
+    text = path.read_text(errors="replace")
+    if re.search(rf"the command of bench {re.escape(bench)} exited|SIGNOFF (ERROR|FAIL)|Traceback", text):
+        return False
+    return any(status.startswith("missed") for status in row_verdicts(folder).values())
+
+
 def judge(figure, values, verdicts=None):
     """(value, verdict, note) of one figure: verdict is met, missed, shown or absent.
 
@@ -326,15 +332,12 @@ def judge(figure, values, verdicts=None):
     if status is not None:
         plain = status in ("met on the schematic", "missed on the schematic")
         return value, "met" if status.startswith("met") else "missed", "" if plain else f"signoff: {status}"
-    low, high, note = figure["min"], figure["max"], ""
-    wider = figure["wider"]
-    if wider and values.get(wider["figure"]) == wider["equals"]:
-        high, note = wider["max"], f"{wider['figure']} {wider['equals']:g}"
+    low, high = figure["min"], figure["max"]
     if value != value:
         return value, "missed", "not a number"
     above = value >= high if figure["strict"] and high is not None else high is not None and value > high
     below = low is not None and value < low
-    return value, "missed" if above or below else "met", note
+    return value, "missed" if above or below else "met", ""
 
 
 def target(figure):
@@ -342,23 +345,17 @@ def target(figure):
     unit = f" {figure['unit']}" if figure["unit"] else ""
     low, high = figure["min"], figure["max"]
     if figure["shown"]:
-        return "shown"
+        return "no limit"
     if low is not None and high is not None:
         if figure["name"].startswith("pfd_gain"):
             return f"{0.5 * (low + high):g} ± {0.5 * (high - low):g}"
         return f"{low:g} to {high:g}{unit}"
     words = "under" if figure["strict"] else "at most"
-    text = f"at least {low:g}{unit}" if low is not None else f"{words} {high:g}{unit}"
-    if figure["wider"]:
-        wider = figure["wider"]
-        text += f" ({wider['max']:g}{unit} at {wider['figure']} {wider['equals']:g})"
-    return text
+    return f"at least {low:g}{unit}" if low is not None else f"{words} {high:g}{unit}"
 
 
 def number(value):
-    if value != value or abs(value) >= 1e4 or (value and abs(value) < 1e-3):
-        return f"{value:.4g}"
-    return f"{value:.4g}" if abs(value) >= 100 else f"{value:.3f}".rstrip("0").rstrip(".")
+    return f"{value:.4g}"
 
 
 # Table
@@ -375,21 +372,21 @@ def results(cases, benches, folder):
                 entry["failure"] = "not run"
             else:
                 entry["record"] = json.loads(path.read_text())
-                if entry["record"]["exit"] != 0:
+                if not rows_explain(entry["record"]["exit"], where, bench["name"]):
                     entry["failure"] = f"signoff sim exited {entry['record']['exit']}"
                 try:
                     entry["values"] = run_figures(where, bench["name"])
                 except (FileNotFoundError, ValueError) as error:
                     entry["failure"] = entry["failure"] or str(error)
+            entry["reason"] = last_error(where, bench["name"]) if entry["failure"] and entry["record"] else ""
             if entry["failure"]:
-                reason = last_error(where, bench["name"])
-                entry["failure"] += f" ({reason})" if reason else ""
-                errors.append(f"{bench['name']} at {case['name']}: {entry['failure']}")
+                reason = f" ({entry['reason']})" if entry["reason"] else ""
+                errors.append(f"{bench['name']} at {case['name']}: {entry['failure']}{reason}")
             verdicts = row_verdicts(where)
             for figure in bench["figures"]:
                 value, verdict, note = judge(figure, entry["values"], verdicts)
                 entry["cells"].append((figure, value, verdict, note))
-                if verdict == "absent":
+                if verdict == "absent" and not entry["failure"]:
                     errors.append(f"{bench['name']} at {case['name']}: {figure['name']} not printed")
             found[(case["name"], bench["name"])] = entry
     return found, errors
@@ -421,25 +418,31 @@ def setting(case):
 
 
 def misses_sentence(bench, cases, found):
-    missed, failed = [], []
+    """One sentence for each case with a miss or a failure, or one that says there is none."""
+    lines = []
     for case in cases:
         entry = found[(case["name"], bench["name"])]
-        if entry["failure"]:
-            failed.append(f"{case['name']} ({entry['failure']})")
+        if entry["failure"] == "not run":
+            lines.append(f"The run at {case['name']} was not made.")
+        elif entry["failure"]:
+            ending = f", and its log ends with \"{entry['reason']}\"" if entry["reason"] else ""
+            lines.append(f"The run at {case['name']} failed ({entry['failure']}){ending}.")
+        missed = []
         for figure, value, verdict, _ in entry["cells"]:
+            name = figure["label"][0].lower() + figure["label"][1:]
+            name += f" ({figure['row']})" if figure["row"] else ""
             if verdict == "missed":
                 unit = f" {figure['unit']}" if figure["unit"] else ""
-                missed.append(f"{figure['label'][0].lower() + figure['label'][1:]} is {number(value)}{unit} "
-                              f"at {case['name']} against {target(figure)}")
+                missed.append(f"{name} is {number(value)}{unit} against {target(figure)}")
             elif verdict == "absent" and not entry["failure"]:
-                failed.append(f"{case['name']} ({figure['name']} was not printed)")
-    lines = []
-    if missed:
-        lines.append("Missed: " + "; ".join(missed) + ".")
-    if failed:
-        lines.append("Failed runs: " + "; ".join(failed) + ".")
-    if not missed and not failed:
-        lines.append("Every judged figure is met at every case run.")
+                missed.append(f"{name} was not printed")
+        if missed:
+            lines.append(f"At {case['name']} the {', the '.join(missed[:-1])}"
+                         f"{' and the ' if len(missed) > 1 else ''}{missed[-1]}.")
+    if not lines:
+        judged = any(not figure["shown"] for figure in bench["figures"])
+        lines.append("Every judged figure is met at every case run." if judged else
+                     "Every figure was printed at every case run, and none has a limit.")
     return " ".join(lines)
 
 
@@ -494,7 +497,7 @@ def write_table(path, cases, benches, folder, manifest, listed):
         lines += [f"Figures of the ``{bench['name']}`` bench:", ""]
         rows = []
         for index, figure in enumerate(bench["figures"]):
-            row = [figure["label"] + (f" (``{figure['row']}``)" if figure["row"] else ""), target(figure)]
+            row = [figure["label"] + (f" ({figure['row']})" if figure["row"] else ""), target(figure)]
             for case in cases:
                 entry = found[(case["name"], bench["name"])]
                 _, value, verdict, note = entry["cells"][index]
@@ -518,6 +521,7 @@ def main():
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--output", type=Path, default=TABLE)
     arguments = parser.parse_args()
+    arguments.folder = arguments.folder.resolve()
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
 

@@ -60,7 +60,7 @@ def test_command_gives_each_setting_its_own_at():
     assert line[8:] == ["--at", "vdd=0.665", "--at", "rscale=1.2"]
 
 
-@pytest.mark.parametrize("name", ["unknown_key", "no_limits", "row_with_limits", "unknown_row", "wider_without_max",
+@pytest.mark.parametrize("name", ["unknown_key", "no_limits", "row_with_limits", "unknown_row", "min_above_max",
                                   "twice"])
 def test_bad_list_fails(name):
     report(f"bad list {name}")
@@ -103,14 +103,14 @@ def test_judge_keeps_a_strict_limit_strict():
     assert crossings.judge(step, {"step_max_pct": 6.5})[1] == "missed"
 
 
-def test_judge_widens_drift_only_at_threshold_235():
-    report("drift at both thresholds")
+def test_one_figure_judged_against_two_limits():
+    report("drift against both limits")
     _, benches = listing()
-    drift = figure(benches, "ring", "drift_pct")
-    assert crossings.judge(drift, {"drift_pct": 2.4, "search_threshold": 235})[1:] == ("met", "search_threshold 235")
-    assert crossings.judge(drift, {"drift_pct": 2.4, "search_threshold": 240})[1] == "missed"
-    assert crossings.judge(drift, {"drift_pct": 2.4})[1] == "missed"
-    assert crossings.judge(drift, {"drift_pct": 3.1, "search_threshold": 235})[1] == "missed"
+    ring = next(bench for bench in benches if bench["name"] == "ring")
+    budget, widest = [item for item in ring["figures"] if item["name"] == "drift_pct"]
+    assert crossings.judge(budget, {"drift_pct": 2.4})[1] == "missed"
+    assert crossings.judge(widest, {"drift_pct": 2.4})[1] == "met"
+    assert crossings.judge(widest, {"drift_pct": 3.1})[1] == "missed"
 
 
 def test_judge_reports_an_absent_figure_and_a_shown_one():
@@ -150,6 +150,18 @@ def test_row_verdicts_read_signoff_output():
     assert crossings.row_verdicts(CASES / "runs" / "ss_cold" / "divider") == {}
 
 
+def test_missed_rows_alone_are_no_failed_run(tmp_path):
+    report("exit of signoff sim")
+    runs = CASES / "runs"
+    assert crossings.rows_explain(0, runs / "ss_cold" / "ring", "ring")
+    assert crossings.rows_explain(1, runs / "ff_low_supply" / "ring", "ring")
+    assert not crossings.rows_explain(2, runs / "ff_low_supply" / "ring", "ring")
+    assert not crossings.rows_explain(1, runs / "ff_low_supply" / "pump", "pump")
+    assert not crossings.rows_explain(1, runs / "ss_cold" / "ring", "ring")
+    (tmp_path / "signoff.log").write_text("row band_low, met on the schematic: 4 GHz\n")
+    assert not crossings.rows_explain(1, tmp_path, "ring")
+
+
 def test_missing_run_folder_fails():
     report("missing run folder")
     with pytest.raises(FileNotFoundError):
@@ -166,16 +178,18 @@ def test_table_marks_misses_and_failed_runs(tmp_path):
 
     # The pump failed at ff_low_supply and printed no reset pulse there
     assert errors == ["pump at ff_low_supply: signoff sim exited 1 (pump: failed: step_max_pct = 6.5: a step "
-                      "between codes in use is not under 6.5 %)", "pump at ff_low_supply: reset_width_ps not printed"]
+                      "between codes in use is not under 6.5 %)"]
     assert "6.5 missed, run failed" in text
     assert "failed run" in text
+    assert "The run at ff_low_supply failed (signoff sim exited 1)" in text
     assert "ring_powerup" in text and "left out" in text
 
-    # A row and a budget missed, the drift met at threshold 235
+    # A row and a budget missed, and the drift against both of its limits
     assert "5.2 missed" in text
-    assert "2.4 met (search_threshold 235)" in text
+    assert "2.4 missed" in text and "2.4 met" in text
     assert "41 missed" in text
-    assert "band_low: lowest frequency is 5.2 GHz at ff_low_supply against at most 5 GHz" in text
+    assert ("At ff_low_supply the lowest frequency (band_low) is 5.2 GHz against at most 5 GHz and the "
+            "band drift is 2.4 % against at most 1.5 %.") in text
     assert "commit 0000000" in text and "13.5 minutes of CPU" in text
 
 

@@ -18,12 +18,12 @@ block = "Ring oscillator"
 
 [[bench.figure]]
 name = "fmin_ghz"
-label = "band_low: lowest frequency"
+label = "Lowest frequency"
 row = "band_low"
 
 [[bench.figure]]
 name = "overlap_min_pct"
-label = "band_overlap: least overlap"
+label = "Least overlap"
 row = "band_overlap"
 
 [[bench.figure]]
@@ -31,7 +31,12 @@ name = "drift_pct"
 label = "Band drift"
 unit = "%"
 max = 1.5
-wider = { figure = "search_threshold", equals = 235, max = 3.0 }
+
+[[bench.figure]]
+name = "drift_pct"
+label = "Band drift at threshold 235"
+unit = "%"
+max = 3.0
 
 [[bench.figure]]
 name = "search_threshold"
