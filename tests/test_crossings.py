@@ -162,6 +162,16 @@ def test_missed_rows_alone_are_no_failed_run(tmp_path):
     assert not crossings.rows_explain(1, tmp_path, "ring")
 
 
+def test_failure_reason_prefers_signoff_line_and_falls_back_to_logs(tmp_path):
+    report("failure reason")
+    assert crossings.last_error(CASES / "runs" / "ff_low_supply" / "pump", "pump") == (
+        "pump: step_max_pct = 6.5: a step between codes in use is not under 6.5 %")
+    (tmp_path / "signoff.log").write_text("SIGNOFF ERROR: there is no bench ring_powerup\n")
+    assert crossings.last_error(tmp_path, "ring_powerup") == "SIGNOFF ERROR: there is no bench ring_powerup"
+    (tmp_path / "signoff.log").write_text("ngspice: Error: Transient op failed\nfinished\n")
+    assert crossings.last_error(tmp_path, "pump") == "ngspice: Error: Transient op failed"
+
+
 def test_missing_run_folder_fails():
     report("missing run folder")
     with pytest.raises(FileNotFoundError):
@@ -177,7 +187,7 @@ def test_table_marks_misses_and_failed_runs(tmp_path):
     text = output.read_text()
 
     # The pump failed at ff_low_supply and printed no reset pulse there
-    assert errors == ["pump at ff_low_supply: signoff sim exited 1 (pump: failed: step_max_pct = 6.5: a step "
+    assert errors == ["pump at ff_low_supply: signoff sim exited 1 (pump: step_max_pct = 6.5: a step "
                       "between codes in use is not under 6.5 %)"]
     assert "6.5 missed, run failed" in text
     assert "failed run" in text
