@@ -434,7 +434,8 @@ def misses_sentence(bench, cases, found):
             lines.append(f"The run at {case['name']} failed ({entry['failure']}){ending}.")
         missed = []
         for figure, value, verdict, _ in entry["cells"]:
-            name = figure["label"][0].lower() + figure["label"][1:]
+            label = figure["label"]
+            name = label if label[1:2].isupper() else label[0].lower() + label[1:]
             name += f" ({figure['row']})" if figure["row"] else ""
             if verdict == "missed":
                 unit = f" {figure['unit']}" if figure["unit"] else ""
