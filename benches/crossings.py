@@ -495,10 +495,10 @@ def write_table(path, cases, benches, folder, manifest, listed):
     if left or left_cases:
         parts = []
         if left:
-            parts.append(f"the benches {', '.join(left)}")
+            parts.append(f"the bench{'es' if len(left) > 1 else ''} {', '.join(left)}")
         if left_cases:
-            parts.append(f"the cases {', '.join(left_cases)}")
-        lines += [f"This run left out {' and '.join(parts)}, so their figures are not on this page.", ""]
+            parts.append(f"the case{'s' if len(left_cases) > 1 else ''} {', '.join(left_cases)}")
+        lines += [f"This run left out {' and '.join(parts)}, and no figure of what it left out is on this page.", ""]
 
     # One table a block
     for bench in benches:
