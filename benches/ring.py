@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from garvane import kitcells, ngspice, phase  # noqa: E402
-from garvane.rules import FREF, SEARCH_WINDOW, VHIGH, VLOW  # noqa: E402
+from garvane import kitcells, model, ngspice, phase, ring  # noqa: E402
+from garvane.rules import (FREF, ICP_NOMINAL_UA, KVCO_NOMINAL, NOMINAL_RATIO, SEARCH_WINDOW, VHIGH,  # noqa: E402
+                           VLOW)
 
 BANDS = 16
 POINTS = 9
@@ -25,6 +26,17 @@ BIAS_NODE = "xvco.vb"
 BIAS_SETTLED = 0.01
 FMIN_GHZ = 5.0
 FMAX_GHZ = 7.75
+
+# Footer gate: its gain at the lock point of N = 28, the bias noise's jitter through the nominal loop,
+# and the supply pushing at 7.0 GHz
+FOOTER_STEP = 5e-3
+NOISE_LOW, NOISE_HIGH = 1e4, 125e6
+NOISE_SWEEP = (1e3, 1e9)
+NOISE_POINTS_PER_DECADE = 40
+PUSHING_GHZ = 7.0
+PUSHING_STEP = 10e-3
+NOMINAL_FILTER = {"filter_r": 3.66e3, "filter_c1": 21.7e-12, "filter_c2": 285e-15, "vctrl_load_f": 621e-15}
+SCHEMATIC_BIAS = Path(__file__).resolve().parent.parent / "build" / "xschem" / "bias.spice"
 
 INVERTER = "INVx1_ASAP7_75t_R"
 RATIO_CODE = 28
@@ -42,7 +54,7 @@ WINDOW_CYCLES = 2.1
 PERIOD_SPREAD = 0.002
 FIRST_GUESS_GHZ = 2.5
 FIRST_FASTEST_GHZ = 7.0
-CELLS = ("ring_vco", "clock_buffer", "divider")
+CELLS = ("bias", "ring_vco", "clock_buffer", "divider")
 SWEEP_TRIES = ((STEPS_PER_CYCLE, ""), (100, ""), (150, "reltol=1e-4"))
 WHOLE_TRIES = ((100, ""), (150, ""), (200, "reltol=1e-4"))
 DIVIDER_TOLERANCE_PCT = 0.1
@@ -249,7 +261,13 @@ def divider_clock_load(netlist_text):
 
 
 def deck(header, netlist, kit, band, vdd, estimate, data, options="", fastest=None, levels=None, full=False,
-         steps_per_cycle=STEPS_PER_CYCLE, temperature=None):
+         steps_per_cycle=STEPS_PER_CYCLE, temperature=None, footer=None, forced=False, supply=None):
+    """A transient of the ring at one band over the control levels.
+
+    footer is the footer gate's operating point, where the run starts it, or with forced where a source
+    holds it. supply replaces the corner's vdd on the supply node."""
+    if footer is None:
+        raise ValueError("the ring's footer gate needs its starting voltage")
     vctrl = np.linspace(VLOW, VHIGH, POINTS) * vdd if levels is None else np.asarray(levels)
     starts, windows, stop = _schedule(estimate)
     step = 1 / ((fastest or max(estimate)) * 1e9) / steps_per_cycle
@@ -278,6 +296,13 @@ Xdwin 0 vdd dwin dwinn {INVERTER}"""
             drives.append(f"V{name}{bit}n {name}{bit}n 0 {{vdd*{1 - level}}}")
             drives.append(f"X{name}{bit} 0 vdd {name}{bit}n {name}{bit} {INVERTER}")
 
+    # Start the footer gate at its operating point, or hold it there
+    if forced:
+        gate = f"Vfooter {ring.FOOTER_GATE} 0 {footer:.6f}"
+    else:
+        gate = f".ic v({ring.FOOTER_GATE})={footer:.6f}"
+    level = "{vdd}" if supply is None else f"{supply:.6f}"
+
     # Damp trap slightly (xmu 0.45), which removed most step collapses seen at the default 0.5
     # A later .temp overrides the corner's, while .options temp does not
     text = f"""Ring VCO tuning, band {band}
@@ -285,12 +310,14 @@ Xdwin 0 vdd dwin dwinn {INVERTER}"""
 {'' if temperature is None else f'.temp {temperature:g}'}
 .include {netlist}
 .include {kit}
-Vdd vdd 0 pwl(0 0 {RAMP:.4g} {{vdd}})
+Vdd vdd 0 pwl(0 0 {RAMP:.4g} {level})
 Vctrl source 0 pwl({' '.join(points)})
 Rsource source vctrl {SOURCE_OHMS}
 Cfilter vctrl 0 {{{FILTER_CAP}*cscale}}
 {chr(10).join(drives)}
-Xvco vdd 0 vctrl band3 band2 band1 band0 ring ring_vco
+Xbias vdd 0 vdd vbn vmid vlow bias
+{gate}
+Xvco vdd 0 vbn vctrl band3 band2 band1 band0 ring ring_vco
 Xbuffer vdd 0 ring clk clock_buffer
 Cload clk 0 {LOAD_CAP}
 {divider}
@@ -308,7 +335,7 @@ print steps
 
 
 def sweep_band(header, netlist, kit, folder, band, vdd, estimate, fastest=None, levels=None, full=False, name=None,
-               tries=SWEEP_TRIES, temperature=None, bias_record=None):
+               tries=SWEEP_TRIES, temperature=None, bias_record=None, footer=None, forced=False, supply=None):
     """Frequencies at the clock buffer output over the control window in GHz, the step, step count and setting.
 
     A list given as bias_record receives the bias start time and value."""
@@ -318,8 +345,10 @@ def sweep_band(header, netlist, kit, folder, band, vdd, estimate, fastest=None, 
     # Repeat a run whose time step collapsed with a finer step, still on trap
     for attempt, (steps_per_cycle, options) in enumerate(tries):
         run = base + (f"_retry{attempt}" if attempt else "")
+        if footer is None and not forced:
+            footer = ring.footer_gate(header, netlist, folder, vdd, temperature, supply)
         text, vctrl, windows, step = deck(header, netlist, kit, band, vdd, estimate, data, options, fastest,
-                                          levels, full, steps_per_cycle, temperature)
+                                          levels, full, steps_per_cycle, temperature, footer, forced, supply)
         try:
             _, log_text = ngspice.run(text, folder, run)
             break
@@ -380,6 +409,128 @@ def divider_check(header, netlist, kit, folder, vdd, band, frequency):
     copy = sweep_band(header, netlist, kit, folder, band, vdd, estimate, levels=levels, name="divider_copy",
                       tries=(whole[4],))
     return 100 * (copy[1][-1] / whole[1][-1] - 1)
+
+
+# Footer gate: gain, bias noise and supply pushing
+
+def bench_netlist(netlist, folder):
+    """The bench's cells, with the bias block that feeds the ring's vbn."""
+    text = Path(netlist).read_text()
+    if ".subckt bias " not in text:
+        # The ring bench's cell list names no bias block, so take the schematic's netlist of it
+        if not SCHEMATIC_BIAS.is_file():
+            raise ngspice.SimulationError(f"the cell netlist has no bias block and {SCHEMATIC_BIAS} is missing")
+        log(f"bias block from {SCHEMATIC_BIAS}, which the cell netlist does not hold")
+        text += "\n" + SCHEMATIC_BIAS.read_text()
+    path = Path(folder) / "ring_cells.spice"
+    path.write_text(text)
+    return path
+
+
+def point_frequency(header, netlist, kit, folder, band, vdd, vctrl, guess, name, **settings):
+    """Frequency in GHz at one band and control voltage, the mean of three windows."""
+    levels = np.full(3, vctrl)
+    _, frequency, _ = measure_point(header, netlist, kit, folder, band, vdd, levels, np.full(3, guess), name, settings)
+    return float(np.mean(frequency))
+
+
+def measure_point(header, netlist, kit, folder, band, vdd, levels, estimate, name, settings):
+    for attempt in range(3):
+        try:
+            vctrl, frequency, step, steps, _ = sweep_band(header, netlist, kit, folder, band, vdd, estimate,
+                                                          levels=levels, name=name, **settings)
+        except ValueError as error:
+            if attempt == 2:
+                raise
+            log(f"{name}: {error}; repeating with a lower frequency guess")
+            estimate = np.asarray(estimate) * 0.8
+            continue
+        if step * frequency.max() * 1e9 <= 1 / STEPS_PER_CYCLE:
+            return vctrl, frequency, steps
+        estimate = frequency * 1.03
+    raise ngspice.SimulationError(f"{name}: no run met the step and window rules")
+
+
+def footer_gain(header, netlist, kit, folder, band, vdd, vctrl, guess):
+    """The ring's gain on its footer gate in GHz/V, with the gate held either side of its operating point."""
+    gate = ring.footer_gate(header, netlist, folder, vdd)
+    found = []
+    for sign in (-1, 1):
+        level = gate + sign * FOOTER_STEP
+        found.append(point_frequency(header, netlist, kit, folder, band, vdd, vctrl, guess,
+                                     f"footer_{'low' if sign < 0 else 'high'}", footer=level, forced=True))
+    return (found[1] - found[0]) / (2 * FOOTER_STEP), gate
+
+
+def supply_pushing(header, netlist, kit, folder, band, vdd, vctrl, guess):
+    """Change of frequency with the supply in MHz/mV, vctrl held, the bias block on the same supply."""
+    found = []
+    for sign in (-1, 1):
+        supply = vdd + sign * PUSHING_STEP
+        found.append(point_frequency(header, netlist, kit, folder, band, vdd, vctrl, guess,
+                                     f"pushing_{'low' if sign < 0 else 'high'}", supply=supply))
+    return 1e3 * (found[1] - found[0]) / (2 * 1e3 * PUSHING_STEP)
+
+
+def noise_deck(header, netlist, band, vctrl, data):
+    drives = [f"Vband{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(4)]
+    return f"""Ring footer gate noise
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}} ac 1
+Vctrl vctrl 0 {vctrl:.5f}
+{chr(10).join(drives)}
+Xbias vdd 0 vdd vbn vmid vlow bias
+Xvco vdd 0 vbn vctrl band3 band2 band1 band0 ring ring_vco
+.nodeset v(vbn)=0.3 v(xbias.pgate)={{vdd-0.3}}
+* Noise on the sparse solver, never KLU
+.options sparse
+.control
+noise v({ring.FOOTER_GATE}) vdd dec {NOISE_POINTS_PER_DECADE} {NOISE_SWEEP[0]:g} {NOISE_SWEEP[1]:g}
+setplot noise1
+wrdata {data} onoise_spectrum
+.endc
+.end
+"""
+
+
+def footer_noise(header, netlist, folder, band, vctrl):
+    """Noise density of the footer gate in V/rtHz against frequency, from the sparse solver's .noise."""
+    data = "footer_noise.dat"
+    _, text = ngspice.run(noise_deck(header, netlist, band, vctrl, data), folder, "footer_noise")
+    if "Using SPARSE" not in text:
+        raise ngspice.SimulationError("the noise run did not use the sparse solver")
+    table = np.loadtxt(Path(folder) / data, ndmin=2)
+    frequency, density = table[:, 0], np.abs(table[:, 1])
+    if frequency.size < 2 or not np.all(np.isfinite(density)):
+        raise ngspice.SimulationError("the noise run gave no finite spectrum")
+    return frequency, density
+
+
+def nominal_loop(frequency):
+    """Open-loop gain of the model's nominal loop: Icp at code 24, the nominal Kvco at N = 28, the filter."""
+    blocks = type("Nominal", (), NOMINAL_FILTER)
+    return model.open_loop(blocks, ICP_NOMINAL_UA * 1e-6, KVCO_NOMINAL, NOMINAL_RATIO, frequency)
+
+
+def loop_jitter(frequency, density, gain, carrier, low=NOISE_LOW, high=NOISE_HIGH, loop=nominal_loop):
+    """Rms jitter in seconds that a noise density (V/rtHz) on a node of gain (Hz/V) adds to a carrier, through
+    the loop's high-pass on the oscillator's phase, from low to high."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise ValueError("frequency and density must be equal one-dimensional arrays")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] > low or frequency[-1] < high:
+        raise ValueError(f"the spectrum must rise over {low:g} to {high:g} Hz")
+    if not carrier > 0:
+        raise ValueError(f"carrier must be positive, not {carrier}")
+
+    # Integrate the phase noise on a fine logarithmic grid
+    grid = np.geomspace(low, high, 4001)
+    noise = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-30))))
+    open_ = loop(grid)
+    phase_density = (gain * noise / grid) ** 2 * np.abs(1 / (1 + open_)) ** 2
+    variance = float(np.sum(0.5 * (phase_density[1:] + phase_density[:-1]) * np.diff(grid)))
+    return np.sqrt(variance) / (2 * np.pi * carrier)
 
 
 # Figures, table and plot
@@ -539,6 +690,7 @@ def main():
     vdd = ngspice.corner_value("vdd")
     corner = os.environ.get("SIGNOFF_CORNER", "")
     here = corner_temperature(header)
+    netlist = bench_netlist(netlist, folder)
     text = netlist.read_text()
     missing = [cell for cell in CELLS if f".subckt {cell} " not in text]
     if missing:
@@ -550,7 +702,7 @@ def main():
     began = clock.time()
     bias = []
     vctrl, curves, steps = sweep(header, netlist, kit, folder, vdd, bias_record=bias)
-    log(f"bias: vb settles to {1e3 * bias[1]:.1f} mV at {1e9 * bias[0]:.3f} ns, before the first window")
+    log(f"bias: the footer gate holds {1e3 * bias[1]:.1f} mV from {1e9 * bias[0]:.3f} ns, before the first window")
 
     # Sweep again at each end of the temperature range that the corner does not sit at
     ends = {}
@@ -586,6 +738,32 @@ def main():
     else:
         log(f"a drift of {drift_pct:.2f}% is past every search threshold")
 
+    # Gain on the footer gate, its bias noise through the nominal loop, and supply pushing, at N = 28
+    if "band_n28" in found:
+        band = int(found["band_n28"])
+        target = LOCK_RATIO * FREF_GHZ
+        try:
+            lock = lock_slope(vctrl, curves[band], target)[0]
+        except ValueError as error:
+            log(f"footer gate: {error}")
+        else:
+            gain, gate = footer_gain(header, netlist, kit, folder, band, vdd, lock, target)
+            frequency, density = footer_noise(header, netlist, folder, band, lock)
+            jitter = loop_jitter(frequency, density, gain * 1e9, target * 1e9)
+            at_megahertz = float(np.interp(1e6, frequency, density))
+            log(f"footer gate {1e3 * gate:.1f} mV at band {band}, vctrl {lock:.4f} V: gain {gain:.2f} GHz/V, "
+                f"noise {1e9 * at_megahertz:.3f} nV/rtHz at 1 MHz, {1e12 * jitter:.4f} ps rms through the nominal loop")
+            found["footer_gain_ghz_per_v"] = gain
+            found["footer_gate_mv"] = 1e3 * gate
+            found["footer_noise_nv_1mhz"] = 1e9 * at_megahertz
+            found["bias_jitter_ps"] = 1e12 * jitter
+            pushing_band = searched_band(curves, PUSHING_GHZ, threshold or THRESHOLDS[0][1])
+            pushing_v = float(np.interp(PUSHING_GHZ, curves[pushing_band], vctrl))
+            found["supply_pushing_mhz_per_mv"] = supply_pushing(header, netlist, kit, folder, pushing_band, vdd,
+                                                                pushing_v, PUSHING_GHZ)
+            log(f"supply pushing at {PUSHING_GHZ:g} GHz, band {pushing_band}, vctrl {pushing_v:.4f} V: "
+                f"{found['supply_pushing_mhz_per_mv']:.3f} MHz/mV")
+
     # Write the tables and plot beside the run
     write_table(folder / "ring_tuning.csv", vctrl, curves, vdd)
     for temperature, table in ends.items():
@@ -605,7 +783,8 @@ def main():
         log(f"the divider copy is {error:+.3f}% off the whole divider, over {DIVIDER_TOLERANCE_PCT}%")
         return 1
     wanted = ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "headroom_min_pct", "kvco_n28_ghz_per_v", "f_vlow_n28_ghz",
-              "top_band_ghz", "search_threshold", "drift_margin_min_pct")
+              "top_band_ghz", "search_threshold", "drift_margin_min_pct", "footer_gain_ghz_per_v", "bias_jitter_ps",
+              "supply_pushing_mhz_per_mv")
     absent = [name for name in wanted if name not in found]
     if absent:
         log(f"no value for {', '.join(absent)}")

@@ -15,7 +15,7 @@ xdac vdd vss vbn icp4 icp3 icp2 icp1 icp0 trim7 trim6 trim5 trim4 trim3 trim2 tr
 xfilter vctrl vss loop_filter
 
 * Oscillator, output buffer, divider and sampler
-xvco vdd vss vctrl band3 band2 band1 band0 ring ring_vco
+xvco vdd vss vbn vctrl band3 band2 band1 band0 ring ring_vco
 xbuffer vdd vss ring clk clock_buffer
 xdivider vdd vss ring p5 p4 p3 p2 p1 p0 fb fb1 dwin divider
 xsampler vdd vss ref fb fb1 bb_sel bb bang_bang

@@ -7,14 +7,15 @@ E {}
 T {Ring VCO} -200 -360 0 0 0.6 0.6 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
+C {ipin.sym} -200 60 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=vctrl}
 C {ipin.sym} -200 120 0 0 {name=p4 lab=band[3:0]}
 C {opin.sym} -200 160 0 0 {name=p5 lab=out}
 T {Each stage is one inverter at the minimum length. With junction capacitance in, the earlier two-high stack held the top band to 6.7 GHz at ss.} 160 -330 0 0 0.25 0.25 {}
 T {The pull-up is 4.7 times the pull-down, so the trip point sits high and the tuning slope stays flatter over the control window.} 160 -300 0 0 0.25 0.25 {}
-T {A footer starves each pull-down lightly. Its bias current is vdd less a diode's gate voltage across Rbias, which rises as the threshold falls with temperature and cancels the slowdown of the hot ring.} 160 -270 0 0 0.25 0.25 {}
+T {A footer starves each pull-down lightly. Its gate sits near 0.37 V at every corner, which lets the footer current rise as the threshold falls with temperature and cancels the slowdown of the hot ring.} 160 -270 0 0 0.25 0.25 {}
 T {The footers stay at the minimum length. A two-high pair still reached 9.1 GHz at ss, but it raised the gain at the lock points to 8.1 GHz/V at ff.} 160 -240 0 0 0.25 0.25 {}
-T {The bias has no stable off state, because Rbias pulls vb up with the supply, so it needs no start-up branch.} 160 -210 0 0 0.25 0.25 {}
+T {The footer gate blends an rvt diode fed from the bias block with a half-supply divider. The diode alone moves with the resistor spread, the divider alone with the supply, and together they hold the temperature slope at the supply and resistor crossings.} 160 -210 0 0 0.25 0.25 {}
 T {Varactors have the gate on the ring node and source and drain on vctrl, so vctrl sees only capacitance and the frequency rises with vctrl.} 160 -180 0 0 0.25 0.25 {}
 T {A band bit low connects its unit through the PMOS switch, so band 0 is the slowest. The keeper holds an idle unit at vss so that no node floats.} 160 -150 0 0 0.25 0.25 {}
 T {Each band bit is buffered inside the block, because the switch gates couple to the ring and a kit inverter alone lets them bounce.} 160 -120 0 0 0.25 0.25 {}
@@ -479,22 +480,46 @@ C {lab_pin.sym} 1660 3450 0 1 {name=l303 lab=vss}
 C {lab_pin.sym} 1660 3420 0 1 {name=l304 lab=vss}
 T {32 fins: holds the switch gates against the ring} 1680 3460 0 0 0.2 0.2 {}
 T {Starving bias} 160 3620 0 0 0.4 0.4 {}
-C {res.sym} 200 3700 0 0 {name=Rbias value=3.5k}
-C {lab_pin.sym} 200 3670 0 1 {name=l305 lab=vdd}
-C {lab_pin.sym} 200 3730 0 1 {name=l306 lab=vb}
-T {3.5k: sets the starving current, a resistor of the filter's kind so its spread is the corner's} 160 3750 0 0 0.2 0.2 {}
-C {nfet.sym} 680 3700 0 0 {name=Ndiode model=nmos_slvt nfin=8 l=21n}
-C {lab_pin.sym} 700 3670 0 1 {name=l307 lab=vb}
-C {lab_pin.sym} 660 3700 0 0 {name=l308 lab=vb}
-C {lab_pin.sym} 700 3730 0 1 {name=l309 lab=vss}
-C {lab_pin.sym} 700 3700 0 1 {name=l310 lab=vss}
-T {8 fins: diode that the footers mirror} 720 3740 0 0 0.2 0.2 {}
-C {nfet.sym} 1160 3700 0 0 {name=Ncb model=nmos_slvt nfin=256 l=21n}
-C {lab_pin.sym} 1180 3670 0 1 {name=l311 lab=vss}
-C {lab_pin.sym} 1140 3700 0 0 {name=l312 lab=vb}
-C {lab_pin.sym} 1180 3730 0 1 {name=l313 lab=vss}
-C {lab_pin.sym} 1180 3700 0 1 {name=l314 lab=vss}
-T {256 fins: holds vb against the footers' drain swing} 1200 3740 0 0 0.2 0.2 {}
+C {nfet.sym} 200 3700 0 0 {name=Nref model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 220 3670 0 1 {name=l305 lab=pref}
+C {lab_pin.sym} 180 3700 0 0 {name=l306 lab=vbn}
+C {lab_pin.sym} 220 3730 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 220 3700 0 1 {name=l308 lab=vss}
+T {2 fins: copies the bias block's current} 240 3740 0 0 0.2 0.2 {}
+C {pfet.sym} 680 3700 0 0 {name=Npref model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 700 3670 0 1 {name=l309 lab=pref}
+C {lab_pin.sym} 660 3700 0 0 {name=l310 lab=pref}
+C {lab_pin.sym} 700 3730 0 1 {name=l311 lab=vdd}
+C {lab_pin.sym} 700 3700 0 1 {name=l312 lab=vdd}
+T {2 fins: mirror input} 720 3740 0 0 0.2 0.2 {}
+C {pfet.sym} 1160 3700 0 0 {name=Npcopy model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 1180 3670 0 1 {name=l313 lab=vr}
+C {lab_pin.sym} 1140 3700 0 0 {name=l314 lab=pref}
+C {lab_pin.sym} 1180 3730 0 1 {name=l315 lab=vdd}
+C {lab_pin.sym} 1180 3700 0 1 {name=l316 lab=vdd}
+T {2 fins: 1:1 into the diode} 1200 3740 0 0 0.2 0.2 {}
+C {nfet.sym} 1640 3700 0 0 {name=Ndiode model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1660 3670 0 1 {name=l317 lab=vr}
+C {lab_pin.sym} 1620 3700 0 0 {name=l318 lab=vr}
+C {lab_pin.sym} 1660 3730 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 1660 3700 0 1 {name=l320 lab=vss}
+T {2 fins rvt: the beta multiplier's density, gate voltage flat over temperature} 1680 3740 0 0 0.2 0.2 {}
+C {res.sym} 2120 3700 0 0 {name=Rtop value=20k}
+C {lab_pin.sym} 2120 3670 0 1 {name=l321 lab=vdd}
+C {lab_pin.sym} 2120 3730 0 1 {name=l322 lab=vr}
+T {20k: half of vdd, blended with the diode} 2080 3750 0 0 0.2 0.2 {}
+C {res.sym} 2520 3700 0 0 {name=Rbottom value=20k}
+C {lab_pin.sym} 2520 3670 0 1 {name=l323 lab=vr}
+C {lab_pin.sym} 2520 3730 0 1 {name=l324 lab=vss}
+T {20k: lower half of the divider} 2480 3750 0 0 0.2 0.2 {}
+C {res.sym} 2920 3700 0 0 {name=Rfilter value=400k}
+C {lab_pin.sym} 2920 3670 0 1 {name=l325 lab=vr}
+C {lab_pin.sym} 2920 3730 0 1 {name=l326 lab=vb}
+T {400k: a 27 kHz pole, so the flicker and thermal noise of the bias are filtered well below the loop crossover} 2880 3750 0 0 0.2 0.2 {}
+C {cap.sym} 3320 3700 0 0 {name=Cfilter value=15p}
+C {lab_pin.sym} 3320 3670 0 1 {name=l369 lab=vb}
+C {lab_pin.sym} 3320 3730 0 1 {name=l370 lab=vss}
+T {15 pF: holds vb against the footers' drain swing and filters the bias noise} 3280 3750 0 0 0.2 0.2 {}
 T {Wire loads} 160 3820 0 0 0.4 0.4 {}
 C {wire_cap.sym} 200 3900 0 0 {name=Cw1}
 C {lab_pin.sym} 200 3870 0 1 {name=l315 lab=r1}
@@ -577,3 +602,9 @@ C {lab_pin.sym} 400 4330 0 1 {name=l366 lab=vss}
 C {wire_cap.sym} 600 4300 0 0 {name=Cw27}
 C {lab_pin.sym} 600 4270 0 1 {name=l367 lab=bs3}
 C {lab_pin.sym} 600 4330 0 1 {name=l368 lab=vss}
+C {wire_cap.sym} 800 4300 0 0 {name=Cw28}
+C {lab_pin.sym} 800 4270 0 1 {name=l371 lab=pref}
+C {lab_pin.sym} 800 4330 0 1 {name=l372 lab=vss}
+C {wire_cap.sym} 1000 4300 0 0 {name=Cw29}
+C {lab_pin.sym} 1000 4270 0 1 {name=l373 lab=vr}
+C {lab_pin.sym} 1000 4330 0 1 {name=l374 lab=vss}

@@ -418,8 +418,8 @@ def load_deck(header, netlist, vctrl, band, code, parts):
     levels += [(f"icp{bit}", code >> bit & 1) for bit in range(5)]
     lines += [f"v{name} {name} 0 {{vdd*{level}}}" for name, level in levels]
     if ring:
-        lines += [f"vring vring 0 dc {vctrl:.6f} ac 1", "xvco vdd 0 vring band3 band2 band1 band0 out ring_vco"]
-    if pump or dac:
+        lines += [f"vring vring 0 dc {vctrl:.6f} ac 1", "xvco vdd 0 vbn vring band3 band2 band1 band0 out ring_vco"]
+    if ring or pump or dac:
         lines += ["ven en 0 {vdd}", "xbias vdd 0 en vbn vmid vlow bias"]
     if pump:
         # Both steering pairs rest as between detector pulses

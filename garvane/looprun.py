@@ -464,9 +464,11 @@ class Corner:
         nodes = [f"xcore.{instance}.{node}" for block, instance in SNAPSHOT_BLOCKS
                  for node in loopdeck.block_nodes(self.netlist, block)] + list(SNAPSHOT_NETS)
         probes = [f"v({node})" for node in nodes] + [loopdeck.forced_current(0)]
+        # Start the ring's filtered footer gate at its operating point, which it would take microseconds to reach
+        footer = ring.footer_gate(self.header, self.netlist, self.folder / "ring", self.vdd)
         run = self.simulate("warmup", ref_delay=2 * WARMUP_S, stop=WARMUP_S, probes=probes, residue=RESIDUE,
                             max_step=self.max_step, options=WHOLE_DECK_OPTIONS, warmup=True, open_loop=True,
-                            forced={"xcore.vctrl": self.vctrl})
+                            forced={"xcore.vctrl": self.vctrl}, held={f"xcore.{ring.FOOTER_GATE}": footer})
 
         # Move the preset by the ring's frequency error
         clk = self.edges(run, "v(clk)")

@@ -16,6 +16,11 @@ OPTIONS = "chgtol=1e-16"
 SECANT_TOLERANCE_HZ = 0.1e6
 
 
+# The footer gate sits behind a 6 us filter, so a deck from the initial conditions starts it at its
+# operating point, which a short deck of the bias and the ring finds
+FOOTER_GATE = "xvco.vb"
+_footer_gates = {}
+
 RESET_BAND = 8
 NOMINAL_FIT = {"ring_band": 8, "ring_f_lock": 7.0e9, "ring_v_lock": 0.35, "ring_kvco": 2.5e9,
                "ring_band_step": 0.05, "div_delay": 5e-12}
@@ -33,9 +38,54 @@ def _bits(name, value, width):
     return [(f"{name}{bit}", (value >> bit) & 1) for bit in range(width - 1, -1, -1)]
 
 
-def ring_deck(header, netlist, kit, *, band, vctrl, vdd, ratio, stop_s, step_s, data_file=None, behavioural=()):
-    """Ring, output buffer and divider, with band and ratio set through kit inverters and vctrl from a source."""
+def bias_lines(transistors, enable="vdd"):
+    """The bias block that feeds the ring's vbn, or a grounded vbn for the behavioural ring."""
+    return f"xbias vdd 0 {enable} vbn vmid vlow bias" if transistors else "vvbn vbn 0 0"
+
+
+def footer_gate(header, netlist, folder, vdd, temperature=None, supply=None):
+    """Operating point of the ring's footer gate with the bias block enabled, in volts.
+
+    supply replaces the corner's vdd on the supply node."""
+    key = (str(header), str(netlist), float(vdd), temperature, supply)
+    if key not in _footer_gates:
+        text = f"""Garvane ring footer gate
+.include {header}
+{'' if temperature is None else f'.temp {temperature:g}'}
+{loopdeck.cells_text(netlist, only=("bias", "ring_vco"))}
+vdd vdd 0 {'{vdd}' if supply is None else f'{supply:.6f}'}
+vctrl vctrl 0 {0.5 * vdd:.5f}
+{bias_lines(True)}
+xvco vdd 0 vbn vctrl 0 0 0 0 ring ring_vco
+* Start the beta multiplier away from its off state
+.nodeset v(vbn)=0.3 v(xbias.pgate)={{vdd-0.3}}
+.control
+op
+let footer_gate = v({FOOTER_GATE})
+let bias_vbn = v(vbn)
+print footer_gate bias_vbn
+.endc
+.end
+"""
+        name = "footer_gate" + ("" if temperature is None else f"_t{temperature:g}") + \
+            ("" if supply is None else f"_v{round(supply * 1e4)}")
+        values, _ = ngspice.run(text, folder, name, expect=("footer_gate", "bias_vbn"))
+        if not 0.15 < values["bias_vbn"] < 0.6 * vdd:
+            raise ngspice.SimulationError(f"the bias block's operating point has vbn at {values['bias_vbn']:.4f} V")
+        _footer_gates[key] = values["footer_gate"]
+    return _footer_gates[key]
+
+
+def ring_deck(header, netlist, kit, *, band, vctrl, vdd, ratio, stop_s, step_s, data_file=None, behavioural=(),
+              footer=None):
+    """Ring, output buffer and divider, with band and ratio set through kit inverters and vctrl from a source.
+
+    footer is the footer gate's starting voltage, needed unless the ring is behavioural."""
     fitted = "\n".join(f".param {name}={value:.6g}" for name, value in NOMINAL_FIT.items()) if behavioural else ""
+    transistors = "ring_vco" not in behavioural
+    if transistors and footer is None:
+        raise ValueError("the transistor ring needs its footer gate's starting voltage")
+    cells = ("bias", "ring_vco", "clock_buffer", "divider") if transistors else ("ring_vco", "clock_buffer", "divider")
     drives = []
     for node, level in _bits("band", band, 4) + _bits("p", ratio, 6):
         # A kit inverter drives each bit, from its complement
@@ -45,12 +95,14 @@ def ring_deck(header, netlist, kit, *, band, vctrl, vdd, ratio, stop_s, step_s, 
     return f"""Garvane ring at band {band}, vctrl {vctrl:.4f} V
 .include {header}
 .include {kit}
-{loopdeck.cells_text(netlist, behavioural, only=("ring_vco", "clock_buffer", "divider"))}
+{loopdeck.cells_text(netlist, behavioural, only=cells)}
 {fitted}
 vdd vdd 0 pwl(0 0 200p {{vdd}})
 vctrl vctrl 0 {vctrl:.5f}
 {chr(10).join(drives)}
-xvco vdd 0 vctrl band3 band2 band1 band0 ring ring_vco
+{bias_lines(transistors)}
+{f".ic v({FOOTER_GATE})={footer:.6f}" if transistors else ""}
+xvco vdd 0 vbn vctrl band3 band2 band1 band0 ring ring_vco
 xbuffer vdd 0 ring clk clock_buffer
 xdivider vdd 0 ring p5 p4 p3 p2 p1 p0 fb fb1 dwin divider
 cload clk 0 20f
@@ -70,10 +122,14 @@ print frequency_ghz
 """
 
 
+def _footer(header, netlist, folder, vdd, behavioural):
+    return None if "ring_vco" in behavioural else footer_gate(header, netlist, folder, vdd)
+
+
 def frequency(header, netlist, kit, folder, *, band, vctrl, vdd, ratio=28, behavioural=(), name=None, step_s=STEP_S):
     """Oscillation frequency in Hz at one band and control voltage."""
     text = ring_deck(header, netlist, kit, band=band, vctrl=vctrl, vdd=vdd, ratio=ratio, stop_s=RUN_S, step_s=step_s,
-                     behavioural=behavioural)
+                     behavioural=behavioural, footer=_footer(header, netlist, folder, vdd, behavioural))
     values, _ = ngspice.run(text, folder, name or f"ring_b{band}_v{round(vctrl * 1e4)}",
                             expect=("frequency_ghz",))
     return values["frequency_ghz"] * 1e9
@@ -143,7 +199,7 @@ def divider_delay(header, netlist, kit, folder, *, band, vctrl, vdd, ratio, step
     """Median delay from a ring edge to the fb edge it makes, with the buffer and the loads in place."""
     data = "edges.dat"
     text = ring_deck(header, netlist, kit, band=band, vctrl=vctrl, vdd=vdd, ratio=ratio, stop_s=14e-9, step_s=step_s,
-                     data_file=data, behavioural=behavioural)
+                     data_file=data, behavioural=behavioural, footer=_footer(header, netlist, folder, vdd, behavioural))
     ngspice.run(text, folder, "ring_edges", expect=("frequency_ghz",))
     time, (ring, fb) = ngspice.read_wrdata(folder / data)
     ring_edges = phase.rising_edges(time, ring, vdd / 2)

@@ -341,3 +341,64 @@ def test_divider_clock_load_keeps_two_levels_and_the_next_gates():
 def test_divider_clock_load_refuses_a_missing_divider_or_clock(text):
     with pytest.raises(ValueError):
         bench.divider_clock_load(text)
+
+
+# Footer gate: bias noise through the loop and the deck's bias
+
+def test_loop_jitter_of_white_noise_on_a_flat_loop_is_the_integral():
+    # With no loop the phase noise is (K S / f)^2, whose integral from a to b is (K S)^2 (1/a - 1/b)
+    frequency = np.geomspace(1e3, 1e9, 50)
+    density = np.full(50, 2e-9)
+    found = bench.loop_jitter(frequency, density, 10e9, 7e9, low=1e6, high=1e8, loop=lambda f: np.zeros(f.size))
+    expected = 10e9 * 2e-9 * np.sqrt(1 / 1e6 - 1 / 1e8) / (2 * np.pi * 7e9)
+    assert found == pytest.approx(expected, rel=1e-3)
+
+
+def test_loop_jitter_falls_with_a_filtered_spectrum_and_scales_with_gain():
+    frequency = np.geomspace(1e3, 1e9, 200)
+    white = bench.loop_jitter(frequency, np.full(200, 5e-9), 20e9, 7e9)
+    filtered = bench.loop_jitter(frequency, 5e-9 / np.sqrt(1 + (frequency / 1e6) ** 2), 20e9, 7e9)
+    assert filtered < 0.3 * white
+    assert bench.loop_jitter(frequency, np.full(200, 5e-9), 40e9, 7e9) == pytest.approx(2 * white)
+
+
+@pytest.mark.parametrize("frequency", [np.geomspace(1e5, 1e9, 10), np.geomspace(1e3, 1e7, 10)])
+def test_loop_jitter_refuses_a_spectrum_short_of_the_band(frequency):
+    with pytest.raises(ValueError):
+        bench.loop_jitter(frequency, np.full(10, 1e-9), 1e9, 7e9)
+
+
+def test_nominal_loop_crosses_near_7_mhz():
+    magnitude = np.abs(bench.nominal_loop(np.array([6e6, 8e6])))
+    assert magnitude[0] > 1 > magnitude[1]
+
+
+def test_deck_starts_or_holds_the_footer_gate_and_feeds_vbn(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt divider vdd vss clk\nNa x clk vss vss nmos_lvt nfin=2 l=21n\n.ends\n")
+    args = ("header.spice", netlist, "kit.spice", 8, VDD, np.full(9, 6.0), "band8.dat")
+    started, *_ = bench.deck(*args, footer=0.37)
+    held, *_ = bench.deck(*args, footer=0.375, forced=True, supply=0.71)
+    assert ".ic v(xvco.vb)=0.370000" in started and "Vfooter" not in started
+    assert "Vfooter xvco.vb 0 0.375000" in held and ".ic v(xvco.vb)" not in held
+    assert "pwl(0 0 2e-10 0.710000)" in held
+    for text in (started, held):
+        assert "Xbias vdd 0 vdd vbn vmid vlow bias" in text
+        assert "Xvco vdd 0 vbn vctrl band3 band2 band1 band0 ring ring_vco" in text
+    with pytest.raises(ValueError):
+        bench.deck(*args)
+
+
+def test_bench_netlist_adds_the_bias_block_only_when_missing(tmp_path):
+    with_bias = tmp_path / "with.spice"
+    with_bias.write_text(".subckt bias vdd vss en vbn vmid vlow\n.ends\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    assert bench.bench_netlist(with_bias, folder).read_text() == with_bias.read_text()
+    without = tmp_path / "without.spice"
+    without.write_text(".subckt ring_vco vdd vss vbn vctrl band[3] band[2] band[1] band[0] out\n.ends\n")
+    if bench.SCHEMATIC_BIAS.is_file():
+        assert ".subckt bias " in bench.bench_netlist(without, folder).read_text()
+    else:
+        with pytest.raises(bench.ngspice.SimulationError):
+            bench.bench_netlist(without, folder)

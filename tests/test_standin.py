@@ -191,7 +191,7 @@ def run_standin(folder, steps, name, fit, stop=STOP):
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {VCTRL}
 {ratio_sources(edge_times, steps)}
-xvco vdd 0 vctrl 0 0 0 0 psi ring_vco
+xvco vdd 0 0 vctrl 0 0 0 0 psi ring_vco
 xdivider vdd 0 psi p5 p4 p3 p2 p1 p0 fb fb1 dwin divider
 .options method=trap xmu=0.45 minbreak=1e-14 klu reltol=1e-4
 .tran {MAX_STEP:.4e} {stop:.4e} 0 {MAX_STEP:.4e} uic

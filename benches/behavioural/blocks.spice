@@ -61,7 +61,7 @@ c2 vctrl vss {0.905p*cscale}
 .ends loop_filter
 
 *@ ring_vco
-.subckt ring_vco vdd vss vctrl band3 band2 band1 band0 out
+.subckt ring_vco vdd vss vbn vctrl band3 band2 band1 band0 out
 * Fitted at the corner: ring_f_lock at ring_v_lock in band ring_band, slope ring_kvco,
 * and a relative step of ring_band_step from band to band.
 bband band vss v = 8*(v(band3)>0.5*v(vdd)) + 4*(v(band2)>0.5*v(vdd)) + 2*(v(band1)>0.5*v(vdd))

@@ -4,7 +4,7 @@
 * reference-rate events. The deck builder splits this file by the marker lines.
 
 *@ ring_vco
-.subckt ring_vco vdd vss vctrl band3 band2 band1 band0 out
+.subckt ring_vco vdd vss vbn vctrl band3 band2 band1 band0 out
 * The band inputs are ignored: the curve was measured at the run's preset band.
 * Cubic about standin_vmid inside the measured window, linear beyond it
 .func standin_inside(v) {min(max(v, standin_vlow), standin_vhigh)}

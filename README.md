@@ -24,7 +24,7 @@ ref ──┬────────────────► pfd ──up/dn
 | charge_pump | design/charge_pump.sch | vdd vss vbn icp[4:0] up upb dn dnb hold hold_mid vlow vmid out |
 | residue_dac | design/residue_dac.sch | vdd vss vbn icp[4:0] trim[7:0] code[6:0] r0en offset[7:0] dwin out |
 | loop_filter | design/loop_filter.sch | vctrl vss |
-| ring_vco | design/ring_vco.sch | vdd vss vctrl band[3:0] out |
+| ring_vco | design/ring_vco.sch | vdd vss vbn vctrl band[3:0] out |
 | divider | design/divider.sch | vdd vss clk p[5:0] fb fb1 dwin |
 | clock_buffer | design/clock_buffer.sch | vdd vss in out |
 | bang_bang | design/bang_bang.sch | vdd vss ref fb fb1 sel q |
