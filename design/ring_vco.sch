@@ -504,18 +504,18 @@ C {lab_pin.sym} 1620 3700 0 0 {name=l318 lab=vr}
 C {lab_pin.sym} 1660 3730 0 1 {name=l319 lab=vss}
 C {lab_pin.sym} 1660 3700 0 1 {name=l320 lab=vss}
 T {2 fins rvt: the beta multiplier's density, gate voltage flat over temperature} 1680 3740 0 0 0.2 0.2 {}
-C {res.sym} 2120 3700 0 0 {name=Rtop value=20k}
+C {res.sym} 2120 3700 0 0 {name=Rtop value=30k}
 C {lab_pin.sym} 2120 3670 0 1 {name=l321 lab=vdd}
 C {lab_pin.sym} 2120 3730 0 1 {name=l322 lab=vr}
-T {20k: half of vdd, blended with the diode} 2080 3750 0 0 0.2 0.2 {}
-C {res.sym} 2520 3700 0 0 {name=Rbottom value=20k}
+T {30k: about half of vdd, blended with the diode} 2080 3750 0 0 0.2 0.2 {}
+C {res.sym} 2520 3700 0 0 {name=Rbottom value=29k}
 C {lab_pin.sym} 2520 3670 0 1 {name=l323 lab=vr}
 C {lab_pin.sym} 2520 3730 0 1 {name=l324 lab=vss}
-T {20k: lower half of the divider} 2480 3750 0 0 0.2 0.2 {}
+T {29k: lower part of the divider} 2480 3750 0 0 0.2 0.2 {}
 C {res.sym} 2920 3700 0 0 {name=Rfilter value=400k}
 C {lab_pin.sym} 2920 3670 0 1 {name=l325 lab=vr}
 C {lab_pin.sym} 2920 3730 0 1 {name=l326 lab=vb}
-T {400k: a 27 kHz pole, so the flicker and thermal noise of the bias are filtered well below the loop crossover} 2880 3750 0 0 0.2 0.2 {}
+T {400k: a 26 kHz pole, so the flicker and thermal noise of the bias are filtered well below the loop crossover} 2880 3750 0 0 0.2 0.2 {}
 C {cap.sym} 3320 3700 0 0 {name=Cfilter value=15p}
 C {lab_pin.sym} 3320 3670 0 1 {name=l369 lab=vb}
 C {lab_pin.sym} 3320 3730 0 1 {name=l370 lab=vss}

@@ -50,6 +50,78 @@ Ring 7 to 12 % faster cold than hot
   gate voltage drifted -20.7 % at 0.4·vdd and -3.3 % at 0.5·vdd, and the
   diode bias with 6 kOhm was under-compensated (+5.3 %).
 
+Ring drift at the supply and resistor crossings
+  The footers' gate came from a 3.5 kOhm resistor of the kit's spread, fed
+  from vdd into an 8-fin diode. The gate then followed both the supply and
+  the resistor spread, from 0.317 to 0.418 V over the crossings, and the
+  ring's temperature slope followed it: ss at 0.735 V with rscale 0.8 drifted
+  ±2.4 % (band 15 at 0.7·vdd) and ff at 0.665 V with rscale 1.2 −2.6 % (band
+  0), against ±1.5 % (design review, "Review of the repaired blocks and the
+  corner runs", finding 32). The slope depends on how hard the footers
+  starve, so the gate must sit near one voltage at every corner and crossing.
+  Scratch decks of bias and ring (schematic, bands 0 and 15 at 0.2, 0.45 and
+  0.7·vdd, 0 and 105 °C, 2026-12-22) showed that with its gate held by an
+  ideal source at 0.385 V band 15 drifts at most 0.97 to 1.86 % at ss, ff and
+  both crossings, and that the unstarved ring drifts 2.5 to 3.8 %. The
+  attempts on the way:
+
+  * The bias block's current mirrored into the slvt diode (about 96 uA):
+    +1.05 % at the ss crossing and −13.5 % at the ff crossing, because the
+    beta multiplier's current rises about 40 % over the range and falls with
+    the resistors, so the ff crossing starves hard. Twice and four times the
+    current gave +3.3 and −3.8 %, then +3.7 and +1.8 %.
+  * The same current through a 14 kOhm resistor: −8.9 % at the ss crossing
+    and −24 % at the ff crossing.
+  * A gate at 0.525·vdd from a divider: within 1.4 % at the crossings, but
+    −2.4 % at ss and +1.9 % at ff, because the gate then follows the supply.
+  * An rvt diode alone on the mirrored current: 0.378 to 0.385 V at tt, ss
+    and ff, but up to 0.430 V at the ss crossing and down to 0.342 V at the
+    ff crossing (operating points at 0 and 105 °C).
+
+  The gate now comes from a node where the bias block's current, copied 1:1
+  through a PMOS mirror, feeds a 2-fin rvt diode, and a 30k and 29k divider
+  from vdd pulls the same node toward half the supply. The diode does not
+  follow the supply and the divider does not follow the resistor spread, so
+  the blend holds the gate at 360.4, 365.6 and 372.2 mV at ss, tt and ff
+  (ring bench, 2026-12-23). The ring takes vbn as a new port. A blend with a
+  20k and 20k divider left the ss top of band 8 short, headroom 5.92 % at
+  N = 23 against 6 % (ring bench at ss), and the 30k and 29k divider raises
+  the gate at ss by 2.7 mV.
+
+Bias noise on the footer gate
+  The ring's gain on the footer gate is 27.5 GHz/V at the tt lock point of
+  N = 28, about five times its Kvco, so the bias network's noise there
+  reaches the output almost undivided (design review, finding 33). With the
+  new bias behind 10 kOhm and 15 pF the gate carried 16.5 nV/rtHz at 1 MHz,
+  mostly flicker noise of the 2-fin mirror and diode, and 1.43 ps rms
+  through the nominal loop (ring bench at tt). The filter resistor is now
+  400 kOhm with the same 15 pF ideal capacitor, a 26 kHz pole, which leaves
+  2.26 nV/rtHz at 1 MHz and 0.191 ps (ring bench at tt). A scratch sweep of
+  the filter at tt gave 0.405 ps with 100 kOhm, 0.222 ps with 300 kOhm and
+  0.169 ps with 500 kOhm at 15 pF. The 256-fin MOS capacitor on the gate is
+  gone.
+
+Footer gate in decks that start from the initial conditions
+  The footer gate settles with a time constant of about 6 us, while the ring
+  decks and the loop's warm-up ramp the supply over 200 ps and run a few
+  nanoseconds. Each of them now starts the gate at its operating point
+  (.ic), which a short operating-point deck of bias and ring finds at the
+  deck's corner, temperature and supply (garvane/ring.py). The rest of the
+  bias path settles within about 4 ns.
+
+Power-up after bias enable
+  The ring's frequency follows only its footer gate once the bias block is
+  enabled, and the gate takes microseconds, so the power-up bench
+  (benches/ring_powerup.py) follows the gate with the ring held at vss and
+  reads the ring's gain on it from two running decks with the gate held
+  2 mV either side of its operating point. The time from en rising until
+  the frequency stays within 0.1 % of the settled one is 31.9 us at tt,
+  45.8 us at ss and 20.2 us at ff, band 8 with vctrl at vlow, after the gate
+  rises 45.8, 58.7 and 41.6 mV (power-up bench, 2026-12-23). The logic's
+  start-up wait must cover it before the band search starts. A run with the
+  ring oscillating through the whole settling would take about 12 million
+  time steps at 50 a cycle.
+
 Bias still settling inside the first window
   With a 14 kOhm resistor into a 2-fin diode, periods inside one measurement
   window differed by 0.27 % at ss. The bias impedance is four times lower.

@@ -33,18 +33,23 @@ ref ──┬────────────────► pfd ──up/dn
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists), at the corner named, from runs on this machine on 2026-12-21 unless the row says otherwise. The block figures come from each block's bench at that corner; the five ring rows are from the CI run described under "Cost of a time step". `signoff run` prints the rows that CI judges, and `signoff/pending` lists every row that is not met, with its reason.
+Every figure below comes from the schematic (no layout exists), at the corner named, from runs on this machine on 2026-12-21 unless the row says otherwise. The block figures come from each block's bench at that corner; the ring rows are from `signoff sim` runs of the ring and power-up benches on 2026-12-23. `signoff run` prints the rows that CI judges, and `signoff/pending` lists every row that is not met, with its reason.
 
 | Row or figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_low: fmin_ghz | at most 5.0 GHz | 3.944 | 3.431 | 4.438 | ring bench |
-| band_high: fmax_ghz (the top band at vhigh) | at least 7.75 GHz (8.4 GHz at ss aimed at) | 12.62 | 10.13 | 15.76 | ring bench |
-| band_overlap: overlap_min_pct | at least 3 % | 14.67 | 11.41 | 17.77 | ring bench |
-| band_headroom: headroom_min_pct | at least 6 % | 9.57 | 6.94 | 13.96 | ring bench, search threshold 240 |
-| band_drift: drift_margin_min_pct | at least 2 % | 5.71 | 6.40 | 5.57 | ring bench, bands searched at 0 and 105 °C |
-| Band drift over 0 to 105 °C at fixed vctrl | ±1.5 % | 0.70 % | 0.36 % | 1.17 % | ring bench |
-| Kvco at the lock points (N = 28) | about 3 to 7.5 GHz/V | 3.79 to 6.89 (5.83) | 3.60 to 6.25 (5.55) | 4.25 to 7.48 (6.51) | ring bench |
-| In-band slope spread | at most 1.8:1 | 1.53 | 1.44 | 1.51 | ring bench |
+| band_low: fmin_ghz | at most 5.0 GHz | 4.045 | 3.503 | 4.567 | ring bench |
+| band_high: fmax_ghz (the top band at vhigh) | at least 7.75 GHz (8.4 GHz at ss aimed at) | 12.86 | 10.29 | 16.08 | ring bench |
+| band_overlap: overlap_min_pct | at least 3 % | 14.49 | 11.21 | 17.50 | ring bench |
+| band_headroom: headroom_min_pct | at least 6 % | 8.62 | 6.76 | 12.39 | ring bench, search threshold 240 |
+| band_drift: drift_margin_min_pct | at least 2 % | 5.77 | 4.92 | 6.95 | ring bench, bands searched at 0 and 105 °C |
+| Band drift over 0 to 105 °C at fixed vctrl | ±1.5 % | 0.50 % | 0.90 % | 1.20 % | ring bench |
+| Kvco at the lock points (N = 28) | about 3 to 7.5 GHz/V | 3.88 to 6.42 (5.86) | 3.67 to 6.21 (5.17) | 4.16 to 7.14 (6.45) | ring bench |
+| In-band slope spread | at most 1.8:1 | 1.51 | 1.46 | 1.51 | ring bench |
+| Ring's gain on its footer gate at the lock point of N = 28 | | 27.5 GHz/V | 19.9 GHz/V | 28.8 GHz/V | ring bench |
+| Bias noise on the footer gate at 1 MHz; its jitter through the nominal loop, 10 kHz to 125 MHz | 0.3 ps | 2.26 nV/√Hz; 0.191 ps | 1.93 nV/√Hz; 0.119 ps | 3.00 nV/√Hz; 0.265 ps | ring bench, .noise on the sparse solver |
+| Supply pushing at 7.0 GHz, vctrl held | | 4.77 MHz/mV | 5.93 MHz/mV | 3.31 MHz/mV | ring bench |
+| Footer gate | | 365.6 mV | 360.4 mV | 372.2 mV | ring bench |
+| Ring within 0.1 % of its settled frequency after bias enable, band 8, vctrl at vlow | | 31.9 µs | 45.8 µs | 20.2 µs | power-up bench |
 | lock_typical, lock_corners: lock_wander_lsb, over the run's last ten cycles, 100 after the move | at most 1 LSB | 0.058 | 0.076 | 0.009 | settle run, CI run of 572eb37 |
 | Phase spread over the ten cycles before the move | | 0.292 | 0.421 | 0.191 | settle run, CI run of 572eb37 |
 | lock_start: start_error_lsb | at least 16 LSB | 20.06 | 21.16 | 17.78 | settle run, CI run of 572eb37 |
@@ -106,7 +111,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
 | δ, fb1 against fb plus one VCO period, with the loop's loads, 8 seeds | 0.35 ps at 3 sigma | 0.56 ps | 0.69 ps | 0.44 ps | divider bench (listed) |
 
-The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from CI (spec/ring), pump from `pump-final4-pump-*`, DAC from `dac-final3-*`, detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every block figure in the table is from the schematic; the rows that name the model bench or a run's model are from the model, fed with the block parameters that the same bench measured on the schematic at that corner.
+The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from `signoff sim` runs of 2026-12-23, pump from `pump-final4-pump-*`, DAC from `dac-final3-*`, detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every block figure in the table is from the schematic; the rows that name the model bench or a run's model are from the model, fed with the block parameters that the same bench measured on the schematic at that corner.
 
 The lock and model figures come from the CI run of 572eb37 described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`, and the check, power and move figures from `signoff sim` runs of 22 December 2026 that preset vctrl from the closed loop's ring offset (see "Loop runs"), except where a row names another run. Every loop run started from the operating point of its deck at the preset (see "Loop runs"), and every whole-deck run's first two DAC windows were within 0.31 LSB of the later ones. The settle runs, whose stand-in carries the ring's 610 to 631 fF on vctrl beside the 285 fF ripple capacitor, lock in 52 to 59 reference cycles from a start 17.8 to 21.2 LSB off, with a spread of 0.19 to 0.42 LSB over the ten cycles before the move and a wander of 0.009 to 0.076 LSB over the run's last ten cycles, 100 cycles after the move. With the trim that the model finds at their lock point (125, 124 and 109) they are 0.48 to 2.86 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase is 14.77 to 17.15 LSB against the law's 16. In the closed loop the ring runs 1113 ppm slower at ff and 138 ppm slower at tt than the warm-up's line through the preset, and 46 ppm faster at ss, and the preset moves by that offset. The check runs then count exactly 28 output cycles in every reference cycle at every corner and move the phase 39.3 to 48.9 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 3.59 LSB from the law 30 cycles after it starts, with no backward step over 0.17 LSB, and the loop draws 2.60 mW at 7.75 GHz. The move's twin still shows fb's lead falling from 128 to 112.5 LSB over 20 cycles: 128 LSB is an ideal loop's lock lead, and the deck's pump and DAC offsets hold it about 15 LSB lower (`doc/design_notes.rst`, Loop model).
 
@@ -149,6 +154,8 @@ Install the Python packages and run the main job, the typical settle run with it
 python3 -m pip install -r requirements.txt
 make loop
 ```
+
+The ring bench (`signoff sim signoff/garvane.toml ring --corner tt`) sweeps every band at the corner and at 0 and 105 °C, and prints beside the band rows the ring's gain on its footer gate at the lock point of N = 28, the bias noise's jitter through the nominal loop and the supply pushing at 7.0 GHz. Its sweeps took 139 to 219 s a corner on 2026-12-23. Its cell list does not name the bias block, so it takes the bias block from `build/xschem/bias.spice` and says so in its log. The power-up bench (`ring_powerup`) prints powerup_settle_ns, the time from bias enable until the ring stays within 0.1 % of its settled frequency, in 26 to 32 s of CPU a corner; no row reads it, and the logic's start-up wait takes its default from it. You can run the ring bench at a crossing with `--at` once for each setting, for example `--corner ss --at vdd=0.735 --at rscale=0.8`.
 
 `make loop` runs the settle bench at tt outside `signoff`, in `build/loop/`, in about an hour of CPU, and writes `doc/lock_transient.png`; `signoff sim signoff/garvane.toml loop --corner tt` runs the same bench under `signoff` and holds its figures to the rows. `make loop-check`, `make power` and `make loop-move` run the whole-deck benches under `signoff sim`, and `make model` runs the model bench at every corner. After a `signoff run`, `make closure-table RUN="..."` writes `doc/closure.rst` from the model bench's folders, naming the run you give it.
 
