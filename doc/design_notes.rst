@@ -83,7 +83,15 @@ Ring drift at the supply and resistor crossings
   from vdd pulls the same node toward half the supply. The diode does not
   follow the supply and the divider does not follow the resistor spread, so
   the blend holds the gate at 360.4, 365.6 and 372.2 mV at ss, tt and ff
-  (ring bench, 2026-12-23). The ring takes vbn as a new port. A blend with a
+  (ring bench, 2026-12-23), and 401.3 and 342.3 mV at the ss and ff
+  crossings. The band drifts 0.50, 0.90 and 1.20 % either way at tt, ss and
+  ff, and 1.26 % at ss with 0.735 V and rscale 0.8 and 0.89 % at ff with
+  0.665 V and rscale 1.2, so the search threshold stays 240 (ring bench,
+  `signoff sim` at each corner and with `--at` at the crossings). At the ff
+  crossing the gain at the lock points reaches 7.84 GHz/V, above the 7.5 GHz/V
+  of the Garvane architecture, Budgets, which the three corners hold (at most
+  7.14 GHz/V), with a slope spread of 1.75. The ring takes vbn as a new
+  port. A blend with a
   20k and 20k divider left the ss top of band 8 short, headroom 5.92 % at
   N = 23 against 6 % (ring bench at ss), and the 30k and 29k divider raises
   the gate at ss by 2.7 mV.
