@@ -43,10 +43,11 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | band_headroom: headroom_min_pct | at least 6 % | 8.62 | 6.76 | 12.39 | ring bench, search threshold 240 |
 | band_drift: drift_margin_min_pct | at least 2 % | 5.77 | 4.92 | 6.95 | ring bench, bands searched at 0 and 105 °C |
 | Band drift over 0 to 105 °C at fixed vctrl | ±1.5 % | 0.50 % | 0.90 % | 1.20 % | ring bench |
+| Band drift at the crossings: ss at 0.735 V with rscale 0.8, ff at 0.665 V with rscale 1.2; Kvco at the lock points there | ±1.5 %; about 3 to 7.5 GHz/V | | 1.26 %; 3.30 to 5.62 GHz/V | 0.89 %; 4.63 to 7.84 GHz/V | ring bench with `--at` |
 | Kvco at the lock points (N = 28) | about 3 to 7.5 GHz/V | 3.88 to 6.42 (5.86) | 3.67 to 6.21 (5.17) | 4.16 to 7.14 (6.45) | ring bench |
 | In-band slope spread | at most 1.8:1 | 1.51 | 1.46 | 1.51 | ring bench |
 | Ring's gain on its footer gate at the lock point of N = 28 | | 27.5 GHz/V | 19.9 GHz/V | 28.8 GHz/V | ring bench |
-| Bias noise on the footer gate at 1 MHz; its jitter through the nominal loop, 10 kHz to 125 MHz | 0.3 ps | 2.26 nV/√Hz; 0.191 ps | 1.93 nV/√Hz; 0.119 ps | 3.00 nV/√Hz; 0.265 ps | ring bench, .noise on the sparse solver |
+| Bias noise on the footer gate at 1 MHz; its jitter through the nominal loop, 10 kHz to 125 MHz | 0.3 ps aimed at | 2.26 nV/√Hz; 0.191 ps | 1.93 nV/√Hz; 0.119 ps | 3.00 nV/√Hz; 0.265 ps | ring bench, .noise on the sparse solver |
 | Supply pushing at 7.0 GHz, vctrl held | | 4.77 MHz/mV | 5.93 MHz/mV | 3.31 MHz/mV | ring bench |
 | Footer gate | | 365.6 mV | 360.4 mV | 372.2 mV | ring bench |
 | Ring within 0.1 % of its settled frequency after bias enable, band 8, vctrl at vlow | | 31.9 µs | 45.8 µs | 20.2 µs | power-up bench |
