@@ -115,11 +115,13 @@ Footer gate in decks that start from the initial conditions
   nanoseconds. Each of them now starts the gate at its operating point
   (.ic), which a short operating-point deck of bias and ring finds at the
   deck's corner, temperature and supply (garvane/ring.py). The rest of the
-  bias path settles within about 4 ns. With the new bias the check run at tt
-  put the closed-loop ring 331 to 311 ppm below the warm-up's line in its
-  first three cycles, counted no error and moved the phase 50.07 LSB toward
-  lock, and the power run drew 2.618 mW at 321.6 ppm (`signoff sim`,
-  2026-12-23, 15.4 and 16.0 minutes of CPU).
+  bias path settles within about 4 ns. With the new bias the check runs
+  counted no error and moved the phase 50.07, 41.28 and 37.66 LSB toward
+  lock at tt, ss and ff, with the closed-loop ring 331, 343 and 1707 ppm
+  from the warm-up's line in the first cycle and steady within 53 ppm over
+  three cycles, and the power run drew 2.618 mW at 321.6 ppm at tt
+  (`signoff sim`, 2026-12-23, 15.4, 14.9 and 19.6 minutes of CPU for the
+  check runs and 16.0 for the power run).
 
 Power-up after bias enable
   The ring's frequency follows only its footer gate once the bias block is
