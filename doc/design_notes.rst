@@ -121,7 +121,10 @@ Footer gate in decks that start from the initial conditions
   from the warm-up's line in the first cycle and steady within 53 ppm over
   three cycles, and the power run drew 2.618 mW at 321.6 ppm at tt
   (`signoff sim`, 2026-12-23, 15.4, 14.9 and 19.6 minutes of CPU for the
-  check runs and 16.0 for the power run).
+  check runs and 16.0 for the power run). The settle run at tt locked in 58
+  cycles from 19.86 LSB off, wandered 0.013 LSB and ended the 16-LSB move
+  2.51 LSB from the law with trim 121, 3.53 and 4.12 % from its model on
+  excursion and settling (`signoff sim`, 2026-12-23, 25.1 minutes of CPU).
 
 Power-up after bias enable
   The ring's frequency follows only its footer gate once the bias block is
