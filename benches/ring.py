@@ -36,7 +36,6 @@ NOISE_POINTS_PER_DECADE = 40
 PUSHING_GHZ = 7.0
 PUSHING_STEP = 10e-3
 NOMINAL_FILTER = {"filter_r": 3.66e3, "filter_c1": 21.7e-12, "filter_c2": 285e-15, "vctrl_load_f": 621e-15}
-SCHEMATIC_BIAS = Path(__file__).resolve().parent.parent / "build" / "xschem" / "bias.spice"
 
 INVERTER = "INVx1_ASAP7_75t_R"
 RATIO_CODE = 28
@@ -417,11 +416,7 @@ def bench_netlist(netlist, folder):
     """The bench's cells, with the bias block that feeds the ring's vbn."""
     text = Path(netlist).read_text()
     if ".subckt bias " not in text:
-        # The ring bench's cell list names no bias block, so take the schematic's netlist of it
-        if not SCHEMATIC_BIAS.is_file():
-            raise ngspice.SimulationError(f"the cell netlist has no bias block and {SCHEMATIC_BIAS} is missing")
-        log(f"bias block from {SCHEMATIC_BIAS}, which the cell netlist does not hold")
-        text += "\n" + SCHEMATIC_BIAS.read_text()
+        raise ngspice.SimulationError(f"{netlist} holds no bias block, which the ring's footers need")
     path = Path(folder) / "ring_cells.spice"
     path.write_text(text)
     return path

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from garvane import loopdeck, ngspice  # noqa: E402
+from garvane import loopdeck, ngspice, ring  # noqa: E402
 
 LOGIC = ROOT / "build" / "rtl" / "loop_ctrl.vvp"
 KIT = ROOT / "build" / "kit" / "asap7_cells.spice"
@@ -40,6 +40,8 @@ def main():
     # Power it up from the initial conditions, as every slice timed so far was run
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     conditions = loopdeck.preset_conditions(netlist, VCTRL, SETTINGS, vdd)
+    # Start the ring's filtered footer gate at its operating point, which it takes microseconds to reach
+    conditions[f"xcore.{ring.FOOTER_GATE}"] = ring.footer_gate(header, netlist, folder / "ring", vdd)
     text = loopdeck.deck(title=f"Garvane whole-deck slice, {STOP * 1e9:.0f} ns, corner {name}",
                          header=header, netlist=netlist, kit=KIT, logic_vvp=LOGIC, logic_args=LOGIC_ARGS,
                          stop_s=STOP, max_step_s=step, ref_delay_s=REF_DELAY, conditions=conditions, warmup=True,

@@ -389,7 +389,7 @@ def test_deck_starts_or_holds_the_footer_gate_and_feeds_vbn(tmp_path):
         bench.deck(*args)
 
 
-def test_bench_netlist_adds_the_bias_block_only_when_missing(tmp_path):
+def test_bench_netlist_needs_the_bias_block(tmp_path):
     with_bias = tmp_path / "with.spice"
     with_bias.write_text(".subckt bias vdd vss en vbn vmid vlow\n.ends\n")
     folder = tmp_path / "run"
@@ -397,8 +397,5 @@ def test_bench_netlist_adds_the_bias_block_only_when_missing(tmp_path):
     assert bench.bench_netlist(with_bias, folder).read_text() == with_bias.read_text()
     without = tmp_path / "without.spice"
     without.write_text(".subckt ring_vco vdd vss vbn vctrl band[3] band[2] band[1] band[0] out\n.ends\n")
-    if bench.SCHEMATIC_BIAS.is_file():
-        assert ".subckt bias " in bench.bench_netlist(without, folder).read_text()
-    else:
-        with pytest.raises(bench.ngspice.SimulationError):
-            bench.bench_netlist(without, folder)
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.bench_netlist(without, folder)
