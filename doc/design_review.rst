@@ -283,9 +283,12 @@ eased.
        current and filter resistor sized from the measured Kvco.
      - Pump bench step at each code in use; model sweep of bandwidth and
        phase margin.
-     - pump bench met: Icp = 3.125 µA·(1 + icp), codes 16 to 31, steps
-       3.2 to 5.9 %, filter from 4.35 GHz/V; the model's sweep is not
-       built, and the steps under mismatch are not simulated
+     - met: Icp = 3.125 µA·(1 + icp), codes 16 to 31, steps 3.2 to 5.9 %
+       nominal and at most 6.11, 6.08 and 6.13 % at 3 sigma over 8 seeds at
+       tt, ss and ff with legs twelve high on DN and eight high on UP
+       (``pump`` and ``pump_mismatch`` benches, 23 December 2026); filter
+       from 4.35 GHz/V, and the model sweeps bandwidth and phase margin over
+       every ratio
    * - 20
      - fb drives the detector's 6-fin input while fb1 has no matching load,
        a few tenths of a picosecond of δ against the 0.35 ps budget.
@@ -453,7 +456,12 @@ the architecture as revised after it. No limit was eased.
        crossings.
      - Ring drift and drift margin at the crossings, in the crossings table
        and on the ``ring`` bench.
-     - open
+     - met: the footer gate comes from the bias block's current into a
+       diode, pulled toward half the supply by a divider, at 360 to 373 mV
+       at tt, ss and ff; band drift 0.50, 0.90 and 1.20 % at tt, ss and ff
+       and 1.26 and 0.89 % at ss 0.735 V with resistors −20 % and ff
+       0.665 V with resistors +20 % (``ring`` bench, 23 December 2026),
+       threshold 240; the other crossings are in the crossings table
    * - 33
      - The ring's gain on the footer gate is 28.1 GHz/V against a Kvco of
        5.3 GHz/V, and the bias network's noise on that gate (6.9 nV/√Hz at
@@ -463,7 +471,11 @@ the architecture as revised after it. No limit was eased.
      - Filter the footer gate with an ideal capacitor of about 15 pF, or
        lower the ring's gain on it, so that the bias adds at most 0.3 ps.
      - Jitter by source; supply pushing on the ``ring`` bench.
-     - open
+     - met: 400 kOhm and an ideal 15 pF on the footer gate; the bias adds
+       0.191, 0.119 and 0.265 ps through the nominal loop at tt, ss and ff
+       with a gain of 27.5, 19.9 and 28.8 GHz/V on the gate, and supply
+       pushing is 4.77, 5.93 and 3.31 MHz/mV at 7.0 GHz (``ring`` bench,
+       23 December 2026)
    * - 34
      - The residue DAC keeps its own divider, reference resistor, amplifier
        and mirror chain, so its ratio to the pump can drift after trim: 1 %
@@ -480,7 +492,11 @@ the architecture as revised after it. No limit was eased.
      - Net pulse width linear in phase within 1.00 ± 0.03 over ±10 ps; the
        model takes the measured width against phase.
      - Gain over ±10 ps on the ``pfd`` bench; model code error.
-     - open (listed as pfd_gain)
+     - met at the corners: each output opens through a NAND closed by one
+       PMOS, and the gain over ±10 ps is 1.002, 1.015 and 0.998 at tt, ss
+       and ff with a reset pulse of 36.4, 37.3 and 34.7 ps (``pfd`` bench,
+       23 December 2026); the crossings with resistors against transistors
+       are in the crossings table
    * - 36
      - The load on fb1 is a whole second detector of 75 devices where a
        copy of the detector's fb input stage loads fb1 the same way.
@@ -544,7 +560,10 @@ the architecture as revised after it. No limit was eased.
      - Size the filter by its noise, and measure and wait for its settling.
      - Power-up bench of bias and ring; model cold start; logic start-up
        case.
-     - open
+     - partly met: the power-up bench prints 31.9, 45.8 and 20.2 µs from
+       bias enable to within 0.1 % of the final frequency at tt, ss and ff
+       (``ring_powerup``, 23 December 2026); the logic's start-up wait and
+       the model's cold start are not built yet
    * - 43
      - The DAC-to-pump ratio's drift over temperature was outside the code
        error budget, and code error was trimmed and checked at one
