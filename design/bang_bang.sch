@@ -13,30 +13,30 @@ C {ipin.sym} -200 200 0 0 {name=p6 lab=sel}
 C {opin.sym} -200 240 0 0 {name=p7 lab=q}
 T {Bang-bang sampler} -200 -560 0 0 0.6 0.6 {}
 T {input buffers, a fixed load on fb and fb1 whichever is selected} 160 -440 0 0 0.4 0.4 {}
-C {pfet.sym} 200 -300 0 0 {name=Nbuffer_fb_p model=pmos_lvt nfin=8 l=21n}
+C {pfet.sym} 200 -300 0 0 {name=Nbuffer_fb_p model=pmos_lvt nfin=16 l=21n}
 C {lab_pin.sym} 220 -330 0 1 {name=l171 lab=fb_b}
 C {lab_pin.sym} 180 -300 0 0 {name=l172 lab=fb}
 C {lab_pin.sym} 220 -270 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 220 -300 0 1 {name=l174 lab=vdd}
-T {8 fins: the sample node would otherwise load only the selected input and skew fb1 against fb} 160 -250 0 0 0.2 0.2 {}
-C {nfet.sym} 600 -300 0 0 {name=Nbuffer_fb_n model=nmos_lvt nfin=8 l=21n}
+T {16 fins: the sample node would otherwise load only the selected input and skew fb1 against fb} 160 -250 0 0 0.2 0.2 {}
+C {nfet.sym} 600 -300 0 0 {name=Nbuffer_fb_n model=nmos_lvt nfin=16 l=21n}
 C {lab_pin.sym} 620 -330 0 1 {name=l175 lab=fb_b}
 C {lab_pin.sym} 580 -300 0 0 {name=l176 lab=fb}
 C {lab_pin.sym} 620 -270 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 620 -300 0 1 {name=l178 lab=vss}
-T {8 fins} 560 -250 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 -300 0 0 {name=Nbuffer_fb1_p model=pmos_lvt nfin=8 l=21n}
+T {16 fins} 560 -250 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 -300 0 0 {name=Nbuffer_fb1_p model=pmos_lvt nfin=16 l=21n}
 C {lab_pin.sym} 1020 -330 0 1 {name=l179 lab=fb1_b}
 C {lab_pin.sym} 980 -300 0 0 {name=l180 lab=fb1}
 C {lab_pin.sym} 1020 -270 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 1 {name=l182 lab=vdd}
-T {8 fins: matches the fb buffer} 960 -250 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 -300 0 0 {name=Nbuffer_fb1_n model=nmos_lvt nfin=8 l=21n}
+T {16 fins: matches the fb buffer} 960 -250 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 -300 0 0 {name=Nbuffer_fb1_n model=nmos_lvt nfin=16 l=21n}
 C {lab_pin.sym} 1420 -330 0 1 {name=l183 lab=fb1_b}
 C {lab_pin.sym} 1380 -300 0 0 {name=l184 lab=fb1}
 C {lab_pin.sym} 1420 -270 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 1420 -300 0 1 {name=l186 lab=vss}
-T {8 fins} 1360 -250 0 0 0.2 0.2 {}
+T {16 fins} 1360 -250 0 0 0.2 0.2 {}
 T {matched select of the inverted inputs} 160 -140 0 0 0.4 0.4 {}
 C {pfet.sym} 200 0 0 0 {name=Nsel_n_p model=pmos_lvt nfin=4 l=21n}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=sel_n}
@@ -62,30 +62,30 @@ C {lab_pin.sym} 1380 0 0 0 {name=l14 lab=sel_n}
 C {lab_pin.sym} 1420 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l16 lab=vss}
 T {4 fins} 1360 50 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 0 0 0 {name=Nfb_n model=nmos_lvt nfin=8 l=21n}
+C {nfet.sym} 1800 0 0 0 {name=Nfb_n model=nmos_lvt nfin=16 l=21n}
 C {lab_pin.sym} 1820 -30 0 1 {name=l17 lab=sample}
 C {lab_pin.sym} 1780 0 0 0 {name=l18 lab=sel_n}
 C {lab_pin.sym} 1820 30 0 1 {name=l19 lab=fb_b}
 C {lab_pin.sym} 1820 0 0 1 {name=l20 lab=vss}
-T {8 fins: matched pass gate} 1760 50 0 0 0.2 0.2 {}
-C {pfet.sym} 2200 0 0 0 {name=Nfb_p model=pmos_lvt nfin=8 l=21n}
+T {16 fins: matched pass gate} 1760 50 0 0 0.2 0.2 {}
+C {pfet.sym} 2200 0 0 0 {name=Nfb_p model=pmos_lvt nfin=16 l=21n}
 C {lab_pin.sym} 2220 -30 0 1 {name=l21 lab=sample}
 C {lab_pin.sym} 2180 0 0 0 {name=l22 lab=sel_p}
 C {lab_pin.sym} 2220 30 0 1 {name=l23 lab=fb_b}
 C {lab_pin.sym} 2220 0 0 1 {name=l24 lab=vdd}
-T {8 fins: matched pass gate} 2160 50 0 0 0.2 0.2 {}
-C {nfet.sym} 2600 0 0 0 {name=Nfb1_n model=nmos_lvt nfin=8 l=21n}
+T {16 fins: matched pass gate} 2160 50 0 0 0.2 0.2 {}
+C {nfet.sym} 2600 0 0 0 {name=Nfb1_n model=nmos_lvt nfin=16 l=21n}
 C {lab_pin.sym} 2620 -30 0 1 {name=l25 lab=sample}
 C {lab_pin.sym} 2580 0 0 0 {name=l26 lab=sel_p}
 C {lab_pin.sym} 2620 30 0 1 {name=l27 lab=fb1_b}
 C {lab_pin.sym} 2620 0 0 1 {name=l28 lab=vss}
-T {8 fins: mirror of the fb gate} 2560 50 0 0 0.2 0.2 {}
-C {pfet.sym} 3000 0 0 0 {name=Nfb1_p model=pmos_lvt nfin=8 l=21n}
+T {16 fins: mirror of the fb gate} 2560 50 0 0 0.2 0.2 {}
+C {pfet.sym} 3000 0 0 0 {name=Nfb1_p model=pmos_lvt nfin=16 l=21n}
 C {lab_pin.sym} 3020 -30 0 1 {name=l29 lab=sample}
 C {lab_pin.sym} 2980 0 0 0 {name=l30 lab=sel_n}
 C {lab_pin.sym} 3020 30 0 1 {name=l31 lab=fb1_b}
 C {lab_pin.sym} 3020 0 0 1 {name=l32 lab=vdd}
-T {8 fins: mirror of the fb gate} 2960 50 0 0 0.2 0.2 {}
+T {16 fins: mirror of the fb gate} 2960 50 0 0 0.2 0.2 {}
 C {pfet.sym} 200 300 0 0 {name=Ncomplement_p model=pmos_lvt nfin=4 l=21n}
 C {lab_pin.sym} 220 270 0 1 {name=l33 lab=sample_n}
 C {lab_pin.sym} 180 300 0 0 {name=l34 lab=sample}
