@@ -154,6 +154,15 @@ PFD gain of 1.1 to 1.15
 Sampler select skew of 0.55 ps
   Unequal drivers on the two pass-gate rails. Two equal inverters drive both.
 
+Sampler select skew of 0.60 ps at 3 sigma
+  With 8-fin input buffers and select devices, the skew between the fb and
+  fb1 flip points was 0.60, 0.76 and 0.31 ps at 3 sigma over seeds 1 to 4
+  at tt, ss and ff (pfd bench). Both are now 16 fins: 0.40, 0.69 and
+  0.36 ps (pfd bench, schematic, 2026-12-23), each read to the search's
+  0.1 ps, so the ff figure is within one step of the earlier one. The
+  worst decision near the metastable point is 61 and 72 ps at tt, 92 and
+  88 ps at ss and 45 ps at ff for fb and fb1.
+
 Sampler decisions depending on the previous cycle
   The latch loaded the decision nodes unequally. Buffers feed a NOR latch.
 
@@ -173,9 +182,9 @@ Sampler loading fb and fb1 unequally
   The conducting select loaded only the selected input with the sample
   node, which put about +1.2 ps into δ with the loop's loads (divider bench,
   seeds 1 to 4). Equal 8-fin buffers take fb and fb1 into the select, and
-  the sampler's offset falls to 1.3 to 1.7 ps. δ at 3 sigma is still 0.44
-  to 0.69 ps against 0.35 ps, almost all from the divider's own mismatch
-  (listed).
+  the sampler's offset falls to 1.3 to 1.7 ps. δ at 3 sigma was then still
+  0.44 to 0.69 ps against 0.35 ps, almost all from the divider's own
+  mismatch (see Divider).
 
 Reset pulse following transistor speed
   With junctions the reset pulse was 42, 60 and 32 ps at tt, ss and ff,
@@ -213,6 +222,82 @@ DAC gain moving with the pump code
 DAC gain falling at the top of the window at ss
   Eight cell devices in series left the gain 17.6 % low at 0.7·vdd at ss.
   Six in series leave it 12.6 % low with INL at 3 sigma at or under 1.14 LSB.
+
+Divider
+-------
+
+δ over its 0.35 ps budget
+  With the loop's loads, δ (fb1 against fb plus one VCO period) was 0.56,
+  0.69 and 0.44 ps at 3 sigma over seeds 1 to 8 at tt, ss and ff (divider
+  bench, schematic; 0.555 ps again at tt on 2026-12-22), against the
+  0.35 ps that the code error budget allows. A one-sigma threshold offset
+  on one device at a time, in the divider bench's seeded deck at tt, put
+  all of the spread in the retiming flops
+  and the fb and fb1 buffers: the root sum of squares came to 0.156 ps
+  against the seeds' sigma of 0.157 ps. The clocked evaluate device of each
+  flop gave 0.060 and 0.086 ps, its output pull-up 0.037 and 0.066 ps and
+  the first buffer inverter 0.036 and 0.064 ps. The retiming clock rose in
+  9.1 ps (20 to 80 %), and the flop's dynamic node and output in 5 to
+  6 ps, so a few millivolts of offset moved each edge by a tenth of a
+  picosecond.
+
+  Each attempt below ran seeds 1 to 8 in the divider bench's seeded deck on
+  2026-12-22 and 23, on an edited copy of the schematic netlist unless the
+  divider bench is named:
+
+  1. Retiming clock from a new two-stage buffer (24 and 72 fins) behind the
+     16-fin stage, flop evaluate and output devices 24 fins, buffers 12 and
+     24 fins: sigma 0.107 ps, but mean −0.34 ps and 0.66 ps at 3 sigma at
+     tt. The clocked device sat under the data device, so the node between
+     them held charge from earlier cycles, and the two flops' inputs change
+     at different times.
+  2. Clocked device moved above the data device: mean −0.10 ps, sigma
+     0.113 ps, 0.44 ps at tt.
+  3. Clock buffer 32 and 96 fins, flop devices 32 fins, buffers 16 and
+     32 fins, sampler input buffers and select 16 fins: 0.320 ps at tt
+     (mean +0.021, sigma 0.100) and 0.544 ps at ss (mean −0.143, sigma
+     0.134), divider bench. One device at a time at ss gave 0.035 to
+     0.038 ps for each evaluate and pull-up device and 0.046 and 0.048 ps
+     for the first buffer inverters, and the clocked devices set most of
+     the two worst seeds.
+  4. As 3 with 40-fin evaluate devices and 16-fin pull-downs, buffers 24
+     and 32 fins: 0.42 ps at tt (mean −0.105, sigma 0.105).
+  5. As 3 with buffers 24 and 40 fins: seeds 1 to 7 spread from −0.21 to
+     +0.12 ps at tt, no better than 3. As 3 with buffers 32 and 32 fins:
+     seeds 1 and 2 within 0.02 ps of 3 at ss. Both were stopped there.
+  6. As 3 with buffers 32 and 32 fins and the clock buffer 48 and 144 fins:
+     0.483 ps at ss (mean −0.123, sigma 0.120).
+  7. As 6 with 64-fin clocked devices and the clock buffer 64 and 192 fins:
+     0.368 ps at ss (mean −0.158, sigma 0.070).
+
+  The seventh is kept. In the divider bench (schematic, 2026-12-23) δ is
+  0.360, 0.368 and 0.246 ps at 3 sigma at tt, ss and ff (means −0.028,
+  −0.158 and −0.071 ps, sigmas 0.111, 0.070 and 0.058 ps), still over the
+  budget at tt and ss (listed).
+  Every count from 16 to 63 stays exact and the top speed stays 10 GHz at
+  each corner. The delay from clk to fb is 47.7, 61.9 and 39.3 ps, and the
+  divider's power at 7.75 GHz rises to 0.44, 0.38 and 0.55 mW (0.11 mW at
+  tt before).
+
+  With no offsets, δ of the seventh is −0.026, −0.185 and −0.047 ps at tt,
+  ss and ff (the bench's seeded deck without offsets). At ss, ref reaches
+  the sampler 13 ps after fb1 in the bench, and with ref 40 ps later δ is
+  −0.008 ps, so the mean at ss comes from the ref edge coupling onto fb1
+  through the sampler. In the trim, ref sits on fb in one state and on fb1
+  in the other, so the loop sees that kickback on both edges, but the bench
+  applies it to fb1 alone. Sampler input
+  buffers of 8 fins in place of 16 move δ without offsets to −0.117 ps at
+  ss and leave seeds 1 to 4 within 0.025 ps.
+
+  The clock input (3 fins) and the 16-fin stage behind it are unchanged,
+  so the ring's copy of the divider's clock load keeps its gates on clk and
+  on the node after them. Only the 16-fin stage's own load changes, from
+  112 fins of flop clock gates to the 64-fin buffer.
+
+  The bench stays a script. The kit has no mismatch models, so each seeded
+  run draws an offset for every FinFET into the cell netlist, which a deck
+  cannot do. The count and timing runs could be a plain deck with a fixed
+  state file for the sequencer, and that conversion is listed.
 
 Control logic
 -------------
