@@ -269,15 +269,19 @@ Divider
      0.483 ps at ss (mean −0.123, sigma 0.120).
   7. As 6 with 64-fin clocked devices and the clock buffer 64 and 192 fins:
      0.368 ps at ss (mean −0.158, sigma 0.070).
+  8. As 7 with 48-fin output pull-ups and 16-fin precharge devices:
+     0.324 ps at tt (mean −0.038, sigma 0.095) and 0.321 ps at ss (mean
+     −0.084, sigma 0.079).
 
-  The seventh is kept. In the divider bench (schematic, 2026-12-23) δ is
-  0.360, 0.368 and 0.246 ps at 3 sigma at tt, ss and ff (means −0.028,
-  −0.158 and −0.071 ps, sigmas 0.111, 0.070 and 0.058 ps), still over the
-  budget at tt and ss (listed).
-  Every count from 16 to 63 stays exact and the top speed stays 10 GHz at
-  each corner. The delay from clk to fb is 47.7, 61.9 and 39.3 ps, and the
-  divider's power at 7.75 GHz rises to 0.44, 0.38 and 0.55 mW (0.11 mW at
-  tt before).
+  The eighth is kept. In the divider bench (schematic, 2026-12-23) δ is
+  0.324, 0.321 and 0.323 ps at 3 sigma at tt, ss and ff (means −0.038,
+  −0.084 and +0.018 ps, sigmas 0.095, 0.079 and 0.102 ps), within the
+  budget at every corner by less than 0.03 ps. The seventh gave 0.360,
+  0.368 and 0.246 ps there. Every count from 16 to 63 stays exact and the
+  top speed stays 10 GHz at each corner. The delay from clk to fb is 46.9,
+  60.7 and 38.6 ps, and the divider's power at 7.75 GHz rises to 0.46, 0.39
+  and 0.57 mW (0.11 mW at tt before). The sampler's select skew (see
+  Detector, residue DAC and sampler) comes on top of δ.
 
   With no offsets, δ of the seventh is −0.026, −0.185 and −0.047 ps at tt,
   ss and ff (the bench's seeded deck without offsets). At ss, ref reaches
@@ -285,9 +289,9 @@ Divider
   −0.008 ps, so the mean at ss comes from the ref edge coupling onto fb1
   through the sampler. In the trim, ref sits on fb in one state and on fb1
   in the other, so the loop sees that kickback on both edges, but the bench
-  applies it to fb1 alone. Sampler input
-  buffers of 8 fins in place of 16 move δ without offsets to −0.117 ps at
-  ss and leave seeds 1 to 4 within 0.025 ps.
+  applies it to fb1 alone. Sampler input buffers of 8 fins in place of 16
+  move δ without offsets to −0.117 ps at ss and leave seeds 1 to 4 within
+  0.025 ps.
 
   The clock input (3 fins) and the 16-fin stage behind it are unchanged,
   so the ring's copy of the divider's clock load keeps its gates on clk and
