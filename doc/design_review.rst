@@ -161,9 +161,11 @@ Findings
        least 8 fins in the retiming flops and the select.
      - Divider bench prints δ; mismatch seeds and a code-error run with δ
        at 3 sigma.
-     - divider bench δ over 8 seeds (0.56, 0.69 and 0.44 ps at 3 sigma,
-       listed); the model bench's code error with δ at 3 sigma is 0.38,
-       0.93 and 0.40 LSB at tt, ss and ff
+     - δ met on the divider bench: 0.324, 0.321 and 0.323 ps at 3 sigma
+       over 8 seeds at tt, ss and ff with the retiming clock buffered and
+       the flops and buffers enlarged (23 December 2026); the sampler's
+       select skew adds 0.40, 0.69 and 0.36 ps at 3 sigma over 4 seeds
+       (``pfd`` bench), listed as sampler_select_skew
    * - R1
      - The band is chosen at one supply and temperature and never
        searched again, so a later 5 % drift can push vctrl out of the
@@ -297,8 +299,8 @@ eased.
      - δ on the divider bench with the loop's loads, per mismatch seed.
      - fb1 loaded by a replica of the detector's fb input stage in the
        loop top, δ measured with the loop's loads on 8 seeds (divider
-       bench): 0.56, 0.69 and 0.44 ps at 3 sigma at tt, ss and ff against
-       0.35 ps, missed (listed)
+       bench); δ is 0.324, 0.321 and 0.323 ps at 3 sigma at tt, ss and ff
+       after the divider's repair (23 December 2026), met
    * - 21
      - move16 was read from the settle run, whose ring and divider are
        behavioural, and at nominal trim.
