@@ -18,6 +18,9 @@ EDGE = 15e-12
 WARMUP = 2
 INVERTER = "INVx1_ASAP7_75t_R"
 PUMP_CODES = (16, 24, 31)
+# Pump codes in use, for the ratio over temperature
+RATIO_CODES = (16, 20, 24, 28, 31)
+COLD, HOT = 0.0, 105.0
 CODES = (0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 127)
 CARRIES = (1, 2, 32, 64)
 STEP_OPTIONS = ".options method=trap reltol=1e-4 chgtol=1e-15"
@@ -33,6 +36,7 @@ HOLD_SETTLE = 4
 NOMINAL = {"code": 0, "r0en": 0, "offset": 0, "trim": 128, "icp": 24, "hold": 0.5}
 WORDS = (("icp", 5), ("trim", 8), ("code", 7), ("r0en", 1), ("offset", 8))
 PUMP = "charge_pump"
+
 
 
 def log(message):
@@ -158,12 +162,12 @@ def port_names(word, width):
     return [word] if word == "r0en" else [f"{word}{bit}" for bit in range(width - 1, -1, -1)]
 
 
-def deck(header, netlist, kit, periods, data):
+def deck(header, netlist, kit, periods, data, nbias=0.3):
     """One transient: each period sets its inputs at its start and opens one window 2 ns later.
 
     A period is a dict of code, r0en, offset, trim, icp and hold (the share of vdd that out is held at).
     The held source's current is the charge on the node, edges' feedthrough included, and the channel
-    currents of the devices on out are written beside it.
+    currents of the devices on out are written beside it. nbias is the pump's reference gate in volts.
     """
     devices = looprun.dac_output_devices(netlist)
     probes = [f"@n.xdac.{name}[ids]" for name, _ in devices]
@@ -203,7 +207,8 @@ def deck(header, netlist, kit, periods, data):
     ]
     order = " ".join(name for word, width in WORDS for name in port_names(word, width))
     lines += [
-        f"xdac vdac 0 vbn {order} dwin out residue_dac",
+        f"vnbias nbias 0 {nbias:.6f}",
+        f"xdac vdac 0 vbn nbias {order} dwin out residue_dac",
         "",
         STEP_OPTIONS,
         f".tran 0.5p {count * T_REF:.6e} 0 {T_VCO / 10:.6e}",
@@ -222,10 +227,29 @@ def deck(header, netlist, kit, periods, data):
     return "\n".join(lines) + "\n", starts
 
 
+def pump_nbias(folder, header, netlist, kit, name):
+    """The pump's reference gate at its operating point, with the bias on."""
+    lines = ["* pump reference gate", f".include {header}", f".include {netlist}", f".include {kit}",
+             "vsupply vdd 0 {vdd}", "vpumpout pumpout 0 {vdd/2}"]
+    lines += bias_lines()
+    for node in ("up", "upb", "dn", "dnb", "hold", "hold_mid") + tuple(port_names("icp", 5)):
+        lines.append(f"v{node} {node} 0 {'{vdd}' if node in ('upb', 'dnb') else 0}")
+    lines += [f"xpump vdd 0 vbn {' '.join(port_names('icp', 5))} up upb dn dnb hold hold_mid vlow vmid pumpout nbias "
+              f"{PUMP}", ".control", "op", "let nbias_v = v(nbias)", "print nbias_v", ".endc", ".end"]
+    values, _ = ngspice.run("\n".join(lines) + "\n", folder, name, expect=("nbias_v",))
+    return values["nbias_v"]
+
+
 def run_case(name, folder, header, netlist, kit, periods):
-    """Simulate one sequence and return per-period charge, DAC supply charge, window width and cost."""
+    """Simulate one sequence and return per-period charge, DAC supply charge, window width and cost.
+
+    The pump's nbias is static in this bench, so the DAC takes it from the pump's operating point through a
+    source: with the pump beside it the transient's operating point was not found at two of three pump codes.
+    """
     data = f"{name}.dat"
-    text, starts = deck(header, netlist, kit, periods, data)
+    nbias = pump_nbias(folder, header, netlist, kit, f"{name}_nbias")
+    log(f"{name}: pump nbias {nbias:.4f} V")
+    text, starts = deck(header, netlist, kit, periods, data, nbias)
     log(f"{name}: {len(periods)} periods")
     begun = clock.time()
     try:
@@ -294,24 +318,22 @@ def subcircuit(cells, name):
     return found.group(0) + "\n"
 
 
-def seed_deck(folder, header, cells, kit, vdd, seed, name, drawn=True, temperature=None):
-    """A seeded DAC or a seeded pump at each pump code, at one operating point.
+def seed_deck(folder, header, cells, kit, vdd, seed, drawn=True, temperature=None, codes=PUMP_CODES):
+    """A seeded DAC and the seeded pump that biases it, at each pump code, at one operating point.
 
     The DAC is at code 127 with r0 off and the window shut, so every cell runs into the dump, and the pump
-    steers DN into out. The output is held at vdd/2. The currents are static, so this shows the mismatch
-    of the array and of the mirrors and not their switching. The DAC and the pump get decks of their own
-    because the pump's operating point needs gmin stepping that fails more often with the DAC beside it.
-    With drawn false the copies are nominal; temperature replaces the corner's.
+    steers DN into its own output. Both outputs are held at vdd/2. The currents are static, so this shows the
+    mismatch of the array and of the mirrors and not their switching. With drawn false the copies are nominal;
+    temperature replaces the corner's.
     """
-    copy = Path(folder) / f"seed{seed}_{name}.spice"
-    copy.write_text(seeded_copy(cells, name, seed, drawn))
-    bias = Path(folder) / f"bias_seed{seed}_{name}.spice"
+    tag = run_tag(seed, temperature)
+    copy = Path(folder) / f"{tag}_cells.spice"
+    copy.write_text(seeded_copy(cells, "residue_dac", seed, drawn) + seeded_copy(cells, PUMP, seed, drawn))
+    bias = Path(folder) / f"{tag}_bias.spice"
     bias.write_text(subcircuit(cells, "bias"))
-    levels = {"icp": bits(PUMP_CODES[0], 5), "trim": bits(128, 8), "code": bits(127, 7), "r0en": [0],
-              "offset": bits(0, 8)}
-    if name == PUMP:
-        levels = {"icp": levels["icp"], "up": [0], "upb": [1], "dn": [1], "dnb": [0], "hold": [0], "hold_mid": [0]}
-    lines = [f"* {name} currents with mismatch seed {seed}", f".include {header}", f".include {copy}",
+    levels = {"icp": bits(codes[0], 5), "trim": bits(128, 8), "code": bits(127, 7), "r0en": [0], "offset": bits(0, 8),
+              "up": [0], "upb": [1], "dn": [1], "dnb": [0], "hold": [0], "hold_mid": [0]}
+    lines = [f"* residue_dac and {PUMP} currents with mismatch seed {seed}", f".include {header}", f".include {copy}",
              f".include {bias}", f".include {kit}", "vsupply vdd 0 {vdd}", "vwindow dwin_n 0 {vdd}",
              f"xwindow 0 vdd dwin_n dwin {INVERTER}"]
     if temperature is not None:
@@ -320,43 +342,65 @@ def seed_deck(folder, header, cells, kit, vdd, seed, name, drawn=True, temperatu
     lines += bias_lines()
 
     # Static inputs through kit inverters
-    ports = []
+    ports = {}
     for word, values in levels.items():
+        ports[word] = []
         for bit, node in zip(range(len(values) - 1, -1, -1), port_names(word, len(values))):
             level = "0" if values[bit] else "{vdd}"
             lines += [f"v{node} {node}_n 0 {level}", f"x{node} 0 vdd {node}_n {node} {INVERTER}"]
-            ports.append(node)
-    lines.append("vout out 0 {vdd/2}")
-    if name == PUMP:
-        lines.append(f"xcopy vdd 0 vbn {' '.join(ports)} vlow vmid out {PUMP}_seed{seed}")
-    else:
-        lines.append(f"xcopy vdd 0 vbn {' '.join(ports)} dwin out residue_dac_seed{seed}")
+            ports[word].append(node)
+    dac_ports = " ".join(node for word in ("icp", "trim", "code", "r0en", "offset") for node in ports[word])
+    pump_ports = " ".join(node for word in ("icp", "up", "upb", "dn", "dnb", "hold", "hold_mid") for node in ports[word])
+    lines += ["vout out 0 {vdd/2}", "vdacout dacout 0 {vdd/2}",
+              f"xpumpcopy vdd 0 vbn {pump_ports} vlow vmid out nbias {PUMP}_seed{seed}",
+              f"xcopy vdd 0 vbn nbias {dac_ports} dwin dacout residue_dac_seed{seed}"]
 
-    # Print each cell's current, or the pump's DN current, at every pump code
+    # Print each cell's current and the pump's DN current at every pump code
     lines += [".control"]
-    for code in PUMP_CODES:
+    for code in codes:
         for bit, node in zip(range(4, -1, -1), port_names("icp", 5)):
             lines.append(f"alter v{node} dc={0 if code >> bit & 1 else vdd}")
-        lines.append("op")
-        if name == PUMP:
-            lines += [f"let pump{code} = -i(vout)", f"print pump{code}"]
-        else:
-            for tag in CELL_TAGS[:7]:
-                lines += [f"let cell{code}x{tag} = -@n.xcopy.ncell{tag}_1[ids]", f"print cell{code}x{tag}"]
+        lines += ["op", f"let pump{code} = -i(vout)", f"print pump{code}"]
+        for tag in CELL_TAGS[:7]:
+            lines += [f"let cell{code}x{tag} = -@n.xcopy.ncell{tag}_1[ids]", f"print cell{code}x{tag}"]
     lines += ["echo run_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_seed(folder, header, cells, kit, vdd, seed, drawn=True, temperature=None):
+def run_tag(seed, temperature):
+    return f"seed{seed}" + ("" if temperature is None else f"_t{temperature:g}")
+
+
+def run_seed(folder, header, cells, kit, vdd, seed, drawn=True, temperature=None, codes=PUMP_CODES):
     log(f"seed {seed}: {'seeded' if drawn else 'nominal'} DAC and pump at pump codes "
-        f"{', '.join(map(str, PUMP_CODES))}" + ("" if temperature is None else f", {temperature:g} C"))
-    values = {}
-    for name in ("residue_dac", PUMP):
-        found, _ = ngspice.run(seed_deck(folder, header, cells, kit, vdd, seed, name, drawn, temperature), folder,
-                               f"seed{seed}_{name}", expect=("run_done",))
-        values.update(found)
-    return {code: ([values[f"cell{code}x{tag}"] for tag in CELL_TAGS[:7]], values[f"pump{code}"])
-            for code in PUMP_CODES}
+        f"{', '.join(map(str, codes))}" + ("" if temperature is None else f", {temperature:g} C"))
+    values, _ = ngspice.run(seed_deck(folder, header, cells, kit, vdd, seed, drawn, temperature, codes), folder,
+                            run_tag(seed, temperature), expect=("run_done",))
+    return {code: ([values[f"cell{code}x{tag}"] for tag in CELL_TAGS[:7]], values[f"pump{code}"]) for code in codes}
+
+
+def ratio_drift(ends, here):
+    """Full scale over the pump at each end of the temperature range, in percent from the ratio at here.
+
+    ends maps each end's temperature to a map of pump code to (seven bit currents, pump DN current); here is
+    that map at the corner's own temperature.
+    """
+    out = {}
+    for end, found in ends.items():
+        for code, (cells, pump) in found.items():
+            ratio, reference = sum(cells) / pump, sum(here[code][0]) / here[code][1]
+            if not (np.isfinite(ratio) and np.isfinite(reference) and reference > 0):
+                raise ValueError(f"no DAC-to-pump ratio at code {code}")
+            side = "cold" if end == COLD else "hot"
+            out[f"icp{code}_ratio_{side}_pct"] = 100 * (ratio / reference - 1)
+    return out
+
+
+def corner_temperature(header):
+    found = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise ngspice.SimulationError(f"{header} sets no temperature")
+    return float(found[-1])
 
 
 def spread(seeds):
@@ -396,7 +440,7 @@ def pump_currents(folder, header, netlist, kit, vdd):
     for node in port_names("icp", 5):
         lines += [f"v{node} {node}_n 0 {{vdd}}", f"x{node} 0 vdd {node}_n {node} {INVERTER}"]
     icp = " ".join(port_names("icp", 5))
-    lines += [f"xpump vdd 0 vbn {icp} up upb dn dnb hold hold_mid vlow vmid pumpout {PUMP}", ".control"]
+    lines += [f"xpump vdd 0 vbn {icp} up upb dn dnb hold hold_mid vlow vmid pumpout nbias {PUMP}", ".control"]
     for code in PUMP_CODES:
         for bit, node in zip(range(4, -1, -1), port_names("icp", 5)):
             lines.append(f"alter v{node} dc={0 if code >> bit & 1 else vdd}")
@@ -550,13 +594,24 @@ def main():
         jobs = {icp: pool.submit(run_case, f"icp{icp}", folder, header, netlist, kit, periods)
                 for icp, (periods, _) in plans.items()}
         seed_jobs = [pool.submit(run_seed, folder, header, cells, kit, vdd, seed) for seed in SEEDS]
+        here = corner_temperature(header)
+        temperatures = sorted({COLD, HOT, here})
+        ratio_jobs = {end: pool.submit(run_seed, folder, header, cells, kit, vdd, 0, False,
+                                       None if end == here else end, RATIO_CODES) for end in temperatures}
         results = {icp: job.result() for icp, job in jobs.items()}
         seeds = [job.result() for job in seed_jobs]
+        ratios = {end: job.result() for end, job in ratio_jobs.items()}
 
     out = {"mismatch_seeds": len(SEEDS), "mismatch_sigma_one_fin_mv": 1e3 * mismatch.SIGMA_ONE_FIN}
     for icp in PUMP_CODES:
         out.update(figures_at(icp, results[icp], plans[icp][1], pump[icp], vdd))
     out.update(spread(seeds))
+
+    # Full scale over the pump at 0 and 105 C against the corner's own temperature
+    out["ratio_temperature_c"] = here
+    drift = ratio_drift({end: ratios[end] for end in (COLD, HOT)}, ratios[here])
+    out.update(drift)
+    out["dac_pump_ratio_drift_pct"] = max(drift.values(), key=abs)
 
     # Worst cases over the pump codes
     def worst(suffix, pick=max, key=abs):

@@ -216,7 +216,7 @@ def opening(header, netlist, kit, title):
             "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
 
 
-PUMP = "xpump vdd 0 vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid out charge_pump"
+PUMP = "xpump vdd 0 vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid out nbias charge_pump"
 BIAS = "xbias vdd 0 en vbn vmid vlow bias"
 FILTER = "xfilter out 0 loop_filter"
 

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 260 80 260 {}
-L 4 -80 -20 -80 260 {}
-L 4 80 -20 80 260 {}
+L 4 -80 280 80 280 {}
+L 4 -80 -20 -80 280 {}
+L 4 80 -20 80 280 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -50,5 +50,8 @@ T {vmid} -75 214 0 0 0.2 0.2 {}
 B 5 -102.5 237.5 -97.5 242.5 {name=out dir=out}
 L 4 -100 240 -80 240 {}
 T {out} -75 234 0 0 0.2 0.2 {}
-T {@symname} -40 265 0 0 0.3 0.3 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=nbias dir=out}
+L 4 -100 260 -80 260 {}
+T {nbias} -75 254 0 0 0.2 0.2 {}
+T {@symname} -40 285 0 0 0.3 0.3 {}
 T {@name} -40 -45 0 0 0.3 0.3 {}

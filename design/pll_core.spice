@@ -7,9 +7,9 @@ xbias vdd vss bias_en vbn vmid vlow bias
 
 * Detector, pump, residue DAC and filter
 xpfd vdd vss ref fb up upb dn dnb pfd
-xpump vdd vss vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid vctrl
+xpump vdd vss vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid vctrl nbias
 + charge_pump
-xdac vdd vss vbn icp4 icp3 icp2 icp1 icp0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 code6
+xdac vdd vss vbn nbias icp4 icp3 icp2 icp1 icp0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 code6
 + code5 code4 code3 code2 code1 code0 r0en offset7 offset6 offset5 offset4 offset3 offset2
 + offset1 offset0 dwin vctrl residue_dac
 xfilter vctrl vss loop_filter

@@ -421,18 +421,21 @@ def load_deck(header, netlist, vctrl, band, code, parts):
         lines += [f"vring vring 0 dc {vctrl:.6f} ac 1", "xvco vdd 0 vring band3 band2 band1 band0 out ring_vco"]
     if pump or dac:
         lines += ["ven en 0 {vdd}", "xbias vdd 0 en vbn vmid vlow bias"]
-    if pump:
-        # Both steering pairs rest as between detector pulses
+    if pump or dac:
+        # Both steering pairs rest as between detector pulses. The DAC takes its bias from the pump's nbias,
+        # so a DAC read on its own has the pump beside it on a source with no AC part.
+        source = f"dc {vctrl:.6f} ac 1" if pump else f"dc {vctrl:.6f}"
         lines += ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vhold hold 0 0",
-                  "vhold_mid hold_mid 0 0", f"vpump vpump 0 dc {vctrl:.6f} ac 1",
-                  "xpump vdd 0 vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid vpump charge_pump"]
+                  "vhold_mid hold_mid 0 0", f"vpump vpump 0 {source}",
+                  "xpump vdd 0 vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid vpump nbias "
+                  "charge_pump"]
     if dac:
         # Code 0, trim and offset at mid-scale, window closed
         bits = [f"trim{bit}" for bit in range(7, -1, -1)] + [f"code{bit}" for bit in range(6, -1, -1)]
         bits += ["r0en"] + [f"offset{bit}" for bit in range(7, -1, -1)]
         lines += [f"v{name} {name} 0 {{vdd*{1 if name in ('trim7', 'offset7') else 0}}}" for name in bits]
         lines += ["vdwin dwin 0 0", f"vdac vdac 0 dc {vctrl:.6f} ac 1",
-                  f"xdac vdd 0 vbn icp4 icp3 icp2 icp1 icp0 {' '.join(bits)} dwin vdac residue_dac"]
+                  f"xdac vdd 0 vbn nbias icp4 icp3 icp2 icp1 icp0 {' '.join(bits)} dwin vdac residue_dac"]
     lines += [".control", "op", f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}"]
     for part in parts:
         lines += [f"let {part}_load_f = -imag(i(v{part}))/(2*pi*{LOAD_FREQUENCY:g})", f"print {part}_load_f"]

@@ -27,7 +27,7 @@ aout [up_d upb_d dn_d dnb_d] [up upb dn dnb] beh_pfd_out
 .ends pfd
 
 *@ charge_pump
-.subckt charge_pump vdd vss vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid out
+.subckt charge_pump vdd vss vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid out nbias
 bcode code vss v = 16*(v(icp4)>0.5*v(vdd)) + 8*(v(icp3)>0.5*v(vdd)) + 4*(v(icp2)>0.5*v(vdd))
 + + 2*(v(icp1)>0.5*v(vdd)) + (v(icp0)>0.5*v(vdd))
 * The bias enables the current legs
@@ -37,7 +37,7 @@ bhold out vss i = 1m*(v(hold)/v(vdd))*v(out,vlow) + 1m*(v(hold_mid)/v(vdd))*v(ou
 .ends charge_pump
 
 *@ residue_dac
-.subckt residue_dac vdd vss vbn icp4 icp3 icp2 icp1 icp0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
+.subckt residue_dac vdd vss vbn nbias icp4 icp3 icp2 icp1 icp0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + code6 code5 code4 code3 code2 code1 code0 r0en offset7 offset6 offset5 offset4 offset3 offset2 offset1
 + offset0 dwin out
 .func hi(x) {x > 0.5*v(vdd)}

@@ -18,11 +18,11 @@ rdnb dnb vss 1meg
 .ends pfd
 
 *@ charge_pump
-.subckt charge_pump vdd vss vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid out
+.subckt charge_pump vdd vss vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid out nbias
 .ends charge_pump
 
 *@ residue_dac
-.subckt residue_dac vdd vss vbn icp4 icp3 icp2 icp1 icp0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
+.subckt residue_dac vdd vss vbn nbias icp4 icp3 icp2 icp1 icp0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + code6 code5 code4 code3 code2 code1 code0 r0en offset5 offset4 offset3 offset2 offset1 offset0 dwin out
 .ends residue_dac
 
