@@ -240,6 +240,23 @@ def pump_nbias(folder, header, netlist, kit, name):
     return values["nbias_v"]
 
 
+def warm_nodesets(text, folder, name, header):
+    """Nodesets for a transient deck from its operating point found at 105 C, then at 50 and 25 C on the way down
+    to the corner's temperature, each step taking the last as its guess."""
+    here = corner_temperature(header)
+    body = text[:text.index(".tran")]
+    guesses = ""
+    for step, temperature in enumerate([end for end in (HOT, 50.0, 25.0) if end > here] + [here]):
+        lines = [body, f".temp {temperature:g}", guesses, ".control", "op", "print all", "echo op_done = 1", ".endc", ".end"]
+        _, output = ngspice.run("\n".join(lines) + "\n", folder, f"{name}_op{step}", expect=("op_done",))
+        nodes = re.findall(r"^([a-z0-9_.\[\]]+) = ([-+0-9.eE]+)$", output, re.M | re.I)
+        nodes = [(node, value) for node, value in nodes if node.lower() not in ("op_done",)]
+        if not nodes:
+            raise ngspice.SimulationError(f"{name}: the operating point at {temperature:g} C printed no nodes")
+        guesses = "\n".join(f".nodeset v({node})={value}" for node, value in nodes)
+    return guesses
+
+
 def run_case(name, folder, header, netlist, kit, periods):
     """Simulate one sequence and return per-period charge, DAC supply charge, window width and cost.
 
@@ -255,12 +272,18 @@ def run_case(name, folder, header, netlist, kit, periods):
     try:
         _, output = ngspice.run(text, folder, name, expect=("run_done",))
     except ngspice.SimulationError:
-        # Run once more with a tighter charge tolerance when the kit cells' tiny RC networks stall the step
-        if "Timestep too small" not in (Path(folder) / f"{name}.log").read_text(errors="replace"):
+        found = (Path(folder) / f"{name}.log").read_text(errors="replace")
+        if "Timestep too small" not in found:
             raise
-        log(f"{name}: timestep too small, running again with chgtol=1e-16")
-        _, output = ngspice.run(text.replace("chgtol=1e-15", "chgtol=1e-16"), folder, name,
-                                expect=("run_done",))
+        if "Transient op failed" in found:
+            # Find the operating point warm first and walk it down to the corner, as the loop runs do
+            log(f"{name}: no operating point, walking it down from 105 C")
+            text = text.replace(STEP_OPTIONS, STEP_OPTIONS + "\n" + warm_nodesets(text, folder, name, header))
+        else:
+            # Run once more with a tighter charge tolerance when the kit cells' tiny RC networks stall the step
+            log(f"{name}: timestep too small, running again with chgtol=1e-16")
+            text = text.replace("chgtol=1e-15", "chgtol=1e-16")
+        _, output = ngspice.run(text, folder, name, expect=("run_done",))
     log(f"{name}: done in {clock.time() - begun:.0f} s")
     time, (iout, idac, dwin, idevices) = ngspice.read_wrdata(Path(folder) / data)
     stop = len(periods) * T_REF

@@ -214,6 +214,55 @@ DAC gain falling at the top of the window at ss
   Eight cell devices in series left the gain 17.6 % low at 0.7·vdd at ss.
   Six in series leave it 12.6 % low with INL at 3 sigma at or under 1.14 LSB.
 
+DAC ratio to the pump moving with temperature
+  The DAC kept its own reference: vdd/2 from a 2 × 500 kOhm divider across
+  112 kOhm, an amplifier, a two-device diode of 343 fins and a mirror chain
+  into the cells. Its full scale against the pump moved −1.4 % from 25 to
+  0 °C and +5.3 % to 105 °C at tt (model bench, CI run of 572eb37), so a
+  trim set at one temperature was 9 to 10 LSB off at the other. The divider,
+  resistor and amplifier are gone. The pump's nbias comes out on a new port,
+  and in the DAC it gates a copy of the pump's legs (4 fins a unit, four
+  nmos_lvt in series over an nmos_rvt switch, switched by icp) that carries
+  Icp into the 343-fin diode of the trim. The trim diode, trim legs, trim_sum
+  diode and the feed into the cell diode are eight devices in series, and the
+  cell diode is 128 fins, so every stage carries Icp. With the bias off the
+  pump pulls nbias to vss and the copy carries nothing.
+
+  The ratio now moves −0.49 % and +1.65 % at tt, at code 16, from 25 °C to 0
+  and 105 °C (dac bench, 22 December 2026), against ±0.2 %, so the row stays
+  listed. Each stage's output drain sits at another voltage than its diode,
+  and the PMOS diodes rise 30 to 35 mV from 0 to 105 °C while the NMOS diode
+  falls 15 mV. At l = 21n the stacks' current moves about 10 % per volt of
+  drain, so each stage adds a few tenths of a percent. With its drain held at
+  the pump's reference node the copy matched the pump's reference branch
+  within 0.0001 % over 0 to 105 °C, and within 0.05 % with its drain fixed
+  55 mV above it, so the drift comes from the drain voltages moving and not
+  from the devices. The attempts, each from operating-point runs of a trial
+  netlist beside the pump at tt, move at code 24 from 25 °C to 0 and 105 °C:
+
+  1. The old chain fed from a 4-fin copy of the pump's base leg in place of
+     the reference: −1.6 % and +6.4 %. The two-device 343-fin diode ran in
+     weak inversion with its drain 0.13 to 0.2 V below vdd.
+  2. A half-size copy (2 fins a unit) into a six-device diode, 64-fin trim
+     and cell diodes: −0.64 % and +2.04 %.
+  3. The copy at full size and every stage eight devices in series (the
+     design kept): −0.41 % and +1.33 %, of which +0.42 % at 105 °C from the
+     copy, +0.46 % from the trim legs, +0.29 % from the feed and +0.15 % from
+     the cells.
+  4. A trim diode of 43 fins, the small trim legs with more devices in series:
+     +7.4 % at 105 °C, because the trim legs' drain sat 0.18 V from their
+     diode's.
+  5. Self-biased cascodes, a resistor between the main and cascode gates, on
+     the trim and feed mirrors: the feed held within 0.04 % and the ratio
+     moved −0.26 % and +0.90 %, but at code 31 the trim legs' cascodes left
+     saturation at 0 °C (−3.1 %). With the cascodes on the feed alone,
+     −0.40 % and +1.34 %.
+
+  A copy whose drain an amplifier and a cascode hold at the output would
+  remove the first term, but the trim diode sits at 0.33 V, below vdd/2, so
+  the cascode has no room, and the trim mirror needs cascodes that stay in
+  saturation at every code and temperature.
+
 Control logic
 -------------
 

@@ -21,8 +21,8 @@ ref ──┬────────────────► pfd ──up/dn
 |---|---|---|
 | bias | design/bias.sch | vdd vss en vbn vmid vlow |
 | pfd | design/pfd.sch | vdd vss ref fb up upb dn dnb |
-| charge_pump | design/charge_pump.sch | vdd vss vbn icp[4:0] up upb dn dnb hold hold_mid vlow vmid out |
-| residue_dac | design/residue_dac.sch | vdd vss vbn icp[4:0] trim[7:0] code[6:0] r0en offset[7:0] dwin out |
+| charge_pump | design/charge_pump.sch | vdd vss vbn icp[4:0] up upb dn dnb hold hold_mid vlow vmid out nbias |
+| residue_dac | design/residue_dac.sch | vdd vss vbn nbias icp[4:0] trim[7:0] code[6:0] r0en offset[7:0] dwin out |
 | loop_filter | design/loop_filter.sch | vctrl vss |
 | ring_vco | design/ring_vco.sch | vdd vss vctrl band[3:0] out |
 | divider | design/divider.sch | vdd vss clk p[5:0] fb fb1 dwin |
@@ -30,6 +30,8 @@ ref ──┬────────────────► pfd ──up/dn
 | bang_bang | design/bang_bang.sch | vdd vss ref fb fb1 sel q |
 | pfd_replica (fb1's load) | design/pfd_replica.sch | vdd vss fb |
 | loop top | design/pll_core.spice | vdd vss ref clk |
+
+The pump's nbias, the gate of its reference branch, is an output. It biases the residue DAC, whose copy of the pump's legs takes it, so the DAC's current follows the pump's code and stops with the bias.
 
 ## Results
 
