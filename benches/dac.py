@@ -240,11 +240,11 @@ def pump_nbias(folder, header, netlist, kit, name):
     return values["nbias_v"]
 
 
-def warm_nodesets(text, folder, name, header):
-    """Nodesets for a transient deck from its operating point found at 105 C, then at 50 and 25 C on the way down
-    to the corner's temperature, each step taking the last as its guess."""
-    here = corner_temperature(header)
-    body = text[:text.index(".tran")]
+def warm_nodesets(text, folder, name, header, temperature=None):
+    """Nodesets for a deck from its operating point found at 105 C, then at 50 and 25 C on the way down to the
+    deck's temperature (the corner's unless given), each step taking the last as its guess."""
+    here = corner_temperature(header) if temperature is None else temperature
+    body = text[:text.index(".tran" if ".tran" in text else ".control")]
     guesses = ""
     for step, temperature in enumerate([end for end in (HOT, 50.0, 25.0) if end > here] + [here]):
         lines = [body, f".temp {temperature:g}", guesses, ".control", "op", "print all", "echo op_done = 1", ".endc", ".end"]
@@ -397,8 +397,16 @@ def run_tag(seed, temperature):
 def run_seed(folder, header, cells, kit, vdd, seed, drawn=True, temperature=None, codes=PUMP_CODES):
     log(f"seed {seed}: {'seeded' if drawn else 'nominal'} DAC and pump at pump codes "
         f"{', '.join(map(str, codes))}" + ("" if temperature is None else f", {temperature:g} C"))
-    values, _ = ngspice.run(seed_deck(folder, header, cells, kit, vdd, seed, drawn, temperature, codes), folder,
-                            run_tag(seed, temperature), expect=("run_done",))
+    text = seed_deck(folder, header, cells, kit, vdd, seed, drawn, temperature, codes)
+    try:
+        values, _ = ngspice.run(text, folder, run_tag(seed, temperature), expect=("run_done",))
+    except ngspice.SimulationError:
+        if "Timestep too small" not in (Path(folder) / f"{run_tag(seed, temperature)}.log").read_text(errors="replace"):
+            raise
+        log(f"seed {seed}: no operating point, walking it down from 105 C")
+        guesses = warm_nodesets(text, folder, run_tag(seed, temperature), header, temperature)
+        text = text.replace(".control", guesses + "\n.control", 1)
+        values, _ = ngspice.run(text, folder, run_tag(seed, temperature), expect=("run_done",))
     return {code: ([values[f"cell{code}x{tag}"] for tag in CELL_TAGS[:7]], values[f"pump{code}"]) for code in codes}
 
 

@@ -224,13 +224,13 @@ DAC ratio to the pump moving with temperature
   and in the DAC it gates a copy of the pump's legs (4 fins a unit, four
   nmos_lvt in series over an nmos_rvt switch, switched by icp) that carries
   Icp into the 343-fin diode of the trim. The trim diode, trim legs, trim_sum
-  diode and the feed into the cell diode are eight devices in series, and the
-  cell diode is 128 fins, so every stage carries Icp. With the bias off the
-  pump pulls nbias to vss and the copy carries nothing.
+  diode and the feed into the cell diode are eight devices in series, and
+  every stage carries Icp. With the bias off the pump pulls nbias to vss and
+  the copy carries nothing.
 
-  The ratio now moves −0.49 % and +1.65 % at tt, at code 16, from 25 °C to 0
-  and 105 °C (dac bench, 22 December 2026), against ±0.2 %, so the row stays
-  listed. Each stage's output drain sits at another voltage than its diode,
+  The ratio now moves −0.48 % and +1.62 % at tt, at code 16, from 25 °C to 0
+  and 105 °C, and −0.31 % and +0.90 % at code 31 (dac bench, 23 December
+  2026), against ±0.2 %, so the row stays listed. Each stage's output drain sits at another voltage than its diode,
   and the PMOS diodes rise 30 to 35 mV from 0 to 105 °C while the NMOS diode
   falls 15 mV. At l = 21n the stacks' current moves about 10 % per volt of
   drain, so each stage adds a few tenths of a percent. With its drain held at
@@ -258,10 +258,33 @@ DAC ratio to the pump moving with temperature
      saturation at 0 °C (−3.1 %). With the cascodes on the feed alone,
      −0.40 % and +1.34 %.
 
+  At ss the first run of the kept design read −7.4 % at 0 °C at code 31
+  (dac bench, 23 December 2026). The trim switches, sized for the old
+  chain's 3 uA, carry Icp now, and at ss and 0 °C their gate drive above
+  trim_sum is 0.3 V, so the switched trim bits starved. Switches of nmos_slvt
+  with half their leg's fins bring code 31 to −1.0 % (operating-point runs of
+  the trial netlist at ss).
+
+  With a cell diode of 128 fins the LSB was 0.946 of Icp/128 at trim 128 at
+  tt (dac bench), so the model's trim case at a DAC gain of 0.75 lay beyond
+  the trim's reach (0.764 to 1.648), raised cal_fail and failed the model
+  bench (tt, ``signoff sim`` run of 23 December 2026). The cell diode is 121
+  fins.
+
   A copy whose drain an amplifier and a cascode hold at the output would
   remove the first term, but the trim diode sits at 0.33 V, below vdd/2, so
   the cascode has no room, and the trim mirror needs cascodes that stay in
   saturation at every code and temperature.
+
+DAC bench without an operating point beside the pump
+  With the pump in the window decks to supply nbias, the operating point was
+  not found at icp 16 and 24 at tt, and with the DAC alone at icp 16 at ff,
+  and later a seeded static deck of the DAC and the pump at ff failed the
+  same way (dac bench, 23 December 2026). The window decks take nbias from
+  the pump's own operating point through a source, because it is static in
+  that bench, and a deck whose operating point is not found is solved first
+  at 105 °C, then at 50 and 25 °C on the way down to its temperature, each
+  step's node voltages the nodesets of the next, as the loop runs do.
 
 Control logic
 -------------
@@ -337,8 +360,17 @@ Code error from the DAC's drift over temperature
   1.4 to 1.6 LSB with the trim and check at the corner's own temperature. The
   DAC's full scale against the pump moves −1.4 % from 25 to 0 °C and +5.3 %
   to 105 °C at tt (6.4 % over the range at ss, 6.3 % at ff), because the DAC
-  holds its own reference and mirror chain. The repair is the DAC biased from
-  the pump's programmed branch, and code_error stays listed until then.
+  holds its own reference and mirror chain (CI run of 572eb37).
+
+  With the DAC biased from the pump's nbias the ratio moves −0.40 % and
+  +1.27 % at code 24 at tt, and the code error is 2.54 LSB at tt against
+  3 LSB, 1.03 LSB trimmed and checked at one temperature and 0.46 LSB from δ
+  at 3 sigma. Bandwidth (6.53 to 7.73 MHz), phase margin (60.8°), settle128
+  (619.6 ns) and the trim cases (largest miss 0.48 codes, both cases beyond
+  the reach flagged) still pass (model bench at tt, ``signoff sim`` run of
+  23 December 2026). The model has not been run at ss and ff with this DAC,
+  and there the ratio's drift spans the whole range from the corner's own
+  temperature, so code_error stays listed.
 
 Model unsettled at the end of the move run
   The move run compares the model with the whole deck over the deck's 32
