@@ -46,7 +46,7 @@ rs_dnb s_dnb i_dnb 100
 xd_dnb 0 vdrv i_dnb dnb INVx2_ASAP7_75t_R
 
 xbias vdd 0 en vbn vmid vlow bias
-xpump vdd 0 vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid out charge_pump
+xpump vdd 0 vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid out nbias charge_pump
 xfilter out 0 loop_filter
 
 * Output held through 100 ohm. The sweep runs from mid-window to the bottom and then up to the top,
