@@ -189,13 +189,13 @@ alter @vs_hold[pulse] = [ 0 0 0 15p 15p 1n 4n ]
 alter @vs_hold_mid[pulse] = [ $&supply $&supply 0 15p 15p 1n 4n ]
 tran 1p 80n 0 20p
 meas tran vbn_final find v(vbn) at=80n
-meas tran nbias_final find v(xpump.nbias) at=80n
+meas tran nbias_final find v(nbias) at=80n
 meas tran pbias_final find v(xpump.pbias) at=80n
 
 * Time vbn and the pump's own bias lines into 2 % of their final values
 let outside = abs(v(vbn) - vbn_final) gt 0.02 * vbn_final
 meas tran vbn_probe when outside=0.5 fall=LAST
-let outside = abs(v(xpump.nbias) - nbias_final) gt 0.02 * abs(nbias_final)
+let outside = abs(v(nbias) - nbias_final) gt 0.02 * abs(nbias_final)
 meas tran nbias_probe when outside=0.5 fall=LAST
 let outside = abs(v(xpump.pbias) - pbias_final) gt 0.02 * abs(pbias_final)
 meas tran pbias_probe when outside=0.5 fall=LAST
