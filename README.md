@@ -71,9 +71,10 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Closed-loop −3 dB bandwidth beside them | | 10.16 to 12.38 | 9.26 to 13.31 | 11.08 to 13.44 | model bench, CI run of 572eb37 |
 | phase_margin: phase_margin_min_deg | at least 45° | 60.80 | 62.66 | 54.82 | model bench, CI run of 572eb37 |
 | settle128: settle128_ns, the worst over W·K = 128 and N = 20 to 31 | at most 1000 ns | 620.2 | 637.6 | 590.1 | model bench, CI run of 572eb37 |
-| code_error: code_error_lsb, trimmed at one end of 0 to 105 °C and checked at the other, 9 seeds with the sampler's flip points, N = 20, 28, 31 | at most 3 LSB | 9.36 | 9.99 | 8.82 | model bench, CI run of 572eb37 (listed) |
-| Code error trimmed and checked at the corner's temperature; with δ at 3 sigma | | 1.17; 0.33 | 1.53; 1.01 | 1.11; 0.37 | model bench, CI run of 572eb37 |
-| DAC full scale against the pump at 0 and 105 °C, against the corner's own temperature | ±0.2 % | −1.36 %, +5.30 % | −6.43 % at 0 °C | +6.27 % at 105 °C | model bench, CI run of 572eb37 |
+| code_error: code_error_lsb, trimmed at one end of 0 to 105 °C and checked at the other, 9 seeds with the sampler's flip points, N = 20, 28, 31 | at most 3 LSB | 2.54 | | | model bench, `signoff sim` run of 23 December 2026 with the DAC on the pump's nbias (listed until ss and ff are run); on its own reference 9.36, 9.99 and 8.82 (CI run of 572eb37) |
+| Code error trimmed and checked at the corner's temperature; with δ at 3 sigma | | 1.03; 0.46 | 1.53; 1.01 | 1.11; 0.37 | model bench; tt from the `signoff sim` run of 23 December 2026, ss and ff from the CI run of 572eb37 |
+| DAC full scale against the pump at 0 and 105 °C, against the corner's own temperature, code 24 | ±0.2 % | −0.40 %, +1.27 % | | | model bench, `signoff sim` run of 23 December 2026 (listed); the DAC on its own reference moved −1.36 %, +5.30 % at tt, −6.43 % at ss and +6.27 % at ff (CI run of 572eb37) |
+| dac_pump_ratio_drift_pct: the worst over codes 16, 20, 24, 28 and 31 of the same, and the code | ±0.2 % | +1.62 % (code 16, −0.48 % at 0 °C) | −7.36 % at 0 °C (code 31) before the trim switches were resized, −2.02 % (code 16) after, in an operating-point run of the trial netlist | not run to its end | dac bench (listed) |
 | Detector driving the pump: charge per second of phase over DC current times widths, UP and DN, code 24 | | −1.50 %, −1.04 % | −0.14 %, +0.29 % | −2.97 %, −2.33 % | model bench, CI run of 572eb37 |
 | Ring, pump and DAC on vctrl beside the filter's 285 fF | | 620.7 fF | 622.8 fF | 630.5 fF | model bench, CI run of 572eb37 |
 | Trim's largest miss from its null: DAC gains 0.75 to 1.45, stale trims 0 and 255, detector offsets of ±4 ps with 0 or 1 ps of jitter | one code | 0.51 | 0.52 | 0.66 | model bench, CI run of 572eb37 |
@@ -91,15 +92,15 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | UP/DN mismatch, worst over the window and codes 16 to 31 | | 0.37 % | 0.94 % | 0.30 % | pump bench |
 | Pump net charge with 45 ps overlaps, icp 24 | | −0.13 LSB | −0.52 LSB | −0.48 LSB | pump bench |
 | Pump charge with the bias off | at most 1 fC a cycle (bench fails beyond) | −0.039 fC | −0.199 fC | −0.021 fC | pump bench |
-| DAC charge per LSB over Icp·T_VCO/128, icp 24, trim 128 | 1.00 | 1.000 | 1.009 | 1.025 | dac bench |
-| DAC zero-code charge, icp 16 to 31 | inside the offset leg with a quarter to spare | 1.5 to 2.6 LSB | 1.5 to 2.5 LSB | 1.3 to 2.3 LSB | dac bench, leg −77 to +72 LSB at icp 16 (tt) |
-| DAC INL, DNL at 3 sigma, 8 seeds, worst code | INL 1.5 LSB | 1.09, 1.96 LSB | 0.89, 1.61 LSB | 1.14, 2.06 LSB | dac bench |
-| DAC-to-pump ratio spread at 3 sigma, 8 seeds | inside the ±30 % trim | 17.8 % | 16.8 % | 17.4 % | dac bench |
-| Trim range | ±30 % | −34.1 to +35.1 % | −33.1 to +35.6 % | −35.0 to +34.7 % | dac bench |
-| DAC gain at 0.7·vdd, icp 24 | | −4.19 % | −12.6 % | −3.9 % | dac bench; tt from `dac-blockparams-tt` (pairs read after four periods at their hold, against the pair at vdd/2), ss and ff from the earlier reading one period after the step |
-| DAC gain at 0.3·vdd, icp 24, read the same way | | +1.21 % | | | dac bench, `dac-blockparams-tt` |
-| DAC gain of the lock pair read at vdd/2 against the pair at vdd/2, icp 16, 24, 31 | 0 | −0.0005, +0.004, +0.0002 % | | | dac bench, `dac-blockparams-tt` |
-| DAC window's edge feedthrough, charge on the held node less the output devices' channel charge, every code read at icp 16, 24, 31 | | 0.063 to 0.102 fC | | | dac bench, `dac-blockparams-tt` |
+| DAC charge per LSB over Icp·T_VCO/128, icp 24, trim 128 | 1.00 | 1.001 | 0.936 (128-fin cell diode) |  | dac bench |
+| DAC zero-code charge, icp 16 to 31 | inside the offset leg with a quarter to spare | 1.5 to 2.6 LSB | 1.6 to 2.7 LSB |  | dac bench, leg −75 to +70 LSB at icp 16 (tt) |
+| DAC INL, DNL at 3 sigma, 8 seeds, worst code | INL 1.5 LSB | 1.21, 1.93 LSB | 1.03, 1.63 LSB |  | dac bench |
+| DAC-to-pump ratio spread at 3 sigma, 8 seeds, DAC and pump seeded together | inside the ±30 % trim | 3.56 % | 3.11 % |  | dac bench |
+| Trim range | ±30 % | −36.6 to +35.1 % | −36.1 to +31.1 % |  | dac bench |
+| DAC gain at 0.7·vdd, icp 24, pairs read after four periods at their hold, against the pair at vdd/2 | | −4.13 % | −8.38 % |  | dac bench |
+| DAC gain at 0.3·vdd, icp 24, read the same way | | +1.25 % | +1.51 % |  | dac bench |
+| DAC gain of the lock pair read at vdd/2 against the pair at vdd/2, icp 16, 24, 31 | 0 | +0.0001, +0.002, +0.00002 % | | | dac bench |
+| DAC window's edge feedthrough, charge on the held node less the output devices' channel charge, every code read at icp 16, 24, 31 | | 0.063 to 0.102 fC | | | dac bench |
 | Detector reset pulse | 30 to 40 ps | 35.0 ps | 36.2 ps | 33.1 ps | pfd bench |
 | Detector gain within ±5 ps | | 1.09 | 1.26 | 1.03 | pfd bench (listed) |
 | Sampler's slowest decision near its metastable point | | 61 ps | 94 ps | 48 ps | pfd bench |
@@ -108,7 +109,7 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
 | δ, fb1 against fb plus one VCO period, with the loop's loads, 8 seeds | 0.35 ps at 3 sigma | 0.56 ps | 0.69 ps | 0.44 ps | divider bench (listed) |
 
-The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from CI (spec/ring), pump from `pump-final4-pump-*`, DAC from `dac-final3-*`, detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every block figure in the table is from the schematic; the rows that name the model bench or a run's model are from the model, fed with the block parameters that the same bench measured on the schematic at that corner.
+The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from CI (spec/ring), pump from `pump-final4-pump-*`, DAC from the `signoff sim` dac runs of 23 December 2026 in `build/signoff/sim_dac_tt2` and, at ss, `sim_dac_ss`, a run before the trim switches and the cell diode were resized (the ff run `sim_dac_ff3` passed the bench's 10 minutes while two seeded decks walked their operating points down from 105 °C, so the DAC rows have no ff figures), detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every block figure in the table is from the schematic; the rows that name the model bench or a run's model are from the model, fed with the block parameters that the same bench measured on the schematic at that corner.
 
 The lock and model figures come from the CI run of 572eb37 described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`, and the check, power and move figures from `signoff sim` runs of 22 December 2026 that preset vctrl from the closed loop's ring offset (see "Loop runs"), except where a row names another run. Every loop run started from the operating point of its deck at the preset (see "Loop runs"), and every whole-deck run's first two DAC windows were within 0.31 LSB of the later ones. The settle runs, whose stand-in carries the ring's 610 to 631 fF on vctrl beside the 285 fF ripple capacitor, lock in 52 to 59 reference cycles from a start 17.8 to 21.2 LSB off, with a spread of 0.19 to 0.42 LSB over the ten cycles before the move and a wander of 0.009 to 0.076 LSB over the run's last ten cycles, 100 cycles after the move. With the trim that the model finds at their lock point (125, 124 and 109) they are 0.48 to 2.86 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase is 14.77 to 17.15 LSB against the law's 16. In the closed loop the ring runs 1113 ppm slower at ff and 138 ppm slower at tt than the warm-up's line through the preset, and 46 ppm faster at ss, and the preset moves by that offset. The check runs then count exactly 28 output cycles in every reference cycle at every corner and move the phase 39.3 to 48.9 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 3.59 LSB from the law 30 cycles after it starts, with no backward step over 0.17 LSB, and the loop draws 2.60 mW at 7.75 GHz. The move's twin still shows fb's lead falling from 128 to 112.5 LSB over 20 cycles: 128 LSB is an ideal loop's lock lead, and the deck's pump and DAC offsets hold it about 15 LSB lower (`doc/design_notes.rst`, Loop model).
 
