@@ -485,7 +485,11 @@ the architecture as revised after it. No limit was eased.
      - code error at risk
      - Bias the DAC cells from the pump's programmed reference branch.
      - DAC-to-pump ratio at 0 and 105 °C on the ``dac`` bench.
-     - open
+     - partly met: the DAC takes the pump's nbias through a new port into a
+       copy of the pump's legs, so it is off with the bias and follows the
+       pump's code; its ratio to the pump moves −0.48 % and +1.62 % from
+       25 °C to 0 and 105 °C at tt, code 16, against ±0.2 % (``dac`` bench,
+       23 December 2026), listed as dac_reference
    * - 35
      - The detector's gain within ±5 ps (1.09, 1.26 and 1.03 at tt, ss and
        ff) enters the two-state trim as a gain error of 0.40 LSB at tt and
@@ -576,10 +580,10 @@ the architecture as revised after it. No limit was eased.
        the other.
      - DAC bench ratio at 0 and 105 °C; model code error across
        temperature.
-     - model bench trims at one end and checks at the other: 9.7, 10.7 and
-       9.0 LSB at tt, ss and ff from the DAC's own reference (ratio
-       −1.4 % and +5.3 % from 25 °C at tt), listed until the DAC takes the
-       pump's bias
+     - model bench trims at one end and checks at the other: with the DAC
+       on the pump's nbias, 2.54 LSB at tt against 3 LSB (1.03 LSB at one
+       temperature), ratio −0.40 % and +1.27 % at code 24 (``signoff sim``
+       run of 23 December 2026); ss and ff in the CI run named in the README
 
 Loop model and runs from the operating point
 --------------------------------------------
