@@ -633,6 +633,16 @@ Divider
   cannot do. The count and timing runs could be a plain deck with a fixed
   state file for the sequencer, and that conversion is listed.
 
+δ with the repaired detector on fb
+  The divider's sizes were chosen with the detector's earlier fb input and
+  its replica on fb1. With the repaired detector, whose replica's state node
+  carries 5 and 5 fins in place of 22 and 13, δ is 0.411 ps at 3 sigma over
+  the 8 seeds at tt, mean −0.079 ps and sigma 0.111 ps (divider bench on the
+  merged blocks, ``signoff sim``, 23 December 2026), against 0.324 ps before
+  and 0.35 ps budgeted. The seeds' spread rose with the lighter replica, and
+  fb1_delta is listed again until the divider is sized against the new
+  loads.
+
 Control logic
 -------------
 
