@@ -639,9 +639,10 @@ Divider
   carries 5 and 5 fins in place of 22 and 13, δ is 0.411 ps at 3 sigma over
   the 8 seeds at tt, mean −0.079 ps and sigma 0.111 ps (divider bench on the
   merged blocks, ``signoff sim``, 23 December 2026), against 0.324 ps before
-  and 0.35 ps budgeted. The seeds' spread rose with the lighter replica, and
-  fb1_delta is listed again until the divider is sized against the new
-  loads.
+  and 0.35 ps budgeted. The seeds' sigma rose from 0.095 to 0.111 ps, and
+  no run has yet split that rise between the detector's input and its
+  replica. fb1_delta is listed again until the divider is sized against the
+  new loads.
 
 Control logic
 -------------
