@@ -93,11 +93,11 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Settle run's excursion and settling time to 1 LSB, transistors against the model | | 2.91 and 2.74 LSB, 172.7 and 159.6 ns | 2.25 and 2.27 LSB, 174.4 and 174.1 ns | 3.74 and 3.53 LSB, 136.0 and 133.0 ns | settle run and its model, CI run of 572eb37 |
 | Trim preset in the settle and move runs | | 125 | 124 | 109 | model trim at the run's lock point, CI run of 572eb37 |
 | Settle-run step against T_VCO/50, 20 cycles | 0.1 LSB aimed at | 0.16 at the fb edges, 0.18 per cycle | | | `benches/standin_check.py` on a deck powered up from initial conditions, before the block repairs (listed) |
-| Icp at icp = 16, 24, 31 | 3.125 uA·(1 + icp) | 53.8, 79.1, 101.2 uA | 42.7, 62.8, 80.3 uA | 70.7, 104.0, 133.1 uA | pump bench |
-| Largest step between codes in use | under 6.5 % | 5.90 % | 5.89 % | 5.90 % | pump bench |
-| UP/DN mismatch, worst over the window and codes 16 to 31 | | 0.37 % | 0.94 % | 0.30 % | pump bench |
-| Pump net charge with 45 ps overlaps, icp 24 | | −0.13 LSB | −0.52 LSB | −0.48 LSB | pump bench |
-| Pump charge with the bias off | at most 1 fC a cycle (bench fails beyond) | −0.039 fC | −0.199 fC | −0.021 fC | pump bench |
+| Icp at icp = 16, 31 | 3.125 uA·(1 + icp) | 53.0, 99.7 uA | 42.4, 79.7 uA | 69.5, 130.7 uA | pump bench, legs twelve high (DN) and eight high (UP), `signoff sim` runs of 23 December 2026 |
+| Largest step between codes in use, nominal; at 3 sigma over 8 seeds | under 6.5 % | 5.87 %; 6.11 % | 5.87 %; 6.08 % | 5.88 %; 6.13 % | pump and pump_mismatch benches, `signoff sim` runs of 23 December 2026 |
+| UP/DN mismatch, worst over the window and codes 16 to 31 | | 0.59 % | 1.22 % | 0.45 % | pump bench, `signoff sim` runs of 23 December 2026 |
+| Pump net charge with 45 ps overlaps, icp 24 | | −0.19 LSB | −0.55 LSB | −0.087 LSB | pump bench, `signoff sim` runs of 23 December 2026 |
+| Pump charge with the bias off | at most 1 fC a cycle (bench fails beyond) | −0.038 fC | −0.205 fC | −0.020 fC | pump bench, `signoff sim` runs of 23 December 2026 |
 | DAC charge per LSB over Icp·T_VCO/128, icp 24, trim 128 | 1.00 | 1.001 | 0.936 (128-fin cell diode) |  | dac bench |
 | DAC zero-code charge, icp 16 to 31 | inside the offset leg with a quarter to spare | 1.5 to 2.6 LSB | 1.6 to 2.7 LSB |  | dac bench, leg −75 to +70 LSB at icp 16 (tt) |
 | DAC INL, DNL at 3 sigma, 8 seeds, worst code | INL 1.5 LSB | 1.21, 1.93 LSB | 1.03, 1.63 LSB |  | dac bench |
@@ -107,13 +107,13 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | DAC gain at 0.3·vdd, icp 24, read the same way | | +1.25 % | +1.51 % |  | dac bench |
 | DAC gain of the lock pair read at vdd/2 against the pair at vdd/2, icp 16, 24, 31 | 0 | +0.0001, +0.002, +0.00002 % | | | dac bench |
 | DAC window's edge feedthrough, charge on the held node less the output devices' channel charge, every code read at icp 16, 24, 31 | | 0.063 to 0.102 fC | | | dac bench |
-| Detector reset pulse | 30 to 40 ps | 35.0 ps | 36.2 ps | 33.1 ps | pfd bench |
-| Detector gain within ±5 ps | | 1.09 | 1.26 | 1.03 | pfd bench (listed) |
+| Detector reset pulse | 30 to 40 ps | 36.4 ps | 37.3 ps | 34.7 ps | pfd bench, `signoff sim` runs of 23 December 2026 |
+| Detector gain over ±10 ps; within ±5 ps | 1.00 ± 0.03 | 1.002; 1.005 | 1.015; 1.020 | 0.998; 0.996 | pfd bench, `signoff sim` runs of 23 December 2026 |
 | Sampler's slowest decision near its metastable point | | 61 ps | 94 ps | 48 ps | pfd bench |
-| Sampler offset, select skew at 3 sigma (4 seeds) | | 1.33, 0.60 ps | 1.73, 0.76 ps | 1.28, 0.31 ps | pfd bench; tt again in `pfd-blockparams-tt` |
+| Sampler select skew at 3 sigma (4 seeds), 16-fin select | | 0.40 ps | 0.69 ps | 0.36 ps | pfd bench, runs of 23 December 2026 (listed) |
 | Sampler at the model's 8 mismatch seeds, drawn as the divider bench draws them: flip point with fb from 1.15 to 1.65 ps (sigma), select skew at 3 sigma | | 0.16 ps, 0.38 ps | | | model bench's block runs, `model-blockparams-tt` |
 | Divider counts for p = 16 to 63 | exact | exact | exact | exact | divider bench |
-| δ, fb1 against fb plus one VCO period, with the loop's loads, 8 seeds | 0.35 ps at 3 sigma | 0.56 ps | 0.69 ps | 0.44 ps | divider bench (listed) |
+| δ, fb1 against fb plus one VCO period, with the loop's loads, 8 seeds | 0.35 ps at 3 sigma | 0.411 ps | | | divider bench on the merged blocks, `signoff sim` run of 23 December 2026 (listed); 0.324, 0.321 and 0.323 ps at tt, ss and ff with the detector's earlier input |
 
 The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from `signoff sim` runs of 2026-12-23, pump from `pump-final4-pump-*`, DAC from the `signoff sim` dac runs of 23 December 2026 in `build/signoff/sim_dac_tt2` and, at ss, `sim_dac_ss`, a run before the trim switches and the cell diode were resized (the ff run `sim_dac_ff3` passed the bench's 10 minutes while two seeded decks walked their operating points down from 105 °C, so the DAC rows have no ff figures), detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every block figure in the table is from the schematic; the rows that name the model bench or a run's model are from the model, fed with the block parameters that the same bench measured on the schematic at that corner.
 
