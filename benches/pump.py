@@ -25,6 +25,13 @@ class LimitError(ValueError):
     """A figure beyond the bound that the bench itself enforces."""
 
 
+# DC sweeps of the pump into a held output, which the model's block runs read
+SWEEP_SPAN = 0.24
+SWEEP_POINTS = 48
+TURN = 1 / 3
+HOLD_OHMS = 100
+
+
 def log(message):
     print(f"pump: {message}", file=sys.stderr, flush=True)
 
@@ -101,6 +108,101 @@ BIAS = "xbias vdd 0 en vbn vmid vlow bias"
 
 def code_levels(code):
     return {f"icp{bit}": code >> bit & 1 for bit in range(5)}
+
+
+# DC sweeps for the model
+
+def waveform(time, value, names="time and value", rising=True):
+    """Two equal, finite one-dimensional arrays, the first strictly rising unless told otherwise."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError(f"{names} must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError(f"{names} hold a value that is not finite")
+    if rising and np.any(np.diff(time) <= 0):
+        raise ValueError(f"{names.split()[0]} does not rise")
+    return time, value
+
+
+def on_grid(vout, current, grid):
+    """Current at each grid voltage, interpolated along a sweep of the output voltage."""
+    vout, current = waveform(vout, current, "vout and current")
+    grid = np.asarray(grid, dtype=float)
+    if grid.min() < vout[0] or grid.max() > vout[-1]:
+        raise ValueError("sweep does not cover the grid")
+    return np.interp(grid, vout, current)
+
+
+def rising_part(sweep, vout, current):
+    """The part of a mid, bottom, top sweep from the bottom up."""
+    sweep = np.asarray(sweep, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if sweep.ndim != 1 or sweep.shape != vout.shape or sweep.shape != current.shape:
+        raise ValueError("sweep, vout and current must be equal one-dimensional arrays")
+    rising = sweep >= TURN - 1e-6
+    if np.count_nonzero(rising) < 2:
+        raise ValueError("the sweep never turns up")
+    return vout[rising], current[rising]
+
+
+def dc_deck(header, netlist, kit, vdd, states, points, shunt, name="dc", span=SWEEP_SPAN):
+    levels = {"en": 1, "hold": 0, "hold_mid": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1, **code_levels(CODES[0])}
+    lines = opening(header, netlist, kit, "pump DC currents across the window")
+    lines += drivers(vdd, levels, switch=("up", "upb", "dn", "dnb"))
+
+    # Run out from mid-window to the bottom and up to the top in one sweep, so that each state needs one
+    # operating point, solved at mid-window where it converges without source stepping. Sweeping down across
+    # the window fails now and then at ff, so the long part rises.
+    lines += [BIAS, PUMP, "vsweep sweep 0 0",
+              f"bhold hsrc 0 v = {{vdd}} * (0.5 - {span} * (v(sweep) < {TURN} ? v(sweep) / {TURN} : "
+              f"(1 + {TURN} - 2 * v(sweep)) / (1 - {TURN})))",
+              "vhold held hsrc 0", f"rhold held out {HOLD_OHMS}", "",
+
+              # Allow 200 iterations a point and put a conductance from every node to ground, because at ff and
+              # ss the default 50 falls back to gmin stepping along the sweep and the follower's stacked nodes
+              # leave the matrix near singular; 100 pS moves the currents by under 0.03%
+              f".options itl2=200 rshunt={shunt:.0e}", ".control"]
+    drive = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, "dn": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}
+    for code, state in states:
+        for node, level in {**code_levels(code), **drive[state]}.items():
+            lines.append(f"alter vs_{node} dc={0 if level else vdd}")
+        lines += [f"dc vsweep 0 {1 + 0.25 / points:.9f} {1 / points:.9f}",
+                  f"wrdata dc_{code}_{state}.dat v(out) i(vhold)"]
+    lines += [f"echo {name}_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_complete(path, points):
+    """True when a sweep's file holds every point of the sweep."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        return False
+    data = np.loadtxt(path, ndmin=2)
+    return data.shape[1] == 4 and data.shape[0] == points + 1 and data[-1, 0] > 1 - 0.5 / points
+
+
+def run_sweeps(header, netlist, kit, vdd, folder, states, span=SWEEP_SPAN):
+    """The DC states given, with one retry at a finer step and a smaller shunt for sweeps that stopped.
+
+    span is the sweep's reach either side of mid-window, as a share of vdd."""
+    states = list(states)
+    attempts = (("dc", SWEEP_POINTS, 1e10), ("dc_retry", 2 * SWEEP_POINTS, 1e12))
+    for name, points, shunt in attempts:
+        begun = clock.time()
+        try:
+            simulate(dc_deck(header, netlist, kit, vdd, states, points, shunt, name, span), folder, name)
+        except ngspice.SimulationError as error:
+            log(f"{name}: stopped after {clock.time() - begun:.0f} s: {error}")
+        states = [(code, state) for code, state in states
+                  if not sweep_complete(folder / f"dc_{code}_{state}.dat", points)]
+        if not states:
+            return
+        log(f"{name}: {len(states)} sweeps stopped short: "
+            f"{', '.join(f'icp {code} {state.upper()}' for code, state in states)}")
+    raise ngspice.SimulationError(f"DC sweeps stopped short after a retry: "
+                                  f"{', '.join(f'icp {code} {state.upper()}' for code, state in states)}")
 
 
 def seed_deck(header, netlist, kit, vdd, seed):
