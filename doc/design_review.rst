@@ -261,10 +261,11 @@ eased.
        with the bias and its gain tracks the pump's.
      - Loop run holding vctrl within 4 mV before closure; seeded DAC full
        scale against pump DN at every pump code in use.
-     - partly met: the DAC is off with the bias and its ratio spread to
-       the pump is 16.8 to 17.8 % at 3 sigma over 8 seeds at icp 16, 24 and
-       31 (``dac`` bench), but the DAC keeps a replica reference of its own
-       instead of mirroring the pump's programmed current (finding 34)
+     - met: the DAC takes the pump's nbias into a copy of the pump's legs,
+       so it is off with the bias and follows the pump's code; its ratio
+       spread to the pump is 3.56 % at 3 sigma over 8 seeds at tt with the
+       DAC and the pump seeded together (``dac`` bench, 23 December 2026);
+       its drift over temperature is finding 34
    * - 18
      - The DAC cells carry 30 to 60 nA a fin, in weak inversion, about 9 %
        current sigma per LSB cell and 3.2 LSB of DNL at 3 sigma. This
