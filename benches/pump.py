@@ -161,8 +161,8 @@ def dc_deck(header, netlist, kit, vdd, states, points, shunt, name="dc", span=SW
               "vhold held hsrc 0", f"rhold held out {HOLD_OHMS}", "",
 
               # Allow 200 iterations a point and put a conductance from every node to ground, because at ff and
-              # ss the default 50 falls back to gmin stepping along the sweep and the follower's stacked nodes
-              # leave the matrix near singular; 100 pS moves the currents by under 0.03%
+              # ss the default 50 falls back to gmin stepping along the sweep and the stacked nodes leave the
+              # matrix near singular
               f".options itl2=200 rshunt={shunt:.0e}", ".control"]
     drive = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, "dn": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}
     for code, state in states:
@@ -188,7 +188,9 @@ def run_sweeps(header, netlist, kit, vdd, folder, states, span=SWEEP_SPAN):
 
     span is the sweep's reach either side of mid-window, as a share of vdd."""
     states = list(states)
-    attempts = (("dc", SWEEP_POINTS, 1e10), ("dc_retry", 2 * SWEEP_POINTS, 1e12))
+    # The stacks of an idle leg float on leakage, so the sweeps take the pump deck's 1 nS to ground. At
+    # 100 pS the twelve-high legs failed their operating point at ff and 0 C.
+    attempts = (("dc", SWEEP_POINTS, 1e9), ("dc_retry", 2 * SWEEP_POINTS, 1e9))
     for name, points, shunt in attempts:
         begun = clock.time()
         try:
