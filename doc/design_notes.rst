@@ -271,6 +271,16 @@ DC sweeps thirty times slower with long stacks
   costs 3.42 ms at tt against 3.08 ms before, and the seeded operating
   points take about 75 s a seed.
 
+Model's pump sweeps failing at ff and 0 °C
+  The model's block runs and the settle run's model sweep the pump at its
+  code through the bench module's own DC deck, which kept 100 pS to ground.
+  With the twelve-high legs its operating point was not found at ff and
+  0 °C ("trouble with node i_en" at icp 16), and the retry at 1 pS failed as
+  well (settle run at ff in a CI run on a clean clone of 9e94e06, stopped).
+  Those sweeps now take the pump deck's 1 nS, and the same two sweeps at ff
+  finish in 7 s (scratch run of the module with the CI run's ff header and
+  cells). The pump currents that the model reads move by up to 0.2 % with it.
+
 Pump bench as a plain deck
   The pump bench is a plain ngspice deck with a short post script, which
   reads the cost of a transient step from the log and fails the run when
