@@ -275,8 +275,9 @@ Model's pump sweeps failing at ff and 0 °C
   The model's block runs and the settle run's model sweep the pump at its
   code through the bench module's own DC deck, which kept 100 pS to ground.
   With the twelve-high legs its operating point was not found at ff and
-  0 °C ("trouble with node i_en" at icp 16), and the retry at 1 pS failed as
-  well (settle run at ff in a CI run on a clean clone of 9e94e06, stopped).
+  0 °C ("trouble with node i_en" at icp 16) in the settle run at ff of a CI
+  run on a clean clone of 9e94e06. That CI run was stopped during the retry
+  at 1 pS, whose result was not read.
   Those sweeps now take the pump deck's 1 nS, and the same two sweeps at ff
   finish in 7 s (scratch run of the module with the CI run's ff header and
   cells). The pump currents that the model reads move by up to 0.2 % with it.
