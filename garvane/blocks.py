@@ -410,8 +410,10 @@ def pulse_gains(charges, vheld, pump_vctrl, up, dn, pfd_phase_s, pfd_up_s, pfd_d
     return gains[0], gains[1]
 
 
-def load_deck(header, netlist, vctrl, band, code, parts):
-    """Each part of parts on its own copy of vctrl, driven by a source with an AC magnitude of one."""
+def load_deck(header, netlist, vctrl, band, code, parts, nbias=None):
+    """Each part of parts on its own copy of vctrl, driven by a source with an AC magnitude of one.
+
+    A DAC read without the pump takes the pump's reference gate from nbias, in volts."""
     ring, pump, dac = (part in parts for part in LOAD_PARTS)
     lines = ["* capacitance on vctrl", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}"]
     levels = [(f"band{bit}", band >> bit & 1) for bit in range(4)]
@@ -421,14 +423,18 @@ def load_deck(header, netlist, vctrl, band, code, parts):
         lines += [f"vring vring 0 dc {vctrl:.6f} ac 1", "xvco vdd 0 vbn vring band3 band2 band1 band0 out ring_vco"]
     if ring or pump or dac:
         lines += ["ven en 0 {vdd}", "xbias vdd 0 en vbn vmid vlow bias"]
-    if pump or dac:
-        # Both steering pairs rest as between detector pulses. The DAC takes its bias from the pump's nbias,
-        # so a DAC read on its own has the pump beside it on a source with no AC part.
-        source = f"dc {vctrl:.6f} ac 1" if pump else f"dc {vctrl:.6f}"
+    if pump:
+        # Both steering pairs rest as between detector pulses
         lines += ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vhold hold 0 0",
-                  "vhold_mid hold_mid 0 0", f"vpump vpump 0 {source}",
+                  "vhold_mid hold_mid 0 0", f"vpump vpump 0 dc {vctrl:.6f} ac 1",
                   "xpump vdd 0 vbn icp4 icp3 icp2 icp1 icp0 up upb dn dnb hold hold_mid vlow vmid vpump nbias "
                   "charge_pump"]
+    elif dac:
+        # The DAC takes its bias from the pump's reference gate, which is static here. With the pump beside
+        # it the operating point was not found at ff and 0 C, so the gate comes from the pump's own deck.
+        if nbias is None:
+            raise ValueError("a DAC read without the pump needs the pump's nbias")
+        lines += [f"vnbias nbias 0 {nbias:.6f}"]
     if dac:
         # Code 0, trim and offset at mid-scale, window closed
         bits = [f"trim{bit}" for bit in range(7, -1, -1)] + [f"code{bit}" for bit in range(6, -1, -1)]
@@ -436,7 +442,10 @@ def load_deck(header, netlist, vctrl, band, code, parts):
         lines += [f"v{name} {name} 0 {{vdd*{1 if name in ('trim7', 'offset7') else 0}}}" for name in bits]
         lines += ["vdwin dwin 0 0", f"vdac vdac 0 dc {vctrl:.6f} ac 1",
                   f"xdac vdd 0 vbn nbias icp4 icp3 icp2 icp1 icp0 {' '.join(bits)} dwin vdac residue_dac"]
-    lines += [".control", "op", f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}"]
+    lines += [".control", "op"]
+    if pump:
+        lines += ["let pump_nbias_v = v(nbias)", "print pump_nbias_v"]
+    lines += [f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}"]
     for part in parts:
         lines += [f"let {part}_load_f = -imag(i(v{part}))/(2*pi*{LOAD_FREQUENCY:g})", f"print {part}_load_f"]
     lines += [".endc", ".end"]
@@ -451,11 +460,18 @@ def vctrl_load(context, folder, band=LOAD_BAND, code=RATIO_CODE, vctrl=None, par
         raise ValueError(f"parts must be some of {', '.join(LOAD_PARTS)}, not {parts}")
 
     # Read each part on its own: the operating point of pump and DAC together is not always found
-    loads = {}
-    for part in parts:
-        text = load_deck(header, netlist, 0.5 * vdd if vctrl is None else vctrl, band, code, (part,))
-        values, _ = ngspice.run(text, folder, f"{part}_load", expect=(f"{part}_load_f",))
-        loads[part] = values[f"{part}_load_f"]
+    # The DAC's bias comes from the pump's run, so the pump is read first whenever the DAC is
+    level = 0.5 * vdd if vctrl is None else vctrl
+    runs = [part for part in LOAD_PARTS if part in parts or (part == "pump" and "dac" in parts)]
+    loads, nbias = {}, None
+    for part in runs:
+        text = load_deck(header, netlist, level, band, code, (part,), nbias=nbias)
+        expect = (f"{part}_load_f",) + (("pump_nbias_v",) if part == "pump" else ())
+        values, _ = ngspice.run(text, folder, f"{part}_load", expect=expect)
+        if part == "pump":
+            nbias = values["pump_nbias_v"]
+        if part in parts:
+            loads[part] = values[f"{part}_load_f"]
     if not all(0 < value < 1e-11 for value in loads.values()):
         raise ValueError(f"a load on vctrl is outside 0 to 10 pF: {loads}")
     return loads

@@ -211,11 +211,18 @@ def test_pulse_gains_refuse_charges_that_do_not_move_with_phase(charges):
 
 
 def test_load_deck_puts_each_part_on_its_own_source():
-    text = blocks.load_deck("header.spice", "cells.spice", 0.35, 9, 18, ("ring", "dac"))
+    text = blocks.load_deck("header.spice", "cells.spice", 0.35, 9, 18, ("ring", "dac"), nbias=0.328)
     assert "vring vring 0 dc 0.350000 ac 1" in text and "vdac vdac 0 dc 0.350000 ac 1" in text
     assert "print ring_load_f" in text and "print dac_load_f" in text and "print pump_load_f" not in text
-    assert "vpump vpump 0 dc 0.350000\n" in text and "vdd 0 vbn nbias icp4" in text
+    assert "vnbias nbias 0 0.328000" in text and "xpump" not in text and "vdd 0 vbn nbias icp4" in text
     assert "vband3 band3 0 {vdd*1}" in text and "vband1 band1 0 {vdd*0}" in text
+
+
+def test_load_deck_prints_the_pump_gate_and_needs_it_for_the_dac_alone():
+    text = blocks.load_deck("header.spice", "cells.spice", 0.35, 9, 18, ("pump",))
+    assert "vpump vpump 0 dc 0.350000 ac 1" in text and "print pump_nbias_v" in text
+    with pytest.raises(ValueError):
+        blocks.load_deck("header.spice", "cells.spice", 0.35, 9, 18, ("dac",))
 
 
 @pytest.mark.parametrize("parts", [(), ("ring", "filter")])
