@@ -564,6 +564,18 @@ DAC bench without an operating point beside the pump
   at 105 °C, then at 50 and 25 °C on the way down to its temperature, each
   step's node voltages the nodesets of the next, as the loop runs do.
 
+Reset pulse at the crossings of passives against transistors
+  A 22 kOhm resistor into a gate capacitance sets the reset pulse, so the
+  pulse holds 34.7 to 37.3 ps at the three corners, where the resistor's
+  spread runs with the transistors', and leaves 30 to 40 ps where the two
+  cross: 26.0 and 25.4 ps at ss with resistors 20 % low, 50.2 and 49.8 ps at
+  ff with them 20 % high (Corner crossings, pfd bench, 23 December 2026).
+  At ss with resistors low the narrow pulse also raises the gain over
+  ±10 ps to 1.069 and 1.054. No fix has been made, and the crossings row
+  lists it. A delay that follows neither the resistor nor the transistors
+  alone would be needed, for example half of it from the RC and half from
+  gate delays.
+
 Divider
 -------
 
