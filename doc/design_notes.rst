@@ -564,6 +564,15 @@ DAC bench without an operating point beside the pump
   at 105 °C, then at 50 and 25 °C on the way down to its temperature, each
   step's node voltages the nodesets of the next, as the loop runs do.
 
+DAC's load on vctrl without an operating point at ff
+  The settle run reads the DAC's capacitance on vctrl from an AC run with
+  the pump beside the DAC for its nbias. At ff and 0 °C that deck's
+  operating point was not found ("trouble with node xbias.enb", settle run
+  at ff in a CI run on a clean clone of b380cbb, stopped). The pump's deck
+  now prints its nbias, and the DAC's deck takes it from a source, as the
+  DAC bench does. The ring, pump and DAC then read 650.9, 8.6 and 1.8 fF at
+  ff, band 7 and 0.313 V (scratch run with that CI run's ff cells).
+
 Reset pulse at the crossings of passives against transistors
   A 22 kOhm resistor into a gate capacitance sets the reset pulse, so the
   pulse holds 34.7 to 37.3 ps at the three corners, where the resistor's

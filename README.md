@@ -60,12 +60,12 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 59, 15.99 LSB | 52, 14.77 LSB | 52, 17.15 LSB | settle run, CI run of 572eb37 |
 | Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.001 mV, 108.07 LSB, 0.016 mV | 0.000 mV, 108.48 LSB, 0.011 mV | 0.000 mV, 107.99 LSB, 0.025 mV | settle run, CI run of 572eb37 |
 | Ring's capacitance on vctrl in the stand-in | | 609.7 fF | 631.3 fF | 629.7 fF | settle run, CI run of 572eb37, at its band and lock point |
-| lock_check_count: count_error | 0 | 0 | 0 | 0 | check run, `signoff sim` run of 22 December 2026 at each corner |
-| lock_check_correction: correction_lsb | at least 4 LSB | 48.89 | 39.67 | 39.31 | check run, `signoff sim` run of 22 December 2026 at each corner, started 40 LSB off |
+| lock_check_count: count_error | 0 | 0 | 0 | 0 | check run, CI run of 60b1591 (23 December 2026) at each corner, on the repaired blocks |
+| lock_check_correction: correction_lsb | at least 4 LSB | 44.72 | 41.57 | 34.39 | check run, CI run of 60b1591 (23 December 2026) at each corner, on the repaired blocks, started 40 LSB off |
 | Check run's start: vctrl's move (whole VCO cycles), fb's lead at closure, first two DAC windows against the later ones | 4 mV, 168 ± 2 LSB, 0.5 LSB | 0.231 mV, 168.00 LSB, −0.15 and −0.12 LSB | 0.078 mV, 168.00 LSB, −0.34 and −0.16 LSB | 0.223 mV, 167.98 LSB, +0.42 and +0.04 LSB | check run, `signoff sim` run of 22 December 2026 at each corner |
-| Ring in the closed loop against the warm-up's line, cycles 1 to 3 of the preset run; preset moved by it | | −138 ppm, +0.165 mV | +46 ppm, −0.057 mV | −1113 ppm, +1.186 mV | check run, `signoff sim` run of 22 December 2026 at each corner |
-| power: total_mw at 7.75 GHz, N = 31 | at most 16 mW | 2.597 | | | power run, `signoff sim` run of 22 December 2026 |
-| power_in_lock: frequency_error_ppm | at most 1000 ppm | 281.8 | | | power run, `signoff sim` run of 22 December 2026, preset moved +0.520 mV by a ring offset of −470 ppm |
+| Ring in the closed loop against the warm-up's line, cycles 1 to 3 of the preset run | | −299 ppm | +332 ppm | −1666 ppm | check run, CI run of 60b1591 (23 December 2026) at each corner, on the repaired blocks |
+| power: total_mw at 7.75 GHz, N = 31 | at most 16 mW | 3.082 | | | power run, CI run of 60b1591 (23 December 2026); 2.597 mW before the divider's retiming clock buffer and larger flops |
+| power_in_lock: frequency_error_ppm | at most 1000 ppm | 223.1 | | | power run, CI run of 60b1591 (23 December 2026), ring offset +138 ppm |
 | Power run's start: vctrl's move, fb's lead at closure, first two DAC windows | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.106 mV, 128.00 LSB, +0.03 and +0.13 LSB | | | power run, `signoff sim` run of 22 December 2026 |
 | move16_transistors: move16_error_lsb, after the model's trim | at most 4 LSB | 3.594 | | | move run, the move less its twin, `signoff sim` run of 22 December 2026, trim 125 |
 | move_backward: backward_step_lsb | at most 1 LSB | 0.166 | | | move run, `signoff sim` run of 22 December 2026 |
@@ -145,6 +145,8 @@ The first closed loop ran on behavioural stand-ins of all nine blocks (an earlie
 The settle run takes 529 to 570 steps a reference cycle at chgtol=1e-15, against about 750 at 1e-16 when it powered up from initial conditions. The whole deck from its snapshot runs at ngspice's default charge tolerance at every corner, 20 to 26 s of CPU a simulated nanosecond. These figures come from runs with eight or more simulations side by side on this machine, so a step costs more than it would alone.
 
 CI on this machine (8 cores, a clean clone of commit 572eb37 with an empty HOME, 2026-12-22) took 3719 s, 62 minutes, and 19030 s of user CPU (317 CPU-minutes); `signoff run` took 3688 s. Its verdict was SIGNOFF OPEN, with every failing row in `signoff/pending`. Each bench printed its own CPU: the loop bench 29.6, 25.9 and 32.0 minutes at tt, ss and ff (24 to 27 of them in the settle run), the check bench 12.4, 10.7 and 15.4, the power bench 13.1, the move bench 96.0 minutes for the move and its twin side by side on two cores, and the model bench 24.1, 24.0 and 26.2; the ring bench swept its bands in 167, 105 and 123 s.
+
+A CI run on a clean clone of commit 60b1591, the repaired blocks (ring bias, DAC on the pump's nbias, detector, pump legs and divider), with an empty HOME, started at 03:38 on 23 December 2026 and had not finished at 04:20, when the settle, move and model benches were still running. By then the ring bench had met its five rows at every corner, the check runs had counted 28 in every cycle at tt, ss and ff, and the power run had drawn 3.082 mW at 223 ppm. Its verdict, time and CPU are not recorded here. Two earlier CI runs of this change were stopped: on 9e94e06 the settle run's model could not sweep the pump at ff and 0 °C, and on b380cbb it could not read the DAC's load on vctrl there (design notes, Charge pump and bias, and Detector, residue DAC and sampler).
 
 CI on a clean clone of commit 01cc4ea with an empty HOME (8 cores, 2026-12-22) took 53 minutes from 20:22 to 21:15, and `signoff run` 3168 s with 16416 s of user CPU (274 CPU-minutes). Its verdict was SIGNOFF OPEN with 22 of 34 spec items passed and every failing row in `signoff/pending`, and it printed the check, power, move and model figures of the `signoff sim` runs named above to the last digit. Each bench printed its own CPU: the loop bench 23.3, 20.8 and 24.4 minutes at tt, ss and ff, the check bench 13.2, 11.8 and 16.3, the power bench 14.2, the move bench 81.4 and the model bench 20.2, 20.1 and 21.9.
 
