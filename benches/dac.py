@@ -243,7 +243,7 @@ def pump_nbias(folder, header, netlist, kit, name):
 def warm_nodesets(text, folder, name, header, temperature=None):
     """Nodesets for a deck from its operating point found at 105 C, then at 50 and 25 C on the way down to the
     deck's temperature (the corner's unless given), each step taking the last as its guess."""
-    here = corner_temperature(header) if temperature is None else temperature
+    here = ngspice.header_temperature(header) if temperature is None else temperature
     body = text[:text.index(".tran" if ".tran" in text else ".control")]
     guesses = ""
     for step, temperature in enumerate([end for end in (HOT, 50.0, 25.0) if end > here] + [here]):
@@ -425,13 +425,6 @@ def ratio_drift(ends, here):
             side = "cold" if end == COLD else "hot"
             out[f"icp{code}_ratio_{side}_pct"] = 100 * (ratio / reference - 1)
     return out
-
-
-def corner_temperature(header):
-    found = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.M | re.I)
-    if not found:
-        raise ngspice.SimulationError(f"{header} sets no temperature")
-    return float(found[-1])
 
 
 def spread(seeds):
@@ -625,7 +618,7 @@ def main():
         jobs = {icp: pool.submit(run_case, f"icp{icp}", folder, header, netlist, kit, periods)
                 for icp, (periods, _) in plans.items()}
         seed_jobs = [pool.submit(run_seed, folder, header, cells, kit, vdd, seed) for seed in SEEDS]
-        here = corner_temperature(header)
+        here = ngspice.header_temperature(header)
         temperatures = sorted({COLD, HOT, here})
         ratio_jobs = {end: pool.submit(run_seed, folder, header, cells, kit, vdd, 0, False,
                                        None if end == here else end, RATIO_CODES) for end in temperatures}

@@ -5,6 +5,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from garvane.ngspice import figures  # noqa: E402
+
 CODES = tuple(range(16, 32))
 STEP_LIMIT_PCT = 6.5
 OFF_CHARGE_LIMIT_FC = 1.0
@@ -15,7 +19,6 @@ FIGURES = (*(f"icp{code}_ua" for code in CODES), *(f"step{code}_pct" for code in
            "hold_low_error_mv", "hold_mid_error_mv", "hold_error_mv", "hold_span_error_pct", "hold_settle_ns",
            "net_charge_fc", "net_charge_lsb", "overlap_ps", "power_uw", "off_charge_fc", "off_vbn_mv",
            "bias_start_ns", "vbn_mv", "pump_bias_start_ns")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class LimitError(ValueError):
@@ -24,16 +27,6 @@ class LimitError(ValueError):
 
 def log(message):
     print(f"pump_post: {message}", file=sys.stderr, flush=True)
-
-
-def figures(text):
-    """Every 'name = number' line of the deck's log; a name printed twice keeps its last value."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1).lower()] = float(match.group(2))
-    return found
 
 
 def cost_ms(text):

@@ -638,14 +638,6 @@ def plot_corners(path, tables):
     pyplot.close(figure)
 
 
-def corner_temperature(header):
-    for line in Path(header).read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".temp"] and len(words) > 1:
-            return float(words[1])
-    raise ngspice.SimulationError(f"{header} sets no .temp")
-
-
 def sweep(header, netlist, kit, folder, vdd, temperature=None, bias_record=None, levels=None):
     """Tuning curves of every band, each guessed from the one below, and the time steps they took.
 
@@ -684,7 +676,7 @@ def main():
     header, netlist, folder = ngspice.corner()
     vdd = ngspice.corner_value("vdd")
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    here = corner_temperature(header)
+    here = ngspice.header_temperature(header)
     netlist = bench_netlist(netlist, folder)
     text = netlist.read_text()
     missing = [cell for cell in CELLS if f".subckt {cell} " not in text]

@@ -184,12 +184,7 @@ def header_params(text):
     return found
 
 
-def header_temperature(header):
-    """The temperature that a corner's header sets, in degrees Celsius."""
-    found = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.M | re.I)
-    if not found:
-        raise ngspice.SimulationError(f"{header} sets no temperature")
-    return float(found[-1])
+header_temperature = ngspice.header_temperature
 
 
 def element_value(text, params):

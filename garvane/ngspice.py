@@ -29,6 +29,14 @@ def corner():
     return header, netlist, folder
 
 
+def header_temperature(header):
+    """The temperature that a corner's header sets, in degrees Celsius."""
+    found = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise SimulationError(f"{header} sets no temperature")
+    return float(found[-1])
+
+
 def corner_value(name):
     """A corner setting such as VDD or CWIRE, as a float."""
     value = os.environ.get(f"SIGNOFF_{name.upper()}")
