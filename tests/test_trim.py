@@ -34,14 +34,16 @@ class SyntheticLoop:
     """Stand-in loop for model.trim: the sampler reads the sign of a leaky sum of each cycle's code error.
 
     In state A the error is the applied offset code less the offset null. In state B it is that error plus
-    trim_gain times the applied trim less the trim null. Either null can be a function of the pair.
+    trim_gain times the applied trim less the trim null. Either null can be a function of the pair. A noise
+    above zero adds a seeded normal draw of that deviation, in codes, to every sample's comparison.
     """
 
-    def __init__(self, trim_start, null_offset, null_trim, leak=1 / 16, trim_gain=0.5):
+    def __init__(self, trim_start, null_offset, null_trim, noise=0.0, seed=1, leak=1 / 16, trim_gain=0.5):
         self.blocks = BLOCKS
         self.setting = model.Setting(ratio=28, band=8, icp=24, trim=trim_start)
         self.null_offset, self.null_trim = null_offset, null_trim
         self.leak, self.trim_gain = leak, trim_gain
+        self.noise, self.generator = noise, np.random.default_rng(seed)
         self.lead = 0.0
         self.residue = None
         self.states = []
@@ -69,8 +71,9 @@ class SyntheticLoop:
         pair = len(self.states) // 2
         null_offset, null_trim = self.null_offset(pair), self.null_trim(pair)
         bb = np.zeros(cycles, dtype=int)
+        draws = self.generator.normal(0.0, self.noise, cycles) if self.noise else np.zeros(cycles)
         for cycle in range(cycles):
-            bb[cycle] = self.lead > 0
+            bb[cycle] = self.lead + draws[cycle] > 0
             error = offsets[cycle] - null_offset
             if setting.sel:
                 error += self.trim_gain * (trims[cycle] - null_trim)
@@ -93,6 +96,7 @@ class Case(NamedTuple):
     null_offset: Callable
     null_trim: Callable
     fails: Optional[bool]
+    noise: float = 0.0
 
 
 CASES = [
@@ -134,8 +138,27 @@ def random_cases(count, seed=23):
     return cases
 
 
+def noisy_cases(count, seed=31):
+    generator = np.random.default_rng(seed)
+    return [Case(f"noisy sampler {number}", int(generator.integers(20, 236)), 128,
+                 constant(round(float(generator.uniform(-90, 90)), 3)),
+                 constant(round(float(generator.uniform(30, 225)), 3)), None, noise=3.0)
+            for number in range(count)]
+
+
+def stall_edge_cases():
+    """The stalled case cut so that state A's last sign against the run is the first of the last 32 pairs, and
+    then the one before them."""
+    ramp = next(case for case in CASES if case.name.startswith("state A sign stalled"))
+    signs = [line[1] for line in reference(ramp).log]
+    last = max(pair for pair, sign in enumerate(signs) if sign != signs[-1])
+    return [ramp._replace(name=name, pairs=last + pairs, fails=fails) for name, pairs, fails in
+            (("state A sign reversed within the last 32 pairs", model.REVERSAL_PAIRS, False),
+             ("state A sign reversed just before the last 32 pairs", model.REVERSAL_PAIRS + 1, True))]
+
+
 def reference(case):
-    loop = SyntheticLoop(case.trim_start, case.null_offset, case.null_trim)
+    loop = SyntheticLoop(case.trim_start, case.null_offset, case.null_trim, noise=case.noise)
     trim_code, offset_code, failed, log = model.trim(loop, case.pairs)
     return SimpleNamespace(trim=trim_code, offset=offset_code, failed=failed, log=log, states=loop.states)
 
@@ -232,7 +255,7 @@ def compiled(tmp_path_factory):
 
 
 def test_trim_matches_the_model(compiled):
-    cases = CASES + random_cases(24)
+    cases = CASES + stall_edge_cases() + random_cases(24) + noisy_cases(8)
 
     # Model runs and the stimulus they make
     references = []
