@@ -32,7 +32,7 @@ signoff: all
 	grep -H "s of CPU\|_cpu_s = \|_cpu_minutes = " build/signoff/*/spec/*/*/command.log || echo "no run printed its CPU time"; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: lint test signoff
 
 # The typical settle run outside signoff: lock, 16-LSB move, figures and the lock-transient plot
 loop: all

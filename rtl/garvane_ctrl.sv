@@ -2,19 +2,6 @@
 
 `timescale 1ps/1ps
 
-module garvane_sync (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic d,
-    output logic q
-);
-    logic meta;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {q, meta} <= 2'b00;
-        else        {q, meta} <= {meta, d};
-endmodule
-
 module garvane_ctrl (
     input  logic       ref_clk,
     input  logic       fb_clk,
@@ -43,34 +30,9 @@ module garvane_ctrl (
     output logic       lock,
     output logic       move_busy
 );
-    localparam logic [4:0] ADDR_STATUS  = 5'h00;
-    localparam logic [4:0] ADDR_BAND    = 5'h01;
-    localparam logic [4:0] ADDR_TRIM    = 5'h02;
-    localparam logic [4:0] ADDR_ICP     = 5'h03;
-    localparam logic [4:0] ADDR_RESIDUE = 5'h05;
-    localparam logic [4:0] ADDR_TEST    = 5'h06;
-    localparam logic [4:0] ADDR_GAIN    = 5'h07;
-    localparam logic [4:0] ADDR_OFFSET  = 5'h08;
-    localparam logic [4:0] ADDR_ICP20   = 5'h10;
-    localparam logic [4:0] ADDR_ICP31   = 5'h1B;
-
-    localparam logic [4:0] RATIO_MIN   = 5'd20;
-    localparam logic [5:0] RATIO_RESET = 6'd28;
-    localparam logic [7:0] ICP_NOMINAL = 8'd24;
-
-    function automatic logic [7:0] reset_value(input logic [4:0] address);
-        if (address == ADDR_BAND)
-            return 8'd8;
-        if (address == ADDR_TRIM)
-            return 8'd128;
-        if (address == ADDR_ICP || (address >= ADDR_ICP20 && address <= ADDR_ICP31))
-            return ICP_NOMINAL;
-        return 8'd0;
-    endfunction
-
-    function automatic logic writable(input logic [4:0] address);
-        return !(address == ADDR_STATUS || address == ADDR_GAIN || address == ADDR_OFFSET);
-    endfunction
+    localparam logic [4:0] RATIO_MIN     = 5'd20;
+    localparam logic [6:0] STATE_B_CODE  = 7'd120;
+    localparam logic [7:0] TRIM_NOMINAL  = 8'd128;
 
     // Reset synchronizers
     logic ref_rst_n, fb_rst_n;
@@ -88,149 +50,136 @@ module garvane_ctrl (
 
     garvane_sync ratio_flag_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(ratio_low), .q(ratio_clamped));
 
+    // Start on start's rising edge or on a restart written to CONTROL
+    logic start_ref, start_last, restart_write, restart;
+
+    garvane_sync start_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(start), .q(start_ref));
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) start_last <= 1'b0;
+        else            start_last <= start_ref;
+
+    assign restart = (start_ref && !start_last) || restart_write;
+
     // Register file
-    logic [7:0] registers [32];
-    logic       test_mode;
+    logic [3:0]  state;
+    logic [7:0]  status;
+    logic [7:0]  trim_register;
+    logic [2:0]  overrides;
+    logic [7:0]  pairs;
+    logic        test_mode;
+    logic [6:0]  residue, residue_preset;
+    logic [7:0]  wait_units, threshold;
+    logic [15:0] nominal_gain;
+    logic [4:0]  nominal_code;
+    logic        band_write, icp_write, gain_write, trim_write;
+    logic [3:0]  band_value;
+    logic [4:0]  icp_value;
+    logic [11:0] gain_value;
+    logic [7:0]  trim_result, offset_result;
+    logic        cal_fail, trim_cal_fail, band_fail, lock_fail;
 
-    always_ff @(posedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) begin
-            for (int i = 0; i < 32; i++)
-                registers[i] <= reset_value(5'(i));
-        end else if (reg_we && writable(reg_addr)) begin
-            registers[reg_addr] <= reg_wdata;
-        end
+    assign cal_fail = trim_cal_fail || band_fail || lock_fail;
+    assign status   = {3'b000, move_busy, ratio_clamped, band_fail, cal_fail, lock};
 
-    logic       cal_fail, band_fail;
+    garvane_regs register_file (
+        .clk(ref_clk), .rst_n(ref_rst_n),
+        .address(reg_addr), .write_data(reg_wdata), .write(reg_we), .read_data(reg_rdata),
+        .status, .residue(code), .state, .ratio(ratio_used),
+        .band_write, .band_value, .icp_write, .icp_value, .gain_write, .gain_value,
+        .trim_write, .trim_value(trim_result), .offset_value(offset_result),
+        .band, .trim(trim_register), .icp, .overrides, .pairs,
+        .restart(restart_write), .test_mode, .residue_preset,
+        .wait_units, .threshold, .nominal_gain, .nominal_code
+    );
 
-    assign test_mode   = registers[ADDR_TEST][0];
-    assign cal_fail    = 1'b0;
-    assign band_fail   = 1'b0;
+    // Start-up sequencer
+    logic        window_restart, long_window, window_end, detect, locked;
+    logic [13:0] count;
+    logic        trim_enable, trim_go, trim_done;
+    logic        clear_residue, sequence_bias, sequence_lock;
 
-    always_comb
-        case (reg_addr)
-            ADDR_STATUS:  reg_rdata = {3'b000, move_busy, ratio_clamped, band_fail, cal_fail, lock};
-            ADDR_RESIDUE: reg_rdata = {1'b0, code};
-            ADDR_OFFSET:  reg_rdata = offset;
-            default:      reg_rdata = registers[reg_addr];
-        endcase
+    garvane_startup startup (
+        .clk(ref_clk), .rst_n(ref_rst_n),
+        .restart, .test_mode, .overrides, .wait_units, .threshold, .nominal_gain, .nominal_code,
+        .band, .window_end, .count, .locked, .move_busy, .trim_done,
+        .state, .bias_en(sequence_bias), .hold, .hold_mid,
+        .window_restart, .long_window, .detect, .trim_enable, .trim_go, .clear_residue,
+        .band_write, .band_value, .icp_write, .icp_value, .gain_write, .gain_value, .trim_write,
+        .band_fail, .lock_fail, .sequence_lock
+    );
 
-    // Analog settings
-    assign band     = registers[ADDR_BAND][3:0];
-    assign trim     = registers[ADDR_TRIM];
-    assign icp      = registers[ADDR_ICP][4:0];
-    assign offset   = 8'd0;
-    assign bb_sel   = 1'b0;
-    assign hold_mid = 1'b0;
-    assign r0en     = 1'b1;
+    garvane_count counter (
+        .ref_clk, .fb_clk, .ref_rst_n, .fb_rst_n,
+        .restart(window_restart), .long_window, .window_end, .count
+    );
 
-    // Start-up state
-    // hold stays low until the start-up sequence drives it for the band search,
-    // so that a preset control voltage survives reset.
-    assign hold = 1'b0;
+    garvane_lock detector (
+        .clk(ref_clk), .rst_n(ref_rst_n),
+        .enable(detect), .window_end, .count, .locked
+    );
 
-    // Accept a move
-    logic       move_go_last;
-    logic       move_request;
-    logic       move_done;
-    logic       move_done_ref;
-    logic       move_accept;
-    logic [6:0] move_word_held;
-    logic [7:0] move_cycles_held;
+    // Two-state trim
+    // The trim is held in reset until the band search starts, so every restart clears it.
+    logic       bb_sample;
+    logic       trim_active, trim_state_b;
+    logic [7:0] trim_code, trim_offset;
 
-    assign move_accept = move_go && !move_go_last && lock && !move_busy
-                         && move_word != 7'd0 && move_cycles != 8'd0;
+    garvane_trim trimmer (
+        .clk(ref_clk), .rst_n(trim_enable),
+        .start(trim_go), .bb(bb_sample),
+        .trim_start(trim_register), .pairs,
+        .active(trim_active), .state_b(trim_state_b),
+        .trim(trim_code), .offset(trim_offset),
+        .done(trim_done), .cal_fail(trim_cal_fail),
+        .trim_result, .offset_result
+    );
 
-    garvane_sync done_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(move_done), .q(move_done_ref));
+    // Accumulator and moves
+    logic test_loaded;
 
-    always_ff @(posedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) begin
-            move_go_last     <= 1'b0;
-            move_request     <= 1'b0;
-            move_busy        <= 1'b0;
-            move_word_held   <= 7'd0;
-            move_cycles_held <= 8'd0;
-        end else begin
-            move_go_last <= move_go;
-            move_busy    <= move_accept || (move_busy && move_done_ref != move_request);
-            if (move_accept) begin
-                move_request     <= !move_request;
-                move_word_held   <= move_word;
-                move_cycles_held <= move_cycles;
-            end
-        end
+    garvane_move mover (
+        .ref_clk, .fb_clk, .ref_rst_n, .fb_rst_n,
+        .lock, .move_go, .move_word, .move_cycles, .ratio(ratio_used),
+        .test_mode, .residue_preset, .clear(clear_residue),
+        .move_busy, .test_loaded, .p, .residue
+    );
 
-    // Cross into the fb domain
-    // The held move and the residue preset are read in the fb domain without
-    // synchronizers. Each is written at least one reference cycle before the
-    // synchronized toggle or test bit that qualifies it, and stays put while in use.
-    logic       move_request_fb, move_request_seen;
-    logic       test_mode_fb, test_mode_seen;
-    logic       move_start, preset_load;
-    logic [6:0] residue_preset;
-
-    garvane_sync request_sync (.clk(fb_clk), .rst_n(fb_rst_n), .d(move_request), .q(move_request_fb));
-    garvane_sync test_sync    (.clk(fb_clk), .rst_n(fb_rst_n), .d(test_mode),    .q(test_mode_fb));
-
-    assign move_start     = move_request_fb != move_request_seen;
-    assign preset_load    = test_mode_fb && !test_mode_seen;
-    assign residue_preset = registers[ADDR_RESIDUE][6:0];
-
-    // Accumulate the move word
-    logic [7:0] cycles_left;
-    logic [6:0] residue;
-    logic [6:0] residue_base;
-    logic [6:0] word_now;
-    logic [7:0] sum;
-
-    assign word_now     = (move_start || cycles_left != 8'd0) ? move_word_held : 7'd0;
-    assign residue_base = preset_load ? residue_preset : residue;
-    assign sum          = {1'b0, residue_base} + {1'b0, word_now};
-
-    always_ff @(posedge fb_clk or negedge fb_rst_n)
-        if (!fb_rst_n) begin
-            move_request_seen <= 1'b0;
-            test_mode_seen    <= 1'b0;
-            move_done         <= 1'b0;
-            cycles_left       <= 8'd0;
-            residue           <= 7'd0;
-            p                 <= RATIO_RESET;
-        end else begin
-            move_request_seen <= move_request_fb;
-            test_mode_seen    <= test_mode_fb;
-            residue           <= sum[6:0];
-            p                 <= {1'b0, ratio_used} + {5'd0, sum[7]};
-
-            if (move_start)
-                cycles_left <= move_cycles_held - 8'd1;
-            else if (cycles_left != 8'd0)
-                cycles_left <= cycles_left - 8'd1;
-
-            if ((move_start && move_cycles_held == 8'd1) || (!move_start && cycles_left == 8'd1))
-                move_done <= move_request_fb;
-        end
-
-    // Bias and lock in test mode
-    // Outside test mode the bias stays off until the start-up sequence enables it.
-    // In test mode it comes on only once the residue preset has reached the fb
+    // Bias and lock
+    // In test mode the bias comes on only once the residue preset has reached the fb
     // domain, so the loop closes with every preset already in force.
     logic test_ready;
 
-    garvane_sync ready_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(test_mode_seen), .q(test_ready));
+    garvane_sync ready_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(test_loaded), .q(test_ready));
 
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
             bias_en <= 1'b0;
             lock    <= 1'b0;
         end else begin
-            bias_en <= test_mode && test_ready;
-            lock    <= test_mode && test_ready;
+            bias_en <= test_mode ? test_ready : sequence_bias;
+            lock    <= test_mode ? test_ready : sequence_lock;
         end
 
-    // Load the DAC code
+    // Load the DAC, trim and sampler settings on the falling edge of ref
     // The residue crosses from fb to the falling edge of ref without a
     // synchronizer. In lock fb leads ref by at most 1.5 ns, so the path has at
-    // least 0.5 ns and is held by a maximum-delay constraint.
+    // least 0.5 ns and is held by a maximum-delay constraint. bb is taken here
+    // too, half a cycle after the sampler's edge.
     always_ff @(negedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) code <= 7'd0;
-        else            code <= residue;
+        if (!ref_rst_n) begin
+            code      <= 7'd0;
+            r0en      <= 1'b1;
+            offset    <= 8'd0;
+            trim      <= TRIM_NOMINAL;
+            bb_sel    <= 1'b0;
+            bb_sample <= 1'b0;
+        end else begin
+            code      <= trim_active ? (trim_state_b ? STATE_B_CODE : 7'd0) : residue;
+            r0en      <= !trim_active || trim_state_b;
+            offset    <= trim_active ? trim_offset : 8'd0;
+            trim      <= trim_active ? trim_code : trim_register;
+            bb_sel    <= trim_active && trim_state_b;
+            bb_sample <= bb;
+        end
 endmodule
