@@ -15,6 +15,8 @@ module ctrl_tb;
     localparam logic [4:0] ADDR_TEST    = 5'h06;
     localparam logic [4:0] ADDR_GAIN    = 5'h07;
     localparam logic [4:0] ADDR_OFFSET  = 5'h08;
+    localparam logic [4:0] ADDR_GAIN_HIGH = 5'h0B;
+    localparam logic [4:0] ADDR_STATE   = 5'h0E;
     localparam logic [4:0] ADDR_ICP20   = 5'h10;
 
     // Stimulus
@@ -300,6 +302,16 @@ module ctrl_tb;
         end
         read_register(ADDR_STATUS, value);
         check(value == 8'h00, "STATUS clear after reset");
+        read_register(ADDR_CONTROL, value);
+        check(value == 8'h80, "CONTROL resets to 128 pairs and no overrides");
+        read_register(5'h09, value);
+        check(value == 8'd240, "THRESHOLD resets to 240");
+        read_register(5'h0A, value);
+        check(value == 8'd64, "WAIT resets to 64");
+        read_register(5'h0C, value);
+        check(value == 8'h89, "NOMINAL resets to 0x89");
+        read_register(5'h0D, value);
+        check(value == 8'h2C, "NOMINAL_HIGH resets to 0x2C");
         check_watchers("reset");
 
         // Register file
@@ -307,20 +319,25 @@ module ctrl_tb;
         write_register(ADDR_BAND, 8'd3);
         write_register(ADDR_TRIM, 8'd97);
         write_register(ADDR_ICP, 8'd21);
-        write_register(ADDR_CONTROL, 8'h5A);
+        write_register(ADDR_CONTROL, 8'h57);
         write_register(5'h1E, 8'hC3);
+        write_register(5'h0F, 8'h3C);
         write_register(ADDR_ICP20 + 5'd7, 8'd12);
         write_register(ADDR_STATUS, 8'hFF);
         write_register(ADDR_GAIN, 8'hFF);
         write_register(ADDR_OFFSET, 8'hFF);
+        write_register(ADDR_GAIN_HIGH, 8'hFF);
+        write_register(ADDR_STATE, 8'hFF);
         ref_cycles(1);
         check(band == 4'd3 && trim == 8'd97 && icp == 5'd21, "band, trim and icp follow their registers");
         read_register(ADDR_TRIM, value);
         check(value == 8'd97, "TRIM reads back");
         read_register(ADDR_CONTROL, value);
-        check(value == 8'h5A, "CONTROL reads back");
+        check(value == 8'h57, "CONTROL reads back");
         read_register(5'h1E, value);
-        check(value == 8'hC3, "spare register reads back");
+        check(value == 8'hC3, "spare register 0x1E reads back");
+        read_register(5'h0F, value);
+        check(value == 8'h3C, "spare register 0x0F reads back");
         read_register(ADDR_ICP20 + 5'd7, value);
         check(value == 8'd12, "ICP27 reads back");
         read_register(ADDR_STATUS, value);
@@ -329,6 +346,12 @@ module ctrl_tb;
         check(value == 8'h00, "GAIN is read only");
         read_register(ADDR_OFFSET, value);
         check(value == 8'h00, "OFFSET is read only");
+        read_register(ADDR_GAIN_HIGH, value);
+        check(value == 8'h00, "GAIN_HIGH is read only");
+        read_register(ADDR_STATE, value);
+        check(value == 8'h00, "STATE is read only and idle");
+        check(bias_en == 1'b0 && hold == 1'b0, "writing CONTROL without restart leaves the sequencer idle");
+        write_register(ADDR_CONTROL, 8'h80);
         check_watchers("register file");
 
         // Ratio clamp
