@@ -97,6 +97,7 @@ class Case(NamedTuple):
     null_trim: Callable
     fails: Optional[bool]
     noise: float = 0.0
+    cut: Optional[int] = None
 
 
 CASES = [
@@ -121,6 +122,8 @@ CASES = [
     Case("too few pairs", 128, 24, constant(1.1), constant(127.2), True),
     Case("state A sign stalled on a moving offset null", 128, 128,
          lambda pair: 10.3 + max(pair - 80, 0) * 1.5, constant(128.0), True),
+    Case("restarted after 11 pairs and 137 cycles", 60, 128, constant(-7.7), constant(90.1), None, cut=11),
+    Case("nominal after a restart", 128, 128, constant(3.3), constant(131.7), False),
     Case("no pairs", 128, 0, constant(0.0), constant(128.0), True),
     Case("one pair", 128, 1, constant(0.0), constant(128.0), True),
 ]
@@ -188,8 +191,8 @@ def read_results(path):
             current["states"].append(fields)
         elif kind == "pair":
             current["pairs"].append([int(field) for field in fields])
-        elif kind == "end":
-            current["end"] = [int(field) for field in fields]
+        elif kind in ("end", "cut"):
+            current[kind] = [int(field) for field in fields]
             current = None
     return cases
 
@@ -197,7 +200,8 @@ def read_results(path):
 def compare(case, expected, seen):
     """Differences between the logic and the model's trim for one case, as text lines."""
     differences = []
-    if len(seen["states"]) != 2 * case.pairs or len(seen["pairs"]) != case.pairs:
+    fed = case.pairs if case.cut is None else case.cut
+    if len(seen["states"]) != 2 * fed or len(seen["pairs"]) != fed:
         return [f"{len(seen['states'])} states and {len(seen['pairs'])} pairs recorded"]
 
     # Codes of every cycle
@@ -230,7 +234,11 @@ def compare(case, expected, seen):
             if value != model_value:
                 differences.append(f"pair {pair}: {name} {value} against {model_value}")
 
-    # End
+    # Cut, or the end
+    if case.cut is not None:
+        if seen.get("cut") != [case.cut, 1, 0]:
+            differences.append(f"cut after {case.cut} pairs recorded as {seen.get('cut')}")
+        return differences
     done, cal_fail, trim_result, offset_result, active, trim, offset, waited = seen["end"]
     if not done:
         differences.append(f"done not raised {waited} cycles after the last pair")
@@ -265,8 +273,10 @@ def test_trim_matches_the_model(compiled):
         references.append(expected)
         progress(f"model {case.name}: trim {expected.trim}, offset {expected.offset}, "
                  f"cal_fail {int(expected.failed)}")
-        lines.append(f"{case.trim_start} {case.pairs}")
-        lines.extend("".join(str(int(sample)) for sample in state.bb[::-1]) for state in expected.states)
+        fed = case.pairs if case.cut is None else case.cut
+        lines.append(f"{case.trim_start} {case.pairs} {fed}")
+        states = expected.states if case.cut is None else expected.states[:2 * case.cut + 1]
+        lines.extend("".join(str(int(sample)) for sample in state.bb[::-1]) for state in states)
     stimulus = compiled / "stimulus.txt"
     results = compiled / "results.txt"
     stimulus.write_text("\n".join(lines) + "\n")
@@ -279,19 +289,23 @@ def test_trim_matches_the_model(compiled):
     assert len(seen) == len(cases), f"{len(seen)} cases recorded of {len(cases)}"
 
     # Compare pair by pair
-    failures, pairs = [], 0
+    failures, pairs, count = [], 0, 0
     for case, expected, logic in zip(cases, references, seen):
         differences = compare(case, expected, logic)
         if case.fails is not None and expected.failed != case.fails:
             differences.append(f"the model's cal_fail is {int(expected.failed)}, the case is meant to give "
                                f"{int(case.fails)}")
-        pairs += case.pairs
+        pairs += case.pairs if case.cut is None else case.cut
+        count += len(differences)
         verdict = "differs" if differences else "matches"
-        progress(f"{case.name}: logic {verdict}, trim {logic['end'][2]}, offset {signed(logic['end'][3] & 255)}, "
-                 f"cal_fail {logic['end'][1]}")
+        if case.cut is None:
+            progress(f"{case.name}: logic {verdict}, trim {logic['end'][2]}, "
+                     f"offset {signed(logic['end'][3] & 255)}, cal_fail {logic['end'][1]}")
+        else:
+            progress(f"{case.name}: logic {verdict} up to the restart")
         failures.extend(f"{case.name}: {line}" for line in differences[:6])
     progress(f"compared {len(cases)} cases, {pairs} pairs, {2 * pairs * TRIM_STATE} cycles, "
-             f"{len(failures)} differences")
+             f"{count} differences")
     assert not failures, "\n".join(failures)
 
 

@@ -6,6 +6,7 @@ module trim_tb;
     localparam int REF_PERIOD   = 4000;
     localparam int STATE_CYCLES = 320;
     localparam int END_CYCLES   = 40;
+    localparam int CUT_CYCLES   = 137;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -25,7 +26,7 @@ module trim_tb;
     always #(REF_PERIOD / 2) clk = !clk;
 
     string stimulus_name, result_name;
-    int    stimulus, result, cases, code_start, pair_count, waited, fields;
+    int    stimulus, result, cases, code_start, pair_count, pairs_fed, waited, fields;
     logic  sign_b, done_seen;
 
     logic [STATE_CYCLES-1:0]   samples, state_b_seen, active_seen;
@@ -46,10 +47,11 @@ module trim_tb;
         @(negedge clk);
 
         for (int number = 0; number < cases; number++) begin
-            fields = $fscanf(stimulus, "%d %d\n", code_start, pair_count);
-            if (fields != 2)
+            fields = $fscanf(stimulus, "%d %d %d\n", code_start, pair_count, pairs_fed);
+            if (fields != 3)
                 $fatal(1, "trim_tb: case %0d has no header", number);
-            $display("trim_tb: case %0d, trim from %0d, %0d pairs", number, code_start, pair_count);
+            $display("trim_tb: case %0d, trim from %0d, %0d pairs, %0d fed", number, code_start, pair_count,
+                     pairs_fed);
 
             // Pulse start for one edge
             trim_start = 8'(code_start);
@@ -59,7 +61,7 @@ module trim_tb;
             start = 1'b0;
 
             // Record each cycle's codes where the code register takes them, and feed the next sample
-            for (int pair = 0; pair < pair_count; pair++) begin
+            for (int pair = 0; pair < pairs_fed; pair++) begin
                 for (int state = 0; state < 2; state++) begin
                     fields = $fscanf(stimulus, "%b\n", samples);
                     if (fields != 1)
@@ -83,6 +85,17 @@ module trim_tb;
                 end
                 $fdisplay(result, "pair %0d %0d %0d %0d %0d %0d %0d", pair, dut.lead_a, sign_b,
                           $signed(dut.offset_value), dut.offset_step, dut.trim_value, dut.trim_step);
+            end
+
+            // Cut the run inside a state A and start the next case from there
+            if (pairs_fed < pair_count) begin
+                fields = $fscanf(stimulus, "%b\n", samples);
+                for (int cycle = 0; cycle < CUT_CYCLES; cycle++) begin
+                    bb = samples[cycle];
+                    @(negedge clk);
+                end
+                $fdisplay(result, "cut %0d %0d %0d", pairs_fed, active, done);
+                continue;
             end
 
             // Wait for the end
