@@ -115,18 +115,35 @@ module garvane_trim (
     assign offset_railed    = offset_wide <= OFFSET_LOW || offset_wide >= OFFSET_HIGH;
 
     // Step the trim on state B's sign while the offset leg steps by 1/16
+    // Both outcomes are formed from registers and the state's last sample only
+    // picks one, because bb can settle as late as half a cycle before the edge.
     logic [11:0]        trim_value;
     logic signed [13:0] trim_wide;
-    logic [11:0]        trim_next;
-    logic [2:0]         trim_step, trim_step_next;
-    logic [5:0]         trim_run, trim_run_next;
+    logic [11:0]        trim_next, trim_next_lead, trim_next_lag;
+    logic [2:0]         trim_step, trim_step_next, trim_step_lead, trim_step_lag;
+    logic [5:0]         trim_run, trim_run_next, trim_run_lead, trim_run_lag;
+    logic [19:0]        fine_sum, fine_sum_next, fine_sum_lead, fine_sum_lag;
+    logic [7:0]         fine_pairs;
     logic               trim_started, trim_last, trim_railed;
     logic               trim_update;
 
     assign trim_wide      = {2'b00, trim_value};
-    assign trim_run_next  = next_run(trim_started, trim_last, trim_run, lead);
-    assign trim_step_next = next_step(trim_started, trim_last, trim_step, trim_run_next, lead);
-    assign trim_next      = stepped(trim_wide, trim_step_next, lead, TRIM_LOW, TRIM_HIGH);
+    assign trim_run_lead  = next_run(trim_started, trim_last, trim_run, 1'b1);
+    assign trim_run_lag   = next_run(trim_started, trim_last, trim_run, 1'b0);
+    assign trim_step_lead = next_step(trim_started, trim_last, trim_step, trim_run_lead, 1'b1);
+    assign trim_step_lag  = next_step(trim_started, trim_last, trim_step, trim_run_lag, 1'b0);
+    assign trim_next_lead = stepped(trim_wide, trim_step_lead, 1'b1, TRIM_LOW, TRIM_HIGH);
+    assign trim_next_lag  = stepped(trim_wide, trim_step_lag, 1'b0, TRIM_LOW, TRIM_HIGH);
+
+    // Sum the fine pairs with a half each
+    assign fine_sum_lead = fine_sum + {8'd0, trim_next_lead + 12'd8};
+    assign fine_sum_lag  = fine_sum + {8'd0, trim_next_lag + 12'd8};
+
+    // Take the outcome of the sign
+    assign trim_run_next  = lead ? trim_run_lead : trim_run_lag;
+    assign trim_step_next = lead ? trim_step_lead : trim_step_lag;
+    assign trim_next      = lead ? trim_next_lead : trim_next_lag;
+    assign fine_sum_next  = lead ? fine_sum_lead : fine_sum_lag;
     assign trim_railed    = trim_wide <= TRIM_LOW || trim_wide >= TRIM_HIGH;
     assign trim_update    = pair_end && offset_step_next == STEP_FINE;
 
@@ -140,10 +157,6 @@ module garvane_trim (
     assign offset = active ? offset_value[11:4] + {7'd0, offset_carry[4]} : 8'd0;
     assign trim   = active ? trim_value[11:4] + {7'd0, trim_carry[4]}
                   : done ? trim_result : trim_value[11:4];
-
-    // Sum the fine pairs with a half each
-    logic [19:0] fine_sum;
-    logic [7:0]  fine_pairs;
 
     // Age state A's last lead and last lag
     logic [5:0] since_lead, since_lag;
@@ -270,7 +283,7 @@ module garvane_trim (
                         trim_started <= 1'b1;
                         trim_last    <= lead;
                         if (trim_step_next == STEP_FINE) begin
-                            fine_sum   <= fine_sum + {8'd0, trim_next + 12'd8};
+                            fine_sum   <= fine_sum_next;
                             fine_pairs <= fine_pairs + 8'd1;
                         end else begin
                             fine_sum   <= 20'd0;
