@@ -96,7 +96,7 @@ module garvane_ctrl (
     // Start-up sequencer
     logic        window_restart, long_window, window_end, detect, locked;
     logic [13:0] count;
-    logic        trim_enable, trim_go, trim_done;
+    logic        trim_enable, trim_go, trimming, trim_done;
     logic        clear_residue, sequence_bias, sequence_lock;
 
     garvane_startup startup (
@@ -104,7 +104,7 @@ module garvane_ctrl (
         .restart, .test_mode, .overrides, .wait_units, .threshold, .nominal_gain, .nominal_code,
         .band, .window_end, .count, .locked, .move_busy, .trim_done,
         .state, .bias_en(sequence_bias), .hold, .hold_mid,
-        .window_restart, .long_window, .detect, .trim_enable, .trim_go, .clear_residue,
+        .window_restart, .long_window, .detect, .trim_enable, .trim_go, .trimming, .clear_residue,
         .band_write, .band_value, .icp_write, .icp_value, .gain_write, .gain_value, .trim_write,
         .band_fail, .lock_fail, .sequence_lock
     );
@@ -165,7 +165,8 @@ module garvane_ctrl (
     // The residue crosses from fb to the falling edge of ref without a
     // synchronizer. In lock fb leads ref by at most 1.5 ns, so the path has at
     // least 0.5 ns and is held by a maximum-delay constraint. bb is taken here
-    // too, half a cycle after the sampler's edge.
+    // too, half a cycle after the sampler's edge. The trim's own code stays in
+    // use after its pairs, while it takes the mean, until TRIM holds its result.
     always_ff @(negedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
             code      <= 7'd0;
@@ -178,7 +179,7 @@ module garvane_ctrl (
             code      <= trim_active ? (trim_state_b ? STATE_B_CODE : 7'd0) : residue;
             r0en      <= !trim_active || trim_state_b;
             offset    <= trim_active ? trim_offset : 8'd0;
-            trim      <= trim_active ? trim_code : trim_register;
+            trim      <= trimming ? trim_code : trim_register;
             bb_sel    <= trim_active && trim_state_b;
             bb_sample <= bb;
         end

@@ -17,8 +17,8 @@ module garvane_pump_code (
 
     // Scale the pump current, in units of code + 1
     // The current is (nominal_code + 1) nominal_gain / gain units, rounded half up and held to
-    // codes 16 to 31. nominal_gain is in 1/64 of a count, so units u are kept while
-    // 32 (2u - 1) gain exceeds the scaled nominal, counting u down from 32.
+    // codes 16 to 31. nominal_gain is in 1/64 of a count, so u counts down from 32 while
+    // 32 (2u - 1) gain exceeds the scaled nominal, and stops at the rounded quotient.
     logic [21:0] nominal;
     logic [17:0] product;
     logic [11:0] gain_held;
@@ -30,17 +30,17 @@ module garvane_pump_code (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            running <= 1'b0;
-            done    <= 1'b0;
-            units   <= UNITS_LOW;
+            running   <= 1'b0;
+            done      <= 1'b0;
+            units     <= UNITS_LOW;
             product   <= '0;
             gain_held <= '0;
         end else begin
             done <= 1'b0;
             if (start) begin
-                running <= gain != 12'd0;
-                done    <= gain == 12'd0;
-                units   <= gain == 12'd0 ? UNITS_LOW : UNITS_HIGH;
+                running   <= gain != 12'd0;
+                done      <= gain == 12'd0;
+                units     <= gain == 12'd0 ? UNITS_LOW : UNITS_HIGH;
                 product   <= {gain, 6'd0} - {6'd0, gain};
                 gain_held <= gain;
             end else if (running) begin

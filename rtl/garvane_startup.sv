@@ -27,6 +27,7 @@ module garvane_startup (
     output logic        detect,
     output logic        trim_enable,
     output logic        trim_go,
+    output logic        trimming,
     output logic        clear_residue,
     output logic        band_write,
     output logic [3:0]  band_value,
@@ -68,6 +69,8 @@ module garvane_startup (
     assign icp_override  = overrides[2];
 
     // Next state
+    // The bias wait also waits for a move to end, because its carries would move the
+    // search's counts.
     always_comb begin
         next = state;
         if (test_mode)
@@ -98,6 +101,7 @@ module garvane_startup (
     assign detect         = state == LOCKING || state == TRIM || state == LOCKED;
     assign clear_residue  = state == SETTLE && next != SETTLE && next != IDLE;
     assign trim_go        = state == LOCKING && next == TRIM;
+    assign trimming       = state == TRIM;
     assign pump_start     = state == GAIN_MID && next == PUMP;
     assign trim_write     = state == TRIM && next == LOCKED;
     assign sequence_lock  = state == LOCKED && locked;

@@ -319,9 +319,24 @@ module startup_tb;
 
     always @(bb_sel) if (rst_n) pair_changes++;
 
+    // After the pairs trim stays within a code of the last pair's until the result
+    int   trim_jumps = 0;
+    int   pair_trim;
+
+    always @(negedge ref_clk) begin
+        #1;
+        if (dut.trim_active)
+            pair_trim = int'(trim);
+        else if (state == TRIM && (int'(trim) > pair_trim + 1 || int'(trim) < pair_trim - 1)
+                 && trim != dut.trim_result)
+            trim_jumps++;
+    end
+
     bit         reached;
     logic [7:0] value;
     int         lost_at;
+    logic [4:0] read_only [5] = '{ADDR_STATUS, ADDR_GAIN, ADDR_OFFSET, ADDR_GAIN_HIGH, ADDR_STATE};
+    logic [7:0] kept [5];
 
     initial begin
         foreach (band_count[i]) band_count[i] = 100.0 + 20.0 * i;
@@ -345,8 +360,21 @@ module startup_tb;
         check(!dut.trim_cal_fail && trim >= 8'(trim_null - 2) && trim <= 8'(trim_null + 2),
               $sformatf("default start-up: trim %0d for a null at %0d, cal_fail %0d", trim, trim_null,
                         dut.trim_cal_fail));
+        check(trim_jumps == 0, $sformatf("default start-up: trim left its last pair's code by more than one %0d times",
+                                         trim_jumps));
         check(off_edge_changes == 0, $sformatf("default start-up: %0d output changes off ref's falling edge",
                                                off_edge_changes));
+
+        // Read-only registers once they hold results
+        $display("startup_tb: writes to read-only registers");
+        foreach (read_only[i]) read_register(read_only[i], kept[i]);
+        foreach (read_only[i]) write_register(read_only[i], ~kept[i]);
+        foreach (read_only[i]) begin
+            read_register(read_only[i], value);
+            check(value == kept[i], $sformatf("register 0x%02h keeps 0x%02h against a write of 0x%02h",
+                                              read_only[i], kept[i], ~kept[i]));
+        end
+        check(state == LOCKED && lock, "the writes leave the sequencer locked");
 
         // Moves once locked
         $display("startup_tb: moves after the trim");
