@@ -690,6 +690,17 @@ Loop closing on the wrong residue
   start-up sequence the bias now stays off, and in test mode it comes on only
   once the preset residue is in force.
 
+Pump code apart from the model at ss and ff
+  The model's gain rule turns the count into Kvco with the corner's supply, so
+  its pump code for one count follows vdd, while the logic sees only the count.
+  With the nominal gain count of 0.7 V, 119 counts at 0.665 V and 123 at
+  0.735 V, all between 135 and 267, gave codes up to 2 apart from the model's
+  at N = 28 (pump code rule against the model, RTL, 2026-12-23). The nominal
+  count is now the NOMINAL register, and written with 10831 or 11971 it gives
+  the model's code at every count and ratio at those supplies. Its default
+  stays at the 0.7 V count, because the pump's current is a fraction of vdd and
+  the supply term then cancels in the loop gain.
+
 Loop model
 ----------
 

@@ -14,7 +14,7 @@ ref ──┬────────────────► pfd ──up/dn
       └──► bang_bang ◄────┴── fb, fb1 ── divider ◄────────────────────────────────────────────┘
              │ bb                         ▲ p[5:0]
              ▼                            │               bias ─► vbn, vmid, vlow
-           garvane_ctrl (rtl/garvane_ctrl.sv): accumulator, move sequencer, DAC code, registers
+           garvane_ctrl (rtl/): start-up, band search, gain count, lock, trim, accumulator, moves, registers
 ```
 
 | Block | File | Ports, in SPICE order |
@@ -173,7 +173,7 @@ Build everything, run the tests and sign off every configuration:
 make check
 ```
 
-`make check` netlists the schematics into `build/xschem/`, converts the kit cells that the loop uses, compiles the logic for d_cosim, runs the unit tests, runs `signoff run` on each configuration in `signoff/` with its CPU time, prints the CPU time of every simulation run and then the pending list. `.ci/run` installs the packages and calls `make check`.
+`make check` lints and synthesises the logic (`make lint`), netlists the schematics into `build/xschem/`, converts the kit cells that the loop uses, compiles the logic for d_cosim, runs the unit tests, runs `signoff run` on each configuration in `signoff/` with its CPU time, prints the CPU time of every simulation run and then the pending list. `.ci/run` installs the packages and calls `make check`.
 
 ## Loop model
 
@@ -234,6 +234,102 @@ The `model` bench (`benches/model.py`, `make model`) measures every block at its
 The bench fails when a nominal ratio raises cal_fail, and it prints every figure before it fails. `benches/closure_table.py` writes the datasheet's closure table (`doc/closure.rst`) from the bench's `closure.csv` at each corner, with the residue and the −3 dB bandwidth.
 
 The settle run and the move run use the same model on their own move. Each measures what the move needs at its lock point (the pump at its code, the detector's widths, the detector driving the pump, the DAC's window at its code with its gain at the lock point, and the capacitance on vctrl, about six minutes of CPU), runs the model's two-state trim there and presets that trim, and after the run builds the model from its tuning fit, those currents and widths, and the DAC's charge per LSB and zero-code charge read from the run's own windows. The settle run's stand-in puts the ring's capacitance on vctrl, so its model keeps the ring's load as well. The model then makes the same move from the same start. The settle bench prints the excursion beyond the final phase and the settling time to 1 LSB of it from both, their difference in percent of the transistor figure, and the rms difference of the two phase records over the 40 cycles from the move, each taken from its phase before the move, in percent of the move. The move bench reads its excursion, settling and rms difference the same way, against the law's target, and prints no settling time when a record never settles to 1 LSB of it.
+
+## Control logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `garvane_ctrl` as its top. Its ports are those of the architecture's logic section.
+
+| Module | Content |
+|---|---|
+| garvane_ctrl | top: reset synchronizers, ratio clamp, start and restart, the DAC, trim and sampler settings |
+| garvane_sync | two-flop synchronizer |
+| garvane_regs | register file |
+| garvane_startup | start-up sequencer: bias wait, band search, gain count, release, lock and trim |
+| garvane_pump_code | pump code from the gain count |
+| garvane_count | fb counter in Gray code and the count windows |
+| garvane_lock | lock detector |
+| garvane_move | accumulator and move sequencer |
+| garvane_trim | two-state trim |
+
+The accumulator and the move sequencer run on fb, and everything else on ref. The code register, r0en, offset, trim and bb_sel change on ref's falling edge, and bb is sampled there too, so the trim reads each edge's sampler decision at the next rising edge. fb is counted on fb, passed to ref in Gray code and captured on ref's falling edge.
+
+### Start-up
+
+A rising edge on start, or a 1 written to CONTROL's restart bit, starts the sequence from whatever state the logic is in:
+
+1. The bias is enabled and vctrl is held at vlow. The sequencer waits WAIT × 256 reference cycles, and until any move still running has ended, and then clears the residue.
+2. The bands are searched from 15 down, with fb counted over 256 cycles in each, and the first band whose count is at most THRESHOLD is kept. When none is, band_fail and cal_fail are raised and vctrl stays at vlow.
+3. fb is counted over 2048 cycles at vlow and then at vmid (hold_mid), and the difference is stored in GAIN.
+4. ICP takes the pump code that the gain gives, and vctrl is released.
+5. Once four windows of 256 cycles in a row count exactly 256, the trim runs for CONTROL's trim length. When no lock comes within 64 windows, cal_fail is raised and the sequence stops.
+6. After the trim, TRIM and OFFSET hold its results, the offset leg is off, r0 is on and lock is asserted. Moves are accepted from then on.
+
+Each count window opens two reference edges after the change of band or hold that it measures, at the capture half a cycle after the change. The default WAIT of 64 (65.5 µs) covers the ring's settling after bias enable of 31.9, 45.8 and 20.2 µs at tt, ss and ff (power-up bench, schematic, 2026-12-23) and of 47.9 µs at ss and 0 °C (Corner crossings, schematic, 2026-12-23). Lock is lost by the rule under "Lock and loss of lock" and declared again after four windows of 256, and the trim does not run again until the next start.
+
+CONTROL's override bits keep the sequencer from writing BAND, TRIM or ICP, which then drive the analog settings. With BAND's the search is skipped and the gain is counted in the band that BAND holds, with TRIM's the trim is skipped and lock is asserted at the fourth agreeing window, and with ICP's the gain is still counted and stored but ICP keeps the value you wrote.
+
+Test mode (TEST bit 0) presets the band, trim, pump code and residue from BAND, TRIM, ICP and RESIDUE and holds the sequencer idle with vctrl free. It turns the bias on and marks lock once the residue preset has reached the fb domain, and moves are then accepted at once. The loop runs use it, and start and restart are ignored while it is on.
+
+The pump current is scaled in its own units (code + 1): the code is (ICPn + 1)·NOMINAL/GAIN − 1, rounded half up and held to 16 to 31, where ICPn is the register of the ratio in use and NOMINAL the gain count of the design point in 1/64 of a count. The default NOMINAL of 11401 (178.14 counts) is the count of 4.349 GHz/V at N = 28 over 0.2·vdd at 0.7 V in 2048 cycles, so with ICPn at 24 the logic gives the model's pump code at every ratio from 20 to 31 for every count from 1 to 4095 (`tests/test_ctrl.py`, RTL against the model, 2026-12-23). The model converts the count with the corner's supply, which the logic cannot see, so to give its code at ss (0.665 V) and ff (0.735 V) you write NOMINAL with 10831 and 11971. The same test checks both. A count at or below zero stores GAIN 0 and gives code 16, as the model's rule gives for a negative count.
+
+| Bad input | Action |
+|---|---|
+| ratio below 20 (5 bits reach no higher than 31) | p and the ICPn register use 20, and STATUS flags ratio_clamped |
+| W = 0 or K = 0 | no move, and move_busy stays low |
+| move_go during a move or out of lock | ignored |
+| a write to STATUS, GAIN, OFFSET, GAIN_HIGH or STATE | ignored |
+| start or restart in any state | the sequence starts again from the bias wait, lock drops and the trim is cleared |
+
+### Registers
+
+The register file holds thirty-two 8-bit registers on ref. A write takes effect at the next rising edge of ref, and the analog settings that it drives change at the falling edge after it.
+
+| Address | Register | Fields | Reset | Access |
+|---|---|---|---|---|
+| 0x00 | STATUS | 0 lock, 1 cal_fail, 2 band_fail, 3 ratio_clamped, 4 move_busy | 0x00 | read only |
+| 0x01 | BAND | 3:0 band in use: the band found, or an override | 0x08 | read/write |
+| 0x02 | TRIM | 7:0 DAC gain trim in use: the trim found, or an override; the trim starts from it | 0x80 | read/write |
+| 0x03 | ICP | 4:0 pump code in use: the code found, or an override | 0x18 | read/write |
+| 0x04 | CONTROL | 0 BAND override, 1 TRIM override, 2 ICP override, 3 restart (write 1; reads 0), 7:4 trim length in 16 pairs | 0x80 | read/write |
+| 0x05 | RESIDUE | 6:0 read: the DAC code in use; write: the residue preset of test mode | 0x00 | read/write |
+| 0x06 | TEST | 0 test mode | 0x00 | read/write |
+| 0x07 | GAIN | 7:0 gain count (vmid less vlow over 2048 cycles), bits 7:0 | 0x00 | read only |
+| 0x08 | OFFSET | 7:0 offset leg found, in two's complement half-LSB steps | 0x00 | read only |
+| 0x09 | THRESHOLD | 7:0 band search threshold, fb edges over 256 cycles | 0xF0 (240) | read/write |
+| 0x0A | WAIT | 7:0 bias wait, in 256 reference cycles (1.024 µs) | 0x40 (64) | read/write |
+| 0x0B | GAIN_HIGH | 3:0 gain count, bits 11:8 | 0x00 | read only |
+| 0x0C | NOMINAL | 7:0 nominal gain count in 1/64 of a count, bits 7:0 | 0x89 | read/write |
+| 0x0D | NOMINAL_HIGH | 7:0 nominal gain count, bits 15:8 | 0x2C | read/write |
+| 0x0E | STATE | 3:0 sequencer state (below) | 0x00 | read only |
+| 0x0F, 0x1C to 0x1F | spare | 7:0 | 0x00 | read/write |
+| 0x10 to 0x1B | ICP20 to ICP31 | 4:0 nominal pump code for N = 20 to 31 | 0x18 | read/write |
+
+| STATE | Sequencer |
+|---|---|
+| 0 | idle (after reset, and in test mode) |
+| 1 | bias wait |
+| 2 | band search |
+| 3 | gain count at vlow |
+| 4 | gain count at vmid |
+| 5 | pump code |
+| 6 | waiting for lock |
+| 7 | trim |
+| 8 | locked (lock follows the detector) |
+| 9 | failed (band_fail, or no lock in 64 windows) |
+
+### Checks
+
+`make lint` lints the logic with Verilator (`--lint-only -Wall`) and synthesises it with Yosys (`read_slang`, then `synth`), and fails on a warning from either. It takes a few seconds, and `make check` runs it first. `make test-ctrl` runs the logic's testbenches on Icarus:
+
+| Testbench | What it checks |
+|---|---|
+| tests/cases/ctrl_tb.sv | register file, test mode, moves against the phase law at fb leads of 150 and 1500 ps, the bad inputs, the loop bench script |
+| tests/cases/startup_tb.sv | the whole start-up on a behavioural ring and sampler: the wait, the band order, every window's count against fb's own edges, gain, pump code, the trim's states, the loss cases, restart from every state and during a move, the overrides, band_fail and a lock that never comes |
+| tests/cases/pump_code_tb.sv | every gain count from 0 to 4095 at five ICPn codes, against the model's pump rule and the exact rule |
+| tests/cases/lock_tb.sv | 602 sequences of windows against the model's wait_for_lock and lock_lost |
+| benches/reset/reset_tb.sv | the reset test (`make reset`) |
+
+The reset test (`benches/reset.py`) resets the logic from nine input states: every input 0 and every input 1 from power-up with the clocks stopped, random inputs with three seeds, and two seeds each in the middle of a move and of the trim. It counts the output bits that are unknown at any edge from reset's assertion to 600 cycles after its release, prints unknown_outputs and fails when a simulation does not run.
 
 ## Device geometry
 
