@@ -177,3 +177,21 @@ def test_synthesis_has_no_latches(tmp_path):
     assert not re.search(r"^Warning", result.stdout, re.MULTILINE), result.stdout[-3000:]
     cells = re.findall(r"^\s+(\d+)\s+\$_(DFF\w*)_$", result.stdout, re.MULTILINE)
     progress("flops " + ", ".join(f"{count} {name}" for count, name in cells[: len(cells) // 2 or None]))
+
+
+def test_loop_script_trace_unchanged(tmp_path):
+    # Every output edge of the loop bench script, against the trace of the logic that the loop runs used
+    build(tmp_path, "loop_trace_tb", CASES / "loop_trace_tb.sv", WRAPPER, *RTL)
+    runs = {}
+    for line in (CASES / "loop_trace.txt").read_text().splitlines():
+        if line.startswith("run"):
+            plusargs = tuple(line.split()[1:])
+            runs[plusargs] = []
+        else:
+            runs[plusargs].append(line)
+    assert len(runs) == 4
+    for plusargs, expected in runs.items():
+        found = [line for line in simulate(tmp_path, "loop_trace_tb", *plusargs).splitlines()
+                 if "$finish" not in line]
+        assert found == expected, f"the trace with {' '.join(plusargs) or 'no plusargs'} differs"
+        progress(f"loop script with {' '.join(plusargs) or 'no plusargs'}: {len(found)} output changes as before")
