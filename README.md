@@ -237,7 +237,7 @@ The settle run and the move run use the same model on their own move. Each measu
 
 ## Control logic
 
-The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `garvane_ctrl` as its top. Its ports are those of the architecture's logic section.
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `garvane_ctrl` as its top, whose ports are those that the Garvane architecture lists under Logic.
 
 | Module | Content |
 |---|---|
