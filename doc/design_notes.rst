@@ -701,6 +701,13 @@ Pump code apart from the model at ss and ff
   stays at the 0.7 V count, because the pump's current is a fraction of vdd and
   the supply term then cancels in the loop gain.
 
+Trim's start value back on the DAC after the pairs
+  The DAC's trim followed the trim only while its pairs ran, so for the ten
+  cycles in which the trim takes its mean the DAC went back to the TRIM
+  register, which still held the start value (128 against 150 at the last
+  pair, start-up testbench, RTL, 2026-12-23). The trim's own code now stays in
+  use for the whole trim state, until TRIM holds the result.
+
 Loop model
 ----------
 

@@ -328,7 +328,7 @@ module startup_tb;
         if (dut.trim_active)
             pair_trim = int'(trim);
         else if (state == TRIM && (int'(trim) > pair_trim + 1 || int'(trim) < pair_trim - 1)
-                 && trim != dut.trim_result)
+                 && !(dut.trim_done && trim == dut.trim_result))
             trim_jumps++;
     end
 
