@@ -385,6 +385,10 @@ module startup_tb;
         // Short runs from here on
         write_register(ADDR_WAIT, 8'd0);
         control_value = 8'h10;
+        restart();
+        read_register(ADDR_CONTROL, value);
+        check(value == 8'h10, $sformatf("CONTROL reads 0x%02h after a restart written as 0x18", value));
+        wait_state(LOCKED, 200_000, reached);
 
         // Start pin
         $display("startup_tb: start pin");
