@@ -20,6 +20,9 @@ TOP = "garvane_bench"
 BLOCKS = ROOT / "tests" / "cases" / "logic_blocks_tt.json"
 BLOCKS_RUN = "model bench at tt, signoff sim run of 83e67c8 on 23 December 2026, schematic"
 
+# Figures of the coupling's own work, kept out of the printed figures
+QUIET = ("reruns", "stops", "moved_events")
+
 # Cases, each with a rough cost in reference cycles for spreading them over simulations
 START = 105_000
 CASES = [
@@ -161,6 +164,33 @@ def read_results(folder, groups):
     return found
 
 
+def tally(named, results):
+    """Failures, flagged cal_fail cases, cases that did not run to their end, and the records to show, from the
+    cases named and each case's records. A case with a failed check, or one that did not run to its end, is one
+    failure."""
+    failures, flagged, broken, shown = 0, 0, [], []
+    for name in list(results) + [name for name in named if name not in results]:
+        records = results.get(name, [])
+        errors = [result["error"] for result in records if "error" in result]
+        if not records or errors:
+            broken.append(name)
+            failures += 1
+            say(f"{name}: the case did not run to its end" + "".join(f"; {error}" for error in errors))
+        for result in records:
+            if "error" in result:
+                continue
+            for text in result["text"]:
+                say(f"{name}: {text}")
+            for text in result["failed"]:
+                say(f"{name}: check failed: {text}")
+            if not errors:
+                failures += bool(result["failed"])
+            if result.get("flagged") is not None:
+                flagged += int(result["flagged"])
+            shown.append((name, result))
+    return failures, flagged, broken, shown
+
+
 def main():
     options = arguments()
     if options.simulate:
@@ -196,34 +226,15 @@ def main():
     done = run_groups(folder, groups, blocks_path)
     results = read_results(folder, groups)
 
-    # Each case's lines and figures; a case that did not run to its end is a failure
-    failures, flagged, broken = 0, 0, []
-    named = [case["name"] for case in cases]
+    # Each case's lines and figures
+    failures, flagged, broken, shown = tally([case["name"] for case in cases], results)
     timing = {}
-    for name in named + sorted(name for name in results if name not in named):
-        records = results.get(name, [])
-        if not records or any("error" in result for result in records):
-            broken.append(name)
-            failures += 1
-            say(f"{name}: the case did not run to its end"
-                + "".join(f"; {result['error']}" for result in records if "error" in result))
-        for result in records:
-            if "error" in result:
-                continue
-            for text in result["text"]:
-                say(f"{name}: {text}")
-            for text in result["failed"]:
-                say(f"{name}: check failed: {text}")
-            if name not in broken:
-                failures += bool(result["failed"])
-            if result.get("flagged") is not None:
-                flagged += int(result["flagged"])
-            if "total_us" in result["figures"]:
-                timing[name] = result["figures"]
-            for key, value in result["figures"].items():
-                if isinstance(value, (int, float)) and math.isfinite(value) and key not in ("reruns", "stops",
-                                                                                           "moved_events"):
-                    figure(f"{name.replace('.', 'p').replace('-', '_').replace(' ', '_')}_{key}", float(value), run)
+    for name, result in shown:
+        if "total_us" in result["figures"]:
+            timing[name] = result["figures"]
+        for key, value in result["figures"].items():
+            if isinstance(value, (int, float)) and math.isfinite(value) and key not in QUIET:
+                figure(f"{name.replace('.', 'p')}_{key}", float(value), run)
 
     # Start-up timing
     for name, figures in timing.items():
@@ -236,6 +247,7 @@ def main():
     for index, (cpu, code) in sorted(done.items()):
         say(f"simulation {index} ({', '.join(case['name'] for case in groups[index])}): {cpu:.1f} s of CPU, "
             f"exit status {code}")
+        figure(f"simulation{index}_cpu_s", cpu, run)
         total += cpu
     figure("bench_cpu_s", total, run)
     figure("failures", failures, run)

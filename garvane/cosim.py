@@ -1,12 +1,11 @@
 """Loop model stepped by the logic"""
-import math
 from typing import NamedTuple
 
 import numpy as np
 
 from garvane import model
-from garvane.model import S_EDGE, S_FB_EVENT, S_FB_TARGET, S_LAST_FB, S_LAST_FB1, S_REF, S_RESIDUE, S_TIME
-from garvane.rules import LSB, T_REF, TRIM_NOMINAL, VLOW, VMID
+from garvane.model import S_EDGE, S_FB_EVENT, S_FB_TARGET, S_LAST_FB, S_REF, S_RESIDUE, S_TIME, S_WINDOW_CODE
+from garvane.rules import T_REF, TRIM_NOMINAL, VLOW, VMID
 
 NEVER = 1e300
 FEMTOSECOND = 1e-15
@@ -165,6 +164,12 @@ class Coupling:
         self.origin_fs = self.origin_ref * T_REF_FS
         self._apply(outputs, outputs.bb_sel)
         self.loop.start(vctrl_v, lead_s)
+
+        # The first window carries the code that the logic holds at the start
+        loop = self.loop
+        add, scale = self.window_terms(outputs)
+        bits = sum(weight for bit, weight in enumerate(loop.weights) if outputs.code >> bit & 1)
+        loop.state[S_WINDOW_CODE] = (loop.fixed_lsb + bits + add) * scale
         self.running = True
 
     def _apply(self, outputs, sel, hold=None):

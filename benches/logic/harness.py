@@ -60,7 +60,6 @@ class Bench:
         self.watched = []
         self.later = []
         self.trace = []
-        self.hold = None
         self.moved = 0
         self.read_only = False
         self.handles = {name: getattr(dut, name) for name in ("ref_clk", "fb_clk", "bb")}
@@ -148,7 +147,7 @@ class Bench:
         after = self.outputs()
         self.trace.append(cosim.pack(after))
         if self.coupling.running:
-            planned = self.coupling.begin(self.ref, before, after, self.hold if hold is None else hold)
+            planned = self.coupling.begin(self.ref, before, after, hold)
         else:
             planned = [cosim.Event(rise + T_REF_FS // 2, "ref_clk", 0)]
         await self._drive_until(later + planned, rise + T_REF_FS, own=self.coupling.running)
@@ -156,21 +155,22 @@ class Bench:
 
     async def _drive_until(self, events, end_fs, own=False):
         # Drive the events before end_fs in time order and keep the rest for the next cycle
-        pending = sorted(events)
+        pending, driven = sorted(events), []
         while True:
             groups, moved = cosim.drive_times([event for event in pending if event.time_fs < end_fs], self.now_fs,
                                               not self.read_only)
-            self.moved += moved
             if not groups:
                 break
             time_fs, due = groups[0]
             await self.settle_to(time_fs)
             if self.look() and own:
-                pending = sorted([event for event in self.coupling.events if event.time_fs >= time_fs]
-                                 + [event for event in pending if event not in self.coupling.previous_events
-                                    and event.time_fs >= time_fs])
+                # The cycle was run again: its new plan less what was driven, and what came from the last cycle
+                pending = sorted([event for event in self.coupling.events if event not in driven]
+                                 + [event for event in pending if event not in self.coupling.previous_events])
                 continue
+            self.moved += sum(1 for event in due if event.time_fs != time_fs)
             self.drive(due)
+            driven += due
             pending = [event for event in pending if event not in due]
         self.later += [event for event in pending if event.time_fs >= end_fs]
 
