@@ -35,10 +35,12 @@ CASES = [
     dict(name="stale_255", kind="start_up", ratio=28, trim_start=255, cost=START),
     dict(name="skew_30ps", kind="start_up", ratio=28, fb_delay_ps=30.0, cost=START),
     dict(name="skew_50ps", kind="start_up", ratio=28, fb_delay_ps=50.0, cost=START),
-    dict(name="fail_gain_low", kind="cal_fail", ratio=28, beyond="low", cost=START),
-    dict(name="fail_gain_high", kind="cal_fail", ratio=28, beyond="high", cost=START),
-    dict(name="fail_zero_code", kind="cal_fail", ratio=28, beyond="zero", cost=START),
+    dict(name="fail_gain_0.70", kind="cal_fail", ratio=28, dac_gain=0.70, cost=START),
+    dict(name="fail_gain_1.60", kind="cal_fail", ratio=28, dac_gain=1.60, cost=START),
+    dict(name="fail_zero_code", kind="cal_fail", ratio=28, beyond=True, cost=START),
 ]
+SKEWED = {"start_28": 0.0, "skew_30ps": 30.0, "skew_50ps": 50.0}
+
 # The zero-code charge is raised until the offset leg's null sits a quarter of its range beyond its end
 OFFSET_END = model.OFFSET_RANGE[0]
 OFFSET_SPAN = model.OFFSET_RANGE[1] - model.OFFSET_RANGE[0] + 1
@@ -91,9 +93,9 @@ def simulate(group_file):
 
 
 def beyond_reach(parameters):
-    """The cases that calibration cannot succeed in: the model bench's DAC gains beyond the trim's reach at this
-    corner, and a rise of the DAC's zero-code charge in LSB that puts the offset leg's null a quarter of its range
-    below its end. Both from the model's own calibration and null at N = 28."""
+    """Rise of the DAC's zero-code charge in LSB that puts the offset leg's null a quarter of its range below its
+    end, from the model's own calibration and null at N = 28, which also give the DAC gains that the trim can
+    reach."""
     specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
     bench = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(bench)
@@ -101,13 +103,13 @@ def beyond_reach(parameters):
     wanted, offset = model.trim_equilibrium(calibration.loop)
     if wanted is None or offset is None:
         raise RuntimeError("the nominal DAC has no null inside the trim's or the offset leg's range")
-    low, high = bench.fail_gains(parameters, calibration, wanted)
+    low, high = bench.trim_reach(parameters, calibration, wanted)
     step = model._by_code(parameters.dac_codes, parameters.dac_offset_step_lsb, calibration.icp)
     beyond = OFFSET_END - OFFSET_SPAN / 4
-    say(f"cal_fail cases: DAC gains {low:.3f} and {high:.3f}; the offset leg's null is {offset:.2f} at N = 28, so "
-        f"{(offset - beyond) * step:.2f} LSB more zero-code charge puts it at {beyond:g}, a quarter of the leg's "
+    say(f"the trim reaches DAC gains {low:.3f} to {high:.3f} at N = 28; the offset leg's null is {offset:.2f} there, "
+        f"so {(offset - beyond) * step:.2f} LSB more zero-code charge puts it at {beyond:g}, a quarter of the leg's "
         f"range below its end")
-    return dict(low=dict(dac_gain=low), high=dict(dac_gain=high), zero=dict(zero_lsb=(offset - beyond) * step))
+    return (offset - beyond) * step
 
 
 def spread(cases, jobs):
@@ -171,11 +173,11 @@ def tally(named, results):
     failures, flagged, broken, shown = 0, 0, [], []
     for name in list(results) + [name for name in named if name not in results]:
         records = results.get(name, [])
-        errors = [result["error"] for result in records if "error" in result]
-        if not records or errors:
+        stops = [result["error"] for result in records if "error" in result]
+        if not records or stops:
             broken.append(name)
             failures += 1
-            say(f"{name}: the case did not run to its end" + "".join(f"; {error}" for error in errors))
+            say(f"{name}: the case did not run to its end" + "".join(f"; {text}" for text in stops))
         for result in records:
             if "error" in result:
                 continue
@@ -183,7 +185,7 @@ def tally(named, results):
                 say(f"{name}: {text}")
             for text in result["failed"]:
                 say(f"{name}: check failed: {text}")
-            if not errors:
+            if not stops:
                 failures += bool(result["failed"])
             if result.get("flagged") is not None:
                 flagged += int(result["flagged"])
@@ -213,10 +215,10 @@ def main():
     if unknown:
         raise SystemExit(f"logic: no case named {', '.join(sorted(unknown))}")
     if any("beyond" in case for case in cases):
-        settings = beyond_reach(parameters)
+        raised = beyond_reach(parameters)
         for case in cases:
-            if "beyond" in case:
-                case.update(settings[case.pop("beyond")])
+            if case.pop("beyond", False):
+                case["zero_lsb"] = raised
 
     # Build, then run the simulations
     say(f"building {TOP} with {', '.join(path.name for path in sources())}")
@@ -241,6 +243,13 @@ def main():
         say(f"{name} start-up: " + ", ".join(f"{key[:-3].replace('_', ' ')} {figures[key]:.1f} us" for key in
                                              ("bias_wait_us", "search_us", "gain_count_us", "lock_us", "trim_us",
                                               "total_us")))
+
+    # The trim with fb late at the logic
+    late = [(name, figures) for name, figures in ((name, timing.get(name)) for name in SKEWED) if figures]
+    if late:
+        say("trim with fb reaching the logic " + ", ".join(f"{delay:g} ps" for delay in SKEWED.values())
+            + " late: " + ", ".join(f"{figures['trim']:g} (null {figures.get('trim_null') or math.nan:.2f})"
+                                     for _, figures in late))
 
     # CPU of every simulation and of the bench
     total = clock.process_time() - began

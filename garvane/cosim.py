@@ -126,16 +126,14 @@ class Coupling:
     settles it.
     """
 
-    def __init__(self, blocks, ratio, dac_gain=1.0, delta_s=None, detector_offset_s=0.0, origin_ref=0,
-                 fb_delay_s=0.0):
+    def __init__(self, blocks, ratio, dac_gain=1.0, fb_delay_s=0.0):
         self.blocks = blocks
         self.ratio = int(ratio)
         self.loop = model.Loop(blocks, model.Setting(ratio=self.ratio, band=len(blocks.ring_hz) - 1,
                                                      icp=model.ICP_RESET, trim=TRIM_NOMINAL, offset=0, r0en=0,
-                                                     sel=0, dac_gain=dac_gain, delta_s=delta_s, hold=VLOW),
-                               detector_offset_s=detector_offset_s)
+                                                     sel=0, dac_gain=dac_gain, hold=VLOW))
         self.origin_fs = 0
-        self.origin_ref = origin_ref
+        self.origin_ref = 0
         self.fb_delay_fs = to_fs(fb_delay_s)
         self.running = False
         self.begun = False

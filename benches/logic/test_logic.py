@@ -314,24 +314,24 @@ async def one_move(case, bench, word, cycles, check):
     record_phase = np.array([cycle.phase for cycle in record_])
     before = phase.lock_phase(record_phase, start)
     target = before + word * cycles
-    error30 = float(record_phase[start + phase.MOVE_CHECK_CYCLES] - target)
+    miss30 = float(record_phase[start + phase.MOVE_CHECK_CYCLES] - target)
     try:
         settled = phase.settling_time(time, record_phase, start, final=target)
     except ValueError:
         settled = math.inf
     excursion = phase.excursion(record_phase, start, word, cycles, final=target)
-    case.figure("error_30_lsb", error30)
+    case.figure("law_miss_30_lsb", miss30)
     case.figure("settle_ns", settled)
     case.figure("excursion_lsb", excursion)
     case.line(f"W = {word} for K = {cycles}: residues {'as' if residues == expected else 'not as'} the accumulator "
-              f"gives, {error30:+.2f} LSB from the law 30 cycles after the start, settled to 2 LSB in {settled:.1f} ns, "
+              f"gives, {miss30:+.2f} LSB from the law 30 cycles after the start, settled to 2 LSB in {settled:.1f} ns, "
               f"excursion {excursion:.2f} LSB, lock {'held' if all(lock) else 'lost'}, move_busy "
               f"{'cleared' if not busy[-1] else 'stuck'}")
     case.check(residues == expected, f"residues {residues} against {expected}")
     case.check(all(lock), "lock fell during the move")
     case.check(not busy[-1], "move_busy did not clear")
     if check == "law":
-        case.check(abs(error30) <= MOVE16_LAW_LSB, f"{error30:+.2f} LSB from the law 30 cycles after the start")
+        case.check(abs(miss30) <= MOVE16_LAW_LSB, f"{miss30:+.2f} LSB from the law 30 cycles after the start")
     else:
         case.check(settled <= MOVE128_SETTLE_NS, f"settled to 2 LSB in {settled:.1f} ns")
 
@@ -406,6 +406,6 @@ async def logic_cases(dut):
             await KINDS[settings["kind"]](dut, settings)
         except Exception as error:  # a case that cannot run is reported and the rest still run
             say(f"{settings['name']}: the case could not run: {type(error).__name__}: {error}")
-            record(dict(name=settings["name"], error=f"{type(error).__name__}: {error}"))
+            record(dict(name=settings["name"], error=str(error)))
             broken.append(settings["name"])
     assert not broken, f"cases that could not run: {', '.join(broken)}"
