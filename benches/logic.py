@@ -26,7 +26,8 @@ QUIET = ("reruns", "stops", "moved_events")
 # Cases, each with a rough cost in reference cycles for spreading them over simulations
 START = 105_000
 CASES = [
-    dict(name="start_28", kind="start_up", ratio=28, moves=True, cost=START + 50_000),
+    dict(name="start_28", kind="start_up", ratio=28, moves=True, cost=START + 50_000,
+         then=["move_16", "move_128", "carry_alignments", "slow_slip"]),
     dict(name="start_20", kind="start_up", ratio=20, cost=START),
     dict(name="start_31", kind="start_up", ratio=31, cost=START),
     dict(name="gain_0.75", kind="start_up", ratio=28, dac_gain=0.75, cost=START),
@@ -229,7 +230,8 @@ def main():
     results = read_results(folder, groups)
 
     # Each case's lines and figures
-    failures, flagged, broken, shown = tally([case["name"] for case in cases], results)
+    failures, flagged, broken, shown = tally([name for case in cases for name in [case["name"]] + case.get("then", [])],
+                                             results)
     timing = {}
     for name, result in shown:
         if "total_us" in result["figures"]:
@@ -245,11 +247,11 @@ def main():
                                               "total_us")))
 
     # The trim with fb late at the logic
-    late = [(name, figures) for name, figures in ((name, timing.get(name)) for name in SKEWED) if figures]
+    late = [(delay, timing[name]) for name, delay in SKEWED.items() if name in timing]
     if late:
-        say("trim with fb reaching the logic " + ", ".join(f"{delay:g} ps" for delay in SKEWED.values())
-            + " late: " + ", ".join(f"{figures['trim']:g} (null {figures.get('trim_null') or math.nan:.2f})"
-                                     for _, figures in late))
+        say("trim with fb reaching the logic late: " + ", ".join(
+            f"{figures['trim']:g} at {delay:g} ps (null {figures.get('trim_null') or math.nan:.2f})"
+            for delay, figures in late))
 
     # CPU of every simulation and of the bench
     total = clock.process_time() - began

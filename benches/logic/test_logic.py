@@ -217,19 +217,22 @@ def make_bench(dut, ratio, blocks=None, **coupling):
 # Start-up and trim
 
 async def start_up_case(dut, settings):
-    """Cold start to lock and trim at a ratio, from a DAC gain and a stale trim, with fb late at the logic."""
+    """Cold start to lock and trim at a ratio, from a DAC gain and a stale trim, with fb late at the logic; at
+    N = 28 the moves and the slow loop follow in lock."""
     ratio = settings.get("ratio", 28)
     dac_gain = settings.get("dac_gain", 1.0)
+    delay = settings.get("fb_delay_ps", 0.0)
     case = Case(settings.get("name", f"start_{ratio}"))
-    bench = make_bench(dut, ratio, dac_gain=dac_gain, fb_delay_s=settings.get("fb_delay_ps", 0.0) * 1e-12)
+    bench = make_bench(dut, ratio, dac_gain=dac_gain, fb_delay_s=delay * 1e-12)
+    label = f"start-up with fb {delay:g} ps late at the logic" if delay else "start-up"
     try:
-        values, own = await trimmed_start(case, bench, ratio, dac_gain, settings.get("trim_start"))
+        values, own = await trimmed_start(case, bench, ratio, dac_gain, settings.get("trim_start"), label=label)
         wanted, miss = await trim_figures(case, bench, values, own, ratio, dac_gain)
         case.check(miss <= TRIM_MISS_MOST, f"trim {values['trim']} is {miss:.2f} codes from its null")
-        if settings.get("moves"):
-            await moves(case, bench, ratio)
     finally:
         case.done(bench)
+    if settings.get("moves"):
+        await moves(bench, ratio)
 
 
 async def cal_fail_case(dut, settings):
@@ -266,7 +269,7 @@ async def move(bench, word, cycles):
     dut.move_go.value = 0
 
 
-async def moves(case, bench, ratio):
+async def moves(bench, ratio):
     """The 16-LSB and 128-LSB moves, a carry at every alignment against the lock windows, and a slow loop."""
     for label, (word, cycles), check in (("move_16", MOVE16, "law"), ("move_128", MOVE128, "settle")):
         sub = Case(label)
@@ -320,11 +323,15 @@ async def one_move(case, bench, word, cycles, check):
     except ValueError:
         settled = math.inf
     excursion = phase.excursion(record_phase, start, word, cycles, final=target)
+    final = float(np.mean(record_phase[-phase.AVERAGE_CYCLES:]) - target)
     case.figure("law_miss_30_lsb", miss30)
+    case.figure("law_miss_final_lsb", final)
     case.figure("settle_ns", settled)
     case.figure("excursion_lsb", excursion)
     case.line(f"W = {word} for K = {cycles}: residues {'as' if residues == expected else 'not as'} the accumulator "
-              f"gives, {miss30:+.2f} LSB from the law 30 cycles after the start, settled to 2 LSB in {settled:.1f} ns, "
+              f"gives, {miss30:+.2f} LSB from the law 30 cycles after the start and {final:+.2f} LSB over the last "
+              f"ten of the {len(record_) - start} cycles from it, "
+              f"settled to 2 LSB in {settled:.1f} ns, "
               f"excursion {excursion:.2f} LSB, lock {'held' if all(lock) else 'lost'}, move_busy "
               f"{'cleared' if not busy[-1] else 'stuck'}")
     case.check(residues == expected, f"residues {residues} against {expected}")
