@@ -303,3 +303,12 @@ def test_read_results_refuses_a_garbled_file(runner, tmp_path):
     (tmp_path / "sim0" / "results.jsonl").write_text(json.dumps(record("a")) + "\n{\"name\": \n")
     with pytest.raises(json.JSONDecodeError):
         runner.read_results(tmp_path, [[dict(name="a")]])
+
+
+def test_uneven_alignments_finds_a_carried_edge_at_every_window_start(cases):
+    counts = np.ones(4 * rules.LOCK_WINDOW, dtype=int)
+    assert cases.uneven_alignments(counts) == 0
+    counts[300], counts[301] = 0, 2
+    assert cases.uneven_alignments(counts) == 1
+    counts[600], counts[610] = 0, 2
+    assert cases.uneven_alignments(counts) == 11

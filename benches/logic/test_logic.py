@@ -343,6 +343,17 @@ async def one_move(case, bench, word, cycles, check):
         case.check(settled <= MOVE128_SETTLE_NS, f"settled to 2 LSB in {settled:.1f} ns")
 
 
+def uneven_alignments(counts):
+    """Alignments of the lock windows on a record of fb counts a cycle at which some window holds other than 256."""
+    counts = np.asarray(counts)
+    found = 0
+    for alignment in range(rules.LOCK_WINDOW):
+        whole = (counts.size - alignment) // rules.LOCK_WINDOW
+        sums = counts[alignment:alignment + whole * rules.LOCK_WINDOW].reshape(whole, rules.LOCK_WINDOW).sum(axis=1)
+        found += bool(np.any(sums != rules.LOCK_WINDOW))
+    return found
+
+
 async def carry_alignments(case, bench):
     coupling = bench.coupling
     first = len(coupling.cycles)
@@ -356,11 +367,14 @@ async def carry_alignments(case, bench):
     counts = [cycle.fb_count for cycle in coupling.cycles[first:]]
     dropped = len(lock) - sum(lock)
     lost = model.alignments_lost(counts, rules.LOCK_WINDOW, len(counts) - rules.LOCK_WINDOW)
+    uneven = uneven_alignments(counts)
     case.figure("cycles_unlocked", dropped)
     case.figure("model_alignments_lost", lost)
+    case.figure("model_alignments_uneven", uneven)
     case.line(f"{CARRY_MOVES} moves of W = {word} for K = {cycles}, {CARRY_SPACING} cycles apart, one carry each at "
-              f"every alignment against the lock windows: lock low for {dropped} cycles; the model's rule on the same "
-              f"fb counts loses lock at {lost} of {rules.LOCK_WINDOW} alignments")
+              f"every alignment against the lock windows: lock low for {dropped} cycles; counted between reference edges "
+              f"as the model counts them, a window reads other than {rules.LOCK_WINDOW} at {uneven} of "
+              f"{rules.LOCK_WINDOW} alignments, and the model's rule loses lock at {lost}")
     case.check(dropped == 0, f"lock fell for {dropped} cycles")
 
 
