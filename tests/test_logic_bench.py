@@ -312,3 +312,20 @@ def test_uneven_alignments_finds_a_carried_edge_at_every_window_start(cases):
     assert cases.uneven_alignments(counts) == 1
     counts[600], counts[610] = 0, 2
     assert cases.uneven_alignments(counts) == 11
+
+
+def test_the_bench_moves_the_logic_in_test_mode(runner, tmp_path):
+    # A short simulation through the whole harness: register writes, the ring's start, reruns and a move
+    runner.build(tmp_path)
+    group = tmp_path / "sim0"
+    group.mkdir()
+    results = group / "results.jsonl"
+    case = dict(name="test_mode", kind="test_mode", ratio=28, band=9, trim=112, icp=19)
+    (group / "cases.json").write_text(json.dumps(dict(folder=str(group), blocks=str(runner.BLOCKS),
+                                                      results=str(results), cases=[case])))
+    runner.simulate(group / "cases.json")
+    found = [json.loads(line) for line in results.read_text().splitlines()]
+    assert [result["name"] for result in found] == ["test_mode"]
+    assert found[0]["failed"] == []
+    assert abs(found[0]["figures"]["law_miss_30_lsb"]) < 4
+    assert found[0]["figures"]["reruns"] >= 1

@@ -415,7 +415,25 @@ async def slow_slip(case, bench, ratio):
     case.check(lost_window <= SLIP_WINDOWS, f"lock was not lost within {SLIP_WINDOWS} windows")
 
 
-KINDS = {"start_up": start_up_case, "cal_fail": cal_fail_case}
+async def test_mode_case(dut, settings):
+    """Test mode's presets with the ring started at rest at the lock point, then the 16-LSB move."""
+    ratio, band = settings["ratio"], settings["band"]
+    case = Case(settings["name"])
+    bench = make_bench(dut, ratio)
+    try:
+        await bench.reset()
+        for address, value in ((BAND, band), (TRIM, settings["trim"]), (ICP, settings["icp"]), (RESIDUE, 0)):
+            await bench.write(address, value)
+        frequency = ratio * rules.FREF
+        bench.start_ring(ring_voltage(bench.blocks, band, frequency), rules.R0 / rules.LSB / frequency)
+        await bench.write(TEST, 1)
+        await bench.run(settings.get("settle", 200))
+        await one_move(case, bench, *MOVE16, "law")
+    finally:
+        case.done(bench)
+
+
+KINDS = {"start_up": start_up_case, "cal_fail": cal_fail_case, "test_mode": test_mode_case}
 
 
 @cocotb.test()
