@@ -9,7 +9,7 @@ from garvane import model, phase, rules
 from garvane.cosim import CouplingError
 
 # Registers
-STATUS, BAND, TRIM, ICP, CONTROL, RESIDUE, TEST, GAIN, OFFSET = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x06, 0x07, 0x08
+STATUS, BAND, TRIM, ICP, RESIDUE, TEST, GAIN, OFFSET = 0x00, 0x01, 0x02, 0x03, 0x05, 0x06, 0x07, 0x08
 GAIN_HIGH, STATE = 0x0B, 0x0E
 
 # Start-up states as the STATE register reads them
@@ -104,13 +104,11 @@ def text_null(value):
     return "none in range" if value is None else f"{value:.2f}"
 
 
-async def start_up(bench, trim_start=None, writes=()):
+async def start_up(bench, trim_start=None):
     """Cold start from reset to the end of the sequence; the STATE register's value at every cycle."""
     await bench.reset()
     if trim_start is not None:
         await bench.write(TRIM, trim_start)
-    for address, value in writes:
-        await bench.write(address, value)
     dut = bench.dut
     dut.reg_addr.value = STATE
     dut.start.value = 1
@@ -197,9 +195,9 @@ async def trimmed_start(case, bench, ratio, dac_gain=1.0, trim_start=None, must_
     return values, own
 
 
-async def trim_figures(case, bench, values, own, ratio, dac_gain, blocks=None):
+async def trim_figures(case, bench, values, own, ratio, dac_gain):
     """The trim against its null at the logic's band and pump code."""
-    blocks = bench.blocks if blocks is None else blocks
+    blocks = bench.blocks
     wanted, offset = null_at(blocks, ratio, values["band"], values["icp"], values["trim"], dac_gain)
     miss = math.inf if wanted is None else abs(values["trim"] - wanted)
     case.figure("trim_null", wanted)
