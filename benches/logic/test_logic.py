@@ -35,10 +35,13 @@ CARRY_MOVE = (64, 2)
 CARRY_SPACING = 129
 CARRY_MOVES = rules.LOCK_WINDOW
 
-# A loop held slow by this share must lose lock within this many windows
+# A loop held slow by this share must lose lock within this many windows when the slip starts with a
+# window; starts later in a window are printed beside it
 SLIP = 0.003
 SLIP_WINDOWS = 2
 SLIP_CYCLES = 6 * rules.LOCK_WINDOW
+SLIP_OFFSETS = (0, 64, 128, 192)
+RELOCK_WINDOWS = 16
 
 # A trim must end within this many codes of its null
 TRIM_MISS_MOST = 1.0
@@ -376,41 +379,55 @@ async def carry_alignments(case, bench):
     case.check(dropped == 0, f"lock fell for {dropped} cycles")
 
 
-async def slow_slip(case, bench, ratio):
-    coupling = bench.coupling
-    dut = bench.dut
-
-    # Start at a lock window's first cycle
-    window_end = getattr(dut.ctrl, "window_end", None)
-    if window_end is None:
-        raise CouplingError("the logic has no window_end to align the slip with a lock window")
+async def window_start(bench, window_end):
+    # Run to the first cycle of a lock window
     for _ in range(2 * rules.LOCK_WINDOW):
         await bench.cycle()
         if int(window_end.value):
-            break
-    else:
-        raise CouplingError("no lock window ended in two windows")
-    band = coupling.loop.setting.band
-    held = ring_voltage(bench.blocks, band, (1 - SLIP) * ratio * rules.FREF) / bench.blocks.vdd
-    first = len(coupling.cycles)
-    windows, lost_at = 0, None
-    for cycle in range(SLIP_CYCLES):
-        after = await bench.cycle(hold=held)
-        if int(window_end.value):
-            windows += 1
-        if not after.lock:
-            lost_at = cycle
-            break
-    counts = np.array([cycle.fb_count for cycle in coupling.cycles[first:]])
-    sums = [int(np.sum(counts[start:start + rules.LOCK_WINDOW]))
-            for start in range(0, counts.size - rules.LOCK_WINDOW + 1, rules.LOCK_WINDOW)]
-    lost_window = windows if lost_at is not None else math.inf
-    case.figure("lock_lost_window", lost_window)
-    case.figure("lock_lost_cycle", -1 if lost_at is None else lost_at)
-    case.line(f"held {100 * SLIP:.1f} % slow from a lock window's start: window counts {sums}, lock lost "
-              + (f"{lost_at} cycles after the start, after {windows} window ends" if lost_at is not None
-                 else f"never in {SLIP_CYCLES} cycles"))
-    case.check(lost_window <= SLIP_WINDOWS, f"lock was not lost within {SLIP_WINDOWS} windows")
+            return
+    raise CouplingError("no lock window ended in two windows")
+
+
+async def slow_slip(case, bench, ratio):
+    """Hold the loop slow from a lock window's first cycle, then from later in a window after lock returns."""
+    coupling = bench.coupling
+    window_end = getattr(bench.dut.ctrl, "window_end", None)
+    if window_end is None:
+        raise CouplingError("the logic has no window_end to align the slip with a lock window")
+    held = ring_voltage(bench.blocks, coupling.loop.setting.band, (1 - SLIP) * ratio * rules.FREF) / bench.blocks.vdd
+    lost = {}
+    for offset in SLIP_OFFSETS:
+        # Release the hold and wait for lock
+        if offset:
+            for _ in range(RELOCK_WINDOWS * rules.LOCK_WINDOW):
+                if (await bench.cycle()).lock:
+                    break
+            else:
+                case.check(False, f"lock did not return within {RELOCK_WINDOWS} windows after the slip")
+                break
+        await window_start(bench, window_end)
+        await bench.run(offset)
+
+        # Hold slow until lock falls
+        first = len(coupling.cycles)
+        windows, lost_at = 0, None
+        for cycle in range(SLIP_CYCLES):
+            after = await bench.cycle(hold=held)
+            if int(window_end.value):
+                windows += 1
+            if not after.lock:
+                lost_at = cycle
+                break
+        counts = np.array([cycle.fb_count for cycle in coupling.cycles[first:]])
+        lost[offset] = windows if lost_at is not None else math.inf
+        case.line(f"held {100 * SLIP:.1f} % slow from cycle {offset} of a lock window: lock lost "
+                  + (f"{lost_at} cycles later, in window {windows} counted from the one that holds the start"
+                     if lost_at is not None else f"never in {SLIP_CYCLES} cycles")
+                  + f", {int(counts.sum())} fb edges in {counts.size} cycles")
+    case.figure("lock_lost_window", lost.get(0, math.inf))
+    case.figure("lock_lost_window_worst", max(lost.values()) if lost else math.inf)
+    case.check(lost.get(0, math.inf) <= SLIP_WINDOWS, f"held slow from a window's start, lock was not lost within "
+                                                      f"{SLIP_WINDOWS} windows")
 
 
 async def test_mode_case(dut, settings):
