@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from garvane import blocks as block_file, model, rules  # noqa: E402
+from garvane import blocks as block_file, model  # noqa: E402
 from garvane.looprun import figure  # noqa: E402
 
 HERE = ROOT / "benches" / "logic"

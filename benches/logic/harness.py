@@ -85,8 +85,7 @@ class Bench:
         # Write at once: a deferred write costs cocotb a trigger of its own at every edge
         for event in events:
             self.handles[event.signal].value = Immediate(event.value)
-        self.watched = [event for event in events
-                        if (event.signal == "fb_clk" and event.value) or (event.signal == "ref_clk" and not event.value)]
+        self.watched = [event for event in events if (event.signal, event.value) in (("fb_clk", 1), ("ref_clk", 0))]
 
     def look(self):
         # Outputs after the last drive settle what the cycle assumed; a cycle run again keeps its past

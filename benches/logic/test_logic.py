@@ -373,8 +373,8 @@ async def carry_alignments(case, bench):
     case.figure("model_alignments_lost", lost)
     case.figure("model_alignments_uneven", uneven)
     case.line(f"{CARRY_MOVES} moves of W = {word} for K = {cycles}, {CARRY_SPACING} cycles apart, one carry each at "
-              f"every alignment against the lock windows: lock low for {dropped} cycles; counted between reference edges "
-              f"as the model counts them, a window reads other than {rules.LOCK_WINDOW} at {uneven} of "
+              f"every alignment against the lock windows: lock low for {dropped} cycles; counted between reference "
+              f"edges as the model counts them, a window reads other than {rules.LOCK_WINDOW} at {uneven} of "
               f"{rules.LOCK_WINDOW} alignments, and the model's rule loses lock at {lost}")
     case.check(dropped == 0, f"lock fell for {dropped} cycles")
 
