@@ -708,6 +708,22 @@ Trim's start value back on the DAC after the pairs
   pair, start-up testbench, RTL, 2026-12-23). The trim's own code now stays in
   use for the whole trim state, until TRIM holds the result.
 
+Slow loop in the logic keeping lock past two windows
+  The logic's lock detector keeps the model's rule, and it misses the same
+  case. Held 0.3 % slow from the first cycle of a lock window, it loses lock
+  in the second window, but from cycles 64, 128 and 192 of a window only in
+  the fourth, third and third (logic bench, RTL against the model at tt,
+  2026-12-23). The rule is left as the architecture states it (see the loop
+  model's entry on the slow loop). Note that only this case reaches the
+  rule's pair term. The logic captures the fb count on the falling edge of
+  ref, half a cycle from fb, so a carry never moves an fb edge into the next
+  window there. In the same bench 256 single-carry moves, one at every
+  alignment against the windows, kept lock, and so did a copy of the logic
+  whose detector drops lock on any miss, although counted between rising
+  edges, as the model counts, a window read other than 256 at all 256
+  alignments. A copy without the pair term kept lock through the slow loop
+  and failed the bench.
+
 Loop model
 ----------
 
