@@ -378,8 +378,12 @@ def seed_deck(folder, header, cells, kit, vdd, seed, drawn=True, temperature=Non
               f"xpumpcopy vdd 0 vbn {pump_ports} vlow vmid out nbias {PUMP}_seed{seed}",
               f"xcopy vdd 0 vbn nbias {dac_ports} dwin dacout residue_dac_seed{seed}"]
 
-    # Print each cell's current and the pump's DN current at every pump code
-    lines += [".control"]
+    # A 10 Gohm shunt at every node: without it the operating point was not found at one pump code of one seed
+    # at tt and at 0 C at ss, even from nodesets walked down from 105 C (1e11 and 1e12 failed there too). It
+    # adds 70 pA at most to a node, 0.12 % of the smallest cell and 0.01 % of the full scale and the pump.
+    lines += [".options rshunt=1e10", ".control"]
+
+    # Each cell's current and the pump's DN current at every pump code
     for code in codes:
         for bit, node in zip(range(4, -1, -1), port_names("icp", 5)):
             lines.append(f"alter v{node} dc={0 if code >> bit & 1 else vdd}")
