@@ -573,6 +573,19 @@ DAC's load on vctrl without an operating point at ff
   DAC bench does. The ring, pump and DAC then read 650.9, 8.6 and 1.8 fF at
   ff, band 7 and 0.313 V (scratch run with that CI run's ff cells).
 
+Seeded DAC and pump deck without an operating point after the walk
+  The model bench's static deck of a seeded DAC and its seeded pump failed
+  at pump code 24 of seed 8 at tt and at 0 °C for the nominal copy at ss,
+  even from nodesets walked down from 105 °C: gmin and source stepping
+  both failed (model bench in the CI run of 83e67c8). A shunt of 10 GΩ from
+  every node to ground found every code of both decks, where 100 GΩ and
+  1 TΩ still failed. The deck now always carries it, so every seed is solved
+  in one condition. On seed 1 at tt, which converges without it, the shunt
+  moved the pump's DN current by 0.014 %, the smallest cell by 0.12 % and
+  the largest by 0.008 % (scratch runs of that CI run's decks). The model
+  bench at tt then gave a code error of 1.88 LSB (``signoff sim``,
+  23 December 2026, schematic).
+
 Reset pulse at the crossings of passives against transistors
   A 22 kOhm resistor into a gate capacitance sets the reset pulse, so the
   pulse holds 34.7 to 37.3 ps at the three corners, where the resistor's
