@@ -212,13 +212,24 @@ def fail_gains(parameters, calibration, wanted):
 
 def trim_runs(parameters, failures):
     """Trim from DAC gain errors and stale trims, with detector offsets and reference jitter, and the cases it
-    must flag. A miss over TRIM_MISS_MOST or a case beyond the reach without cal_fail is a failure."""
-    worst, nominal = 0.0, None
+    must flag. A miss over TRIM_MISS_MOST or a case beyond the reach without cal_fail is a failure.
+
+    A trim case whose null lies outside the trim's range at this corner is counted in trim_cases_out_of_reach and
+    listed as a miss of the trim's reach; it must still raise cal_fail."""
+    worst, nominal, unreached = 0.0, None, 0
     for gain in TRIM_GAINS:
         miss, calibration, wanted = trim_case(parameters, f"from DAC gain {gain:.2f}", dac_gain=gain)
-        worst = max(worst, miss)
+        if wanted is None:
+            unreached += 1
+            say(f"trim from DAC gain {gain:.2f}: no null inside the trim's range at this corner, a miss of its reach")
+            if not calibration.cal_fail:
+                failures.append(f"a trim from DAC gain {gain:.2f}, whose null is outside the trim's range, did not "
+                                f"raise cal_fail")
+        else:
+            worst = max(worst, miss)
         if gain == 1.0:
             nominal = calibration, wanted
+    figure("trim_cases_out_of_reach", unreached, RUN)
     if nominal is None:
         raise ngspice.SimulationError("the trim cases hold no nominal DAC gain of 1.0, from which the reach is read")
     for start in TRIM_STALE:

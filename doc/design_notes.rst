@@ -988,6 +988,19 @@ Slow loop keeping lock past two windows
   left as the architecture states it, and the case is listed
   (slip_lock_lost_window_worst).
 
+Trim short of a DAC 25 % weak at ss
+  The nominal DAC's null sits at trim 111.8, 134.1 and 102.1 at tt, ss and
+  ff, so the spread of the DAC's own gain over the corners takes up to
+  6 codes of the trim's range. At ss the range nulls DAC gains of 0.752 to
+  1.615 only, and the trim case of a DAC 25 % weak (gain 0.75) has no null
+  inside it: it ends at trim 255 with cal_fail raised. At tt (0.700 to
+  1.509) and ff (0.679 to 1.465) every case from 0.75 to 1.45 ends within
+  1 code of its null (model bench, ``signoff sim`` at each corner,
+  23 December 2026, schematic). The bench counts such a case in
+  trim_cases_out_of_reach and checks that it raises cal_fail, and the miss
+  is listed (trim_reach). A wider upward trim in the DAC, or a nominal null
+  centred at ss, is not yet tried.
+
 cal_fail case inside the trim's reach at ff
   In the CI run of 572eb37 the model bench's cal_fail cases, DAC gains of
   0.70 and 1.60, both raised cal_fail at tt and ss. At ff the DAC is 2.5 %

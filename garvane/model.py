@@ -751,9 +751,9 @@ def trim(loop, pairs=TRIM_PAIRS, jitter_s=0.0, seed=1):
     one code on the cycles on which a 4-bit phase accumulator, cleared at the state's start and adding the
     fraction's sixteenths every cycle, carries; the codes change with the code register on ref's falling
     edge. A state's sign is +1 when at least 64 of its last 128 samples found the edge leading ref, else
-    -1. After each pair the offset accumulator steps against state A's sign, and from the first pair
-    whose offset step is 1/16 on, the trim accumulator steps against state B's; each is clamped to its
-    range. Each leg's step starts at 16 codes and is halved, before that pair's step, at every reversal
+    -1. After each pair the offset accumulator steps against state A's sign, and in every pair whose
+    offset step is 1/16 after that update the trim accumulator steps against state B's, so the trim
+    pauses while the offset leg is back at one code; each is clamped to its range. Each leg's step starts at 16 codes and is halved, before that pair's step, at every reversal
     of its own sign (a sign opposite to the one it last used) down to 1 code; the next reversal drops
     it to 1/16 of a code. A leg at 1/16 whose sign has been the same for more than 32 of its updates in
     a row goes back to 1 code and drops its fine pairs, because its null has moved. Pairs stepped by
