@@ -581,10 +581,13 @@ the architecture as revised after it. No limit was eased.
        the other.
      - DAC bench ratio at 0 and 105 °C; model code error across
        temperature.
-     - model bench trims at one end and checks at the other: with the DAC
-       on the pump's nbias, 2.54 LSB at tt against 3 LSB (1.03 LSB at one
-       temperature), ratio −0.40 % and +1.27 % at code 24 (``signoff sim``
-       run of 23 December 2026); ss and ff in the CI run named in the README
+     - met on the code error, partly met on the ratio: the model bench
+       trims at one end and checks at the other, and with the DAC on the
+       pump's nbias gives 1.88, 1.79 and 2.16 LSB at tt, ss and ff against
+       3 LSB (0.85, 0.73 and 1.01 LSB at one temperature); the ratio at
+       code 24 moves −0.25 % and +0.85 % at tt, −0.92 % at ss and +1.13 %
+       at ff from the corner's own temperature against ±0.2 % (``signoff
+       sim`` runs of 23 December 2026, schematic), listed as dac_reference
 
 Loop model and runs from the operating point
 --------------------------------------------
@@ -623,8 +626,13 @@ CI run (findings 44 to 52). No limit was eased.
        the reach at its corner, and 0.687 and 1.60, 0.684 and 1.60, and
        0.662 and 1.60 all raise cal_fail at tt, ss and ff (model bench in
        the CI run of 01cc4ea); the bench now fails on a miss over one
-       code or a case beyond the reach without cal_fail; logic bench not
-       built
+       code or a case beyond the reach without cal_fail. On the repaired
+       blocks the nominal null moves to 134.1 at ss, so the reach there is
+       0.752 to 1.615 and the case at 0.75 has no null in range; it raises
+       cal_fail, is counted as out of reach and is listed (trim_reach);
+       the other cases end within 0.46, 0.74 and 0.71 codes at tt, ss and
+       ff (model bench, ``signoff sim`` runs of 23 December 2026); logic
+       bench not built
    * - 45
      - The settle run's stand-in put no load on vctrl beside the ring's
        610 fF of varactor junctions, so every settle-run figure came from

@@ -73,21 +73,21 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | agree_excursion_transistors: excursion_diff_pct | at most 20 % | 8.76 | | | move run and its model, `signoff sim` run of 22 December 2026 |
 | agree_settling_transistors: settling_diff_pct | at most 20 % | none | | | move run and its model, `signoff sim` run of 22 December 2026: the move less its twin ends 2.98 LSB above the law's target and the model 1.54 LSB, so neither settles to 1 LSB of it (listed) |
 | Move run's excursion beyond the law's target, transistors and model; rms difference over 40 cycles | | 4.82 and 4.40 LSB; 5.94 % | | | move run and its model, `signoff sim` run of 22 December 2026 |
-| bandwidth_low, bandwidth_high: bandwidth_min_mhz, bandwidth_max_mhz, N = 20 to 31, residue 0 and 64 | 4 to 12 MHz | 6.53 to 7.73 | 6.01 to 8.11 | 6.98 to 8.29 | model bench, CI run of 572eb37 |
-| Closed-loop −3 dB bandwidth beside them | | 10.16 to 12.38 | 9.26 to 13.31 | 11.08 to 13.44 | model bench, CI run of 572eb37 |
-| phase_margin: phase_margin_min_deg | at least 45° | 60.80 | 62.66 | 54.82 | model bench, CI run of 572eb37 |
-| settle128: settle128_ns, the worst over W·K = 128 and N = 20 to 31 | at most 1000 ns | 620.2 | 637.6 | 590.1 | model bench, CI run of 572eb37 |
-| code_error: code_error_lsb, trimmed at one end of 0 to 105 °C and checked at the other, 9 seeds with the sampler's flip points, N = 20, 28, 31 | at most 3 LSB | 2.54 | | | model bench, `signoff sim` run of 23 December 2026 with the DAC on the pump's nbias (listed until ss and ff are run); on its own reference 9.36, 9.99 and 8.82 (CI run of 572eb37) |
-| Code error trimmed and checked at the corner's temperature; with δ at 3 sigma | | 1.03; 0.46 | 1.53; 1.01 | 1.11; 0.37 | model bench; tt from the `signoff sim` run of 23 December 2026, ss and ff from the CI run of 572eb37 |
-| DAC full scale against the pump at 0 and 105 °C, against the corner's own temperature, code 24 | ±0.2 % | −0.40 %, +1.27 % | | | model bench, `signoff sim` run of 23 December 2026 (listed); the DAC on its own reference moved −1.36 %, +5.30 % at tt, −6.43 % at ss and +6.27 % at ff (CI run of 572eb37) |
+| bandwidth_low, bandwidth_high: bandwidth_min_mhz, bandwidth_max_mhz, N = 20 to 31, residue 0 and 64 | 4 to 12 MHz | 6.53 to 7.37 | 5.93 to 7.26 | 7.01 to 8.06 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
+| Closed-loop −3 dB bandwidth beside them | | 10.17 to 11.69 | 9.11 to 11.60 | 11.13 to 13.02 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
+| phase_margin: phase_margin_min_deg | at least 45° | 60.80 | 63.36 | 54.86 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
+| settle128: settle128_ns, the worst over W·K = 128 and N = 20 to 31 | at most 1000 ns | 619.5 | 653.1 | 590.3 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
+| code_error: code_error_lsb, trimmed at one end of 0 to 105 °C and checked at the other, 9 seeds with the sampler's flip points, N = 20, 28, 31 | at most 3 LSB | 1.88 | 1.79 | 2.16 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks; on the DAC's own reference 9.36, 9.99 and 8.82 (CI run of 572eb37) |
+| Code error trimmed and checked at the corner's temperature; with δ at 3 sigma | | 0.85; 0.41 | 0.73; 0.18 | 1.01; 0.34 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
+| DAC full scale against the pump at 0 and 105 °C, against the corner's own temperature, code 24 | ±0.2 % | −0.25 %, +0.85 % | −0.92 % at 0 °C | +1.13 % at 105 °C | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks (listed); the DAC on its own reference moved −1.36 %, +5.30 % at tt, −6.43 % at ss and +6.27 % at ff (CI run of 572eb37) |
 | dac_pump_ratio_drift_pct: the worst over codes 16, 20, 24, 28 and 31 of the same, and the code | ±0.2 % | +1.62 % (code 16, −0.48 % at 0 °C) | −7.36 % at 0 °C (code 31) before the trim switches were resized, −2.02 % (code 16) after, in an operating-point run of the trial netlist | not run to its end | dac bench (listed) |
-| Detector driving the pump: charge per second of phase over DC current times widths, UP and DN, code 24 | | −1.50 %, −1.04 % | −0.14 %, +0.29 % | −2.97 %, −2.33 % | model bench, CI run of 572eb37 |
-| Ring, pump and DAC on vctrl beside the filter's 285 fF | | 620.7 fF | 622.8 fF | 630.5 fF | model bench, CI run of 572eb37 |
-| Trim's largest miss from its null: DAC gains 0.75 to 1.45, stale trims 0 and 255, detector offsets of ±4 ps with 0 or 1 ps of jitter | one code | 0.51 | 0.52 | 0.66 | model bench, CI run of 572eb37 |
-| cal_fail from DAC gains beyond the trim's reach: 0.70 and 1.60, each moved out to 5 % beyond the reach where it comes within 5 % | both | 0.687 and 1.60: both | 0.684 and 1.60: both | 0.662 and 1.60: both | model bench, CI run of 01cc4ea |
-| W = 127 for 255 cycles at N = 20: vctrl's peak between events | under 0.7·vdd | 0.638·vdd | 0.667·vdd | 0.552·vdd | model bench, CI run of 572eb37 |
-| Lock lost on every W·K = 128 move and the full-scale move, over the 256 window alignments | none | none | none | none | model bench, CI run of 572eb37 |
-| Held 0.3 % slow: window in which lock is lost, a window starting with the slip; at the worst alignment | within two | second; fourth | second; fourth | second; fourth | model bench, CI run of 572eb37 (listed) |
+| Detector driving the pump: charge per second of phase over DC current times widths, UP and DN, code 24 | | −3.29 %, −1.79 % | −2.18 %, +0.36 % | −4.85 %, −2.82 % | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
+| Ring, pump and DAC on vctrl beside the filter's 285 fF | | 620.6 fF | 622.5 fF | 630.4 fF | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
+| Trim's largest miss from its null: DAC gains 0.75 to 1.45, stale trims 0 and 255, detector offsets of ±4 ps with 0 or 1 ps of jitter | one code | 0.46 | 0.74, with gain 0.75 out of reach (listed) | 0.71 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
+| cal_fail from DAC gains beyond the trim's reach: 0.70 and 1.60, each moved out to 5 % beyond the reach where it comes within 5 % | both | 0.665 and 1.60: both | 0.700 and 1.696: both | 0.645 and 1.60: both | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
+| W = 127 for 255 cycles at N = 20: vctrl's peak between events | under 0.7·vdd | 0.587·vdd | 0.619·vdd | 0.583·vdd | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
+| Lock lost on every W·K = 128 move and the full-scale move, over the 256 window alignments | none | none | none | none | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
+| Held 0.3 % slow: window in which lock is lost, a window starting with the slip; at the worst alignment | within two | second; fourth | second; fourth | second; fourth | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks (listed) |
 | agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 5.64, 7.57 | 0.81, 0.19 | 5.62, 2.25 | settle run and its model, CI run of 572eb37, settling to 1 LSB |
 | Rms difference of the settle run and its model over 40 cycles from the move, in percent of the move | | 1.49 % | 3.01 % | 1.90 % | settle run and its model, CI run of 572eb37 |
 | Settle run's excursion and settling time to 1 LSB, transistors against the model | | 2.91 and 2.74 LSB, 172.7 and 159.6 ns | 2.25 and 2.27 LSB, 174.4 and 174.1 ns | 3.74 and 3.53 LSB, 136.0 and 133.0 ns | settle run and its model, CI run of 572eb37 |
