@@ -78,7 +78,8 @@ def sweep_ratios(parameters, folder, failures):
             target = phase.lock_phase(record.phase, start) + SETTLE_LSB
             settled = phase.settling_time(record.time, record.phase, start, final=target)
             settling[word].append(settled)
-            missed = model.alignments_lost(record.fb_count, start, start + cycles + WINDOWED_AFTER)
+            missed = model.alignments_lost(model.falling_counts(record), start,
+                                           start + cycles + WINDOWED_AFTER)
             tried += rules.LOCK_WINDOW
             lost += missed
             say(f"N = {ratio}, W = {word} for K = {cycles}: settled in {settled:.1f} ns, lock lost at {missed} of "
@@ -275,7 +276,7 @@ def wide_move(parameters, failures):
     if peak > rules.VHIGH:
         failures.append(f"the full-scale move at N = {WIDE_RATIO} takes vctrl to {peak:.3f} of vdd, above the "
                         f"window's top at {rules.VHIGH}")
-    missed = model.alignments_lost(record.fb_count, before, before + WIDE_CYCLES + WINDOWED_AFTER)
+    missed = model.alignments_lost(model.falling_counts(record), before, before + WIDE_CYCLES + WINDOWED_AFTER)
     say(f"W = {WIDE_WORD} for {WIDE_CYCLES} cycles at N = {WIDE_RATIO}: lock lost at {missed} of "
         f"{rules.LOCK_WINDOW} window alignments")
     return rules.LOCK_WINDOW, missed
@@ -286,17 +287,20 @@ def slow_slip(parameters, failures):
     every other alignment of the windows on the slip's start."""
     calibration = model.calibrate(parameters, NOMINAL_RATIO)
     loop = calibration.loop
-    rest = loop.run(rules.LOCK_WINDOW).fb_count
+    first_record = len(loop.records)
+    loop.run(rules.LOCK_WINDOW)
     ring = loop.fits[calibration.band]
     held = model.ring_voltage(ring, (1 - SLIP) * NOMINAL_RATIO * rules.FREF) / parameters.vdd
     loop.change(hold=held)
-    slow = loop.run((SLIP_WINDOWS + 2) * rules.LOCK_WINDOW).fb_count
-    counts = np.concatenate((rest, slow))
+    loop.run((SLIP_WINDOWS + 2) * rules.LOCK_WINDOW)
+    record = Record(*(np.concatenate(values) for values in zip(*loop.records[first_record:])))
+    counts = model.falling_counts(record)
+    slow = counts[rules.LOCK_WINDOW:]
 
     # Window in which lock is lost, counted from the window that holds the slip's start
     lost = {}
     for offset in range(rules.LOCK_WINDOW):
-        first = rest.size - offset
+        first = rules.LOCK_WINDOW - offset
         windows = (counts.size - first) // rules.LOCK_WINDOW
         sums = counts[first:first + windows * rules.LOCK_WINDOW].reshape(windows, rules.LOCK_WINDOW).sum(axis=1)
         window = model.lock_lost(sums)
@@ -308,8 +312,9 @@ def slow_slip(parameters, failures):
         + ", ".join(f"lock lost in window {window} at {number}" for window, number in spread.items()))
     figure("slip_lock_lost_window", lost[0], RUN)
     figure("slip_lock_lost_window_worst", max(lost.values()), RUN)
-    if lost[0] > SLIP_LOST_BY:
-        failures.append(f"held {100 * SLIP:.1f} % slow, lock was not lost within {SLIP_LOST_BY} windows")
+    if max(lost.values()) > SLIP_LOST_BY:
+        failures.append(f"held {100 * SLIP:.1f} % slow, lock was not lost within {SLIP_LOST_BY} windows at every "
+                        f"alignment")
 
 
 def benchmark(parameters):

@@ -722,20 +722,35 @@ Trim's start value back on the DAC after the pairs
   use for the whole trim state, until TRIM holds the result.
 
 Slow loop in the logic keeping lock past two windows
-  The logic's lock detector keeps the model's rule, and it misses the same
-  case. Held 0.3 % slow from the first cycle of a lock window, it loses lock
-  in the second window, but from cycles 64, 128 and 192 of a window only in
-  the fourth, third and third (logic bench, RTL against the model at tt,
-  2026-12-23). The rule is left as the architecture states it (see the loop
-  model's entry on the slow loop). Note that only this case reaches the
-  rule's pair term. The logic captures the fb count on the falling edge of
-  ref, half a cycle from fb, so a carry never moves an fb edge into the next
-  window there. In the same bench 256 single-carry moves, one at every
-  alignment against the windows, kept lock, and so did a copy of the logic
-  whose detector drops lock on any miss, although counted between rising
-  edges, as the model counts, a window read other than 256 at all 256
-  alignments. A copy without the pair term kept lock through the slow loop
-  and failed the bench.
+  The logic's lock detector first kept the model's rule, which lost lock
+  when one window was off by two or more, or two windows in a row by two
+  together, so that a carry's 255 then 257 kept lock. Held 0.3 % slow from
+  the first cycle of a lock window, it lost lock in the second window, but
+  from cycles 64, 128 and 192 of a window only in the fourth, third and
+  third (logic bench, RTL against the model at tt, 2026-12-23). Three rules
+  were tried:
+
+  1. A running sum of the misses since lock, dropping lock at a sum of two,
+     lost lock by the third window at every alignment and no sooner (model
+     bench, tt).
+  2. A copy of the logic without the pair term kept lock through the slow
+     loop and failed the bench.
+  3. A copy that drops lock on any miss kept lock through 256 single-carry
+     moves, one at every alignment against the windows, because the logic
+     captures the fb count on the falling edge of ref, half a cycle from fb,
+     where a carry never moves an fb edge into the next window. Counted
+     between rising edges, as the model then counted, a window read other
+     than 256 at all 256 alignments.
+
+  The third rule is now the detector's, and the model counts its lock
+  windows between falling edges as the logic does. Held slow from every
+  16th cycle of a window, lock is lost in the first window from cycles 0 to
+  80 and in the second from 96 to 240, and the carries at every alignment
+  keep lock (logic bench, ``signoff sim``, 23 December 2026, RTL against
+  the model). The model loses lock in the first or second window at all
+  256 alignments and keeps it through every W·K = 128 move and the
+  full-scale move (model bench on the logic bench's tt block parameters,
+  23 December 2026).
 
 Loop model
 ----------
@@ -1010,17 +1025,20 @@ Segment splitting moving the phase
 
 Slow loop keeping lock past two windows
   A loop 0.3 % slow misses 0.77 fb edges a window. With a window starting as
-  the slip starts it reads 255 and 255 and loses lock in the second window,
+  the slip starts it read 255 and 255 and lost lock in the second window,
   but at 77 of the 256 alignments of the windows on the slip's start it
-  loses lock only in the fourth. Two windows miss two edges only when the
+  lost lock only in the fourth. Two windows miss two edges only when the
   slip has passed 0.46 of an edge at the first boundary, and a rule that
   lets a carry move one edge into the next window cannot drop lock on a
-  single missing edge. A running sum of the misses since lock, which a
-  carry moves by at most one, would drop lock at |sum| ≥ 2 by the third
-  window at every alignment; on the same records it kept lock through every
-  W·K = 128 move at N = 20 and 31 at all 256 alignments. The lock rule is
-  left as the architecture states it, and the case is listed
-  (slip_lock_lost_window_worst).
+  single missing edge. The model now counts the lock windows between ref's
+  falling edges, as the logic captures them, where a carry moves no edge
+  across a boundary, and drops lock at the first window that is not 256.
+  Lock is then lost in the first window at 89 and in the second at 167 of
+  the 256 alignments, and it holds at all 21760 alignments of every
+  W·K = 128 move at N = 20 to 31 and the full-scale move at N = 20 (model
+  bench on the logic bench's tt block parameters, 23 December 2026). The
+  entry "Slow loop in the logic keeping lock past two windows" lists the
+  rules tried.
 
 Trim short of a DAC 25 % weak at ss
   The nominal DAC's null sits at trim 111.8, 134.1 and 102.1 at tt, ss and

@@ -191,7 +191,10 @@ Findings
      - Keep the first lock internal and assert lock and accept moves only
        after the trim and the settling at the normal residue.
      - Logic bench case that issues a move during the trim.
-     - not built
+     - met: every start-up case of the logic bench issues move_go as the
+       trim starts, and no move runs and lock stays low until the sequence
+       ends (logic bench, ``signoff sim``, 23 December 2026, RTL against
+       the model)
 
 First transistor loop
 ---------------------
@@ -712,8 +715,12 @@ CI run (findings 44 to 52). No limit was eased.
      - model bench in the CI run of 572eb37: no lock lost at any window
        alignment of every W·K = 128 move and the full-scale move; held
        0.3 % slow, lock is lost in the second window at 179 of 256
-       alignments and in the fourth at 77, at every corner (listed);
-       logic bench not built
+       alignments and in the fourth at 77, at every corner. With windows
+       between ref's falling edges and lock lost at the first window off
+       256 (model bench on the logic bench's tt block parameters and logic
+       bench, 23 December 2026): no lock lost at any alignment of the moves
+       in either, and lock lost within two windows at every alignment at
+       tt; ss and ff not yet run again (listed)
    * - 51
      - lock_wander was read where the run starts its move, so the row could
        hardly fail.

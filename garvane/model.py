@@ -652,19 +652,24 @@ def wait_for_lock(loop, most_windows=64):
     return None
 
 
-def lock_lost(counts):
-    """Window at which lock is lost, or None.
+def falling_counts(record):
+    """fb edges between ref's falling edges, one count a cycle: from the falling edge before each reference edge
+    of the record but the last to the one before the next, as the logic captures its count.
 
-    A window's miss is its fb count less 256. Lock is lost at a window whose miss is 2 or more either
-    way, or whose miss and the previous window's add up to 2 or more either way, so a carry that moves
-    one fb edge into the next window (255 then 257) keeps lock.
+    In lock fb sits near ref's rising edge, so a carry, which delays one fb edge by a VCO period, leaves every
+    count at 1. The count up to a falling edge is the count up to the reference edge after it less the edge
+    that fell in the half cycle between them, which needs fb slower than twice the reference.
     """
-    previous = 0
+    recent = np.nan_to_num(np.asarray(record.lead, dtype=float), nan=T_REF) < T_REF / 2
+    return np.diff(np.asarray(record.edge) + 1 - recent)
+
+
+def lock_lost(counts):
+    """Window at which lock is lost, or None: the first whose fb count, taken between ref's falling edges
+    (falling_counts), is not 256."""
     for window, found in enumerate(counts):
-        miss = int(found) - LOCK_WINDOW
-        if abs(miss) >= 2 or abs(miss + previous) >= 2:
+        if int(found) != LOCK_WINDOW:
             return window
-        previous = miss
     return None
 
 

@@ -2,6 +2,7 @@ import csv
 import importlib.util
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -225,28 +226,38 @@ def test_closure_crosses_unity():
 
 
 def test_lock_is_lost_by_the_rule():
-    assert model.lock_lost([256, 255, 257, 256]) is None
-    assert model.lock_lost([256, 257, 255, 256]) is None
-    assert model.lock_lost([256, 255, 256, 255]) is None
-    assert model.lock_lost([256, 254]) == 1
-    assert model.lock_lost([256, 258, 256]) == 1
-    assert model.lock_lost([256, 255, 255]) == 2
-    assert model.lock_lost([257, 257]) == 1
-    assert model.lock_lost([256, 257, 255, 255]) == 3
+    assert model.lock_lost([256, 256, 256]) is None
+    assert model.lock_lost([256, 255, 257, 256]) == 1
+    assert model.lock_lost([256, 257]) == 1
+    assert model.lock_lost([256, 256, 254]) == 2
 
 
 def test_alignments_lost():
-    # A carry moves one fb edge a cycle later; two missing edges are a slip
+    # A carry moves one fb edge a VCO period later and leaves every count between falling edges at 1
     counts = np.ones(1024, dtype=int)
-    counts[500], counts[501] = 0, 2
     assert model.alignments_lost(counts, 300, 600) == 0
-    counts[501] = 1
     counts[520] = 0
     assert model.alignments_lost(counts, 300, 600) == rules.LOCK_WINDOW
     with pytest.raises(ValueError):
         model.alignments_lost(counts, 200, 600)
     with pytest.raises(ValueError):
         model.alignments_lost(counts, 300, 900)
+
+
+def test_falling_counts_follow_fb_across_the_falling_edge():
+    # fb near ref's rising edge, then drifting late past the falling edge and on
+    period = rules.T_REF
+    lags = np.concatenate((np.full(5, 0.01), np.linspace(0.01, 1.6, 12)[1:])) * period
+    fb = np.arange(lags.size) * period + lags
+    ref = np.arange(lags.size + 3) * period
+    edge = np.searchsorted(fb, ref, side="left") - 1
+    last = np.where(edge >= 0, fb[np.clip(edge, 0, None)], np.nan)
+    record = SimpleNamespace(edge=edge, lead=ref - last)
+    counts = model.falling_counts(record)
+    falls = ref - period / 2
+    expected = np.diff(np.searchsorted(fb, falls, side="right"))
+    assert np.array_equal(counts, expected)
+    assert counts[:5].tolist() == [1] * 5 and 0 in counts
 
 
 def test_closed_loop_bandwidth_of_a_second_order_loop():

@@ -15,12 +15,15 @@ GAIN_HIGH, STATE = 0x0B, 0x0E
 # Start-up states as the STATE register reads them
 STATES = {0: "idle", 1: "bias wait", 2: "search", 3: "gain count at vlow", 4: "gain count at vmid",
           5: "pump code", 6: "lock", 7: "trim", 8: "locked", 9: "failed"}
-LOCKED, FAILED = 8, 9
+TRIM_STATE, LOCKED, FAILED = 7, 8, 9
 PHASES = (("bias wait", (1,)), ("search", (2,)), ("gain count", (3, 4, 5)), ("lock", (6,)), ("trim", (7,)))
 
 # Longest start-up the bench waits for: the bias wait's largest setting, every band, both gain
 # counts, 64 lock windows and the trim's longest setting
 START_CYCLES = 255 * 256 + 16 * 256 + 2 * 2048 + 64 * 256 + 255 * 2 * rules.TRIM_STATE
+
+# A move issued as the trim starts, which the logic must ignore until the trim ends (design review R3)
+TRIM_MOVE = (8, 2)
 
 # Moves: the settle run's 16-LSB move, and the 128-LSB move that sets settle128
 MOVE16 = (8, 2)
@@ -35,12 +38,12 @@ CARRY_MOVE = (64, 2)
 CARRY_SPACING = 129
 CARRY_MOVES = rules.LOCK_WINDOW
 
-# A loop held slow by this share must lose lock within this many windows when the slip starts with a
-# window; starts later in a window are printed beside it
+# A loop held slow by this share must lose lock within this many windows, counted from the one that
+# holds the slip's start, at each of these starts in a window
 SLIP = 0.003
 SLIP_WINDOWS = 2
 SLIP_CYCLES = 6 * rules.LOCK_WINDOW
-SLIP_OFFSETS = (0, 64, 128, 192)
+SLIP_OFFSETS = tuple(range(0, rules.LOCK_WINDOW, 16))
 RELOCK_WINDOWS = 16
 
 # A trim must end within this many codes of its null
@@ -108,7 +111,9 @@ def text_null(value):
 
 
 async def start_up(bench, trim_start=None):
-    """Cold start from reset to the end of the sequence; the STATE register's value at every cycle."""
+    """Cold start from reset to the end of the sequence; the STATE register's value at every cycle, and the
+    cycles in which lock was high before the sequence ended or a move ran during the trim, after a move_go
+    issued as the trim starts."""
     await bench.reset()
     if trim_start is not None:
         await bench.write(TRIM, trim_start)
@@ -119,15 +124,23 @@ async def start_up(bench, trim_start=None):
     await bench.cycle()
     await bench.cycle()
     dut.start.value = 0
-    states = []
+    dut.move_word.value, dut.move_cycles.value = TRIM_MOVE
+    states, early = [], {"lock": 0, "move_busy": 0, "move_go": 0}
     for _ in range(START_CYCLES):
         after = await bench.cycle()
+        dut.move_go.value = 0
         if after.bias_en and not bench.coupling.running:
             bench.start_ring(rules.VLOW * bench.blocks.vdd)
         states.append((bench.ref, after.register))
         if after.register in (LOCKED, FAILED):
             break
-    return started, states
+        early["lock"] += after.lock
+        if after.register == TRIM_STATE:
+            early["move_busy"] += after.move_busy
+            if not early["move_go"]:
+                dut.move_go.value = 1
+                early["move_go"] = 1
+    return started, states, early
 
 
 def durations(started, states):
@@ -162,8 +175,16 @@ async def trimmed_start(case, bench, ratio, dac_gain=1.0, trim_start=None, must_
                         label="start-up"):
     """Cold start, read back, and compare with the model's own calibrate and the trim's null."""
     blocks = bench.blocks if blocks is None else blocks
-    started, states = await start_up(bench, trim_start)
+    started, states, early = await start_up(bench, trim_start)
     final = states[-1][1] if states else -1
+    case.figure("lock_cycles_early", early["lock"])
+    case.figure("move_busy_cycles_in_trim", early["move_busy"])
+    case.check(early["lock"] == 0, f"lock was high for {early['lock']} cycles before the sequence ended")
+    if early["move_go"]:
+        case.line(f"move_go as the trim started: move_busy high for {early['move_busy']} cycles of the trim; lock "
+                  f"high for {early['lock']} cycles before the sequence ended")
+        case.check(early["move_busy"] == 0, f"a move issued as the trim started ran for {early['move_busy']} cycles "
+                                            f"of the trim")
     values = await read_results(bench)
     spent = durations(started, states)
     for name, value in spent.items():
@@ -344,6 +365,15 @@ async def one_move(case, bench, word, cycles, check):
         case.check(settled <= MOVE128_SETTLE_NS, f"settled to 2 LSB in {settled:.1f} ns")
 
 
+def falling_counts(cycles):
+    """fb edges between ref's falling edges, one count a cycle, from the coupling's record, as the logic counts.
+    The record keeps no fb edge from before its first reference edge, so the counts start at the falling edge
+    after it."""
+    times = np.array([cycle.time for cycle in cycles])
+    edges = np.sort(np.concatenate([np.asarray(cycle.fb_times, dtype=float) for cycle in cycles]))
+    return np.diff(np.searchsorted(edges, times[1:] - rules.T_REF / 2, side="right"))
+
+
 def uneven_alignments(counts):
     """Alignments of the lock windows on a record of fb counts a cycle at which some window holds other than 256."""
     counts = np.asarray(counts)
@@ -365,17 +395,19 @@ async def carry_alignments(case, bench):
         await bench.run(CARRY_SPACING - 1)
     await bench.run(rules.LOCK_WINDOW)
     lock = [bench.unpacked(index).lock for index in range(trace_first, len(bench.trace))]
-    counts = [cycle.fb_count for cycle in coupling.cycles[first:]]
+    rising = [cycle.fb_count for cycle in coupling.cycles[first:]]
+    falling = falling_counts(coupling.cycles[first:])
     dropped = len(lock) - sum(lock)
-    lost = model.alignments_lost(counts, rules.LOCK_WINDOW, len(counts) - rules.LOCK_WINDOW)
-    uneven = uneven_alignments(counts)
+    lost = model.alignments_lost(falling, rules.LOCK_WINDOW, len(falling) - rules.LOCK_WINDOW)
+    uneven = uneven_alignments(rising)
     case.figure("cycles_unlocked", dropped)
     case.figure("model_alignments_lost", lost)
-    case.figure("model_alignments_uneven", uneven)
+    case.figure("rising_alignments_uneven", uneven)
     case.line(f"{CARRY_MOVES} moves of W = {word} for K = {cycles}, {CARRY_SPACING} cycles apart, one carry each at "
-              f"every alignment against the lock windows: lock low for {dropped} cycles; counted between reference "
-              f"edges as the model counts them, a window reads other than {rules.LOCK_WINDOW} at {uneven} of "
-              f"{rules.LOCK_WINDOW} alignments, and the model's rule loses lock at {lost}")
+              f"every alignment against the lock windows: lock low for {dropped} cycles; counted between falling "
+              f"edges of ref, the model's rule loses lock at {lost} of {rules.LOCK_WINDOW} alignments, while "
+              f"between rising edges a window would read other than {rules.LOCK_WINDOW} at {uneven}")
+    case.check(lost == 0, f"the model's rule loses lock at {lost} alignments")
     case.check(dropped == 0, f"lock fell for {dropped} cycles")
 
 
@@ -424,10 +456,12 @@ async def slow_slip(case, bench, ratio):
                   + (f"{lost_at} cycles later, in window {windows} counted from the one that holds the start"
                      if lost_at is not None else f"never in {SLIP_CYCLES} cycles")
                   + f", {int(counts.sum())} fb edges in {counts.size} cycles")
+    worst = max(lost.values()) if lost else math.inf
     case.figure("lock_lost_window", lost.get(0, math.inf))
-    case.figure("lock_lost_window_worst", max(lost.values()) if lost else math.inf)
-    case.check(lost.get(0, math.inf) <= SLIP_WINDOWS, f"held slow from a window's start, lock was not lost within "
-                                                      f"{SLIP_WINDOWS} windows")
+    case.figure("lock_lost_window_worst", worst)
+    late = [offset for offset, window in lost.items() if window > SLIP_WINDOWS]
+    case.check(lost and not late, f"held slow, lock was not lost within {SLIP_WINDOWS} windows from cycles "
+                                  f"{', '.join(str(offset) for offset in late) or 'none run'} of a lock window")
 
 
 async def test_mode_case(dut, settings):

@@ -476,19 +476,25 @@ module startup_tb;
         begin
             int counted [6];
             bit held [6];
-            int miss, previous, expected;
+            int expected;
 
-            // Move one edge across a window's boundary: 255 then 257
+            // One edge dropped, then one added: either window loses lock at once
             window_lock(counted[0], held[0]);
             ref_cycles(245);
             drop_edges = 1;
             window_lock(counted[0], held[0]);
-            ref_cycles(10);
+            check(counted[0] == 255 && !held[0], $sformatf("a window of %0d loses lock at once", counted[0]));
+            for (int i = 0; i < 4; i++)
+                window_lock(counted[i], held[i]);
+            check(!held[2] && held[3], "lock again at the fourth window of 256 after a window of 255");
+
+            ref_cycles(100);
             extra_edges = 1;
-            window_lock(counted[1], held[1]);
-            window_lock(counted[2], held[2]);
-            check(counted[0] == 255 && counted[1] == 257 && held[0] && held[1] && held[2],
-                  $sformatf("windows of %0d then %0d keep lock", counted[0], counted[1]));
+            window_lock(counted[0], held[0]);
+            check(counted[0] == 257 && !held[0], $sformatf("a window of %0d loses lock at once", counted[0]));
+            for (int i = 0; i < 4; i++)
+                window_lock(counted[i], held[i]);
+            check(!held[2] && held[3], "lock again at the fourth window of 256 after a window of 257");
 
             ref_cycles(100);
             extra_edges = 2;
@@ -496,35 +502,20 @@ module startup_tb;
             check(counted[0] == 258 && !held[0], $sformatf("a window of %0d loses lock at once", counted[0]));
             for (int i = 0; i < 4; i++)
                 window_lock(counted[i], held[i]);
-            check(!held[2] && held[3], "lock again at the fourth window of 256");
+            check(!held[2] && held[3], "lock again before the slip");
 
-            ref_cycles(100);
-            drop_edges = 1;
-            window_lock(counted[0], held[0]);
-            ref_cycles(100);
-            drop_edges = 1;
-            window_lock(counted[1], held[1]);
-            check(counted[0] == 255 && held[0] && counted[1] == 255 && !held[1],
-                  $sformatf("windows of %0d and %0d: lock kept after the first, lost after the second",
-                            counted[0], counted[1]));
-            repeat (4) window_lock(counted[0], held[0]);
-            check(held[0], "lock again before the slip");
-
-            // Run 0.3 % slow; lock must drop at the window where the loss rule fires
+            // Run 0.3 % slow; lock must drop at the first window off 256, the first or second
             slip_count = 256.0 / 1.003;
-            previous = 0;
             expected = -1;
             lost_at = -1;
             for (int i = 0; i < 6; i++) begin
                 window_lock(counted[i], held[i]);
-                miss = counted[i] - 256;
-                if (expected < 0 && (miss >= 2 || miss <= -2 || miss + previous >= 2 || miss + previous <= -2))
+                if (expected < 0 && counted[i] != 256)
                     expected = i;
                 if (lost_at < 0 && !held[i])
                     lost_at = i;
-                previous = miss;
             end
-            check(lost_at == expected && lost_at >= 0 && lost_at <= 4,
+            check(lost_at == expected && lost_at >= 0 && lost_at <= 1,
                   $sformatf("a loop 0.3 %% slow (windows %0d %0d %0d %0d %0d) loses lock at window %0d, the rule gives %0d",
                             counted[0], counted[1], counted[2], counted[3], counted[4], lost_at, expected));
             slip_count = 0.0;
