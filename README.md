@@ -86,8 +86,8 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Trim's largest miss from its null: DAC gains 0.75 to 1.45, stale trims 0 and 255, detector offsets of ±4 ps with 0 or 1 ps of jitter | one code | 0.46 | 0.74, with gain 0.75 out of reach (listed) | 0.71 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
 | cal_fail from DAC gains beyond the trim's reach: 0.70 and 1.60, each moved out to 5 % beyond the reach where it comes within 5 % | both | 0.665 and 1.60: both | 0.700 and 1.696: both | 0.645 and 1.60: both | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
 | W = 127 for 255 cycles at N = 20: vctrl's peak between events | under 0.7·vdd | 0.587·vdd | 0.619·vdd | 0.583·vdd | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
-| Lock lost on every W·K = 128 move and the full-scale move, over the 256 window alignments | none | none | none | none | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
-| Held 0.3 % slow: window in which lock is lost, a window starting with the slip; at the worst alignment | within two | second; fourth | second; fourth | second; fourth | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks (listed) |
+| Lock lost on every W·K = 128 move and the full-scale move, over the 256 window alignments | none | none | none | none | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks, windows between rising edges under the earlier rule; at tt none with windows between falling edges (model bench on the logic bench's tt block parameters, 23 December 2026) |
+| Held 0.3 % slow: window in which lock is lost, a window starting with the slip; at the worst alignment | within two | first; second | second; fourth | second; fourth | tt: model bench on the logic bench's tt block parameters, 23 December 2026, with the falling-edge rule; ss and ff: `signoff sim` runs of 23 December 2026 under the earlier rule, not yet run again (listed) |
 | agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 5.64, 7.57 | 0.81, 0.19 | 5.62, 2.25 | settle run and its model, CI run of 572eb37, settling to 1 LSB |
 | Rms difference of the settle run and its model over 40 cycles from the move, in percent of the move | | 1.49 % | 3.01 % | 1.90 % | settle run and its model, CI run of 572eb37 |
 | Settle run's excursion and settling time to 1 LSB, transistors against the model | | 2.91 and 2.74 LSB, 172.7 and 159.6 ns | 2.25 and 2.27 LSB, 174.4 and 174.1 ns | 3.74 and 3.53 LSB, 136.0 and 133.0 ns | settle run and its model, CI run of 572eb37 |
@@ -192,12 +192,9 @@ The logic's part runs as the architecture states it. At fb edge k the accumulato
 
 ### Lock and loss of lock
 
-The lock detector counts fb edges over windows of 256 reference cycles. Lock is declared at the end of the fourth window in a row that counts exactly 256. From then on each window's miss m is its count less 256, and lock is lost at the end of a window when:
+The lock detector counts fb edges over windows of 256 reference cycles, each opened and closed on ref's falling edge, half a reference cycle from fb in lock. Lock is declared at the end of the fourth window in a row that counts exactly 256, and it is lost at the end of the first window that counts anything else.
 
-1. |m| ≥ 2, or
-2. |m + m'| ≥ 2, where m' is the previous window's miss (0 for the first window after lock is declared).
-
-A carry delays one fb edge by a VCO period, and the loop's transient after a move can carry an edge across a window's boundary, so two windows read 255 and 257. Their misses add to zero and lock holds. Over every W·K = 128 move at every ratio and the full-scale move at N = 20, lock holds at all 21760 window alignments (model bench, tt). A loop 0.3 % slow misses 0.77 edges a window. When a window starts with the slip it reads 255 twice and loses lock in the second window, but at 77 of the 256 alignments of the windows on the slip's start it loses lock only in the fourth (model bench, tt).
+A carry delays one fb edge by a VCO period, at most 200 ps against the 2 ns from fb to the falling edge, so it never moves an edge into the next window. Between rising edges, where fb sits in lock, a carry would move an edge across a boundary, two windows would read 255 and 257, and a detector on those windows would have to let a pair of misses pass. Over every W·K = 128 move at every ratio and the full-scale move at N = 20, lock holds at all 21760 window alignments. A loop 0.3 % slow misses 0.77 edges a window, and its first missing edge comes once fb has drifted half a reference cycle late, 167 cycles after the slip starts. It loses lock in the first window at 89 and in the second at 167 of the 256 alignments of the windows on the slip's start. Both figures come from the model bench on the logic bench's tt block parameters (23 December 2026).
 
 ### Trim
 
@@ -225,9 +222,9 @@ The `model` bench (`benches/model.py`, `make model`) measures every block at its
 |---|---|---|
 | closure | start-up and trim at every ratio from 20 to 31; the open loop Icp·Kvco·Z(s)/(N·s) with the detector's half-period delay at residue 0 and 64, at the lock point and at the lock frequency ± FREF·127/128, where Icp is the slope of the detector's and pump's net charge against phase at the lead of that residue and Kvco the slope of the band's curve | bandwidth_min_mhz, bandwidth_max_mhz (unity gain), phase_margin_min_deg; bandwidth_3db_min_mhz and bandwidth_3db_max_mhz (closed loop, printed beside them); `closure.csv` |
 | settle128 | every W·K = 128 (W = 1, 2, 4, 8, 16, 32, 64) at every ratio, each settled to 2 LSB of the law's target; each W's worst is printed | settle128_ns |
-| lock windows | the fb counts of every settle128 move and of W = 127 held 255 cycles at N = 20, windowed at each of the 256 alignments | carry_alignments_lost (the bench fails unless it is 0) |
+| lock windows | the fb counts between ref's falling edges of every settle128 move and of W = 127 held 255 cycles at N = 20, windowed at each of the 256 alignments | carry_alignments_lost (the bench fails unless it is 0) |
 | full-scale move | W = 127 held 255 cycles at N = 20, vctrl's extremes at every event against the window | wide_move_vctrl_peak_vdd (the bench fails above 0.7) |
-| slip | the loop held 0.3 % slow, windows from the slip's start and at every alignment | slip_lock_lost_window (the bench fails above 2), slip_lock_lost_window_worst |
+| slip | the loop held 0.3 % slow, windows from the slip's start and at every alignment | slip_lock_lost_window, slip_lock_lost_window_worst (the bench fails above 2) |
 | trim | at N = 28 from DAC gains 0.75, 0.8, 1.0, 1.2, 1.25 and 1.45 and from stale trims 0 and 255, each against its null (the trim and offset at which fb and fb1 meet ref, by bisection on a continuous trim); gains 0.70 and 1.60, each moved out to 5 % beyond the trim's reach at the corner where that reach comes within 5 % of it, which must raise cal_fail; detector offsets of ±4 ps with and without 1 ps of reference jitter at gains 0.85 to 1.15 | trim_miss_codes (inf when a case raises cal_fail), trim_flagged_of_2, trim_offset_miss_codes; the bench fails when a miss is over one code or a case beyond the reach raises no cal_fail |
 | code error | a whole accumulator cycle (W = 1 at a time, 64 cycles a code) at N = 20, 28 and 31 for nominal devices and each mismatch seed, trimmed at one end of 0 to 105 °C and checked at the other; a seed sets the DAC's bits, the divider's δ and the sampler's flip points for fb and fb1 together | code_error_lsb, code_error_one_temperature_lsb, code_error_delta_3sigma_lsb |
 
@@ -331,6 +328,26 @@ The register file holds thirty-two 8-bit registers on ref. A write takes effect 
 | benches/reset/reset_tb.sv | the reset test (`make reset`) |
 
 The reset test (`benches/reset.py`) resets the logic from nine input states: every input 0 and every input 1 from power-up with the clocks stopped, random inputs with three seeds, and two seeds each in the middle of a move and of the trim. It counts the output bits that are unknown at any edge from reset's assertion to 600 cycles after its release, prints unknown_outputs and fails when a simulation does not run.
+
+The logic bench (`benches/logic.py`, `signoff sim signoff/garvane.toml logic`) runs `garvane_ctrl` on Icarus under cocotb against the loop model, one reference cycle at a time, with the block parameters that the model bench measured at tt (`tests/cases/logic_blocks_tt.json`). Every case starts from reset, and two simulations share the cases:
+
+| Case | What it checks |
+|---|---|
+| start_20, start_28, start_31 | the whole start-up at N = 20, 28 and 31 against the model's own start-up: band, gain count within 2, the pump code that the model's rule gives for the logic's count, and the trim within one code of its null |
+| gain_0.75, gain_1.45, stale_0, stale_255 | the trim from a DAC 25 % weak and 45 % strong, and from stale trims of 0 and 255 |
+| skew_30ps, skew_50ps | the trim with fb reaching the logic 30 and 50 ps late |
+| fail_gain_0.70, fail_gain_1.60, fail_zero_code | start-ups that cannot calibrate (DAC gains beyond the trim's reach, and a zero-code charge that puts the offset leg's null a quarter of its range beyond its end), which must raise cal_fail |
+| move_16, move_128, carry_alignments, slow_slip, after start_28 | the 16-LSB and 128-LSB moves against the law, a carry at every alignment against the lock windows, and a loop held 0.3 % slow from every 16th cycle of a window, which must lose lock within two windows |
+
+Every start-up case also issues move_go as the trim starts and fails when a move runs or lock rises before the sequence ends. The bench prints failures, the failed checks and cases that did not run to their end, cal_fail_flagged, the flagged cases, and the CPU time of each simulation. In the `signoff sim` run of 23 December 2026 (RTL against the model, tt) it printed failures = 0 and cal_fail_flagged = 3 in 8.9 minutes and 16.4 minutes of CPU, and the reset test printed unknown_outputs = 0. The start-up took these times, in microseconds:
+
+| N | Bias wait | Band search | Gain count and pump code | Lock | Trim | Total |
+|---|---|---|---|---|---|---|
+| 20 | 65.5 | 13.4 | 16.5 | 4.1 | 327.7 | 427.2 |
+| 28 | 65.5 | 7.2 | 16.5 | 4.1 | 327.7 | 421.1 |
+| 31 | 65.5 | 6.2 | 16.5 | 4.1 | 327.7 | 420.0 |
+
+The bias wait is the default WAIT of 64, the band search counts 256 cycles in each band from 15 down to the one kept (bands 3, 9 and 10), and the trim runs its default 128 pairs of two 320-cycle states.
 
 ## Device geometry
 
