@@ -24,6 +24,8 @@ SETTLE_EDGES = 8
 SETTLE_SPREAD_LSB = 0.5
 AFTER_CYCLES = 42
 MODEL_AFTER = 100
+# The tuning and model decks before the move run side by side, because this bench is CI's longest
+JOBS = 5
 RUN = "loop_move (whole transistor deck, move less twin)"
 MODEL_RUN = "model (edge-by-edge loop from this run's fit, pump, DAC windows and detector, move less twin)"
 
@@ -48,7 +50,7 @@ def settled_spread(leads, edge, count=SETTLE_EDGES):
 
 
 def main():
-    corner = looprun.Corner("loop_move", RATIO)
+    corner = looprun.Corner("loop_move", RATIO, jobs=JOBS)
     held = corner.whole_deck()
     looprun.model_parts(corner)
     looprun.model_trim(corner)

@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import sys
+import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -48,6 +49,7 @@ LOAD_PARTS = ("ring", "pump", "dac")
 
 COLD, HOT = 0.0, 105.0
 RATIO_CODE = 24
+_BENCH_LOADING = threading.RLock()
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
@@ -257,11 +259,14 @@ def corner_scale(params, name):
 def bench(name):
     """A bench script of benches/ as a module, loaded once."""
     key = f"garvane_blocks_{name}"
-    if key not in sys.modules:
-        spec = importlib.util.spec_from_file_location(key, ROOT / "benches" / f"{name}.py")
-        module = importlib.util.module_from_spec(spec)
-        sys.modules[key] = module
-        spec.loader.exec_module(module)
+
+    # Hold other threads off a module that is still loading
+    with _BENCH_LOADING:
+        if key not in sys.modules:
+            spec = importlib.util.spec_from_file_location(key, ROOT / "benches" / f"{name}.py")
+            module = importlib.util.module_from_spec(spec)
+            sys.modules[key] = module
+            spec.loader.exec_module(module)
     return sys.modules[key]
 
 

@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -298,8 +299,9 @@ def charge_fit(charges, codes):
 class Corner:
     """What every run of one bench at this corner shares."""
 
-    def __init__(self, bench, ratio):
+    def __init__(self, bench, ratio, jobs=1):
         self.bench = bench
+        self.jobs = jobs
         self.header, self.netlist, self.folder = ngspice.corner()
         self.vdd = ngspice.corner_value("vdd")
         self.name = os.environ.get("SIGNOFF_CORNER", "?")
@@ -325,7 +327,7 @@ class Corner:
                                             self.vdd)
         known = {VLOW * self.vdd: tried[self.band]}
         fit = standin.tuning_fit(self.header, self.netlist, KIT, self.folder / "tuning", self.band, self.vdd,
-                                 known=known, delays=delays)
+                                 known=known, delays=delays, jobs=self.jobs)
         self.fit = fit
         self.vctrl = standin.lock_voltage(fit, self.target, self.vdd)
         self.kvco = standin.gain(fit, self.vctrl)
@@ -858,14 +860,23 @@ def model_parts(corner, ring_on_vctrl=True):
     ring_on_vctrl is false for a run whose ring stands in without the transistor ring's load on vctrl.
     """
     folder, context = model_context(corner)
-    up, dn = blocks.pump_currents(context, folder / "pump", corner.icp)
-    detector = blocks.detector(context, folder / "pfd")
-    result, marks = blocks.dac_window(context, folder / "dac", corner.icp, corner.vctrl / corner.vdd)
-    pump_vctrl = blocks.PUMP_LEVELS * corner.vdd
-    charges = blocks.pump_pulses(context, folder / "pulses", corner.icp, corner.vctrl)
-    pulses = blocks.pulse_gains(charges, corner.vctrl, pump_vctrl, up, dn, *detector)
     on_vctrl = blocks.LOAD_PARTS if ring_on_vctrl else tuple(part for part in blocks.LOAD_PARTS if part != "ring")
-    loads = blocks.vctrl_load(context, folder / "load", corner.band, corner.icp, corner.vctrl, on_vctrl)
+
+    # Run the five block decks, corner.jobs at once
+    with ThreadPoolExecutor(corner.jobs) as pool:
+        currents = pool.submit(blocks.pump_currents, context, folder / "pump", corner.icp)
+        widths = pool.submit(blocks.detector, context, folder / "pfd")
+        windows = pool.submit(blocks.dac_window, context, folder / "dac", corner.icp, corner.vctrl / corner.vdd)
+        driven = pool.submit(blocks.pump_pulses, context, folder / "pulses", corner.icp, corner.vctrl)
+        loading = pool.submit(blocks.vctrl_load, context, folder / "load", corner.band, corner.icp, corner.vctrl,
+                              on_vctrl)
+        up, dn = currents.result()
+        detector = widths.result()
+        result, marks = windows.result()
+        charges = driven.result()
+        loads = loading.result()
+    pump_vctrl = blocks.PUMP_LEVELS * corner.vdd
+    pulses = blocks.pulse_gains(charges, corner.vctrl, pump_vctrl, up, dn, *detector)
     icp_half = float(np.interp(0.5 * corner.vdd, pump_vctrl, dn))
     window = blocks.bench("dac").figures_at(corner.icp, result, marks, icp_half, corner.vdd)
     corner.say(f"model parts at icp {corner.icp}: pump DN {icp_half * 1e6:.2f} uA at vdd/2, DAC charge per LSB "

@@ -2,6 +2,7 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -97,14 +98,15 @@ def lock_voltage(fit, target, vdd):
 
 
 def tuning_fit(header, netlist, kit, folder, band, vdd, *, behavioural=(), points=FIT_POINTS, known=None,
-               delays=True):
+               delays=True, jobs=1):
     """Cubic fit of the ring's frequency over 0.3 to 0.7 of vdd at one band, with the stand-in's edge delays.
 
     The ring runs with its buffer and the transistor divider, as in
     garvane.ring.lock_point, unless behavioural names blocks to stand in.
     known maps control voltages already measured at this band, with the same
     step, to their frequencies, and those decks are not run again. Without
-    delays the stand-in's edge delays are not measured.
+    delays the stand-in's edge delays are not measured. jobs ring decks run
+    at once.
     """
     band = phase._whole("band", band, least=0)
     vdd = phase._number("vdd", vdd, positive=True)
@@ -114,14 +116,18 @@ def tuning_fit(header, netlist, kit, folder, band, vdd, *, behavioural=(), point
     vctrl = np.linspace(low, high, points)
 
     # Measure the curve at the band
-    measured = []
-    for value in vctrl:
+    def measure(value):
         reused = [frequency for voltage, frequency in (known or {}).items() if abs(voltage - value) < 1e-9]
         frequency = reused[0] if reused else ring.frequency(header, netlist, kit, folder, band=band,
                                                             vctrl=float(value), vdd=vdd, behavioural=behavioural)
         progress(f"band {band}, vctrl {value:.4f} V: {frequency / 1e9:.4f} GHz")
-        measured.append(frequency)
-    measured = np.array(measured)
+        return frequency
+
+    # Find the footer's operating point once, before the decks that share it run side by side
+    if "ring_vco" not in behavioural:
+        ring.footer_gate(header, netlist, folder, vdd)
+    with ThreadPoolExecutor(phase._whole("jobs", jobs, least=1)) as pool:
+        measured = np.array(list(pool.map(measure, vctrl)))
 
     # Fit the cubic about the middle of the window
     coefficients = tuple(float(c) for c in np.polynomial.polynomial.polyfit(vctrl - middle, measured, FIT_ORDER))
