@@ -183,7 +183,15 @@ Findings
      - risk
      - Capture the count on the falling edge of ref.
      - Lock detection test with fb leading ref by every residue.
-     - not built
+     - met: ``tests/cases/lock_residue_tb.sv`` runs garvane_count and
+       garvane_lock with fb leading ref by every residue plus r0 (8 to 135
+       LSB) at N = 20, 28 and 31, for nine windows at each, with fb
+       reaching the logic 100 ps after the detector and 1 LSB of wander.
+       Every one of the 3471 windows counts 256 and lock is never lost
+       (RTL on Icarus, 23 December 2026). A rising-edge capture planted
+       in a copy of the counter miscounts 4 windows and loses lock twice
+       at N = 28, at residues 82 and 83, where fb reaches the logic at
+       ref's rising edge
    * - R3
      - Lock is declared before the trim, so moves collide with the dither
        and the clock steps by a VCO cycle every 1.28 µs.

@@ -155,6 +155,40 @@ def test_lock_rule_matches_model(tmp_path):
              f"{sum(len(windows) for windows, _, _ in sequences)} windows")
 
 
+def test_lock_holds_at_every_residue(tmp_path):
+    # fb leads ref by every residue plus r0 at N = 20, 28 and 31, and reaches the logic 100 ps late
+    count_and_lock = [ROOT / "rtl" / "garvane_count.sv", ROOT / "rtl" / "garvane_lock.sv"]
+    build(tmp_path, "lock_residue_tb", CASES / "lock_residue_tb.sv", *count_and_lock)
+    output = simulate(tmp_path, "lock_residue_tb")
+    check_summary(output, "lock_residue_tb", 3 * (128 * 8 + 1))
+    assert len(re.findall(r"^lock_residue_tb: N = \d+, .* 0 off 256, lock lost 0 times$", output, re.MULTILINE)) == 3
+
+
+RISING_CAPTURE = """// Deliberate test bug: the fb count is captured on the rising edge of ref, as in the design
+// review's case R2, to show that tests/cases/lock_residue_tb.sv catches it.
+"""
+
+
+def test_lock_residue_catches_rising_capture(tmp_path):
+    # Plant the rising-edge capture in a copy of the counter
+    source = (ROOT / "rtl" / "garvane_count.sv").read_text()
+    falling = "always_ff @(negedge ref_clk or negedge ref_rst_n)\n        if (!ref_rst_n) gray_fall <= '0;"
+    assert source.count(falling) == 1, "the counter's falling-edge capture was not found"
+    planted = tmp_path / "garvane_count.sv"
+    planted.write_text(RISING_CAPTURE + source.replace(falling, falling.replace("negedge ref_clk", "posedge ref_clk")))
+
+    # Run one ratio on the copy and expect miscounted windows and lost lock
+    build(tmp_path, "lock_residue_tb", CASES / "lock_residue_tb.sv", planted, ROOT / "rtl" / "garvane_lock.sv")
+    output = simulate(tmp_path, "lock_residue_tb", "+ratio=28")
+    summary = re.search(r"^N = 28, .* (\d+) off 256, lock lost (\d+) times$",
+                        output.replace("lock_residue_tb: ", ""), re.MULTILINE)
+    assert summary, "the testbench printed no summary for N = 28"
+    off, losses = map(int, summary.groups())
+    counts = SUMMARY.findall(output)
+    assert counts and int(counts[-1][1]) > 0, "the planted rising-edge capture passed"
+    assert off > 0 and losses > 0, f"the planted capture gave {off} windows off 256 and {losses} losses of lock"
+    progress(f"planted rising-edge capture at N = 28: {off} windows off 256, lock lost {losses} times")
+
 def test_wrapper_builds_for_cosim(tmp_path):
     build(tmp_path, "loop_ctrl", WRAPPER, *RTL)
     assert (tmp_path / "loop_ctrl.vvp").stat().st_size > 0

@@ -324,6 +324,7 @@ The register file holds thirty-two 8-bit registers on ref. A write takes effect 
 | tests/cases/startup_tb.sv | the whole start-up on a behavioural ring and sampler: the wait, the band order, every window's count against fb's own edges, gain, pump code, the trim's states, the loss cases, restart from every state and during a move, the overrides, band_fail and a lock that never comes |
 | tests/cases/pump_code_tb.sv | every gain count from 0 to 4095 at five ICPn codes, against the model's pump rule and the exact rule |
 | tests/cases/lock_tb.sv | 602 sequences of windows against the model's wait_for_lock and lock_lost |
+| tests/cases/lock_residue_tb.sv | the count and lock detector with fb leading ref by every residue plus r0 at N = 20, 28 and 31, nine windows at each, reaching the logic 100 ps late with 1 LSB of wander: every window must count 256 and lock must hold, and a rising-edge capture planted in a copy of the counter must fail it |
 | tests/cases/loop_trace_tb.sv | every output edge of the loop bench script in test mode, in four runs, against the trace of the logic that the loop runs of 22 and 23 December 2026 used (commit 83e67c8) |
 | benches/reset/reset_tb.sv | the reset test (`make reset`) |
 
