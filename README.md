@@ -86,8 +86,8 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Trim's largest miss from its null: DAC gains 0.75 to 1.45, stale trims 0 and 255, detector offsets of ±4 ps with 0 or 1 ps of jitter | one code | 0.46 | 0.74, with gain 0.75 out of reach (listed) | 0.71 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
 | cal_fail from DAC gains beyond the trim's reach: 0.70 and 1.60, each moved out to 5 % beyond the reach where it comes within 5 % | both | 0.665 and 1.60: both | 0.700 and 1.696: both | 0.645 and 1.60: both | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
 | W = 127 for 255 cycles at N = 20: vctrl's peak between events | under 0.7·vdd | 0.587·vdd | 0.619·vdd | 0.583·vdd | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
-| Lock lost on every W·K = 128 move and the full-scale move, over the 256 window alignments | none | none | none | none | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks, windows between rising edges under the earlier rule; at tt none with windows between falling edges (model bench on the logic bench's tt block parameters, 23 December 2026) |
-| Held 0.3 % slow: window in which lock is lost, a window starting with the slip; at the worst alignment | within two | first; second | second; fourth | second; fourth | tt: model bench on the logic bench's tt block parameters, 23 December 2026, with the falling-edge rule; ss and ff: `signoff sim` runs of 23 December 2026 under the earlier rule, not yet run again (listed) |
+| Lock lost on every W·K = 128 move and the full-scale move, over the 256 window alignments | none | none | none | none | model bench, `signoff sim` runs of 23 December 2026 at each corner with the lock windows between falling edges, block parameters from the schematic |
+| Held 0.3 % slow: window in which lock is lost, a window starting with the slip; at the worst alignment | within two | first; second | first; second | first; second | model bench, `signoff sim` runs of 23 December 2026 at each corner with the lock windows between falling edges |
 | agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 5.64, 7.57 | 0.81, 0.19 | 5.62, 2.25 | settle run and its model, CI run of 572eb37, settling to 1 LSB |
 | Rms difference of the settle run and its model over 40 cycles from the move, in percent of the move | | 1.49 % | 3.01 % | 1.90 % | settle run and its model, CI run of 572eb37 |
 | Settle run's excursion and settling time to 1 LSB, transistors against the model | | 2.91 and 2.74 LSB, 172.7 and 159.6 ns | 2.25 and 2.27 LSB, 174.4 and 174.1 ns | 3.74 and 3.53 LSB, 136.0 and 133.0 ns | settle run and its model, CI run of 572eb37 |
