@@ -22,7 +22,10 @@ SETTLE_LEAST = 7
 SETTLE_MOST = 60
 SETTLE_EDGES = 8
 SETTLE_SPREAD_LSB = 0.5
-AFTER_CYCLES = 42
+# The run ends two cycles past the 30th cycle after the move, where move16 is read, and the rms
+# difference covers those 30 cycles, because each further cycle costs a minute of the longest run of CI
+RMS_CYCLES = phase.MOVE_CHECK_CYCLES
+AFTER_CYCLES = RMS_CYCLES + 2
 MODEL_AFTER = 100
 # The tuning and model decks before the move run side by side, because this bench is CI's longest
 JOBS = 5
@@ -111,8 +114,8 @@ def main():
     times = records[0].time[np.isin(records[0].cycle, shared)]
     start_cycle = int(round((first_move - ref_edges[0]) / T_REF))
     start = int(np.flatnonzero(shared == start_cycle)[0])
-    if shared.size < start + phase.AGREE_RMS_CYCLES + 1:
-        raise looprun.LoopError(f"the phase records end before {phase.AGREE_RMS_CYCLES} cycles after the move "
+    if shared.size < start + RMS_CYCLES + 1:
+        raise looprun.LoopError(f"the phase records end before {RMS_CYCLES} cycles after the move "
                                 f"(cycles {shared[0]} to {shared[-1]}, move at {start_cycle})")
     before = difference[:start]
     target = float(np.mean(before)) + WORD * CYCLES
@@ -146,7 +149,7 @@ def main():
     figure("model_excursion_lsb", model_excursion, MODEL_RUN)
     figure("excursion_diff_pct", phase.percent_apart(model_excursion, excursion), RUN)
     figure("rms_diff_pct", phase.rms_difference_pct(difference, start, model_difference, model_start,
-                                                    WORD * CYCLES), RUN)
+                                                    WORD * CYCLES, cycles=RMS_CYCLES), RUN)
 
     # Settling to 1 LSB of the law's target, printed only where both records reach it
     settled = {}

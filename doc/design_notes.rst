@@ -884,6 +884,14 @@ Model and whole deck apart on the 16-LSB move
      own final phase needs the deck to run until its tail has settled,
      about 60 more cycles or 26 minutes of CPU a run.
 
+  On the repaired blocks (CI run of 83e67c8, 23 December 2026) the same
+  bench put the model 316.572 % from the move less its twin on excursion,
+  so agree_excursion_transistors is listed again. That log was not kept,
+  and the one later run of the bench passed its time-out (Loop decks, "Move
+  run past its time-out on the repaired blocks"), so the excursion figures
+  behind that percentage are not known here yet, and no attempt on this
+  gap has been made.
+
 Settle run's settling at ss apart from the model's
   The settle runs' settling time is read where the move's overshoot last
   leaves the 2 LSB band, and at ss both overshoots sat at that edge.
@@ -1471,6 +1479,20 @@ Settle run with the ring's load
   against the model's 2.73 and the settling 174.3 ns against 159.4 (6.0
   and 8.5 % apart), with an rms difference of 1.10 % of the move. Every
   row is met at tt. The ss and ff runs have not been repeated.
+
+Move run past its time-out on the repaired blocks
+  On the repaired blocks the move run and its twin advance about 4 ns of
+  loop time a minute, against about 6 before. Alone on the machine
+  (``signoff sim`` of loop_move at tt, 23 December 2026, 42 cycles after the
+  move, its tuning points and five model decks side by side) the bench
+  spent 23 minutes on its tuning, warm-up, model decks, trim and preset,
+  started the move at reference edge 24 and had reached
+  252 ns of about 290 when its 85 minutes ran out, so it printed nothing.
+  In the CI run of 83e67c8 it finished inside its 85 minutes, and that CI
+  run took 87. The run now ends two cycles past the 30th cycle after the
+  move, where move16 is read, with the rms difference over those 30 cycles (10 cycles
+  fewer, about 10 minutes at that pace), and the bench's time-out is 100
+  minutes.
 
 Block parameters for the model
 ------------------------------

@@ -233,7 +233,7 @@ The `model` bench (`benches/model.py`, `make model`) measures every block at its
 
 The bench fails when a nominal ratio raises cal_fail, and it prints every figure before it fails. `benches/closure_table.py` writes the datasheet's closure table (`doc/closure.rst`) from the bench's `closure.csv` at each corner, with the residue and the −3 dB bandwidth.
 
-The settle run and the move run use the same model on their own move. Each measures what the move needs at its lock point (the pump at its code, the detector's widths, the detector driving the pump, the DAC's window at its code with its gain at the lock point, and the capacitance on vctrl, about six minutes of CPU), runs the model's two-state trim there and presets that trim, and after the run builds the model from its tuning fit, those currents and widths, and the DAC's charge per LSB and zero-code charge read from the run's own windows. The settle run's stand-in puts the ring's capacitance on vctrl, so its model keeps the ring's load as well. The model then makes the same move from the same start. The settle bench prints the excursion beyond the final phase and the settling time to 1 LSB of it from both, their difference in percent of the transistor figure, and the rms difference of the two phase records over the 40 cycles from the move, each taken from its phase before the move, in percent of the move. The move bench reads its excursion, settling and rms difference the same way, against the law's target, and prints no settling time when a record never settles to 1 LSB of it.
+The settle run and the move run use the same model on their own move. Each measures what the move needs at its lock point (the pump at its code, the detector's widths, the detector driving the pump, the DAC's window at its code with its gain at the lock point, and the capacitance on vctrl, about six minutes of CPU), runs the model's two-state trim there and presets that trim, and after the run builds the model from its tuning fit, those currents and widths, and the DAC's charge per LSB and zero-code charge read from the run's own windows. The settle run's stand-in puts the ring's capacitance on vctrl, so its model keeps the ring's load as well. The model then makes the same move from the same start. The settle bench prints the excursion beyond the final phase and the settling time to 1 LSB of it from both, their difference in percent of the transistor figure, and the rms difference of the two phase records over the 40 cycles from the move, each taken from its phase before the move, in percent of the move. The move bench reads its excursion, settling and rms difference the same way, against the law's target, with the rms difference over the 30 cycles from the move, where its run ends, and prints no settling time when a record never settles to 1 LSB of it.
 
 ## Device geometry
 
