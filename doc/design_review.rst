@@ -728,7 +728,13 @@ CI run (findings 44 to 52). No limit was eased.
        256 (model bench on the logic bench's tt block parameters and logic
        bench, 23 December 2026): no lock lost at any alignment of the moves
        in either, and lock lost within two windows at every alignment at
-       tt; ss and ff not yet run again (listed)
+       tt; the model bench at tt, ss and ff with that rule (``signoff
+       sim`` runs of 23 December 2026) lost no lock on any move
+       alignment, and held slow lost it in the first window and at
+       worst in the second at every corner. The rule departs from the
+       architecture's, which cannot drop lock within two windows at
+       every alignment, because the slow loop loses only 0.77 fb edges
+       a window; met
    * - 51
      - lock_wander was read where the run starts its move, so the row could
        hardly fail.
