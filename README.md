@@ -146,7 +146,7 @@ The settle run takes 529 to 570 steps a reference cycle at chgtol=1e-15, against
 
 CI on this machine (8 cores, a clean clone of commit 572eb37 with an empty HOME, 2026-12-22) took 3719 s, 62 minutes, and 19030 s of user CPU (317 CPU-minutes); `signoff run` took 3688 s. Its verdict was SIGNOFF OPEN, with every failing row in `signoff/pending`. Each bench printed its own CPU: the loop bench 29.6, 25.9 and 32.0 minutes at tt, ss and ff (24 to 27 of them in the settle run), the check bench 12.4, 10.7 and 15.4, the power bench 13.1, the move bench 96.0 minutes for the move and its twin side by side on two cores, and the model bench 24.1, 24.0 and 26.2; the ring bench swept its bands in 167, 105 and 123 s.
 
-A CI run on a clean clone of commit 60b1591, the repaired blocks (ring bias, DAC on the pump's nbias, detector, pump legs and divider), with an empty HOME, started at 03:38 on 23 December 2026 and had not finished at 04:20, when the settle, move and model benches were still running. By then the ring bench had met its five rows at every corner, the check runs had counted 28 in every cycle at tt, ss and ff, and the power run had drawn 3.082 mW at 223 ppm. Its verdict, time and CPU are not recorded here. Two earlier CI runs of this change were stopped: on 9e94e06 the settle run's model could not sweep the pump at ff and 0 °C, and on b380cbb it could not read the DAC's load on vctrl there (design notes, Charge pump and bias, and Detector, residue DAC and sampler). On the repaired blocks with the logic merged, a CI run on a clean clone of 1bc53c4 (23 December 2026, from 11:11) was stopped after 62 minutes, because its move run could not finish inside its time-out: with every other bench beside it the move and its twin advanced 2.2 ns of loop time a minute, against about 4 alone. By then the logic bench had printed 0 failures and 3 cal_fail cases flagged in 892 s of CPU, the reset test 0 unknown outputs, the check runs at tt and ss a count error of 0 and corrections of 44.72 and 41.57 LSB, and the ring bench drift margins of 5.77, 4.91 and 6.95 % at tt, ss and ff. Every bench that a row reads but the move bench now runs at nice 10, so that the move keeps its cores, and the time-outs allow for that. A CI run of that configuration (b02ff3b) was started at 12:13, and its verdict, time and CPU are not recorded here.
+A CI run on a clean clone of commit 60b1591, the repaired blocks (ring bias, DAC on the pump's nbias, detector, pump legs and divider), with an empty HOME, started at 03:38 on 23 December 2026 and had not finished at 04:20, when the settle, move and model benches were still running. By then the ring bench had met its five rows at every corner, the check runs had counted 28 in every cycle at tt, ss and ff, and the power run had drawn 3.082 mW at 223 ppm. Its verdict, time and CPU are not recorded here. Two earlier CI runs of this change were stopped: on 9e94e06 the settle run's model could not sweep the pump at ff and 0 °C, and on b380cbb it could not read the DAC's load on vctrl there (design notes, Charge pump and bias, and Detector, residue DAC and sampler). On the repaired blocks with the logic merged, a CI run on a clean clone of 1bc53c4 (23 December 2026, from 11:11) was stopped after 62 minutes, because its move run could not finish inside its time-out: with every other bench beside it the move and its twin advanced 2.2 ns of loop time a minute, against about 4 alone. By then the logic bench had printed 0 failures and 3 cal_fail cases flagged in 892 s of CPU, the reset test 0 unknown outputs, the check runs at tt and ss a count error of 0 and corrections of 44.72 and 41.57 LSB, and the ring bench drift margins of 5.77, 4.91 and 6.95 % at tt, ss and ff. Every bench that a row reads but the move bench now runs at nice 10, so that the move keeps its cores, and the time-outs allow for that. CI on a clean clone of that configuration (b02ff3b) with an empty HOME, from 12:13, exited 0 after 6200 s (103 minutes, over the 90 aimed at), and `signoff run` took 5937 s with 38065 s of user CPU. Its verdict was SIGNOFF OPEN with every failing row in `signoff/pending`. The move bench took 162.8 minutes of CPU, with move16 0.30 LSB and the excursion 1.23 LSB on transistors against 5.12 LSB in its model, and the model bench 44.9, 40.7 and 46.9 minutes at tt, ss and ff.
 
 CI on a clean clone of commit 01cc4ea with an empty HOME (8 cores, 2026-12-22) took 53 minutes from 20:22 to 21:15, and `signoff run` 3168 s with 16416 s of user CPU (274 CPU-minutes). Its verdict was SIGNOFF OPEN with 22 of 34 spec items passed and every failing row in `signoff/pending`, and it printed the check, power, move and model figures of the `signoff sim` runs named above to the last digit. Each bench printed its own CPU: the loop bench 23.3, 20.8 and 24.4 minutes at tt, ss and ff, the check bench 13.2, 11.8 and 16.3, the power bench 14.2, the move bench 81.4 and the model bench 20.2, 20.1 and 21.9.
 
