@@ -189,6 +189,7 @@ def test_lock_residue_catches_rising_capture(tmp_path):
     assert off > 0 and losses > 0, f"the planted capture gave {off} windows off 256 and {losses} losses of lock"
     progress(f"planted rising-edge capture at N = 28: {off} windows off 256, lock lost {losses} times")
 
+
 def test_wrapper_builds_for_cosim(tmp_path):
     build(tmp_path, "loop_ctrl", WRAPPER, *RTL)
     assert (tmp_path / "loop_ctrl.vvp").stat().st_size > 0
