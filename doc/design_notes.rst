@@ -933,13 +933,14 @@ Model and whole deck apart on the 16-LSB move
      own final phase needs the deck to run until its tail has settled,
      about 60 more cycles or 26 minutes of CPU a run.
 
-  On the repaired blocks (CI run of 83e67c8, 23 December 2026) the same
-  bench put the model 316.572 % from the move less its twin on excursion,
-  so agree_excursion_transistors is listed again. That log was not kept,
-  and the one later run of the bench passed its time-out (Loop decks, "Move
-  run past its time-out on the repaired blocks"), so the excursion figures
-  behind that percentage are not known here yet, and no attempt on this
-  gap has been made.
+  Attempts 1 to 5 ran on the blocks before their repair. On the repaired
+  blocks (CI run of b02ff3b, 23 December 2026, trim 117, the run ending two
+  cycles past the 30th cycle after the move) the move less its twin
+  overshoots the law's target by 1.23 LSB against its model's 5.12 LSB,
+  317.3 % apart, with an rms difference of 19.6 % of the move over 30
+  cycles, and move16 is 0.30 LSB, so agree_excursion_transistors is listed
+  again (the CI run of 83e67c8 gave 316.572 %). No attempt on this gap has
+  been made yet.
 
 Settle run's settling at ss apart from the model's
   The settle runs' settling time is read where the move's overshoot last

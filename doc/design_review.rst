@@ -9,8 +9,9 @@ added cases R1 to R3. The first transistor loop was later reviewed in the
 same way, and its findings 14 to 31 are in the second table. A third review
 read the repaired blocks and the corner runs, with findings 32 to 43 in the
 third table, and a fourth read the loop model and the loop decks, with
-findings 44 to 52 in the last. The status column says whether that test or
-run exists in this repository yet.
+findings 44 to 52 in the last, where a reading of the results added
+finding 53. The status column says whether that test or run exists in this
+repository yet.
 
 Findings
 --------
@@ -604,7 +605,8 @@ Loop model and runs from the operating point
 --------------------------------------------
 
 The design review read the loop model, the loop decks and the waveforms of a
-CI run (findings 44 to 52). No limit was eased.
+CI run (findings 44 to 52); finding 53 came from a reading of the results.
+No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -682,10 +684,12 @@ CI run (findings 44 to 52). No limit was eased.
      - Seeded sampler flip points for fb and fb1, paired with the DAC's and
        divider's seeds.
      - Model bench code_error over the seeds.
-     - model bench in the CI run of 572eb37: 9.36, 9.99 and 8.82 LSB trimmed
-       at one end of 0 to 105 °C and checked at the other (listed
-       until the DAC takes the pump's bias), 1.17, 1.53 and 1.11 LSB
-       at one temperature
+     - met with the DAC on the pump's bias (model bench, ``signoff sim``
+       runs of 23 December 2026): 1.88, 1.79 and 2.16 LSB at tt, ss and
+       ff trimmed at one end of 0 to 105 °C and checked at the other with
+       the supply held, 0.85, 0.73 and 1.01 LSB at one temperature; 9.36,
+       9.99 and 8.82 LSB with the DAC on its own reference (CI run of
+       572eb37)
    * - 49
      - The whole-deck runs did not start in lock: nodes near a rail were
        held at it, among them current-carrying nodes of the DAC's cell
@@ -710,7 +714,9 @@ CI run (findings 44 to 52). No limit was eased.
        22 December 2026) every check cycle counts 28 at every corner,
        and the move run's excursions are 8.8 % apart with an rms
        difference of 5.9 %, while neither record settles to 1 LSB of the
-       law's target (fifth attempt, listed)
+       law's target (fifth attempt, listed). On the repaired blocks (CI
+       run of b02ff3b) the excursions are 1.23 LSB on transistors and
+       5.12 LSB in the model, 317.3 % apart (listed again)
    * - 50
      - The lock rule dropped lock on an ordinary move, because a carry
        moves one fb edge into the next window.
@@ -760,3 +766,11 @@ CI run (findings 44 to 52). No limit was eased.
        13.44 MHz beside unity-gain 6.01 to 8.29 MHz, closure at
        residue 0 and 64 (``doc/closure.rst``); the window charge read
        on the held node; the segment-split unit test passes
+   * - 53
+     - Code error stated without its supply condition; whole-deck move
+       figures from before the block repairs.
+     - a misleading result
+     - Supply held since the trim, restart after it moves; the repaired
+       blocks' move figures.
+     - README
+     - met

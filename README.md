@@ -53,31 +53,31 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Supply pushing at 7.0 GHz, vctrl held | | 4.77 MHz/mV | 5.93 MHz/mV | 3.31 MHz/mV | ring bench |
 | Footer gate | | 365.6 mV | 360.4 mV | 372.2 mV | ring bench |
 | Ring within 0.1 % of its settled frequency after bias enable, band 8, vctrl at vlow | | 31.9 µs | 45.8 µs | 20.2 µs | power-up bench |
-| lock_typical, lock_corners: lock_wander_lsb, over the run's last ten cycles, 100 after the move | at most 1 LSB | 0.058 | 0.076 | 0.009 | settle run, CI run of 572eb37 |
-| Phase spread over the ten cycles before the move | | 0.292 | 0.421 | 0.191 | settle run, CI run of 572eb37 |
-| lock_start: start_error_lsb | at least 16 LSB | 20.06 | 21.16 | 17.78 | settle run, CI run of 572eb37 |
-| move16: move16_error_lsb, after the model's trim | at most 4 LSB (tt) | 2.120 | 0.479 | 2.864 | settle run, CI run of 572eb37, trim 125, 124 and 109 |
-| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 59, 15.99 LSB | 52, 14.77 LSB | 52, 17.15 LSB | settle run, CI run of 572eb37 |
-| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.001 mV, 108.07 LSB, 0.016 mV | 0.000 mV, 108.48 LSB, 0.011 mV | 0.000 mV, 107.99 LSB, 0.025 mV | settle run, CI run of 572eb37 |
-| Ring's capacitance on vctrl in the stand-in | | 609.7 fF | 631.3 fF | 629.7 fF | settle run, CI run of 572eb37, at its band and lock point |
+| lock_typical, lock_corners: lock_wander_lsb, over the run's last ten cycles, 100 after the move | at most 1 LSB | 0.058 | 0.076 | 0.009 | settle run, CI run of 572eb37, before the block repairs |
+| Phase spread over the ten cycles before the move | | 0.292 | 0.421 | 0.191 | settle run, CI run of 572eb37, before the block repairs |
+| lock_start: start_error_lsb | at least 16 LSB | 20.06 | 21.16 | 17.78 | settle run, CI run of 572eb37, before the block repairs |
+| move16: move16_error_lsb, after the model's trim | at most 4 LSB (tt) | 2.120 | 0.479 | 2.864 | settle run, CI run of 572eb37, before the block repairs, trim 125, 124 and 109 |
+| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 59, 15.99 LSB | 52, 14.77 LSB | 52, 17.15 LSB | settle run, CI run of 572eb37, before the block repairs |
+| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.001 mV, 108.07 LSB, 0.016 mV | 0.000 mV, 108.48 LSB, 0.011 mV | 0.000 mV, 107.99 LSB, 0.025 mV | settle run, CI run of 572eb37, before the block repairs |
+| Ring's capacitance on vctrl in the stand-in | | 609.7 fF | 631.3 fF | 629.7 fF | settle run, CI run of 572eb37, before the block repairs, at its band and lock point |
 | lock_check_count: count_error | 0 | 0 | 0 | 0 | check run, CI run of 60b1591 (23 December 2026) at each corner, on the repaired blocks |
 | lock_check_correction: correction_lsb | at least 4 LSB | 44.72 | 41.57 | 34.39 | check run, CI run of 60b1591 (23 December 2026) at each corner, on the repaired blocks, started 40 LSB off |
-| Check run's start: vctrl's move (whole VCO cycles), fb's lead at closure, first two DAC windows against the later ones | 4 mV, 168 ± 2 LSB, 0.5 LSB | 0.231 mV, 168.00 LSB, −0.15 and −0.12 LSB | 0.078 mV, 168.00 LSB, −0.34 and −0.16 LSB | 0.223 mV, 167.98 LSB, +0.42 and +0.04 LSB | check run, `signoff sim` run of 22 December 2026 at each corner |
+| Check run's start: vctrl's move (whole VCO cycles), fb's lead at closure, first two DAC windows against the later ones | 4 mV, 168 ± 2 LSB, 0.5 LSB | 0.231 mV, 168.00 LSB, −0.15 and −0.12 LSB | 0.078 mV, 168.00 LSB, −0.34 and −0.16 LSB | 0.223 mV, 167.98 LSB, +0.42 and +0.04 LSB | check run, `signoff sim` run of 22 December 2026 at each corner, before the block repairs |
 | Ring in the closed loop against the warm-up's line, cycles 1 to 3 of the preset run | | −299 ppm | +332 ppm | −1666 ppm | check run, CI run of 60b1591 (23 December 2026) at each corner, on the repaired blocks |
 | power: total_mw at 7.75 GHz, N = 31 | at most 16 mW | 3.082 | | | power run, CI run of 60b1591 (23 December 2026); 2.597 mW before the divider's retiming clock buffer and larger flops |
 | power_in_lock: frequency_error_ppm | at most 1000 ppm | 223.1 | | | power run, CI run of 60b1591 (23 December 2026), ring offset +138 ppm |
-| Power run's start: vctrl's move, fb's lead at closure, first two DAC windows | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.106 mV, 128.00 LSB, +0.03 and +0.13 LSB | | | power run, `signoff sim` run of 22 December 2026 |
-| move16_transistors: move16_error_lsb, after the model's trim | at most 4 LSB | 3.594 | | | move run, the move less its twin, `signoff sim` run of 22 December 2026, trim 125 |
-| move_backward: backward_step_lsb | at most 1 LSB | 0.166 | | | move run, `signoff sim` run of 22 December 2026 |
-| Move run's start: vctrl's move, fb's lead at closure, first two DAC windows of the move and the twin | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.234 mV, 128.00 LSB, −0.09 and −0.05, +0.00 and +0.04 LSB | | | move run, `signoff sim` run of 22 December 2026, preset moved +0.168 mV by a ring offset of −140 ppm; the move starts in cycle 28, once the twin's lead spans 0.47 LSB over eight edges |
-| agree_excursion_transistors: excursion_diff_pct | at most 20 % | 8.76 | | | move run and its model, `signoff sim` run of 22 December 2026 |
-| agree_settling_transistors: settling_diff_pct | at most 20 % | none | | | move run and its model, `signoff sim` run of 22 December 2026: the move less its twin ends 2.98 LSB above the law's target and the model 1.54 LSB, so neither settles to 1 LSB of it (listed) |
-| Move run's excursion beyond the law's target, transistors and model; rms difference over 40 cycles | | 4.82 and 4.40 LSB; 5.94 % | | | move run and its model, `signoff sim` run of 22 December 2026 |
+| Power run's start: vctrl's move, fb's lead at closure, first two DAC windows | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.106 mV, 128.00 LSB, +0.03 and +0.13 LSB | | | power run, `signoff sim` run of 22 December 2026, before the block repairs |
+| move16_transistors: move16_error_lsb, after the model's trim | at most 4 LSB | 0.302 | | | move run, the move less its twin, CI run of b02ff3b (23 December 2026), on the repaired blocks, trim 117 |
+| move_backward: backward_step_lsb | at most 1 LSB | 0.142 | | | move run, CI run of b02ff3b (23 December 2026), on the repaired blocks |
+| Move run's start: vctrl's move, fb's lead at closure, first two DAC windows of the move and the twin | 4 mV, 128 ± 2 LSB, 0.5 LSB (the bench fails beyond) | within them | | | move run, CI run of b02ff3b (23 December 2026), on the repaired blocks; its start figures were not kept |
+| agree_excursion_transistors: excursion_diff_pct | at most 20 % | 317.3 | | | move run and its model, CI run of b02ff3b (23 December 2026), on the repaired blocks (listed) |
+| agree_settling_transistors: settling_diff_pct | at most 20 % | none | | | move run and its model, `signoff sim` run of 22 December 2026, before the block repairs: the move less its twin ends 2.98 LSB above the law's target and the model 1.54 LSB, so neither settles to 1 LSB of it (listed); the settling figures of the CI run of b02ff3b on the repaired blocks were not kept |
+| Move run's excursion beyond the law's target, transistors and model; rms difference over 30 cycles | | 1.23 and 5.12 LSB; 19.6 % | | | move run and its model, CI run of b02ff3b (23 December 2026), on the repaired blocks |
 | bandwidth_low, bandwidth_high: bandwidth_min_mhz, bandwidth_max_mhz, N = 20 to 31, residue 0 and 64 | 4 to 12 MHz | 6.53 to 7.37 | 5.93 to 7.26 | 7.01 to 8.06 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
 | Closed-loop −3 dB bandwidth beside them | | 10.17 to 11.69 | 9.11 to 11.60 | 11.13 to 13.02 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
 | phase_margin: phase_margin_min_deg | at least 45° | 60.80 | 63.36 | 54.86 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
 | settle128: settle128_ns, the worst over W·K = 128 and N = 20 to 31 | at most 1000 ns | 619.5 | 653.1 | 590.3 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
-| code_error: code_error_lsb, trimmed at one end of 0 to 105 °C and checked at the other, 9 seeds with the sampler's flip points, N = 20, 28, 31 | at most 3 LSB | 1.88 | 1.79 | 2.16 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks; on the DAC's own reference 9.36, 9.99 and 8.82 (CI run of 572eb37) |
+| code_error: code_error_lsb, trimmed at one end of 0 to 105 °C and checked at the other with the supply held at its value during the trim, 9 seeds with the sampler's flip points, N = 20, 28, 31 | at most 3 LSB | 1.88 | 1.79 | 2.16 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks; on the DAC's own reference 9.36, 9.99 and 8.82 (CI run of 572eb37) |
 | Code error trimmed and checked at the corner's temperature; with δ at 3 sigma | | 0.85; 0.41 | 0.73; 0.18 | 1.01; 0.34 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
 | DAC full scale against the pump at 0 and 105 °C, against the corner's own temperature, code 24 | ±0.2 % | −0.25 %, +0.85 % | −0.92 % at 0 °C | +1.13 % at 105 °C | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks (listed); the DAC on its own reference moved −1.36 %, +5.30 % at tt, −6.43 % at ss and +6.27 % at ff (CI run of 572eb37) |
 | dac_pump_ratio_drift_pct: the worst over codes 16, 20, 24, 28 and 31 of the same, and the code | ±0.2 % | +1.62 % (code 16, −0.48 % at 0 °C) | −7.36 % at 0 °C (code 31) before the trim switches were resized, −2.02 % (code 16) after, in an operating-point run of the trial netlist | not run to its end | dac bench (listed) |
@@ -88,10 +88,10 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | W = 127 for 255 cycles at N = 20: vctrl's peak between events | under 0.7·vdd | 0.587·vdd | 0.619·vdd | 0.583·vdd | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
 | Lock lost on every W·K = 128 move and the full-scale move, over the 256 window alignments | none | none | none | none | model bench, `signoff sim` runs of 23 December 2026 at each corner with the lock windows between falling edges, block parameters from the schematic |
 | Held 0.3 % slow: window in which lock is lost, a window starting with the slip; at the worst alignment | within two | first; second | first; second | first; second | model bench, `signoff sim` runs of 23 December 2026 at each corner with the lock windows between falling edges |
-| agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 5.64, 7.57 | 0.81, 0.19 | 5.62, 2.25 | settle run and its model, CI run of 572eb37, settling to 1 LSB |
-| Rms difference of the settle run and its model over 40 cycles from the move, in percent of the move | | 1.49 % | 3.01 % | 1.90 % | settle run and its model, CI run of 572eb37 |
-| Settle run's excursion and settling time to 1 LSB, transistors against the model | | 2.91 and 2.74 LSB, 172.7 and 159.6 ns | 2.25 and 2.27 LSB, 174.4 and 174.1 ns | 3.74 and 3.53 LSB, 136.0 and 133.0 ns | settle run and its model, CI run of 572eb37 |
-| Trim preset in the settle and move runs | | 125 | 124 | 109 | model trim at the run's lock point, CI run of 572eb37 |
+| agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 5.64, 7.57 | 0.81, 0.19 | 5.62, 2.25 | settle run and its model, CI run of 572eb37, before the block repairs, settling to 1 LSB |
+| Rms difference of the settle run and its model over 40 cycles from the move, in percent of the move | | 1.49 % | 3.01 % | 1.90 % | settle run and its model, CI run of 572eb37, before the block repairs |
+| Settle run's excursion and settling time to 1 LSB, transistors against the model | | 2.91 and 2.74 LSB, 172.7 and 159.6 ns | 2.25 and 2.27 LSB, 174.4 and 174.1 ns | 3.74 and 3.53 LSB, 136.0 and 133.0 ns | settle run and its model, CI run of 572eb37, before the block repairs |
+| Trim preset in the settle runs | | 125 | 124 | 109 | model trim at the run's lock point, CI run of 572eb37, before the block repairs |
 | Settle-run step against T_VCO/50, 20 cycles | 0.1 LSB aimed at | 0.16 at the fb edges, 0.18 per cycle | | | `benches/standin_check.py` on a deck powered up from initial conditions, before the block repairs (listed) |
 | Icp at icp = 16, 31 | 3.125 uA·(1 + icp) | 53.0, 99.7 uA | 42.4, 79.7 uA | 69.5, 130.7 uA | pump bench, legs twelve high (DN) and eight high (UP), `signoff sim` runs of 23 December 2026 |
 | Largest step between codes in use, nominal; at 3 sigma over 8 seeds | under 6.5 % | 5.87 %; 6.11 % | 5.87 %; 6.08 % | 5.88 %; 6.13 % | pump and pump_mismatch benches, `signoff sim` runs of 23 December 2026 |
@@ -117,9 +117,9 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 
 The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from `signoff sim` runs of 2026-12-23, pump from `pump-final4-pump-*`, DAC from the `signoff sim` dac runs of 23 December 2026 in `build/signoff/sim_dac_tt2` and, at ss, `sim_dac_ss`, a run before the trim switches and the cell diode were resized (the ff run `sim_dac_ff3` passed the bench's 10 minutes while two seeded decks walked their operating points down from 105 °C, so the DAC rows have no ff figures), detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every block figure in the table is from the schematic; the rows that name the model bench or a run's model are from the model, fed with the block parameters that the same bench measured on the schematic at that corner.
 
-The lock and model figures come from the CI run of 572eb37 described under "Cost of a time step", whose runs are in `build/signoff/garvane/spec/`, and the check, power and move figures from `signoff sim` runs of 22 December 2026 that preset vctrl from the closed loop's ring offset (see "Loop runs"), except where a row names another run. Every loop run started from the operating point of its deck at the preset (see "Loop runs"), and every whole-deck run's first two DAC windows were within 0.31 LSB of the later ones. The settle runs, whose stand-in carries the ring's 610 to 631 fF on vctrl beside the 285 fF ripple capacitor, lock in 52 to 59 reference cycles from a start 17.8 to 21.2 LSB off, with a spread of 0.19 to 0.42 LSB over the ten cycles before the move and a wander of 0.009 to 0.076 LSB over the run's last ten cycles, 100 cycles after the move. With the trim that the model finds at their lock point (125, 124 and 109) they are 0.48 to 2.86 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase is 14.77 to 17.15 LSB against the law's 16. In the closed loop the ring runs 1113 ppm slower at ff and 138 ppm slower at tt than the warm-up's line through the preset, and 46 ppm faster at ss, and the preset moves by that offset. The check runs then count exactly 28 output cycles in every reference cycle at every corner and move the phase 39.3 to 48.9 LSB toward lock from a start 40 LSB off it. On the whole transistor deck the 16-LSB move is 3.59 LSB from the law 30 cycles after it starts, with no backward step over 0.17 LSB, and the loop draws 2.60 mW at 7.75 GHz. The move's twin still shows fb's lead falling from 128 to 112.5 LSB over 20 cycles: 128 LSB is an ideal loop's lock lead, and the deck's pump and DAC offsets hold it about 15 LSB lower (`doc/design_notes.rst`, Loop model).
+Each row names its run. The settle runs' figures come from the CI run of 572eb37 described under "Cost of a time step", on the blocks before their repair; the CI run of b02ff3b (23 December 2026) met every settle row on the repaired blocks, but its figures were not kept. The check, power and move runs preset vctrl from the closed loop's ring offset (see "Loop runs"). Every loop run starts from the operating point of its deck at the preset (see "Loop runs"), and a whole-deck run fails when its first two DAC windows are over 0.5 LSB from the later ones (within 0.31 LSB in the CI run of 572eb37). In that run the settle runs, whose stand-in carries the ring's 610 to 631 fF on vctrl beside the 285 fF ripple capacitor, locked in 52 to 59 reference cycles from a start 17.8 to 21.2 LSB off, with a spread of 0.19 to 0.42 LSB over the ten cycles before the move and a wander of 0.009 to 0.076 LSB over the run's last ten cycles, 100 cycles after the move. With the trim that the model found at their lock point (125, 124 and 109) they were 0.48 to 2.86 LSB from the law thirty cycles after the 16-LSB move started, and their final phase was 14.77 to 17.15 LSB against the law's 16. In the closed loop on the repaired blocks the ring runs 1666 ppm slower at ff and 299 ppm slower at tt than the warm-up's line through the preset, and 332 ppm faster at ss, and the preset moves by that offset. The check runs then count exactly 28 output cycles in every reference cycle at every corner and move the phase 34.4 to 44.7 LSB toward lock from a start 40 LSB off it (CI run of 60b1591). On the whole transistor deck, on the repaired blocks with trim 117, the 16-LSB move is 0.30 LSB from the law 30 cycles after it starts, with no backward step over 0.15 LSB (CI run of b02ff3b), and the loop draws 3.08 mW at 7.75 GHz (CI run of 60b1591). On the blocks before their repair (`signoff sim`, 22 December 2026) the move's twin showed fb's lead falling from 128 to 112.5 LSB over 20 cycles: 128 LSB is an ideal loop's lock lead, and the deck's pump and DAC offsets held it about 15 LSB lower (`doc/design_notes.rst`, Loop model).
 
-The model meets the bandwidth, phase margin and settling rows at every corner (6.0 to 8.3 MHz, at least 54.8°, at most 638 ns), with the ring's, pump's and DAC's 621 to 631 fF on vctrl beside the filter's 285 fF and the pump's charge as the detector drives it. Its closed-loop −3 dB bandwidth is 9.3 to 13.4 MHz. settle128 is set by W = 1 for K = 128 at every corner. Its code error across the temperature range is 8.8 to 10.0 LSB, because the DAC's full scale against the pump moves 6.3 to 6.7 % over 0 to 105 °C; trimmed and checked at one temperature it is 1.1 to 1.5 LSB over the 8 mismatch seeds, each with its own sampler flip points. Every trim case ends within 0.66 codes of its null. On the settle runs' move it is within 0.8 to 5.6 % of the transistors on excursion and 0.2 to 7.6 % on settling to 1 LSB, and the rms difference of the two records over 40 cycles is 1.5 to 3.0 % of the move. On the whole deck's move (`signoff sim`, 22 December 2026) it overshoots the law's target by 4.40 LSB against 4.82 LSB (8.8 % apart) with an rms difference of 5.9 % of the move, but both records end above the target (1.54 and 2.98 LSB), so neither settles to 1 LSB of it. The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the tt settle run with the model on the same move.
+On the repaired blocks the model meets the bandwidth, phase margin and settling rows at every corner (5.93 to 8.06 MHz, at least 54.86°, at most 653.1 ns), with the ring's, pump's and DAC's 620.6 to 630.4 fF on vctrl beside the filter's 285 fF and the pump's charge as the detector drives it (model bench, `signoff sim` runs of 23 December 2026). Its closed-loop −3 dB bandwidth is 9.11 to 13.02 MHz. Its code error, trimmed at one end of 0 to 105 °C and checked at the other with the supply held at its value during the trim, is 1.88, 1.79 and 2.16 LSB at tt, ss and ff over nominal devices and 8 mismatch seeds, each with its own sampler flip points; trimmed and checked at the corner's temperature it is 0.73 to 1.01 LSB. Every trim case ends within 0.74 codes of its null, but for the DAC 25 % weak at ss, which lies beyond the trim's reach there (listed). On the settle runs' move in the CI run of 572eb37, before the block repairs, it was within 0.8 to 5.6 % of the transistors on excursion and 0.2 to 7.6 % on settling to 1 LSB, and the rms difference of the two records over 40 cycles was 1.5 to 3.0 % of the move. On the whole deck's move on the repaired blocks (CI run of b02ff3b, 23 December 2026, trim 117) it overshoots the law's target by 5.12 LSB against the transistors' 1.23 LSB, 317.3 % apart (listed), with an rms difference of 19.6 % of the move over 30 cycles. The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the tt settle run of the CI run of 572eb37, before the block repairs, with the model on the same move.
 
 The model runs about 2.5 million edges a second on one core (the quadrature of the ring's phase and the second current per segment made it about three times slower than the first model), so a microsecond of loop time costs about 10 ms, against about 26 minutes of CPU for the settle run's 0.64 µs on transistors. The model bench spends 24 to 26 minutes of CPU at a corner, two or three of them in the model and the rest in its block runs.
 
@@ -226,7 +226,7 @@ The `model` bench (`benches/model.py`, `make model`) measures every block at its
 | full-scale move | W = 127 held 255 cycles at N = 20, vctrl's extremes at every event against the window | wide_move_vctrl_peak_vdd (the bench fails above 0.7) |
 | slip | the loop held 0.3 % slow, windows from the slip's start and at every alignment | slip_lock_lost_window, slip_lock_lost_window_worst (the bench fails above 2) |
 | trim | at N = 28 from DAC gains 0.75, 0.8, 1.0, 1.2, 1.25 and 1.45 and from stale trims 0 and 255, each against its null (the trim and offset at which fb and fb1 meet ref, by bisection on a continuous trim); gains 0.70 and 1.60, each moved out to 5 % beyond the trim's reach at the corner where that reach comes within 5 % of it, which must raise cal_fail; detector offsets of ±4 ps with and without 1 ps of reference jitter at gains 0.85 to 1.15 | trim_miss_codes (inf when a case raises cal_fail), trim_flagged_of_2, trim_offset_miss_codes; the bench fails when a miss is over one code or a case beyond the reach raises no cal_fail |
-| code error | a whole accumulator cycle (W = 1 at a time, 64 cycles a code) at N = 20, 28 and 31 for nominal devices and each mismatch seed, trimmed at one end of 0 to 105 °C and checked at the other; a seed sets the DAC's bits, the divider's δ and the sampler's flip points for fb and fb1 together | code_error_lsb, code_error_one_temperature_lsb, code_error_delta_3sigma_lsb |
+| code error | a whole accumulator cycle (W = 1 at a time, 64 cycles a code) at N = 20, 28 and 31 for nominal devices and each mismatch seed, trimmed at one end of 0 to 105 °C and checked at the other, both at the corner's supply; a seed sets the DAC's bits, the divider's δ and the sampler's flip points for fb and fb1 together | code_error_lsb, code_error_one_temperature_lsb, code_error_delta_3sigma_lsb |
 
 The bench fails when a nominal ratio raises cal_fail, and it prints every figure before it fails. `benches/closure_table.py` writes the datasheet's closure table (`doc/closure.rst`) from the bench's `closure.csv` at each corner, with the residue and the −3 dB bandwidth.
 
@@ -261,7 +261,7 @@ A rising edge on start, or a 1 written to CONTROL's restart bit, starts the sequ
 5. Once four windows of 256 cycles in a row count exactly 256, the trim runs for CONTROL's trim length. When no lock comes within 64 windows, cal_fail is raised and the sequence stops.
 6. After the trim, TRIM and OFFSET hold its results, the offset leg is off, r0 is on and lock is asserted. Moves are accepted from then on.
 
-Each count window opens two reference edges after the change of band or hold that it measures, at the capture half a cycle after the change. The default WAIT of 64 (65.5 µs) covers the ring's settling after bias enable of 31.9, 45.8 and 20.2 µs at tt, ss and ff (power-up bench, schematic, 2026-12-23) and of 47.9 µs at ss and 0 °C (Corner crossings, schematic, 2026-12-23). Lock is lost by the rule under "Lock and loss of lock" and declared again after four windows of 256, and the trim does not run again until the next start.
+Each count window opens two reference edges after the change of band or hold that it measures, at the capture half a cycle after the change. The default WAIT of 64 (65.5 µs) covers the ring's settling after bias enable of 31.9, 45.8 and 20.2 µs at tt, ss and ff (power-up bench, schematic, 2026-12-23) and of 47.9 µs at ss and 0 °C (Corner crossings, schematic, 2026-12-23). Lock is lost by the rule under "Lock and loss of lock" and declared again after four windows of 256, and the trim does not run again until the next start. The code error holds with the supply at its value during the trim. With the trim held while the supply moves across its ±5 % range, the code error fails the 3 LSB limit, so restart to trim again after the supply moves.
 
 CONTROL's override bits keep the sequencer from writing BAND, TRIM or ICP, which then drive the analog settings. With BAND's the search is skipped and the gain is counted in the band that BAND holds, with TRIM's the trim is skipped and lock is asserted at the fourth agreeing window, and with ICP's the gain is still counted and stored but ICP keeps the value you wrote.
 
@@ -378,7 +378,7 @@ The settle run keeps bias, detector, pump, DAC, filter, sampler and logic on tra
 
 The whole-deck runs start from a snapshot. A warm-up of 7 ns powers the same deck up from initial conditions with the loop open and vctrl driven at its preset, and its ring frequency moves the preset along the fitted gain. Every node of the ring, buffer and divider is then held, during the operating point, at its value one nanosecond before a settled fb edge of the warm-up. A run of 1.1 ns from that snapshot finds the first fb edge, and the reference is placed against it. The warm-up drives vctrl from an ideal source, so the pump's and DAC's edges never reach the ring's varactors there, and in the closed loop the ring runs slower than the warm-up's line through the preset at the same mean vctrl (by 1050 to 1110 ppm in the ff check run of 572eb37). A run of four reference cycles in lock from the snapshot therefore reads the ring's frequency over the whole VCO cycles of its cycles 1 to 3 against that line at each cycle's mean vctrl, moves the preset by the mean offset along the fitted gain, and the reference is placed again from the moved preset. Each whole-deck bench prints the offset (ring_offset_ppm).
 
-The check run starts fb 40 LSB early against the lock lead and counts the output cycles in the ten reference cycles from closure; its correction is the phase removed toward lock over them. The power run closes in lock at N = 31 and averages the supply current and the output frequency over ten reference cycles after the first. The move run closes in lock beside a twin run from the same snapshot without the move. From reference edge 7 both pause half a cycle after each edge and measure fb's lead at the last eight edges; once their spread is under 0.5 LSB, or at edge 60, they name the next edge for move_go in the file that the logic wrapper reads, and both run 42 cycles past the move's first fb edge. The bench fails when the two runs name other edges or the twin's lead had not settled. Every figure comes from the difference of the two phase records: the excursion beyond the law's target, the settling time to 1 LSB of it and the rms difference from the model over 40 cycles after the move, each against the model's move less its twin. When either record never comes within 1 LSB of the law's target, the bench says so and prints no settling time, and the settling row fails.
+The check run starts fb 40 LSB early against the lock lead and counts the output cycles in the ten reference cycles from closure; its correction is the phase removed toward lock over them. The power run closes in lock at N = 31 and averages the supply current and the output frequency over ten reference cycles after the first. The move run closes in lock beside a twin run from the same snapshot without the move. From reference edge 7 both pause half a cycle after each edge and measure fb's lead at the last eight edges; once their spread is under 0.5 LSB, or at edge 60, they name the next edge for move_go in the file that the logic wrapper reads, and both run two cycles past the 30th cycle after the move's first fb edge. The bench fails when the two runs name other edges or the twin's lead had not settled. Every figure comes from the difference of the two phase records: the excursion beyond the law's target, the settling time to 1 LSB of it and the rms difference from the model over 30 cycles after the move, each against the model's move less its twin. When either record never comes within 1 LSB of the law's target, the bench says so and prints no settling time, and the settling row fails.
 
 The settle and move runs preset the trim that the model's two-state trim finds at their lock point; the check and power runs keep trim 128, because their figures do not depend on it.
 
