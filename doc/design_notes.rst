@@ -934,13 +934,17 @@ Model and whole deck apart on the 16-LSB move
      about 60 more cycles or 26 minutes of CPU a run.
 
   Attempts 1 to 5 ran on the blocks before their repair. On the repaired
-  blocks (CI run of b02ff3b, 23 December 2026, trim 117, the run ending two
-  cycles past the 30th cycle after the move) the move less its twin
-  overshoots the law's target by 1.23 LSB against its model's 5.12 LSB,
-  317.3 % apart, with an rms difference of 19.6 % of the move over 30
-  cycles, and move16 is 0.30 LSB, so agree_excursion_transistors is listed
-  again (the CI run of 83e67c8 gave 316.572 %). No attempt on this gap has
-  been made yet.
+  blocks (CI runs of b02ff3b and d4b5217, 23 and 24 December 2026, alike,
+  trim 117, the run ending two cycles past the 30th cycle after the move)
+  the move less its twin overshoots the law's target by 1.23 LSB against
+  its model's 5.12 LSB, 317.3 % apart, with an rms difference of 19.6 % of
+  the move over 30 cycles, so agree_excursion_transistors is listed again
+  (the CI run of 83e67c8 gave 316.572 %). The transistors now land near the
+  law (move16 0.30 LSB, settling to 1 LSB of the target in 90.8 ns), while
+  the model is 4.39 LSB from it 30 cycles after the move and ends 2.05 LSB
+  from it, so the model's settling time, and with it settling_diff_pct, is
+  not printed. The run's own DAC windows give 61.29 aC per LSB. No attempt
+  on this gap has been made yet.
 
 Settle run's settling at ss apart from the model's
   The settle runs' settling time is read where the move's overshoot last

@@ -715,8 +715,9 @@ No limit was eased.
        and the move run's excursions are 8.8 % apart with an rms
        difference of 5.9 %, while neither record settles to 1 LSB of the
        law's target (fifth attempt, listed). On the repaired blocks (CI
-       run of b02ff3b) the excursions are 1.23 LSB on transistors and
-       5.12 LSB in the model, 317.3 % apart (listed again)
+       runs of b02ff3b and d4b5217) the excursions are 1.23 LSB on
+       transistors and 5.12 LSB in the model, 317.3 % apart, and the
+       model ends 2.05 LSB from the target (both rows listed)
    * - 50
      - The lock rule dropped lock on an ordinary move, because a carry
        moves one fb edge into the next window.

@@ -53,26 +53,26 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | Supply pushing at 7.0 GHz, vctrl held | | 4.77 MHz/mV | 5.93 MHz/mV | 3.31 MHz/mV | ring bench |
 | Footer gate | | 365.6 mV | 360.4 mV | 372.2 mV | ring bench |
 | Ring within 0.1 % of its settled frequency after bias enable, band 8, vctrl at vlow | | 31.9 µs | 45.8 µs | 20.2 µs | power-up bench |
-| lock_typical, lock_corners: lock_wander_lsb, over the run's last ten cycles, 100 after the move | at most 1 LSB | 0.058 | 0.076 | 0.009 | settle run, CI run of 572eb37, before the block repairs |
-| Phase spread over the ten cycles before the move | | 0.292 | 0.421 | 0.191 | settle run, CI run of 572eb37, before the block repairs |
-| lock_start: start_error_lsb | at least 16 LSB | 20.06 | 21.16 | 17.78 | settle run, CI run of 572eb37, before the block repairs |
-| move16: move16_error_lsb, after the model's trim | at most 4 LSB (tt) | 2.120 | 0.479 | 2.864 | settle run, CI run of 572eb37, before the block repairs, trim 125, 124 and 109 |
-| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 59, 15.99 LSB | 52, 14.77 LSB | 52, 17.15 LSB | settle run, CI run of 572eb37, before the block repairs |
-| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.001 mV, 108.07 LSB, 0.016 mV | 0.000 mV, 108.48 LSB, 0.011 mV | 0.000 mV, 107.99 LSB, 0.025 mV | settle run, CI run of 572eb37, before the block repairs |
-| Ring's capacitance on vctrl in the stand-in | | 609.7 fF | 631.3 fF | 629.7 fF | settle run, CI run of 572eb37, before the block repairs, at its band and lock point |
+| lock_typical, lock_corners: lock_wander_lsb, over the run's last ten cycles, 100 after the move | at most 1 LSB | 0.0047 | 0.0383 | 0.0005 | settle run, CI run of d4b5217 (24 December 2026), on the repaired blocks |
+| Phase spread over the ten cycles before the move | | 0.329 | 0.426 | 0.184 | settle run, CI run of d4b5217 (24 December 2026), on the repaired blocks |
+| lock_start: start_error_lsb | at least 16 LSB | 21.50 | 20.93 | 19.16 | settle run, CI run of d4b5217 (24 December 2026), on the repaired blocks |
+| move16: move16_error_lsb, after the model's trim | at most 4 LSB (tt) | 1.036 | 1.857 | 2.550 | settle run, CI run of d4b5217 (24 December 2026), on the repaired blocks, trim 116, 127 and 101 |
+| Cycles of lock before the move, final phase less the lock phase | 40 to 100, 16 LSB by the law | 62, 14.97 LSB | 56, 15.65 LSB | 53, 16.57 LSB | settle run, CI run of d4b5217 (24 December 2026), on the repaired blocks |
+| Settle run's start: vctrl's move before the first pulse, fb's lead at closure, vbn's move over 10 ns | 4 mV, 108 ± 2 LSB, 1 mV | 0.000 mV, 107.91 LSB, 0.022 mV | 0.000 mV, 108.06 LSB, 0.015 mV | 0.000 mV, 108.08 LSB, 0.033 mV | settle run, CI run of d4b5217 (24 December 2026), on the repaired blocks |
+| Ring's capacitance on vctrl in the stand-in | | 618.1 fF | 599.6 fF | 650.9 fF | settle run, CI run of d4b5217 (24 December 2026), on the repaired blocks, at its band and lock point |
 | lock_check_count: count_error | 0 | 0 | 0 | 0 | check run, CI run of 60b1591 (23 December 2026) at each corner, on the repaired blocks |
 | lock_check_correction: correction_lsb | at least 4 LSB | 44.72 | 41.57 | 34.39 | check run, CI run of 60b1591 (23 December 2026) at each corner, on the repaired blocks, started 40 LSB off |
-| Check run's start: vctrl's move (whole VCO cycles), fb's lead at closure, first two DAC windows against the later ones | 4 mV, 168 ± 2 LSB, 0.5 LSB | 0.231 mV, 168.00 LSB, −0.15 and −0.12 LSB | 0.078 mV, 168.00 LSB, −0.34 and −0.16 LSB | 0.223 mV, 167.98 LSB, +0.42 and +0.04 LSB | check run, `signoff sim` run of 22 December 2026 at each corner, before the block repairs |
+| Check run's start: vctrl's move (whole VCO cycles), fb's lead at closure, first two DAC windows against the later ones | 4 mV, 168 ± 2 LSB, 0.5 LSB | 0.212 mV, 168.00 LSB, −0.18 and −0.12 LSB | 0.107 mV, 168.00 LSB, −0.25 and −0.30 LSB | 0.104 mV, 168.00 LSB, −0.34 and −0.11 LSB | check run, CI run of d4b5217 (24 December 2026), on the repaired blocks |
 | Ring in the closed loop against the warm-up's line, cycles 1 to 3 of the preset run | | −299 ppm | +332 ppm | −1666 ppm | check run, CI run of 60b1591 (23 December 2026) at each corner, on the repaired blocks |
 | power: total_mw at 7.75 GHz, N = 31 | at most 16 mW | 3.082 | | | power run, CI run of 60b1591 (23 December 2026); 2.597 mW before the divider's retiming clock buffer and larger flops |
 | power_in_lock: frequency_error_ppm | at most 1000 ppm | 223.1 | | | power run, CI run of 60b1591 (23 December 2026), ring offset +138 ppm |
-| Power run's start: vctrl's move, fb's lead at closure, first two DAC windows | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.106 mV, 128.00 LSB, +0.03 and +0.13 LSB | | | power run, `signoff sim` run of 22 December 2026, before the block repairs |
-| move16_transistors: move16_error_lsb, after the model's trim | at most 4 LSB | 0.302 | | | move run, the move less its twin, CI run of b02ff3b (23 December 2026), on the repaired blocks, trim 117 |
-| move_backward: backward_step_lsb | at most 1 LSB | 0.142 | | | move run, CI run of b02ff3b (23 December 2026), on the repaired blocks |
-| Move run's start: vctrl's move, fb's lead at closure, first two DAC windows of the move and the twin | 4 mV, 128 ± 2 LSB, 0.5 LSB (the bench fails beyond) | within them | | | move run, CI run of b02ff3b (23 December 2026), on the repaired blocks; its start figures were not kept |
-| agree_excursion_transistors: excursion_diff_pct | at most 20 % | 317.3 | | | move run and its model, CI run of b02ff3b (23 December 2026), on the repaired blocks (listed) |
-| agree_settling_transistors: settling_diff_pct | at most 20 % | none | | | move run and its model, `signoff sim` run of 22 December 2026, before the block repairs: the move less its twin ends 2.98 LSB above the law's target and the model 1.54 LSB, so neither settles to 1 LSB of it (listed); the settling figures of the CI run of b02ff3b on the repaired blocks were not kept |
-| Move run's excursion beyond the law's target, transistors and model; rms difference over 30 cycles | | 1.23 and 5.12 LSB; 19.6 % | | | move run and its model, CI run of b02ff3b (23 December 2026), on the repaired blocks |
+| Power run's start: vctrl's move, fb's lead at closure, first two DAC windows | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.234 mV, 128.00 LSB, −0.42 and −0.07 LSB | | | power run, CI run of d4b5217 (24 December 2026), on the repaired blocks |
+| move16_transistors: move16_error_lsb, after the model's trim | at most 4 LSB | 0.302 | | | move run, the move less its twin, CI run of d4b5217 (24 December 2026), on the repaired blocks, trim 117, as in the CI run of b02ff3b |
+| move_backward: backward_step_lsb | at most 1 LSB | 0.142 | | | move run, CI run of d4b5217 (24 December 2026), on the repaired blocks |
+| Move run's start: vctrl's move, fb's lead at closure, first two DAC windows of the move and the twin | 4 mV, 128 ± 2 LSB, 0.5 LSB | 0.212 mV, 128.04 LSB, −0.33 and −0.09, −0.36 and −0.11 LSB | | | move run, CI run of d4b5217 (24 December 2026), on the repaired blocks, preset moved +0.353 mV by a ring offset of −300 ppm; move_go after edge 24, once the twin's lead spans 0.41 LSB over eight edges |
+| agree_excursion_transistors: excursion_diff_pct | at most 20 % | 317.3 | | | move run and its model, CI run of d4b5217 (24 December 2026), on the repaired blocks (listed) |
+| agree_settling_transistors: settling_diff_pct | at most 20 % | none | | | move run and its model, CI run of d4b5217 (24 December 2026), on the repaired blocks: the move less its twin settles to 1 LSB of the law's target in 90.8 ns, but the model ends 2.05 LSB from it, so no settling time of the model is printed (listed) |
+| Move run's excursion beyond the law's target, transistors and model; rms difference over 30 cycles | | 1.23 and 5.12 LSB; 19.6 % | | | move run and its model, CI run of d4b5217 (24 December 2026), on the repaired blocks |
 | bandwidth_low, bandwidth_high: bandwidth_min_mhz, bandwidth_max_mhz, N = 20 to 31, residue 0 and 64 | 4 to 12 MHz | 6.53 to 7.37 | 5.93 to 7.26 | 7.01 to 8.06 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
 | Closed-loop −3 dB bandwidth beside them | | 10.17 to 11.69 | 9.11 to 11.60 | 11.13 to 13.02 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
 | phase_margin: phase_margin_min_deg | at least 45° | 60.80 | 63.36 | 54.86 | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
@@ -88,10 +88,10 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 | W = 127 for 255 cycles at N = 20: vctrl's peak between events | under 0.7·vdd | 0.587·vdd | 0.619·vdd | 0.583·vdd | model bench, `signoff sim` runs of 23 December 2026 at each corner, on the repaired blocks |
 | Lock lost on every W·K = 128 move and the full-scale move, over the 256 window alignments | none | none | none | none | model bench, `signoff sim` runs of 23 December 2026 at each corner with the lock windows between falling edges, block parameters from the schematic |
 | Held 0.3 % slow: window in which lock is lost, a window starting with the slip; at the worst alignment | within two | first; second | first; second | first; second | model bench, `signoff sim` runs of 23 December 2026 at each corner with the lock windows between falling edges |
-| agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 5.64, 7.57 | 0.81, 0.19 | 5.62, 2.25 | settle run and its model, CI run of 572eb37, before the block repairs, settling to 1 LSB |
-| Rms difference of the settle run and its model over 40 cycles from the move, in percent of the move | | 1.49 % | 3.01 % | 1.90 % | settle run and its model, CI run of 572eb37, before the block repairs |
-| Settle run's excursion and settling time to 1 LSB, transistors against the model | | 2.91 and 2.74 LSB, 172.7 and 159.6 ns | 2.25 and 2.27 LSB, 174.4 and 174.1 ns | 3.74 and 3.53 LSB, 136.0 and 133.0 ns | settle run and its model, CI run of 572eb37, before the block repairs |
-| Trim preset in the settle runs | | 125 | 124 | 109 | model trim at the run's lock point, CI run of 572eb37, before the block repairs |
+| agree_excursion, agree_settling: excursion_diff_pct, settling_diff_pct | at most 20 % | 12.55, 2.33 | 0.63, 0.97 | 0.68, 2.38 | settle run and its model, CI run of d4b5217 (24 December 2026), on the repaired blocks, settling to 1 LSB |
+| Rms difference of the settle run and its model over 40 cycles from the move, in percent of the move | | 13.56 % | 7.91 % | 3.52 % | settle run and its model, CI run of d4b5217 (24 December 2026), on the repaired blocks |
+| Settle run's excursion and settling time to 1 LSB, transistors against the model | | 2.64 and 2.97 LSB, 166.4 and 170.2 ns | 2.52 and 2.54 LSB, 194.2 and 192.3 ns | 3.70 and 3.67 LSB, 141.3 and 137.9 ns | settle run and its model, CI run of d4b5217 (24 December 2026), on the repaired blocks |
+| Trim preset in the settle runs | | 116 | 127 | 101 | model trim at the run's lock point, CI run of d4b5217 (24 December 2026), on the repaired blocks |
 | Settle-run step against T_VCO/50, 20 cycles | 0.1 LSB aimed at | 0.16 at the fb edges, 0.18 per cycle | | | `benches/standin_check.py` on a deck powered up from initial conditions, before the block repairs (listed) |
 | Icp at icp = 16, 31 | 3.125 uA·(1 + icp) | 53.0, 99.7 uA | 42.4, 79.7 uA | 69.5, 130.7 uA | pump bench, legs twelve high (DN) and eight high (UP), `signoff sim` runs of 23 December 2026 |
 | Largest step between codes in use, nominal; at 3 sigma over 8 seeds | under 6.5 % | 5.87 %; 6.11 % | 5.87 %; 6.08 % | 5.88 %; 6.13 % | pump and pump_mismatch benches, `signoff sim` runs of 23 December 2026 |
@@ -117,9 +117,9 @@ Every figure below comes from the schematic (no layout exists), at the corner na
 
 The block figures come from these runs, each under `build/runs/` with the corner as its last part: ring from `signoff sim` runs of 2026-12-23, pump from `pump-final4-pump-*`, DAC from the `signoff sim` dac runs of 23 December 2026 in `build/signoff/sim_dac_tt2` and, at ss, `sim_dac_ss`, a run before the trim switches and the cell diode were resized (the ff run `sim_dac_ff3` passed the bench's 10 minutes while two seeded decks walked their operating points down from 105 °C, so the DAC rows have no ff figures), detector and sampler from `detector-pfd-*`, divider from `detector-divider-*`. Every block figure in the table is from the schematic; the rows that name the model bench or a run's model are from the model, fed with the block parameters that the same bench measured on the schematic at that corner.
 
-Each row names its run. The settle runs' figures come from the CI run of 572eb37 described under "Cost of a time step", on the blocks before their repair; the CI run of b02ff3b (23 December 2026) met every settle row on the repaired blocks, but its figures were not kept. The check, power and move runs preset vctrl from the closed loop's ring offset (see "Loop runs"). Every loop run starts from the operating point of its deck at the preset (see "Loop runs"), and a whole-deck run fails when its first two DAC windows are over 0.5 LSB from the later ones (within 0.31 LSB in the CI run of 572eb37). In that run the settle runs, whose stand-in carries the ring's 610 to 631 fF on vctrl beside the 285 fF ripple capacitor, locked in 52 to 59 reference cycles from a start 17.8 to 21.2 LSB off, with a spread of 0.19 to 0.42 LSB over the ten cycles before the move and a wander of 0.009 to 0.076 LSB over the run's last ten cycles, 100 cycles after the move. With the trim that the model found at their lock point (125, 124 and 109) they were 0.48 to 2.86 LSB from the law thirty cycles after the 16-LSB move started, and their final phase was 14.77 to 17.15 LSB against the law's 16. In the closed loop on the repaired blocks the ring runs 1666 ppm slower at ff and 299 ppm slower at tt than the warm-up's line through the preset, and 332 ppm faster at ss, and the preset moves by that offset. The check runs then count exactly 28 output cycles in every reference cycle at every corner and move the phase 34.4 to 44.7 LSB toward lock from a start 40 LSB off it (CI run of 60b1591). On the whole transistor deck, on the repaired blocks with trim 117, the 16-LSB move is 0.30 LSB from the law 30 cycles after it starts, with no backward step over 0.15 LSB (CI run of b02ff3b), and the loop draws 3.08 mW at 7.75 GHz (CI run of 60b1591). On the blocks before their repair (`signoff sim`, 22 December 2026) the move's twin showed fb's lead falling from 128 to 112.5 LSB over 20 cycles: 128 LSB is an ideal loop's lock lead, and the deck's pump and DAC offsets held it about 15 LSB lower (`doc/design_notes.rst`, Loop model).
+Each row names its run. The loop runs' figures come from the CI run of d4b5217 (24 December 2026) on the repaired blocks, except the lock_check, ring offset and power rows, which name the CI run of 60b1591 and whose figures the CI run of d4b5217 repeated. Every loop run starts from the operating point of its deck at the preset (see "Loop runs"), and a whole-deck run fails when its first two DAC windows are over 0.5 LSB from the later ones; they were within 0.42 LSB. The settle runs, whose stand-in carries the ring's 600 to 651 fF on vctrl beside the 285 fF ripple capacitor, lock in 53 to 62 reference cycles from a start 19.2 to 21.5 LSB off, with a spread of 0.18 to 0.43 LSB over the ten cycles before the move and a wander of at most 0.038 LSB over the run's last ten cycles, 100 cycles after the move. With the trim that the model finds at their lock point (116, 127 and 101) they are 1.04 to 2.55 LSB from the law thirty cycles after the 16-LSB move starts, and their final phase is 14.97 to 16.57 LSB against the law's 16. In the closed loop the ring runs 1666 ppm slower at ff and 299 ppm slower at tt than the warm-up's line through the preset, and 332 ppm faster at ss, and the preset moves by that offset. The check runs then count exactly 28 output cycles in every reference cycle at every corner and move the phase 34.4 to 44.7 LSB toward lock from a start 40 LSB off it. On the whole transistor deck with trim 117 the 16-LSB move is 0.30 LSB from the law 30 cycles after it starts, with no backward step over 0.15 LSB, and the loop draws 3.08 mW at 7.75 GHz. The move's twin shows fb's lead falling from 128.0 to 114.3 LSB over 20 cycles: 128 LSB is an ideal loop's lock lead, and the deck's pump and DAC offsets hold it about 14 LSB lower (`doc/design_notes.rst`, Loop model).
 
-On the repaired blocks the model meets the bandwidth, phase margin and settling rows at every corner (5.93 to 8.06 MHz, at least 54.86°, at most 653.1 ns), with the ring's, pump's and DAC's 620.6 to 630.4 fF on vctrl beside the filter's 285 fF and the pump's charge as the detector drives it (model bench, `signoff sim` runs of 23 December 2026). Its closed-loop −3 dB bandwidth is 9.11 to 13.02 MHz. Its code error, trimmed at one end of 0 to 105 °C and checked at the other with the supply held at its value during the trim, is 1.88, 1.79 and 2.16 LSB at tt, ss and ff over nominal devices and 8 mismatch seeds, each with its own sampler flip points; trimmed and checked at the corner's temperature it is 0.73 to 1.01 LSB. Every trim case ends within 0.74 codes of its null, but for the DAC 25 % weak at ss, which lies beyond the trim's reach there (listed). On the settle runs' move in the CI run of 572eb37, before the block repairs, it was within 0.8 to 5.6 % of the transistors on excursion and 0.2 to 7.6 % on settling to 1 LSB, and the rms difference of the two records over 40 cycles was 1.5 to 3.0 % of the move. On the whole deck's move on the repaired blocks (CI run of b02ff3b, 23 December 2026, trim 117) it overshoots the law's target by 5.12 LSB against the transistors' 1.23 LSB, 317.3 % apart (listed), with an rms difference of 19.6 % of the move over 30 cycles. The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the tt settle run of the CI run of 572eb37, before the block repairs, with the model on the same move.
+On the repaired blocks the model meets the bandwidth, phase margin and settling rows at every corner (5.93 to 8.06 MHz, at least 54.86°, at most 653.1 ns), with the ring's, pump's and DAC's 620.6 to 630.4 fF on vctrl beside the filter's 285 fF and the pump's charge as the detector drives it (model bench, `signoff sim` runs of 23 December 2026, with the same figures in the CI run of d4b5217). Its closed-loop −3 dB bandwidth is 9.11 to 13.02 MHz. Its code error, trimmed at one end of 0 to 105 °C and checked at the other with the supply held at its value during the trim, is 1.88, 1.79 and 2.16 LSB at tt, ss and ff over nominal devices and 8 mismatch seeds, each with its own sampler flip points; trimmed and checked at the corner's temperature it is 0.73 to 1.01 LSB. Every trim case ends within 0.74 codes of its null, but for the DAC 25 % weak at ss, which lies beyond the trim's reach there (listed). On the settle runs' move (CI run of d4b5217, 24 December 2026) it is within 0.6 to 12.5 % of the transistors on excursion and 1.0 to 2.4 % on settling to 1 LSB, and the rms difference of the two records over 40 cycles is 3.5 to 13.6 % of the move. On the whole deck's move in the same run (trim 117) it overshoots the law's target by 5.12 LSB against the transistors' 1.23 LSB, 317.3 % apart (listed), with an rms difference of 19.6 % of the move over 30 cycles, and it ends 2.05 LSB from the target, where the transistors settle to 1 LSB of it in 90.8 ns. The closure at every ratio and corner is in `doc/closure.rst`, and `doc/lock_transient.png` shows the tt settle run of the CI run of 572eb37, before the block repairs, with the model on the same move.
 
 The model runs about 2.5 million edges a second on one core (the quadrature of the ring's phase and the second current per segment made it about three times slower than the first model), so a microsecond of loop time costs about 10 ms, against about 26 minutes of CPU for the settle run's 0.64 µs on transistors. The model bench spends 24 to 26 minutes of CPU at a corner, two or three of them in the model and the rest in its block runs.
 
@@ -146,7 +146,7 @@ The settle run takes 529 to 570 steps a reference cycle at chgtol=1e-15, against
 
 CI on this machine (8 cores, a clean clone of commit 572eb37 with an empty HOME, 2026-12-22) took 3719 s, 62 minutes, and 19030 s of user CPU (317 CPU-minutes); `signoff run` took 3688 s. Its verdict was SIGNOFF OPEN, with every failing row in `signoff/pending`. Each bench printed its own CPU: the loop bench 29.6, 25.9 and 32.0 minutes at tt, ss and ff (24 to 27 of them in the settle run), the check bench 12.4, 10.7 and 15.4, the power bench 13.1, the move bench 96.0 minutes for the move and its twin side by side on two cores, and the model bench 24.1, 24.0 and 26.2; the ring bench swept its bands in 167, 105 and 123 s.
 
-A CI run on a clean clone of commit 60b1591, the repaired blocks (ring bias, DAC on the pump's nbias, detector, pump legs and divider), with an empty HOME, started at 03:38 on 23 December 2026 and had not finished at 04:20, when the settle, move and model benches were still running. By then the ring bench had met its five rows at every corner, the check runs had counted 28 in every cycle at tt, ss and ff, and the power run had drawn 3.082 mW at 223 ppm. Its verdict, time and CPU are not recorded here. Two earlier CI runs of this change were stopped: on 9e94e06 the settle run's model could not sweep the pump at ff and 0 °C, and on b380cbb it could not read the DAC's load on vctrl there (design notes, Charge pump and bias, and Detector, residue DAC and sampler). On the repaired blocks with the logic merged, a CI run on a clean clone of 1bc53c4 (23 December 2026, from 11:11) was stopped after 62 minutes, because its move run could not finish inside its time-out: with every other bench beside it the move and its twin advanced 2.2 ns of loop time a minute, against about 4 alone. By then the logic bench had printed 0 failures and 3 cal_fail cases flagged in 892 s of CPU, the reset test 0 unknown outputs, the check runs at tt and ss a count error of 0 and corrections of 44.72 and 41.57 LSB, and the ring bench drift margins of 5.77, 4.91 and 6.95 % at tt, ss and ff. Every bench that a row reads but the move bench now runs at nice 10, so that the move keeps its cores, and the time-outs allow for that. CI on a clean clone of that configuration (b02ff3b) with an empty HOME, from 12:13, exited 0 after 6200 s (103 minutes, over the 90 aimed at), and `signoff run` took 5937 s with 38065 s of user CPU. Its verdict was SIGNOFF OPEN with every failing row in `signoff/pending`. The move bench took 162.8 minutes of CPU, with move16 0.30 LSB and the excursion 1.23 LSB on transistors against 5.12 LSB in its model, and the model bench 44.9, 40.7 and 46.9 minutes at tt, ss and ff.
+A CI run on a clean clone of commit 60b1591, the repaired blocks (ring bias, DAC on the pump's nbias, detector, pump legs and divider), with an empty HOME, started at 03:38 on 23 December 2026 and had not finished at 04:20, when the settle, move and model benches were still running. By then the ring bench had met its five rows at every corner, the check runs had counted 28 in every cycle at tt, ss and ff, and the power run had drawn 3.082 mW at 223 ppm. Its verdict, time and CPU are not recorded here. Two earlier CI runs of this change were stopped: on 9e94e06 the settle run's model could not sweep the pump at ff and 0 °C, and on b380cbb it could not read the DAC's load on vctrl there (design notes, Charge pump and bias, and Detector, residue DAC and sampler). On the repaired blocks with the logic merged, a CI run on a clean clone of 1bc53c4 (23 December 2026, from 11:11) was stopped after 62 minutes, because its move run could not finish inside its time-out: with every other bench beside it the move and its twin advanced 2.2 ns of loop time a minute, against about 4 alone. By then the logic bench had printed 0 failures and 3 cal_fail cases flagged in 892 s of CPU, the reset test 0 unknown outputs, the check runs at tt and ss a count error of 0 and corrections of 44.72 and 41.57 LSB, and the ring bench drift margins of 5.77, 4.91 and 6.95 % at tt, ss and ff. Every bench that a row reads but the move bench now runs at nice 10, so that the move keeps its cores, and the time-outs allow for that. CI on a clean clone of that configuration (b02ff3b) with an empty HOME, from 12:13, exited 0 after 6200 s (103 minutes, over the 90 aimed at), and `signoff run` took 5937 s with 38065 s of user CPU. Its verdict was SIGNOFF OPEN with every failing row in `signoff/pending`. The move bench took 162.8 minutes of CPU, with move16 0.30 LSB and the excursion 1.23 LSB on transistors against 5.12 LSB in its model, and the model bench 44.9, 40.7 and 46.9 minutes at tt, ss and ff. CI on a clean clone of d4b5217 with an empty HOME (24 December 2026, from 03:10) exited 0 after 6798 s (113 minutes, over the 90 aimed at), and `signoff run` took 6512 s with 42427 s of user CPU. Its verdict was SIGNOFF OPEN, with 25 of 34 spec items passed and every failing row in `signoff/pending`. The move bench ran 101 of its 110 minutes and took 183.7 minutes of CPU, with the same move figures as the run of b02ff3b; the settle runs took 61.4, 56.1 and 65.2 minutes of CPU at tt, ss and ff, the check runs 39.0, 30.2 and 45.7, the power run 37.8 and the model bench 50.9, 47.4 and 55.0. Every other bench had finished 79 minutes into the move bench's run, 22 minutes before it ended, so the move run sets CI's time.
 
 CI on a clean clone of commit 01cc4ea with an empty HOME (8 cores, 2026-12-22) took 53 minutes from 20:22 to 21:15, and `signoff run` 3168 s with 16416 s of user CPU (274 CPU-minutes). Its verdict was SIGNOFF OPEN with 22 of 34 spec items passed and every failing row in `signoff/pending`, and it printed the check, power, move and model figures of the `signoff sim` runs named above to the last digit. Each bench printed its own CPU: the loop bench 23.3, 20.8 and 24.4 minutes at tt, ss and ff, the check bench 13.2, 11.8 and 16.3, the power bench 14.2, the move bench 81.4 and the model bench 20.2, 20.1 and 21.9.
 
